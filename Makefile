@@ -1,0 +1,37 @@
+PYTHON ?= python3
+CORNER ?= tt
+SIM = signoff sim signoff/kayem.toml
+RUNS = build/signoff
+
+.PHONY: build lane check test deserialiser deserialiser-turn channel-plot clean
+
+build: build/channel/ladder.sp
+
+build/channel/ladder.sp: channel/params.toml kayem/channel.py
+	$(PYTHON) -m kayem.channel
+
+# PRBS7 read and write on transistors at one corner, with eye plots
+lane: build
+	$(SIM) lane --corner $(CORNER) | tee build/lane-$(CORNER).log
+	cp $(RUNS)/kayem.sim.lane/spec/lane/$(CORNER)/eye_read.png doc/eye_read_$(CORNER).png
+	cp $(RUNS)/kayem.sim.lane/spec/lane/$(CORNER)/eye_write.png doc/eye_write_$(CORNER).png
+
+check: build test deserialiser
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# deserialiser timing at 16 data codes over a full turn
+deserialiser: build
+	$(SIM) deserialiser_turn --corner tt | tee build/deserialiser_turn.log
+	$(PYTHON) -m kayem.deserialiser_turn --judge build/deserialiser_turn.log
+
+# all 128 codes, recorded in doc/deserialiser_turn.md
+deserialiser-turn: build
+	KAYEM_CODES=all $(SIM) deserialiser_turn --corner $(CORNER) | tee build/deserialiser_turn_all.log
+
+channel-plot: build
+	$(PYTHON) -m kayem.channel_bench --plot
+
+clean:
+	rm -rf build

@@ -1,0 +1,525 @@
+import json
+import os
+import resource
+import shutil
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from kayem import measure, model, spice
+from kayem.stimulus import UI, code_bits, nrz_pwl, pwl_text, steps_pwl
+
+ROOT = spice.ROOT
+PERIOD = 127
+CYCLE = 4 * UI                      # one 3.2 GHz period
+RESET_END = 0.3e-9
+SETTLE = 2.0e-9                     # bias, dividers and interpolators settled
+PART_ONE = PERIOD + 9               # monitor at the trained centre
+PART_TWO = PERIOD                   # monitor at the top threshold code
+PART_THREE_SETTLE = 7               # monitor powering down
+PART_THREE = 2 * PERIOD             # monitor off, energy window
+PIPELINE = 1.5e-9                   # channel, sampler and deserialiser latency
+WRITE_BITS = 4 * PERIOD + 16
+NEIGHBOUR_SHIFTS = (42, 85)
+SOURCE_OHM = 50.0
+DRAM_EDGE = 20e-12
+STROBE_EDGE = 20e-12
+WORKERS = 4
+
+
+# CORNER AND FOLDERS
+def corner():
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise SystemExit("lane: run through signoff (SIGNOFF_HEADER and SIGNOFF_NETLIST unset)")
+    name = os.environ.get("SIGNOFF_CORNER", "tt")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "lane" / name)
+    return {
+        "name": name,
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "header": header,
+        "netlist": netlist,
+        "folder": folder,
+    }
+
+
+def bench_deck(name, where, replace=None):
+    body = spice.deck_body(ROOT / "benches" / f"{name}.sp")
+    for old, new in (replace or {}).items():
+        if old not in body:
+            raise spice.SimulationError(f"benches/{name}.sp has no line '{old}'")
+        body = body.replace(old, new)
+    return spice.with_corner(f"{name} characterisation", body, where["header"], where["netlist"])
+
+
+# CHARACTERISATION
+def characterise(where):
+    folder = where["folder"] / "characterisation"
+    jobs = {
+        "frontend": bench_deck("frontend", where),
+        "sampler": bench_deck("sampler", where),
+        "dac": bench_deck("dac", where),
+        "driver": bench_deck("driver", where),
+        "clock_path": clock_path_deck(where, channel_delay()),
+    }
+    for quarter in range(4):
+        jobs[f"pi{quarter}"] = bench_deck("pi", where, {
+            ".param code_first = 0": f".param code_first = {32 * quarter}",
+            ".param code_count = 128": ".param code_count = 32",
+        })
+    with ThreadPoolExecutor(WORKERS) as pool:
+        logs = dict(zip(jobs, pool.map(lambda item: spice.run(item[1], folder, item[0]), jobs.items())))
+    found = {name: spice.figures(text) for name, text in logs.items()}
+
+    figures = {}
+    figures["vref_mv"] = spice.require(found["frontend"], [f"vref_mv_{n}" for n in range(32)], "frontend")
+    for name in ("preamp_gain_vv", "preamp_pole1_ghz", "preamp_pole2_ghz", "preamp_offset_mv",
+                 "preamp_f3db_ghz", "preamp_out_cm_mv"):
+        figures[name] = spice.require(found["frontend"], [name], "frontend")[0]
+    for name in ("sa_offset_mv", "sa_aperture_ps", "sa_sample_delay_ps", "sa_clk_to_q_ps"):
+        figures[name] = spice.require(found["sampler"], [name], "sampler")[0]
+    figures["thr_mv"] = spice.require(found["dac"], [f"thr_mv_{n}" for n in range(32)], "dac")
+    figures["r_pu_ohm"] = spice.require(found["driver"], [f"r_pu_ohm_c{n}" for n in range(64)], "driver")
+    figures["r_pd_ohm"] = spice.require(found["driver"], [f"r_pd_ohm_c{n}" for n in range(64)], "driver")
+    figures["tr_ps"], figures["tf_ps"] = spice.require(found["driver"], ["tr_ps", "tf_ps"], "driver")
+    phase = []
+    for quarter in range(4):
+        codes = range(32 * quarter, 32 * quarter + 32)
+        phase += spice.require(found[f"pi{quarter}"], [f"phase_ps_{n}" for n in codes], f"pi{quarter}")
+    figures["phase_ps"] = unwrap_turn(phase)
+    first_p0, first_c16 = (1e12 * value for value in
+                           spice.require(found["clock_path"], ["first_p0", "first_c16"], "clock_path"))
+    # p0 at code 0 against the strobe's first rising crossing
+    figures["clock_delay_ps"] = first_p0 - (channel_delay() + STROBE_EDGE / 2) * 1e12
+    figures["first_c16_ps"] = first_c16
+    figures["pad_f"] = spice.require(found["driver"], ["pad_cap_ff"], "driver")[0] * 1e-15
+    figures["vdd"] = where["vdd"]
+    return figures
+
+
+def unwrap_turn(phase):
+    """The interpolator delays as one rising line over the turn, so that code 127 sits
+    just under a 3.2 GHz period above code 0."""
+    turn = CYCLE * 1e12
+    line = [phase[0]]
+    for value in phase[1:]:
+        value = line[-1] + ((value - line[-1] + turn / 2) % turn) - turn / 2
+        line.append(value)
+    return line
+
+
+def clock_path_deck(where, delay):
+    """Absolute timing of the data interpolator's p0 at code 0 and of the TX 1.6 GHz clock,
+    with the same strobe, TX clock and reset sources as the lane decks."""
+    body = f"""
+.include circuits/parent/strobe_receiver.sp
+.include circuits/parent/tx_clock.sp
+.include circuits/parent/interpolator.sp
+.include circuits/parent/serialiser.sp
+
+{supply_and_reset()}
+{strobe_sources(delay)}
+{tx_clock_sources()}
+Xstrobe dqs_p dqs_n vdd rstb i q ib qb vdd 0 strobe_receiver
+Xpi i q ib qb 0 0 0 0 0 0 0 vdd p0 p90 p180 p270 vdd 0 interpolator
+Xpim i q ib qb 0 0 0 0 0 0 0 vdd m0 m90 m180 m270 vdd 0 interpolator
+Xtx tx_p tx_n vdd rstb c6 c6b c3 c3b c16 c16b wclk wclkb vdd 0 tx_clock
+{clock_loads()}
+.tran 0.5p 3n
+.meas tran first_p0 when v(p0)={where['vdd'] / 2} rise=1 from=1.5n
+.meas tran first_c16 when v(c16)={where['vdd'] / 2} rise=1 from=1.5n
+.end
+"""
+    return spice.with_corner("clock path timing", body, where["header"], where["netlist"])
+
+
+# SHARED BENCH SOURCES
+def supply_and_reset():
+    return """Vslice vdd 0 {vdd}
+Vrst rst_src 0 PWL(0 0 0.3n 0 0.32n {vdd})
+Rrst rst_src rstb 1k"""
+
+
+def strobe_sources(delay=0.0):
+    # forwarded DQS, edge-aligned with DQ at the DRAM, 50 ohm per side
+    half = UI
+    return (f"Vdqs_p dqs_p_src 0 PULSE(0.2 0.5 {delay:.4e} 20p 20p {half - 20e-12:.4e} {2 * half:.4e})\n"
+            f"Vdqs_n dqs_n_src 0 PULSE(0.5 0.2 {delay:.4e} 20p 20p {half - 20e-12:.4e} {2 * half:.4e})\n"
+            "Rdqs_p dqs_p_src dqs_p 50\nRdqs_n dqs_n_src dqs_n 50")
+
+
+def tx_clock_sources():
+    half = UI
+    return (f"Vtx_p tx_p_src 0 PULSE(0.2 0.5 0 20p 20p {half - 20e-12:.4e} {2 * half:.4e})\n"
+            f"Vtx_n tx_n_src 0 PULSE(0.5 0.2 0 20p 20p {half - 20e-12:.4e} {2 * half:.4e})\n"
+            "Rtx_p tx_p_src tx_p 50\nRtx_n tx_n_src tx_n 50")
+
+
+def clock_loads():
+    # the samplers and deserialiser on p0..p270, the serialiser on the TX clocks
+    return """Xload0 vdd vdd p0 lt0 ln0 lq0 lb0 vdd 0 strongarm
+Xload1 vdd vdd p90 lt1 ln1 lq1 lb1 vdd 0 strongarm
+Xload2 vdd vdd p180 lt2 ln2 lq2 lb2 vdd 0 strongarm
+Xload3 vdd vdd p270 lt3 ln3 lq3 lb3 vdd 0 strongarm
+Xloadm vdd vdd m0 lt4 ln4 lq4 lb4 vdd 0 strongarm
+Xser 0 0 0 0 0 0 0 0 c16 c16b c3 c3b c6 c6b sq vdd 0 serialiser
+Csq sq 0 2f"""
+
+
+def code_sources(prefix, pins, code, width):
+    lines = []
+    for k, bit in enumerate(code_bits(code, width)):
+        lines.append(f"V{prefix}{k} {pins}{k} 0 {'{vdd}' if bit else '0'}")
+    return "\n".join(lines)
+
+
+def stepped_code_sources(prefix, pins, codes, times, vdd, width):
+    lines = []
+    for k in range(width):
+        levels = [vdd * ((code >> k) & 1) for code in codes]
+        lines.append(f"V{prefix}{k} {prefix}src{k} 0 {pwl_text(steps_pwl(levels, times))}")
+        lines.append(f"R{prefix}{k} {prefix}src{k} {pins}{k} 1k")
+    return "\n".join(lines)
+
+
+def data_source(name, node, bits, vdd, start=0.0):
+    points = nrz_pwl(bits, 0.0, vdd, edge=DRAM_EDGE, start=start)
+    return f"V{name} {node}_emf 0 {pwl_text(points)}\nR{name} {node}_emf {node} {SOURCE_OHM:g}"
+
+
+# READ DECK
+def read_timing():
+    first = SETTLE
+    part_two = first + PART_ONE * UI
+    part_three = part_two + PART_TWO * UI
+    energy_start = part_three + PART_THREE_SETTLE * UI
+    energy_stop = energy_start + PART_THREE * UI
+    return {
+        "first": first, "part_two": part_two, "part_three": part_three,
+        "energy_start": energy_start, "energy_stop": energy_stop,
+        "stop": energy_stop + PIPELINE,
+    }
+
+
+def read_deck(where, codes, ladder, delay):
+    vdd = where["vdd"]
+    timing = read_timing()
+    count = int(np.ceil(timing["stop"] / UI)) + 1
+    bits = measure.prbs7(count)
+    neighbours = [np.roll(bits, shift) for shift in NEIGHBOUR_SHIFTS]
+    threshold_codes = [codes["monitor_centre_code"], 31, codes["monitor_centre_code"]]
+    probes = ["v(xrp.xrx.outp)", "v(xrp.xrx.outn)", "v(pad)", "v(rclk)"]
+    probes += [f"v(r{k})" for k in range(8)] + ["v(rm0)", "v(rm1)"]
+    probes += ["v(xrp.p0)", "v(xrp.p90)", "v(xrp.p180)", "v(xrp.p270)", "v(xrp.mclk)", "i(vslice)"]
+    body = f"""
+.include {ladder}
+.include circuits/parent/strobe_receiver.sp
+.include circuits/parent/interpolator.sp
+.include circuits/parent/deserialiser.sp
+.include circuits/parent/receiver.sp
+.include circuits/parent/read_path.sp
+.include circuits/parent/driver.sp
+
+* SLICE SUPPLY AND RESET
+{supply_and_reset()}
+
+* DRAM END AND NEIGHBOURS, ON THEIR OWN SUPPLY
+* The DRAM's own process and ZQ hold its driver, pad and termination, so they take no corner factor.
+Vdram vddq_dram 0 {{vdd}}
+{data_source("dq", "dram_v", bits, vdd)}
+{data_source("left", "dram_l", neighbours[0], vdd)}
+{data_source("right", "dram_r", neighbours[1], vdd)}
+Cdram_v dram_v 0 200f
+Cdram_l dram_l 0 200f
+Cdram_r dram_r 0 200f
+Xchannel dram_l dram_v dram_r ctrl_l pad ctrl_r channel
+* neighbouring slices' pads, and their terminations held at 50 ohm by their own ZQ
+Cctrl_l ctrl_l 0 {{200f*cfactor}}
+Cctrl_r ctrl_r 0 {{200f*cfactor}}
+Rctrl_l ctrl_l vddq_dram 50
+Rctrl_r ctrl_r vddq_dram 50
+
+* STROBE
+{strobe_sources(delay)}
+Xstrobe dqs_p dqs_n vdd rstb i q ib qb vdd 0 strobe_receiver
+
+* PAD AND TERMINATION
+* The serialiser is held at ones on reads, so the driver's data input sits at vdd.
+Xpad pad vdd 0 pad
+Rhold vdd data_high 1k
+Xdriver data_high {' '.join(f'pu{k}' for k in range(6))} 0 0 0 0 0 0 pad vdd 0 driver
+{code_sources("pu", "pu", codes["pu_code"], 6)}
+
+* RECEIVER, INTERPOLATORS, DESERIALISER
+Vcal cal 0 0
+Vmen men_src 0 {pwl_text(steps_pwl([vdd, 0.0], [timing["part_three"]]))}
+Rmen men_src men 1k
+{code_sources("vc", "vc", codes["vref_code"], 5)}
+{code_sources("dc", "dc", codes["data_phase_code"], 7)}
+{code_sources("mc", "mc", codes["data_phase_code"], 7)}
+{stepped_code_sources("tc", "tc", threshold_codes, [timing["part_two"], timing["part_three"]], vdd, 5)}
+Xrp pad cal vdd men vc0 vc1 vc2 vc3 vc4 tc0 tc1 tc2 tc3 tc4
++ dc0 dc1 dc2 dc3 dc4 dc5 dc6 mc0 mc1 mc2 mc3 mc4 mc5 mc6 i q ib qb rstb
++ r0 r1 r2 r3 r4 r5 r6 r7 rm0 rm1 rclk vdd 0 read_path
+* read FIFO inputs
+{fifo_loads()}
+
+.tran 1p {timing["stop"]:.4e}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata read.txt {' '.join(probes)}
+.endc
+.end
+"""
+    deck = spice.with_corner("lane read deck", body, where["header"], where["netlist"])
+    return deck, bits, neighbours, timing, probes
+
+
+def fifo_loads():
+    nodes = [f"r{k}" for k in range(8)] + ["rm0", "rm1", "rclk"]
+    return "\n".join(f"Cfifo_{node} {node} 0 {{0.5f*cfactor}}" for node in nodes)
+
+
+# WRITE DECK
+def write_deck(where, codes, ladder, first_c16):
+    vdd = where["vdd"]
+    words = int(np.ceil(WRITE_BITS / 8)) + 4
+    bits = measure.prbs7(8 * words)
+    neighbours = [np.roll(bits, shift) for shift in NEIGHBOUR_SHIFTS]
+    word = 8 * UI
+    # words change half a 1.6 GHz period away from the capturing c16 edge
+    change = first_c16 % word + word / 2
+    lines = []
+    for k in range(8):
+        column = bits[k::8]
+        points = nrz_pwl(column, 0.0, vdd, ui=word, edge=15e-12, start=change - word)
+        lines.append(f"Vd{k} d{k}_src 0 {pwl_text(points)}\nRd{k} d{k}_src d{k} 1k")
+    stop = change + (words - 1) * word
+    probes = ["v(dram_v)", "v(pad)", "v(c16)", "i(vslice)"]
+    body = f"""
+.include {ladder}
+.include circuits/parent/tx_clock.sp
+.include circuits/parent/serialiser.sp
+.include circuits/parent/driver.sp
+
+* SLICE SUPPLY AND RESET
+{supply_and_reset()}
+
+* TX CLOCK
+{tx_clock_sources()}
+Xtx tx_p tx_n vdd rstb c6 c6b c3 c3b c16 c16b wclk wclkb vdd 0 tx_clock
+Cwclk wclk 0 {{0.5f*cfactor}}
+Cwclkb wclkb 0 {{0.5f*cfactor}}
+
+* WORDS FROM THE 16:8 GEAR
+{chr(10).join(lines)}
+Xser d0 d1 d2 d3 d4 d5 d6 d7 c16 c16b c3 c3b c6 c6b data vdd 0 serialiser
+Xdriver data {' '.join(f'pu{k}' for k in range(6))} {' '.join(f'pd{k}' for k in range(6))} pad vdd 0 driver
+{code_sources("pu", "pu", codes["pu_code"], 6)}
+{code_sources("pd", "pd", codes["pd_code"], 6)}
+Xpad pad vdd 0 pad
+
+* CHANNEL, DRAM TERMINATION AND NEIGHBOURS ON THEIR OWN SUPPLY
+Vdram vddq_dram 0 {{vdd}}
+Xchannel dram_l dram_v dram_r ctrl_l pad ctrl_r channel
+Rodt dram_v vddq_dram 50
+Cdram_v dram_v 0 200f
+Rodt_l dram_l vddq_dram 50
+Rodt_r dram_r vddq_dram 50
+Cdram_l dram_l 0 200f
+Cdram_r dram_r 0 200f
+{data_source("left", "ctrl_l", neighbours[0], vdd, start=change)}
+{data_source("right", "ctrl_r", neighbours[1], vdd, start=change)}
+Cctrl_l ctrl_l 0 {{200f*cfactor}}
+Cctrl_r ctrl_r 0 {{200f*cfactor}}
+
+.tran 1p {stop:.4e}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata write.txt {' '.join(probes)}
+.endc
+.end
+"""
+    deck = spice.with_corner("lane write deck", body, where["header"], where["netlist"])
+    return deck, bits, change, stop, probes
+
+
+# MEASUREMENT
+def crossings(t, v, level, rising=True):
+    above = v > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def words_at(t, waves, vdd):
+    """Deserialiser words, read at each falling edge of rclk, when they are stable."""
+    edges = crossings(t, waves["v(rclk)"], vdd / 2, rising=False)
+    names = [f"v(r{k})" for k in range(8)] + ["v(rm0)", "v(rm1)"]
+    table = np.array([np.interp(edges, t, waves[name]) > vdd / 2 for name in names], dtype=int).T
+    return edges, table
+
+
+def measure_read(where, figures, codes, run):
+    vdd = where["vdd"]
+    timing = run["timing"]
+    t, waves = spice.read_table(where["folder"] / "read.txt", run["probes"])
+    edges, table = words_at(t, waves, vdd)
+    keep = edges > timing["first"]
+    received = table[keep, :8].reshape(-1)
+    errors, compared, lag = measure.compare(received, run["bits"][:PERIOD])
+
+    # monitor at the centre and at the top code
+    part_one = keep & (edges < timing["part_two"])
+    part_two = (edges > timing["part_two"] + 1.5e-9) & (edges < timing["part_three"])
+    data_zero = table[:, [0, 4]]
+    monitor = table[:, [8, 9]]
+    difference = abs(int(monitor[part_one].sum()) - int(data_zero[part_one].sum()))
+    top_disagreements = int((monitor[part_two] != data_zero[part_two]).sum())
+
+    # eye at the data sampler input
+    differential = (waves["v(xrp.xrx.outp)"] - waves["v(xrp.xrx.outn)"]) * 1e3
+    window = (t > timing["first"]) & (t < timing["stop"] - UI)
+    eye = best_eye(t[window], differential[window], run["bits"])
+    clocks = [crossings(t, waves[f"v(xrp.{name})"], vdd / 2) for name in ("p0", "p90", "p180", "p270")]
+    samples = np.sort(np.concatenate(clocks)) + figures["sa_sample_delay_ps"] * 1e-12
+    samples = samples[(samples > timing["first"]) & (samples < timing["stop"] - UI)]
+    margin = measure.sampling_margin(t[window], differential[window], UI, eye["t_bits"], run["bits"],
+                                     samples, 0.0)
+
+    energy = measure.energy_per_bit(t, -waves["i(vslice)"], vdd, timing["energy_start"],
+                                    timing["energy_stop"], PART_THREE)
+    return {
+        "read_errors": errors, "read_bits": compared, "read_lag": lag,
+        "monitor_count_difference": difference, "monitor_top_disagreements": top_disagreements,
+        "monitor_samples_centre": int(2 * part_one.sum()),
+        "eye_height_mv": eye["height"], "eye_width_ui": eye["width"],
+        "sampling_margin_ps": margin, "read_pj_per_bit": energy,
+        "eye": eye, "t": t[window], "differential": differential[window],
+    }
+
+
+def best_eye(t, v, bits, threshold=0.0):
+    """The eye over every whole-UI latency up to 2.5 ns; the right one is the open one."""
+    best = None
+    for shift in range(int(2.5e-9 / UI)):
+        height, width, phase = measure.eye(t, v, UI, shift * UI, bits, threshold)
+        if best is None or height > best["height"]:
+            best = {"height": height, "width": width, "phase": phase, "t_bits": shift * UI}
+    return best
+
+
+def measure_write(where, run):
+    vdd = where["vdd"]
+    t, waves = spice.read_table(where["folder"] / "write.txt", run["probes"])
+    start = run["change"] + SETTLE
+    window = (t > start) & (t < run["stop"] - UI)
+    level = 0.75 * vdd
+    eye = best_eye(t[window], waves["v(dram_v)"][window] * 1e3, run["bits"], level * 1e3)
+    first = int(np.ceil((start - eye["t_bits"]) / UI))
+    last = int((run["stop"] - UI - eye["t_bits"] - eye["phase"]) / UI)
+    times = eye["t_bits"] + np.arange(first, last) * UI + eye["phase"]
+    decided = (np.interp(times, t, waves["v(dram_v)"]) > level).astype(int)
+    errors, compared, lag = measure.compare(decided, run["bits"][:PERIOD])
+    span = 2 * PERIOD * UI
+    energy = measure.energy_per_bit(t, -waves["i(vslice)"], vdd, start, start + span, 2 * PERIOD)
+    return {
+        "write_errors": errors, "write_bits": compared, "write_lag": lag,
+        "write_eye_height_mv": eye["height"], "write_eye_width_ui": eye["width"],
+        "write_pj_per_bit": energy, "eye": eye,
+        "t": t[window], "dram": waves["v(dram_v)"][window] * 1e3, "level": level * 1e3,
+    }
+
+
+# PLOTS
+def plot_eye(path, t, v, t_bits, title, level=0.0):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    phase = ((t - t_bits) % (2 * UI)) * 1e12
+    wrap = np.nonzero(np.diff(phase) < 0)[0] + 1
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=110)
+    for segment_t, segment_v in zip(np.split(phase, wrap), np.split(v, wrap)):
+        axes.plot(segment_t, segment_v, color="tab:blue", linewidth=0.4, alpha=0.5)
+    axes.axhline(level, color="grey", linewidth=0.6)
+    axes.set_xlabel("time within two UI (ps)")
+    axes.set_ylabel("mV")
+    axes.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+# MAIN
+def main():
+    where = corner()
+    where["folder"].mkdir(parents=True, exist_ok=True)
+    figures = characterise(where)
+    ladder = build_ladder(where)
+    delay = channel_delay()
+    figures["strobe_offset_ps"] = (delay + STROBE_EDGE / 2) * 1e12
+    search = model.exhaustive_search(figures)
+    if search["time_out"] or search["monitor_centre_code"] is None:
+        raise spice.SimulationError(f"the model's search ended in time_out: {search.get('reason')}")
+    codes = {key: int(search[key]) for key in
+             ("pu_code", "pd_code", "vref_code", "data_phase_code", "monitor_centre_code")}
+    codes["trimmed_zero_half"] = int(search["trimmed_zero_half"])
+    (where["folder"] / "characterisation.json").write_text(json.dumps(
+        {"figures": figures, "codes": codes}, indent=1, default=float))
+
+    read_text, read_bits, read_neighbours, timing, read_probes = read_deck(where, codes, ladder, delay)
+    write_text, write_bits, change, stop, write_probes = write_deck(where, codes, ladder, figures["first_c16_ps"] * 1e-12)
+    with ThreadPoolExecutor(2) as pool:
+        jobs = [pool.submit(spice.run, read_text, where["folder"], "read"),
+                pool.submit(spice.run, write_text, where["folder"], "write")]
+        for job in jobs:
+            job.result()
+
+    read = measure_read(where, figures, codes, {"timing": timing, "bits": read_bits, "probes": read_probes})
+    write = measure_write(where, {"bits": write_bits, "change": change, "stop": stop, "probes": write_probes})
+    predicted = model.eye_read(figures, codes, read_bits, read_neighbours)
+
+    results = {key: value for key, value in {**read, **write}.items() if np.isscalar(value)}
+    results["energy_pj_per_bit"] = read["read_pj_per_bit"] + write["write_pj_per_bit"]
+    results["model_eye_height_mv"] = predicted["height_mv"]
+    results["model_eye_width_ui"] = predicted["width_ui"]
+    results["model_eye_height_error_pct"] = 100 * abs(predicted["height_mv"] - read["eye_height_mv"]) / read["eye_height_mv"]
+    results["model_eye_width_error_pct"] = 100 * abs(predicted["width_ui"] - read["eye_width_ui"]) / read["eye_width_ui"]
+    results.update({key: value for key, value in codes.items() if np.isscalar(value)})
+    results["preamp_f3db_ghz"] = figures["preamp_f3db_ghz"]
+
+    plot_eye(where["folder"] / "eye_read.png", read["t"], read["differential"], read["eye"]["t_bits"],
+             f"read eye at the data sampler input, {where['name']}, transistors")
+    plot_eye(where["folder"] / "eye_write.png", write["t"], write["dram"], write["eye"]["t_bits"],
+             f"write eye at the DRAM pad, {where['name']}, transistors", write["level"])
+
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    results["cpu_s"] = usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def build_ladder(where):
+    from kayem import channel
+    return channel.write_ladder(where["folder"] / "ladder.sp")
+
+
+def channel_delay():
+    """The victim's flight time, length times sqrt(LC), to edge-align the forwarded strobe."""
+    from kayem import channel
+    trace = channel.load()
+    return trace.length * np.sqrt(trace.inductance * trace.capacitance)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,80 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(?:$|\s)")
+FAILURE = re.compile(r"(^|\s)(error|fatal|aborted|simulation interrupted|timestep too small)", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def figures(text):
+    """Every 'name = number' line of a log, the last value of each name."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def require(found, names, source):
+    missing = [name for name in names if name not in found or not np.isfinite(found[name])]
+    if missing:
+        raise SimulationError(f"{source}: no value for {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def deck_body(path):
+    """A bench deck without its title line, to follow our own includes."""
+    lines = Path(path).read_text().splitlines()
+    if not lines:
+        raise SimulationError(f"{path} is empty")
+    return "\n".join(lines[1:]) + "\n"
+
+
+def with_corner(title, body, header, netlist):
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def run(deck, folder, name):
+    """Run one deck in batch mode and return its log; any error in the log fails the run."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+    with open(log_path, "w") as log:
+        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT, env=os.environ.copy())
+    text = log_path.read_text(errors="replace")
+    bad = [line for line in text.splitlines() if FAILURE.search(line) and "warning" not in line.lower()]
+    if done.returncode != 0 or bad:
+        reason = bad[0].strip() if bad else f"exit code {done.returncode}"
+        raise SimulationError(f"{name}: {reason} (see {log_path})")
+    return text
+
+
+def read_table(path, names):
+    """A wrdata file written with wr_singlescale and wr_vecnames: time first, then names."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    with open(path) as handle:
+        header = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    if header[1:] != names and [h.lower() for h in header[1:]] != [n.lower() for n in names]:
+        raise SimulationError(f"{path}: columns {header} are not time and {names}")
+    if data.shape[0] < 2 or data.shape[1] != len(names) + 1 or not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: table is empty or garbled")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise SimulationError(f"{path}: time is not monotonic")
+    return time, {name: data[:, k + 1] for k, name in enumerate(names)}

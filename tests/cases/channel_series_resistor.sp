@@ -1,0 +1,3 @@
+.subckt channel dram_l dram_v dram_r ctrl_l ctrl_v ctrl_r
+Rthru dram_v ctrl_v 25
+.ends channel

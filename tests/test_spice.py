@@ -1,0 +1,65 @@
+import numpy as np
+import pytest
+
+from kayem import spice
+from kayem.stimulus import UI, code_bits, nrz_pwl, pwl_text, steps_pwl
+
+CASES = spice.ROOT / "tests" / "cases"
+
+
+# FIGURES FROM A LOG
+def test_figures_reads_names_and_numbers():
+    text = "gain = 1.25\nnoise\nlsb_mv = -3.5e-1 extra\nnot a = figure\ngain = 2\n"
+    found = spice.figures(text)
+    assert found == {"gain": 2.0, "lsb_mv": -0.35}
+
+
+def test_require_fails_on_a_missing_or_nan_figure():
+    with pytest.raises(spice.SimulationError):
+        spice.require({"a": 1.0}, ["a", "b"], "bench")
+    with pytest.raises(spice.SimulationError):
+        spice.require({"a": float("nan")}, ["a"], "bench")
+
+
+# WAVEFORM TABLES
+def test_read_table_returns_columns_by_name():
+    time, waves = spice.read_table(CASES / "spice_table.txt", ["v(a)", "i(vdd)"])
+    assert np.allclose(time, [0, 1e-12, 2e-12])
+    assert np.allclose(waves["v(a)"], [0.0, 0.35, 0.7])
+    assert np.allclose(waves["i(vdd)"], [-1e-3, -2e-3, -3e-3])
+
+
+@pytest.mark.parametrize("name", ["spice_table_garbled.txt", "spice_table_missing.txt"])
+def test_read_table_refuses_a_garbled_or_missing_file(name):
+    with pytest.raises((spice.SimulationError, ValueError)):
+        spice.read_table(CASES / name, ["v(a)", "i(vdd)"])
+
+
+def test_read_table_refuses_other_columns():
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(CASES / "spice_table.txt", ["v(b)", "i(vdd)"])
+
+
+# BENCH SOURCES
+def test_nrz_edges_are_centred_on_bit_boundaries():
+    points = nrz_pwl([0, 1, 1, 0], 0.0, 0.7, edge=20e-12)
+    assert points[1] == pytest.approx((UI - 10e-12, 0.0))
+    assert points[2] == pytest.approx((UI + 10e-12, 0.7))
+    assert points[3] == pytest.approx((3 * UI - 10e-12, 0.7))
+    assert points[4] == pytest.approx((3 * UI + 10e-12, 0.0))
+
+
+def test_nrz_refuses_non_binary_bits():
+    with pytest.raises(ValueError):
+        nrz_pwl([0, 2, 1], 0.0, 0.7)
+    with pytest.raises(ValueError):
+        nrz_pwl([], 0.0, 0.7)
+
+
+def test_steps_and_code_bits():
+    assert steps_pwl([0.0, 0.7], [1e-9]) == [(0.0, 0.0), (1e-9, 0.0), (1e-9 + 20e-12, 0.7)]
+    assert code_bits(5, 5) == [1, 0, 1, 0, 0]
+    with pytest.raises(ValueError):
+        code_bits(32, 5)
+    with pytest.raises(ValueError):
+        pwl_text([(0.0, 0.0), (0.0, 0.7)])
