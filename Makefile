@@ -3,7 +3,7 @@ CORNER ?= tt
 SIM = signoff sim signoff/kayem.toml
 RUNS = build/signoff
 
-.PHONY: build lane check test deserialiser deserialiser-turn channel-plot clean
+.PHONY: build lane lane-behavioural check test deserialiser deserialiser-turn channel-plot clean
 
 build: build/channel/ladder.sp
 
@@ -15,6 +15,11 @@ lane: build
 	$(SIM) lane --corner $(CORNER) | tee build/lane-$(CORNER).log
 	cp $(RUNS)/kayem.sim.lane/spec/lane/$(CORNER)/eye_read.png doc/eye_read_$(CORNER).png
 	cp $(RUNS)/kayem.sim.lane/spec/lane/$(CORNER)/eye_write.png doc/eye_write_$(CORNER).png
+
+# the same lane on the behavioural cells of circuits/behavioural, with ideal block figures
+lane-behavioural: build
+	KAYEM_BEHAVIOURAL=1 $(SIM) -D view=circuits/behavioural --out build/behavioural lane --corner tt \
+		| tee build/lane-behavioural.log
 
 check: build test deserialiser
 

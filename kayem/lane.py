@@ -100,6 +100,28 @@ def characterise(where):
     return figures
 
 
+def nominal(where):
+    """Ideal block figures for the behavioural cells, which have nothing to characterise
+    but the clock path's timing."""
+    log = spice.run(clock_path_deck(where, channel_delay()), where["folder"], "clock_path")
+    first_p0, first_c16 = (1e12 * value for value in
+                           spice.require(spice.figures(log), ["first_p0", "first_c16"], "clock_path"))
+    vdd = where["vdd"]
+    return {
+        "vdd": vdd, "pad_f": 200e-15, "tr_ps": 15.0, "tf_ps": 15.0,
+        "r_pu_ohm": [1600 / max(code, 0.01) for code in range(64)],
+        "r_pd_ohm": [1600 / max(code, 0.01) for code in range(64)],
+        "preamp_gain_vv": 1.0, "preamp_pole1_ghz": 12.0, "preamp_pole2_ghz": 30.0,
+        "preamp_offset_mv": 0.0, "preamp_f3db_ghz": 10.6, "preamp_out_cm_mv": 500.0,
+        "vref_mv": [1e3 * vdd * (0.450 + 0.005 * code) / 0.7 for code in range(32)],
+        "thr_mv": [10.0 * (code - 16) for code in range(32)],
+        "sa_offset_mv": 0.0, "sa_aperture_ps": 2.0, "sa_sample_delay_ps": 0.0, "sa_clk_to_q_ps": 2.0,
+        "phase_ps": [CYCLE * 1e12 * code / 128 for code in range(128)],
+        "clock_delay_ps": first_p0 - (channel_delay() + STROBE_EDGE / 2) * 1e12,
+        "first_c16_ps": first_c16,
+    }
+
+
 def unwrap_turn(phase):
     """The interpolator delays as one rising line over the turn, so that code 127 sits
     just under a 3.2 GHz period above code 0."""
@@ -361,14 +383,14 @@ def crossings(t, v, level, rising=True):
 
 
 def words_at(t, waves, vdd):
-    """Deserialiser words, read at each falling edge of rclk, when they are stable."""
-    edges = crossings(t, waves["v(rclk)"], vdd / 2, rising=False)
+    """Deserialiser words as the read FIFO writes them, just before each rising edge of rclk."""
+    edges = crossings(t, waves["v(rclk)"], vdd / 2)
     names = [f"v(r{k})" for k in range(8)] + ["v(rm0)", "v(rm1)"]
-    table = np.array([np.interp(edges, t, waves[name]) > vdd / 2 for name in names], dtype=int).T
+    table = np.array([np.interp(edges - 5e-12, t, waves[name]) > vdd / 2 for name in names], dtype=int).T
     return edges, table
 
 
-def measure_read(where, figures, codes, run):
+def measure_read(where, figures, codes, run, energy=True):
     vdd = where["vdd"]
     timing = run["timing"]
     t, waves = spice.read_table(where["folder"] / "read.txt", run["probes"])
@@ -395,8 +417,12 @@ def measure_read(where, figures, codes, run):
     margin = measure.sampling_margin(t[window], differential[window], UI, eye["t_bits"], run["bits"],
                                      samples, 0.0)
 
-    energy = measure.energy_per_bit(t, -waves["i(vslice)"], vdd, timing["energy_start"],
-                                    timing["energy_stop"], PART_THREE)
+    # behavioural cells draw nothing from the supply, so they have no energy to report
+    if energy:
+        energy = measure.energy_per_bit(t, -waves["i(vslice)"], vdd, timing["energy_start"],
+                                        timing["energy_stop"], PART_THREE)
+    else:
+        energy = float("nan")
     return {
         "read_errors": errors, "read_bits": compared, "read_lag": lag,
         "monitor_count_difference": difference, "monitor_top_disagreements": top_disagreements,
@@ -417,7 +443,7 @@ def best_eye(t, v, bits, threshold=0.0):
     return best
 
 
-def measure_write(where, run):
+def measure_write(where, run, energy=True):
     vdd = where["vdd"]
     t, waves = spice.read_table(where["folder"] / "write.txt", run["probes"])
     start = run["change"] + SETTLE
@@ -430,12 +456,15 @@ def measure_write(where, run):
     decided = (np.interp(times, t, waves["v(dram_v)"]) > level).astype(int)
     errors, compared, lag = measure.compare(decided, run["bits"][:PERIOD])
     span = 2 * PERIOD * UI
-    energy = measure.energy_per_bit(t, -waves["i(vslice)"], vdd, start, start + span, 2 * PERIOD)
+    if energy:
+        energy = measure.energy_per_bit(t, -waves["i(vslice)"], vdd, start, start + span, 2 * PERIOD)
+    else:
+        energy = float("nan")
     return {
         "write_errors": errors, "write_bits": compared, "write_lag": lag,
         "write_eye_height_mv": eye["height"], "write_eye_width_ui": eye["width"],
         "write_pj_per_bit": energy, "eye": eye,
-        "t": t[window], "dram": waves["v(dram_v)"][window] * 1e3, "level": level * 1e3,
+        "t": t[window], "dram": waves["v(dram_v)"][window] * 1e3, "level": [level * 1e3],
     }
 
 
@@ -462,7 +491,8 @@ def plot_eye(path, t, v, t_bits, title, level=0.0):
 def main():
     where = corner()
     where["folder"].mkdir(parents=True, exist_ok=True)
-    figures = characterise(where)
+    behavioural = bool(os.environ.get("KAYEM_BEHAVIOURAL"))
+    figures = nominal(where) if behavioural else characterise(where)
     ladder = build_ladder(where)
     delay = channel_delay()
     figures["strobe_offset_ps"] = (delay + STROBE_EDGE / 2) * 1e12
@@ -483,8 +513,10 @@ def main():
         for job in jobs:
             job.result()
 
-    read = measure_read(where, figures, codes, {"timing": timing, "bits": read_bits, "probes": read_probes})
-    write = measure_write(where, {"bits": write_bits, "change": change, "stop": stop, "probes": write_probes})
+    read = measure_read(where, figures, codes, {"timing": timing, "bits": read_bits, "probes": read_probes},
+                        energy=not behavioural)
+    write = measure_write(where, {"bits": write_bits, "change": change, "stop": stop, "probes": write_probes},
+                          energy=not behavioural)
     predicted = model.eye_read(figures, codes, read_bits, read_neighbours)
 
     results = {key: value for key, value in {**read, **write}.items() if np.isscalar(value)}
@@ -496,10 +528,11 @@ def main():
     results.update({key: value for key, value in codes.items() if np.isscalar(value)})
     results["preamp_f3db_ghz"] = figures["preamp_f3db_ghz"]
 
+    view = "behavioural cells" if behavioural else "transistors"
     plot_eye(where["folder"] / "eye_read.png", read["t"], read["differential"], read["eye"]["t_bits"],
-             f"read eye at the data sampler input, {where['name']}, transistors")
+             f"read eye at the data sampler input, {where['name']}, {view}")
     plot_eye(where["folder"] / "eye_write.png", write["t"], write["dram"], write["eye"]["t_bits"],
-             f"write eye at the DRAM pad, {where['name']}, transistors", write["level"])
+             f"write eye at the DRAM pad, {where['name']}, {view}", write["level"][0])
 
     usage = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -1,0 +1,161 @@
+import argparse
+import os
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from kayem import lane, measure, spice
+from kayem.stimulus import UI, nrz_pwl, pwl_text
+
+STOP = 5.0e-9
+FIRST_WORD = 2.5e-9
+STEP_PS = lane.CYCLE * 1e12 / 128
+
+# flip_flop instances of the deserialiser: data net, clock net
+RETIMING = {
+    "retime0": ("s0", "p270"), "retime1": ("s1", "p270"), "retime2": ("s2", "p0"),
+    "retime3": ("s3", "p90"), "retimem": ("sm", "p180"), "alignm": ("xdes.um", "p0"),
+}
+for k in range(4):
+    RETIMING[f"first{k}"] = (f"xdes.u{k}", "rclk")
+    RETIMING[f"second{k}"] = (f"xdes.u{k}", "xdes.rclkb")
+RETIMING["firstm"] = ("xdes.ua", "rclk")
+RETIMING["secondm"] = ("xdes.ua", "xdes.rclkb")
+
+
+def deck(where, code, first_p0):
+    """The read path at one data code, with its input timed so that sampler 0 sits
+    mid-bit, so that any error is the deserialiser's own."""
+    vdd = where["vdd"]
+    sample = first_p0 + code * STEP_PS * 1e-12
+    bits = measure.prbs7(int(STOP / UI) + 4)
+    points = nrz_pwl(bits, 0.0, vdd, edge=20e-12, start=(sample - UI / 2) % UI)
+    nets = sorted({net for pair in RETIMING.values() for net in pair} | {"rclk"})
+    probes = [f"v(xrp.{net})" if net != "rclk" else "v(rclk)" for net in nets]
+    probes += [f"v(r{k})" for k in range(8)] + ["v(rm0)", "v(rm1)"]
+    body = f"""
+.include circuits/parent/strobe_receiver.sp
+.include circuits/parent/interpolator.sp
+.include circuits/parent/deserialiser.sp
+.include circuits/parent/receiver.sp
+.include circuits/parent/read_path.sp
+.include circuits/parent/driver.sp
+
+{lane.supply_and_reset()}
+{lane.strobe_sources()}
+Xstrobe dqs_p dqs_n vdd rstb i q ib qb vdd 0 strobe_receiver
+
+* data at the pad from a 50 ohm POD source, terminated by the driver's pull-up
+Vdata data_src 0 {pwl_text(points)}
+Rdata data_src pad 50
+Xpad pad vdd 0 pad
+Rhold vdd data_high 1k
+Xdriver data_high vdd 0 0 0 0 vdd 0 0 0 0 0 0 pad vdd 0 driver
+
+Vcal cal 0 0
+{lane.code_sources("vc", "vc", 15, 5)}
+{lane.code_sources("tc", "tc", 16, 5)}
+{lane.code_sources("dc", "dc", code, 7)}
+{lane.code_sources("mc", "mc", code, 7)}
+Xrp pad cal vdd vdd vc0 vc1 vc2 vc3 vc4 tc0 tc1 tc2 tc3 tc4
++ dc0 dc1 dc2 dc3 dc4 dc5 dc6 mc0 mc1 mc2 mc3 mc4 mc5 mc6 i q ib qb rstb
++ r0 r1 r2 r3 r4 r5 r6 r7 rm0 rm1 rclk vdd 0 read_path
+{lane.fifo_loads()}
+
+.tran 1p {STOP:.4e}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata code{code}.txt {' '.join(probes)}
+.endc
+.end
+"""
+    return spice.with_corner(f"deserialiser at data code {code}", body, where["header"], where["netlist"]), bits, probes
+
+
+def margins(t, waves, vdd, after):
+    """Smallest setup and hold windows of every deserialiser register after a time."""
+    worst = {}
+    for name, (data, clock) in RETIMING.items():
+        data_wave = waves[f"v(xrp.{data})"]
+        clock_wave = waves["v(rclk)"] if clock == "rclk" else waves[f"v(xrp.{clock})"]
+        changes = np.sort(np.concatenate([lane.crossings(t, data_wave, vdd / 2, rising)
+                                          for rising in (True, False)]))
+        edges = lane.crossings(t, clock_wave, vdd / 2)
+        edges = edges[edges > after]
+        if edges.size == 0:
+            raise spice.SimulationError(f"{clock} never rises after {after:.3g} s")
+        setup = hold = np.inf
+        for edge in edges:
+            before = changes[changes < edge]
+            later = changes[changes > edge]
+            if before.size:
+                setup = min(setup, edge - before[-1])
+            if later.size:
+                hold = min(hold, later[0] - edge)
+        worst[name] = min(setup, hold)
+    return worst
+
+
+def run_code(where, code, first_p0):
+    text, bits, probes = deck(where, code, first_p0)
+    spice.run(text, where["folder"], f"code{code}")
+    t, waves = spice.read_table(where["folder"] / f"code{code}.txt", probes)
+    edges = lane.crossings(t, waves["v(rclk)"], where["vdd"] / 2)
+    edges = edges[edges > FIRST_WORD]
+    sampled = [np.interp(edges - 5e-12, t, waves[f"v(r{k})"]) > where["vdd"] / 2 for k in range(8)]
+    received = np.array(sampled, dtype=int).T.reshape(-1)
+    errors, compared, _ = measure.compare(received, bits[:lane.PERIOD])
+    found = margins(t, waves, where["vdd"], FIRST_WORD - 0.5e-9)
+    return code, errors, compared, found
+
+
+def main():
+    where = lane.corner()
+    where["folder"].mkdir(parents=True, exist_ok=True)
+    every = os.environ.get("KAYEM_CODES") == "all"
+    codes = list(range(128)) if every else list(range(0, 128, 8))
+    log = spice.run(lane.clock_path_deck(where, 0.0), where["folder"], "clock_path")
+    first_p0 = spice.require(spice.figures(log), ["first_p0"], "clock_path")[0]
+    with ThreadPoolExecutor(os.cpu_count()) as pool:
+        results = list(pool.map(lambda code: run_code(where, code, first_p0), codes))
+
+    worst_margin = np.inf
+    errors_total = bits_total = 0
+    for code, errors, compared, found in results:
+        name = min(found, key=found.get)
+        print(f"code {code:3d}: errors {errors} of {compared}, worst window {found[name] * 1e12:.1f} ps at {name}")
+        worst_margin = min(worst_margin, found[name])
+        errors_total += errors
+        bits_total += compared
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"des_turn_codes = {len(codes)}")
+    print(f"des_turn_errors = {errors_total}")
+    print(f"des_turn_bits = {bits_total}")
+    print(f"des_turn_margin_ps = {worst_margin * 1e12:.4g}")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime:.4g}")
+    return 0
+
+
+def judge(path):
+    """make check fails unless every code ran, with no error and an open window."""
+    found = spice.figures(Path(path).read_text())
+    codes, errors, bits, margin = spice.require(
+        found, ["des_turn_codes", "des_turn_errors", "des_turn_bits", "des_turn_margin_ps"], str(path))
+    if codes < 16 or bits < 16 * codes or errors != 0 or not margin > 0:
+        print(f"deserialiser: {errors:g} errors in {bits:g} bits over {codes:g} codes, worst window {margin:g} ps")
+        return 1
+    print(f"deserialiser: no errors in {bits:g} bits over {codes:g} codes, worst window {margin:g} ps")
+    return 0
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--judge")
+    arguments = parser.parse_args()
+    sys.exit(judge(arguments.judge) if arguments.judge else main())
