@@ -1,0 +1,41 @@
+.subckt driver_leg data en_pu en_pd pad vdd vss units=1
+
+* DATA INPUT
+Ninputp datab data vdd vdd pmos_lvt l=20n nfin=1 $ minimum: six legs load the serialiser
+Ninputn datab data vss vss nmos_lvt l=20n nfin=1
+
+* PULL-UP GATING
+Nbufferp datad datab vdd vdd pmos_lvt l=20n nfin={max(1, nint(units/8))}
+Nbuffern datad datab vss vss nmos_lvt l=20n nfin={max(1, nint(units/8))}
+Ngateupp gateup datad vdd vdd pmos_lvt l=20n nfin={max(1, nint(units*3/4))}
+Ngateupholdp gateup en_pu vdd vdd pmos_lvt l=20n nfin=1 $ static hold only
+Ngateupn gateup datad stackup vss nmos_lvt l=20n nfin={max(1, nint(units/2))}
+Ngateupenn stackup en_pu vss vss nmos_lvt l=20n nfin={max(1, nint(units/2))}
+
+* PULL-DOWN GATING
+Ngatedownp gatedownb datab vdd vdd pmos_lvt l=20n nfin={max(1, nint(units/8))}
+Ngatedownholdp gatedownb en_pd vdd vdd pmos_lvt l=20n nfin=1 $ static hold only
+Ngatedownn gatedownb datab stackdown vss nmos_lvt l=20n nfin={max(1, nint(units*3/16))} $ sets the fall delay equal to the rise
+Ngatedownenn stackdown en_pd vss vss nmos_lvt l=20n nfin={max(1, nint(units*3/16))}
+Ndrivedownp gatedown gatedownb vdd vdd pmos_lvt l=20n nfin={max(1, nint(units*3/4))}
+Ndrivedownn gatedown gatedownb vss vss nmos_lvt l=20n nfin={max(1, nint(units/2))}
+
+* OUTPUT
+Npullup up gateup vdd vdd pmos_lvt l=20n nfin={14*units} $ about 580 ohm a unit, the unit moves 4% from 0.35 to 0.70 V
+Rup up pad {1020/units*rfactor}
+Npulldown down gatedown vss vss nmos_lvt l=20n nfin={10*units} $ about 610 ohm a unit, the unit rises 18% at a 0.70 V pad
+Rdown down pad {990/units*rfactor}
+
+* WIRE LOADS
+Cw_datab datab vss {cwire*cfactor}
+Cw_datad datad vss {cwire*cfactor}
+Cw_gateup gateup vss {cwire*cfactor}
+Cw_stackup stackup vss {cwire*cfactor}
+Cw_gatedownb gatedownb vss {cwire*cfactor}
+Cw_stackdown stackdown vss {cwire*cfactor}
+Cw_gatedown gatedown vss {cwire*cfactor}
+Cw_up up vss {cwire*cfactor}
+Cw_down down vss {cwire*cfactor}
+Cw_pad pad vss {cwire*cfactor}
+
+.ends driver_leg
