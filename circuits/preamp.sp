@@ -1,0 +1,45 @@
+.subckt preamp in vref cal en nbias outp outn vdd vss
+
+* INPUT SELECT
+Npadn gate calb in vss nmos_lvt l=20n nfin=6 $ 6 fins: pad path pole well above 50 GHz
+Npadp gate cal in vdd pmos_lvt l=20n nfin=6
+Ncaln gate cal vref vss nmos_lvt l=20n nfin=2
+Ncalp gate calb vref vdd pmos_lvt l=20n nfin=2
+Ncalinvp calb cal vdd vdd pmos_lvt l=20n nfin=1
+Ncalinvn calb cal vss vss nmos_lvt l=20n nfin=1
+
+* DEGENERATED PAIR
+* Split tails keep the degeneration resistor free of dc drop. Their mismatch adds 2.2 mV sigma, so the resistive share of the gain is held to 40%.
+Ninput outn gate sourcen vss nmos_lvt l=20n nfin=40 $ 40 fins: pair offset sigma 3.4 mV
+Nreference outp vref sourcep vss nmos_lvt l=20n nfin=40
+Rdegen sourcen sourcep {573*rfactor}
+Ntailn sourcen tailgate vss vss nmos_lvt l=20n nfin=30 $ 15x nbias: 150 uA
+Ntailp sourcep tailgate vss vss nmos_lvt l=20n nfin=30
+
+* LOADS
+* Each output sees 740 ohm from a 0.614 V divider, which sets the common mode near 0.515 V without an output sink.
+Rupn vdd outn {841*rfactor}
+Rupp vdd outp {841*rfactor}
+Rdownn outn foot {6.0e3*rfactor}
+Rdownp outp foot {6.0e3*rfactor}
+Nfoot foot en vss vss nmos_lvt l=20n nfin=20 $ carries common-mode current only
+
+* ENABLE
+* The tail gate is switched instead of the tail source, to keep the tail's headroom.
+Npass tailgate en nbias vss nmos_lvt l=20n nfin=2
+Noff tailgate enb vss vss nmos_lvt l=20n nfin=1
+Neninvp enb en vdd vdd pmos_lvt l=20n nfin=1
+Neninvn enb en vss vss nmos_lvt l=20n nfin=1
+
+* WIRE LOADS
+Cw_gate gate vss {cwire*cfactor}
+Cw_calb calb vss {cwire*cfactor}
+Cw_enb enb vss {cwire*cfactor}
+Cw_tailgate tailgate vss {cwire*cfactor}
+Cw_sourcen sourcen vss {cwire*cfactor}
+Cw_sourcep sourcep vss {cwire*cfactor}
+Cw_foot foot vss {cwire*cfactor}
+Cw_outn outn vss {cwire*cfactor}
+Cw_outp outp vss {cwire*cfactor}
+
+.ends
