@@ -1,0 +1,208 @@
+phase interpolator code sweep testbench
+
+* The lane splits the sweep into quarter runs by overriding these two. code_count
+* must be 2 or more, because ngspice treats a one-element vector as a scalar.
+.param code_first = 0
+.param code_count = 128
+
+.include circuits/parent/strobe_receiver.sp
+.include circuits/parent/interpolator.sp
+
+* TIMING
+* The code advances once per clock period plus one step, so each new code lands
+* change_after past the p0 edge of the code before it. The first short run
+* measures i_edge and p0_delay at code_first, and the sweep is then placed on them.
+.param period = 312.5p
+.param step = {period/128}
+.param code_period = {period + step}
+.param i_edge = 3n
+.param p0_delay = 200p
+.param change_after = 95p
+.param sweep_start = {i_edge - period + (code_first - 1)*step + p0_delay + change_after}
+.csparam code_first = {code_first}
+.csparam code_count = {code_count}
+.csparam period = {period}
+.csparam step = {step}
+.csparam change_after = {change_after}
+
+* SUPPLIES
+Vvss vss 0 0
+Vdd vdd 0 {vdd}
+Vstrobe vdd_strobe 0 {vdd}
+Vload vdd_load 0 {vdd}
+
+* STROBE AND QUADRATURE CLOCKS
+Vdqsp dqsp_source 0 pulse(0.2 0.5 20p 20p 20p {period/4 - 20p} {period/2})
+Vdqsn dqsn_source 0 pulse(0.5 0.2 20p 20p 20p {period/4 - 20p} {period/2})
+Rdqsp dqsp_source dqsp 50
+Rdqsn dqsn_source dqsn 50
+Vrstb rstb_source 0 pwl(0 0 500p 0 520p {vdd})
+Rrstb rstb_source rstb 1k
+Xstrobe dqsp dqsn en rstb i q ib qb vdd_strobe vss strobe_receiver
+
+* CODE COUNTER
+* Bit k starts at its value in code_first and first toggles when the low k bits of
+* the code roll over.
+.param bit0 = {floor(code_first/1) - 2*floor(code_first/2)}
+.param bit1 = {floor(code_first/2) - 2*floor(code_first/4)}
+.param bit2 = {floor(code_first/4) - 2*floor(code_first/8)}
+.param bit3 = {floor(code_first/8) - 2*floor(code_first/16)}
+.param bit4 = {floor(code_first/16) - 2*floor(code_first/32)}
+.param bit5 = {floor(code_first/32) - 2*floor(code_first/64)}
+.param bit6 = {floor(code_first/64) - 2*floor(code_first/128)}
+.param toggle0 = {sweep_start - 10p + (1 - (code_first - 1*floor(code_first/1)))*code_period}
+.param toggle1 = {sweep_start - 10p + (2 - (code_first - 2*floor(code_first/2)))*code_period}
+.param toggle2 = {sweep_start - 10p + (4 - (code_first - 4*floor(code_first/4)))*code_period}
+.param toggle3 = {sweep_start - 10p + (8 - (code_first - 8*floor(code_first/8)))*code_period}
+.param toggle4 = {sweep_start - 10p + (16 - (code_first - 16*floor(code_first/16)))*code_period}
+.param toggle5 = {sweep_start - 10p + (32 - (code_first - 32*floor(code_first/32)))*code_period}
+.param toggle6 = {sweep_start - 10p + (64 - (code_first - 64*floor(code_first/64)))*code_period}
+Vcode0 code0_source 0 pulse({vdd*bit0} {vdd*(1 - bit0)} {toggle0} 20p 20p {1*code_period - 20p} {2*code_period})
+Vcode1 code1_source 0 pulse({vdd*bit1} {vdd*(1 - bit1)} {toggle1} 20p 20p {2*code_period - 20p} {4*code_period})
+Vcode2 code2_source 0 pulse({vdd*bit2} {vdd*(1 - bit2)} {toggle2} 20p 20p {4*code_period - 20p} {8*code_period})
+Vcode3 code3_source 0 pulse({vdd*bit3} {vdd*(1 - bit3)} {toggle3} 20p 20p {8*code_period - 20p} {16*code_period})
+Vcode4 code4_source 0 pulse({vdd*bit4} {vdd*(1 - bit4)} {toggle4} 20p 20p {16*code_period - 20p} {32*code_period})
+Vcode5 code5_source 0 pulse({vdd*bit5} {vdd*(1 - bit5)} {toggle5} 20p 20p {32*code_period - 20p} {64*code_period})
+Vcode6 code6_source 0 pulse({vdd*bit6} {vdd*(1 - bit6)} {toggle6} 20p 20p {64*code_period - 20p} {128*code_period})
+Rcode0 code0_source code0 1k
+Rcode1 code1_source code1 1k
+Rcode2 code2_source code2 1k
+Rcode3 code3_source code3 1k
+Rcode4 code4_source code4 1k
+Rcode5 code5_source code5 1k
+Rcode6 code6_source code6 1k
+Ven en_source 0 {vdd}
+Ren en_source en 1k
+
+* INTERPOLATOR
+Xpi i q ib qb code0 code1 code2 code3 code4 code5 code6 en p0 p90 p180 p270 vdd vss interpolator
+
+* PHASE LOADS
+* One StrongARM clock input (8+8 fins) and two flip_flop clock inputs (2+2 fins each).
+.subckt phase_load phase vdd vss
+Nsamplerp samplerd phase vdd vdd pmos_lvt l=20n nfin=8
+Nsamplern samplerd phase vss vss nmos_lvt l=20n nfin=8
+Nflop1p flop1d phase vdd vdd pmos_lvt l=20n nfin=2
+Nflop1n flop1d phase vss vss nmos_lvt l=20n nfin=2
+Nflop2p flop2d phase vdd vdd pmos_lvt l=20n nfin=2
+Nflop2n flop2d phase vss vss nmos_lvt l=20n nfin=2
+Cw_samplerd samplerd vss {cwire*cfactor}
+Cw_flop1d flop1d vss {cwire*cfactor}
+Cw_flop2d flop2d vss {cwire*cfactor}
+.ends phase_load
+Xload0 p0 vdd_load vss phase_load
+Xload90 p90 vdd_load vss phase_load
+Xload180 p180 vdd_load vss phase_load
+Xload270 p270 vdd_load vss phase_load
+Cw_p0 p0 vss {3*cwire*cfactor} $ three clock pins spread over the slice
+Cw_p90 p90 vss {3*cwire*cfactor}
+Cw_p180 p180 vss {3*cwire*cfactor}
+Cw_p270 p270 vss {3*cwire*cfactor}
+
+* MONITOR INTERPOLATOR INPUTS
+* The strobe divider also feeds the monitor interpolator. Its quadrant_mux pair is
+* the whole load that the divider sees there, because the mux outputs are buffered.
+Xmonitornear ib qb i q vss vss vdd monitor0 monitor1 vdd_load vss quadrant_mux
+Xmonitorfar i q ib qb vss vss vdd monitor2 monitor3 vdd_load vss quadrant_mux
+Cw_monitor0 monitor0 vss {cwire*cfactor}
+Cw_monitor1 monitor1 vss {cwire*cfactor}
+Cw_monitor2 monitor2 vss {cwire*cfactor}
+Cw_monitor3 monitor3 vss {cwire*cfactor}
+
+.control
+* DELAY AT THE FIRST CODE
+* Values carried past the next tran are kept as variables, because vectors stay
+* behind in the plot of the run that made them.
+tran 1p 2.2n
+let half = v(vdd)[0]/2
+meas tran i_edge when v(i)=$&half rise=1 td=1.2n
+let search_p0 = i_edge + code_first*step
+meas tran edge_p0 when v(p0)=$&half rise=1 td=$&search_p0
+let p0_delay = edge_p0 - search_p0
+set i_edge = $&i_edge
+set p0_delay = $&p0_delay
+alterparam i_edge = $&i_edge
+alterparam p0_delay = $&p0_delay
+reset
+
+* SWEEP
+let sweep_start = i_edge - period + (code_first - 1)*step + p0_delay + change_after
+let sweep_stop = sweep_start + code_count*(period + step) + 100e-12
+set sweep_start = $&sweep_start
+set sweep_stop = $&sweep_stop
+tran 1p $sweep_stop
+let first = code_first
+let count = code_count
+let i_edge = $i_edge
+let p0_delay = $p0_delay
+let half = v(vdd)[0]/2
+
+* EDGES PER CODE
+* Each edge is set to -1 before its measure, so a failed measure shows as a
+* negative delay instead of keeping the last code's value.
+let phase = vector(count)
+let quadrature = vector(count)
+let failed = 0
+let n = 0
+while n < count
+  let code = first + n
+  let search_i = i_edge + n*period - 40e-12
+  let edge_i = -1
+  meas tran edge_i when v(i)=$&half rise=1 td=$&search_i
+  let search_p0 = edge_i + code*step + p0_delay - period/2
+  let edge_p0 = -1
+  meas tran edge_p0 when v(p0)=$&half rise=1 td=$&search_p0
+  let search_p90 = edge_p0 - period/4
+  let edge_p90 = -1
+  meas tran edge_p90 when v(p90)=$&half rise=1 td=$&search_p90
+  if edge_i < 0 | edge_p0 < 0 | edge_p90 < 0
+    let failed = failed + 1
+  end
+  let phase[n] = edge_p0 - edge_i
+  let quadrature[n] = edge_p90 - edge_p0 - period/4
+  let phase_ps = phase[n]*1e12
+  echo "phase_ps_$&code = $&phase_ps"
+  let n = n + 1
+end
+
+* MONOTONICITY
+let steps = phase[1,count - 1] - phase[0,count - 2]
+let min_step = vecmin(steps)
+if count = 128
+  let wrap = phase[0] + period - phase[127]
+  if wrap < min_step
+    let min_step = wrap
+  end
+end
+if failed > 0
+  let min_step = -period
+end
+
+* INTEGRAL NONLINEARITY
+let ideal = (first + vector(count))*step
+let error = phase - ideal
+let error = error - mean(error)
+let inl = vecmax(abs(error))/step
+
+* QUADRATURE ERROR
+let worst = vecmax(quadrature)
+if abs(vecmin(quadrature)) > abs(worst)
+  let worst = vecmin(quadrature)
+end
+
+* POWER
+meas tran pi_current avg i(vdd) from=$sweep_start to=$sweep_stop
+
+* FIGURES
+let min_step_ps = min_step*1e12
+let inl_steps = inl
+let p90_error_ps = worst*1e12
+let pi_power_uw = -pi_current*v(vdd)[0]*1e6
+echo "min_step_ps = $&min_step_ps"
+echo "inl_steps = $&inl_steps"
+echo "p90_error_ps = $&p90_error_ps"
+echo "pi_power_uw = $&pi_power_uw"
+echo "failed_edges = $&failed"
+.endc
+
+.end

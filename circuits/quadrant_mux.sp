@@ -1,0 +1,58 @@
+.subckt quadrant_mux i q ib qb sel0 sel1 en a b vdd vss
+
+* SELECT COMPLEMENTS
+Nsel0p sel0b sel0 vdd vdd pmos_lvt l=20n nfin=1
+Nsel0n sel0b sel0 vss vss nmos_lvt l=20n nfin=1
+Nsel1p sel1b sel1 vdd vdd pmos_lvt l=20n nfin=1
+Nsel1n sel1b sel1 vss vss nmos_lvt l=20n nfin=1
+
+* PHASE OR COMPLEMENT, BY SEL1
+* The tree carries the complement of each output because the output NAND inverts.
+* pair1 feeds a only, pair2 feeds both outputs and pair3 feeds b only.
+Npair1in pair1 sel1b ib vss nmos_lvt l=20n nfin=2
+Npair1ip pair1 sel1 ib vdd pmos_lvt l=20n nfin=2
+Npair1cn pair1 sel1 i vss nmos_lvt l=20n nfin=2
+Npair1cp pair1 sel1b i vdd pmos_lvt l=20n nfin=2
+Npair2in pair2 sel1b qb vss nmos_lvt l=20n nfin=2
+Npair2ip pair2 sel1 qb vdd pmos_lvt l=20n nfin=2
+Npair2cn pair2 sel1 q vss nmos_lvt l=20n nfin=2
+Npair2cp pair2 sel1b q vdd pmos_lvt l=20n nfin=2
+Npair3in pair3 sel1b i vss nmos_lvt l=20n nfin=2
+Npair3ip pair3 sel1 i vdd pmos_lvt l=20n nfin=2
+Npair3cn pair3 sel1 ib vss nmos_lvt l=20n nfin=2
+Npair3cp pair3 sel1b ib vdd pmos_lvt l=20n nfin=2
+
+* ADJACENT PHASE, BY SEL0
+Npicka1n pickeda sel0b pair1 vss nmos_lvt l=20n nfin=2
+Npicka1p pickeda sel0 pair1 vdd pmos_lvt l=20n nfin=2
+Npicka2n pickeda sel0 pair2 vss nmos_lvt l=20n nfin=2
+Npicka2p pickeda sel0b pair2 vdd pmos_lvt l=20n nfin=2
+Npickb2n pickedb sel0b pair2 vss nmos_lvt l=20n nfin=2
+Npickb2p pickedb sel0 pair2 vdd pmos_lvt l=20n nfin=2
+Npickb3n pickedb sel0 pair3 vss nmos_lvt l=20n nfin=2
+Npickb3p pickedb sel0b pair3 vdd pmos_lvt l=20n nfin=2
+
+* OUTPUT NANDS, PARKED HIGH WHEN EN IS LOW
+* Sized so that a and b have slow edges into the mixer legs they drive.
+Nappick a pickeda vdd vdd pmos_lvt l=20n nfin=3
+Napen a en vdd vdd pmos_lvt l=20n nfin=3
+Nanpick a pickeda astack vss nmos_lvt l=20n nfin=4
+Nanen astack en vss vss nmos_lvt l=20n nfin=4
+Nbppick b pickedb vdd vdd pmos_lvt l=20n nfin=3
+Nbpen b en vdd vdd pmos_lvt l=20n nfin=3
+Nbnpick b pickedb bstack vss nmos_lvt l=20n nfin=4
+Nbnen bstack en vss vss nmos_lvt l=20n nfin=4
+
+* WIRE LOADS
+Cw_sel0b sel0b vss {cwire*cfactor}
+Cw_sel1b sel1b vss {cwire*cfactor}
+Cw_pair1 pair1 vss {cwire*cfactor}
+Cw_pair2 pair2 vss {cwire*cfactor}
+Cw_pair3 pair3 vss {cwire*cfactor}
+Cw_pickeda pickeda vss {cwire*cfactor}
+Cw_pickedb pickedb vss {cwire*cfactor}
+Cw_astack astack vss {cwire*cfactor}
+Cw_bstack bstack vss {cwire*cfactor}
+Cw_a a vss {cwire*cfactor}
+Cw_b b vss {cwire*cfactor}
+.ends quadrant_mux
