@@ -5,7 +5,7 @@
 Rthp vdd thp 1k
 Rthn vdd thn 1k
 Sm dec m vss clk bsw_lo
-Bdec dec vss v={v(inp)-v(inn)-(v(thn)-v(thp)) > 0 ? vdd : 0}
+Bdec dec vss v={v(inp)-v(inn)-(v(thp)-v(thn)) > 0 ? vdd : 0}
 Cm m vss 1f
 Bmb mb vss v=(vdd/2*(1+tanh(60*(v(m)-vdd/2))))
 Ss mb s clk vss bsw_hi
