@@ -15,10 +15,17 @@ lane: build
 	$(SIM) lane --corner $(CORNER) | tee build/lane-$(CORNER).log
 	cp $(RUNS)/kayem.sim.lane/spec/lane/$(CORNER)/eye_read.png doc/eye_read_$(CORNER).png
 	cp $(RUNS)/kayem.sim.lane/spec/lane/$(CORNER)/eye_write.png doc/eye_write_$(CORNER).png
+	cp $(RUNS)/kayem.sim.lane/spec/lane/$(CORNER)/training_map.png doc/training_map_$(CORNER).png
 
-# the same lane on the behavioural cells of circuits/behavioural, with ideal block figures
+# the same lane on the behavioural cells, with ideal block figures; TRANSISTORS names the
+# cells swapped back to transistors, to bring the lane up one block at a time
+CELLS = $(basename $(notdir $(wildcard circuits/behavioural/*.sp)))
+TRANSISTORS ?=
 lane-behavioural: build
-	KAYEM_BEHAVIOURAL=1 $(SIM) -D view=circuits/behavioural --out build/behavioural lane --corner tt \
+	rm -rf build/view && mkdir -p build/view
+	for cell in $(CELLS); do ln -s ../../circuits/behavioural/$$cell.sp build/view/$$cell.sp; done
+	for cell in $(TRANSISTORS); do ln -sf ../../circuits/$$cell.sp build/view/$$cell.sp; done
+	KAYEM_BEHAVIOURAL=1 $(SIM) -D view=build/view --out build/behavioural lane --corner tt \
 		| tee build/lane-behavioural.log
 
 check: build test deserialiser

@@ -220,11 +220,16 @@ def reverse(chain):
 
 
 def with_pads(chain, freq, pad_f):
+    """Shunt pads at both ends; pad_f is one capacitance or a (driving end, receiving end) pair."""
+    driving, receiving = pad_f if np.ndim(pad_f) else (pad_f, pad_f)
     count = chain.shape[-1] // 2
     unit = np.broadcast_to(np.eye(count), chain.shape[:-2] + (count, count))
-    pad = 2j * np.pi * np.asarray(freq)[:, None, None] * pad_f * unit
-    shunt = np.block([[unit, np.zeros_like(pad)], [pad, unit]])
-    return shunt @ chain @ shunt
+
+    def shunt(capacitance):
+        pad = 2j * np.pi * np.asarray(freq)[:, None, None] * capacitance * unit
+        return np.block([[unit, np.zeros_like(pad)], [pad, unit]])
+
+    return shunt(driving) @ chain @ shunt(receiving)
 
 
 def terminated(chain, source_ohm, load_ohm):
@@ -246,7 +251,8 @@ def transfer(freq_hz, source_ohm, load_ohm, pad_f, params=None, direction="read"
     """Victim response at the receiving end per volt of EMF at the driving end.
 
     Read drives from the DRAM end and write from the controller end. Every line
-    sees source_ohm and load_ohm, and pad_f sits at both ends of every line.
+    sees source_ohm and load_ohm, and pad_f sits at both ends of every line (or, as a
+    pair, the driving end's and the receiving end's).
     With fitted=True the RLGC is the ladder's own branch fit, which the
     transistor decks carry, and otherwise the sqrt(f) and tan(delta) laws.
     With lumped=True the line is the ladder's own pi sections.

@@ -37,12 +37,7 @@ def deck(where, code, first_p0):
     probes = [f"v(xrp.{net})" if net != "rclk" else "v(rclk)" for net in nets]
     probes += [f"v(r{k})" for k in range(8)] + ["v(rm0)", "v(rm1)"]
     body = f"""
-.include circuits/parent/strobe_receiver.sp
-.include circuits/parent/interpolator.sp
-.include circuits/parent/deserialiser.sp
-.include circuits/parent/receiver.sp
-.include circuits/parent/read_path.sp
-.include circuits/parent/driver.sp
+{lane.READ_PARENTS}
 
 {lane.supply_and_reset()}
 {lane.strobe_sources()}
@@ -65,14 +60,9 @@ Xrp pad cal vdd vdd vc0 vc1 vc2 vc3 vc4 tc0 tc1 tc2 tc3 tc4
 + r0 r1 r2 r3 r4 r5 r6 r7 rm0 rm1 rclk vdd 0 read_path
 {lane.fifo_loads()}
 
-.tran 1p {STOP:.4e}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata code{code}.txt {' '.join(probes)}
-.endc
-.end
+.ic v(xrp.xrx.vref)={0.525 * vdd / 0.7:.4f}
+.tran {lane.STEP} {STOP:.4e} uic
+{lane.save(f"code{code}.txt", probes)}
 """
     return spice.with_corner(f"deserialiser at data code {code}", body, where["header"], where["netlist"]), bits, probes
 
@@ -117,11 +107,16 @@ def run_code(where, code, first_p0):
 def main():
     where = lane.corner()
     where["folder"].mkdir(parents=True, exist_ok=True)
-    every = os.environ.get("KAYEM_CODES") == "all"
-    codes = list(range(128)) if every else list(range(0, 128, 8))
+    chosen = os.environ.get("KAYEM_CODES", "")
+    if chosen == "all":
+        codes = list(range(128))
+    elif chosen:
+        codes = [int(code) for code in chosen.split(",")]
+    else:
+        codes = list(range(0, 128, 8))
     log = spice.run(lane.clock_path_deck(where, 0.0), where["folder"], "clock_path")
     first_p0 = spice.require(spice.figures(log), ["first_p0"], "clock_path")[0]
-    with ThreadPoolExecutor(os.cpu_count()) as pool:
+    with ThreadPoolExecutor(int(os.environ.get("KAYEM_WORKERS", os.cpu_count()))) as pool:
         results = list(pool.map(lambda code: run_code(where, code, first_p0), codes))
 
     worst_margin = np.inf

@@ -15,7 +15,7 @@ ROOT = spice.ROOT
 PERIOD = 127
 CYCLE = 4 * UI                      # one 3.2 GHz period
 RESET_END = 0.3e-9
-SETTLE = 2.0e-9                     # bias, dividers and interpolators settled
+SETTLE = 3.5e-9                     # bias, Vref, termination and interpolators settled
 PART_ONE = PERIOD + 9               # monitor at the trained centre
 PART_TWO = PERIOD                   # monitor at the top threshold code
 PART_THREE_SETTLE = 7               # monitor powering down
@@ -27,6 +27,12 @@ SOURCE_OHM = 50.0
 DRAM_EDGE = 20e-12
 STROBE_EDGE = 20e-12
 WORKERS = 4
+# A 2 ps step moved deserialiser edges by under 0.3 ps against 1 ps and runs 1.5 times faster.
+# Every transistor deck starts from uic, with reset asserted, because the operating point of a
+# whole path fails at some codes; the Vref DAC's decoupling node is given its value, since it
+# would otherwise take several of its 3 ns time constants to charge.
+STEP = "2p"
+OFF_OHM = 1e6
 
 
 # CORNER AND FOLDERS
@@ -64,6 +70,7 @@ def characterise(where):
         "dac": bench_deck("dac", where),
         "driver": bench_deck("driver", where),
         "clock_path": clock_path_deck(where, channel_delay()),
+        "pad_load": pad_load_deck(where),
     }
     for quarter in range(4):
         jobs[f"pi{quarter}"] = bench_deck("pi", where, {
@@ -82,8 +89,11 @@ def characterise(where):
     for name in ("sa_offset_mv", "sa_aperture_ps", "sa_sample_delay_ps", "sa_clk_to_q_ps"):
         figures[name] = spice.require(found["sampler"], [name], "sampler")[0]
     figures["thr_mv"] = spice.require(found["dac"], [f"thr_mv_{n}" for n in range(32)], "dac")
-    figures["r_pu_ohm"] = spice.require(found["driver"], [f"r_pu_ohm_c{n}" for n in range(64)], "driver")
-    figures["r_pd_ohm"] = spice.require(found["driver"], [f"r_pd_ohm_c{n}" for n in range(64)], "driver")
+    # code 0 is a leg set that is off, whose figure is the other side's leakage and can come
+    # out negative, so it is held at OFF_OHM
+    for side in ("pu", "pd"):
+        table = spice.require(found["driver"], [f"r_{side}_ohm_c{n}" for n in range(64)], "driver")
+        figures[f"r_{side}_ohm"] = [value if 0 < value < OFF_OHM else OFF_OHM for value in table]
     figures["tr_ps"], figures["tf_ps"] = spice.require(found["driver"], ["tr_ps", "tf_ps"], "driver")
     phase = []
     for quarter in range(4):
@@ -95,7 +105,7 @@ def characterise(where):
     # p0 at code 0 against the strobe's first rising crossing
     figures["clock_delay_ps"] = first_p0 - (channel_delay() + STROBE_EDGE / 2) * 1e12
     figures["first_c16_ps"] = first_c16
-    figures["pad_f"] = spice.require(found["driver"], ["pad_cap_ff"], "driver")[0] * 1e-15
+    figures["pad_f"] = spice.require(found["pad_load"], ["pad_load_ff"], "pad_load")[0] * 1e-15
     figures["vdd"] = where["vdd"]
     return figures
 
@@ -150,7 +160,7 @@ Xpi i q ib qb 0 0 0 0 0 0 0 vdd p0 p90 p180 p270 vdd 0 interpolator
 Xpim i q ib qb 0 0 0 0 0 0 0 vdd m0 m90 m180 m270 vdd 0 interpolator
 Xtx tx_p tx_n vdd rstb c6 c6b c3 c3b c16 c16b wclk wclkb vdd 0 tx_clock
 {clock_loads()}
-.tran 0.5p 3n
+.tran {STEP} 3n uic
 .meas tran first_p0 when v(p0)={where['vdd'] / 2} rise=1 from=1.5n
 .meas tran first_c16 when v(c16)={where['vdd'] / 2} rise=1 from=1.5n
 .end
@@ -158,7 +168,31 @@ Xtx tx_p tx_n vdd rstb c6 c6b c3 c3b c16 c16b wclk wclkb vdd 0 tx_clock
     return spice.with_corner("clock path timing", body, where["header"], where["netlist"])
 
 
+def pad_load_deck(where):
+    """Capacitance at our pad with the driver's legs on it, terminating at code 32."""
+    body = """
+.include circuits/parent/driver.sp
+Vslice vdd 0 {vdd}
+Vpad pad 0 DC {vdd/2} AC 1
+Xpad pad vdd 0 pad
+Rhold vdd data_high 1k
+Xdriver data_high 0 0 0 0 0 vdd 0 0 0 0 0 0 pad vdd 0 driver
+.ac lin 1 1e9 1e9
+.control
+run
+let load = imag(-i(vpad)) / (2 * pi * 1e9) * 1e15
+echo "pad_load_ff = $&load"
+.endc
+.end
+"""
+    return spice.with_corner("pad load", body, where["header"], where["netlist"])
+
+
 # SHARED BENCH SOURCES
+READ_PARENTS = "\n".join(f".include circuits/parent/{name}.sp" for name in (
+    "strobe_receiver", "interpolator", "deserialiser", "receiver", "read_path", "driver"))
+
+
 def supply_and_reset():
     return """Vslice vdd 0 {vdd}
 Vrst rst_src 0 PWL(0 0 0.3n 0 0.32n {vdd})
@@ -226,7 +260,7 @@ def read_timing():
     }
 
 
-def read_deck(where, codes, ladder, delay):
+def read_deck(where, figures, codes, ladder, delay):
     vdd = where["vdd"]
     timing = read_timing()
     count = int(np.ceil(timing["stop"] / UI)) + 1
@@ -238,12 +272,7 @@ def read_deck(where, codes, ladder, delay):
     probes += ["v(xrp.p0)", "v(xrp.p90)", "v(xrp.p180)", "v(xrp.p270)", "v(xrp.mclk)", "i(vslice)"]
     body = f"""
 .include {ladder}
-.include circuits/parent/strobe_receiver.sp
-.include circuits/parent/interpolator.sp
-.include circuits/parent/deserialiser.sp
-.include circuits/parent/receiver.sp
-.include circuits/parent/read_path.sp
-.include circuits/parent/driver.sp
+{READ_PARENTS}
 
 * SLICE SUPPLY AND RESET
 {supply_and_reset()}
@@ -289,17 +318,23 @@ Xrp pad cal vdd men vc0 vc1 vc2 vc3 vc4 tc0 tc1 tc2 tc3 tc4
 * read FIFO inputs
 {fifo_loads()}
 
-.tran 1p {timing["stop"]:.4e}
+.ic v(xrp.xrx.vref)={figures["vref_mv"][codes["vref_code"]] / 1e3:.4f}
+.tran {STEP} {timing["stop"]:.4e} uic
+{save("read.txt", probes)}
+"""
+    deck = spice.with_corner("lane read deck", body, where["header"], where["netlist"])
+    return deck, bits, neighbours, timing, probes
+
+
+def save(name, probes):
+    return f"""
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata read.txt {' '.join(probes)}
+wrdata {name} {' '.join(probes)}
 .endc
-.end
-"""
-    deck = spice.with_corner("lane read deck", body, where["header"], where["netlist"])
-    return deck, bits, neighbours, timing, probes
+.end"""
 
 
 def fifo_loads():
@@ -360,14 +395,8 @@ Cdram_r dram_r 0 200f
 Cctrl_l ctrl_l 0 {{200f*cfactor}}
 Cctrl_r ctrl_r 0 {{200f*cfactor}}
 
-.tran 1p {stop:.4e}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata write.txt {' '.join(probes)}
-.endc
-.end
+.tran {STEP} {stop:.4e} uic
+{save("write.txt", probes)}
 """
     deck = spice.with_corner("lane write deck", body, where["header"], where["netlist"])
     return deck, bits, change, stop, probes
@@ -487,6 +516,25 @@ def plot_eye(path, t, v, t_bits, title, level=0.0):
     plt.close(figure)
 
 
+def plot_map(path, found, title):
+    """The final training map: monitor ones (the counter value) with the inside points outlined."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(5.2, 4.2), dpi=110)
+    image = axes.imshow(found["monitor_ones"], origin="lower", cmap="viridis", aspect="auto")
+    axes.contour(found["inside"].astype(float), levels=[0.5], colors="white", linewidths=1.0)
+    column = found["centre_column"]
+    axes.plot([column], [(found["middles_half"][column]) / 2], "r+", markersize=12)
+    axes.set_xlabel("phase column (data phase - 16 .. + 15 codes)")
+    axes.set_ylabel("threshold code")
+    axes.set_title(title, fontsize=9)
+    figure.colorbar(image, ax=axes, label=f"monitor ones over {found['cycles']} cycles")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 # MAIN
 def main():
     where = corner()
@@ -502,10 +550,12 @@ def main():
     codes = {key: int(search[key]) for key in
              ("pu_code", "pd_code", "vref_code", "data_phase_code", "monitor_centre_code")}
     codes["trimmed_zero_half"] = int(search["trimmed_zero_half"])
+    plot_map(where["folder"] / "training_map.png", search["final_map"],
+             f"model training map at the trained codes, {where['name']}, white: no disagreement")
     (where["folder"] / "characterisation.json").write_text(json.dumps(
         {"figures": figures, "codes": codes}, indent=1, default=float))
 
-    read_text, read_bits, read_neighbours, timing, read_probes = read_deck(where, codes, ladder, delay)
+    read_text, read_bits, read_neighbours, timing, read_probes = read_deck(where, figures, codes, ladder, delay)
     write_text, write_bits, change, stop, write_probes = write_deck(where, codes, ladder, figures["first_c16_ps"] * 1e-12)
     with ThreadPoolExecutor(2) as pool:
         jobs = [pool.submit(spice.run, read_text, where["folder"], "read"),

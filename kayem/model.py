@@ -11,6 +11,7 @@ CODES_PER_TURN = 128
 CODES_PER_UI = 32
 
 DRAM_OHM = 50.0
+DRAM_PAD_F = 200e-15                 # the DRAM's pad and ESD; pad_f is our own pad with its driver
 DRAM_EDGE_PS = 20.0                  # 0 to 100 %
 RAMP_PER_20_80 = 1 / 0.6             # linear edge over its 20 to 80 % time
 BAND_LIMIT_HZ = 100e9                # the pads leave well under 1 % above this
@@ -139,7 +140,7 @@ def _channel(transfer, frequency, source_ohm, load_ohm, pad_f, direction):
     line is the slowest step and a training run asks for the same response repeatedly."""
     if transfer is None:
         from kayem.channel import transfer
-    key = (transfer, frequency.size, float(source_ohm), float(load_ohm), float(pad_f), direction)
+    key = (transfer, frequency.size, float(source_ohm), float(load_ohm), tuple(np.atleast_1d(pad_f)), direction)
     if key not in _responses:
         if len(_responses) > 32:
             _responses.clear()
@@ -213,7 +214,8 @@ def read_pad(params, termination_ohm, bits=None, neighbour_bits=None,
     streams = _with_idle([victim, *neighbours], periodic)
     vdd = params["vdd"]
     lines = [nrz(stream, vdd, 0.0, DRAM_EDGE_PS, DRAM_EDGE_PS, periodic) for stream in streams]
-    v_pad = _far_end(transfer, lines, vdd, DRAM_OHM, termination_ohm, params["pad_f"], "read")
+    pads = (DRAM_PAD_F, params["pad_f"])
+    v_pad = _far_end(transfer, lines, vdd, DRAM_OHM, termination_ohm, pads, "read")
     return _time_ps(streams[0].size, periodic), v_pad
 
 
@@ -230,7 +232,8 @@ def write_pad(params, pull_down_ohm, bits=None, neighbour_bits=None,
     rise = params["tr_ps"] * RAMP_PER_20_80
     fall = params["tf_ps"] * RAMP_PER_20_80
     lines = [nrz(stream, vdd, 0.0, rise, fall, periodic) for stream in streams]
-    v_pad = _far_end(transfer, lines, vdd, pull_down_ohm, DRAM_OHM, params["pad_f"], "write")
+    pads = (params["pad_f"], DRAM_PAD_F)
+    v_pad = _far_end(transfer, lines, vdd, pull_down_ohm, DRAM_OHM, pads, "write")
     return _time_ps(streams[0].size, periodic), v_pad
 
 

@@ -45,17 +45,21 @@ def with_corner(title, body, header, netlist):
 
 
 def run(deck, folder, name):
-    """Run one deck in batch mode and return its log; any error in the log fails the run."""
+    """Run one deck in batch mode and return what it printed; any error fails the run.
+    Warnings go to their own file, because ngspice writes them unbuffered and they would
+    split the printed figures."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
+    warnings_path = folder / f"{name}.warnings"
     deck_path.write_text(deck)
-    with open(log_path, "w") as log:
+    with open(log_path, "w") as log, open(warnings_path, "w") as warnings:
         done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT, env=os.environ.copy())
+                              stderr=warnings, env=os.environ.copy())
     text = log_path.read_text(errors="replace")
-    bad = [line for line in text.splitlines() if FAILURE.search(line) and "warning" not in line.lower()]
+    lines = text.splitlines() + warnings_path.read_text(errors="replace").splitlines()
+    bad = [line for line in lines if FAILURE.search(line) and "warning" not in line.lower()]
     if done.returncode != 0 or bad:
         reason = bad[0].strip() if bad else f"exit code {done.returncode}"
         raise SimulationError(f"{name}: {reason} (see {log_path})")

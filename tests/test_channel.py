@@ -239,3 +239,17 @@ def test_reverse_of_a_cascade():
     assert np.allclose(channel.reverse(first @ second),
                        channel.reverse(second) @ channel.reverse(first), atol=1e-9)
     assert not np.allclose(channel.reverse(first @ second), first @ second, atol=1e-3)
+
+
+def test_pads_at_each_end_can_differ():
+    from kayem import channel
+    trace = channel.load()
+    freq = np.array([1e9, 6.4e9])
+    same = channel.transfer(freq, 50.0, 50.0, 200e-15, params=trace)["thru"]
+    pair = channel.transfer(freq, 50.0, 50.0, (200e-15, 200e-15), params=trace)["thru"]
+    heavier = channel.transfer(freq, 50.0, 50.0, (200e-15, 400e-15), params=trace)["thru"]
+    assert np.allclose(same, pair)
+    # more capacitance at the receiving end loses more at 6.4 GHz, and the order matters
+    assert abs(heavier[1]) < abs(same[1])
+    swapped = channel.transfer(freq, 50.0, 25.0, (400e-15, 200e-15), params=trace)["thru"]
+    assert not np.allclose(swapped, channel.transfer(freq, 50.0, 25.0, (200e-15, 400e-15), params=trace)["thru"])

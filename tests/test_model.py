@@ -36,12 +36,12 @@ def lossy_channel(freq_hz, source_ohm, load_ohm, pad_f, direction="read", params
     gamma_l = 5.25 / 8.686 * (0.7 * np.sqrt(x) + 0.3 * x) + 1j * w * 200e-12
     z0 = 50.0
     a, b, c = np.cosh(gamma_l), z0 * np.sinh(gamma_l), np.sinh(gamma_l) / z0
-    pad = 1j * w * pad_f
+    near, far = np.broadcast_to(pad_f, 2)
 
     # source resistor, pad, line, pad, then the load
-    a1, b1, c1 = 1 + source_ohm * pad, source_ohm, pad
+    a1, b1 = 1 + source_ohm * 1j * w * near, source_ohm
     a2, b2 = a1 * a + b1 * c, a1 * b + b1 * a
-    thru = 1 / (a2 + b2 * pad + b2 / load_ohm)
+    thru = 1 / (a2 + b2 * 1j * w * far + b2 / load_ohm)
     fext = 0.05 * 1j * w * 20e-12 * thru
     return {"thru": thru, "fext_l": fext, "fext_r": -0.6 * fext}
 

@@ -63,3 +63,17 @@ def test_steps_and_code_bits():
         code_bits(32, 5)
     with pytest.raises(ValueError):
         pwl_text([(0.0, 0.0), (0.0, 0.7)])
+
+
+# RUNNING NGSPICE
+def test_run_returns_the_printed_figures(tmp_path):
+    deck = ("divider\nv1 top 0 1\nr1 top mid 3k\nr2 mid 0 1k\n.op\n.control\nrun\n"
+            "let mid = v(mid)\necho \"mid_v = $&mid\"\n.endc\n.end\n")
+    text = spice.run(deck, tmp_path, "divider")
+    assert spice.figures(text)["mid_v"] == pytest.approx(0.25)
+
+
+def test_run_fails_on_an_error_in_the_deck(tmp_path):
+    deck = "broken\nv1 top 0 1\nx1 top 0 nothing\n.op\n.end\n"
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck, tmp_path, "broken")
