@@ -21,7 +21,7 @@ PART_TWO = PERIOD                   # monitor at the top threshold code
 PART_THREE_SETTLE = 7               # monitor powering down
 PART_THREE = 2 * PERIOD             # monitor off, energy window
 PIPELINE = 1.5e-9                   # channel, sampler and deserialiser latency
-WRITE_BITS = 4 * PERIOD + 16
+WRITE_BITS = 4 * PERIOD + 40
 NEIGHBOUR_SHIFTS = (42, 85)
 SOURCE_OHM = 50.0
 DRAM_EDGE = 20e-12
@@ -504,7 +504,7 @@ def plot_eye(path, t, v, t_bits, title, level=0.0):
     import matplotlib.pyplot as plt
     phase = ((t - t_bits) % (2 * UI)) * 1e12
     wrap = np.nonzero(np.diff(phase) < 0)[0] + 1
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=110)
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=80)
     for segment_t, segment_v in zip(np.split(phase, wrap), np.split(v, wrap)):
         axes.plot(segment_t, segment_v, color="tab:blue", linewidth=0.4, alpha=0.5)
     axes.axhline(level, color="grey", linewidth=0.6)

@@ -2,21 +2,26 @@
 
 ## What failed
 
-In the lane at tt the monitor at threshold code 31 disagreed with data sampler 0 on only 1 of 26
-cycles, where the dac bench puts code 31 at +157 mV and the ones at the sampling instant lie
-between about +90 and +160 mV.
+In the first transistor lane at tt the monitor at threshold code 31 disagreed with data sampler 0
+on only 1 of 26 cycles, and in the lane runs with the 3.5 ns start (tt, ss and ff, `signoff sim
+signoff/kayem.toml lane --corner C`) on none. The dac bench puts code 31 at +157 mV at tt, and the
+inner eye's ones at the sampling instant lie above about +85 mV.
 
 ## Cause
 
 A short read deck held at code 31 showed the DAC's imbalance in place (thp - thn about 152 mV
-before each clock edge) and the monitor deciding one at inputs of +123 and +159 mV. In the lane
-the monitor's threshold at the top code is therefore near +110 to +120 mV, well below the dac
-bench's figure. The dac bench drives the sampler from 1 kohm sources with nothing else on them,
-while in the receiver the monitor shares the preamp's outputs with the four data samplers and
-their kickback, so the table measured on the bench does not hold at the top of the range.
+before each clock edge) and the monitor deciding one at inputs of +123 and +159 mV, so in the
+running lane the monitor's threshold at the top code is below the inner eye. The dac bench finds
+each threshold from the first decision after a long, settled precharge, with the input held
+still. A receiver deck clocked at 3.2 GHz with a slow input ramp (no data edges) kept the monitor
+at zero up to +250 mV at code 31. The threshold therefore depends on the decisions and input
+edges just before each sample, which neither deck of the dac bench exercises, and the cause has
+not been isolated further.
 
 ## Status
 
 Not fixed. The lane prints monitor_top_disagreements, and the item stands in signoff/pending. The
-fix is either a dac bench that loads the sampler as the receiver does, so that the model's table
-is the one that holds in place, or less kickback into the preamp's outputs.
+next step is a dac bench that measures each threshold with the clock running and data moving,
+so that its table is the one that holds in place, and then the DAC sized to that table. The
+monitor at the trained centre is not affected: its count equalled data sampler 0's at every
+corner.

@@ -1,0 +1,89 @@
+# Kayem DQ slice datasheet
+
+Kayem is one controller-side DQ pin of a DDR-style DRAM interface at 12.8 Gb/s, with a forwarded
+6.4 GHz strobe, in ASAP7 at 0.7 V. Every figure here is pre-layout and names the run that made it.
+"Schematic" means an ngspice run of the transistor cells with estimated wire loads
+(cwire = 0.15 fF a net); "model" means the bit-by-bit Python model. No block is drawn, so there is
+no extracted figure and no area.
+
+## Modes
+
+| mode | what runs | state of the pin |
+|---|---|---|
+| write | TX clock chain, serialiser, driver | pull-up and pull-down legs at the ZQ codes drive the pad |
+| read | strobe receiver, data interpolator, preamp, four data samplers, deserialiser | pull-up legs at the ZQ code terminate the pad to VDDQ (the serialiser is held at ones) |
+| training | read path plus monitor sampler, threshold DAC and monitor interpolator | as read; the sequencer scans the 32 x 32 map |
+| low energy | read path with the monitor, its DAC and its interpolator powered down (men low), codes held | as read |
+| ZQ calibration | zq_replica against the 50 ohm reference on rzq | pad idle |
+
+The logic that sequences these modes (sequencer, zq_control, registers) is not written yet. Until
+it is, the lane bench sets the codes that the model's exhaustive search finds.
+
+## Control inputs of the transistor slice
+
+| port | width | function |
+|---|---|---|
+| pu0..pu5, pd0..pd5 | 6 + 6 | pull-up and pull-down leg enables, gated by the logic with oe and odt |
+| vc0..vc4 | 5 | Vref DAC code, 0.450 V + 5 mV x code at VDDQ = 0.70 V, ratiometric to VDDQ |
+| dc0..dc6 | 7 | data interpolator code, 2.44 ps a step, quadrant in dc6 dc5 |
+| mc0..mc6 | 7 | monitor interpolator code |
+| tc0..tc4 | 5 | monitor threshold code, about 10 mV a step at the sampler input, code 16 near zero |
+| cal | 1 | ties the preamp input to Vref for the monitor trim |
+| en, men | 1 + 1 | read path enable, monitor enable |
+| rstb | 1 | divider reset |
+
+The register map of the logic (control, status, ZQ codes and window, ones_band, vref_per_step,
+and per pin the data phase, Vref, trimmed zero, eye height and width and a map read port) comes
+with the logic.
+
+## Power per block
+
+Typical corner, each block's own supply over whole periods, from its block bench
+(`signoff sim signoff/kayem.toml BENCH --corner tt`, schematic).
+
+| block | bench | power (uW) | note |
+|---|---|---|---|
+| strobe receiver and divider | clocks | 112 | shared by a byte, counted whole |
+| TX clock receiver and three dividers | clocks | 135 | includes the 800 MHz word clock |
+| serialiser | serialiser | 24 | clock pins charged by the clock chain |
+| driver pre-drivers | driver | 318 | 0101 at 12.8 Gb/s, termination current excluded |
+| preamp | frontend | 307 | |
+| Vref DAC | frontend | 18 | |
+| bias | frontend | 14 | |
+| data interpolator | pi | 553 | the monitor interpolator is off in mission mode |
+| four data samplers | sampler | 29 | 2.29 fJ a decision at 3.2 GHz |
+| deserialiser | deserialiser | 50 | |
+
+The termination draws about 7 mA from VDDQ while the DRAM drives a zero. The lane bench measures
+the whole slice's supply in each direction, and its figures are in the README.
+
+## Figures and their sources
+
+The lane's figures (PRBS7 errors and bits, eyes, sampling margin, energy, the monitor's counts and
+the model's agreement, at tt, ss and ff) are in the results table of the README, each with its
+run. Measured there on the lane's own supply, read takes 0.270 pJ/bit and write 0.024 pJ/bit at tt,
+0.294 pJ/bit in all against the 2.0 pJ/bit limit and the 1.2 pJ/bit stretch.
+
+## Block figures
+
+| figure | tt | ss | ff | source |
+|---|---|---|---|---|
+| clock receiver duty cycle (%) | 49.98 | 50.62 | 49.51 | clocks bench, schematic |
+| strobe divider quadrature error (ps) | 1.60 | 2.35 | 1.24 | clocks bench, schematic |
+| driver impedance at code 32, pull-up / pull-down (ohm) | 49.9 / 50.0 | 64.6 / 62.5 | 40.2 / 41.1 | driver bench, schematic |
+| code nearest 50 ohm, pull-up / pull-down | 32 / 32 | 41 / 40 | 26 / 26 | driver bench, schematic |
+| pad capacitance (fF) | 200 | 220 | 180 | driver bench, schematic |
+| preamp gain (V/V) | 1.013 | 0.955 | 1.048 | frontend bench, schematic |
+| preamp bandwidth under five samplers (GHz) | 21.7 | 20.1 | 22.2 | frontend bench, schematic |
+| Vref DAC step (mV) | 5.00 | 4.75 | 5.25 | frontend bench, schematic |
+| sampler aperture (ps) | 3.29 | 3.45 | 3.20 | sampler bench, schematic |
+| sampler clock to q (ps) | 21.7 | 29.1 | 17.1 | sampler bench, schematic |
+| threshold DAC step (mV) | 10.81 | 8.79 | 11.59 | dac bench, schematic |
+| threshold DAC smallest step (mV) | 8.75 | 7.50 | 9.38 | dac bench, schematic |
+| interpolator smallest step (ps) | 0.90 | 0.61 | 0.67 | pi bench, schematic |
+| interpolator INL (steps) | 3.17 | 2.57 | 4.20 | pi bench, schematic |
+| channel loss at 6.4 GHz (dB) | 5.24 | | | channel bench, ladder |
+| channel far-end crosstalk, weaker neighbour (dB) | -26.1 | | | channel bench, ladder |
+
+The interpolator's INL at ff (4.20 steps) is over the 4-step figure that the specification sets
+at the slow corner, where it is 2.57.
