@@ -35,8 +35,8 @@ test:
 
 # deserialiser timing at 16 data codes over a full turn
 deserialiser: build
-	$(SIM) deserialiser_turn --corner tt | tee build/deserialiser_turn.log
-	$(PYTHON) -m kayem.deserialiser_turn --judge build/deserialiser_turn.log
+	$(SIM) deserialiser_turn --corner tt
+	$(PYTHON) -m kayem.deserialiser_turn --judge $(RUNS)/kayem.sim.deserialiser_turn/spec/deserialiser_turn/tt/command.log
 
 # all 128 codes, recorded in doc/deserialiser_turn.md
 deserialiser-turn: build
