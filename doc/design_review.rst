@@ -82,7 +82,8 @@ stands in signoff/pending until then.
        the clock terms against the PRBS rows as sampling margin, and hold the clock receiver's
        duty cycle within 1%.
      - rx_duty_pct from the clocks bench, and the lane's eye_width_ui and sampling_margin_ps
-       (built, transistors). The slow-corner figure is printed and pending.
+       (built, transistors). At the slow corner the eye is 0.785 UI and the sampling margin
+       21.8 ps in CI.
    * - R8
      - Energy was measured on reads only, and the DRAM-end termination could share the slice's
        supply.

@@ -46,15 +46,15 @@ transistors), `make deserialiser-turn` (all 128 data codes) and `make channel-pl
 
 ## Results
 
-Figures from the lane bench on transistors (`signoff sim signoff/kayem.toml lane --corner C`, one
-run at each corner, schematic with estimated wire loads), the model's figures from the same runs
-(model), and the channel bench. The lane's own rows are judged again by `signoff run` in CI,
-whose figures each landing's note gives.
+Figures from CI's `signoff run signoff/kayem.toml` on a fresh clone: the lane bench on
+transistors at each corner (schematic with estimated wire loads), the model's figures from the
+same runs (model), and the channel, dac and pi benches. The CI run took 3042 s of wall time on 8
+cores.
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
 | read errors / bits compared, PRBS7 | 0 / 536 | 0 / 544 | 0 / 544 | lane, schematic |
-| write errors / bits compared, PRBS7 | 0 / 504 | 0 / 504 | 0 / 504 | lane, schematic |
+| write errors / bits compared, PRBS7 | 0 / 528 | 0 / 528 | 0 / 528 | lane, schematic |
 | read eye at the data sampler input (mV, UI) | 169.3, 0.793 | 155.3, 0.785 | 187.5, 0.785 | lane, schematic |
 | sampling margin at the samplers' own clocks (ps) | 23.0 | 21.8 | 11.1 | lane, schematic |
 | write eye at the DRAM pad (mV, UI) | 146.1, 0.871 | 133.1, 0.766 | 172.0, 0.492 | lane, schematic |
@@ -65,20 +65,25 @@ whose figures each landing's note gives.
 | model eye at the sampler input (mV, UI) | 181.2, 0.813 | 161.1, 0.813 | 197.3, 0.809 | model |
 | model eye error, height / width (%) | 7.0 / 2.5 | 3.7 / 3.5 | 5.3 / 3.0 | model against schematic |
 | trained codes: ZQ pull-up / pull-down, Vref, data phase, monitor centre | 32/32, 15, 5, 17 | 41/40, 15, 24, 17 | 26/27, 15, 18, 17 | model's exhaustive search |
+| threshold DAC step, smallest step (mV) | | 8.79, 7.50 | | dac bench, schematic |
+| interpolator smallest step (ps), INL (steps) | | 0.636, 2.56 | | pi bench, schematic |
 | channel loss at 6.4 GHz (dB), weaker FEXT (dB), pulse error (%) | 5.24, -26.1, 0.10 | | | channel bench, ladder |
-| lane CPU (s) | 3239 | 3149 | 3189 | lane |
+| lane CPU (s) | 3395 | 3289 | 3365 | lane |
 
-The write bits of these runs (504) are under the 508 that the PRBS rows ask for, because the
-first compared bit moved later. The write deck was lengthened by 24 bits after these runs.
+The deserialiser at 16 data codes over a full turn (`make check`, tt) had no error in 512 bits
+and a worst register window of 59.0 ps; all 128 codes are in `doc/deserialiser_turn.md`.
 
 The monitor at the top threshold code should disagree with data sampler 0 and did not: inside
 the receiver its threshold at code 31 is well below the dac bench's +157 mV
-(`doc/failures/monitor-top-code-in-situ.md`). Training on the model is not affected, but the map
-that the model draws from the dac bench's table is wider in threshold than the transistors'.
+(`doc/failures/monitor-top-code-in-situ.md`). The model's training uses the dac bench's table and
+does not see this, so a map taken on the transistors would not match the model's in threshold.
 
 The error counts are of the bits simulated, with no noise in the transistor runs, so they show
 no low error rate. The model's error-rate estimates assume 1.0 mV rms of noise and 1.0 ps rms of
 jitter.
+
+The plots come from `make lane` at tt on the commit before the write deck was lengthened by 24
+bits, and the map from the model's search on that run's characterisation.
 
 ![read eye at tt](doc/eye_read_tt.png) ![write eye at tt](doc/eye_write_tt.png)
 

@@ -1,0 +1,26 @@
+# Deserialiser over a full turn of data codes
+
+The deserialiser retimes the samplers onto the data interpolator's own phases, so its timing
+should not depend on the data code. We checked that on transistors by running the whole read
+path (strobe receiver, both interpolators, receiver, deserialiser and the termination legs) at
+every one of the 128 data codes, with the pad input timed so that sampler 0 sits mid-bit at
+each code. Each run is 5 ns, and the words are read as the read FIFO would write them.
+
+Run: `make deserialiser-turn` at tt (`signoff sim signoff/kayem.toml deserialiser_turn --corner
+tt` with KAYEM_CODES=all), schematic, 17,690 CPU seconds.
+
+| data codes | errors / bits | smallest register window (ps) | largest (ps) |
+|---|---|---|---|
+| 0 to 31 | 0 / 1024 | 58.8 | 68.0 |
+| 32 to 63 | 0 / 1024 | 57.6 | 68.1 |
+| 64 to 95 | 0 / 1024 | 59.3 | 68.2 |
+| 96 to 127 | 0 / 1024 | 58.0 | 66.8 |
+
+The register window is the smaller of the setup and hold windows (data change to clock edge and
+clock edge to the next data change, at vdd/2) of each of the sixteen registers, and the table gives
+the smallest of those at each code. The worst was 57.6 ps at code 43, always on r7's two output
+registers (on the rising and falling edges of rclk), so no band of codes comes near the capture
+edge. `make check` runs every eighth code of the same bench, and in CI that gave 59.0 ps with no
+error in 512 bits.
+
+Not run: the other corners and mismatch.
