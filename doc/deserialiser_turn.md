@@ -18,9 +18,9 @@ tt` with KAYEM_CODES=all), schematic, 17,690 CPU seconds.
 
 The register window is the smaller of the setup and hold windows (data change to clock edge and
 clock edge to the next data change, at vdd/2) of each of the sixteen registers, and the table gives
-the smallest of those at each code. The worst was 57.6 ps at code 43, always on r7's two output
-registers (on the rising and falling edges of rclk), so no band of codes comes near the capture
-edge. `make check` runs every eighth code of the same bench, and in CI that gave 59.0 ps with no
+the smallest of those at each code. The worst was 57.6 ps at code 43. At every code the worst register
+was one of the two that take sampler 3's retimed bit onto rclk (r3 on the rising edge, r7 on the
+falling edge), and no band of codes comes near a capture edge. `make check` runs every eighth code of the same bench, and in CI that gave 59.0 ps with no
 error in 512 bits.
 
 Not run: the other corners and mismatch.
