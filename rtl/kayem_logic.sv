@@ -169,6 +169,7 @@ module kayem_logic #(parameter int PINS = 8) (
   logic [PINS*16-1:0] fifo_word;
   logic [PINS*4-1:0]  fifo_monitor;
   logic [PINS-1:0]    fifo_valid;
+  logic [PINS*4-1:0]  sampler_bits;
 
   for (genvar p = 0; p < PINS; p++) begin : pin
     rx_fifo u_rx_fifo (
@@ -181,6 +182,11 @@ module kayem_logic #(parameter int PINS = 8) (
       .monitor_word (fifo_monitor[4*p +: 4]),
       .valid        (fifo_valid[p])
     );
+
+    // Data sampler 0 takes word bits 0, 4, 8 and 12 before any alignment rotation.
+    for (genvar k = 0; k < 4; k++) begin : sampler
+      assign sampler_bits[4*p + k] = fifo_word[16*p + 4*k];
+    end
   end
 
   rx_gear #(.PINS(PINS)) u_rx_gear (
@@ -249,8 +255,8 @@ module kayem_logic #(parameter int PINS = 8) (
     .vref_code         (vref_code),
     .threshold_code    (threshold_code),
     .cal               (cal),
-    .word              (fifo_word),
-    .monitor_word      (fifo_monitor),
+    .sampler_bits      (sampler_bits),
+    .monitor_bits      (fifo_monitor),
     .valid             (fifo_valid),
     .map_threshold     (map_threshold),
     .map_column        (map_column),

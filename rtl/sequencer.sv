@@ -1,0 +1,654 @@
+// Read training of every pin in step: ZQ, monitor trim, bootstrap, two maps with apply, final check.
+module sequencer
+  import kayem_registers_pkg::*;
+#(parameter int PINS = 8) (
+  input  logic               clk,
+  input  logic               rst_n,
+
+  // COMMAND AND SETTINGS
+  input  logic               start,
+  input  logic [11:0]        ones_low,
+  input  logic [11:0]        ones_high,
+  input  logic [3:0]         vref_per_step,
+  input  logic [2:0]         map_pin,
+  output logic               busy,
+  output logic               done,
+  output logic [PINS-1:0]    time_out,
+
+  // ZQ
+  output logic               zq_start,
+  input  logic               zq_done,
+
+  // HELD AND TRAINED CODES
+  input  logic [PINS*7-1:0]  held_phase,        // unchanged while busy
+  input  logic [PINS*5-1:0]  held_vref,
+  input  logic [PINS*5-1:0]  held_threshold,
+  output logic [PINS-1:0]    trained,           // one cycle at the end, on pins that passed
+  output logic [PINS*7-1:0]  trained_phase,
+  output logic [PINS*5-1:0]  trained_vref,
+  output logic [PINS*5-1:0]  trained_threshold,
+  output logic [PINS*6-1:0]  trimmed_zero,      // half codes
+  output logic [PINS*6-1:0]  eye_height,
+  output logic [PINS*6-1:0]  eye_width,
+
+  // SLICE CODES
+  output logic [PINS*7-1:0]  data_phase,
+  output logic [PINS*7-1:0]  monitor_phase,
+  output logic [PINS*5-1:0]  vref_code,
+  output logic [PINS*5-1:0]  threshold_code,
+  output logic [PINS-1:0]    cal,
+
+  // FIFO WORDS
+  input  logic [PINS*4-1:0]  sampler_bits,      // data sampler 0, word bits 0, 4, 8 and 12
+  input  logic [PINS*4-1:0]  monitor_bits,      // monitor, on the same cycles
+  input  logic [PINS-1:0]    valid,
+
+  // MAP READ PORT
+  output logic [4:0]         map_threshold,
+  output logic [4:0]         map_column,
+  output logic [6:0]         map_phase,
+  output logic [4:0]         map_start,
+  output logic [2:0]         map_step,
+  output logic [11:0]        map_monitor_ones,
+  output logic [11:0]        map_data_ones,
+  output logic [11:0]        map_disagreements,
+  output logic [11:0]        map_recurrence
+);
+
+  localparam int SETTLE = 16;                 // words after a code change
+  localparam int WORDS = 512;                 // 2048 cycles of the 3.2 GHz clock
+  localparam int POINT = SETTLE + WORDS;
+  localparam logic [11:0] HALF = 12'd1024;
+  localparam logic [5:0] MIN_OPENING = 6'd3;
+
+  localparam logic [2:0] IDLE       = MAP_INDEX_STEP_IDLE;
+  localparam logic [2:0] TRIM       = MAP_INDEX_STEP_TRIM;
+  localparam logic [2:0] BOOT       = MAP_INDEX_STEP_BOOTSTRAP;
+  localparam logic [2:0] FIRST_MAP  = MAP_INDEX_STEP_FIRST_MAP;
+  localparam logic [2:0] SECOND_MAP = MAP_INDEX_STEP_SECOND_MAP;
+  localparam logic [2:0] CHECK      = MAP_INDEX_STEP_CHECK;
+
+  typedef enum logic [2:0] {
+    S_IDLE, S_ZQ_START, S_ZQ_WAIT, S_SCAN, S_LAST, S_END, S_APPLY, S_NEXT
+  } state_t;
+
+  // Start codes of bootstrap start (vref_index, phase_index): phases 4 codes apart from the
+  // held phase, Vref at the held code and 6 codes either side. Bit 5 of the Vref code flags
+  // a code outside the DAC.
+  function automatic logic [6:0] boot_phase(input logic [6:0] held, input logic [2:0] index);
+    return held + {2'b00, index, 2'b00};
+  endfunction
+
+  function automatic logic [5:0] boot_vref(input logic [4:0] held, input logic [1:0] index);
+    logic [5:0] code;
+    case (index)
+      2'd1:    code = {1'b0, held} - 6'd6;
+      2'd2:    code = {1'b0, held} + 6'd6;
+      default: code = {1'b0, held};
+    endcase
+    return code;
+  endfunction
+
+  // SHARED STATE
+  state_t      state;
+  logic [2:0]  step;
+  logic [9:0]  tick;
+  logic [4:0]  threshold;                     // point index: threshold row
+  logic [4:0]  column;                        // point index: phase column
+  logic [2:0]  phase_index;                   // bootstrap start
+  logic [1:0]  vref_index;
+  logic        evaluate;                      // counts of the point below are final
+  logic [2:0]  eval_step;
+  logic [4:0]  eval_threshold;
+  logic [4:0]  eval_column;
+  logic [2:0]  eval_phase_index;
+  logic [1:0]  eval_vref_index;
+  logic [2:0]  eval_pin;
+  logic [4:0]  eval_threshold_code;
+  logic [6:0]  eval_monitor_phase;
+  logic [PINS-1:0] active;
+  logic        last_point;
+  logic        counting, clear;
+
+  // per pin, from the pin blocks below
+  logic [PINS-1:0] trim_resolved;             // after this evaluation: found, timed out or idle
+  logic [PINS-1:0] start_passes;
+  logic [12*PINS-1:0] monitor_ones, data_ones, disagreements, recurrence_errors;
+
+  logic [2:0] selected_pin;
+  logic start_accepted, is_map, eval_is_map, trim_abort, boot_skip, last_start;
+
+  assign selected_pin   = int'(map_pin) < PINS ? map_pin : 3'd0;
+  assign start_accepted = state == S_IDLE && start;
+  assign is_map         = step == FIRST_MAP || step == SECOND_MAP;
+  assign eval_is_map    = eval_step == FIRST_MAP || eval_step == SECOND_MAP;
+  assign counting       = state == S_SCAN && tick >= 10'(SETTLE);
+  assign clear          = state == S_SCAN && tick == 10'(SETTLE - 1);
+  assign trim_abort     = evaluate && eval_step == TRIM && &trim_resolved;
+  assign boot_skip      = evaluate && eval_step == BOOT && eval_column == 5'd0 && !(|start_passes);
+  assign last_start     = eval_vref_index == 2'd2 && eval_phase_index == 3'd7;
+
+  always_comb
+    case (step)
+      TRIM:    last_point = threshold == 5'd31;
+      BOOT:    last_point = vref_index == 2'd2 && phase_index == 3'd7 && column == 5'd31;
+      FIRST_MAP, SECOND_MAP:
+               last_point = column == 5'd31 && threshold == 5'd31;
+      default: last_point = 1'b1;
+    endcase
+
+  // SEQUENCE
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state            <= S_IDLE;
+      step             <= IDLE;
+      tick             <= '0;
+      threshold        <= '0;
+      column           <= '0;
+      phase_index      <= '0;
+      vref_index       <= '0;
+      evaluate         <= 1'b0;
+      eval_step        <= IDLE;
+      eval_threshold   <= '0;
+      eval_column      <= '0;
+      eval_phase_index <= '0;
+      eval_vref_index  <= '0;
+      eval_pin         <= '0;
+      eval_threshold_code <= '0;
+      eval_monitor_phase  <= '0;
+      busy             <= 1'b0;
+      done             <= 1'b0;
+      zq_start         <= 1'b0;
+    end else begin
+      zq_start <= 1'b0;
+      evaluate <= 1'b0;
+      case (state)
+        S_IDLE:
+          if (start) begin
+            busy  <= 1'b1;
+            done  <= 1'b0;
+            step  <= IDLE;
+            state <= S_ZQ_START;
+          end
+
+        S_ZQ_START: begin
+          zq_start <= 1'b1;
+          state    <= S_ZQ_WAIT;
+        end
+
+        // A failed search leaves the old codes, and training goes on with them.
+        S_ZQ_WAIT:
+          if (zq_done) state <= S_NEXT;
+
+        S_SCAN: begin
+          if (tick == 10'(POINT - 1)) begin
+            evaluate            <= 1'b1;
+            eval_step           <= step;
+            eval_threshold      <= threshold;
+            eval_column         <= column;
+            eval_phase_index    <= phase_index;
+            eval_vref_index     <= vref_index;
+            eval_pin            <= selected_pin;
+            eval_threshold_code <= threshold_code[5*selected_pin +: 5];
+            eval_monitor_phase  <= monitor_phase[7*selected_pin +: 7];
+            if (last_point) state <= S_LAST;
+            else begin
+              tick <= '0;
+              case (step)
+                TRIM: threshold <= threshold + 5'd1;
+                BOOT: begin
+                  column <= column + 5'd1;
+                  if (column == 5'd31) begin
+                    phase_index <= phase_index + 3'd1;
+                    if (phase_index == 3'd7) vref_index <= vref_index + 2'd1;
+                  end
+                end
+                default: begin
+                  threshold <= threshold + 5'd1;
+                  if (threshold == 5'd31) column <= column + 5'd1;
+                end
+              endcase
+            end
+          end else tick <= tick + 10'd1;
+
+          // Every pin has its trim, or no pin passed this start's data check: stop early.
+          if (trim_abort) state <= S_END;
+          if (boot_skip) begin
+            if (last_start) state <= S_END;
+            else begin
+              tick        <= '0;
+              column      <= '0;
+              phase_index <= eval_phase_index + 3'd1;
+              vref_index  <= eval_vref_index + (eval_phase_index == 3'd7 ? 2'd1 : 2'd0);
+            end
+          end
+        end
+
+        S_LAST: state <= S_END;
+
+        S_END:
+          if (step == FIRST_MAP || step == SECOND_MAP) state <= S_APPLY;
+          else state <= S_NEXT;
+
+        S_APPLY: state <= S_NEXT;
+
+        S_NEXT: begin
+          tick        <= '0;
+          threshold   <= '0;
+          column      <= '0;
+          phase_index <= '0;
+          vref_index  <= '0;
+          state       <= S_SCAN;
+          case (step)
+            IDLE:       step <= TRIM;
+            TRIM:       step <= BOOT;
+            BOOT:       step <= FIRST_MAP;
+            FIRST_MAP:  step <= SECOND_MAP;
+            SECOND_MAP: step <= CHECK;
+            default:    state <= S_IDLE;
+          endcase
+          if (step == CHECK || !(|active)) begin
+            state <= S_IDLE;
+            step  <= IDLE;
+            busy  <= 1'b0;
+            done  <= 1'b1;
+          end
+        end
+
+        default: state <= S_IDLE;
+      endcase
+    end
+
+  assign trained = (state == S_NEXT && step == CHECK) ? active : '0;
+
+  // PINS
+  for (genvar p = 0; p < PINS; p++) begin : pin
+    logic [6:0]  held_p;
+    logic [4:0]  held_vref_p;
+    logic [4:0]  held_threshold_p;
+    logic [11:0] monitor_count, data_count, disagree_count, error_count;
+    logic        in_band, agree, clean;
+
+    assign held_p           = held_phase[7*p +: 7];
+    assign held_vref_p      = held_vref[5*p +: 5];
+    assign held_threshold_p = held_threshold[5*p +: 5];
+
+    eye_counter u_eye_counter (
+      .clk               (clk),
+      .rst_n             (rst_n),
+      .clear             (clear),
+      .enable            (counting),
+      .sampler_bits      (sampler_bits[4*p +: 4]),
+      .monitor_bits      (monitor_bits[4*p +: 4]),
+      .valid             (valid[p]),
+      .monitor_ones      (monitor_count),
+      .data_ones         (data_count),
+      .disagreements     (disagree_count),
+      .recurrence_errors (error_count)
+    );
+
+    assign monitor_ones[12*p +: 12]      = monitor_count;
+    assign data_ones[12*p +: 12]         = data_count;
+    assign disagreements[12*p +: 12]     = disagree_count;
+    assign recurrence_errors[12*p +: 12] = error_count;
+
+    assign in_band = data_count >= ones_low && data_count <= ones_high;
+    assign agree   = disagree_count == '0;
+    assign clean   = error_count == '0;
+
+    // PIN STATE
+    logic       running;                      // still training
+    logic       timed_out;
+    logic       found;
+    logic [4:0] trim_code;
+    logic [5:0] zero_half;                    // trimmed zero, 2k - 1
+    logic [6:0] work_phase;
+    logic [4:0] work_vref;
+    logic [4:0] monitor_code;
+    logic [5:0] height, width;
+    logic       check_pass;
+
+    // bootstrap: run of inside columns of the current start, circular, and the best start
+    logic       start_pass;
+    logic [5:0] boot_lead, boot_run, boot_best;
+    logic       boot_lead_open;
+    logic       best_found;
+    logic [5:0] best_run;
+    logic [6:0] best_phase;
+    logic [4:0] best_vref;
+
+    // map: run of inside thresholds in the current column, the first of equal runs kept
+    logic [4:0] run_start, long_start;
+    logic [5:0] run_length, long_length;
+
+    // per-column run registers
+    logic [5:0] heights [32];
+    logic [5:0] middles [32];                 // half codes, 2 x start + height - 1
+
+    // run of columns of height 3 or more, circular
+    logic [5:0] open_lead, open_length, open_best_length;
+    logic [4:0] open_start, open_best_start;
+    logic       open_lead_open;
+
+    // EVALUATION OF ONE POINT
+    logic       point_inside, passes, trim_hit;
+    logic [6:0] eval_start_phase;
+    logic [5:0] eval_start_vref;
+    logic [5:0] boot_lead_next, boot_run_next, boot_best_next, boot_final;
+    logic       boot_lead_open_next;
+    logic [4:0] run_start_next, long_start_next;
+    logic [5:0] run_length_next, long_length_next;
+    logic       column_open;
+    logic [4:0] final_start;
+    logic [5:0] final_length;
+
+    assign eval_start_phase = boot_phase(held_p, eval_phase_index);
+    assign eval_start_vref  = boot_vref(held_vref_p, eval_vref_index);
+    assign passes           = running && !eval_start_vref[5] && in_band && clean;
+    assign trim_hit         = running && !found && monitor_count < HALF;
+    assign point_inside     = eval_is_map ? agree && in_band : agree;
+
+    always_comb begin
+
+      // bootstrap run, restarted at column 0
+      if (eval_column == 5'd0) begin
+        boot_lead_open_next = point_inside;
+        boot_lead_next      = {5'd0, point_inside};
+        boot_run_next       = {5'd0, point_inside};
+        boot_best_next      = '0;
+      end else begin
+        boot_lead_open_next = boot_lead_open && point_inside;
+        boot_lead_next      = boot_lead + {5'd0, boot_lead_open_next};
+        boot_run_next       = point_inside ? boot_run + 6'd1 : 6'd0;
+        boot_best_next      = (!point_inside && boot_run > boot_best) ? boot_run : boot_best;
+      end
+      if (boot_lead_open_next) boot_final = 6'd32;
+      else if (boot_run_next + boot_lead_next > boot_best_next) boot_final = boot_run_next + boot_lead_next;
+      else boot_final = boot_best_next;
+
+      // threshold run, restarted at threshold 0 and closed at threshold 31
+      if (eval_threshold == 5'd0) begin
+        run_start_next   = '0;
+        run_length_next  = {5'd0, point_inside};
+        long_start_next  = '0;
+        long_length_next = '0;
+      end else begin
+        run_start_next   = (point_inside && run_length == '0) ? eval_threshold : run_start;
+        run_length_next  = point_inside ? run_length + 6'd1 : 6'd0;
+        long_start_next  = (!point_inside && run_length > long_length) ? run_start : long_start;
+        long_length_next = (!point_inside && run_length > long_length) ? run_length : long_length;
+      end
+      if (eval_threshold == 5'd31 && run_length_next > long_length_next) begin
+        long_start_next  = run_start_next;
+        long_length_next = run_length_next;
+      end
+      column_open = long_length_next >= MIN_OPENING;
+
+      // A run that reaches column 31 joins the leading run. It is weighed after every other
+      // run, so the first of equal runs is kept.
+      final_start  = open_best_start;
+      final_length = open_best_length;
+      if (open_length != '0 && open_length + open_lead > open_best_length) begin
+        final_start  = open_start;
+        final_length = open_length + open_lead;
+      end
+    end
+
+    assign trim_resolved[p] = !running || found || trim_hit;
+    assign start_passes[p]  = passes;
+
+    // APPLY ARITHMETIC
+    // Vref moves by the threshold centre in half codes times vref_per_step / 2, rounded half to
+    // even like the model's round().
+    logic [4:0]         centre;
+    logic signed [7:0]  centre_half;
+    logic signed [12:0] product, shift;
+    logic signed [13:0] moved;
+    logic [6:0]         apply_phase;
+    logic [4:0]         apply_vref, apply_monitor;
+
+    logic signed [12:0] half_product;
+    logic [5:0]         centre_middle;
+
+    assign centre           = open_best_start + open_best_length[5:1];
+    assign centre_middle    = middles[centre];
+    assign centre_half      = $signed({2'b00, centre_middle}) - $signed({2'b00, zero_half});
+    assign product          = 13'(centre_half) * $signed({9'd0, vref_per_step});
+    assign half_product     = product >>> 1;
+    assign shift            = (product[0] && half_product[0]) ? half_product + 13'sd1 : half_product;
+    assign moved            = $signed({9'd0, work_vref}) + 14'(shift);
+    assign apply_vref       = moved < 0 ? 5'd0 : moved > 31 ? 5'd31 : moved[4:0];
+    assign apply_phase      = work_phase - 7'd16 + {2'b00, centre};
+    assign apply_monitor    = 5'((centre_middle + 6'd1) >> 1);
+
+    // Pin state moves only at an evaluation or between steps.
+    always_ff @(posedge clk or negedge rst_n)
+      if (!rst_n) begin
+        running          <= 1'b0;
+        timed_out        <= 1'b0;
+        found            <= 1'b0;
+        trim_code        <= '0;
+        zero_half        <= '0;
+        work_phase       <= '0;
+        work_vref        <= '0;
+        monitor_code     <= '0;
+        height           <= '0;
+        width            <= '0;
+        check_pass       <= 1'b0;
+        start_pass       <= 1'b0;
+        boot_lead        <= '0;
+        boot_lead_open   <= 1'b0;
+        boot_run         <= '0;
+        boot_best        <= '0;
+        best_found       <= 1'b0;
+        best_run         <= '0;
+        best_phase       <= '0;
+        best_vref        <= '0;
+        run_start        <= '0;
+        run_length       <= '0;
+        long_start       <= '0;
+        long_length      <= '0;
+        open_lead        <= '0;
+        open_lead_open   <= 1'b0;
+        open_start       <= '0;
+        open_length      <= '0;
+        open_best_start  <= '0;
+        open_best_length <= '0;
+      end else if (start_accepted) begin
+        running      <= 1'b1;
+        timed_out    <= 1'b0;
+        found        <= 1'b0;
+        zero_half    <= '0;
+        work_phase   <= held_p;
+        work_vref    <= held_vref_p;
+        monitor_code <= held_threshold_p;
+        height       <= '0;
+        width        <= '0;
+        best_found   <= 1'b0;
+        check_pass   <= 1'b0;
+      end else if (evaluate || state != S_SCAN) begin
+
+        // TRIM
+        // The zero is the half code below the first code whose count falls below half. A count
+        // already below half at code 0 leaves no code below it, so that pin times out.
+        if (evaluate && eval_step == TRIM && trim_hit) begin
+          if (eval_threshold == 5'd0) begin
+            running   <= 1'b0;
+            timed_out <= 1'b1;
+          end else begin
+            found     <= 1'b1;
+            trim_code <= eval_threshold;
+            zero_half <= {eval_threshold, 1'b0} - 6'd1;
+          end
+        end
+        if (state == S_END && step == TRIM && running && !found) begin
+          running   <= 1'b0;
+          timed_out <= 1'b1;
+        end
+
+        // BOOTSTRAP
+        if (evaluate && eval_step == BOOT && running) begin
+          boot_lead      <= boot_lead_next;
+          boot_lead_open <= boot_lead_open_next;
+          boot_run       <= boot_run_next;
+          boot_best      <= boot_best_next;
+          if (eval_column == 5'd0) start_pass <= passes;
+          if (eval_column == 5'd31 && start_pass && (!best_found || boot_final > best_run)) begin
+            best_found <= 1'b1;
+            best_run   <= boot_final;
+            best_phase <= eval_start_phase;
+            best_vref  <= eval_start_vref[4:0];
+          end
+        end
+        if (state == S_END && step == BOOT && running) begin
+          if (best_found) begin
+            work_phase <= best_phase;
+            work_vref  <= best_vref;
+          end else begin
+            running   <= 1'b0;
+            timed_out <= 1'b1;
+          end
+        end
+
+        // MAP
+        if (evaluate && eval_is_map && running) begin
+          run_start   <= run_start_next;
+          run_length  <= run_length_next;
+          long_start  <= long_start_next;
+          long_length <= long_length_next;
+          if (eval_threshold == 5'd31) begin
+            if (eval_column == 5'd0) begin
+              open_lead        <= {5'd0, column_open};
+              open_lead_open   <= column_open;
+              open_start       <= '0;
+              open_length      <= {5'd0, column_open};
+              open_best_start  <= '0;
+              open_best_length <= '0;
+            end else if (column_open) begin
+              if (open_lead_open) open_lead <= open_lead + 6'd1;
+              if (open_length == '0) open_start <= eval_column;
+              open_length <= open_length + 6'd1;
+            end else begin
+              open_lead_open <= 1'b0;
+              open_length    <= '0;
+              if (open_length > open_best_length) begin
+                open_best_start  <= open_start;
+                open_best_length <= open_length;
+              end
+            end
+          end
+        end
+
+        // CENTRE
+        // An opening over the whole window, which a map with every point inside also gives,
+        // times out like one narrower than 3 columns.
+        if (state == S_END && (step == FIRST_MAP || step == SECOND_MAP) && running) begin
+          open_best_start  <= final_start;
+          open_best_length <= final_length;
+          if (open_lead_open || final_length < MIN_OPENING) begin
+            running   <= 1'b0;
+            timed_out <= 1'b1;
+            height    <= '0;
+            width     <= open_lead_open ? 6'd32 : final_length;
+          end
+        end
+
+        // APPLY
+        if (state == S_APPLY && running) begin
+          work_phase   <= apply_phase;
+          work_vref    <= apply_vref;
+          monitor_code <= apply_monitor;
+          height       <= heights[centre];
+          width        <= open_best_length;
+        end
+
+        // FINAL CHECK
+        if (evaluate && eval_step == CHECK && running) check_pass <= in_band && clean;
+        if (state == S_END && step == CHECK && running && !check_pass) begin
+          running   <= 1'b0;
+          timed_out <= 1'b1;
+        end
+
+        if (state == S_NEXT && (step == CHECK || !(|active))) running <= 1'b0;
+      end
+
+    always_ff @(posedge clk or negedge rst_n)
+      if (!rst_n) begin
+        for (int c = 0; c < 32; c++) begin
+          heights[c] <= '0;
+          middles[c] <= '0;
+        end
+      end else if (evaluate && eval_is_map && running && eval_threshold == 5'd31) begin
+        heights[eval_column] <= long_length_next;
+        middles[eval_column] <= {long_start_next, 1'b0} + long_length_next - 6'd1;
+      end
+
+    // CODES
+    logic [6:0] start_phase_now;
+    logic [5:0] start_vref_now;
+    logic [4:0] start_vref_kept;             // a start outside the DAC keeps the held code
+
+    assign start_phase_now = boot_phase(held_p, phase_index);
+    assign start_vref_now  = boot_vref(held_vref_p, vref_index);
+    assign start_vref_kept = start_vref_now[5] ? held_vref_p : start_vref_now[4:0];
+
+    always_comb begin
+      data_phase[7*p +: 7]     = work_phase;
+      vref_code[5*p +: 5]      = work_vref;
+      monitor_phase[7*p +: 7]  = work_phase;
+      threshold_code[5*p +: 5] = monitor_code;
+      cal[p]                   = 1'b0;
+      if (!running) begin
+        data_phase[7*p +: 7]     = held_p;
+        vref_code[5*p +: 5]      = held_vref_p;
+        monitor_phase[7*p +: 7]  = held_p;
+        threshold_code[5*p +: 5] = held_threshold_p;
+      end else if (step == TRIM) begin
+        threshold_code[5*p +: 5] = threshold;
+        cal[p]                   = 1'b1;
+      end else if (step == BOOT) begin
+        data_phase[7*p +: 7]     = start_phase_now;
+        vref_code[5*p +: 5]      = start_vref_kept;
+        monitor_phase[7*p +: 7]  = start_phase_now - 7'd16 + {2'b00, column};
+        threshold_code[5*p +: 5] = trim_code;
+      end else if (is_map) begin
+        monitor_phase[7*p +: 7]  = work_phase - 7'd16 + {2'b00, column};
+        threshold_code[5*p +: 5] = threshold;
+      end
+    end
+
+    assign active[p]                   = running;
+    assign time_out[p]                 = timed_out;
+    assign trimmed_zero[6*p +: 6]      = zero_half;
+    assign eye_height[6*p +: 6]        = height;
+    assign eye_width[6*p +: 6]         = width;
+    assign trained_phase[7*p +: 7]     = work_phase;
+    assign trained_vref[5*p +: 5]      = work_vref;
+    assign trained_threshold[5*p +: 5] = monitor_code;
+  end
+
+  // MAP READ PORT
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      map_threshold     <= '0;
+      map_column        <= '0;
+      map_phase         <= '0;
+      map_start         <= '0;
+      map_step          <= IDLE;
+      map_monitor_ones  <= '0;
+      map_data_ones     <= '0;
+      map_disagreements <= '0;
+      map_recurrence    <= '0;
+    end else if (evaluate) begin
+      map_threshold     <= eval_threshold_code;
+      map_column        <= (eval_step == BOOT || eval_is_map) ? eval_column : 5'd16;
+      map_phase         <= eval_monitor_phase;
+      map_start         <= eval_step == BOOT ? {eval_vref_index, eval_phase_index} : 5'd0;
+      map_step          <= eval_step;
+      map_monitor_ones  <= monitor_ones[12*eval_pin +: 12];
+      map_data_ones     <= data_ones[12*eval_pin +: 12];
+      map_disagreements <= disagreements[12*eval_pin +: 12];
+      map_recurrence    <= recurrence_errors[12*eval_pin +: 12];
+    end
+
+endmodule
