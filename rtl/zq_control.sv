@@ -1,0 +1,173 @@
+// ZQ calibration by a chopped linear search of the pull-up against RZQ, then the pull-down.
+module zq_control #(
+  parameter int SETTLE = 16                   // word clocks from a code change to the compare
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       start,
+  input  logic [5:0] pull_up_min,
+  input  logic [5:0] pull_up_max,
+  input  logic [5:0] pull_down_min,
+  input  logic [5:0] pull_down_max,
+  input  logic [5:0] pull_up_held,
+  input  logic [5:0] pull_down_held,
+  output logic [5:0] pull_up_code,
+  output logic [5:0] pull_down_code,
+  output logic       busy,
+  output logic       done,
+  output logic       fail,
+  output logic [5:0] replica_pull_up,
+  output logic [5:0] replica_pull_down,
+  output logic       select_pull_down,
+  output logic       chop,
+  output logic       compare_clock,
+  input  logic       decision
+);
+
+  localparam logic [5:0] FIRST_CODE = 6'd32;
+  localparam int         RESOLVE    = 3;        // clocks from the comparator clock to its synchronised decision
+
+  typedef enum logic [1:0] {IDLE, SETTLING, COMPARING} state_t;
+
+  state_t     state;
+  logic [1:0] search;                         // pull-up, pull-up chopped, pull-down, pull-down chopped
+  logic [5:0] code;
+  logic       upward;
+  logic       first;
+  logic [4:0] timer;
+  logic [5:0] crossing;                       // first code past the crossing, straight search
+  logic [5:0] pull_up_found;
+  logic [1:0] decision_sync;
+
+  logic       above;
+  logic       past;
+  logic       going_up;
+  logic       finished;
+  logic [5:0] found;
+  logic [5:0] average;
+  logic       outside;
+
+  // DECISION
+  // The comparator's q is asynchronous to clk, so it is synchronised before use. With chop
+  // high its inputs are swapped and q is inverted back here.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) decision_sync <= '0;
+    else        decision_sync <= {decision_sync[0], decision};
+  end
+
+  assign above    = decision_sync[1] ^ chop;
+  assign past     = select_pull_down ? !above : above;
+  assign going_up = first ? !past : upward;
+  assign finished = !first && (going_up ? past : !past);
+  assign found    = going_up ? code : code + 6'd1;
+
+  assign average = 6'(({1'b0, crossing} + {1'b0, found}) >> 1);
+  assign outside = search[1] ? (average < pull_down_min || average > pull_down_max)
+                             : (average < pull_up_min || average > pull_up_max);
+
+  // REPLICA CODES
+  assign select_pull_down  = search[1];
+  assign chop              = search[0];
+  assign replica_pull_up   = !busy ? 6'd0 : search[1] ? pull_up_found : code;
+  assign replica_pull_down = busy && search[1] ? code : 6'd0;
+
+  // SEARCH
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state          <= IDLE;
+      search         <= '0;
+      code           <= FIRST_CODE;
+      upward         <= 1'b0;
+      first          <= 1'b1;
+      timer          <= '0;
+      crossing       <= '0;
+      pull_up_found  <= '0;
+      pull_up_code   <= '0;
+      pull_down_code <= '0;
+      busy           <= 1'b0;
+      done           <= 1'b0;
+      fail           <= 1'b0;
+      compare_clock  <= 1'b0;
+    end else begin
+      done <= 1'b0;
+
+      case (state)
+        IDLE: begin
+          if (start) begin
+            state  <= SETTLING;
+            search <= '0;
+            code   <= FIRST_CODE;
+            first  <= 1'b1;
+            timer  <= '0;
+            busy   <= 1'b1;
+            fail   <= 1'b0;
+          end
+        end
+
+        SETTLING: begin
+          timer <= timer + 5'd1;
+          if (timer == 5'(SETTLE - 1)) begin
+            state         <= COMPARING;
+            timer         <= '0;
+            compare_clock <= 1'b1;
+          end
+        end
+
+        COMPARING: begin
+          timer <= timer + 5'd1;
+          if (timer == 5'(RESOLVE - 1)) begin
+            state         <= SETTLING;
+            timer         <= '0;
+            compare_clock <= 1'b0;
+            upward        <= going_up;
+            first         <= 1'b0;
+
+            // a search that must step onto code 0 or 63 has no crossing in range
+            if (!finished && (going_up ? code == 6'd62 : code == 6'd1)) begin
+              state          <= IDLE;
+              search         <= '0;
+              code           <= FIRST_CODE;
+              busy           <= 1'b0;
+              done           <= 1'b1;
+              fail           <= 1'b1;
+              pull_up_code   <= pull_up_held;
+              pull_down_code <= pull_down_held;
+            end else if (!finished) begin
+              code <= going_up ? code + 6'd1 : code - 6'd1;
+            end else if (!search[0]) begin
+              crossing <= found;
+              search   <= search + 2'd1;
+              code     <= FIRST_CODE;
+              first    <= 1'b1;
+            end else if (outside) begin
+              state          <= IDLE;
+              search         <= '0;
+              code           <= FIRST_CODE;
+              busy           <= 1'b0;
+              done           <= 1'b1;
+              fail           <= 1'b1;
+              pull_up_code   <= pull_up_held;
+              pull_down_code <= pull_down_held;
+            end else if (!search[1]) begin
+              pull_up_found <= average;
+              search        <= 2'd2;
+              code          <= FIRST_CODE;
+              first         <= 1'b1;
+            end else begin
+              state          <= IDLE;
+              search         <= '0;
+              code           <= FIRST_CODE;
+              busy           <= 1'b0;
+              done           <= 1'b1;
+              pull_up_code   <= pull_up_found;
+              pull_down_code <= average;
+            end
+          end
+        end
+
+        default: state <= IDLE;
+      endcase
+    end
+  end
+
+endmodule
