@@ -85,8 +85,8 @@ module rx_fifo (
   assign slipped = reading && ($signed(distance) < -4'sd1 || $signed(distance) > 4'sd3);
 
   // The seen pointer is two word clocks, four entries, behind the write side. Starting one
-  // entry past it leaves the read four or five entries behind the writes, 1250 ps after the
-  // newest entry read was written and 1875 ps before the oldest is overwritten.
+  // entry past it puts the read five entries behind the writes, so that every entry is read at
+  // least 1875 ps after its write and 1875 ps before its overwrite, at any phase of rclk.
   assign read_next = reading ? read_pointer + 4'd2 : write_seen + 4'd1;
 
   // READ SIDE
