@@ -19,12 +19,9 @@ module rx_gear #(
   localparam int TIME_BITS  = $clog2(WINDOW + 1);
   localparam int DELAY_BITS = $clog2(SKEW + 1);
 
-  logic [PINS*16-1:0]         previous;
-  logic [PINS-1:0]            previous_valid;
-  logic [PINS*17-1:0]         rotated;            // valid over 16 data bits, per pin
-  logic [PINS*17-1:0]         held [SKEW];
-  logic [PINS*17-1:0]         chosen;
-  logic [PINS-1:0]            chosen_valid;
+  logic [PINS*17-1:0]         history [SKEW+2];   // valid over 16 data bits per pin, newest first
+  logic [PINS*16-1:0]         rotated;
+  logic [PINS-1:0]            rotated_valid;
 
   logic [PINS*4-1:0]          rotation;
   logic [PINS*DELAY_BITS-1:0] delay;
@@ -34,40 +31,35 @@ module rx_gear #(
   logic [PINS*4-1:0]          found_rotation;
   logic [PINS*TIME_BITS-1:0]  found_time;
   logic                       searching;
+  logic                       applying;
   logic [TIME_BITS-1:0]       elapsed;
   logic [TIME_BITS-1:0]       latest;
   logic                       too_wide;
 
-  // BIT ROTATION
-  // A marker that starts at bit r of the previous word is rotated down to bit 0, which costs
-  // every pin one word of latency.
-  always_comb begin
-    for (int p = 0; p < PINS; p++) begin
-      rotated[17*p +: 16] = 16'({word[16*p +: 16], previous[16*p +: 16]} >> rotation[4*p +: 4]);
-      rotated[17*p + 16]  = valid[p] && previous_valid[p];
-    end
-  end
+  // WORD HISTORY
+  always_comb
+    for (int p = 0; p < PINS; p++) history[0][17*p +: 17] = {valid[p], word[16*p +: 16]};
 
-  // WHOLE-WORD DELAY
   always_ff @(posedge wclk or negedge rst_n) begin
     if (!rst_n) begin
-      previous       <= '0;
-      previous_valid <= '0;
-      for (int k = 0; k < SKEW; k++) held[k] <= '0;
+      for (int k = 1; k < SKEW + 2; k++) history[k] <= '0;
     end else begin
-      previous       <= word;
-      previous_valid <= valid;
-      held[0]        <= rotated;
-      for (int k = 1; k < SKEW; k++) held[k] <= held[k-1];
+      for (int k = 1; k < SKEW + 2; k++) history[k] <= history[k-1];
     end
   end
 
+  // ROTATION AND DELAY
+  // A pin delayed by d words takes words d + 1 and d of its history, the older in the low half,
+  // and shifts them down by its rotation so that the marker's first bit lands on bit 0.
   always_comb begin
     for (int p = 0; p < PINS; p++) begin
-      chosen[17*p +: 17] = rotated[17*p +: 17];
+      logic [33:0] pair;
+      pair = {history[0][17*p +: 17], history[1][17*p +: 17]};
       for (int k = 1; k <= SKEW; k++)
-        if (delay[DELAY_BITS*p +: DELAY_BITS] == DELAY_BITS'(k)) chosen[17*p +: 17] = held[k-1][17*p +: 17];
-      chosen_valid[p] = chosen[17*p + 16];
+        if (delay[DELAY_BITS*p +: DELAY_BITS] == DELAY_BITS'(k))
+          pair = {history[k][17*p +: 17], history[k+1][17*p +: 17]};
+      rotated[16*p +: 16] = 16'({pair[32:17], pair[15:0]} >> rotation[4*p +: 4]);
+      rotated_valid[p]    = pair[33] && pair[16];
     end
   end
 
@@ -76,8 +68,8 @@ module rx_gear #(
       read_word  <= '0;
       read_valid <= 1'b0;
     end else begin
-      for (int p = 0; p < PINS; p++) read_word[16*p +: 16] <= chosen[17*p +: 16];
-      read_valid <= &chosen_valid;
+      read_word  <= rotated;
+      read_valid <= &rotated_valid;
     end
   end
 
@@ -88,8 +80,8 @@ module rx_gear #(
       match[p] = 1'b0;
       match_rotation[4*p +: 4] = '0;
       for (int r = 15; r >= 0; r--) begin
-        if (16'({word[16*p +: 16], previous[16*p +: 16]} >> r) == marker) begin
-          match[p] = rotated[17*p + 16];
+        if (16'({history[0][17*p +: 16], history[1][17*p +: 16]} >> r) == marker) begin
+          match[p] = history[0][17*p + 16] && history[1][17*p + 16];
           match_rotation[4*p +: 4] = 4'(r);
         end
       end
@@ -109,6 +101,7 @@ module rx_gear #(
   always_ff @(posedge wclk or negedge rst_n) begin
     if (!rst_n) begin
       searching      <= 1'b0;
+      applying       <= 1'b0;
       elapsed        <= '0;
       found          <= '0;
       found_rotation <= '0;
@@ -119,6 +112,7 @@ module rx_gear #(
       align_fail     <= 1'b0;
     end else if (align) begin
       searching  <= 1'b1;
+      applying   <= 1'b0;
       elapsed    <= '0;
       found      <= '0;
       aligned    <= 1'b0;
@@ -138,7 +132,7 @@ module rx_gear #(
         if (too_wide) begin
           align_fail <= 1'b1;
         end else begin
-          aligned  <= 1'b1;
+          applying <= 1'b1;
           rotation <= found_rotation;
           for (int p = 0; p < PINS; p++)
             delay[DELAY_BITS*p +: DELAY_BITS] <= DELAY_BITS'(latest - found_time[TIME_BITS*p +: TIME_BITS]);
@@ -147,6 +141,10 @@ module rx_gear #(
         searching  <= 1'b0;
         align_fail <= 1'b1;
       end
+    end else if (applying) begin
+      // read_word takes the new settings on this edge
+      applying <= 1'b0;
+      aligned  <= 1'b1;
     end else if (aligned && !(&valid)) begin
       aligned <= 1'b0;
     end
