@@ -147,17 +147,18 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def main(argv=None):
+def main(argv=None, root=ROOT):
+    """Run every tb/logic/test_*.py, or those named, and print the bench's figures."""
     argv = sys.argv[1:] if argv is None else argv
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
-    modules = sorted((ROOT / "tb" / "logic").glob("test_*.py"))
+    folder = Path(os.environ.get("SIGNOFF_DIR") or root / "build" / "logic").resolve()
+    modules = sorted((root / "tb" / "logic").glob("test_*.py"))
     if argv:
         modules = [path for path in modules if path.stem in argv]
     if not modules:
         print("logic bench: no test module found", file=sys.stderr)
         return 1
 
-    files = sources()
+    files = sources(root)
     outcomes = []
     for path in modules:
         outcome = run_module(path, folder / path.stem, files)
@@ -168,13 +169,14 @@ def main(argv=None):
             print(f"missed case {outcome.module}.{name}")
         print(f"{outcome.module}: {outcome.cases} cases, {len(outcome.failed)} failed")
 
+    # a partial run has no reset figure to give
     summary = summarise(outcomes)
     print(f"cases = {summary['cases']}")
     print(f"failures = {summary['failures']}")
     if summary["unknown_outputs"] is not None:
         print(f"unknown_outputs = {summary['unknown_outputs']}")
     elif not argv:
-        print("logic bench: the reset test reported no unknown_outputs", file=sys.stderr)
+        print("logic bench: no module reported unknown_outputs", file=sys.stderr)
     print(f"cpu_s = {cpu_seconds():.4g}")
     crashed = any(outcome.error for outcome in outcomes)
     return 1 if crashed or (summary["unknown_outputs"] is None and not argv) else 0

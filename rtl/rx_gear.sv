@@ -18,8 +18,13 @@ module rx_gear #(
 
   localparam int TIME_BITS  = $clog2(WINDOW + 1);
   localparam int DELAY_BITS = $clog2(SKEW + 1);
+  localparam int STRIDE     = PINS * 17;          // valid over 16 data bits, per pin
 
-  logic [PINS*17-1:0]         history [SKEW+2];   // valid over 16 data bits per pin, newest first
+  logic [STRIDE-1:0]          current;
+  logic [(SKEW+1)*STRIDE-1:0] history;            // older words, the previous one lowest
+  logic [(SKEW+2)*STRIDE-1:0] line;
+  int                         newer;
+  int                         older;
   logic [PINS*16-1:0]         rotated;
   logic [PINS-1:0]            rotated_valid;
 
@@ -38,28 +43,24 @@ module rx_gear #(
 
   // WORD HISTORY
   always_comb
-    for (int p = 0; p < PINS; p++) history[0][17*p +: 17] = {valid[p], word[16*p +: 16]};
+    for (int p = 0; p < PINS; p++) current[17*p +: 17] = {valid[p], word[16*p +: 16]};
 
   always_ff @(posedge wclk or negedge rst_n) begin
-    if (!rst_n) begin
-      for (int k = 1; k < SKEW + 2; k++) history[k] <= '0;
-    end else begin
-      for (int k = 1; k < SKEW + 2; k++) history[k] <= history[k-1];
-    end
+    if (!rst_n) history <= '0;
+    else        history <= {history[SKEW*STRIDE-1:0], current};
   end
 
+  assign line = {history, current};
+
   // ROTATION AND DELAY
-  // A pin delayed by d words takes words d + 1 and d of its history, the older in the low half,
+  // A pin delayed by d words takes words d + 1 and d of the line, the older in the low half,
   // and shifts them down by its rotation so that the marker's first bit lands on bit 0.
   always_comb begin
     for (int p = 0; p < PINS; p++) begin
-      logic [33:0] pair;
-      pair = {history[0][17*p +: 17], history[1][17*p +: 17]};
-      for (int k = 1; k <= SKEW; k++)
-        if (delay[DELAY_BITS*p +: DELAY_BITS] == DELAY_BITS'(k))
-          pair = {history[k][17*p +: 17], history[k+1][17*p +: 17]};
-      rotated[16*p +: 16] = 16'({pair[32:17], pair[15:0]} >> rotation[4*p +: 4]);
-      rotated_valid[p]    = pair[33] && pair[16];
+      newer = STRIDE * int'(delay[DELAY_BITS*p +: DELAY_BITS]) + 17 * p;
+      older = newer + STRIDE;
+      rotated[16*p +: 16] = 16'({line[newer +: 16], line[older +: 16]} >> rotation[4*p +: 4]);
+      rotated_valid[p]    = line[newer + 16] && line[older + 16];
     end
   end
 
@@ -80,8 +81,8 @@ module rx_gear #(
       match[p] = 1'b0;
       match_rotation[4*p +: 4] = '0;
       for (int r = 15; r >= 0; r--) begin
-        if (16'({history[0][17*p +: 16], history[1][17*p +: 16]} >> r) == marker) begin
-          match[p] = history[0][17*p + 16] && history[1][17*p + 16];
+        if (16'({current[17*p +: 16], history[17*p +: 16]} >> r) == marker) begin
+          match[p] = current[17*p + 16] && history[17*p + 16];
           match_rotation[4*p +: 4] = 4'(r);
         end
       end
