@@ -29,6 +29,7 @@ lane-behavioural: build
 		| tee build/lane-behavioural.log
 
 check: build test deserialiser
+check: lint synth logic
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -44,6 +45,23 @@ deserialiser-turn: build
 
 channel-plot: build
 	$(PYTHON) -m kayem.channel_bench --plot
+
+# LOGIC
+.PHONY: lint synth logic
+RTL_PACKAGES = $(wildcard rtl/*_pkg.sv)
+RTL = $(RTL_PACKAGES) $(filter-out $(RTL_PACKAGES),$(wildcard rtl/*.sv))
+
+# any waiver sits in its file with its reason
+lint:
+	verilator --lint-only -Wall --top-module kayem_logic $(RTL)
+
+synth:
+	mkdir -p build
+	yosys -q -l build/synth.log -s rtl/synth.ys
+
+# every cocotb case on Icarus, with the reset test
+logic:
+	$(PYTHON) -m kayem.logic_bench
 
 clean:
 	rm -rf build

@@ -47,8 +47,9 @@ module rx_fifo (
   assign read_rst_n = read_reset[1];
 
   // WRITE SIDE
-  // The write side never stalls. Its Gray pointer is a register so that the read side sees
-  // either the old or the new count while it changes.
+  // rclk must rise while both deserialiser halves hold one cycle, which is the rising edge of
+  // the divider's qb, 468 ps after i rises. The write side never stalls. Its Gray pointer is a
+  // register so that the read side sees either the old or the new count while it changes.
   always_ff @(posedge rclk or negedge write_rst_n) begin
     if (!write_rst_n) begin
       for (int k = 0; k < DEPTH; k++) entries[k] <= '0;
