@@ -26,26 +26,27 @@ module zq_control #(
 
   localparam logic [5:0] FIRST_CODE = 6'd32;
   localparam int         RESOLVE    = 3;        // clocks from the comparator clock to its synchronised decision
+  localparam int         TIMER_BITS = $clog2(SETTLE + RESOLVE);
 
   typedef enum logic [1:0] {IDLE, SETTLING, COMPARING} state_t;
 
-  state_t     state;
-  logic [1:0] search;                         // pull-up, pull-up chopped, pull-down, pull-down chopped
-  logic [5:0] code;
-  logic       upward;
-  logic       first;
-  logic [4:0] timer;
-  logic [5:0] crossing;                       // first code past the crossing, straight search
-  logic [5:0] pull_up_found;
-  logic [1:0] decision_sync;
+  state_t                state;
+  logic [1:0]            search;              // pull-up, pull-up chopped, pull-down, pull-down chopped
+  logic [5:0]            code;
+  logic                  upward;
+  logic                  first;
+  logic [TIMER_BITS-1:0] timer;
+  logic [5:0]            crossing;            // first code past the crossing, straight search
+  logic [5:0]            pull_up_found;
+  logic [1:0]            decision_sync;
 
-  logic       above;
-  logic       past;
-  logic       going_up;
-  logic       finished;
-  logic [5:0] found;
-  logic [5:0] average;
-  logic       outside;
+  logic                  above;
+  logic                  past;
+  logic                  going_up;
+  logic                  finished;
+  logic [5:0]            found;
+  logic [5:0]            average;
+  logic                  outside;
 
   // DECISION
   // The comparator's q is asynchronous to clk, so it is synchronised before use. With chop
@@ -61,6 +62,8 @@ module zq_control #(
   assign finished = !first && (going_up ? past : !past);
   assign found    = going_up ? code : code + 6'd1;
 
+  // The offset moves the straight and chopped crossings apart by equal amounts, so half the sum
+  // of the two stopping codes lies within half a step of where an offset-free search stops.
   assign average = 6'(({1'b0, crossing} + {1'b0, found}) >> 1);
   assign outside = search[1] ? (average < pull_down_min || average > pull_down_max)
                              : (average < pull_up_min || average > pull_up_max);
@@ -105,8 +108,8 @@ module zq_control #(
         end
 
         SETTLING: begin
-          timer <= timer + 5'd1;
-          if (timer == 5'(SETTLE - 1)) begin
+          timer <= timer + 1'b1;
+          if (timer == TIMER_BITS'(SETTLE - 1)) begin
             state         <= COMPARING;
             timer         <= '0;
             compare_clock <= 1'b1;
@@ -114,8 +117,8 @@ module zq_control #(
         end
 
         COMPARING: begin
-          timer <= timer + 5'd1;
-          if (timer == 5'(RESOLVE - 1)) begin
+          timer <= timer + 1'b1;
+          if (timer == TIMER_BITS'(RESOLVE - 1)) begin
             state         <= SETTLING;
             timer         <= '0;
             compare_clock <= 1'b0;
