@@ -3,6 +3,7 @@ import os
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 from xml.etree import ElementTree
@@ -159,10 +160,9 @@ def main(argv=None, root=ROOT):
         return 1
 
     files = sources(root)
-    outcomes = []
-    for path in modules:
-        outcome = run_module(path, folder / path.stem, files)
-        outcomes.append(outcome)
+    with ThreadPoolExecutor(int(os.environ.get("KAYEM_WORKERS", 2))) as pool:
+        outcomes = list(pool.map(lambda path: run_module(path, folder / path.stem, files), modules))
+    for outcome in outcomes:
         if outcome.error:
             print(f"{outcome.module}: {outcome.error}", file=sys.stderr)
         for name in outcome.failed:
