@@ -37,17 +37,17 @@ REGISTERS = {
     "zq_window": {
         "address": 0x03, "count": 1, "about": "codes a ZQ search may end on",
         "fields": {
-            "pull_up_min": {"lsb": 0, "width": 6, "reset": 22, "access": "rw", "values": {}, "about": ""},
-            "pull_up_max": {"lsb": 8, "width": 6, "reset": 45, "access": "rw", "values": {}, "about": ""},
-            "pull_down_min": {"lsb": 16, "width": 6, "reset": 22, "access": "rw", "values": {}, "about": ""},
-            "pull_down_max": {"lsb": 24, "width": 6, "reset": 44, "access": "rw", "values": {}, "about": ""},
+            "pull_up_min": {"lsb": 0, "width": 6, "reset": 22, "access": "rw", "values": {}, "about": "lowest pull-up code a search may end on"},
+            "pull_up_max": {"lsb": 8, "width": 6, "reset": 45, "access": "rw", "values": {}, "about": "highest pull-up code"},
+            "pull_down_min": {"lsb": 16, "width": 6, "reset": 22, "access": "rw", "values": {}, "about": "lowest pull-down code"},
+            "pull_down_max": {"lsb": 24, "width": 6, "reset": 44, "access": "rw", "values": {}, "about": "highest pull-down code"},
         },
     },
     "ones_band": {
         "address": 0x04, "count": 1, "about": "data sampler 0's ones over 2048 cycles that a point or a start accepts",
         "fields": {
-            "low": {"lsb": 0, "width": 12, "reset": 1000, "access": "rw", "values": {}, "about": ""},
-            "high": {"lsb": 16, "width": 12, "reset": 1060, "access": "rw", "values": {}, "about": ""},
+            "low": {"lsb": 0, "width": 12, "reset": 1000, "access": "rw", "values": {}, "about": "fewest data sampler 0 ones over 2048 cycles that a point or a start accepts"},
+            "high": {"lsb": 16, "width": 12, "reset": 1060, "access": "rw", "values": {}, "about": "most data sampler 0 ones"},
         },
     },
     "vref_per_step": {

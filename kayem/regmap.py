@@ -212,8 +212,9 @@ def table(regmap):
             function = field["about"] or about
             if field["values"]:
                 function += " (" + ", ".join(f"{value} {name}" for name, value in field["values"].items()) + ")"
+            reset = f"0x{field['reset']:X}" if field["width"] >= 16 else str(field["reset"])
             lines.append(f"| {where} | {register['name']} | {field['name']} | {bits} | {field['access']} | "
-                         f"{field['reset']} | {function} |")
+                         f"{reset} | {function} |")
             where = ""
     return "\n".join(lines) + "\n"
 

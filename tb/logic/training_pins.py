@@ -151,8 +151,9 @@ def circular_codes(a, b):
 class Bench:
     """Drives sequencer_bench: clock, reset, register port, and a stream per pin at its codes."""
 
-    def __init__(self, dut, pins):
+    def __init__(self, dut, pins, clock=None):
         self.dut = dut
+        self.clock = dut.clk if clock is None else clock
         self.pins = list(pins)
         self.count = len(self.pins)
         self.cache = {}
@@ -167,13 +168,13 @@ class Bench:
         dut.reg_read.value = 0
         dut.reg_address.value = 0
         dut.reg_write_data.value = 0
-        dut.stream_valid.value = sum(1 << p for p, pin in enumerate(self.pins) if pin.valid)
+        self.drive_inputs()
         self.write_streams()
         await Timer(5 * WORD_CLOCK_PS, unit="ps")
-        await RisingEdge(dut.clk)
+        await RisingEdge(self.clock)
         dut.rst_n.value = 1
         for _ in range(4):
-            await RisingEdge(dut.clk)
+            await RisingEdge(self.clock)
         cocotb.start_soon(self.feed())
         cocotb.start_soon(self.watch())
 
@@ -187,17 +188,23 @@ class Bench:
         return [((data >> 7 * p) & 127, (monitor >> 7 * p) & 127, (vref >> 5 * p) & 31,
                  (threshold >> 5 * p) & 31, (cal >> p) & 1) for p in range(self.count)]
 
-    def write_streams(self):
-        data_bits, monitor_bits = [], []
+    def drive_inputs(self):
+        self.dut.stream_valid.value = sum(1 << p for p, pin in enumerate(self.pins) if pin.valid)
+
+    def pin_streams(self):
+        """Each pin's sampler 0 and monitor streams at its present codes."""
+        found = []
         for p, codes in enumerate(self.codes() if self.dut.rst_n.value == 1 else [(0, 0, 15, 16, 0)] * self.count):
             key = (p, codes)
             if key not in self.cache:
                 self.cache[key] = self.pins[p].streams(*codes)
-            data, monitor = self.cache[key]
-            data_bits.append(data)
-            monitor_bits.append(monitor)
-        self.dut.sampler_stream.value = pack(data_bits)
-        self.dut.monitor_stream.value = pack(monitor_bits)
+            found.append(self.cache[key])
+        return found
+
+    def write_streams(self):
+        streams = self.pin_streams()
+        self.dut.sampler_stream.value = pack([data for data, _ in streams])
+        self.dut.monitor_stream.value = pack([monitor for _, monitor in streams])
 
     async def feed(self):
         while True:
@@ -211,8 +218,8 @@ class Bench:
             await RisingEdge(self.dut.point_counted)
             if not self.watch_points:
                 continue
-            await RisingEdge(self.dut.clk)
-            await RisingEdge(self.dut.clk)
+            await RisingEdge(self.clock)
+            await RisingEdge(self.clock)
             index = await self.read_register("map_index")
             ones = await self.read_register("map_ones")
             errors = await self.read_register("map_errors")
@@ -227,19 +234,19 @@ class Bench:
     # register port; the watcher and the test share it, one access a cycle
     async def write_register(self, name, value, pin=0):
         dut = self.dut
-        await FallingEdge(dut.clk)
+        await FallingEdge(self.clock)
         dut.reg_address.value = register_map.address(name, pin)
         dut.reg_write_data.value = value
         dut.reg_write.value = 1
-        await FallingEdge(dut.clk)
+        await FallingEdge(self.clock)
         dut.reg_write.value = 0
 
     async def read_register(self, name, pin=0):
         dut = self.dut
-        await FallingEdge(dut.clk)
+        await FallingEdge(self.clock)
         dut.reg_address.value = register_map.address(name, pin)
         dut.reg_read.value = 1
-        await FallingEdge(dut.clk)
+        await FallingEdge(self.clock)
         dut.reg_read.value = 0
         return int(dut.reg_read_data.value)
 
@@ -277,11 +284,79 @@ class Bench:
         return found
 
 
+class TopBench(Bench):
+    """Drives training_top_bench: the same pins as deserialiser entries on each pin's rclk."""
+
+    ENTRIES = CYCLES // 2
+
+    def __init__(self, dut, pins):
+        super().__init__(dut, pins, clock=dut.u_logic.wclk)
+
+    def drive_inputs(self):
+        self.dut.zq_decision.value = 0
+
+    def write_streams(self):
+        value = 0
+        for p, (data, monitor) in enumerate(self.pin_streams()):
+            value |= self.entries(self.pins[p], data, monitor) << (10 * self.ENTRIES * p)
+        self.dut.entry_stream.value = value
+
+    @classmethod
+    def entries(cls, pin, data, monitor):
+        """r0..r7, rm0 and rm1 of each rclk cycle: two 3.2 GHz cycles, sampler 0 in r0 and r4.
+        Samplers 1 to 3 take the line's bits, which training does not look at."""
+        cycles = np.arange(CYCLES) + pin.first_cycle
+        line = np.array([LINE[(4 * cycles + k) % PERIOD] for k in range(4)])
+        line[0] = data
+        first, second = line[:, 0::2], line[:, 1::2]
+        table = np.vstack((first, second, monitor[0::2], monitor[1::2])).T
+        bits = table.reshape(-1)
+        return int("".join(str(int(bit)) for bit in bits[::-1]), 2)
+
+
+class ZqReplica:
+    """The ZQ replica's comparator from leg tables of 1600 and 1632 ohm a unit: with chop low
+    its inp is the selected node and inn is VDDQ/2, chop high swaps them, and q is high when
+    inp - inn passes the offset."""
+
+    VDDQ = 0.7
+
+    def __init__(self, dut, rzq_ohm=50.0, offset_mv=8.0):
+        self.dut = dut
+        self.rzq_ohm = rzq_ohm
+        self.offset = offset_mv * 1e-3
+        self.compares = 0
+
+    def node(self):
+        dut = self.dut
+        pull_up_code, pull_down_code = int(dut.zq_pull_up.value), int(dut.zq_pull_down.value)
+        pull_up = 1600.0 / pull_up_code if pull_up_code else float("inf")
+        if int(dut.zq_select_pull_down.value) == 0:
+            return self.VDDQ * self.rzq_ohm / (self.rzq_ohm + pull_up)
+        if not pull_down_code:
+            return self.VDDQ
+        pull_down = 1632.0 / pull_down_code
+        return self.VDDQ * pull_down / (pull_up + pull_down)
+
+    async def run(self):
+        while True:
+            await RisingEdge(self.dut.zq_clock)
+            inputs = (self.node(), self.VDDQ / 2)
+            if int(self.dut.zq_chop.value):
+                inputs = inputs[::-1]
+            self.dut.zq_decision.value = int(inputs[0] - inputs[1] > self.offset)
+            self.compares += 1
+
+
 def trained_error(pin, result):
     """Phase error in codes and threshold error in monitor steps, against the pin's eye centre.
 
-    The trained level is where data sampler 0 decides at the trained Vref code."""
+    Every bit has the same eye, so the phase error is taken to the nearest of the four centres
+    in a turn; the marker alignment absorbs the bit that sampler 0 then takes. The trained level
+    is where data sampler 0 decides at the trained Vref code."""
     centre = pin.eye_centre()
     level = ((result["vref"] - VREF_NOMINAL) * VREF_STEP_MV - pin.preamp_offset_mv + pin.sampler_offset_mv)
-    return (circular_codes(result["data_phase"], centre["phase_code"]),
+    phase_error = min(circular_codes(result["data_phase"], centre["phase_code"] + CODES_PER_UI * k)
+                      for k in range(4))
+    return (phase_error,
             abs(level - centre["level_mv"]) / THRESHOLD_STEP_MV)

@@ -1,0 +1,212 @@
+# Logic
+
+The logic carries eight DQ slices: the 16:8 write gear, one read FIFO per pin, the 8:16 read
+gear with marker alignment, ZQ control, the training sequencer with its eye counters, and the
+register file. It is synthesisable SystemVerilog in `rtl/`, one module a file, with
+`kayem_logic` as the top. This note covers the top, the training and the registers; the data
+path modules are described in their own files.
+
+## Clocks and reset
+
+| clock | rate | source | what runs on it |
+|---|---|---|---|
+| `wclk` | 800 MHz | the TX 1.6 GHz clock divided by two in tx_clock | registers, sequencer, eye counters, ZQ control, FIFO read side, rx_gear, prbs |
+| `tx_clk` | 1.6 GHz | TX divider | tx_gear |
+| `rclk[p]` | 1.6 GHz | pin p's deserialiser divider, quadrature output | FIFO write side of pin p |
+
+`rst_n` asserts asynchronously. The top releases it through a two-flop synchroniser on `wclk`
+and another on `tx_clk`, and each FIFO releases its own two sides. Every register has an
+asynchronous reset, so no output is unknown after reset.
+
+Only the FIFOs cross clock domains. The sequencer reads each pin's words from its FIFO before
+rx_gear rotates them, so data sampler 0 always sits in word bits 0, 4, 8 and 12, and monitor bit
+k was taken on the cycle of word bit 4k.
+
+## Ports of kayem_logic
+
+Per-pin buses are flat, pin p of a W-bit field at `[W*p +: W]`. Bit 0 of a word is the first
+bit on the line.
+
+| port | direction | width | clock | function |
+|---|---|---|---|---|
+| `wclk`, `tx_clk`, `rst_n` | in | 1 each | | clocks and asynchronous reset |
+| `reg_write`, `reg_read` | in | 1 each | wclk | register strobes |
+| `reg_address` | in | 8 | wclk | register address |
+| `reg_write_data` | in | 32 | wclk | write data |
+| `reg_read_data` | out | 32 | wclk | read data, valid the cycle after `reg_read` and held |
+| `write_word` | in | 16 per pin | wclk | mission write words |
+| `read_word`, `read_valid` | out | 16 per pin, 1 | wclk | aligned read words |
+| `tx_bits` | out | 8 per pin | tx_clk | serialiser inputs d0..d7 |
+| `rclk` | in | 1 per pin | | FIFO write clock |
+| `rx_bits` | in | 8 per pin | rclk | deserialiser outputs r0..r7 |
+| `rx_monitor` | in | 2 per pin | rclk | monitor bits rm0 (cycle of r0) and rm1 (cycle of r4) |
+| `data_phase`, `monitor_phase` | out | 7 per pin | wclk | interpolator codes dc and mc |
+| `vref_code`, `threshold_code` | out | 5 per pin | wclk | Vref DAC code vc and monitor threshold code tc |
+| `cal` | out | 1 per pin | wclk | preamp input tied to Vref |
+| `monitor_enable` | out | 1 per pin | wclk | men: monitor, its DAC and its interpolator |
+| `pull_up_legs`, `pull_down_legs` | out | 6, 6 | wclk | driver leg codes pu and pd |
+| `zq_pull_up`, `zq_pull_down` | out | 6, 6 | wclk | replica codes under search |
+| `zq_select_pull_down`, `zq_chop`, `zq_clock` | out | 1 each | wclk | replica node select, comparator chop and clock |
+| `zq_decision` | in | 1 | async | comparator output, synchronised in zq_control |
+
+The pull-up legs carry the ZQ pull-up code while `drive` or `terminate` is set and during
+training, and 0 otherwise. The pull-down legs carry the ZQ pull-down code only while `drive` is
+set. `monitor_enable` is low while `low_energy` is set, except during a training.
+
+## Training
+
+A write of `start` trains every pin at once. One control sequence steps through the points, and
+each pin keeps its own codes, counters and results, so all pins share the same point timing.
+While a pin trains, its slice codes come from the sequencer. At all other times, and as soon as a
+pin times out, the slice takes the pin's codes from its `pin_codes` register. Those registers
+ignore bus writes during a training, so they are also the codes a time-out restores.
+
+1. ZQ. The sequencer starts zq_control and waits for it. A failed search keeps the old codes,
+   raises `zq_fail`, and the training goes on.
+2. Trim. With `cal` set, the threshold code steps up from 0. At the first code k whose monitor
+   ones count falls below 1024, the trimmed zero is the half code k - 1/2, kept as 2k - 1. A
+   count already below 1024 at code 0, or one that never falls below it, times the pin out. The
+   trim stops once every pin has its zero.
+3. Bootstrap. There are 24 starts: Vref at the held code, 6 codes below and 6 codes above, and
+   in each of these the data phase at the held code and 4, 8 up to 28 codes later. At a start's
+   first point data sampler 0 must count ones inside `ones_band` and break the PRBS7 recurrence
+   nowhere. The monitor then scans the 32 phases from 16 codes before the data phase to 15 after
+   it, modulo 128, at threshold code k. The pin keeps the passing start with the longest circular
+   run of points without disagreement, the first of equal runs. A start whose Vref code falls
+   outside the DAC does not pass. When no pin passes a start's first point, the rest of that
+   start is skipped. A pin with no passing start times out.
+4. Map. Around the data phase the monitor takes 32 phase columns, and in each column the 32
+   threshold codes in turn. A point is inside when it has no disagreement and data sampler 0's
+   ones lie inside `ones_band`. Each column keeps the height and the middle (in half codes) of
+   its longest run of inside thresholds. The map itself is not stored.
+5. Centre. The opening is the longest circular run of columns with a height of 3 or more, the
+   first of equal runs. The pin times out when the opening is narrower than 3 columns or covers
+   all 32, which includes a map with every point inside. The phase centre is the opening's
+   column start + width / 2 (integer division). The threshold centre is that column's middle
+   less the trimmed zero, in half codes.
+6. Apply. The data phase moves to the phase centre, and Vref moves by the threshold centre times
+   `vref_per_step` / 2 codes, rounded half to even and held inside 0 to 31. The map, centre and
+   apply then run once more around the new codes. The monitor's centre threshold code is the
+   second map's centre column middle, rounded up to a whole code.
+7. Check. One point at the final codes must again show sampler 0's ones inside `ones_band` and
+   no recurrence error. A pin that passes takes its data phase, Vref code and monitor centre code
+   into `pin_codes`. A pin that fails times out.
+
+The PRBS7 check in the eye counter tests b[n] = b[n-6] xor b[n-7] on sampler 0's own bits.
+Every fourth bit of PRBS7 obeys the same recurrence, because decimating an m-sequence by a power
+of two gives the same sequence shifted. The check catches a closed eye in which sampler 0 puts
+out the majority of three bits and the monitor repeats its errors.
+
+Every bit has the same eye, so a pin can train onto the eye of a neighbouring bit when that start
+gives the longer run. Sampler 0 then takes another bit of each word, which the marker alignment
+absorbs along with the rest of the pin's skew.
+
+`low_energy` takes the monitor, its DAC and its interpolator down and changes no code.
+
+## Timing of a point
+
+Each point takes 528 word clocks (660 ns). The codes change on one word clock edge, and the
+first 16 words after it are not counted, which covers the analog settling, the deserialiser and
+the FIFO. The three counters then run over 512 words, 2048 cycles of the 3.2 GHz clock. The
+counts are judged on the first word clock of the next point, while its settling runs, so points
+follow each other without a gap. Moving from one step to the next adds a few word clocks.
+
+| part | points | time at 800 MHz |
+|---|---|---|
+| trim | up to 32 | 21 us |
+| bootstrap | up to 768 | 0.51 ms |
+| one map of all eight pins | 1024 | 0.676 ms |
+| two maps | 2048 | 1.35 ms |
+| check | 1 | 0.66 us |
+| whole training, after ZQ | up to 2849 | 1.88 ms |
+
+A full map of all eight pins is 1024 points of 528 words at 800 MHz, or 675.8 us, against the
+4 ms of the stretch row.
+
+## Map read port
+
+The read port shows the last point counted on the pin that `map_select` names: its step, start,
+column, threshold code, monitor phase and the four counts. It changes once a point, so a
+controller or testbench that reads `map_index`, `map_ones` and `map_errors` within a few hundred
+word clocks of a change sees one point. Reading every point draws the map as it is scanned.
+
+## Registers
+
+The register map has one source, `rtl/registers.toml`. `python3 -m kayem.regmap` writes the RTL
+package `rtl/kayem_registers_pkg.sv`, the model's `kayem/register_map.py` and the table below,
+and `tests/test_regmap.py` fails when a committed copy differs from a fresh generation. Access
+`rw` is written and read back, `ro` is driven by the logic, and `pulse` gives a one-cycle strobe
+on a write of 1 and reads 0. Registers with one copy a pin sit at consecutive addresses from pin
+0. Unused addresses read 0.
+
+<!-- register table: generated by python3 -m kayem.regmap from rtl/registers.toml -->
+| address | register | field | bits | access | reset | function |
+|---|---|---|---|---|---|---|
+| 0x00 | control | start | 0 | pulse | 0 | train every pin: ZQ, trim, bootstrap, two maps with apply, final check |
+|  | control | low_energy | 1 | rw | 0 | monitor, its DAC and its interpolator powered down, codes held |
+|  | control | align | 2 | pulse | 0 | find the marker word on every pin |
+|  | control | drive | 3 | rw | 0 | driver legs at the ZQ codes |
+|  | control | terminate | 4 | rw | 0 | pull-up legs at the ZQ code terminate the pad |
+|  | control | write_prbs | 5 | rw | 0 | write PRBS7 on every pin in place of write_word |
+| 0x01 | status | busy | 0 | ro | 0 | training runs |
+|  | status | done | 1 | ro | 0 | training has ended, cleared by start |
+|  | status | zq_fail | 2 | ro | 0 | the last ZQ search failed and the old codes were kept |
+|  | status | aligned | 3 | ro | 0 | every pin found the marker in the same word cycle |
+|  | status | align_fail | 4 | ro | 0 | the marker was not found on every pin |
+|  | status | time_out | 15:8 | ro | 0 | one bit a pin: training failed and the pin's codes were kept |
+| 0x02 | zq_codes | pull_up | 5:0 | rw | 32 | pull-up legs |
+|  | zq_codes | pull_down | 13:8 | rw | 32 | pull-down legs |
+| 0x03 | zq_window | pull_up_min | 5:0 | rw | 22 | lowest pull-up code a search may end on |
+|  | zq_window | pull_up_max | 13:8 | rw | 45 | highest pull-up code |
+|  | zq_window | pull_down_min | 21:16 | rw | 22 | lowest pull-down code |
+|  | zq_window | pull_down_max | 29:24 | rw | 44 | highest pull-down code |
+| 0x04 | ones_band | low | 11:0 | rw | 1000 | fewest data sampler 0 ones over 2048 cycles that a point or a start accepts |
+|  | ones_band | high | 27:16 | rw | 1060 | most data sampler 0 ones |
+| 0x05 | vref_per_step | vref_per_step | 3:0 | rw | 2 | Vref codes for each threshold code, 2 for a preamp gain of 1 |
+| 0x06 | marker | marker | 15:0 | rw | 0x1F35 | word the DRAM sends on every pin for alignment |
+| 0x08 | map_select | pin | 2:0 | rw | 0 | pin shown on the map read port |
+| 0x09 | map_index | threshold | 4:0 | ro | 0 | monitor threshold code |
+|  | map_index | column | 12:8 | ro | 0 | phase column, 16 is the data phase |
+|  | map_index | phase | 22:16 | ro | 0 | monitor phase code |
+|  | map_index | start | 28:24 | ro | 0 | bootstrap start, Vref outer and phase inner |
+|  | map_index | step | 31:29 | ro | 0 | training step (0 idle, 1 trim, 2 bootstrap, 3 first_map, 4 second_map, 5 check) |
+| 0x0A | map_ones | monitor | 11:0 | ro | 0 | monitor ones |
+|  | map_ones | data | 27:16 | ro | 0 | data sampler 0 ones |
+| 0x0B | map_errors | disagreements | 11:0 | ro | 0 | cycles where the monitor and data sampler 0 differ |
+|  | map_errors | recurrence | 27:16 | ro | 0 | sampler 0 bits that break the PRBS7 recurrence |
+| 0x10 to 0x17 | pin_codes | data_phase | 6:0 | rw | 0 | data interpolator code |
+|  | pin_codes | vref | 12:8 | rw | 15 | Vref DAC code |
+|  | pin_codes | monitor_threshold | 20:16 | rw | 16 | monitor threshold code at the trained centre |
+| 0x18 to 0x1F | pin_results | trimmed_zero | 5:0 | ro | 0 | monitor zero in half codes, 2k - 1 |
+|  | pin_results | eye_height | 13:8 | ro | 0 | inside threshold codes in the centre column |
+|  | pin_results | eye_width | 21:16 | ro | 0 | columns of the opening |
+<!-- end of register table -->
+
+## Verification
+
+The logic bench (`make logic`) runs every `tb/logic/test_*.py` on Icarus. The training cases
+drive `sequencer_bench`, which holds the registers and the sequencer and replays per-pin streams
+that the testbench computes from a simple pin description whenever a code changes: an eye built
+from bit taps, edge time and pattern jitter, with Vref, preamp, sampler 0 and monitor offsets.
+`training_top_bench` does the same through `kayem_logic`, its FIFOs on rclk at their own phases
+and a ZQ replica model. The expected centre is that of the pin's own noiseless eye, and a trained
+pin must land within 2 phase codes and 2 threshold steps of it.
+
+| module | case | expected |
+|---|---|---|
+| test_sequencer | closed_eye | time_out, codes kept, recurrence errors at every start |
+| test_sequencer | majority_of_three | time_out, codes kept, ones inside the band at a start |
+| test_sequencer | counts_tie_past_the_edge | time_out, codes kept, no point without disagreement |
+| test_sequencer | pin_held_at_one | time_out, codes kept, 2048 data ones |
+| test_sequencer | pin_held_above_vref | time_out, codes kept, 2048 data ones |
+| test_sequencer | small_eye_at_slow_corner | trained within 2 steps |
+| test_sequencer | centre_near_code_zero | trained within 2 steps, window across code 0 |
+| test_trim | trim_at_half_a_step, trim_plus_4mv, trim_minus_37mv, trim_preamp_offset | trimmed zero 33, 31, 39 and 35 half codes, residual at most half a step |
+| test_trim | trim_below_half_at_code_zero, trim_never_falls | time_out |
+| test_sequencer_pins | eight_pins_in_parallel | seven pins within 2 steps, a closed pin timed out |
+| test_sequencer_top | training_through_the_top | ZQ 32/32 or 32/33, both pins within 2 steps, termination on while training |
+| test_sequencer_top | zq_fail_keeps_codes | zq_fail, old ZQ codes, trim and bootstrap run |
+| test_sequencer_top | low_energy_holds_every_code | monitor_enable low, every code held |
+
+The planted fault `inside_by_counts` calls a point inside when the two ones counts are equal.
+The case counts_tie_past_the_edge then trains its pin and fails, as the fault entry expects.
