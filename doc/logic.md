@@ -204,9 +204,9 @@ pin must land within 2 phase codes and 2 threshold steps of it.
 | test_trim | trim_at_half_a_step, trim_plus_4mv, trim_minus_37mv, trim_preamp_offset | trimmed zero 33, 31, 39 and 35 half codes, residual at most half a step |
 | test_trim | trim_below_half_at_code_zero, trim_never_falls | time_out |
 | test_sequencer_pins | eight_pins_in_parallel | seven pins within 2 steps, a closed pin timed out |
-| test_sequencer_top | training_through_the_top | ZQ 32/32 or 32/33, both pins within 2 steps, termination on while training |
-| test_sequencer_top | zq_fail_keeps_codes | zq_fail, old ZQ codes, trim and bootstrap run |
-| test_sequencer_top | low_energy_holds_every_code | monitor_enable low, every code held |
+| test_sequencer_top | training_through_the_top | one pin: ZQ 32/32 or 32/33, within 2 steps, termination on while training |
+| test_sequencer_top_pins | zq_fail_keeps_codes | eight pins: zq_fail, old ZQ codes, trim and bootstrap run |
+| test_sequencer_top_pins | low_energy_holds_every_code | eight pins: monitor_enable low, every code held |
 
 The planted fault `inside_by_counts` calls a point inside when the two ones counts are equal.
 The case counts_tie_past_the_edge then trains its pin and fails, as the fault entry expects.
