@@ -72,7 +72,7 @@ module registers
   logic [31:0] pin_codes [PINS];
 
   // WRITES
-  // Codes are the restore values of a training, so writes to them wait until it ends.
+  // Codes are the restore values of a training, so bus writes to them are dropped while it runs.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       control     <= CONTROL_RESET;

@@ -204,6 +204,8 @@ pin must land within 2 phase codes and 2 threshold steps of it.
 | test_trim | trim_at_half_a_step, trim_plus_4mv, trim_minus_37mv, trim_preamp_offset | trimmed zero 33, 31, 39 and 35 half codes, residual at most half a step |
 | test_trim | trim_below_half_at_code_zero, trim_never_falls | time_out |
 | test_sequencer_pins | eight_pins_in_parallel | seven pins within 2 steps, a closed pin timed out |
+| test_registers | reset_values_follow_the_map, writable_fields_read_back | every field as generated from rtl/registers.toml |
+| test_registers | codes_held_while_training | pin code writes dropped during a training, codes restored |
 | test_sequencer_top | training_through_the_top | one pin: ZQ 32/32 or 32/33, within 2 steps, termination on while training |
 | test_sequencer_top_pins | zq_fail_keeps_codes | eight pins: zq_fail, old ZQ codes, trim and bootstrap run |
 | test_sequencer_top_pins | low_energy_holds_every_code | eight pins: monitor_enable low, every code held |
