@@ -47,7 +47,6 @@ class Pin:
     monitor_lag_ui: float = 0.0          # monitor clock late against the data clock
     held_mv: float | None = None         # a pad held at one level, above Vref at code 15
     first_cycle: int = 0                 # line cycle at word 0 of the replay
-    valid: bool = True
 
     def centres(self):
         taps = self.taps_mv
@@ -189,7 +188,7 @@ class Bench:
                  (threshold >> 5 * p) & 31, (cal >> p) & 1) for p in range(self.count)]
 
     def drive_inputs(self):
-        self.dut.stream_valid.value = sum(1 << p for p, pin in enumerate(self.pins) if pin.valid)
+        self.dut.stream_valid.value = (1 << self.count) - 1
 
     def pin_streams(self):
         """Each pin's sampler 0 and monitor streams at its present codes."""
