@@ -99,6 +99,9 @@ module rx_gear #(
   end
 
   // ALIGN SEQUENCE
+  // align must come before the marker reaches any pin, and every pin must show it within WINDOW
+  // word clocks, the last at most SKEW word clocks after the first. That holds for any spread of
+  // up to 16 x SKEW bits between pins (48 by default), and for some spreads up to 16 x SKEW + 15.
   always_ff @(posedge wclk or negedge rst_n) begin
     if (!rst_n) begin
       searching      <= 1'b0;
