@@ -13,5 +13,4 @@ the pin's words by that bit along with the rest of its skew.
 
 The case was wrong, not the logic. The bench now measures the phase error to the nearest of the
 four eye centres in a turn, and the pin lands 0.5 codes from its eye. Any comparison of a trained
-phase with an exhaustive eye centre must do the same, so the trained-centre rows of the model
-bench should take the phase error modulo 32 codes.
+phase with an exhaustive eye centre must do the same.
