@@ -140,18 +140,23 @@ let stop = $vrefdc + 0.02
 set start = $&start
 set stop = $&stop
 dc vpad $start $stop 0.5m
+* An output that never crosses zero reads as the end of the sweep on its side.
 let difference = v(outp) - v(outn)
 let sweep = v(padbase)
 let last = length(difference) - 1
+let crossing = sweep[last]
+if difference[0] >= 0
+  let crossing = sweep[0]
+end
 let index = 1
-while index < last
-  if difference[index] >= 0
+while index <= last
+  if difference[index-1] < 0 & difference[index] >= 0
+    let fraction = difference[index-1]/(difference[index-1] - difference[index])
+    let crossing = sweep[index-1] + fraction*(sweep[index] - sweep[index-1])
     break
   end
   let index = index + 1
 end
-let fraction = difference[index-1]/(difference[index-1] - difference[index])
-let crossing = sweep[index-1] + fraction*(sweep[index] - sweep[index-1])
 let offset = 1000*(crossing - $vrefdc)
 echo "preamp_offset_mv = $&offset"
 
@@ -166,20 +171,29 @@ alter vcal dc = 0
 alter vpad dc = $vrefdc
 
 * SMALL SIGNAL RESPONSE
+* The band edge is where the gain falls to 0.707 V/V, 3 dB under the unity target, and not
+* 3 dB under the preamp's own dc gain. A starved pair keeps a few percent of gain on top of
+* input feedthrough that rises with frequency, which a level taken from its own gain reads
+* as a band past 100 GHz. A gain under the level at 100 MHz reads 0 GHz, and one that never
+* falls reads the end of the sweep.
 ac dec 40 100meg 100g
 let response = mag(v(outp) - v(outn))
 let gain = response[0]
-let normal = response/gain
-let last = length(normal) - 1
-let index = 1
-while index < last
-  if normal[index] < 0.7071068
-    break
+let level = 0.7071068
+let last = length(response) - 1
+let f3dbghz = 0
+if response[0] >= level
+  let f3dbghz = real(frequency[last])/1e9
+  let index = 1
+  while index <= last
+    if response[index] < level
+      let fraction = (response[index-1] - level)/(response[index-1] - response[index])
+      let f3dbghz = real(frequency[index-1] + fraction*(frequency[index] - frequency[index-1]))/1e9
+      break
+    end
+    let index = index + 1
   end
-  let index = index + 1
 end
-let fraction = (normal[index-1] - 0.7071068)/(normal[index-1] - normal[index])
-let f3dbghz = real(frequency[index-1] + fraction*(frequency[index] - frequency[index-1]))/1e9
 echo "preamp_gain_vv = $&gain"
 echo "preamp_f3db_ghz = $&f3dbghz"
 
@@ -204,6 +218,15 @@ if discriminant < 0
 end
 let inversefirst = (sumterm + sqrt(discriminant))/2
 let inversesecond = (sumterm - sqrt(discriminant))/2
+* A response that does not fall gives terms of zero or below. Such a pole is held at the
+* sweep's last frequency, and the fit error shows the miss.
+let sweepedge = 1/(100*100)
+if inversefirst < sweepedge
+  let inversefirst = sweepedge
+end
+if inversesecond < sweepedge
+  let inversesecond = sweepedge
+end
 let pole1 = 1/sqrt(inversefirst)
 let pole2 = 1/sqrt(inversesecond)
 let fitted = gain/sqrt((1 + x/(pole1*pole1))*(1 + x/(pole2*pole2)))
@@ -225,21 +248,27 @@ let after = mean(stepout[820,855])
 let swing = after - before
 let level20 = before + 0.2*swing
 let level80 = before + 0.8*swing
-let index = 420
+
+* Each level is the first upward crossing after the step starts. A level never crossed
+* reads as the end of the 480 ps window.
+let rise20 = 900
+let index = 421
 while index < 900
-  if stepout[index] >= level20
+  if stepout[index-1] < level20 & stepout[index] >= level20
+    let rise20 = index - (stepout[index] - level20)/(stepout[index] - stepout[index-1])
     break
   end
   let index = index + 1
 end
-let rise20 = index - (stepout[index] - level20)/(stepout[index] - stepout[index-1])
+let rise80 = 900
+let index = 421
 while index < 900
-  if stepout[index] >= level80
+  if stepout[index-1] < level80 & stepout[index] >= level80
+    let rise80 = index - (stepout[index] - level80)/(stepout[index] - stepout[index-1])
     break
   end
   let index = index + 1
 end
-let rise80 = index - (stepout[index] - level80)/(stepout[index] - stepout[index-1])
 let riseps = rise80 - rise20
 let stepgain = swing/0.2
 echo "preamp_step_gain_vv = $&stepgain"
@@ -251,6 +280,11 @@ echo "preamp_kickback_mv = $&kickback"
 * Fitted response to the same 15 ps ramp, for comparison with the transient
 let omega1 = 2*pi*$pole1*1e9
 let omega2 = 2*pi*$pole2*1e9
+* Equal poles divide by zero below, so the second is moved up by 0.1%, far under a
+* picosecond of rise time.
+if omega2 < 1.001*omega1
+  let omega2 = 1.001*omega1
+end
 let ramp = 15e-12
 let fittime = vector(4000)*0.05e-12
 let delayed = (fittime - ramp)*(fittime gt ramp)
