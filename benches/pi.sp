@@ -1,9 +1,12 @@
 phase interpolator code sweep testbench
 
-* The lane splits the sweep into quarter runs by overriding these two. code_count
-* must be 2 or more, because ngspice treats a one-element vector as a scalar.
+* The pi bench and the lane split the sweep into quarter runs by overriding these.
+* code_count must be 2 or more, because ngspice treats a one-element vector as a scalar.
+* monitor_table = 1 puts the monitor interpolator, with its own load, beside the data one
+* on the same codes, and prints its table as well.
 .param code_first = 0
 .param code_count = 128
+.param monitor_table = 0
 
 .include circuits/parent/strobe_receiver.sp
 .include circuits/parent/interpolator.sp
@@ -21,6 +24,7 @@ phase interpolator code sweep testbench
 .param sweep_start = {i_edge - period + (code_first - 1)*step + p0_delay + change_after}
 .csparam code_first = {code_first}
 .csparam code_count = {code_count}
+.csparam monitor_table = {monitor_table}
 .csparam period = {period}
 .csparam step = {step}
 .csparam change_after = {change_after}
@@ -99,15 +103,34 @@ Cw_p90 p90 vss {3*cwire*cfactor}
 Cw_p180 p180 vss {3*cwire*cfactor}
 Cw_p270 p270 vss {3*cwire*cfactor}
 
-* MONITOR INTERPOLATOR INPUTS
+* MONITOR INTERPOLATOR
 * The strobe divider also feeds the monitor interpolator. Its quadrant_mux pair is
 * the whole load that the divider sees there, because the mux outputs are buffered.
+* For the monitor's own table the whole interpolator is placed instead, with its own
+* code resistors, the monitor StrongARM's clock input on m0 and wires on the rest.
+.if (monitor_table == 1)
+Rmonitorcode0 code0_source mcode0 1k
+Rmonitorcode1 code1_source mcode1 1k
+Rmonitorcode2 code2_source mcode2 1k
+Rmonitorcode3 code3_source mcode3 1k
+Rmonitorcode4 code4_source mcode4 1k
+Rmonitorcode5 code5_source mcode5 1k
+Rmonitorcode6 code6_source mcode6 1k
+Xpim i q ib qb mcode0 mcode1 mcode2 mcode3 mcode4 mcode5 mcode6 en m0 m90 m180 m270
++ vdd vss interpolator
+Xmonitorsampler vdd_load vdd_load m0 monitorthp monitorthn monitorq monitorqb vdd_load vss strongarm
+Cw_m0 m0 vss {cwire*cfactor}
+Cw_m90 m90 vss {cwire*cfactor}
+Cw_m180 m180 vss {cwire*cfactor}
+Cw_m270 m270 vss {cwire*cfactor}
+.else
 Xmonitornear ib qb i q vss vss vdd monitor0 monitor1 vdd_load vss quadrant_mux
 Xmonitorfar i q ib qb vss vss vdd monitor2 monitor3 vdd_load vss quadrant_mux
 Cw_monitor0 monitor0 vss {cwire*cfactor}
 Cw_monitor1 monitor1 vss {cwire*cfactor}
 Cw_monitor2 monitor2 vss {cwire*cfactor}
 Cw_monitor3 monitor3 vss {cwire*cfactor}
+.endif
 
 .control
 * DELAY AT THE FIRST CODE
@@ -162,6 +185,15 @@ while n < count
   let quadrature[n] = edge_p90 - edge_p0 - period/4
   let phase_ps = phase[n]*1e12
   echo "phase_ps_$&code = $&phase_ps"
+  if monitor_table = 1
+    let edge_m0 = -1
+    meas tran edge_m0 when v(m0)=$&half rise=1 td=$&search_p0
+    if edge_m0 < 0
+      let failed = failed + 1
+    end
+    let monitor_phase_ps = (edge_m0 - edge_i)*1e12
+    echo "monitor_phase_ps_$&code = $&monitor_phase_ps"
+  end
   let n = n + 1
 end
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kayem import measure, model, spice
+from kayem import measure, model, pi_bench, spice
 from kayem.stimulus import UI, code_bits, nrz_pwl, pwl_text, steps_pwl
 
 ROOT = spice.ROOT
@@ -72,11 +72,8 @@ def characterise(where):
         "clock_path": clock_path_deck(where, channel_delay()),
         "pad_load": pad_load_deck(where),
     }
-    for quarter in range(4):
-        jobs[f"pi{quarter}"] = bench_deck("pi", where, {
-            ".param code_first = 0": f".param code_first = {32 * quarter}",
-            ".param code_count = 128": ".param code_count = 32",
-        })
+    # both interpolators side by side, each with its own load, so both tables cost one sweep
+    jobs.update(pi_bench.quarter_decks(where, monitor=True))
     with ThreadPoolExecutor(WORKERS) as pool:
         logs = dict(zip(jobs, pool.map(lambda item: spice.run(item[1], folder, item[0]), jobs.items())))
     found = {name: spice.figures(text) for name, text in logs.items()}
@@ -95,11 +92,8 @@ def characterise(where):
         table = spice.require(found["driver"], [f"r_{side}_ohm_c{n}" for n in range(64)], "driver")
         figures[f"r_{side}_ohm"] = [value if 0 < value < OFF_OHM else OFF_OHM for value in table]
     figures["tr_ps"], figures["tf_ps"] = spice.require(found["driver"], ["tr_ps", "tf_ps"], "driver")
-    phase = []
-    for quarter in range(4):
-        codes = range(32 * quarter, 32 * quarter + 32)
-        phase += spice.require(found[f"pi{quarter}"], [f"phase_ps_{n}" for n in codes], f"pi{quarter}")
-    figures["phase_ps"] = unwrap_turn(phase)
+    figures["phase_ps"] = pi_bench.unwrap_turn(pi_bench.table(found, "phase_ps"))
+    figures["monitor_phase_ps"] = pi_bench.unwrap_turn(pi_bench.table(found, "monitor_phase_ps"))
     first_p0, first_c16 = (1e12 * value for value in
                            spice.require(found["clock_path"], ["first_p0", "first_c16"], "clock_path"))
     # p0 at code 0 against the strobe's first rising crossing
@@ -130,17 +124,6 @@ def nominal(where):
         "clock_delay_ps": first_p0 - (channel_delay() + STROBE_EDGE / 2) * 1e12,
         "first_c16_ps": first_c16,
     }
-
-
-def unwrap_turn(phase):
-    """The interpolator delays as one rising line over the turn, so that code 127 sits
-    just under a 3.2 GHz period above code 0."""
-    turn = CYCLE * 1e12
-    line = [phase[0]]
-    for value in phase[1:]:
-        value = line[-1] + ((value - line[-1] + turn / 2) % turn) - turn / 2
-        line.append(value)
-    return line
 
 
 def clock_path_deck(where, delay):

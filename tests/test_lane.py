@@ -16,12 +16,6 @@ def test_crossings_of_a_sine_land_at_the_known_times():
     assert np.allclose(falling, [0.6e-9, 1.6e-9, 2.6e-9, 3.6e-9], atol=1e-13)
 
 
-def test_unwrap_turn_keeps_the_line_rising_across_the_wrap():
-    turn = lane.CYCLE * 1e12
-    phase = [300.0, 310.0, 2.0, 12.0]
-    assert lane.unwrap_turn(phase) == pytest.approx([300.0, 310.0, 2.0 + turn, 12.0 + turn])
-
-
 # DESERIALISER WINDOWS
 def clocked(t, level_pairs):
     v = np.zeros_like(t)
