@@ -85,7 +85,7 @@ Rsm sms sm 1k
 
 * DESERIALISER
 .include circuits/parent/deserialiser.sp
-Xdes s0 s1 s2 s3 sm p0 p90 p180 p270 rstb r0 r1 r2 r3 r4 r5 r6 r7 rm0 rm1 rclk vdddes vss
+Xdes s0 s1 s2 s3 sm p0 p90 p180 p270 rstb r0 r1 r2 r3 r4 r5 r6 r7 rm0 rm1 rclk rclkq vdddes vss
 + deserialiser
 
 * FIFO INPUT STAND-INS

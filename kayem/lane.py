@@ -172,6 +172,7 @@ echo "pad_load_ff = $&load"
 
 
 # SHARED BENCH SOURCES
+FIFO_BITS = [f"v(r{k})" for k in range(8)] + ["v(rm0)", "v(rm1)"]
 READ_PARENTS = "\n".join(f".include circuits/parent/{name}.sp" for name in (
     "strobe_receiver", "interpolator", "deserialiser", "receiver", "read_path", "driver"))
 
@@ -250,8 +251,7 @@ def read_deck(where, figures, codes, ladder, delay):
     bits = measure.prbs7(count)
     neighbours = [np.roll(bits, shift) for shift in NEIGHBOUR_SHIFTS]
     threshold_codes = [codes["monitor_centre_code"], 31, codes["monitor_centre_code"]]
-    probes = ["v(xrp.xrx.outp)", "v(xrp.xrx.outn)", "v(pad)", "v(rclk)"]
-    probes += [f"v(r{k})" for k in range(8)] + ["v(rm0)", "v(rm1)"]
+    probes = ["v(xrp.xrx.outp)", "v(xrp.xrx.outn)", "v(pad)", "v(rclkq)"] + FIFO_BITS
     probes += ["v(xrp.p0)", "v(xrp.p90)", "v(xrp.p180)", "v(xrp.p270)", "v(xrp.mclk)", "i(vslice)"]
     body = f"""
 .include {ladder}
@@ -297,7 +297,7 @@ Rmen men_src men 1k
 {stepped_code_sources("tc", "tc", threshold_codes, [timing["part_two"], timing["part_three"]], vdd, 5)}
 Xrp pad cal vdd men vc0 vc1 vc2 vc3 vc4 tc0 tc1 tc2 tc3 tc4
 + dc0 dc1 dc2 dc3 dc4 dc5 dc6 mc0 mc1 mc2 mc3 mc4 mc5 mc6 i q ib qb rstb
-+ r0 r1 r2 r3 r4 r5 r6 r7 rm0 rm1 rclk vdd 0 read_path
++ r0 r1 r2 r3 r4 r5 r6 r7 rm0 rm1 rclk rclkq vdd 0 read_path
 * read FIFO inputs
 {fifo_loads()}
 
@@ -321,7 +321,7 @@ wrdata {name} {' '.join(probes)}
 
 
 def fifo_loads():
-    nodes = [f"r{k}" for k in range(8)] + ["rm0", "rm1", "rclk"]
+    nodes = [f"r{k}" for k in range(8)] + ["rm0", "rm1", "rclkq"]
     return "\n".join(f"Cfifo_{node} {node} 0 {{0.5f*cfactor}}" for node in nodes)
 
 
@@ -395,11 +395,26 @@ def crossings(t, v, level, rising=True):
 
 
 def words_at(t, waves, vdd):
-    """Deserialiser words as the read FIFO writes them, just before each rising edge of rclk."""
-    edges = crossings(t, waves["v(rclk)"], vdd / 2)
-    names = [f"v(r{k})" for k in range(8)] + ["v(rm0)", "v(rm1)"]
-    table = np.array([np.interp(edges - 5e-12, t, waves[name]) > vdd / 2 for name in names], dtype=int).T
+    """Deserialiser words as the read FIFO writes them, at each rising edge of rclkq."""
+    edges = crossings(t, waves["v(rclkq)"], vdd / 2)
+    table = np.array([np.interp(edges, t, waves[name]) > vdd / 2 for name in FIFO_BITS], dtype=int).T
     return edges, table
+
+
+def fifo_margins(t, waves, edges, vdd):
+    """The read FIFO's setup and hold over the given write edges: the least time from the last
+    change of any r or rm bit to an edge, and from an edge to the next change."""
+    changes = np.sort(np.concatenate([crossings(t, waves[name], vdd / 2, rising)
+                                      for name in FIFO_BITS for rising in (True, False)]))
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0:
+        raise spice.SimulationError("no rclkq edge to write the FIFO on")
+    after = np.searchsorted(changes, edges)
+    setup = edges[after > 0] - changes[after[after > 0] - 1]
+    hold = changes[after[after < changes.size]] - edges[after < changes.size]
+    if setup.size == 0 or hold.size == 0:
+        raise spice.SimulationError("no r or rm bit changes on both sides of the FIFO edges")
+    return float(setup.min()), float(hold.min())
 
 
 def measure_read(where, figures, codes, run, energy=True):
@@ -410,6 +425,7 @@ def measure_read(where, figures, codes, run, energy=True):
     keep = edges > timing["first"]
     received = table[keep, :8].reshape(-1)
     errors, compared, lag = measure.compare(received, run["bits"][:PERIOD])
+    setup, hold = fifo_margins(t, waves, edges[keep], vdd)
 
     # monitor at the centre and at the top code
     part_one = keep & (edges < timing["part_two"])
@@ -437,6 +453,7 @@ def measure_read(where, figures, codes, run, energy=True):
         energy = float("nan")
     return {
         "read_errors": errors, "read_bits": compared, "read_lag": lag,
+        "fifo_setup_ps": setup * 1e12, "fifo_hold_ps": hold * 1e12,
         "monitor_count_difference": difference, "monitor_top_disagreements": top_disagreements,
         "monitor_samples_centre": int(2 * part_one.sum()),
         "eye_height_mv": eye["height"], "eye_width_ui": eye["width"],

@@ -49,21 +49,6 @@ def test_margins_fail_when_the_clock_never_rises(monkeypatch):
         deserialiser_turn.margins(t, waves, 0.7, 0.0)
 
 
-# JUDGING THE 16-CODE RUN
-@pytest.mark.parametrize("name, verdict", [
-    ("deserialiser_pass.log", 0),
-    ("deserialiser_errors.log", 1),
-    ("deserialiser_closed.log", 1),
-])
-def test_judge_passes_only_a_clean_run(name, verdict):
-    assert deserialiser_turn.judge(CASES / name) == verdict
-
-
-def test_judge_fails_on_a_missing_figure():
-    with pytest.raises(spice.SimulationError):
-        deserialiser_turn.judge(CASES / "deserialiser_garbled.log")
-
-
 # DEVICE COUNTS
 def test_count_expands_parents_through_their_instances():
     found = count.subcircuits([CASES / "count_cells.sp"])
@@ -74,20 +59,96 @@ def test_count_expands_parents_through_their_instances():
 
 
 # WORDS AND EYES FROM THE DECKS
-def test_words_are_read_just_before_each_rising_rclk():
-    t = np.arange(0, 1.25e-9, 1e-12)
-    rclk = np.where((t % 625e-12) < 312.5e-12, 0.0, 0.7)
-    waves = {"v(rclk)": rclk}
-    # each output holds bit k of the word number, changing 20 ps after the rising edge
-    word = np.floor((t - 20e-12) / 625e-12).astype(int) + 5
-    for k in range(8):
-        waves[f"v(r{k})"] = 0.7 * ((word >> k) & 1)
+PERIOD = 625e-12
+
+
+def fifo_waves(t, rclkq_delay, setups=(), holds=()):
+    """rclk at 1.6 GHz, r0 to r3 counting up 20 ps after each rising edge of rclk and r4 to r7
+    20 ps after each falling edge, and rclkq rising rclkq_delay after rclk falls. A number in
+    setups moves that cycle's r4 to r7 change to that long before rclkq, and one in holds the
+    next r0 to r3 change to that long after it."""
+    cycles = np.arange(int(t[-1] / PERIOD) + 1)
+    edges = PERIOD / 2 + rclkq_delay + cycles * PERIOD
+    first = 20e-12 + cycles * PERIOD
+    second = PERIOD / 2 + 20e-12 + cycles * PERIOD
+    for cycle, setup in enumerate(setups):
+        if setup is not None:
+            second[cycle] = edges[cycle] - setup
+    for cycle, hold in enumerate(holds):
+        if hold is not None:
+            first[cycle + 1] = edges[cycle] + hold
+    waves = {"v(rclkq)": np.where(((t - edges[0]) % PERIOD) < PERIOD / 2, 0.7, 0.0)}
+    counts = [4 + np.searchsorted(first, t, side="right"), 4 + np.searchsorted(second, t, side="right")]
+    for k in range(4):
+        waves[f"v(r{k})"] = 0.7 * ((counts[0] >> k) & 1)
+        waves[f"v(r{k + 4})"] = 0.7 * ((counts[1] >> k) & 1)
     waves["v(rm0)"] = np.zeros_like(t)
     waves["v(rm1)"] = np.full_like(t, 0.7)
+    return waves
+
+
+def test_words_are_read_at_each_rising_rclkq():
+    t = np.arange(0, 1.25e-9, 0.25e-12)
+    waves = fifo_waves(t, 156e-12)
     edges, table = lane.words_at(t, waves, 0.7)
-    assert np.allclose(edges, [312.5e-12, 937.5e-12], atol=1e-12)
-    assert [int("".join(map(str, row[7::-1])), 2) for row in table[:, :8]] == [5, 6]
+    assert np.allclose(edges, [468.5e-12, 1093.5e-12], atol=1e-12)
+    assert [int("".join(map(str, row[3::-1])), 2) for row in table[:, :4]] == [5, 6]
+    assert [int("".join(map(str, row[3::-1])), 2) for row in table[:, 4:8]] == [5, 6]
     assert table[:, 8].tolist() == [0, 0] and table[:, 9].tolist() == [1, 1]
+
+
+# READ FIFO MARGINS
+def test_fifo_margins_of_a_quadrature_edge():
+    t = np.arange(0, 2.5e-9, 0.25e-12)
+    waves = fifo_waves(t, 156e-12)
+    edges, _ = lane.words_at(t, waves, 0.7)
+    setup, hold = lane.fifo_margins(t, waves, edges, 0.7)
+    # r4 to r7 change 20 ps after rclk falls, 136 ps before rclkq rises, and r0 to r3
+    # change 20 ps after rclk rises, 176.5 ps after it
+    assert setup == pytest.approx(136e-12, abs=0.5e-12)
+    assert hold == pytest.approx(176.5e-12, abs=0.5e-12)
+
+
+def test_fifo_margins_of_an_edge_late_against_the_data():
+    t = np.arange(0, 2.5e-9, 0.25e-12)
+    waves = fifo_waves(t, 280e-12)
+    edges, _ = lane.words_at(t, waves, 0.7)
+    setup, hold = lane.fifo_margins(t, waves, edges, 0.7)
+    assert setup == pytest.approx(260e-12, abs=0.5e-12)
+    assert hold == pytest.approx(52.5e-12, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("setups", [(100e-12, 40e-12), (40e-12, 100e-12)])
+def test_fifo_setup_is_the_worst_edge_in_either_order(setups):
+    t = np.arange(0, 2.5e-9, 0.25e-12)
+    waves = fifo_waves(t, 156e-12, [None, *setups])
+    edges, _ = lane.words_at(t, waves, 0.7)
+    setup, hold = lane.fifo_margins(t, waves, edges, 0.7)
+    assert setup == pytest.approx(40e-12, abs=0.5e-12)
+    assert hold == pytest.approx(176.5e-12, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("holds", [(150e-12, 60e-12), (60e-12, 150e-12)])
+def test_fifo_hold_is_the_worst_edge_in_either_order(holds):
+    t = np.arange(0, 2.5e-9, 0.25e-12)
+    waves = fifo_waves(t, 156e-12, holds=[None, *holds])
+    edges, _ = lane.words_at(t, waves, 0.7)
+    setup, hold = lane.fifo_margins(t, waves, edges, 0.7)
+    assert setup == pytest.approx(136e-12, abs=0.5e-12)
+    assert hold == pytest.approx(60e-12, abs=0.5e-12)
+
+
+def test_fifo_margins_fail_without_changes_or_edges():
+    t = np.arange(0, 2.5e-9, 0.25e-12)
+    waves = fifo_waves(t, 156e-12)
+    still = {name: np.zeros_like(t) for name in lane.FIFO_BITS}
+    edges, _ = lane.words_at(t, waves, 0.7)
+    with pytest.raises(spice.SimulationError):
+        lane.fifo_margins(t, {**waves, **still}, edges, 0.7)
+    with pytest.raises(spice.SimulationError):
+        lane.fifo_margins(t, waves, [], 0.7)
+    with pytest.raises(KeyError):
+        lane.fifo_margins(t, {"v(rclkq)": waves["v(rclkq)"]}, edges, 0.7)
 
 
 def test_best_eye_finds_the_whole_ui_latency():

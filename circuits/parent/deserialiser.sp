@@ -1,5 +1,5 @@
 .subckt deserialiser s0 s1 s2 s3 sm p0 p90 p180 p270 rstb r0 r1 r2 r3 r4 r5 r6 r7 rm0 rm1 rclk
-+ vdd vss
++ rclkq vdd vss
 
 * RETIMING
 * The data bits land on p270, p270, p0 and p90, so all four hold one cycle's values around
@@ -12,11 +12,15 @@ Xretimem sm p180 um vdd vss flip_flop
 Xalignm um p0 ua vdd vss flip_flop
 
 * 1.6 GHZ CLOCK
-Xdivide p180 p0 rstb rclk rclkq rclkb rclkqb vdd vss divider
+* The read FIFO is written on rclkq's rising edge. rclkq is taken from the divider's qb, so
+* it rises a quarter period before rclk, when r0 to r3 hold one cycle and r4 to r7 the cycle
+* after it. The divider's q rises a quarter period after rclk, when r4 to r7 still hold the
+* cycle before r0 to r3, and words written there would come out pair-swapped.
+Xdivide p180 p0 rstb rclk rclkqb rclkb rclkq vdd vss divider
 
 * 1:2
 * r4 to r7 and rm1 are taken on the falling edge of rclk, so they change half a period
-* after r0 to r3 and rm0. Both halves are stable across the next rising edge.
+* after r0 to r3 and rm0.
 Xfirst0 u0 rclk r0 vdd vss flip_flop
 Xfirst1 u1 rclk r1 vdd vss flip_flop
 Xfirst2 u2 rclk r2 vdd vss flip_flop
