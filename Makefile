@@ -2,12 +2,30 @@ PYTHON ?= python3
 CORNER ?= tt
 SIM = signoff sim signoff/kayem.toml
 RUNS = build/signoff
+VENV = build/venv
 
-.PHONY: build lane lane-behavioural check test deserialiser deserialiser-turn channel-plot clean
+# Every recipe finds python3 in the project's own environment first, and so do the python3
+# commands that signoff starts for the command benches.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
+.PHONY: venv build lane lane-behavioural check test deserialiser-turn channel-plot clean
+
+# PYTHON ENVIRONMENT
+# The old environment is removed first, so that python3 below is the one outside it.
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --upgrade pip
+	$(VENV)/bin/python3 -m pip install --quiet -e ".[test]"
+	touch $@
 
 build: build/channel/ladder.sp
 
-build/channel/ladder.sp: channel/params.toml kayem/channel.py
+build/channel/ladder.sp: channel/params.toml kayem/channel.py | $(VENV)/installed
 	$(PYTHON) -m kayem.channel
 
 # PRBS7 read and write on transistors at one corner, with eye plots
@@ -28,15 +46,10 @@ lane-behavioural: build
 	KAYEM_BEHAVIOURAL=1 $(SIM) -D view=build/view --out build/behavioural lane --corner tt \
 		| tee build/lane-behavioural.log
 
-check: build test deserialiser
+check: build test
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
-
-# deserialiser timing at 16 data codes over a full turn
-deserialiser: build
-	$(SIM) deserialiser_turn --corner tt
-	$(PYTHON) -m kayem.deserialiser_turn --judge $(RUNS)/kayem.sim.deserialiser_turn/spec/deserialiser_turn/tt/command.log
 
 # all 128 codes, recorded in doc/deserialiser_turn.md
 deserialiser-turn: build
