@@ -92,6 +92,9 @@ def characterise(where):
         table = spice.require(found["driver"], [f"r_{side}_ohm_c{n}" for n in range(64)], "driver")
         figures[f"r_{side}_ohm"] = [value if 0 < value < OFF_OHM else OFF_OHM for value in table]
     figures["tr_ps"], figures["tf_ps"] = spice.require(found["driver"], ["tr_ps", "tf_ps"], "driver")
+    missed = sum(spice.require(found[f"pi{quarter}"], ["failed_edges"], f"pi{quarter}")[0] for quarter in range(4))
+    if missed:
+        raise spice.SimulationError(f"pi: {missed:g} interpolator edges were not found")
     figures["phase_ps"] = pi_bench.unwrap_turn(pi_bench.table(found, "phase_ps"))
     figures["monitor_phase_ps"] = pi_bench.unwrap_turn(pi_bench.table(found, "monitor_phase_ps"))
     first_p0, first_c16 = (1e12 * value for value in
