@@ -89,9 +89,10 @@ Xdes s0 s1 s2 s3 sm p0 p90 p180 p270 rstb r0 r1 r2 r3 r4 r5 r6 r7 rm0 rm1 rclk r
 + deserialiser
 
 * FIFO INPUT STAND-INS
-* Ten flip_flop clock inputs on rclk and one 2+2 fin gate on every output.
-Nclockp clockload rclk vdd vdd pmos_lvt l=20n nfin=20
-Nclockn clockload rclk vss vss nmos_lvt l=20n nfin=20
+* Ten flip_flop clock inputs on rclkq, the FIFO's write clock, and one 2+2 fin gate on
+* every output.
+Nclockp clockload rclkq vdd vdd pmos_lvt l=20n nfin=20
+Nclockn clockload rclkq vss vss nmos_lvt l=20n nfin=20
 Nload0p load0 r0 vdd vdd pmos_lvt l=20n nfin=2
 Nload0n load0 r0 vss vss nmos_lvt l=20n nfin=2
 Nload1p load1 r1 vdd vdd pmos_lvt l=20n nfin=2

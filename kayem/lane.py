@@ -92,7 +92,7 @@ def characterise(where):
         table = spice.require(found["driver"], [f"r_{side}_ohm_c{n}" for n in range(64)], "driver")
         figures[f"r_{side}_ohm"] = [value if 0 < value < OFF_OHM else OFF_OHM for value in table]
     figures["tr_ps"], figures["tf_ps"] = spice.require(found["driver"], ["tr_ps", "tf_ps"], "driver")
-    missed = sum(spice.require(found[f"pi{quarter}"], ["failed_edges"], f"pi{quarter}")[0] for quarter in range(4))
+    missed = sum(spice.require(found[name], ["failed_edges"], name)[0] for name in pi_bench.quarter_names())
     if missed:
         raise spice.SimulationError(f"pi: {missed:g} interpolator edges were not found")
     figures["phase_ps"] = pi_bench.unwrap_turn(pi_bench.table(found, "phase_ps"))

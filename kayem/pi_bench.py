@@ -17,7 +17,7 @@ STEP_PS = TURN_PS / CODES
 
 # DECKS
 def quarter_deck(where, quarter, monitor=False):
-    """The sweep deck over one quarter of the turn, as the deck's own parameters set it."""
+    """benches/pi.sp over one quarter of the turn, set through the deck's own parameters."""
     body = spice.deck_body(DECK)
     settings = {
         ".param code_first = 0": f".param code_first = {QUARTER_CODES * quarter}",
@@ -32,13 +32,17 @@ def quarter_deck(where, quarter, monitor=False):
     return spice.with_corner(f"pi quarter {quarter}", body, where["header"], where["netlist"])
 
 
+def quarter_names():
+    return [f"pi{quarter}" for quarter in range(QUARTERS)]
+
+
 def quarter_decks(where, monitor=False):
-    return {f"pi{quarter}": quarter_deck(where, quarter, monitor) for quarter in range(QUARTERS)}
+    return {name: quarter_deck(where, quarter, monitor) for quarter, name in enumerate(quarter_names())}
 
 
-def run_quarters(where, folder, monitor=False):
-    """The four quarters side by side, one ngspice process each; the figures each printed."""
-    jobs = quarter_decks(where, monitor)
+def run_quarters(where, folder):
+    """The four quarters side by side, one ngspice process each, and the figures each printed."""
+    jobs = quarter_decks(where)
     with ThreadPoolExecutor(QUARTERS) as pool:
         logs = dict(zip(jobs, pool.map(lambda item: spice.run(item[1], folder, item[0]), jobs.items())))
     return {name: spice.figures(text) for name, text in logs.items()}
@@ -48,9 +52,9 @@ def run_quarters(where, folder, monitor=False):
 def table(found, prefix="phase_ps"):
     """The 128 codes' figures from the quarter logs, in code order."""
     values = []
-    for quarter in range(QUARTERS):
+    for quarter, name in enumerate(quarter_names()):
         codes = range(QUARTER_CODES * quarter, QUARTER_CODES * (quarter + 1))
-        values += spice.require(found[f"pi{quarter}"], [f"{prefix}_{code}" for code in codes], f"pi{quarter}")
+        values += spice.require(found[name], [f"{prefix}_{code}" for code in codes], name)
     return values
 
 
@@ -83,7 +87,7 @@ def turn_figures(phase):
 def combine(found):
     """The turn's figures from the four quarters' logs."""
     names = ("p90_error_ps", "pi_power_uw", "failed_edges")
-    quarters = [spice.require(found[f"pi{quarter}"], names, f"pi{quarter}") for quarter in range(QUARTERS)]
+    quarters = [spice.require(found[name], names, name) for name in quarter_names()]
     line = unwrap_turn(table(found))
     figures = turn_figures(line)
     # a missed edge leaves a table that says nothing, so the step reads a whole period back
