@@ -249,12 +249,17 @@ let swing = after - before
 let level20 = before + 0.2*swing
 let level80 = before + 0.8*swing
 
-* Each level is the first upward crossing after the step starts. A level never crossed
-* reads as the end of the 480 ps window.
+* Each level is the first crossing after the step starts, in the direction of the swing.
+* A level never crossed reads as the end of the 480 ps window.
+let sense = 1
+if swing < 0
+  let sense = -1
+end
+let towards = sense*stepout
 let rise20 = 900
 let index = 421
 while index < 900
-  if stepout[index-1] < level20 & stepout[index] >= level20
+  if towards[index-1] < sense*level20 & towards[index] >= sense*level20
     let rise20 = index - (stepout[index] - level20)/(stepout[index] - stepout[index-1])
     break
   end
@@ -263,7 +268,7 @@ end
 let rise80 = 900
 let index = 421
 while index < 900
-  if stepout[index-1] < level80 & stepout[index] >= level80
+  if towards[index-1] < sense*level80 & towards[index] >= sense*level80
     let rise80 = index - (stepout[index] - level80)/(stepout[index] - stepout[index-1])
     break
   end
