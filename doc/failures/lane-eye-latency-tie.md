@@ -1,0 +1,7 @@
+# Lane eye on a tied latency
+
+The lane at tt (`signoff sim signoff/kayem.toml lane --corner tt`, schematic) missed model_eye_width after the read FIFO's clock load moved from rclk to rclkq. It printed an eye width of 0.613 UI and a sampling margin of 8.8 ps, against 0.793 UI and 23.0 ps in the run before the move, and the model's 0.8125 UI was then 32.5% away. The eye height was 169.30 mV against 169.31 mV.
+
+The waveform at the sampler input is not the cause. Between the two runs the differential at the sampler input differs by 0.24 mV at most. The cause is the latency search of the read eye. It scans every whole-UI latency and keeps the one with the largest height, and each scan runs from half a UI before the bit to half a UI after it, so two neighbouring latencies see the same opening and give heights that differ only through the bits at the ends of the window (here by 0.014 mV). The earlier run kept the latency at 234.4 ps, whose scan holds the whole opening. This run kept the one at 312.5 ps, whose scan starts inside the opening and cuts it to 0.613 UI. The sampling margin is measured at the same latency and is cut the same way.
+
+Status: open. The search should keep, of two neighbouring latencies with the same opening, the one that holds it whole, for example by taking the widest opening among the latencies whose height is within a fraction of a millivolt of the best. model_eye_width stays in signoff/pending until then.
