@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kayem import measure, model, spice
+from kayem import measure, model, pi_bench, spice
 from kayem.stimulus import UI, code_bits, nrz_pwl, pwl_text, steps_pwl
 
 ROOT = spice.ROOT
@@ -72,11 +72,8 @@ def characterise(where):
         "clock_path": clock_path_deck(where, channel_delay()),
         "pad_load": pad_load_deck(where),
     }
-    for quarter in range(4):
-        jobs[f"pi{quarter}"] = bench_deck("pi", where, {
-            ".param code_first = 0": f".param code_first = {32 * quarter}",
-            ".param code_count = 128": ".param code_count = 32",
-        })
+    # both interpolators side by side, each with its own load, so both tables cost one sweep
+    jobs.update(pi_bench.quarter_decks(where, monitor=True))
     with ThreadPoolExecutor(WORKERS) as pool:
         logs = dict(zip(jobs, pool.map(lambda item: spice.run(item[1], folder, item[0]), jobs.items())))
     found = {name: spice.figures(text) for name, text in logs.items()}
@@ -95,11 +92,11 @@ def characterise(where):
         table = spice.require(found["driver"], [f"r_{side}_ohm_c{n}" for n in range(64)], "driver")
         figures[f"r_{side}_ohm"] = [value if 0 < value < OFF_OHM else OFF_OHM for value in table]
     figures["tr_ps"], figures["tf_ps"] = spice.require(found["driver"], ["tr_ps", "tf_ps"], "driver")
-    phase = []
-    for quarter in range(4):
-        codes = range(32 * quarter, 32 * quarter + 32)
-        phase += spice.require(found[f"pi{quarter}"], [f"phase_ps_{n}" for n in codes], f"pi{quarter}")
-    figures["phase_ps"] = unwrap_turn(phase)
+    missed = sum(spice.require(found[name], ["failed_edges"], name)[0] for name in pi_bench.quarter_names())
+    if missed:
+        raise spice.SimulationError(f"pi: {missed:g} interpolator edges were not found")
+    figures["phase_ps"] = pi_bench.unwrap_turn(pi_bench.table(found, "phase_ps"))
+    figures["monitor_phase_ps"] = pi_bench.unwrap_turn(pi_bench.table(found, "monitor_phase_ps"))
     first_p0, first_c16 = (1e12 * value for value in
                            spice.require(found["clock_path"], ["first_p0", "first_c16"], "clock_path"))
     # p0 at code 0 against the strobe's first rising crossing
@@ -130,17 +127,6 @@ def nominal(where):
         "clock_delay_ps": first_p0 - (channel_delay() + STROBE_EDGE / 2) * 1e12,
         "first_c16_ps": first_c16,
     }
-
-
-def unwrap_turn(phase):
-    """The interpolator delays as one rising line over the turn, so that code 127 sits
-    just under a 3.2 GHz period above code 0."""
-    turn = CYCLE * 1e12
-    line = [phase[0]]
-    for value in phase[1:]:
-        value = line[-1] + ((value - line[-1] + turn / 2) % turn) - turn / 2
-        line.append(value)
-    return line
 
 
 def clock_path_deck(where, delay):
@@ -189,6 +175,7 @@ echo "pad_load_ff = $&load"
 
 
 # SHARED BENCH SOURCES
+FIFO_BITS = [f"v(r{k})" for k in range(8)] + ["v(rm0)", "v(rm1)"]
 READ_PARENTS = "\n".join(f".include circuits/parent/{name}.sp" for name in (
     "strobe_receiver", "interpolator", "deserialiser", "receiver", "read_path", "driver"))
 
@@ -267,8 +254,7 @@ def read_deck(where, figures, codes, ladder, delay):
     bits = measure.prbs7(count)
     neighbours = [np.roll(bits, shift) for shift in NEIGHBOUR_SHIFTS]
     threshold_codes = [codes["monitor_centre_code"], 31, codes["monitor_centre_code"]]
-    probes = ["v(xrp.xrx.outp)", "v(xrp.xrx.outn)", "v(pad)", "v(rclk)"]
-    probes += [f"v(r{k})" for k in range(8)] + ["v(rm0)", "v(rm1)"]
+    probes = ["v(xrp.xrx.outp)", "v(xrp.xrx.outn)", "v(pad)", "v(rclkq)"] + FIFO_BITS
     probes += ["v(xrp.p0)", "v(xrp.p90)", "v(xrp.p180)", "v(xrp.p270)", "v(xrp.mclk)", "i(vslice)"]
     body = f"""
 .include {ladder}
@@ -314,7 +300,7 @@ Rmen men_src men 1k
 {stepped_code_sources("tc", "tc", threshold_codes, [timing["part_two"], timing["part_three"]], vdd, 5)}
 Xrp pad cal vdd men vc0 vc1 vc2 vc3 vc4 tc0 tc1 tc2 tc3 tc4
 + dc0 dc1 dc2 dc3 dc4 dc5 dc6 mc0 mc1 mc2 mc3 mc4 mc5 mc6 i q ib qb rstb
-+ r0 r1 r2 r3 r4 r5 r6 r7 rm0 rm1 rclk vdd 0 read_path
++ r0 r1 r2 r3 r4 r5 r6 r7 rm0 rm1 rclk rclkq vdd 0 read_path
 * read FIFO inputs
 {fifo_loads()}
 
@@ -338,7 +324,7 @@ wrdata {name} {' '.join(probes)}
 
 
 def fifo_loads():
-    nodes = [f"r{k}" for k in range(8)] + ["rm0", "rm1", "rclk"]
+    nodes = [f"r{k}" for k in range(8)] + ["rm0", "rm1", "rclkq"]
     return "\n".join(f"Cfifo_{node} {node} 0 {{0.5f*cfactor}}" for node in nodes)
 
 
@@ -412,11 +398,26 @@ def crossings(t, v, level, rising=True):
 
 
 def words_at(t, waves, vdd):
-    """Deserialiser words as the read FIFO writes them, just before each rising edge of rclk."""
-    edges = crossings(t, waves["v(rclk)"], vdd / 2)
-    names = [f"v(r{k})" for k in range(8)] + ["v(rm0)", "v(rm1)"]
-    table = np.array([np.interp(edges - 5e-12, t, waves[name]) > vdd / 2 for name in names], dtype=int).T
+    """Deserialiser words as the read FIFO writes them, at each rising edge of rclkq."""
+    edges = crossings(t, waves["v(rclkq)"], vdd / 2)
+    table = np.array([np.interp(edges, t, waves[name]) > vdd / 2 for name in FIFO_BITS], dtype=int).T
     return edges, table
+
+
+def fifo_margins(t, waves, edges, vdd):
+    """The read FIFO's setup and hold over the given write edges: the least time from the last
+    change of any r or rm bit to an edge, and from an edge to the next change."""
+    changes = np.sort(np.concatenate([crossings(t, waves[name], vdd / 2, rising)
+                                      for name in FIFO_BITS for rising in (True, False)]))
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0:
+        raise spice.SimulationError("no rclkq edge to write the FIFO on")
+    after = np.searchsorted(changes, edges)
+    setup = edges[after > 0] - changes[after[after > 0] - 1]
+    hold = changes[after[after < changes.size]] - edges[after < changes.size]
+    if setup.size == 0 or hold.size == 0:
+        raise spice.SimulationError("no r or rm bit changes on both sides of the FIFO edges")
+    return float(setup.min()), float(hold.min())
 
 
 def measure_read(where, figures, codes, run, energy=True):
@@ -427,6 +428,7 @@ def measure_read(where, figures, codes, run, energy=True):
     keep = edges > timing["first"]
     received = table[keep, :8].reshape(-1)
     errors, compared, lag = measure.compare(received, run["bits"][:PERIOD])
+    setup, hold = fifo_margins(t, waves, edges[keep], vdd)
 
     # monitor at the centre and at the top code
     part_one = keep & (edges < timing["part_two"])
@@ -454,6 +456,7 @@ def measure_read(where, figures, codes, run, energy=True):
         energy = float("nan")
     return {
         "read_errors": errors, "read_bits": compared, "read_lag": lag,
+        "fifo_setup_ps": setup * 1e12, "fifo_hold_ps": hold * 1e12,
         "monitor_count_difference": difference, "monitor_top_disagreements": top_disagreements,
         "monitor_samples_centre": int(2 * part_one.sum()),
         "eye_height_mv": eye["height"], "eye_width_ui": eye["width"],
