@@ -18,15 +18,6 @@ BAND_LIMIT_HZ = 100e9                # the pads leave well under 1 % above this
 DC_STAND_IN_HZ = 1e6                 # keeps the skin and dielectric laws finite at DC
 WRITE_THRESHOLD = 0.75               # of VDDQ
 
-MAP_SIZE = 32
-MIN_OPENING = 3
-BOOT_CYCLES = 2048
-MAP_CYCLES = 2 ** 15
-ONES_BAND = (1000, 1060)
-VREF_PER_STEP = 2
-BOOT_PHASES = 8
-BOOT_PHASE_STEP = 4
-BOOT_VREF_STEP = 6
 NEIGHBOUR_SHIFTS = (42, 85)     # neighbour bit n is victim bit n - shift
 LEAD_BITS = 8
 TAIL_BITS = 128
@@ -36,8 +27,12 @@ SCALARS = (
     "preamp_offset_mv", "sa_offset_mv", "sa_aperture_ps", "sa_sample_delay_ps", "clock_delay_ps",
 )
 TABLES = {"r_pu_ohm": 64, "r_pd_ohm": 64, "vref_mv": 32, "thr_mv": 32, "phase_ps": 128}
-# Noise and jitter feed only the error-rate estimate, and every result states them.
+# Noise and jitter feed the error-rate estimate and the training streams, and every result states them.
 OPTIONAL = {"monitor_offset_mv": 0.0, "strobe_offset_ps": 0.0, "noise_mv_rms": 1.0, "jitter_ps_rms": 1.0}
+
+GRID_MV = 1.0                   # threshold grid of the exhaustive centre
+STREAM_CYCLES = 16 * PERIOD     # 3.2 GHz cycles in a training stream, whole PRBS7 periods of every sampler
+RZQ_OHM = 50.0
 
 
 # PARAMETERS
@@ -322,22 +317,41 @@ def _codes(params, codes, transfer, neighbour_shifts):
     if "pu_code" not in codes:
         codes["pu_code"], codes["pd_code"] = zq_codes(params)
     if "vref_code" not in codes:
-        codes["vref_code"] = Pin(params, codes["pu_code"], neighbour_shifts, transfer).vref_centre_code()
+        codes["vref_code"] = Pin(params, codes["pu_code"], neighbour_shifts=neighbour_shifts, transfer=transfer).vref_centre_code()
     return codes
+
+def _pole(v, pole_ghz):
+    """One real pole on a periodic waveform."""
+    frequency = _frequencies(v.size) / 1e9
+    return np.fft.irfft(np.fft.rfft(v) / (1 + 1j * frequency / pole_ghz), v.size)
 
 
 # ONE PIN ON READS
 
 class Pin:
-    """One pin in PRBS7 steady state: its samplers, monitor and trim, all noiseless."""
+    """One pin in PRBS7 steady state, noiseless.
 
-    def __init__(self, params, pu_code, neighbour_shifts=NEIGHBOUR_SHIFTS, transfer=None):
+    The pin's DQ arrives skew_ps later than its strobe and its middle sits vref_offset_mv above
+    Vref at the pad. pole_ghz puts one more pole between pad and preamp, which closes the eye."""
+
+    def __init__(self, params, pu_code, skew_ps=0.0, vref_offset_mv=0.0, pole_ghz=None,
+                 neighbour_shifts=NEIGHBOUR_SHIFTS, transfer=None):
         self.params = check_params(params)
         self.pu_code = int(pu_code)
+        self.skew_ps = float(skew_ps)
+        self.vref_offset_mv = float(vref_offset_mv)
+        if not (np.isfinite(self.skew_ps) and np.isfinite(self.vref_offset_mv)):
+            raise ValueError("skew and Vref offset must be numbers")
+        if pole_ghz is not None and not float(pole_ghz) > 0:
+            raise ValueError("an added pole must lie at a positive frequency")
+
         t_ps, v_pad = read_pad(self.params, self.params["r_pu_ohm"][self.pu_code],
                                neighbour_shifts=neighbour_shifts, transfer=transfer)
+        pad_mv = 1e3 * v_pad + self.vref_offset_mv
+        if pole_ghz is not None:
+            pad_mv = _pole(pad_mv, float(pole_ghz))
         self.t_ps = t_ps
-        self.amplified_mv = _preamp(self.params, 1e3 * v_pad)
+        self.amplified_mv = _preamp(self.params, pad_mv)
         self.period_ps = PERIOD * UI_PS
         self.step_ps = UI_PS / SAMPLES_PER_UI
 
@@ -351,33 +365,48 @@ class Pin:
         grid = np.arange(self.integral.size) * self.step_ps
         return turns * self.integral[-1] + np.interp(rest, grid, self.integral)
 
-    def sampler_input(self, t_ps, vref_code):
-        """Preamp output through the sampler's aperture, at the given instants (mV)."""
-        params = self.params
-        aperture = params["sa_aperture_ps"]
-        t_ps = np.asarray(t_ps, dtype=float)
-        if aperture < self.step_ps / 2:
-            seen = np.interp(t_ps, self.t_ps, self.amplified_mv, period=self.period_ps)
-        else:
-            seen = (self._integral_at(t_ps + aperture / 2) - self._integral_at(t_ps - aperture / 2)) / aperture
-        reference = params["vref_mv"][vref_code] + params["preamp_offset_mv"]
-        return seen - params["preamp_gain_vv"] * reference
+    # LEVELS AT THE SAMPLER INPUT
 
-    def sample_times(self, phase_code, sampler=0):
-        """Instants of one sampler over 127 cycles, which hold every PRBS7 bit once."""
+    def level_mv(self, t_ps):
+        """Preamp output through the sampler's aperture at the given strobe-side instants (mV)."""
+        aperture = self.params["sa_aperture_ps"]
+        t_ps = np.asarray(t_ps, dtype=float) - self.skew_ps
+        if aperture < self.step_ps / 2:
+            return np.interp(t_ps, self.t_ps, self.amplified_mv, period=self.period_ps)
+        return (self._integral_at(t_ps + aperture / 2) - self._integral_at(t_ps - aperture / 2)) / aperture
+
+    def reference_mv(self, vref_code):
         params = self.params
+        return params["preamp_gain_vv"] * (params["vref_mv"][vref_code] + params["preamp_offset_mv"])
+
+    def data_threshold_mv(self, vref_code):
+        """Level at which the data samplers decide, in the coordinates of level_mv."""
+        return self.reference_mv(vref_code) + self.params["sa_offset_mv"]
+
+    def sampler_input(self, t_ps, vref_code):
+        """Differential preamp output at the sampler against the given Vref code (mV)."""
+        return self.level_mv(t_ps) - self.reference_mv(vref_code)
+
+    # SAMPLING INSTANTS
+
+    def sample_times(self, phase_code, sampler=0, cycles=None):
+        """Instants of one sampler, by default over 127 cycles, which hold every PRBS7 bit once."""
+        params = self.params
+        cycles = np.arange(PERIOD) if cycles is None else np.asarray(cycles)
         clock = (params["strobe_offset_ps"] + params["clock_delay_ps"]
                  + params["phase_ps"][phase_code] - params["phase_ps"][0])
-        return clock + params["sa_sample_delay_ps"] + sampler * UI_PS + CYCLE_PS * np.arange(PERIOD)
+        return clock + params["sa_sample_delay_ps"] + sampler * UI_PS + CYCLE_PS * cycles
 
-    def monitor_times(self, phase_code, monitor_code):
+    def monitor_times(self, phase_code, monitor_code, cycles=None):
         """Monitor instants on the same cycles as sampler 0, within half a turn of it."""
         params = self.params
         table = params["monitor_phase_ps"]
         nominal = ((monitor_code - phase_code + 64) % CODES_PER_TURN - 64) * UI_PS / CODES_PER_UI
         shift = (table[monitor_code] - table[0]) - (params["phase_ps"][phase_code] - params["phase_ps"][0])
         shift += np.round((nominal - shift) / CYCLE_PS) * CYCLE_PS
-        return self.sample_times(phase_code) + shift
+        return self.sample_times(phase_code, 0, cycles) + shift
+
+    # NOISELESS DECISIONS
 
     def data_bits(self, phase_code, vref_code, sampler=0):
         seen = self.sampler_input(self.sample_times(phase_code, sampler), vref_code)
@@ -387,19 +416,6 @@ class Pin:
         """The four samplers' decisions interleaved in bit order, four PRBS7 periods."""
         decisions = np.array([self.data_bits(phase_code, vref_code, sampler) for sampler in range(4)])
         return decisions.T.reshape(-1)
-
-    def monitor_bits(self, phase_code, vref_code, monitor_code, threshold_codes):
-        """Monitor decisions, one row per threshold code, aligned cycle by cycle with data_bits."""
-        seen = self.sampler_input(self.monitor_times(phase_code, monitor_code), vref_code)
-        trip = self.params["thr_mv"][np.asarray(threshold_codes)] + self.params["monitor_offset_mv"]
-        return (seen[None, :] > trip[:, None]).astype(np.int8)
-
-    def trim_ones(self, threshold_code, cycles):
-        """Monitor ones with both preamp inputs at Vref (cal set)."""
-        params = self.params
-        seen = -params["preamp_gain_vv"] * params["preamp_offset_mv"]
-        trip = params["thr_mv"][threshold_code] + params["monitor_offset_mv"]
-        return cycles if seen > trip else 0
 
     def vref_centre_code(self):
         """Vref code nearest the vertical centre of the eye seen by the data samplers."""
@@ -435,220 +451,179 @@ class Pin:
                 "noise_mv_rms": params["noise_mv_rms"], "jitter_ps_rms": params["jitter_ps_rms"]}
 
 
-# TRAINING RULE
+# EXHAUSTIVE CENTRE
 
-def count(bits, cycles):
-    """Ones of a periodic decision stream over a number of cycles."""
-    bits = np.asarray(bits)
-    whole, rest = divmod(cycles, bits.shape[-1])
-    return whole * bits.sum(axis=-1) + bits[..., :rest].sum(axis=-1)
-
-
-def longest_run(flags, circular=False):
-    """Start and length of the longest run of True, the first of equals."""
-    flags = np.asarray(flags, dtype=bool)
-    size = flags.size
-    if circular and flags.all():
-        return 0, size
-    scan = np.concatenate((flags, flags)) if circular else flags
-    best_start, best_length, start = 0, 0, None
-    for k, flag in enumerate(list(scan) + [False]):
-        if flag and start is None:
-            start = k
-        elif not flag and start is not None:
-            if k - start > best_length and start < size:
-                best_start, best_length = start, min(k - start, size)
-            start = None
-    return best_start, best_length
+def _longest_runs(flags, limit):
+    """Start and length of the longest run of True in each row, starting before column limit."""
+    padded = np.zeros((flags.shape[0], flags.shape[1] + 2), dtype=np.int8)
+    padded[:, 1:-1] = flags
+    change = np.diff(padded, axis=1)
+    starts, lengths = np.zeros(flags.shape[0], dtype=int), np.zeros(flags.shape[0], dtype=int)
+    for row in range(flags.shape[0]):
+        first = np.flatnonzero(change[row] == 1)
+        last = np.flatnonzero(change[row] == -1)
+        keep = first < limit
+        if np.any(keep):
+            length = np.minimum(last[keep] - first[keep], limit)
+            best = int(np.argmax(length))
+            starts[row], lengths[row] = first[keep][best], length[best]
+    return starts, lengths
 
 
-def trim(ones_per_code, cycles=BOOT_CYCLES):
-    """Step the threshold code up until the ones count falls below half.
+def exhaustive_centre(pin, grid_mv=GRID_MV):
+    """Centre of a pin's noiseless eye at the data sampler input, over all 128 data codes and
+    levels on a grid of grid_mv.
 
-    Returns (code k, trimmed zero in half codes 2k - 1), or (None, reason) on time-out."""
-    ones_per_code = list(ones_per_code)
-    half = cycles / 2
-    if ones_per_code[0] < half:
-        return None, "trim count starts below half"
-    for code, ones in enumerate(ones_per_code):
-        if ones < half:
-            return code, 2 * code - 1
-    return None, "trim count never falls below half"
+    Sampler 0 at code c and cycle n takes bit 4n + L of PRBS7 for some latency L, and the codes
+    at which that bit's eye is open at a level form one circular run. The codes are followed
+    over a second turn, one cycle later, so that a run can cross code 0. The widest run at the
+    best level gives the phase centre, and the middle of the eye at that phase the level. Every
+    other latency's opening is kept too, because the same eye recurs once a UI."""
+    bits = prbs7_period()
+    values = np.array([pin.level_mv(pin.sample_times(code)) for code in range(CODES_PER_TURN)])
+    values = np.concatenate((values, np.roll(values, -1, axis=1)))
+    latency = np.arange(PERIOD)
+    ones = bits[(4 * latency[None, :] + latency[:, None]) % PERIOD].astype(bool)
+    lowest_one = np.where(ones[None], values[:, None, :], np.inf).min(axis=2)
+    highest_zero = np.where(~ones[None], values[:, None, :], -np.inf).max(axis=2)
 
-
-def map_centre(inside, trimmed_zero_half):
-    """Centre of the largest opening of a 32 x 32 map (threshold rows, phase columns)."""
-    inside = np.asarray(inside, dtype=bool)
-    heights = np.zeros(inside.shape[1], dtype=int)
-    middles_half = np.zeros(inside.shape[1], dtype=int)
-    for column in range(inside.shape[1]):
-        start, length = longest_run(inside[:, column])
-        heights[column] = length
-        middles_half[column] = 2 * start + length - 1
-    result = {"heights": heights, "middles_half": middles_half, "opening_start": None,
-              "opening_columns": 0, "centre_column": None, "centre_threshold_half": None,
-              "time_out": True, "reason": None}
-
-    if inside.all():
-        result["reason"] = "every point of the map is inside"
-        return result
-    start, length = longest_run(heights >= MIN_OPENING, circular=True)
-    result["opening_start"], result["opening_columns"] = start, length
-    if length < MIN_OPENING:
-        result["reason"] = "opening narrower than 3 columns"
-        return result
-    if length == inside.shape[1]:
-        result["reason"] = "opening spans the whole phase window"
+    result = {"open": False, "phase_code": None, "level_mv": None, "height_mv": None,
+              "width_codes": 0, "best_level_mv": None, "openings": []}
+    is_open = lowest_one > highest_zero
+    if not is_open.any():
         return result
 
-    column = (start + length // 2) % inside.shape[1]
-    result["centre_column"] = int(column)
-    result["centre_threshold_half"] = int(middles_half[column] - trimmed_zero_half)
-    result["time_out"] = False
-    return result
+    # widest run at each level
+    latencies = np.flatnonzero(is_open.any(axis=0))
+    low = np.floor(highest_zero[is_open].min() / grid_mv)
+    high = np.ceil(lowest_one[is_open].max() / grid_mv)
+    levels = np.arange(low, high + 1) * grid_mv
+    runs = {}
+    widths = np.zeros(levels.size, dtype=int)
+    for index in latencies:
+        flags = (highest_zero[:, index][None, :] < levels[:, None]) & (levels[:, None] < lowest_one[:, index][None, :])
+        runs[index] = _longest_runs(flags, CODES_PER_TURN)
+        widths = np.maximum(widths, runs[index][1])
+    if widths.max() == 0:
+        return result
+    tied = np.flatnonzero(widths == widths.max())
+    best = int(tied[tied.size // 2])
 
-
-def scan_map(pin, phase_code, vref_code, trimmed_zero_half, cycles=MAP_CYCLES):
-    """The three counters at every threshold code and at phases phase_code - 16 .. + 15."""
-    thresholds = np.arange(MAP_SIZE)
-    columns = (phase_code - MAP_SIZE // 2 + np.arange(MAP_SIZE)) % CODES_PER_TURN
-    data = pin.data_bits(phase_code, vref_code)
-    monitor_ones = np.zeros((MAP_SIZE, MAP_SIZE), dtype=int)
-    disagreements = np.zeros((MAP_SIZE, MAP_SIZE), dtype=int)
-    for k, monitor_code in enumerate(columns):
-        monitor = pin.monitor_bits(phase_code, vref_code, monitor_code, thresholds)
-        monitor_ones[:, k] = count(monitor, cycles)
-        disagreements[:, k] = count(monitor != data[None, :], cycles)
-    inside = disagreements == 0
-    found = {
-        "phase_code": int(phase_code), "vref_code": int(vref_code), "cycles": int(cycles),
-        "phase_codes": columns, "monitor_ones": monitor_ones,
-        "data_ones": np.full((MAP_SIZE, MAP_SIZE), count(data, cycles)),
-        "disagreements": disagreements, "inside": inside,
-    }
-    found.update(map_centre(inside, trimmed_zero_half))
-    if not found["time_out"]:
-        found["centre_phase_code"] = int(columns[found["centre_column"]])
-    return found
-
-
-def _data_check(pin, phase_code, vref_code, ones_band):
-    data = pin.data_bits(phase_code, vref_code)
-    ones = int(count(data, BOOT_CYCLES))
-    recurrence = measure.prbs7_check(np.resize(data, BOOT_CYCLES))
-    passed = ones_band[0] <= ones <= ones_band[1] and recurrence == 0
-    return data, ones, recurrence, passed
-
-
-def bootstrap(pin, phase_code, vref_code, threshold_code, ones_band=ONES_BAND):
-    """Every start with its checks and its run of inside phases at the trimmed zero."""
-    vref_codes = [vref_code, vref_code - BOOT_VREF_STEP, vref_code + BOOT_VREF_STEP]
-    starts = []
-    for vref in vref_codes:
-        if not 0 <= vref < MAP_SIZE:
+    # every latency's opening at the best level, the widest first
+    found = {int(index): (int(runs[index][0][best]), int(runs[index][1][best])) for index in latencies}
+    openings = []
+    for index, (start, length) in found.items():
+        if length == 0:
             continue
-        for k in range(BOOT_PHASES):
-            phase = (phase_code + BOOT_PHASE_STEP * k) % CODES_PER_TURN
-            data, ones, recurrence, passed = _data_check(pin, phase, vref, ones_band)
-            run = 0
-            if passed:
-                columns = (phase - MAP_SIZE // 2 + np.arange(MAP_SIZE)) % CODES_PER_TURN
-                inside = [not np.any(pin.monitor_bits(phase, vref, column, [threshold_code])[0] != data)
-                          for column in columns]
-                run = longest_run(inside, circular=True)[1]
-            starts.append({"phase_code": phase, "vref_code": vref, "data_ones": ones,
-                           "recurrence_errors": recurrence, "passed": passed, "run": run})
-    return starts
-
-
-def train(pin, data_phase_code, vref_code, ones_band=ONES_BAND, vref_per_step=VREF_PER_STEP,
-          cycles=MAP_CYCLES):
-    """The sequencer's trim, bootstrap, map, centre, apply and second map on one pin.
-
-    A time-out returns the starting codes unchanged and no centre."""
-    result = {"time_out": True, "reason": None,
-              "data_phase_code": int(data_phase_code), "vref_code": int(vref_code),
-              "trim_ones": [], "trim_code": None, "trimmed_zero": None, "trimmed_zero_half": None,
-              "bootstrap": [], "start_phase_code": None, "start_vref_code": None, "maps": [],
-              "centre_phase_code": None, "centre_threshold_half": None}
-
-    # trim
-    ones = [pin.trim_ones(code, BOOT_CYCLES) for code in range(MAP_SIZE)]
-    result["trim_ones"] = ones
-    code, zero = trim(ones, BOOT_CYCLES)
-    if code is None:
-        result["reason"] = zero
-        return result
-    result.update(trim_code=code, trimmed_zero_half=zero, trimmed_zero=zero / 2)
-
-    # bootstrap
-    starts = bootstrap(pin, data_phase_code, vref_code, code, ones_band)
-    result["bootstrap"] = starts
-    passing = [start for start in starts if start["passed"]]
-    if not passing:
-        result["reason"] = "no start passes the ones band and the PRBS7 recurrence"
-        return result
-    best = max(passing, key=lambda start: start["run"])
-    phase, vref = best["phase_code"], best["vref_code"]
-    result.update(start_phase_code=phase, start_vref_code=vref)
-
-    # map, centre and apply, twice
-    for _ in range(2):
-        found = scan_map(pin, phase, vref, zero, cycles)
-        result["maps"].append(found)
-        if found["time_out"]:
-            result["reason"] = found["reason"]
-            return result
-        phase = found["centre_phase_code"]
-        shift = round(found["centre_threshold_half"] * vref_per_step / 2)
-        vref = int(np.clip(vref + shift, 0, MAP_SIZE - 1))
-
-    # final check
-    _, _, _, passed = _data_check(pin, phase, vref, ones_band)
-    if not passed:
-        result["reason"] = "data sampler 0 fails its checks at the trained codes"
-        return result
-    result.update(time_out=False, data_phase_code=phase, vref_code=vref,
-                  centre_phase_code=found["centre_phase_code"],
-                  centre_threshold_half=found["centre_threshold_half"])
+        # A run from code 0 may be the second turn of latency L + 4 seen again as latency L.
+        later = found.get((index + 4) % PERIOD, (0, 0))
+        if start + CODES_PER_TURN < later[0] + later[1] and later[1] >= length:
+            continue
+        middle = start + (length - 1) / 2
+        codes = sorted({int(np.floor(middle)), int(np.ceil(middle))})
+        level = np.mean([(lowest_one[code, index] + highest_zero[code, index]) / 2 for code in codes])
+        height = np.mean([lowest_one[code, index] - highest_zero[code, index] for code in codes])
+        openings.append({"latency": int(index), "start": start % CODES_PER_TURN, "width_codes": length,
+                         "phase_code": float(middle % CODES_PER_TURN), "level_mv": float(level),
+                         "height_mv": float(height)})
+    openings.sort(key=lambda opening: (-opening["width_codes"], opening["start"]))
+    widest = openings[0]
+    result.update(open=True, phase_code=widest["phase_code"], level_mv=widest["level_mv"],
+                   height_mv=widest["height_mv"], width_codes=widest["width_codes"],
+                   best_level_mv=float(levels[best]), openings=openings)
     return result
 
 
-# EXHAUSTIVE SEARCH
+def phase_distance(first, second):
+    """Distance between two data codes, circular over the turn."""
+    difference = (first - second) % CODES_PER_TURN
+    return float(min(difference, CODES_PER_TURN - difference))
 
-def exhaustive_search(params, transfer=None, data_phase_code=0, vref_code=None,
-                      neighbour_shifts=NEIGHBOUR_SHIFTS, ones_band=ONES_BAND,
-                      vref_per_step=VREF_PER_STEP, cycles=MAP_CYCLES):
-    """ZQ, Vref at the eye's centre, then the training rule on 2^15 cycles a point."""
-    params = check_params(params)
-    pull_up, pull_down = zq_codes(params)
-    pin = Pin(params, pull_up, neighbour_shifts, transfer)
-    nominal = pin.vref_centre_code() if vref_code is None else int(vref_code)
 
-    result = train(pin, data_phase_code, nominal, ones_band, vref_per_step, cycles)
-    result.update({
-        "pu_code": pull_up, "pd_code": pull_down,
-        "r_pu_ohm": float(params["r_pu_ohm"][pull_up]), "r_pd_ohm": float(params["r_pd_ohm"][pull_down]),
-        "vref_nominal_code": nominal, "monitor_centre_code": None, "final_map": None,
-        "noise_mv_rms": params["noise_mv_rms"], "jitter_ps_rms": params["jitter_ps_rms"],
-    })
+def centre_error(centre, phase_code, level_mv, threshold_step_mv):
+    """Trained phase and level against the exhaustive centre of the opening they lie in.
 
-    # map at the trained codes, whose centre column gives the monitor's code for the lane
-    if not result["time_out"]:
-        final = scan_map(pin, result["data_phase_code"], result["vref_code"], result["trimmed_zero_half"], cycles)
-        result["final_map"] = final
-        if not final["time_out"]:
-            result["monitor_centre_code"] = int((final["middles_half"][final["centre_column"]] + 1) // 2)
+    The four openings of a turn are the same eye a UI apart, and the sequencer's window holds
+    one of them, so the opening that holds the trained phase is the reference; a phase outside
+    every opening is held against the nearest centre. Errors are in interpolator codes and in
+    threshold steps."""
+    if not centre["open"]:
+        raise ValueError("the eye has no opening to compare with")
 
-    # eyes and errors at the codes held
-    codes = {"pu_code": pull_up, "pd_code": pull_down, "vref_code": result["vref_code"]}
-    read = eye_read(params, codes, neighbour_shifts=neighbour_shifts, transfer=transfer)
-    write = eye_write(params, codes, neighbour_shifts=neighbour_shifts, transfer=transfer)
-    errors = pin.read_errors(result["data_phase_code"], result["vref_code"])
-    result.update({
-        "eye_height_mv": read["height_mv"], "eye_width_ui": read["width_ui"],
-        "write_eye_height_mv": write["height_mv"], "write_eye_width_ui": write["width_ui"],
-        "read_errors": errors["errors"], "read_bits": errors["bits"],
-        "read_ber_estimate": errors["ber_estimate"],
-    })
-    return result
+    def holds(opening):
+        return (phase_code - opening["start"]) % CODES_PER_TURN < opening["width_codes"]
+
+    inside = [opening for opening in centre["openings"] if holds(opening)]
+    pool = inside or centre["openings"]
+    opening = min(pool, key=lambda opening: phase_distance(phase_code, opening["phase_code"]))
+    return {
+        "phase_steps": phase_distance(phase_code, opening["phase_code"]),
+        "threshold_steps": abs(level_mv - opening["level_mv"]) / threshold_step_mv,
+        "phase_code": opening["phase_code"], "level_mv": opening["level_mv"],
+        "inside": bool(inside),
+    }
+
+
+def threshold_step_mv(params):
+    """The monitor DAC's mean step over its table."""
+    table = np.asarray(params["thr_mv"], dtype=float)
+    return float((table[-1] - table[0]) / (table.size - 1))
+
+
+# TRAINING STREAMS
+
+class Streams:
+    """A pin's decisions as the logic receives them, over STREAM_CYCLES cycles of the 3.2 GHz clock.
+
+    Every decision carries its own Gaussian noise and every sampling instant its own jitter, drawn
+    from a generator seeded once for the pin. With cal set both preamp inputs sit at Vref, so the
+    samplers see only the preamp's offset and the noise."""
+
+    def __init__(self, pin, seed):
+        self.pin = pin
+        self.params = pin.params
+        self.seed = seed
+        self.random = np.random.default_rng(seed)
+        self.cycles = np.arange(STREAM_CYCLES)
+
+    def _seen(self, times, vref_code, cal):
+        params = self.params
+        if cal:
+            seen = np.full(times.shape, -params["preamp_gain_vv"] * params["preamp_offset_mv"])
+        else:
+            jittered = times + self.random.normal(0.0, params["jitter_ps_rms"], times.shape)
+            seen = self.pin.sampler_input(jittered, vref_code)
+        return seen + self.random.normal(0.0, params["noise_mv_rms"], times.shape)
+
+    def data(self, phase_code, vref_code, cal=False):
+        """The four data samplers, one row a cycle."""
+        times = np.array([self.pin.sample_times(phase_code, sampler, self.cycles) for sampler in range(4)]).T
+        return (self._seen(times, vref_code, cal) > self.params["sa_offset_mv"]).astype(np.int8)
+
+    def monitor(self, phase_code, monitor_code, vref_code, threshold_code, cal=False):
+        """The monitor, on the cycles of data sampler 0."""
+        times = self.pin.monitor_times(phase_code, monitor_code, self.cycles)
+        trip = self.params["thr_mv"][threshold_code] + self.params["monitor_offset_mv"]
+        return (self._seen(times, vref_code, cal) > trip).astype(np.int8)
+
+
+# ZQ REPLICA
+
+def zq_node_mv(params, pull_down_select, pull_up_code, pull_down_code, rzq_ohm=RZQ_OHM):
+    """The replica node under search: RZQ's end below the pull-up legs, or with the pull-down
+    selected, the node between the pull-up replica and the pull-down legs."""
+    vdd_mv = 1e3 * params["vdd"]
+    pull_up = params["r_pu_ohm"][pull_up_code]
+    if not pull_down_select:
+        return vdd_mv * rzq_ohm / (rzq_ohm + pull_up)
+    pull_down = params["r_pd_ohm"][pull_down_code]
+    return vdd_mv * pull_down / (pull_up + pull_down)
+
+
+def zq_decision(params, pull_down_select, pull_up_code, pull_down_code, chop, offset_mv, rzq_ohm=RZQ_OHM):
+    """Comparator q, 1 when inp is above inn; the offset is referred to inp, and chop swaps the
+    node and VDDQ/2 between the inputs."""
+    node = zq_node_mv(params, pull_down_select, pull_up_code, pull_down_code, rzq_ohm)
+    half = 500 * params["vdd"]
+    positive, negative = (half, node) if chop else (node, half)
+    return int(positive + offset_mv > negative)

@@ -1,13 +1,10 @@
 import math
-import time
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from kayem import measure, model
 
-CASES = Path(__file__).parent / "cases"
 UI_PS = model.UI_PS
 
 
@@ -67,50 +64,6 @@ def ideal_figures(**changes):
     ideal = {"preamp_pole1_ghz": 1e6, "preamp_pole2_ghz": 1e6, "preamp_offset_mv": 0.0, "sa_aperture_ps": 0.0}
     ideal.update(changes)
     return block_figures(**ideal)
-
-
-def read_map(name):
-    rows = (CASES / name).read_text().split()
-    return np.array([[char == "#" for char in row] for row in rows[::-1]])
-
-
-# SYNTHETIC PIN
-
-class DrawnPin:
-    """A pin whose monitor agrees with sampler 0 only inside a drawn diamond.
-
-    The diamond is centred on phase code `centre` and, at Vref code `vref_centre`, on threshold
-    half code `threshold_half` above the trimmed zero; one Vref code moves it by one half code.
-    With a period of 32 codes the diamond repeats every UI, as a map drawn over one UI does."""
-
-    def __init__(self, centre, threshold_half, vref_centre=15, trim_code=17, half_columns=9, half_rows=5,
-                 period=128):
-        self.centre, self.threshold_half, self.vref_centre = centre, threshold_half, vref_centre
-        self.trim_code, self.half_columns, self.half_rows = trim_code, half_columns, half_rows
-        self.period = period
-        self.bits = measure.prbs7(4 * 127)[::4]
-
-    def _distance(self, code):
-        return abs((code - self.centre + self.period // 2) % self.period - self.period // 2)
-
-    def trim_ones(self, code, cycles):
-        return cycles if code < self.trim_code else 0
-
-    def data_bits(self, phase_code, vref_code):
-        if self._distance(phase_code) <= 12:
-            return self.bits.copy()
-        return (self.bits & np.roll(self.bits, 1)).astype(np.int8)
-
-    def monitor_bits(self, phase_code, vref_code, monitor_code, threshold_codes):
-        data = self.data_bits(phase_code, vref_code)
-        zero_half = 2 * self.trim_code - 1
-        centre_half = zero_half + self.threshold_half - (vref_code - self.vref_centre)
-        rows = []
-        for code in threshold_codes:
-            inside = (self._distance(monitor_code) / self.half_columns
-                      + abs(2 * code - centre_half) / (2 * self.half_rows)) <= 1
-            rows.append(data if inside else np.roll(data, 1))
-        return np.array(rows)
 
 
 # WAVEFORM AND EYES
@@ -200,163 +153,210 @@ def test_error_rate_estimate_states_noise_and_grows_with_it():
     assert noisy["noise_mv_rms"] == 100.0 and noisy["jitter_ps_rms"] == 1.0
 
 
-# ZQ AND TRIM
+# EXHAUSTIVE CENTRE
+
+# On the ideal channel, sampler 0 at code c sits at 110 + 2.441 c ps (clock delay, sampling delay
+# and the phase table), and bit k of the pad lies on 150 + 78.125 (k, k + 1) ps.
+CODE_PS = 312.5 / 128
+IDEAL_CENTRE_CODE = (150 + UI_PS / 2 - 110) / CODE_PS
+
+
+def ui_distance(code, expected):
+    """Distance in codes to the nearest of expected + 32 k."""
+    return abs((code - expected + 16) % 32 - 16)
+
+
+def ideal_centre(**pin):
+    return model.exhaustive_centre(model.Pin(ideal_figures(), 32, transfer=ideal_channel, **pin))
+
+
+def test_ideal_eye_has_its_known_centre():
+    found = ideal_centre()
+    assert found["open"]
+    assert ui_distance(found["phase_code"], IDEAL_CENTRE_CODE) <= 0.6
+    assert found["level_mv"] == pytest.approx(525.0, abs=0.5)
+    assert found["height_mv"] == pytest.approx(350.0, abs=2.0)
+    assert found["width_codes"] == 32
+    assert len(found["openings"]) == 4
+    assert sorted(opening["start"] for opening in found["openings"]) == [17, 49, 81, 113]
+
+
+@pytest.mark.parametrize("skew_ps, offset_mv", [(20.0, 15.0), (-20.0, -15.0), (-60.0, 30.0)])
+def test_skew_and_offset_move_the_centre_by_their_own_sign(skew_ps, offset_mv):
+    found = ideal_centre(skew_ps=skew_ps, vref_offset_mv=offset_mv)
+    assert ui_distance(found["phase_code"], IDEAL_CENTRE_CODE + skew_ps / CODE_PS) <= 0.6
+    assert found["level_mv"] == pytest.approx(525.0 + offset_mv, abs=0.5)
+
+
+def test_preamp_gain_scales_the_level():
+    pin = model.Pin(ideal_figures(preamp_gain_vv=2.0), 32, vref_offset_mv=10.0, transfer=ideal_channel)
+    found = model.exhaustive_centre(pin)
+    assert found["level_mv"] == pytest.approx(2 * 535.0, abs=1.0)
+    assert found["height_mv"] == pytest.approx(700.0, abs=4.0)
+
+
+@pytest.mark.parametrize("dense_start", [80, 16])
+def test_widest_opening_is_where_the_codes_are_dense(dense_start):
+    steps = np.full(128, (312.5 - 32 * 1.8) / 96)
+    steps[dense_start:dense_start + 32] = 1.8
+    table = 30 + np.concatenate(([0.0], np.cumsum(steps[:-1])))
+    pin = model.Pin(ideal_figures(phase_ps=table), 32, transfer=ideal_channel)
+    found = model.exhaustive_centre(pin)
+    widths = [opening["width_codes"] for opening in found["openings"]]
+    assert found["width_codes"] == max(widths) > sorted(widths)[-2]
+    assert dense_start <= found["phase_code"] < dense_start + 32
+
+
+def test_opening_across_code_zero_is_found_once():
+    # a skew of -15.4 codes puts one opening on codes 113 .. 144, across the wrap
+    found = ideal_centre(skew_ps=-15.4 * CODE_PS)
+    starts = sorted(opening["start"] for opening in found["openings"])
+    assert len(starts) == 4
+    assert any(opening["start"] + opening["width_codes"] > 128 for opening in found["openings"])
+
+
+def test_closed_eye_has_no_centre():
+    majority = model.exhaustive_centre(model.Pin(ideal_figures(), 32, transfer=majority_channel))
+    slow = model.exhaustive_centre(model.Pin(block_figures(), 32, pole_ghz=1.0, transfer=lossy_channel))
+    for found in (majority, slow):
+        assert not found["open"] and found["phase_code"] is None and found["openings"] == []
+    with pytest.raises(ValueError):
+        model.centre_error(majority, 10, 525.0, 10.0)
+
+
+@pytest.mark.parametrize("table", ["phase_ps", "vref_mv"])
+def test_missing_table_fails(table):
+    figures = ideal_figures()
+    del figures[table]
+    with pytest.raises(KeyError):
+        model.exhaustive_centre(model.Pin(figures, 32, transfer=ideal_channel))
+
+
+def test_centre_error_takes_the_opening_that_holds_the_phase():
+    found = ideal_centre()
+    inside = model.centre_error(found, 70, 530.0, 10.0)
+    assert inside["inside"] and inside["phase_code"] == 64.5
+    assert inside["phase_steps"] == 5.5
+    assert inside["threshold_steps"] == pytest.approx(0.5, abs=0.01)
+    wrapped = model.centre_error(found, 1, 515.0, 5.0)
+    assert wrapped["phase_code"] == 0.5 and wrapped["phase_steps"] == 0.5
+    assert wrapped["threshold_steps"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_centre_error_outside_every_opening_takes_the_nearest():
+    found = {"open": True, "openings": [
+        {"start": 10, "width_codes": 5, "phase_code": 12.0, "level_mv": 500.0},
+        {"start": 120, "width_codes": 4, "phase_code": 121.5, "level_mv": 520.0}]}
+    for phase, centre in ((127, 121.5), (20, 12.0)):
+        error = model.centre_error(found, phase, 500.0, 10.0)
+        assert not error["inside"] and error["phase_code"] == centre
+    assert model.centre_error(found, 127, 500.0, 10.0)["phase_steps"] == 5.5
+
+
+def test_phase_distance_is_circular():
+    assert model.phase_distance(127, 0.5) == 1.5
+    assert model.phase_distance(0.5, 127) == 1.5
+    assert model.phase_distance(10, 74) == 64
+    assert model.phase_distance(3, 1) == 2
+
+
+def test_threshold_step_is_the_mean_over_the_table():
+    assert model.threshold_step_mv(block_figures()) == pytest.approx(10.0)
+    uneven = np.concatenate((np.arange(16) * 6.0, 96 + np.arange(1, 17) * 14.0))
+    assert model.threshold_step_mv({"thr_mv": uneven}) == pytest.approx((uneven[-1] - uneven[0]) / 31)
+
+
+# TRAINING STREAMS
+
+def quiet_figures(**changes):
+    quiet = {"noise_mv_rms": 0.0, "jitter_ps_rms": 0.0, "sa_offset_mv": 0.0}
+    quiet.update(changes)
+    return ideal_figures(**quiet)
+
+
+def test_quiet_streams_repeat_the_noiseless_samplers():
+    pin = model.Pin(quiet_figures(), 32, skew_ps=13.0, transfer=ideal_channel)
+    streams = model.Streams(pin, seed=1)
+    data = streams.data(40, 15)
+    assert data.shape == (model.STREAM_CYCLES, 4)
+    for sampler in range(4):
+        assert np.array_equal(data[:, sampler], np.tile(pin.data_bits(40, 15, sampler), 16))
+    assert measure.prbs7_check(data[:, 0]) == 0
+
+
+def test_monitor_at_the_data_code_and_threshold_repeats_sampler_0():
+    # trip of the monitor at code 20 equal to the data samplers' own
+    pin = model.Pin(quiet_figures(thr_mv=10.0 * (np.arange(32) - 20)), 32, transfer=ideal_channel)
+    streams = model.Streams(pin, seed=1)
+    data = streams.data(40, 15)
+    assert np.array_equal(streams.monitor(40, 40, 15, 20), data[:, 0])
+    # one UI later the monitor takes sampler 1's bit on the same cycle, one UI earlier sampler 3's
+    assert np.array_equal(streams.monitor(40, 72, 15, 20), data[:, 1])
+    assert np.array_equal(streams.monitor(40, 8, 15, 20), np.roll(data[:, 3], 1))
+
+
+@pytest.mark.parametrize("noise_mv", [1.0, 2.0])
+def test_noise_on_the_trim_crossing(noise_mv):
+    # with cal set the monitor sees only noise against a trip 1 mV above zero
+    figures = quiet_figures(noise_mv_rms=noise_mv, monitor_offset_mv=1.0)
+    streams = model.Streams(model.Pin(figures, 32, transfer=ideal_channel), seed=3)
+    ones = streams.monitor(40, 40, 15, 16, cal=True).mean()
+    assert ones == pytest.approx(0.5 * math.erfc(1.0 / noise_mv / np.sqrt(2)), abs=0.025)
+
+
+@pytest.mark.parametrize("jitter_ps", [1.0, 2.0])
+def test_jitter_one_ps_after_each_edge(jitter_ps):
+    # code 17 puts the samplers 1 ps after the middle of each 20 ps edge
+    figures = quiet_figures(jitter_ps_rms=jitter_ps)
+    figures["phase_ps"] = figures["phase_ps"].copy()
+    figures["phase_ps"][17] = 30 + 41.0
+    pin = model.Pin(figures, 32, transfer=ideal_channel)
+    sent = model.Streams(model.Pin(quiet_figures(phase_ps=figures["phase_ps"]), 32, transfer=ideal_channel), 1)
+    sent = sent.data(17, 15).reshape(-1)
+    received = model.Streams(pin, seed=5).data(17, 15).reshape(-1)
+    edge = sent != np.roll(sent, 1)
+    assert np.all(received[~edge] == sent[~edge])
+    assert np.mean(received[edge] != sent[edge]) == pytest.approx(0.5 * math.erfc(1.0 / jitter_ps / np.sqrt(2)), abs=0.025)
+
+
+def test_streams_follow_their_seed():
+    pin = model.Pin(ideal_figures(noise_mv_rms=100.0), 32, transfer=ideal_channel)
+    first = model.Streams(pin, seed=(1, 2)).data(40, 15)
+    again = model.Streams(pin, seed=(1, 2)).data(40, 15)
+    other = model.Streams(pin, seed=(1, 3)).data(40, 15)
+    assert np.array_equal(first, again)
+    assert not np.array_equal(first, other)
+
+
+# ZQ REPLICA
+
+def test_zq_pull_up_decisions_cross_at_rzq_either_side_of_the_offset():
+    # r_pu = 1600 / code is 50 ohm at code 32; +10 mV referred to inp turns the straight
+    # decision to 1 at code 31 and the chopped one to 0 at code 34
+    figures = model.check_params(block_figures())
+    straight = [model.zq_decision(figures, 0, code, 0, 0, 10.0) for code in range(1, 64)]
+    chopped = [model.zq_decision(figures, 0, code, 0, 1, 10.0) for code in range(1, 64)]
+    assert straight.index(1) + 1 == 31 and all(straight[30:])
+    assert chopped.index(0) + 1 == 34 and not any(chopped[33:])
+    assert model.zq_node_mv(figures, 0, 32, 0) == pytest.approx(350.0)
+
+
+def test_zq_pull_down_node_falls_with_its_code():
+    figures = model.check_params(block_figures())
+    nodes = [model.zq_node_mv(figures, 1, 32, code) for code in range(1, 64)]
+    assert np.all(np.diff(nodes) < 0)
+    straight = [model.zq_decision(figures, 1, 32, code, 0, 0.0) for code in range(1, 64)]
+    # r_pd = 1632 / code meets 50 ohm between codes 32 and 33
+    assert straight.index(0) + 1 == 33
+    assert model.zq_decision(figures, 1, 32, 40, 0, 0.0, rzq_ohm=100.0) == model.zq_decision(figures, 1, 32, 40, 0, 0.0)
+    assert model.zq_node_mv(figures, 0, 32, 0, rzq_ohm=100.0) > model.zq_node_mv(figures, 0, 32, 0)
+
 
 def test_zq_codes_land_nearest_50_ohm_in_either_order():
     figures = block_figures()
     assert model.zq_codes(figures) == (32, 33)
     figures["r_pu_ohm"] = figures["r_pu_ohm"][::-1].copy()
     assert model.zq_codes(figures)[0] == 31
-
-
-@pytest.mark.parametrize("offset_mv", [4.0, -37.0, 5.0, -10.0, 0.0])
-def test_trim_lands_within_half_a_step(offset_mv):
-    figures = block_figures(monitor_offset_mv=offset_mv, preamp_offset_mv=0.0)
-    pin = model.Pin(figures, 32, transfer=ideal_channel)
-    code, zero_half = model.trim([pin.trim_ones(code, 2048) for code in range(32)])
-    thresholds = figures["thr_mv"]
-    trimmed_mv = (thresholds[code - 1] + thresholds[code]) / 2
-    assert zero_half == 2 * code - 1
-    # the monitor switches where the input equals minus its own offset
-    assert abs(trimmed_mv + offset_mv) <= 5.0 + 1e-9
-
-
-def test_trim_times_out_outside_the_dac_range():
-    assert model.trim([0] * 32)[0] is None
-    assert model.trim([2048] * 32)[0] is None
-    assert model.trim([2048] * 5 + [0] * 27) == (5, 9)
-
-
-# MAP AND CENTRE
-
-def test_longest_run_wraps_only_when_asked():
-    flags = [True, True, False, False, True, True, True]
-    assert model.longest_run(flags) == (4, 3)
-    assert model.longest_run(flags, circular=True) == (4, 5)
-    assert model.longest_run([True] * 5, circular=True) == (0, 5)
-    assert model.longest_run([False] * 5, circular=True) == (0, 0)
-
-
-def test_drawn_map_gives_its_known_centre():
-    inside = read_map("model_map_centre.txt")
-    found = model.map_centre(inside, trimmed_zero_half=31)
-    assert not found["time_out"]
-    assert found["centre_column"] == 20
-    assert found["centre_threshold_half"] == 2 * 18 - 31
-    assert found["heights"][20] == 11
-
-
-def test_drawn_map_mirrored_gives_the_mirrored_centre():
-    inside = read_map("model_map_centre.txt")[:, ::-1]
-    found = model.map_centre(inside, trimmed_zero_half=31)
-    assert found["centre_column"] == 31 - 20
-    assert found["centre_threshold_half"] == 5
-
-
-def test_drawn_map_across_the_window_edge():
-    found = model.map_centre(read_map("model_map_wrap.txt"), trimmed_zero_half=31)
-    assert not found["time_out"]
-    assert found["opening_start"] + found["opening_columns"] > 32
-    assert found["centre_column"] == 29
-    assert found["centre_threshold_half"] == 2 * 12 - 31
-
-
-def test_map_with_every_point_inside_times_out():
-    found = model.map_centre(np.ones((32, 32), dtype=bool), trimmed_zero_half=31)
-    assert found["time_out"] and found["centre_column"] is None
-
-
-def test_map_opening_of_two_columns_times_out():
-    inside = np.zeros((32, 32), dtype=bool)
-    inside[10:20, 7:9] = True
-    assert model.map_centre(inside, trimmed_zero_half=31)["time_out"]
-    inside[10:20, 9] = True
-    assert model.map_centre(inside, trimmed_zero_half=31)["centre_column"] == 8
-
-
-def test_counts_over_cycles_are_exact():
-    bits = np.zeros(127, dtype=np.int8)
-    bits[:3] = 1
-    assert model.count(bits, 2 ** 15) == 3 * 258 + 2
-    assert model.count(bits, 2) == 2
-
-
-# TRAINING
-
-def test_drawn_pin_trains_to_its_centre():
-    pin = DrawnPin(centre=70, threshold_half=3)
-    found = model.train(pin, data_phase_code=64, vref_code=15)
-    assert not found["time_out"]
-    assert found["data_phase_code"] == 70
-    assert found["vref_code"] == 18
-    assert found["trimmed_zero_half"] == 33
-
-
-def test_drawn_pin_trains_across_the_code_wrap():
-    pin = DrawnPin(centre=2, threshold_half=1)
-    found = model.train(pin, data_phase_code=120, vref_code=15)
-    assert not found["time_out"]
-    assert found["data_phase_code"] == 2
-    assert found["vref_code"] == 16
-
-
-def test_drawn_pin_trains_across_the_window_edge():
-    # Every start sees the same run, so the first one is kept and its map splits the eye.
-    pin = DrawnPin(centre=12, threshold_half=-3, period=32)
-    found = model.train(pin, data_phase_code=0, vref_code=15)
-    first = found["maps"][0]
-    assert first["phase_code"] == 0
-    assert first["opening_start"] + first["opening_columns"] > 32
-    assert not found["time_out"]
-    assert found["data_phase_code"] == 12
-    assert found["vref_code"] == 12
-
-
-def test_closed_eye_with_majority_decisions_times_out():
-    figures = ideal_figures()
-    found = model.exhaustive_search(figures, transfer=majority_channel, data_phase_code=5, vref_code=15)
-    assert found["time_out"]
-    assert found["data_phase_code"] == 5 and found["vref_code"] == 15
-    assert found["centre_phase_code"] is None
-    assert all(start["recurrence_errors"] > 0 for start in found["bootstrap"])
-
-
-def test_stuck_pin_times_out():
-    pin = DrawnPin(centre=70, threshold_half=3)
-    pin.data_bits = lambda phase_code, vref_code: np.ones(127, dtype=np.int8)
-    found = model.train(pin, data_phase_code=64, vref_code=15)
-    assert found["time_out"] and found["data_phase_code"] == 64
-
-
-def test_slow_preamp_closes_the_eye_and_times_out():
-    found = model.exhaustive_search(block_figures(preamp_pole1_ghz=1.2), transfer=lossy_channel)
-    assert found["time_out"] and found["centre_phase_code"] is None
-
-
-def test_exhaustive_search_on_a_lossy_channel():
-    start = time.process_time()
-    found = model.exhaustive_search(block_figures(clock_delay_ps=140.0), transfer=lossy_channel)
-    assert time.process_time() - start < 60
-    assert not found["time_out"]
-    assert (found["pu_code"], found["pd_code"]) == (32, 33)
-    assert found["read_errors"] == 0 and found["read_bits"] == 508
-    assert found["maps"][0]["monitor_ones"].shape == (32, 32)
-    assert found["maps"][0]["cycles"] == 2 ** 15
-    assert found["eye_height_mv"] > 80 and found["eye_width_ui"] > 0.6
-
-    # the map at the trained codes is centred on them
-    final = found["final_map"]
-    assert final["centre_column"] in (15, 16, 17)
-    assert abs(final["centre_threshold_half"]) <= 1
-    assert final["inside"][found["monitor_centre_code"], 16]
-
-
-def test_exhaustive_search_on_the_project_channel_within_a_minute():
-    start = time.process_time()
-    found = model.exhaustive_search(block_figures())
-    assert time.process_time() - start < 60
-    assert not found["time_out"] and found["read_errors"] == 0
-    assert found["final_map"]["centre_column"] in (15, 16, 17)
 
 
 def test_neighbour_streams_follow_numpy_roll():
