@@ -1,0 +1,133 @@
+// Clocks, replayed sampler streams and the ZQ comparator around the logic, for training on the model.
+`timescale 1ps / 1ps
+
+module model_harness #(
+  parameter int PINS  = 8,
+  parameter int WORDS = 1016                    // rclk cycles in a stream, eight PRBS7 periods of r0..r7
+) ();
+
+  localparam int TX_HIGH_PS   = 312;            // 1.6 GHz in whole picoseconds
+  localparam int TX_LOW_PS    = 313;
+  localparam int RCLK_STEP_PS = 71;             // spreads the pins' rclk phases over the period
+  localparam int CLOCK_TO_Q_PS = 20;
+  localparam int RESOLVE_PS    = 100;           // comparator decision after its clock
+
+  // CLOCKS AND RESET
+  logic            tx_clk = 1'b0;
+  logic            wclk   = 1'b0;
+  logic [PINS-1:0] rclk   = '0;
+  logic            rst_n  = 1'b0;
+  logic [31:0]     cycle  = '0;                 // word clocks since reset
+
+  always begin
+    #TX_HIGH_PS tx_clk = 1'b1;
+    #TX_LOW_PS  tx_clk = 1'b0;
+  end
+
+  // The word clock is tx_clk divided by two, as in tx_clock, with a divider's clock-to-q.
+  always @(posedge tx_clk) wclk <= #CLOCK_TO_Q_PS ~wclk;
+
+  initial #20000 rst_n = 1'b1;
+
+  always @(posedge wclk) cycle <= cycle + 32'd1;
+
+  // REGISTER PORT, DRIVEN FROM PYTHON
+  logic        reg_write      = 1'b0;
+  logic        reg_read       = 1'b0;
+  logic [7:0]  reg_address    = '0;
+  logic [31:0] reg_write_data = '0;
+  logic [31:0] reg_read_data;
+
+  // LOGIC
+  logic [PINS*16-1:0] read_word;
+  logic               read_valid;
+  logic [PINS*8-1:0]  tx_bits;
+  wire  [PINS*8-1:0]  rx_bits;
+  wire  [PINS*2-1:0]  rx_monitor;
+  logic [PINS*7-1:0]  data_phase;
+  logic [PINS*7-1:0]  monitor_phase;
+  logic [PINS*5-1:0]  vref_code;
+  logic [PINS*5-1:0]  threshold_code;
+  logic [PINS-1:0]    cal;
+  logic [PINS-1:0]    monitor_enable;
+  logic [5:0]         pull_up_legs;
+  logic [5:0]         pull_down_legs;
+  logic [5:0]         zq_pull_up;
+  logic [5:0]         zq_pull_down;
+  logic               zq_select_pull_down;
+  logic               zq_chop;
+  logic               zq_clock;
+  logic               zq_decision = 1'b0;
+
+  kayem_logic #(.PINS(PINS)) u_logic (
+    .wclk                (wclk),
+    .tx_clk              (tx_clk),
+    .rst_n               (rst_n),
+    .reg_write           (reg_write),
+    .reg_read            (reg_read),
+    .reg_address         (reg_address),
+    .reg_write_data      (reg_write_data),
+    .reg_read_data       (reg_read_data),
+    .write_word          ('0),
+    .read_word           (read_word),
+    .read_valid          (read_valid),
+    .tx_bits             (tx_bits),
+    .rclk                (rclk),
+    .rx_bits             (rx_bits),
+    .rx_monitor          (rx_monitor),
+    .data_phase          (data_phase),
+    .monitor_phase       (monitor_phase),
+    .vref_code           (vref_code),
+    .threshold_code      (threshold_code),
+    .cal                 (cal),
+    .monitor_enable      (monitor_enable),
+    .pull_up_legs        (pull_up_legs),
+    .pull_down_legs      (pull_down_legs),
+    .zq_pull_up          (zq_pull_up),
+    .zq_pull_down        (zq_pull_down),
+    .zq_select_pull_down (zq_select_pull_down),
+    .zq_chop             (zq_chop),
+    .zq_clock            (zq_clock),
+    .zq_decision         (zq_decision)
+  );
+
+  // CODES SEEN BY THE MODEL
+  // Python waits on this one vector, so it runs only when some code moves.
+  wire [PINS*26+20-1:0] codes = {data_phase, monitor_phase, vref_code, threshold_code, cal,
+                                 monitor_enable, pull_up_legs, zq_pull_up, zq_pull_down,
+                                 zq_select_pull_down, zq_chop};
+
+  // ZQ COMPARATOR
+  logic zq_level = 1'b0;                        // the model's decision at the codes now held
+
+  always @(posedge zq_clock) zq_decision <= #RESOLVE_PS zq_level;
+
+  // SAMPLER STREAMS
+  // Python rewrites a pin's streams when its codes change. Each pin replays them on its own
+  // rclk, changing the bits on the falling edge so that they are steady at the FIFO's rising edge.
+  for (genvar p = 0; p < PINS; p++) begin : lane
+    logic [8*WORDS-1:0]         data_stream    = '0;
+    logic [2*WORDS-1:0]         monitor_stream = '0;
+    logic [$clog2(WORDS)-1:0]   position       = '0;
+    logic [7:0]                 bits           = '0;
+    logic [1:0]                 monitor        = '0;
+
+    initial begin
+      #(RCLK_STEP_PS * p);
+      forever begin
+        #TX_HIGH_PS rclk[p] = 1'b1;
+        #TX_LOW_PS  rclk[p] = 1'b0;
+      end
+    end
+
+    always @(negedge rclk[p]) begin
+      bits     <= data_stream[8*position +: 8];
+      monitor  <= monitor_stream[2*position +: 2];
+      position <= (position == WORDS - 1) ? '0 : position + 1'b1;
+    end
+
+    assign rx_bits[8*p +: 8]    = bits;
+    assign rx_monitor[2*p +: 2] = monitor;
+  end
+
+endmodule
