@@ -47,8 +47,9 @@ module rx_fifo (
   assign read_rst_n = read_reset[1];
 
   // WRITE SIDE
-  // The write side never stalls. Its Gray pointer is a register so that the read side sees
-  // either the old or the new count while it changes.
+  // rclk must rise while both deserialiser halves hold one cycle, which is the rising edge of
+  // the divider's qb, 468 ps after i rises. The write side never stalls. Its Gray pointer is a
+  // register so that the read side sees either the old or the new count while it changes.
   always_ff @(posedge rclk or negedge write_rst_n) begin
     if (!write_rst_n) begin
       for (int k = 0; k < DEPTH; k++) entries[k] <= '0;
@@ -85,8 +86,8 @@ module rx_fifo (
   assign slipped = reading && ($signed(distance) < -4'sd1 || $signed(distance) > 4'sd3);
 
   // The seen pointer is two word clocks, four entries, behind the write side. Starting one
-  // entry past it leaves the read four or five entries behind the writes, 1250 ps after the
-  // newest entry read was written and 1875 ps before the oldest is overwritten.
+  // entry past it puts the read five entries behind the writes, so that every entry is read at
+  // least 1875 ps after its write and 1875 ps before its overwrite, at any phase of rclk.
   assign read_next = reading ? read_pointer + 4'd2 : write_seen + 4'd1;
 
   // READ SIDE
