@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kayem import measure, model, spice
+from kayem import measure, model, spice, training
 from kayem.stimulus import UI, code_bits, nrz_pwl, pwl_text, steps_pwl
 
 ROOT = spice.ROOT
@@ -544,14 +544,13 @@ def main():
     ladder = build_ladder(where)
     delay = channel_delay()
     figures["strobe_offset_ps"] = (delay + STROBE_EDGE / 2) * 1e12
-    search = model.exhaustive_search(figures)
-    if search["time_out"] or search["monitor_centre_code"] is None:
-        raise spice.SimulationError(f"the model's search ended in time_out: {search.get('reason')}")
-    codes = {key: int(search[key]) for key in
-             ("pu_code", "pd_code", "vref_code", "data_phase_code", "monitor_centre_code")}
-    codes["trimmed_zero_half"] = int(search["trimmed_zero_half"])
-    plot_map(where["folder"] / "training_map.png", search["final_map"],
-             f"model training map at the trained codes, {where['name']}, white: no disagreement")
+    codes, trained = trained_codes(where, figures)
+    found = training.final_map(trained["points"])
+    if found is None:
+        raise spice.SimulationError("the read port gave no whole map of the lane's pin")
+    training.plot_map(where["folder"] / "training_map.png", found, trained["pins"][0],
+                      f"{found['step'].replace('_', ' ')} of the lane's pin on the model, read port, "
+                      f"{where['name']}; white: no disagreement")
     (where["folder"] / "characterisation.json").write_text(json.dumps(
         {"figures": figures, "codes": codes}, indent=1, default=float))
 
@@ -590,6 +589,21 @@ def main():
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def trained_codes(where, figures):
+    """The lane's codes from the logic's training on the model, eight copies of the lane's pin."""
+    folder = where["folder"] / "training"
+    build = training.build(folder / "logic")
+    pins = [{"skew_ps": 0.0, "vref_offset_mv": 0.0}] * training.PINS
+    trained = training.train(figures, pins, folder / "run", build)
+    pin = trained["pins"][0]
+    if pin["time_out"] or trained["zq_fail"]:
+        raise spice.SimulationError("the logic's training on the model ended in time_out or zq_fail")
+    codes = {"pu_code": trained["pull_up"], "pd_code": trained["pull_down"], "vref_code": pin["vref_code"],
+             "data_phase_code": pin["data_phase"], "monitor_centre_code": pin["monitor_threshold"],
+             "trimmed_zero_half": pin["trimmed_zero_half"]}
+    return codes, trained
 
 
 def build_ladder(where):

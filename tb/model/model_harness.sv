@@ -1,21 +1,19 @@
 // Clocks, replayed sampler streams and the ZQ comparator around the logic, for training on the model.
-`timescale 1ps / 1ps
-
 module model_harness #(
   parameter int PINS  = 8,
   parameter int WORDS = 1016                    // rclk cycles in a stream, eight PRBS7 periods of r0..r7
 ) ();
 
-  localparam int TX_HIGH_PS   = 312;            // 1.6 GHz in whole picoseconds
-  localparam int TX_LOW_PS    = 313;
-  localparam int RCLK_STEP_PS = 71;             // spreads the pins' rclk phases over the period
+  localparam int TX_HIGH_PS    = 312;           // 1.6 GHz in whole picoseconds
+  localparam int TX_LOW_PS     = 313;
+  localparam int RCLK_DELAY_PS = 200;           // rclk against tx_clk, the same on every pin
   localparam int CLOCK_TO_Q_PS = 20;
   localparam int RESOLVE_PS    = 100;           // comparator decision after its clock
 
   // CLOCKS AND RESET
   logic            tx_clk = 1'b0;
   logic            wclk   = 1'b0;
-  logic [PINS-1:0] rclk   = '0;
+  wire  [PINS-1:0] rclk;
   logic            rst_n  = 1'b0;
   logic [31:0]     cycle  = '0;                 // word clocks since reset
 
@@ -103,27 +101,37 @@ module model_harness #(
   always @(posedge zq_clock) zq_decision <= #RESOLVE_PS zq_level;
 
   // SAMPLER STREAMS
-  // Python rewrites a pin's streams when its codes change. Each pin replays them on its own
-  // rclk, changing the bits on the falling edge so that they are steady at the FIFO's rising edge.
-  for (genvar p = 0; p < PINS; p++) begin : lane
-    logic [8*WORDS-1:0]         data_stream    = '0;
-    logic [2*WORDS-1:0]         monitor_stream = '0;
-    logic [$clog2(WORDS)-1:0]   position       = '0;
-    logic [7:0]                 bits           = '0;
-    logic [1:0]                 monitor        = '0;
+  // Python rewrites a pin's streams when its codes change. Each pin replays them on rclk,
+  // changing the bits on the falling edge so that they are steady at the FIFO's rising edge.
+  // Every pin's rclk has the same phase, because each distinct edge time costs the simulator a
+  // pass over the whole logic; the FIFO's phase cases belong to the logic bench.
+  localparam int POSITION_BITS = $clog2(WORDS);
+  localparam logic [POSITION_BITS-1:0] LAST = POSITION_BITS'(WORDS - 1);
 
-    initial begin
-      #(RCLK_STEP_PS * p);
-      forever begin
-        #TX_HIGH_PS rclk[p] = 1'b1;
-        #TX_LOW_PS  rclk[p] = 1'b0;
-      end
+  logic                     read_clock = 1'b0;
+  logic [POSITION_BITS-1:0] position   = '0;
+
+  initial begin
+    #RCLK_DELAY_PS;
+    forever begin
+      #TX_HIGH_PS read_clock = 1'b1;
+      #TX_LOW_PS  read_clock = 1'b0;
     end
+  end
 
-    always @(negedge rclk[p]) begin
-      bits     <= data_stream[8*position +: 8];
-      monitor  <= monitor_stream[2*position +: 2];
-      position <= (position == WORDS - 1) ? '0 : position + 1'b1;
+  always @(negedge read_clock) position <= (position == LAST) ? '0 : position + 1'b1;
+
+  assign rclk = {PINS{read_clock}};
+
+  for (genvar p = 0; p < PINS; p++) begin : lane
+    logic [8*WORDS-1:0] data_stream    = '0;
+    logic [2*WORDS-1:0] monitor_stream = '0;
+    logic [7:0]         bits           = '0;
+    logic [1:0]         monitor        = '0;
+
+    always @(negedge read_clock) begin
+      bits    <= data_stream[8*position +: 8];
+      monitor <= monitor_stream[2*position +: 2];
     end
 
     assign rx_bits[8*p +: 8]    = bits;
