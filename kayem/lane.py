@@ -549,8 +549,8 @@ def main():
     if found is None:
         raise spice.SimulationError("the read port gave no whole map of the lane's pin")
     training.plot_map(where["folder"] / "training_map.png", found, trained["pins"][0],
-                      f"{found['step'].replace('_', ' ')} of the lane's pin on the model, read port, "
-                      f"{where['name']}; white: no disagreement")
+                      f"lane's pin on the model, {found['step'].replace('_', ' ')} from the read port, "
+                      f"{where['name']}\nwhite: no disagreement, +: trained codes")
     (where["folder"] / "characterisation.json").write_text(json.dumps(
         {"figures": figures, "codes": codes}, indent=1, default=float))
 

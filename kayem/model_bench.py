@@ -170,13 +170,14 @@ def main():
             map_clocks = training.map_word_clocks(result["points"])
         if index == 0:
             training.plot_trace(folder / "training_trace.png", result,
-                       f"training trace, case {case['name']}, {where['name']}, model and logic")
+                                f"training trace, case {case['name']}, {where['name']}, model and logic")
             found = training.final_map(result["points"])
             if found is not None:
                 trained = None if result["pins"][0]["time_out"] else result["pins"][0]
+                step = found["step"].replace("_", " ")
                 training.plot_map(folder / "training_map.png", found, trained,
-                         f"{found['step'].replace('_', ' ')} of pin 0 from the read port, case {case['name']}, "
-                         f"{where['name']}; white: no disagreement")
+                                  f"pin 0, {step} from the read port, case {case['name']}, {where['name']}\n"
+                                  "white: no disagreement, +: trained codes")
 
     figures_out = {
         "cases": len(cases),

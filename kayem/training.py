@@ -277,20 +277,21 @@ def plot_trace(path, result, title):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     trace = result["trace"]
-    cycles = np.array(trace["cycle"]) - result["start_cycle"]
+    thousands = (np.array(trace["cycle"]) - result["start_cycle"]) / 1e3
     panels = (("data_phase", "data phase"), ("vref_code", "Vref code"),
               ("monitor_phase", "monitor phase"), ("threshold_code", "threshold code"))
-    figure, axes = plt.subplots(len(panels), 1, figsize=(7.0, 6.4), dpi=72, sharex=True)
+    figure, axes = plt.subplots(len(panels), 1, figsize=(7.0, 6.6), dpi=72, sharex=True)
     for axis, (name, label) in zip(axes, panels):
         values = np.array(trace[name])
         for pin in range(values.shape[1]):
-            axis.step(cycles, values[:, pin], where="post", linewidth=0.6, label=f"pin {pin}")
+            axis.step(thousands, values[:, pin], where="post", linewidth=0.6, label=f"pin {pin}")
         axis.set_ylabel(label, fontsize=8)
         axis.tick_params(labelsize=7)
-    axes[0].legend(fontsize=6, ncol=8, loc="upper center", bbox_to_anchor=(0.5, 1.45), frameon=False)
-    axes[-1].set_xlabel("word clocks from start", fontsize=8)
+    axes[-1].set_xlabel("thousands of word clocks from start", fontsize=8)
+    handles, labels = axes[0].get_legend_handles_labels()
+    figure.legend(handles, labels, fontsize=7, ncol=8, loc="upper center", bbox_to_anchor=(0.5, 0.955), frameon=False)
     figure.suptitle(title, fontsize=9)
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0, 1, 0.93))
     figure.savefig(path)
     plt.close(figure)
 
@@ -324,7 +325,7 @@ def plot_map(path, found, trained, title):
         axes.plot([column], [trained["monitor_threshold"]], "r+", markersize=12)
     axes.set_xlabel("phase column (16 is the data phase)", fontsize=8)
     axes.set_ylabel("threshold code", fontsize=8)
-    axes.set_title(title, fontsize=8)
+    axes.set_title(title, fontsize=8, loc="left")
     figure.colorbar(image, ax=axes, label="monitor ones over 2048 cycles")
     figure.tight_layout()
     figure.savefig(path)
