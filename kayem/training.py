@@ -12,8 +12,8 @@ from kayem import model, register_map
 ROOT = Path(__file__).resolve().parent.parent
 HARNESS = ROOT / "tb" / "model" / "model_harness.sv"
 TOPLEVEL = "model_harness"
-# Icarus took about 14 CPU seconds a 100,000 word clocks of the harness and logic, over 200 s a
-# sequence, so this loop runs on Verilator, which took under one.
+# The loop runs on Verilator, because Icarus took 14 to 16 CPU seconds a 100,000 word clocks of
+# the harness and logic, over 200 s a sequence. Warnings from the logic are logged, not fatal.
 SIMULATOR = "verilator"
 BUILD_ARGS = {"verilator": ["--timing", "-O3", "-Wno-fatal"], "icarus": []}
 

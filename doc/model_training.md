@@ -1,0 +1,93 @@
+# Training on the model
+
+The logic trains eight model pins the way it trains the slice: the register port writes start,
+the sequencer runs ZQ, trim, bootstrap, two maps with apply and the final check, and the bench
+reads back each pin's codes. The pins are the bit-by-bit model of `kayem/model.py` with the
+corner's block figures, so the loop closes around the same receiver that the lane simulates on
+transistors. The model bench (`signoff sim signoff/kayem.toml model`) runs this on every case in
+`tests/cases/training/` and compares each trained centre with the model's own eye.
+
+## Model pins
+
+Each pin sees the DRAM's PRBS7 through the project's channel with its two neighbours, as the
+lane does. Two figures set a pin apart:
+
+| key | meaning |
+|---|---|
+| skew_ps | DQ delay against DQS at the pad, within one UI either way |
+| vref_offset_mv | offset of the pin's signal middle against Vref at the pad |
+| pole_ghz | optional, one more real pole between pad and preamp (closes the eye) |
+
+The termination follows the pull-up legs that the logic drives, so the pin is rebuilt when ZQ
+changes the code. The logic gets its samples as the deserialiser would hand them over: r0 to r7
+for two cycles of the 3.2 GHz clock and rm0, rm1 from the monitor on the cycles of r0 and r4.
+Every decision carries its own Gaussian noise and every sampling instant its own jitter,
+1.0 mV rms and 1.0 ps rms, drawn from a generator seeded by the case's seed and the pin's index.
+With cal set both preamp inputs sit at Vref, so the trim sees only offset and noise. The ZQ
+comparator decides on the model's driver tables against a 50 ohm RZQ, with 8 mV of offset
+referred to its inp.
+
+## Harness and speed
+
+`tb/model/model_harness.sv` holds the clocks, the logic and one stream buffer per pin for the
+data samplers and the monitor, each 1016 rclk cycles long (eight PRBS7 periods of r0..r7). The
+buffers replay on rclk, and Python rewrites a pin's buffers only when one of its codes moves, so
+no Python runs per clock. After each code change the sequencer's 16 words of settling cover the
+FIFO and the rewrite. Every pin's rclk has the same phase, 200 ps after tx_clk.
+
+The loop runs on Verilator through cocotb. On Icarus the same harness took 14 to 16 CPU seconds
+a 100,000 word clocks, over 200 seconds a sequence (see
+`doc/failures/training-loop-icarus-time.md`). On Verilator a case of about 1.5 million word
+clocks and 2,850 code changes takes 66 to 77 seconds. The logic bench stays on Icarus.
+
+## Exhaustive centre
+
+The reference of the trained-centre rows is the centre of each pin's noiseless eye at the data
+sampler input, found over all 128 data codes through the characterised phase table and the
+sampler's aperture, and over levels on a 1 mV grid. At a data code, sampler 0 over 127 cycles
+takes every PRBS7 bit once, and for each latency the codes at which that bit's eye is open form
+one circular run. The best level is the one with the widest run, the phase centre is the middle
+of that run, and the level centre is the middle of the eye at that phase.
+
+The eye recurs once a UI, so a turn holds four openings. They differ in width only through the
+interpolator's INL, by up to three codes at tt. The sequencer's window holds one of them, so each
+trained pin is compared with the opening that holds its trained phase (or the nearest one when
+it lies in none). The errors are:
+
+- phase: trained data code against that opening's middle, in codes, circular over 128;
+- threshold: the level at which the data samplers decide at the final Vref code, against the
+  eye's middle, in steps of the monitor DAC's mean step from the characterised table.
+
+A pin that trains on an eye that the exhaustive search finds closed gets 64 phase steps and 32
+threshold steps.
+
+## Cases
+
+| file | pins | expected |
+|---|---|---|
+| spread.toml | skew from -70 to +70 ps, offsets from -40 to +40 mV | all trained |
+| closed_eye.toml | spread, pin 3 behind a 1 GHz pole | pin 3 time_out |
+| never_crosses.toml | spread, pin 5 offset by +300 mV, above the Vref DAC's top code | pin 5 time_out |
+| edges.toml | skew up to one UI either way, offsets of 45 mV | all trained |
+
+A case file holds `name`, optionally `seed` (default 1), and eight `[[pin]]` tables with
+skew_ps, vref_offset_mv and expect ("trained" or "time_out"), plus pole_ghz where wanted. The
+bench runs every file in the folder that KAYEM_TRAINING_CASES names, or in
+`tests/cases/training/` when it is unset.
+
+## Results
+
+`signoff sim signoff/kayem.toml model --corner CORNER`, schematic figures with the model:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| centre_phase_error_steps | 1.5 | 1.5 | 1.5 |
+| centre_threshold_error_steps | 0.43 | 0.71 | 0.73 |
+| expectation_misses | 0 | 0 | 0 |
+| trained pins of 32 | 30 | 30 | 30 |
+| map_time_ms | 0.676 | 0.676 | 0.676 |
+| cpu_s | 970 | 836 | 734 |
+
+A map of 1,024 points of 528 words takes 540,675 word clocks. Most of the CPU time is the
+characterisation (about 640 seconds at tt with two ngspice runs at a time); the four cases run
+two at a time.
