@@ -31,6 +31,7 @@ TABLES = {"r_pu_ohm": 64, "r_pd_ohm": 64, "vref_mv": 32, "thr_mv": 32, "phase_ps
 OPTIONAL = {"monitor_offset_mv": 0.0, "strobe_offset_ps": 0.0, "noise_mv_rms": 1.0, "jitter_ps_rms": 1.0}
 
 GRID_MV = 1.0                   # threshold grid of the exhaustive centre
+MIN_OPENING = 3                 # codes and columns of the smallest opening the centre rule accepts
 STREAM_CYCLES = 16 * PERIOD     # 3.2 GHz cycles in a training stream, whole PRBS7 periods of every sampler
 RZQ_OHM = 50.0
 
@@ -568,6 +569,60 @@ def threshold_step_mv(params):
     """The monitor DAC's mean step over its table."""
     table = np.asarray(params["thr_mv"], dtype=float)
     return float((table[-1] - table[0]) / (table.size - 1))
+
+
+# MAP CENTRE RULE
+# The sequencer's centre rule on a drawn map. The logic bench judges a tied map with it, to show
+# what equal counts alone would have trained.
+
+def longest_run(flags, circular=False):
+    """Start and length of the longest run of True, the first of equals."""
+    flags = np.asarray(flags, dtype=bool)
+    size = flags.size
+    if circular and flags.all():
+        return 0, size
+    scan = np.concatenate((flags, flags)) if circular else flags
+    best_start, best_length, start = 0, 0, None
+    for k, flag in enumerate(list(scan) + [False]):
+        if flag and start is None:
+            start = k
+        elif not flag and start is not None:
+            if k - start > best_length and start < size:
+                best_start, best_length = start, min(k - start, size)
+            start = None
+    return best_start, best_length
+
+
+def map_centre(inside, trimmed_zero_half):
+    """Centre of the largest opening of a 32 x 32 map (threshold rows, phase columns)."""
+    inside = np.asarray(inside, dtype=bool)
+    heights = np.zeros(inside.shape[1], dtype=int)
+    middles_half = np.zeros(inside.shape[1], dtype=int)
+    for column in range(inside.shape[1]):
+        start, length = longest_run(inside[:, column])
+        heights[column] = length
+        middles_half[column] = 2 * start + length - 1
+    result = {"heights": heights, "middles_half": middles_half, "opening_start": None,
+              "opening_columns": 0, "centre_column": None, "centre_threshold_half": None,
+              "time_out": True, "reason": None}
+
+    if inside.all():
+        result["reason"] = "every point of the map is inside"
+        return result
+    start, length = longest_run(heights >= MIN_OPENING, circular=True)
+    result["opening_start"], result["opening_columns"] = start, length
+    if length < MIN_OPENING:
+        result["reason"] = "opening narrower than 3 columns"
+        return result
+    if length == inside.shape[1]:
+        result["reason"] = "opening spans the whole phase window"
+        return result
+
+    column = (start + length // 2) % inside.shape[1]
+    result["centre_column"] = int(column)
+    result["centre_threshold_half"] = int(middles_half[column] - trimmed_zero_half)
+    result["time_out"] = False
+    return result
 
 
 # TRAINING STREAMS

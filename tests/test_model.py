@@ -1,10 +1,12 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from kayem import measure, model
 
+CASES = Path(__file__).parent / "cases"
 UI_PS = model.UI_PS
 
 
@@ -64,6 +66,11 @@ def ideal_figures(**changes):
     ideal = {"preamp_pole1_ghz": 1e6, "preamp_pole2_ghz": 1e6, "preamp_offset_mv": 0.0, "sa_aperture_ps": 0.0}
     ideal.update(changes)
     return block_figures(**ideal)
+
+
+def read_map(name):
+    rows = (CASES / name).read_text().split()
+    return np.array([[char == "#" for char in row] for row in rows[::-1]])
 
 
 # WAVEFORM AND EYES
@@ -264,6 +271,53 @@ def test_threshold_step_is_the_mean_over_the_table():
     assert model.threshold_step_mv(block_figures()) == pytest.approx(10.0)
     uneven = np.concatenate((np.arange(16) * 6.0, 96 + np.arange(1, 17) * 14.0))
     assert model.threshold_step_mv({"thr_mv": uneven}) == pytest.approx((uneven[-1] - uneven[0]) / 31)
+
+
+# MAP CENTRE RULE
+
+def test_longest_run_wraps_only_when_asked():
+    flags = [True, True, False, False, True, True, True]
+    assert model.longest_run(flags) == (4, 3)
+    assert model.longest_run(flags, circular=True) == (4, 5)
+    assert model.longest_run([True] * 5, circular=True) == (0, 5)
+    assert model.longest_run([False] * 5, circular=True) == (0, 0)
+
+
+def test_drawn_map_gives_its_known_centre():
+    inside = read_map("model_map_centre.txt")
+    found = model.map_centre(inside, trimmed_zero_half=31)
+    assert not found["time_out"]
+    assert found["centre_column"] == 20
+    assert found["centre_threshold_half"] == 2 * 18 - 31
+    assert found["heights"][20] == 11
+
+
+def test_drawn_map_mirrored_gives_the_mirrored_centre():
+    inside = read_map("model_map_centre.txt")[:, ::-1]
+    found = model.map_centre(inside, trimmed_zero_half=31)
+    assert found["centre_column"] == 31 - 20
+    assert found["centre_threshold_half"] == 5
+
+
+def test_drawn_map_across_the_window_edge():
+    found = model.map_centre(read_map("model_map_wrap.txt"), trimmed_zero_half=31)
+    assert not found["time_out"]
+    assert found["opening_start"] + found["opening_columns"] > 32
+    assert found["centre_column"] == 29
+    assert found["centre_threshold_half"] == 2 * 12 - 31
+
+
+def test_map_with_every_point_inside_times_out():
+    found = model.map_centre(np.ones((32, 32), dtype=bool), trimmed_zero_half=31)
+    assert found["time_out"] and found["centre_column"] is None
+
+
+def test_map_opening_of_two_columns_times_out():
+    inside = np.zeros((32, 32), dtype=bool)
+    inside[10:20, 7:9] = True
+    assert model.map_centre(inside, trimmed_zero_half=31)["time_out"]
+    inside[10:20, 9] = True
+    assert model.map_centre(inside, trimmed_zero_half=31)["centre_column"] == 8
 
 
 # TRAINING STREAMS

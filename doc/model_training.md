@@ -77,7 +77,9 @@ bench runs every file in the folder that KAYEM_TRAINING_CASES names, or in
 
 ## Results
 
-`signoff sim signoff/kayem.toml model --corner CORNER`, schematic figures with the model:
+`signoff sim signoff/kayem.toml model --corner CORNER`, schematic figures with the model. The tt
+column is from `make model` on commit 5c96efb, and ss and ff are from commit f1266b9, which had
+the same model and training code with an earlier register file.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -86,8 +88,16 @@ bench runs every file in the folder that KAYEM_TRAINING_CASES names, or in
 | expectation_misses | 0 | 0 | 0 |
 | trained pins of 32 | 30 | 30 | 30 |
 | map_time_ms | 0.676 | 0.676 | 0.676 |
-| cpu_s | 970 | 836 | 734 |
+| cpu_s | 704 | 836 | 734 |
 
 A map of 1,024 points of 528 words takes 540,675 word clocks. Most of the CPU time is the
-characterisation (about 640 seconds at tt with two ngspice runs at a time); the four cases run
-two at a time.
+characterisation, with two ngspice runs at a time; the four cases run two at a time.
+
+The trained levels sit 2 to 5 mV below the eye's middle at tt. The data samplers see the
+preamp's and their own offsets, which the trim hides from the monitor, and the Vref code moves in
+5 mV steps.
+
+The plots are from the same tt run: the codes of the closed_eye case against word clocks, where
+pin 3 keeps its held codes after its time-out, and pin 0's second map as the read port gave it.
+
+![training trace at tt](model_trace_tt.png) ![pin 0's second map at tt](model_map_tt.png)
