@@ -93,9 +93,9 @@ the same model and training code with an earlier register file.
 A map of 1,024 points of 528 words takes 540,675 word clocks. Most of the CPU time is the
 characterisation, with two ngspice runs at a time; the four cases run two at a time.
 
-The trained levels sit 2 to 5 mV below the eye's middle at tt. The data samplers see the
-preamp's and their own offsets, which the trim hides from the monitor, and the Vref code moves in
-5 mV steps.
+At tt the trained levels lie from 1.8 mV above to 4.7 mV below the eye's middle, most of them
+below. The data samplers see the preamp's and their own offsets, which the trim hides from the
+monitor, and the Vref code moves in 5 mV steps.
 
 The plots are from the same tt run: the codes of the closed_eye case against word clocks, where
 pin 3 keeps its held codes after its time-out, and pin 0's second map as the read port gave it.
