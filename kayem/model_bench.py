@@ -137,10 +137,8 @@ def describe(case, result, rows):
 # BENCH
 
 def run_case(case, figures, folder, build):
-    result = training.train(figures, [{key: value for key, value in spec.items() if key != "expect"}
-                                      for spec in case["pins"]],
-                            folder, build, seed=case["seed"], map_pin=0)
-    return result
+    pins = [{key: value for key, value in spec.items() if key != "expect"} for spec in case["pins"]]
+    return training.train(figures, pins, folder, build, seed=case["seed"], map_pin=0)
 
 
 def main():
@@ -149,7 +147,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     cases = load_cases(os.environ.get("KAYEM_TRAINING_CASES") or CASES)
 
-    # the corner's blocks, then the logic
+    # the corner's blocks, two decks at a time as this bench's share of the cores, then the logic
     lane.WORKERS = CHARACTERISATION_WORKERS
     figures = lane.characterise(where)
     figures["strobe_offset_ps"] = (lane.channel_delay() + lane.STROBE_EDGE / 2) * 1e12
