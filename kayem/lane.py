@@ -16,10 +16,11 @@ PERIOD = 127
 CYCLE = 4 * UI                      # one 3.2 GHz period
 RESET_END = 0.3e-9
 SETTLE = 3.5e-9                     # bias, Vref, termination and interpolators settled
-PART_ONE = PERIOD + 9               # monitor at the trained centre
-PART_TWO = PERIOD                   # monitor at the top threshold code
-PART_THREE_SETTLE = 7               # monitor powering down
-PART_THREE = 2 * PERIOD             # monitor off, energy window
+WORD = 8 * UI                       # one 1.6 GHz FIFO entry
+READ_WORDS = 22                     # FIFO entries compared in each read deck, 528 bits in all
+READ_PARTS = ("centre", "ends", "off")
+END_SWITCH_WORDS = 11               # the monitor moves from threshold code 31 to code 0 here
+END_SETTLE = 2.0e-9                 # threshold DAC and pipeline after a code change
 PIPELINE = 1.5e-9                   # channel, sampler and deserialiser latency
 WRITE_BITS = 4 * PERIOD + 40
 NEIGHBOUR_SHIFTS = (42, 85)
@@ -236,24 +237,33 @@ def data_source(name, node, bits, vdd, start=0.0):
 # READ DECK
 def read_timing():
     first = SETTLE
-    part_two = first + PART_ONE * UI
-    part_three = part_two + PART_TWO * UI
-    energy_start = part_three + PART_THREE_SETTLE * UI
-    energy_stop = energy_start + PART_THREE * UI
+    last = first + READ_WORDS * WORD
+    switch = first + END_SWITCH_WORDS * WORD
     return {
-        "first": first, "part_two": part_two, "part_three": part_three,
-        "energy_start": energy_start, "energy_stop": energy_stop,
-        "stop": energy_stop + PIPELINE,
+        "first": first, "last": last, "switch": switch,
+        "top": (first + PIPELINE, switch), "bottom": (switch + END_SETTLE, last),
+        "energy_start": first, "energy_stop": first + PERIOD * UI,
+        "stop": last + PIPELINE,
     }
 
 
-def read_deck(where, figures, codes, ladder, delay):
+def read_deck(where, figures, codes, ladder, delay, part, offset):
+    """One of the read decks that run side by side. Each sends the PRBS7 stream from its own
+    offset, so that together they compare consecutive, distinct bits."""
     vdd = where["vdd"]
     timing = read_timing()
     count = int(np.ceil(timing["stop"] / UI)) + 1
-    bits = measure.prbs7(count)
-    neighbours = [np.roll(bits, shift) for shift in NEIGHBOUR_SHIFTS]
-    threshold_codes = [codes["monitor_centre_code"], 31, codes["monitor_centre_code"]]
+    # neighbour bit n is victim bit n - shift, taken from the periodic stream before the offset
+    stream = measure.prbs7(PERIOD + offset + count)
+    bits = stream[PERIOD + offset:]
+    neighbours = [stream[PERIOD + offset - shift:PERIOD + offset - shift + count] for shift in NEIGHBOUR_SHIFTS]
+    centre = codes["monitor_centre_code"]
+    if part == "ends":
+        threshold = stepped_code_sources("tc", "tc", [31, 0], [timing["switch"]], vdd, 5)
+    else:
+        threshold = code_sources("tc", "tc", centre, 5)
+    # the monitor, its DAC and its interpolator are off in the deck that measures read energy
+    monitor_enable = 0.0 if part == "off" else vdd
     probes = ["v(xrp.xrx.outp)", "v(xrp.xrx.outn)", "v(pad)", "v(rclkq)"] + FIFO_BITS
     probes += ["v(xrp.p0)", "v(xrp.p90)", "v(xrp.p180)", "v(xrp.p270)", "v(xrp.mclk)", "i(vslice)"]
     body = f"""
@@ -292,12 +302,12 @@ Xdriver data_high {' '.join(f'pu{k}' for k in range(6))} 0 0 0 0 0 0 pad vdd 0 d
 
 * RECEIVER, INTERPOLATORS, DESERIALISER
 Vcal cal 0 0
-Vmen men_src 0 {pwl_text(steps_pwl([vdd, 0.0], [timing["part_three"]]))}
+Vmen men_src 0 {monitor_enable:g}
 Rmen men_src men 1k
 {code_sources("vc", "vc", codes["vref_code"], 5)}
 {code_sources("dc", "dc", codes["data_phase_code"], 7)}
 {code_sources("mc", "mc", codes["data_phase_code"], 7)}
-{stepped_code_sources("tc", "tc", threshold_codes, [timing["part_two"], timing["part_three"]], vdd, 5)}
+{threshold}
 Xrp pad cal vdd men vc0 vc1 vc2 vc3 vc4 tc0 tc1 tc2 tc3 tc4
 + dc0 dc1 dc2 dc3 dc4 dc5 dc6 mc0 mc1 mc2 mc3 mc4 mc5 mc6 i q ib qb rstb
 + r0 r1 r2 r3 r4 r5 r6 r7 rm0 rm1 rclk rclkq vdd 0 read_path
@@ -306,10 +316,11 @@ Xrp pad cal vdd men vc0 vc1 vc2 vc3 vc4 tc0 tc1 tc2 tc3 tc4
 
 .ic v(xrp.xrx.vref)={figures["vref_mv"][codes["vref_code"]] / 1e3:.4f}
 .tran {STEP} {timing["stop"]:.4e} uic
-{save("read.txt", probes)}
+{save(f"read_{part}.txt", probes)}
 """
-    deck = spice.with_corner("lane read deck", body, where["header"], where["netlist"])
-    return deck, bits, neighbours, timing, probes
+    deck = spice.with_corner(f"lane read deck, {part}", body, where["header"], where["netlist"])
+    return deck, {"part": part, "offset": offset, "bits": bits, "neighbours": neighbours,
+                  "timing": timing, "probes": probes}
 
 
 def save(name, probes):
@@ -420,23 +431,33 @@ def fifo_margins(t, waves, edges, vdd):
     return float(setup.min()), float(hold.min())
 
 
-def measure_read(where, figures, codes, run, energy=True):
+def measure_read(where, figures, run, energy=True):
+    """Errors, FIFO margins, eye and monitor counts of one read deck."""
     vdd = where["vdd"]
     timing = run["timing"]
-    t, waves = spice.read_table(where["folder"] / "read.txt", run["probes"])
+    t, waves = spice.read_table(where["folder"] / f"read_{run['part']}.txt", run["probes"])
     edges, table = words_at(t, waves, vdd)
-    keep = edges > timing["first"]
+    keep = np.nonzero(edges > timing["first"])[0][:READ_WORDS]
+    if keep.size < READ_WORDS:
+        raise spice.SimulationError(f"read deck {run['part']}: {keep.size} FIFO words, {READ_WORDS} wanted")
     received = table[keep, :8].reshape(-1)
     errors, compared, lag = measure.compare(received, run["bits"][:PERIOD])
     setup, hold = fifo_margins(t, waves, edges[keep], vdd)
+    found = {"errors": errors, "bits": compared, "lag": lag, "positions": sampler_positions(compared, lag + run["offset"]),
+             "fifo_setup_ps": setup * 1e12, "fifo_hold_ps": hold * 1e12}
 
-    # monitor at the centre and at the top code
-    part_one = keep & (edges < timing["part_two"])
-    part_two = (edges > timing["part_two"] + 1.5e-9) & (edges < timing["part_three"])
+    # monitor against data sampler 0 on the same cycles
     data_zero = table[:, [0, 4]]
     monitor = table[:, [8, 9]]
-    difference = abs(int(monitor[part_one].sum()) - int(data_zero[part_one].sum()))
-    top_disagreements = int((monitor[part_two] != data_zero[part_two]).sum())
+    if run["part"] == "centre":
+        found["monitor_count_difference"] = abs(int(monitor[keep].sum()) - int(data_zero[keep].sum()))
+        found["monitor_samples_centre"] = 2 * keep.size
+    if run["part"] == "ends":
+        for name in ("top", "bottom"):
+            begin, end = timing[name]
+            rows = (edges > begin) & (edges <= end)
+            found[f"monitor_{name}_samples"] = 2 * int(rows.sum())
+            found[f"monitor_{name}_disagree_pct"] = disagreement_pct(monitor[rows], data_zero[rows])
 
     # eye at the data sampler input
     differential = (waves["v(xrp.xrx.outp)"] - waves["v(xrp.xrx.outn)"]) * 1e3
@@ -445,34 +466,78 @@ def measure_read(where, figures, codes, run, energy=True):
     clocks = [crossings(t, waves[f"v(xrp.{name})"], vdd / 2) for name in ("p0", "p90", "p180", "p270")]
     samples = np.sort(np.concatenate(clocks)) + figures["sa_sample_delay_ps"] * 1e-12
     samples = samples[(samples > timing["first"]) & (samples < timing["stop"] - UI)]
-    margin = measure.sampling_margin(t[window], differential[window], UI, eye["t_bits"], run["bits"],
-                                     samples, 0.0)
+    found["sampling_margin_ps"] = measure.sampling_margin(t[window], differential[window], UI, eye["t_bits"],
+                                                          run["bits"], samples, 0.0)
+    found.update(eye_height_mv=eye["height"], eye_width_ui=eye["width"], eye=eye,
+                 t=t[window], differential=differential[window])
 
     # behavioural cells draw nothing from the supply, so they have no energy to report
-    if energy:
-        energy = measure.energy_per_bit(t, -waves["i(vslice)"], vdd, timing["energy_start"],
-                                        timing["energy_stop"], PART_THREE)
-    else:
-        energy = float("nan")
+    if run["part"] == "off":
+        found["read_pj_per_bit"] = float("nan")
+        if energy:
+            found["read_pj_per_bit"] = measure.energy_per_bit(t, -waves["i(vslice)"], vdd, timing["energy_start"],
+                                                              timing["energy_stop"], PERIOD)
+    return found
+
+
+def sampler_positions(compared, lag):
+    """The PRBS7 positions each data sampler decided: received bit k is sampler k mod 4's, and
+    it was compared with position (k + lag) mod 127."""
+    index = np.arange(compared)
+    return [set(((index[index % 4 == sampler] + lag) % PERIOD).tolist()) for sampler in range(4)]
+
+
+def disagreement_pct(monitor, data):
+    """Share of cycles on which the monitor and data sampler 0 decided differently."""
+    monitor = np.asarray(monitor)
+    data = np.asarray(data)
+    if monitor.shape != data.shape or monitor.size == 0:
+        raise spice.SimulationError("no monitor cycles to compare with data sampler 0")
+    return 100.0 * np.count_nonzero(monitor != data) / monitor.size
+
+
+def combine_reads(parts):
+    """The lane's read figures over its read decks: counts add, margins and eyes take the worst."""
+    by_part = {found["part"]: found for found in parts}
+    if sorted(by_part) != sorted(READ_PARTS):
+        raise spice.SimulationError(f"read decks {sorted(by_part)} are not {sorted(READ_PARTS)}")
+    positions = [set().union(*(found["positions"][sampler] for found in parts)) for sampler in range(4)]
+    worst_eye = min(parts, key=lambda found: found["eye_height_mv"])
     return {
-        "read_errors": errors, "read_bits": compared, "read_lag": lag,
-        "fifo_setup_ps": setup * 1e12, "fifo_hold_ps": hold * 1e12,
-        "monitor_count_difference": difference, "monitor_top_disagreements": top_disagreements,
-        "monitor_samples_centre": int(2 * part_one.sum()),
-        "eye_height_mv": eye["height"], "eye_width_ui": eye["width"],
-        "sampling_margin_ps": margin, "read_pj_per_bit": energy,
-        "eye": eye, "t": t[window], "differential": differential[window],
+        "read_errors": sum(found["errors"] for found in parts),
+        "read_bits": sum(found["bits"] for found in parts),
+        "read_positions": min(len(seen) for seen in positions),
+        "fifo_setup_ps": min(found["fifo_setup_ps"] for found in parts),
+        "fifo_hold_ps": min(found["fifo_hold_ps"] for found in parts),
+        "eye_height_mv": min(found["eye_height_mv"] for found in parts),
+        "eye_width_ui": min(found["eye_width_ui"] for found in parts),
+        "sampling_margin_ps": min(found["sampling_margin_ps"] for found in parts),
+        "monitor_count_difference": by_part["centre"]["monitor_count_difference"],
+        "monitor_samples_centre": by_part["centre"]["monitor_samples_centre"],
+        "monitor_top_disagree_pct": by_part["ends"]["monitor_top_disagree_pct"],
+        "monitor_top_samples": by_part["ends"]["monitor_top_samples"],
+        "monitor_bottom_disagree_pct": by_part["ends"]["monitor_bottom_disagree_pct"],
+        "monitor_bottom_samples": by_part["ends"]["monitor_bottom_samples"],
+        "read_pj_per_bit": by_part["off"]["read_pj_per_bit"],
+        "eye": worst_eye["eye"], "t": worst_eye["t"], "differential": worst_eye["differential"],
     }
 
 
 def best_eye(t, v, bits, threshold=0.0):
-    """The eye over every whole-UI latency up to 2.5 ns; the right one is the open one."""
+    """The eye over every whole-UI latency up to 2.5 ns, with its bit start then moved within
+    the UI so that the opening sits whole in the middle of the scan.
+
+    The latency is the one with the widest opening, then the greatest height. Neighbouring
+    latencies see the same opening, cut at different places, with heights that differ only
+    through the bits at the ends of the window."""
     best = None
     for shift in range(int(2.5e-9 / UI)):
-        height, width, phase = measure.eye(t, v, UI, shift * UI, bits, threshold)
-        if best is None or height > best["height"]:
-            best = {"height": height, "width": width, "phase": phase, "t_bits": shift * UI}
-    return best
+        found = measure.eye(t, v, UI, shift * UI, bits, threshold)
+        if best is None or (found.width_ui, found.height) > best[0]:
+            best = ((found.width_ui, found.height), shift * UI)
+    start = measure.find_bit_start(t, v, UI, bits, best[1], threshold)
+    height, width, phase = measure.eye(t, v, UI, start, bits, threshold)
+    return {"height": height, "width": width, "phase": phase, "t_bits": start}
 
 
 def measure_write(where, run, energy=True):
@@ -519,25 +584,6 @@ def plot_eye(path, t, v, t_bits, title, level=0.0):
     plt.close(figure)
 
 
-def plot_map(path, found, title):
-    """The final training map: monitor ones (the counter value) with the inside points outlined."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    figure, axes = plt.subplots(figsize=(5.2, 4.2), dpi=110)
-    image = axes.imshow(found["monitor_ones"], origin="lower", cmap="viridis", aspect="auto")
-    axes.contour(found["inside"].astype(float), levels=[0.5], colors="white", linewidths=1.0)
-    column = found["centre_column"]
-    axes.plot([column], [(found["middles_half"][column]) / 2], "r+", markersize=12)
-    axes.set_xlabel("phase column (data phase - 16 .. + 15 codes)")
-    axes.set_ylabel("threshold code")
-    axes.set_title(title, fontsize=9)
-    figure.colorbar(image, ax=axes, label=f"monitor ones over {found['cycles']} cycles")
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
-
-
 # MAIN
 def main():
     where = corner()
@@ -557,19 +603,21 @@ def main():
     (where["folder"] / "characterisation.json").write_text(json.dumps(
         {"figures": figures, "codes": codes}, indent=1, default=float))
 
-    read_text, read_bits, read_neighbours, timing, read_probes = read_deck(where, figures, codes, ladder, delay)
+    reads = [read_deck(where, figures, codes, ladder, delay, part, 8 * READ_WORDS * k)
+             for k, part in enumerate(READ_PARTS)]
     write_text, write_bits, change, stop, write_probes = write_deck(where, codes, ladder, figures["first_c16_ps"] * 1e-12)
-    with ThreadPoolExecutor(2) as pool:
-        jobs = [pool.submit(spice.run, read_text, where["folder"], "read"),
-                pool.submit(spice.run, write_text, where["folder"], "write")]
+    with ThreadPoolExecutor(len(reads) + 1) as pool:
+        jobs = [pool.submit(spice.run, deck, where["folder"], f"read_{run['part']}") for deck, run in reads]
+        jobs.append(pool.submit(spice.run, write_text, where["folder"], "write"))
         for job in jobs:
             job.result()
 
-    read = measure_read(where, figures, codes, {"timing": timing, "bits": read_bits, "probes": read_probes},
-                        energy=not behavioural)
+    read = combine_reads([measure_read(where, figures, run, energy=not behavioural) for _, run in reads])
     write = measure_write(where, {"bits": write_bits, "change": change, "stop": stop, "probes": write_probes},
                           energy=not behavioural)
-    predicted = model.eye_read(figures, codes, read_bits, read_neighbours)
+    modelled = [model.eye_read(figures, codes, run["bits"], run["neighbours"]) for _, run in reads]
+    predicted = {"height_mv": min(found["height_mv"] for found in modelled),
+                 "width_ui": min(found["width_ui"] for found in modelled)}
 
     results = {key: value for key, value in {**read, **write}.items() if np.isscalar(value)}
     results["energy_pj_per_bit"] = read["read_pj_per_bit"] + write["write_pj_per_bit"]

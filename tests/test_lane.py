@@ -151,20 +151,113 @@ def test_fifo_margins_fail_without_changes_or_edges():
         lane.fifo_margins(t, {"v(rclkq)": waves["v(rclkq)"]}, edges, 0.7)
 
 
-def test_best_eye_finds_the_whole_ui_latency():
+UI_S = 78.125e-12
+
+
+def eye_stream(bits, latency, t, closed=0.15):
+    """+-100 for each bit, with the neighbouring bits reaching a share of a UI into it from
+    either side, so that the eye is open over 1 - 2*closed of the UI, centred mid-bit."""
+    position = (t - latency) / UI_S
+    index = np.floor(position).astype(int)
+    within = position - index
+    index = index + (within >= 1 - closed).astype(int) - (within < closed).astype(int)
+    level = np.where(bits[np.clip(index, 0, bits.size - 1)] == 1, 100.0, -100.0)
+    return np.where(index >= 0, level, -100.0)
+
+
+@pytest.mark.parametrize("latency_ui", [7.0, 7.25, 7.5, 7.75])
+def test_best_eye_keeps_the_opening_whole_and_centred_wherever_it_falls(latency_ui):
     from kayem.measure import prbs7
-    from kayem.stimulus import UI
     bits = prbs7(200)
-    t = np.arange(0, 150 * UI, 1e-12)
-    latency = 7 * UI + 20e-12
-    index = np.floor((t - latency) / UI).astype(int)
-    v = np.where(index >= 0, np.where(bits[np.clip(index, 0, None)] == 1, 100.0, -100.0), -100.0)
-    found = lane.best_eye(t[t > 10 * UI], v[t > 10 * UI], bits)
-    offset = found["t_bits"] + found["phase"] - latency
-    assert found["t_bits"] % UI == pytest.approx(0.0, abs=1e-15)
-    assert 0 <= offset < UI
+    t = np.arange(0, 150 * UI_S, 0.5e-12)
+    latency = latency_ui * UI_S
+    v = eye_stream(bits, latency, t)
+    found = lane.best_eye(t[t > 10 * UI_S], v[t > 10 * UI_S], bits)
+    assert found["width"] == pytest.approx(0.70, abs=0.02)
     assert found["height"] == pytest.approx(200.0)
-    # the same waveform one bit later moves the sampling instant by one UI
-    later = np.interp(t - UI, t, v)
-    moved = lane.best_eye(t[t > 11 * UI], later[t > 11 * UI], bits)
-    assert moved["t_bits"] + moved["phase"] - found["t_bits"] - found["phase"] == pytest.approx(UI, abs=2e-12)
+    # the opening's middle sits half a UI after the bit start, which is mid-bit
+    middle = (found["t_bits"] + UI_S / 2 - latency) % UI_S
+    assert middle == pytest.approx(UI_S / 2, abs=1e-12)
+
+
+def test_best_eye_follows_the_waveform_one_bit_later():
+    from kayem.measure import prbs7
+    bits = prbs7(200)
+    t = np.arange(0, 150 * UI_S, 0.5e-12)
+    found = lane.best_eye(t[t > 11 * UI_S], eye_stream(bits, 7.3 * UI_S, t)[t > 11 * UI_S], bits)
+    moved = lane.best_eye(t[t > 11 * UI_S], eye_stream(bits, 8.3 * UI_S, t)[t > 11 * UI_S], bits)
+    assert moved["t_bits"] - found["t_bits"] == pytest.approx(UI_S, abs=1e-12)
+
+
+def test_best_eye_reads_a_narrower_eye_as_narrower():
+    from kayem.measure import prbs7
+    bits = prbs7(200)
+    t = np.arange(0, 150 * UI_S, 0.5e-12)
+    wide = lane.best_eye(t[t > 10 * UI_S], eye_stream(bits, 7.1 * UI_S, t, 0.1)[t > 10 * UI_S], bits)
+    narrow = lane.best_eye(t[t > 10 * UI_S], eye_stream(bits, 7.1 * UI_S, t, 0.3)[t > 10 * UI_S], bits)
+    assert wide["width"] == pytest.approx(0.8, abs=0.02)
+    assert narrow["width"] == pytest.approx(0.4, abs=0.02)
+
+
+# READ DECK FIGURES
+def test_sampler_positions_follow_the_lag_and_the_bit_order():
+    positions = lane.sampler_positions(8, 5)
+    assert positions == [{5, 9}, {6, 10}, {7, 11}, {8, 12}]
+    wrapped = lane.sampler_positions(4, 125)
+    assert wrapped == [{125}, {126}, {0}, {1}]
+
+
+def test_consecutive_decks_show_each_sampler_every_position():
+    seen = [set() for _ in range(4)]
+    for offset in (0, 176, 352):
+        for sampler, found in enumerate(lane.sampler_positions(176, 40 + offset)):
+            seen[sampler] |= found
+    assert [len(found) for found in seen] == [127] * 4
+    # three decks from the same offset repeat the same bits
+    repeated = lane.sampler_positions(176, 40)
+    assert max(len(found) for found in repeated) == 44
+
+
+def test_disagreement_counts_cycles_that_differ():
+    monitor = np.array([[0, 0], [0, 0], [1, 0], [0, 1]])
+    data = np.array([[1, 0], [1, 1], [1, 0], [0, 0]])
+    assert lane.disagreement_pct(monitor, data) == pytest.approx(100 * 4 / 8)
+    assert lane.disagreement_pct(data, monitor) == pytest.approx(100 * 4 / 8)
+    with pytest.raises(spice.SimulationError):
+        lane.disagreement_pct(np.zeros((0, 2)), np.zeros((0, 2)))
+    with pytest.raises(spice.SimulationError):
+        lane.disagreement_pct(np.zeros((3, 2)), np.zeros((2, 2)))
+
+
+def read_part(part, **changes):
+    found = {"part": part, "errors": 0, "bits": 176, "positions": [{0}, {1}, {2}, {3}],
+             "fifo_setup_ps": 130.0, "fifo_hold_ps": 170.0, "eye_height_mv": 160.0, "eye_width_ui": 0.78,
+             "sampling_margin_ps": 22.0, "eye": {}, "t": None, "differential": None,
+             "monitor_count_difference": 0, "monitor_samples_centre": 44,
+             "monitor_top_disagree_pct": 50.0, "monitor_top_samples": 16,
+             "monitor_bottom_disagree_pct": 47.0, "monitor_bottom_samples": 14, "read_pj_per_bit": 0.27}
+    found.update(changes)
+    return found
+
+
+def test_combine_reads_adds_counts_and_keeps_the_worst_margins_in_either_order():
+    centre = read_part("centre", errors=1, eye_height_mv=150.0, fifo_hold_ps=160.0, positions=[{0, 4}, {1}, {2}, {3}])
+    ends = read_part("ends", eye_width_ui=0.70, fifo_setup_ps=120.0, sampling_margin_ps=18.0)
+    off = read_part("off", errors=2, positions=[{5}, {6}, {7}, {8}], read_pj_per_bit=0.25)
+    for order in ([centre, ends, off], [off, ends, centre]):
+        found = lane.combine_reads(order)
+        assert found["read_errors"] == 3
+        assert found["read_bits"] == 528
+        assert found["read_positions"] == 2
+        assert found["eye_height_mv"] == 150.0
+        assert found["eye_width_ui"] == 0.70
+        assert found["fifo_setup_ps"] == 120.0
+        assert found["fifo_hold_ps"] == 160.0
+        assert found["sampling_margin_ps"] == 18.0
+        assert found["read_pj_per_bit"] == 0.25
+        assert found["monitor_top_disagree_pct"] == 50.0
+
+
+def test_combine_reads_fails_without_every_deck():
+    with pytest.raises(spice.SimulationError):
+        lane.combine_reads([read_part("centre"), read_part("off")])
