@@ -443,7 +443,7 @@ def measure_read(where, figures, run, energy=True):
     received = table[keep, :8].reshape(-1)
     errors, compared, lag = measure.compare(received, run["bits"][:PERIOD])
     setup, hold = fifo_margins(t, waves, edges[keep], vdd)
-    found = {"errors": errors, "bits": compared, "lag": lag, "positions": sampler_positions(compared, lag + run["offset"]),
+    found = {"part": run["part"], "errors": errors, "bits": compared, "lag": lag, "positions": sampler_positions(compared, lag + run["offset"]),
              "fifo_setup_ps": setup * 1e12, "fifo_hold_ps": hold * 1e12}
 
     # monitor against data sampler 0 on the same cycles
