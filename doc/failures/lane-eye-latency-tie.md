@@ -4,4 +4,9 @@ The lane at tt (`signoff sim signoff/kayem.toml lane --corner tt`, schematic) mi
 
 The waveform at the sampler input is not the cause. Between the two runs the differential at the sampler input differs by 0.24 mV at most. The cause is the latency search of the read eye. It scans every whole-UI latency and keeps the one with the largest height, and each scan runs from half a UI before the bit to half a UI after it, so two neighbouring latencies see the same opening and give heights that differ only through the bits at the ends of the window (here by 0.014 mV). The earlier run kept the latency at 234.4 ps, whose scan holds the whole opening. This run kept the one at 312.5 ps, whose scan starts inside the opening and cuts it to 0.613 UI. The sampling margin is measured at the same latency and is cut the same way.
 
-Status: open. The search should keep, of two neighbouring latencies with the same opening, the one that holds it whole, for example by taking the widest opening among the latencies whose height is within a fraction of a millivolt of the best. model_eye_width stays in signoff/pending until then.
+Fix: the search now keeps the latency with the widest opening, then the greatest height, and
+moves the bit start within the UI so that the opening sits whole in the middle of the scan
+(measure.find_bit_start, which the model's eye already used). The write eye goes through the
+same search. On the tt run of the split read decks, measured again from its saved waveforms, the
+read eye is 0.809 UI against the model's 0.809 UI, with a sampling margin of 23.7 ps. Tests with
+an opening placed at four points of the UI are in tests/test_lane.py.
