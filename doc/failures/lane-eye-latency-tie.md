@@ -10,3 +10,9 @@ moves the bit start within the UI so that the opening sits whole in the middle o
 same search. On the tt run of the split read decks, measured again from its saved waveforms, the
 read eye is 0.809 UI against the model's 0.809 UI, with a sampling margin of 23.7 ps. Tests with
 an opening placed at four points of the UI are in tests/test_lane.py.
+
+The write eye at the DRAM pad had the same fault. In the first lane it read 0.492 UI at ff against
+0.871 UI at tt, while the folded waveforms of the two corners looked alike. With the search
+fixed, the ff lane (`signoff sim signoff/kayem.toml lane --corner ff`, schematic) reads a write
+eye of 172.0 mV and 0.832 UI and a read eye of 197.4 mV and 0.785 UI, so the circuit was not at
+fault.
