@@ -1,114 +1,304 @@
-threshold dac testbench
+threshold dac in the running receiver
 
-.param code_bit0=0 code_bit1=0 code_bit2=0 code_bit3=0 code_bit4=0 enable=1
-.param input_diff=0 input_cm=0.5
+* The monitor's threshold at each code, read where it works: the whole receiver with its four
+* data samplers, each sampler retimed by a flip-flop, the monitor clocked at 3.2 GHz through
+* its own interpolator, and the preamp input driven through the pad. The threshold is the
+* differential level at the sampler input, read just before the monitor's clock edge, at which
+* its decision turns from 0 to 1.
+*
+* kayem/dac_bench.py writes dac_sources.sp: the codes to measure, whether the input is still,
+* the search's priors, whether the monitor's clock comes from the bench, and the data sources
+* Vdata and Vgate. Each 3.2 GHz cycle holds a level over three bits around the monitor's
+* sample (bits -1, 0 and +1), and with moving input the fourth bit carries PRBS7 data at
+* +-150 mV, which data sampler 2 takes, so the preamp, the data samplers and the monitor's own
+* decision all move between samples. With still input the level alone is held.
 
-* SUPPLY AND BIAS
+.include circuits/parent/receiver.sp
+.include circuits/parent/interpolator.sp
+.include dac_sources.sp
+
+.param pad_cm = {0.75*vdd}
+.csparam supply = {vdd}
+.csparam pad_cm = {0.75*vdd}
+
+* SUPPLIES AND CONTROLS
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vbias_en bias_en 0 {vdd}
-Xbias bias_en nbias pbias vdd vss bias
-
-* CODES AND ENABLE
-Vcode0 code_source0 0 {vdd*code_bit0}
-Vcode1 code_source1 0 {vdd*code_bit1}
-Vcode2 code_source2 0 {vdd*code_bit2}
-Vcode3 code_source3 0 {vdd*code_bit3}
-Vcode4 code_source4 0 {vdd*code_bit4}
-Ven en_source 0 {vdd*enable}
-Rcode0 code_source0 code0 1k
-Rcode1 code_source1 code1 1k
-Rcode2 code_source2 code2 1k
-Rcode3 code_source3 code3 1k
-Rcode4 code_source4 code4 1k
+Ven en_source 0 {vdd}
 Ren en_source en 1k
+Vmen men_source 0 {vdd}
+Rmen men_source men 1k
+Vcal cal_source 0 0
+Rcal cal_source cal 1k
+* Vref code 15, 0.75 of vdd, which is the pad's level at a level of zero
+Vvc0 vc0_source 0 {vdd}
+Vvc1 vc1_source 0 {vdd}
+Vvc2 vc2_source 0 {vdd}
+Vvc3 vc3_source 0 {vdd}
+Vvc4 vc4_source 0 0
+Rvc0 vc0_source vc0 1k
+Rvc1 vc1_source vc1 1k
+Rvc2 vc2_source vc2 1k
+Rvc3 vc3_source vc3 1k
+Rvc4 vc4_source vc4 1k
+* the threshold code, set by the search below
+Vtc0 tc0_source 0 0
+Vtc1 tc1_source 0 0
+Vtc2 tc2_source 0 0
+Vtc3 tc3_source 0 0
+Vtc4 tc4_source 0 0
+Rtc0 tc0_source tc0 1k
+Rtc1 tc1_source tc1 1k
+Rtc2 tc2_source tc2 1k
+Rtc3 tc3_source tc3 1k
+Rtc4 tc4_source tc4 1k
 
-* MONITOR SAMPLER
-Vclk clock_source 0 pulse(0 {vdd} 20p 15p 15p 141.25p 312.5p)
-Rclk clock_source clk 1k
-Vinp inp_source 0 {input_cm+input_diff/2}
-Vinn inn_source 0 {input_cm-input_diff/2}
-Rinp inp_source inp 1k
-Rinn inn_source inn 1k
-Vdac_supply dac_vdd 0 {vdd}
-Vsense_p thp dac_outp 0
-Vsense_n thn dac_outn 0
-Xdac code0 code1 code2 code3 code4 en nbias dac_outp dac_outn dac_vdd vss threshold_dac
-Xsampler inp inn clk thp thn q qb vdd vss strongarm
-Vretime_clk retime_source 0 {vdd}
-Rretime_clk retime_source retime_clk 1k
-Xretime q retime_clk retimed vdd vss flip_flop
+* PAD
+* The DRAM's output through its 50 ohm: the level set by the search below, except over the data
+* bit, where Vgate of dac_sources.sp hands over, along 20 ps edges, to the data source Vdata,
+* +-150 mV about the pad's level of zero as the eye's outer levels lie, whatever the level.
+Vlevel pad_level 0 {pad_cm}
+Bpad pad_source 0 v={v(pad_level)*(1 - v(gate)) + (pad_cm + v(data))*v(gate)}
+Rpad pad_source pad 50
+Xpad pad vdd vss pad
+
+* 3.2 GHZ CLOCKS
+* The strobe divider's four phases with its 20 ps edges, each through 100 ohm. The monitor
+* takes them through its interpolator at code 0; the data samplers take them straight,
+* delayed by about the interpolator's delay at tt, so data sampler 0 samples with the monitor.
+Vi i_source 0 pulse(0 {vdd} 0 20p 20p 136.25p 312.5p)
+Vq q_source 0 pulse(0 {vdd} 78.125p 20p 20p 136.25p 312.5p)
+Vib ib_source 0 pulse({vdd} 0 0 20p 20p 136.25p 312.5p)
+Vqb qb_source 0 pulse({vdd} 0 78.125p 20p 20p 136.25p 312.5p)
+Ri i_source i 100
+Rq q_source q 100
+Rib ib_source ib 100
+Rqb qb_source qb 100
+* Characterisation reads the still table with the monitor clocked from the bench instead, with
+* the same edge, a tenth of the run time (bench_clock in dac_sources.sp).
+.if (bench_clock == 1)
+Vmclk mclk_source 0 pulse(0 {vdd} 96p 20p 20p 136.25p 312.5p)
+Rmclk mclk_source mclk 100
+.else
+Xpim i q ib qb 0 0 0 0 0 0 0 men mclk m90 m180 m270 vdd vss interpolator
+Cw_m90 m90 vss {cwire*cfactor}
+Cw_m180 m180 vss {cwire*cfactor}
+Cw_m270 m270 vss {cwire*cfactor}
+.endif
+Vp0 p0_source 0 pulse(0 {vdd} 96p 20p 20p 136.25p 312.5p)
+Vp90 p90_source 0 pulse(0 {vdd} 174.125p 20p 20p 136.25p 312.5p)
+Vp180 p180_source 0 pulse({vdd} 0 96p 20p 20p 136.25p 312.5p)
+Vp270 p270_source 0 pulse({vdd} 0 174.125p 20p 20p 136.25p 312.5p)
+Rp0 p0_source p0 100
+Rp90 p90_source p90 100
+Rp180 p180_source p180 100
+Rp270 p270_source p270 100
+
+* RECEIVER
+Xbias en nbias pbias vdd vss bias
+Xrx pad cal en men vc0 vc1 vc2 vc3 vc4 tc0 tc1 tc2 tc3 tc4 nbias
++ p0 p90 p180 p270 mclk s0 s1 s2 s3 sm vdd vss receiver
+
+* RETIMING LOADS
+* Each sampler drives a deserialiser flip-flop, as in the read path.
+Xr0 s0 p270 u0 vdd vss flip_flop
+Xr1 s1 p270 u1 vdd vss flip_flop
+Xr2 s2 p0 u2 vdd vss flip_flop
+Xr3 s3 p90 u3 vdd vss flip_flop
+Xrm sm p180 um vdd vss flip_flop
+
+* PROBE
+* A two-stage sample-and-hold on the sampler input that loads nothing. The first stage tracks
+* while the monitor's clock is below a fifth of vdd, so it holds from about 5 ps before the
+* clock's middle, before the monitor's own kickback; the second copies it while the clock is
+* above four fifths and holds through the low half, so a pause after the decision reads the
+* level the monitor took.
+Bprobe_in probe_in 0 v={v(xrx.outp) - v(xrx.outn)}
+Bprobe_track probe_track 0 v={v(mclk) < 0.2*vdd ? 1 : 0}
+Bprobe_copy probe_copy 0 v={v(mclk) > 0.8*vdd ? 1 : 0}
+Sprobe_first probe_in probe_first probe_track 0 probe_switch
+Cprobe_first probe_first 0 1f
+Bprobe_buffer probe_buffer 0 v={v(probe_first)}
+Sprobe_second probe_buffer probe probe_copy 0 probe_switch
+Cprobe probe 0 1f
+.model probe_switch sw vt=0.5 vh=0.01 ron=1 roff=1e15
+
+* WIRE LOADS
+Cw_pad pad vss {cwire*cfactor}
+Cw_nbias nbias vss {cwire*cfactor}
+Cw_pbias pbias vss {cwire*cfactor}
+Cw_mclk mclk vss {cwire*cfactor}
+Cw_s0 s0 vss {cwire*cfactor}
+Cw_s1 s1 vss {cwire*cfactor}
+Cw_s2 s2 vss {cwire*cfactor}
+Cw_s3 s3 vss {cwire*cfactor}
+Cw_sm sm vss {cwire*cfactor}
+Cw_u0 u0 vss {cwire*cfactor}
+Cw_u1 u1 vss {cwire*cfactor}
+Cw_u2 u2 vss {cwire*cfactor}
+Cw_u3 u3 vss {cwire*cfactor}
+Cw_um um vss {cwire*cfactor}
 
 .option noinit
 
 .control
 set num_threads=1
-setplot const
-let thresholds = vector(32)
+let period = 312.5e-12
+let half = supply/2
 let code = 0
-let step = 0
+let position = 0
+let per_code = 0.009
+let width = 0
+let steps = 0
+let centre = 0
+let previous = 0
+let last_step = 0
+let wide = 1 - use_prior
 let low = 0
 let high = 0
-let middle = 0
+let level = 0
+let sample = 0
+let decision = 0
+let below = 0
+let above = 0
+let found_below = 0
+let found_above = 0
 let threshold = 0
-let off_current = 0
+let index = 0
+let hold = 0
+let next_edge = 0
+let stop_at = 0
+let bit = 0
+let last = 0
+let done = 0
 
-* DAC CURRENT WITH EN LOW
-alterparam enable=0
-reset
-op
-let const.off_current = 1e9*(i(vsense_p) + i(vsense_n) - i(vdac_supply) - i(ven))
-setplot const
-echo "dac_off_current_na = $&off_current"
-alterparam enable=1
-
-* THRESHOLD SEARCH
-* The threshold of a code is the differential input (inp - inn) at which the sampler's
-* first decision after a settled precharge turns from 0 to 1, at a common mode of 0.50 V.
-* Each code gets a binary search of ten single-edge transients of 100 ps over +-320 mV, each started
-* from the operating point with clk low, so every search step sees the full DAC current
-* in precharge and no history from an earlier decision. The figure is the centre of the
-* last 0.625 mV interval. A higher code sinks more current from thn and raises the threshold.
-while code < 32
-  let bit0 = code - 2*floor(code/2)
-  let bit1 = floor(code/2) - 2*floor(code/4)
-  let bit2 = floor(code/4) - 2*floor(code/8)
-  let bit3 = floor(code/8) - 2*floor(code/16)
-  let bit4 = floor(code/16)
-  alterparam code_bit0=$&bit0
-  alterparam code_bit1=$&bit1
-  alterparam code_bit2=$&bit2
-  alterparam code_bit3=$&bit3
-  alterparam code_bit4=$&bit4
-  let low = -0.32
-  let high = 0.32
-  let step = 0
-  while step < 10
-    let middle = (low + high)/2
-    alterparam input_diff=$&middle
-    reset
-    tran 1p 100p
-    let decision = v(q)[length(v(q)) - 1]/v(vdd)[0]
-    if decision > 0.5
-      let high = middle
-    else
-      let low = middle
-    end
-    let step = step + 1
-  end
-  let thresholds[code] = 500*(low + high)
-  let threshold = thresholds[code]
-  echo "thr_mv_$&code = $&threshold"
-  let code = code + 1
+* THE MONITOR'S CLOCK
+* The run starts from the operating point. Take the first rising edge of the monitor's clock
+* after 0.6 ns; every read below is timed from it, one 3.2 GHz period apart.
+stop when time > 1.2n
+tran 2p 10u
+meas tran first_edge when v(mclk)=$&half rise=1 from=0.6n
+let clock_ps = 1e12*(first_edge - 0.6n)
+echo "monitor_clock_ps = $&clock_ps"
+* the first edge still ahead of the paused run
+let next_edge = first_edge
+while next_edge < 1.22n
+  let next_edge = next_edge + period
 end
 
-* STEP FIGURES
-let steps = thresholds[1,31] - thresholds[0,30]
-let lsb = (thresholds[31] - thresholds[0])/31
-let smallest = vecmin(steps)
-let largest = vecmax(steps)
-echo "lsb_mv = $&lsb"
-echo "min_step_mv = $&smallest"
-echo "max_step_mv = $&largest"
+* SEARCH
+* Each code of the list code_at_0 .. gets a binary search on the pad level. A step sets the
+* level 190 ps after a monitor edge, when the decision is made and the level bits are over,
+* and reads the decision 190 ps after the next edge; with still input the level is held for
+* two samples and the second is read in the last three steps. The first code, and a code more
+* than one from the last, waits a cycle more for the DAC. The run pauses once a step, since each
+* pause costs about as much as a cycle, and reads the sampler-input level that the probe held
+* at the judged edge. Without priors the first code searches +-256 mV in ten steps, and each
+* later code +-16 mV in six steps about the level its neighbours predict. With priors
+* (use_prior, and prior_CODE in volts at the pad, from the still table) each code searches
+* +-16 mV in six steps about its prior. A search that does not bracket the threshold runs again
+* over the wide range. The threshold is the mean of the sampler-input levels that the probe
+* held at the last level decided 0 and the last decided 1.
+let position = 0
+while position < code_count
+  let code = code_at_$&position
+  let bit = code
+  let index = 0
+  while index < 5
+    let last = bit - 2*floor(bit/2)
+    let value = supply*last
+    if index = 0
+      alter vtc0 dc = $&value
+    end
+    if index = 1
+      alter vtc1 dc = $&value
+    end
+    if index = 2
+      alter vtc2 dc = $&value
+    end
+    if index = 3
+      alter vtc3 dc = $&value
+    end
+    if index = 4
+      alter vtc4 dc = $&value
+    end
+    let bit = floor(bit/2)
+    let index = index + 1
+  end
+  if wide = 1
+    let width = 0.256
+    let steps = 10
+  else
+    let width = 0.016
+    let steps = 6
+    if use_prior = 1
+      let centre = prior_$&code
+    else
+      let centre = previous + per_code*(code - done)
+    end
+  end
+  let low = centre - width
+  let high = centre + width
+  let found_below = 0
+  let found_above = 0
+  * a cycle more for the first code and after a jump of more than one code
+  let hold = 1
+  if position = 0 | abs(code - done) > 1
+    let hold = 2
+  end
+  let index = 0
+  while index < steps
+    let level = (low + high)/2
+    let value = pad_cm + level
+    alter vlevel dc = $&value
+    * one pause a step, after the judged edge
+    let next_edge = next_edge + (hold - 1)*period
+    let stop_at = next_edge + 190p
+    delete all
+    stop when time > $&stop_at
+    resume
+    let sample = v(probe)[length(time) - 1]
+    let decision = v(sm)[length(time) - 1]
+    let next_edge = next_edge + period
+    if decision > half
+      let high = level
+      let above = sample
+      let found_above = 1
+    else
+      let low = level
+      let below = sample
+      let found_below = 1
+    end
+    let index = index + 1
+    let hold = 1
+    if index >= steps - 3
+      let hold = 1 + still
+    end
+  end
+  if found_below + found_above = 2
+    let threshold = 500*(below + above)
+    let at_level = 500*(low + high)
+    if still = 1
+      echo "still_mv_$&code = $&threshold"
+      echo "still_level_mv_$&code = $&at_level"
+    else
+      echo "thr_mv_$&code = $&threshold"
+    end
+    if position > 0
+      let per_code = ((low + high)/2 - previous)/(code - done)
+    end
+    let previous = (low + high)/2
+    let done = code
+    let wide = 0
+    let position = position + 1
+  else
+    if wide = 1
+      echo "dac: code $&code not found over +-256 mV"
+      let position = code_count
+    else
+      let wide = 1
+    end
+  end
+end
 .endc
 .end

@@ -51,7 +51,10 @@ Xsampler0 outp outn clock0 thp0 thn0 q0 qb0 vddsampler 0 strongarm
 Xsampler1 outp outn clock90 thp1 thn1 q1 qb1 vddsampler 0 strongarm
 Xsampler2 outp outn clock180 thp2 thn2 q2 qb2 vddsampler 0 strongarm
 Xsampler3 outp outn clock270 thp3 thn3 q3 qb3 vddsampler 0 strongarm
-Xmonitor outp outn clock0 thpm thnm qm qbm vddsampler 0 strongarm
+* the monitor's threshold pair sits at the preamp's output common mode, as its DAC holds it
+Vmref mref_source 0 0.515
+Rmref mref_source mref {1e3*rfactor}
+Xmonitor outp outn clock0 mref mref qm qbm vddsampler 0 monitor_strongarm
 
 .csparam supply={vdd}
 

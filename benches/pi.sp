@@ -118,7 +118,7 @@ Rmonitorcode5 code5_source mcode5 1k
 Rmonitorcode6 code6_source mcode6 1k
 Xpim i q ib qb mcode0 mcode1 mcode2 mcode3 mcode4 mcode5 mcode6 en m0 m90 m180 m270
 + vdd vss interpolator
-Xmonitorsampler vdd_load vdd_load m0 monitorthp monitorthn monitorq monitorqb vdd_load vss strongarm
+Xmonitorsampler vdd_load vdd_load m0 vdd_load vdd_load monitorq monitorqb vdd_load vss monitor_strongarm
 Cw_m0 m0 vss {cwire*cfactor}
 Cw_m90 m90 vss {cwire*cfactor}
 Cw_m180 m180 vss {cwire*cfactor}

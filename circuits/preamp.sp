@@ -28,6 +28,10 @@ Nfoot foot en vss vss nmos_lvt l=20n nfin=20 $ carries common-mode current only
 * The tail gate is switched instead of the tail source, to keep the tail's headroom.
 Npass tailgate en nbias vss nmos_lvt l=20n nfin=2
 Noff tailgate enb vss vss nmos_lvt l=20n nfin=1
+* The single-ended input swings the sources, which kicked the tail gate through the tails'
+* Cgd; behind Npass it recovered over hundreds of ps, so the outputs' common mode at a sample
+* still carried the bit before by 4 mV. 200 fF holds the gate, and the tail currents, still.
+Ctailgate tailgate vss {200e-15*cfactor}
 Neninvp enb en vdd vdd pmos_lvt l=20n nfin=1
 Neninvn enb en vss vss nmos_lvt l=20n nfin=1
 

@@ -1,3 +1,5 @@
+import fcntl
+import hashlib
 import json
 import os
 import resource
@@ -8,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kayem import measure, model, pi_bench, spice, training
+from kayem import dac_bench, measure, model, pi_bench, spice, training
 from kayem.stimulus import UI, code_bits, nrz_pwl, pwl_text, steps_pwl
 
 ROOT = spice.ROOT
@@ -63,18 +65,72 @@ def bench_deck(name, where, replace=None):
 
 
 # CHARACTERISATION
-def characterise(where):
-    folder = where["folder"] / "characterisation"
+# The lane and the model bench characterise the same corner with the same cells. The first
+# to start runs the decks; the other waits on the lock and reads its figures, which are
+# filed under a hash of everything that made them: the corner's header and netlist, every
+# deck and source file, and the code that reads the logs.
+CACHE = ROOT / "build" / "characterisation"
+CACHE_SOURCES = ("lane.py", "pi_bench.py", "dac_bench.py", "spice.py")
+THRESHOLD_CODES = [0, 8, 16, 24, 31]  # characterisation reads the still table at these codes
+
+
+def characterisation_jobs(where):
+    """The decks that characterise the corner, and the files they include from their folder."""
+    files = {"dac_sources.sp": dac_bench.sources(THRESHOLD_CODES, still=1, bench_clock=1)}
     jobs = {
         "frontend": bench_deck("frontend", where),
         "sampler": bench_deck("sampler", where),
-        "dac": bench_deck("dac", where),
+        # the monitor's still table, as the trim sees it, with its clock from the bench, at
+        # THRESHOLD_CODES, joined by straight lines
+        "dac": dac_bench.deck(where, "dac still table"),
         "driver": bench_deck("driver", where),
         "clock_path": clock_path_deck(where, channel_delay()),
         "pad_load": pad_load_deck(where),
     }
     # both interpolators side by side, each with its own load, so both tables cost one sweep
     jobs.update(pi_bench.quarter_decks(where, monitor=True))
+    return jobs, files
+
+
+def characterisation_key(where, jobs, files):
+    digest = hashlib.sha256()
+    digest.update(f"{where['name']} {where['vdd']!r}".encode())
+    for path in (where["header"], where["netlist"]):
+        digest.update(Path(path).read_bytes())
+    for name in sorted(jobs):
+        text = jobs[name].replace(str(where["header"]), "HEADER").replace(str(where["netlist"]), "NETLIST")
+        digest.update(f"{name}\n{text}".encode())
+    for name in sorted(files):
+        digest.update(f"{name}\n{files[name]}".encode())
+    for name in CACHE_SOURCES:
+        digest.update((ROOT / "kayem" / name).read_bytes())
+    return digest.hexdigest()[:20]
+
+
+def characterise(where):
+    folder = where["folder"] / "characterisation"
+    folder.mkdir(parents=True, exist_ok=True)
+    jobs, files = characterisation_jobs(where)
+    key = characterisation_key(where, jobs, files)
+    CACHE.mkdir(parents=True, exist_ok=True)
+    stored = CACHE / f"{key}.json"
+    with open(CACHE / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if stored.exists():
+            kept = json.loads(stored.read_text())
+            (folder / "read_from.txt").write_text(
+                f"figures read from {stored}, characterised in {kept['folder']}\n")
+            return kept["figures"]
+        figures = run_characterisation(where, folder, jobs, files)
+        partial = stored.with_suffix(".part")
+        partial.write_text(json.dumps({"folder": str(folder), "figures": figures}, default=float))
+        partial.replace(stored)
+        return figures
+
+
+def run_characterisation(where, folder, jobs, files):
+    for name, text in files.items():
+        (folder / name).write_text(text)
     with ThreadPoolExecutor(WORKERS) as pool:
         logs = dict(zip(jobs, pool.map(lambda item: spice.run(item[1], folder, item[0]), jobs.items())))
     found = {name: spice.figures(text) for name, text in logs.items()}
@@ -86,7 +142,8 @@ def characterise(where):
         figures[name] = spice.require(found["frontend"], [name], "frontend")[0]
     for name in ("sa_offset_mv", "sa_aperture_ps", "sa_sample_delay_ps", "sa_clk_to_q_ps"):
         figures[name] = spice.require(found["sampler"], [name], "sampler")[0]
-    figures["thr_mv"] = spice.require(found["dac"], [f"thr_mv_{n}" for n in range(32)], "dac")
+    still = spice.require(found["dac"], [f"still_mv_{code}" for code in THRESHOLD_CODES], "dac")
+    figures["thr_mv"] = list(dac_bench.joined(dict(zip(THRESHOLD_CODES, still))).values())
     # code 0 is a leg set that is off, whose figure is the other side's leakage and can come
     # out negative, so it is held at OFF_OHM
     for side in ("pu", "pd"):
@@ -122,7 +179,7 @@ def nominal(where):
         "preamp_gain_vv": 1.0, "preamp_pole1_ghz": 12.0, "preamp_pole2_ghz": 30.0,
         "preamp_offset_mv": 0.0, "preamp_f3db_ghz": 10.6, "preamp_out_cm_mv": 500.0,
         "vref_mv": [1e3 * vdd * (0.450 + 0.005 * code) / 0.7 for code in range(32)],
-        "thr_mv": [10.0 * (code - 16) for code in range(32)],
+        "thr_mv": [10.0 * (code - 15.5) for code in range(32)],
         "sa_offset_mv": 0.0, "sa_aperture_ps": 2.0, "sa_sample_delay_ps": 0.0, "sa_clk_to_q_ps": 2.0,
         "phase_ps": [CYCLE * 1e12 * code / 128 for code in range(128)],
         "clock_delay_ps": first_p0 - (channel_delay() + STROBE_EDGE / 2) * 1e12,
@@ -208,7 +265,7 @@ def clock_loads():
 Xload1 vdd vdd p90 lt1 ln1 lq1 lb1 vdd 0 strongarm
 Xload2 vdd vdd p180 lt2 ln2 lq2 lb2 vdd 0 strongarm
 Xload3 vdd vdd p270 lt3 ln3 lq3 lb3 vdd 0 strongarm
-Xloadm vdd vdd m0 lt4 ln4 lq4 lb4 vdd 0 strongarm
+Xloadm vdd vdd m0 vdd vdd lq4 lb4 vdd 0 monitor_strongarm
 Xser 0 0 0 0 0 0 0 0 c16 c16b c3 c3b c6 c6b sq vdd 0 serialiser
 Csq sq 0 2f"""
 

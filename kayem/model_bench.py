@@ -15,7 +15,7 @@ EXPECTS = ("trained", "time_out")
 PIN_KEYS = {"skew_ps": True, "vref_offset_mv": True, "expect": True, "pole_ghz": False}
 CASE_KEYS = {"name": True, "pin": True, "seed": False}
 CASE_WORKERS = 2
-CHARACTERISATION_WORKERS = 2
+CHARACTERISATION_WORKERS = 4
 # A pin that trains on an eye the exhaustive search finds closed gets the largest errors there
 # are, half a turn and the DAC's whole range.
 CLOSED_PHASE_STEPS = 64.0
@@ -147,7 +147,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     cases = load_cases(os.environ.get("KAYEM_TRAINING_CASES") or CASES)
 
-    # the corner's blocks, two decks at a time as this bench's share of the cores, then the logic
+    # the corner's blocks, read from the lane's characterisation where it ran first, then the logic
     lane.WORKERS = CHARACTERISATION_WORKERS
     figures = lane.characterise(where)
     figures["strobe_offset_ps"] = (lane.channel_delay() + lane.STROBE_EDGE / 2) * 1e12

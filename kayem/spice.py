@@ -44,6 +44,24 @@ def with_corner(title, body, header, netlist):
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
+PAUSE = re.compile(r"condition met: stop\s+when time")
+PAUSED = ("simulation interrupted", "tran simulation interrupted")
+
+
+def without_pauses(lines):
+    """A deck that searches with stop and resume makes ngspice report each pause as an
+    interrupted simulation. Each met stop condition excuses one such line, exactly worded;
+    an interruption by an error has other words and stays."""
+    allowed = sum(1 for line in lines if PAUSE.search(line))
+    kept = []
+    for line in lines:
+        if allowed and line.strip().lower() in PAUSED:
+            allowed -= 1
+            continue
+        kept.append(line)
+    return kept
+
+
 def run(deck, folder, name):
     """Run one deck in batch mode and return what it printed; any error fails the run.
     Warnings go to their own file, because ngspice writes them unbuffered and they would
@@ -59,6 +77,7 @@ def run(deck, folder, name):
                               stderr=warnings, env=os.environ.copy())
     text = log_path.read_text(errors="replace")
     lines = text.splitlines() + warnings_path.read_text(errors="replace").splitlines()
+    lines = without_pauses(lines)
     bad = [line for line in lines if FAILURE.search(line) and "warning" not in line.lower()]
     if done.returncode != 0 or bad:
         reason = bad[0].strip() if bad else f"exit code {done.returncode}"

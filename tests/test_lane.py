@@ -261,3 +261,21 @@ def test_combine_reads_adds_counts_and_keeps_the_worst_margins_in_either_order()
 def test_combine_reads_fails_without_every_deck():
     with pytest.raises(spice.SimulationError):
         lane.combine_reads([read_part("centre"), read_part("off")])
+
+
+def test_characterisation_key_follows_the_netlist_not_the_folder(tmp_path):
+    def where(folder, cells):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "header.spice").write_text(".param vdd=0.7\n")
+        (folder / "cells.spice").write_text(cells)
+        return {"name": "tt", "vdd": 0.7, "header": str(folder / "header.spice"),
+                "netlist": str(folder / "cells.spice"), "folder": folder}
+    first = where(tmp_path / "lane", ".subckt a\n.ends\n")
+    second = where(tmp_path / "model", ".subckt a\n.ends\n")
+    changed = where(tmp_path / "fault", ".subckt a\nR1 1 2 10\n.ends\n")
+    keys = []
+    for place in (first, second, changed):
+        jobs, files = lane.characterisation_jobs(place)
+        keys.append(lane.characterisation_key(place, jobs, files))
+    assert keys[0] == keys[1]
+    assert keys[2] != keys[0]

@@ -77,3 +77,15 @@ def test_run_fails_on_an_error_in_the_deck(tmp_path):
     deck = "broken\nv1 top 0 1\nx1 top 0 nothing\n.op\n.end\n"
     with pytest.raises(spice.SimulationError):
         spice.run(deck, tmp_path, "broken")
+
+
+def test_pauses_excuse_only_their_own_interruptions():
+    lines = ["1: condition met: stop  when time > 2.5e-09", "doAnalyses: pause requested", "",
+             "simulation interrupted", "2: condition met: stop  when time > 3e-09",
+             "tran simulation interrupted", "x = 1"]
+    assert spice.without_pauses(lines) == lines[:3] + [lines[4], "x = 1"]
+    # an interruption beyond the stops, or one by an error, stays
+    extra = lines + ["simulation interrupted", "Simulation interrupted due to error!"]
+    kept = spice.without_pauses(extra)
+    assert "simulation interrupted" in kept and "Simulation interrupted due to error!" in kept
+    assert spice.without_pauses(["simulation interrupted"]) == ["simulation interrupted"]

@@ -12,14 +12,15 @@ Xs2 outp outn p180 thp2 thn2 s2 sb2 vdd vss strongarm
 Xs3 outp outn p270 thp3 thn3 s3 sb3 vdd vss strongarm
 
 * MONITOR
-Xsm outp outn mclk mthp mthn sm smb vdd vss strongarm
-Xthr tc0 tc1 tc2 tc3 tc4 men nbias mthp mthn vdd vss threshold_dac
+* The DAC's two levels drive the monitor's threshold pair.
+Xsm outp outn mclk mrefp mrefn sm smb vdd vss monitor_strongarm
+Xthr tc0 tc1 tc2 tc3 tc4 men nbias mrefp mrefn vdd vss threshold_dac
 
 * WIRES
 Cw_vref vref vss {cwire*cfactor}
 * the preamp outputs run to five samplers, so they carry two wire loads
 Cw_outp outp vss {2*cwire*cfactor}
 Cw_outn outn vss {2*cwire*cfactor}
-Cw_mthp mthp vss {cwire*cfactor}
-Cw_mthn mthn vss {cwire*cfactor}
+Cw_mrefp mrefp vss {cwire*cfactor}
+Cw_mrefn mrefn vss {cwire*cfactor}
 .ends receiver

@@ -1,0 +1,154 @@
+import numpy as np
+import pytest
+
+from kayem import dac_bench, measure, spice
+from kayem.stimulus import UI
+
+T_PS = dac_bench.PERIOD * 1e12
+
+
+def pwl_points(text):
+    body = text[text.index("(") + 1:text.index(")")].split()
+    return np.array(body[0::2], dtype=float), np.array(body[1::2], dtype=float)
+
+
+def test_data_bit_lies_half_a_cycle_from_the_sample():
+    data, gate = dac_bench.data_pwl(clock_ps=100.0, amplitude_mv=150.0)
+    data_t, data_v = pwl_points(data)
+    gate_t, gate_v = pwl_points(gate)
+    bits = measure.prbs7(127)
+    for cycle in (0, 1, 5, 126):
+        sample = 100e-12 + cycle * dac_bench.PERIOD
+        # the gate is shut over the monitor's sample and the bits either side of it
+        for offset in (-1.0, 0.0, 1.0):
+            assert np.interp(sample + offset * UI, gate_t, gate_v) == pytest.approx(0.0, abs=1e-9)
+        middle = sample + 2 * UI
+        assert np.interp(middle, gate_t, gate_v) == pytest.approx(1.0)
+        assert np.interp(middle, data_t, data_v) == pytest.approx(0.15 if bits[cycle] else -0.15)
+        # the data moves only while the gate is shut
+        changes = data_t[1:][np.diff(data_v) != 0]
+        assert np.all(np.interp(changes, gate_t, gate_v) == 0.0)
+    assert gate_t[-1] < 127 * dac_bench.PERIOD + 100e-12 + 1.5 * UI
+
+
+def test_sources_name_the_codes_and_mode():
+    still = dac_bench.sources([8, 9, 10], 1)
+    assert ".csparam code_count = 3" in still
+    assert ".csparam code_at_0 = 8" in still and ".csparam code_at_2 = 10" in still
+    assert "Vdata data 0 0\nVgate gate 0 0\n" in still and ".param bench_clock = 0" in still
+    moving = dac_bench.sources([0, 31], 0, bench_clock=1)
+    assert "Vgate gate 0 pwl(" in moving and "r=0" in moving and ".csparam still = 0" in moving
+    assert ".param bench_clock = 1" in moving and ".csparam code_at_1 = 31" in moving
+    for codes, still_flag in (([], 0), ([32], 0), ([-1, 3], 0), ([4, 4], 0), ([3], 2)):
+        with pytest.raises(ValueError):
+            dac_bench.sources(codes, still_flag)
+    assert ".csparam use_prior = 0" in still and "prior_" not in still.replace("use_prior", "")
+    primed = dac_bench.sources([8, 9], 0, priors={8: -81.5, 9: -70.25})
+    assert ".csparam use_prior = 1" in primed
+    assert ".csparam prior_8 = -0.0815" in primed and ".csparam prior_9 = -0.07025" in primed
+    with pytest.raises(ValueError):
+        dac_bench.sources([8, 9, 10], 0, priors={8: -81.5, 9: -70.25})
+
+
+def part_figures(codes, still, values, clock_ps=dac_bench.CLOCK_PS):
+    prefix = "still_mv" if still else "thr_mv"
+    figures = {f"{prefix}_{code}": value for code, value in zip(codes, values)}
+    if still:
+        figures.update({f"still_level_mv_{code}": value / 1.1 for code, value in zip(codes, values)})
+    figures["monitor_clock_ps"] = (clock_ps - dac_bench.CLOCK_FROM_PS) % T_PS
+    return figures
+
+
+def test_tables_sort_moving_and_still():
+    parts = [([0, 1, 2], 0), ([1, 2], 1)]
+    found = [("moving", part_figures([0, 1, 2], 0, [-10.0, 0.5, 11.0])),
+             ("still", part_figures([1, 2], 1, [1.0, 12.0]))]
+    moving, still, levels = dac_bench.tables(found, parts)
+    assert moving == {0: -10.0, 1: 0.5, 2: 11.0}
+    assert still == {1: 1.0, 2: 12.0}
+    assert levels == pytest.approx({1: 1.0 / 1.1, 2: 12.0 / 1.1})
+
+
+@pytest.mark.parametrize("shift", [-45.0, 45.0])
+def test_tables_fail_on_a_clock_away_from_the_data(shift):
+    parts = [([0], 0)]
+    found = [("moving", part_figures([0], 0, [1.0], clock_ps=dac_bench.CLOCK_PS + shift))]
+    with pytest.raises(spice.SimulationError):
+        dac_bench.tables(found, parts)
+    inside = [("moving", part_figures([0], 0, [1.0], clock_ps=dac_bench.CLOCK_PS + shift / 2))]
+    assert dac_bench.tables(inside, parts)[0] == {0: 1.0}
+
+
+def test_tables_fail_on_a_still_part_without_its_levels():
+    figures = part_figures([0, 1], 1, [1.0, 2.0])
+    del figures["still_level_mv_1"]
+    with pytest.raises(spice.SimulationError):
+        dac_bench.tables([("still", figures)], [([0, 1], 1)])
+
+
+def test_tables_fail_on_a_missing_code_or_clock():
+    parts = [([0, 1, 2], 0)]
+    figures = part_figures([0, 1, 2], 0, [1.0, 2.0, 3.0])
+    del figures["thr_mv_1"]
+    with pytest.raises(spice.SimulationError):
+        dac_bench.tables([("moving", figures)], parts)
+    figures = part_figures([0, 1, 2], 0, [1.0, 2.0, 3.0])
+    del figures["monitor_clock_ps"]
+    with pytest.raises(spice.SimulationError):
+        dac_bench.tables([("moving", figures)], parts)
+
+
+def full_table(step=10.0, zero=-160.0):
+    return {code: zero + step * code for code in range(32)}
+
+
+def test_step_figures_of_a_straight_table():
+    moving = full_table()
+    still = {code: moving[code] for code in dac_bench.COMPARED}
+    out = dac_bench.table_figures(moving, still)
+    assert out["lsb_mv"] == pytest.approx(10.0)
+    assert out["min_step_mv"] == pytest.approx(10.0)
+    assert out["max_step_mv"] == pytest.approx(10.0)
+    assert out["bottom_reach_mv"] == pytest.approx(160.0)
+    assert out["top_mv"] == pytest.approx(150.0)
+    assert out["still_running_mv"] == pytest.approx(0.0)
+
+
+def test_a_swapped_pair_gives_a_negative_step():
+    moving = full_table()
+    moving[10], moving[11] = moving[11], moving[10]
+    out = dac_bench.table_figures(moving, {})
+    assert out["min_step_mv"] == pytest.approx(-10.0)
+    assert out["max_step_mv"] == pytest.approx(20.0)
+    assert "still_running_mv" not in out
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_still_against_moving_takes_the_largest_either_way(sign):
+    moving = full_table()
+    still = {code: moving[code] for code in dac_bench.COMPARED}
+    still[9] += sign * 1.5
+    still[20] -= sign * 2.5
+    assert dac_bench.table_figures(moving, still)["still_running_mv"] == pytest.approx(2.5)
+
+
+def test_partial_tables_give_only_their_figures():
+    moving = {0: -150.0, 31: 160.0}
+    out = dac_bench.table_figures(moving, {})
+    assert out == {"bottom_reach_mv": 150.0, "top_mv": 160.0}
+    moving = full_table()
+    still = {code: moving[code] for code in range(8, 20)}
+    with pytest.raises(ValueError):
+        dac_bench.table_figures(moving, still)
+
+
+def test_joined_table_draws_straight_lines():
+    table = dac_bench.joined({0: -160.0, 8: -80.0, 31: 150.0})
+    assert table[4] == pytest.approx(-120.0)
+    assert table[8] == pytest.approx(-80.0)
+    assert table[19] == pytest.approx(-80.0 + 230.0 * 11 / 23)
+    assert len(table) == 32
+    with pytest.raises(ValueError):
+        dac_bench.joined({8: -80.0, 31: 150.0})
+    with pytest.raises(ValueError):
+        dac_bench.joined({})
