@@ -25,7 +25,7 @@ RETIMING["firstm"] = ("xdes.ua", "rclk")
 RETIMING["secondm"] = ("xdes.ua", "xdes.rclkb")
 
 
-def deck(where, code, first_p0):
+def deck(where, code, first_p0, nbias_mv):
     """The read path at one data code, with its input timed so that sampler 0 sits
     mid-bit, so that any error is the deserialiser's own."""
     vdd = where["vdd"]
@@ -60,6 +60,7 @@ Xrp pad cal vdd vdd vc0 vc1 vc2 vc3 vc4 tc0 tc1 tc2 tc3 tc4
 {lane.fifo_loads()}
 
 .ic v(xrp.xrx.vref)={0.525 * vdd / 0.7:.4f}
+{lane.tail_gate_ic({"nbias_mv": nbias_mv}, "xrp.xrx.xpre")}
 .tran {lane.STEP} {STOP:.4e} uic
 {lane.save(f"code{code}.txt", probes)}
 """
@@ -90,8 +91,8 @@ def margins(t, waves, vdd, after):
     return worst
 
 
-def run_code(where, code, first_p0):
-    text, bits, probes = deck(where, code, first_p0)
+def run_code(where, code, first_p0, nbias_mv):
+    text, bits, probes = deck(where, code, first_p0, nbias_mv)
     spice.run(text, where["folder"], f"code{code}")
     t, waves = spice.read_table(where["folder"] / f"code{code}.txt", probes)
     edges, table = lane.words_at(t, waves, where["vdd"])
@@ -112,10 +113,15 @@ def main():
         codes = [int(code) for code in chosen.split(",")]
     else:
         codes = list(range(0, 128, 8))
-    log = spice.run(lane.clock_path_deck(where, 0.0), where["folder"], "clock_path")
-    first_p0 = spice.require(spice.figures(log), ["first_p0"], "clock_path")[0]
+    # the clock path's timing, and nbias from the frontend bench for the preamp's tail gate
+    with ThreadPoolExecutor(2) as pool:
+        logs = list(pool.map(lambda job: spice.run(job[1], where["folder"], job[0]),
+                             [("clock_path", lane.clock_path_deck(where, 0.0)),
+                              ("frontend", lane.bench_deck("frontend", where))]))
+    first_p0 = spice.require(spice.figures(logs[0]), ["first_p0"], "clock_path")[0]
+    nbias_mv = spice.require(spice.figures(logs[1]), ["nbias_mv"], "frontend")[0]
     with ThreadPoolExecutor(int(os.environ.get("KAYEM_WORKERS", WORKERS))) as pool:
-        results = list(pool.map(lambda code: run_code(where, code, first_p0), codes))
+        results = list(pool.map(lambda code: run_code(where, code, first_p0, nbias_mv), codes))
 
     worst_margin = worst_setup = worst_hold = np.inf
     errors_total = bits_total = 0

@@ -138,7 +138,7 @@ def run_characterisation(where, folder, jobs, files):
     figures = {}
     figures["vref_mv"] = spice.require(found["frontend"], [f"vref_mv_{n}" for n in range(32)], "frontend")
     for name in ("preamp_gain_vv", "preamp_pole1_ghz", "preamp_pole2_ghz", "preamp_offset_mv",
-                 "preamp_f3db_ghz", "preamp_out_cm_mv"):
+                 "preamp_f3db_ghz", "preamp_out_cm_mv", "nbias_mv"):
         figures[name] = spice.require(found["frontend"], [name], "frontend")[0]
     for name in ("sa_offset_mv", "sa_aperture_ps", "sa_sample_delay_ps", "sa_clk_to_q_ps"):
         figures[name] = spice.require(found["sampler"], [name], "sampler")[0]
@@ -372,6 +372,7 @@ Xrp pad cal vdd men vc0 vc1 vc2 vc3 vc4 tc0 tc1 tc2 tc3 tc4
 {fifo_loads()}
 
 .ic v(xrp.xrx.vref)={figures["vref_mv"][codes["vref_code"]] / 1e3:.4f}
+{tail_gate_ic(figures, "xrp.xrx.xpre")}
 .tran {STEP} {timing["stop"]:.4e} uic
 {save(f"read_{part}.txt", probes)}
 """
@@ -389,6 +390,14 @@ run
 wrdata {name} {' '.join(probes)}
 .endc
 .end"""
+
+
+def tail_gate_ic(figures, preamp):
+    """The preamp's tail gate holds 200 fF that nbias would take about 7 ns to charge from a
+    uic start, so the decks give it nbias's value from the frontend bench."""
+    if figures.get("nbias_mv") is None:
+        return "* the behavioural preamp has no tail gate"
+    return f".ic v({preamp}.tailgate)={figures['nbias_mv'] / 1e3:.4f}"
 
 
 def fifo_loads():
