@@ -95,8 +95,10 @@ def characterisation_jobs(where):
 def characterisation_key(where, jobs, files):
     digest = hashlib.sha256()
     digest.update(f"{where['name']} {where['vdd']!r}".encode())
+    # signoff heads each bench's netlist with a comment naming the bench, so comments are left out
     for path in (where["header"], where["netlist"]):
-        digest.update(Path(path).read_bytes())
+        lines = Path(path).read_text().splitlines()
+        digest.update("\n".join(line for line in lines if not line.lstrip().startswith("*")).encode())
     for name in sorted(jobs):
         text = jobs[name].replace(str(where["header"]), "HEADER").replace(str(where["netlist"]), "NETLIST")
         digest.update(f"{name}\n{text}".encode())

@@ -270,9 +270,9 @@ def test_characterisation_key_follows_the_netlist_not_the_folder(tmp_path):
         (folder / "cells.spice").write_text(cells)
         return {"name": "tt", "vdd": 0.7, "header": str(folder / "header.spice"),
                 "netlist": str(folder / "cells.spice"), "folder": folder}
-    first = where(tmp_path / "lane", ".subckt a\n.ends\n")
-    second = where(tmp_path / "model", ".subckt a\n.ends\n")
-    changed = where(tmp_path / "fault", ".subckt a\nR1 1 2 10\n.ends\n")
+    first = where(tmp_path / "lane", "* The cells of bench lane\n.subckt a\n.ends\n")
+    second = where(tmp_path / "model", "* The cells of bench model\n.subckt a\n.ends\n")
+    changed = where(tmp_path / "fault", "* The cells of bench lane\n.subckt a\nR1 1 2 10\n.ends\n")
     keys = []
     for place in (first, second, changed):
         jobs, files = lane.characterisation_jobs(place)
