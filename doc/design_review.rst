@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and saw only the
 requirements and the plan. They worked concrete cases through it and reported only faults they
-could show. A second review of the plan and the specification added the cases S1 to S4. Each row
+could show. A second review of the plan and the specification added the cases S1 to S4, and a
+review of the first transistor lane and the plan for training added R10 to R14. Each row
 below is a fault that held, with its fix and the test or run that covers it. "Built" means the fix
 is in the design now and its cover runs in CI; "with the logic" and "with the corners" mean the
 fix is written into the part's description and the cover arrives with that part, and the item
@@ -26,9 +27,9 @@ stands in signoff/pending until then.
      - Step the threshold code up from 0 until the ones count falls below 1024 at code k, and
        take the half code k - 1/2 as the trimmed zero. The map's thresholds are the DAC's own
        codes.
-     - Trim cases at +4 mV, -37 mV and exactly half a step in tests/test_model.py (built, model).
-       Mismatch bench row monitor_offset_trimmed and logic bench cases come with the corners and
-       the logic.
+     - The sequencer's trim, with logic bench cases at +4 mV, -37 mV, a preamp offset, exactly
+       half a step, a count already below 1024 at code 0 and one that never falls (built, logic).
+       The mismatch bench's monitor_offset_trimmed comes with the corners (pending).
    * - R2
      - Past the eye edge the monitor takes the neighbouring bit, whose PRBS7 ones count equals
        sampler 0's in 20 of 127 window positions. A silent pad reads 2048 everywhere, so the whole
@@ -37,26 +38,28 @@ stands in signoff/pending until then.
      - Count disagreements between the monitor and data sampler 0 on the same cycle, and call a
        point inside only with none. Data ones must lie in ones_band. The opening needs 3 codes by
        3 columns and may not be the whole map, else time_out with no code changed.
-     - The model's map and centre rule with closed-eye and all-inside cases in
-       tests/test_model.py (built, model). The lane prints monitor_count_difference at the
-       centre and monitor_top_disagreements at the top code (built, transistors). Logic bench
-       cases come with the logic.
+     - The sequencer's map, with logic bench cases for a closed eye, counts that tie past the
+       eye's edge and a pin held at one, and the planted inside_by_counts caught by logic_bench
+       (built, logic). The lane's read deck compares the monitor with data sampler 0 at the
+       trained centre and at threshold codes 31 and 0 (built, transistors; see R10).
    * - R3
      - An 80 mV by 0.45 UI eye at the slow corner with 30 mV of Vref offset is 3.6 to 7.2 codes
        wide at the sampler, so starts 8 codes apart miss it on 10 to 55% of pins.
      - serious
      - Eight starts 4 codes apart at three Vref codes (nominal and 6 codes either side), keeping
        the longest inside run.
-     - The model's bootstrap (built, model). The model bench at every corner and the logic bench
-       case come with the logic.
+     - The sequencer's bootstrap, with the logic bench's small eye at the slow corner, and the
+       model bench's training cases at every corner (built, logic and model).
    * - R4
      - The replica node moves 3.5 mV per ohm, so a comparator offset of 17 to 20 mV is 10 to 12%.
        A 100 ohm reference calibrates to a 100 ohm driver with no flag.
      - serious
      - Run the search twice with the comparator's inputs swapped and average the codes. Raise
        zq_fail outside zq_window, the corner codes widened by 4.
-     - The zq_replica's chopper is built. The zq bench, the mismatch bench's zq_mismatch row and
-       the logic's RZQ cases of 25 and 100 ohm come with the logic and corners.
+     - zq_control's chopped search with logic bench cases at 50 ohm with comparator offsets and
+       at RZQ of 25 and 100 ohm, which end in zq_fail with the old codes kept (built, logic). The
+       zq bench on the transistor replica and the mismatch bench's zq_mismatch come with the
+       corners (pending).
    * - R5
      - With the deserialiser on the strobe's fixed 1.6 GHz clock, some band of data codes puts
        the samplers' output change in the capture window (about 45 ps at the slow corner).
@@ -64,9 +67,9 @@ stands in signoff/pending until then.
      - Each pin's deserialiser runs on its own data interpolator's phases, the monitor is retimed
        on the 180 degree phase, and the read FIFO is written on the 1.6 GHz clock divided from
        that interpolator.
-     - The deserialiser_turn bench at 16 data codes over a full turn in make check and CI, and all
-       128 codes with make deserialiser-turn (built, transistors). The FIFO's write-clock case
-       comes with the logic.
+     - The deserialiser_turn bench at 16 data codes over a full turn, beside the lane in CI, and
+       all 128 codes with make deserialiser-turn (built, transistors). rx_fifo's logic bench cases
+       at several write-clock phases (built, logic).
    * - R6
      - 508 read and 508 write bits with start-up cost about 19 CPU minutes a corner, and a fault on
        a lane row reruns all three corners.
@@ -82,8 +85,8 @@ stands in signoff/pending until then.
        the clock terms against the PRBS rows as sampling margin, and hold the clock receiver's
        duty cycle within 1%.
      - rx_duty_pct from the clocks bench, and the lane's eye_width_ui and sampling_margin_ps
-       (built, transistors). At the slow corner the eye is 0.785 UI and the sampling margin
-       21.8 ps in CI.
+       (built, transistors). At the slow corner the eye is 0.766 UI and the sampling margin
+       20.7 ps in the CI run on commit a2a2903.
    * - R8
      - Energy was measured on reads only, and the DRAM-end termination could share the slice's
        supply.
@@ -108,9 +111,8 @@ stands in signoff/pending until then.
      - Check sampler 0's bits against the PRBS7 recurrence, which every fourth bit also obeys, at
        each bootstrap start and at the final codes. Reject starts with errors, and end in time_out
        with the codes restored if none passes.
-     - The model's search applies the check, and a majority-of-three case in
-       tests/test_model.py ends in time_out (built, model). The sequencer's check and its logic
-       bench case come with the logic.
+     - The sequencer's check, with the logic bench's majority-of-three case, which ends in
+       time_out with the codes restored (built, logic).
    * - S2
      - PRBS7 has no word boundary, so a checker seeded from the received bits accepts pins locked
        at different bit offsets, and a whole-word difference between per-pin FIFOs survives.
@@ -118,8 +120,8 @@ stands in signoff/pending until then.
      - After lock the DRAM sends a marker word on all pins at once, and each pin's stream is
        shifted across word boundaries and by whole words until every marker sits at bit 0 in the
        same word cycle.
-     - rx_gear and its logic bench case with pins skewed by whole words come with the logic
-       (pending).
+     - rx_gear, with logic bench cases for pins at different bit offsets and word skews, a skew
+       past its reach and a pin without the marker (built, logic).
    * - S3
      - The trim hides the preamp's offset from training, but the untrimmed data samplers still
        see it. A 15 mV preamp offset, a 20 mV sampler offset and a 6 mV trim residual put the
@@ -138,6 +140,64 @@ stands in signoff/pending until then.
      - Divide the TX 1.6 GHz clock by two in the tx_clock block, send that word clock to the
        controller, constrain it as a generated clock, and let tx_gear pick the half-word from the
        same divider state.
-     - The divider and the wclk output are built in circuits/parent/tx_clock.sp and run in the
-       lane's write deck. tx_gear, its generated-clock constraint and a logic bench case at
-       several start-up phases come with the logic (pending).
+     - The divider and the wclk output in circuits/parent/tx_clock.sp, run in the lane's write
+       deck, and tx_gear with a logic bench case at each start-up phase of the divider (built).
+       The generated-clock constraint comes with the flow (pending).
+   * - R10
+     - The trim finds its zero with the input still; the map runs on moving data. The first
+       lane's monitor kept deciding zero up to +250 mV at code 31 with the input still and
+       decided one at +123 mV with data moving, so a shift between the two tables near code 16
+       goes one for one into the Vref correction and the monitor's working offset.
+     - serious
+     - A monitor StrongARM of its own (monitor_strongarm) with a second input pair driven by the
+       threshold DAC, whose threshold is the ratio of two equal transconductances rather than a
+       precharge drop; a resistor-string DAC whose step is a fraction of the supply; 200 fF on
+       the preamp's tail gate, so its common mode does not carry the bit before. The dac bench
+       measures each code in the running receiver, with moving and with still input.
+     - dac_still_running (2 mV at codes 8 to 24), dac_top and dac_bottom at every corner, the
+       locked dac_lsb and dac_monotonic on the moving table at ss, and the lane's
+       monitor_top_code and monitor_bottom_code at every corner (built, transistors; figures in
+       the README). Unmet and pending: moving and still thresholds still differ by several mV
+       away from code 16, and the lane's end windows are too short for the 40% rows although
+       the monitor decided zero on every sample at code 31 and one at code 0
+       (doc/failures/monitor-top-code-in-situ.md). The mismatch bench's
+       monitor_offset_trimmed comes with the corners (pending).
+   * - R11
+     - The read FIFO was to capture on rclk's rising edge, the same edge that launches r0 to r3,
+       so a clock tree longer than the flip-flop's clock to q takes half of each word from the
+       next cycle.
+     - serious
+     - The FIFO is written on rclkq, the deserialiser divider's qb output, a quarter period
+       before rclk rises, in the middle of the window where both halves are stable.
+     - The deserialiser turn's fifo_setup_ps and fifo_hold_ps rows at tt and the lane's FIFO
+       margins at every corner (built, transistors). The flow's hold rows with input delays
+       come with the flow (pending).
+   * - R12
+     - In a noiseless periodic model the training rule and its reference are the same
+       computation, so trained_phase and trained_threshold read 0 for any circuit; the planted
+       preamp fault was caught only by a crash.
+     - serious
+     - The exhaustive centre is the middle of the model's noiseless eye at the sampler input
+       over all 128 phases and 1 mV thresholds; the training streams carry seeded noise and
+       jitter of 1.0 mV and 1.0 ps rms; the monitor's interpolator has its own phase table; the
+       preamp fault is aimed at a preamp bandwidth row.
+     - trained_phase and trained_threshold on the model bench's cases at every corner, and
+       preamp_load_tenfold caught by preamp_bandwidth (built). Noise and jitter from block runs
+       come with the corners (pending: model_noise_from_blocks).
+   * - R13
+     - A fresh-clone CI of the first lane took 4,139 s, and the planned work added more than
+       the hour allows.
+     - serious
+     - The deserialiser turn runs as a bench beside the lane, the pi bench sweeps its quarters
+       side by side, the lane and the model bench share one characterisation per corner,
+       characterisation reads the still threshold table at every eighth code, and the dac bench
+       measures at each corner only the codes its rows need.
+     - Each bench's cpu_s and CI's wall time in the README's table of benches (built).
+   * - R14
+     - Three read decks each starting PRBS7 at bit 0 counted 524 bits of which 261 were
+       distinct, and each sampler saw about 65 of the 127 positions.
+     - serious
+     - The decks start at bit offsets 0, 176 and 352 and together cover 528 consecutive bits.
+     - read_positions (127 distinct positions for every sampler) at every corner (built,
+       transistors).
+

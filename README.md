@@ -5,94 +5,132 @@ accelerator's memory controller, designed pre-layout in ASAP7 FinFETs at 0.7 V. 
 an 8:1 transistor serialiser driving a segmented pseudo-open-drain (POD) driver. The read side is
 segmented termination to VDDQ, a single-ended-to-differential preamp against a 5-bit Vref DAC, and
 four quarter-rate StrongARM samplers clocked by a phase interpolator from a forwarded 6.4 GHz
-strobe. Training uses a two-dimensional counter-value eye monitor: a fifth StrongARM with its own
-current-mode threshold DAC and interpolator, whose decisions are compared with data sampler 0 on
-the same cycles.
+strobe. Training uses a two-dimensional counter-value eye monitor: a fifth StrongARM with a
+second input pair set by its own threshold DAC, on its own interpolator, whose decisions are
+compared with data sampler 0 on the same cycles.
 
 Circuits are hand-written SPICE for ngspice 45, one leaf cell a file in `circuits/`, with parents
-in `circuits/parent/`. The channel, the bit-by-bit model, the measurements and the lane bench are
-Python in `kayem/`. The logic (sequencer, FIFOs, gears, counters, registers) is not written yet;
-until it is, the lane finds its codes by the model's exhaustive search, which runs the same
-training rule as the sequencer will.
+in `circuits/parent/`. The logic for eight pins (sequencer, eye counters, FIFOs, gears, ZQ
+control, registers) is synthesisable SystemVerilog in `rtl/` (`doc/logic.md`). The channel, the
+bit-by-bit model, the measurements and the command benches are Python in `kayem/`. The lane's
+codes come from the RTL sequencer training the model of the lane's own pin, on the corner's
+characterised block figures.
 
 ```
- WRITE   16b @ 800 MHz -> (16:8 gear, logic) -> serialiser 8:1 -> driver (POD legs) -> pad -> channel -> DRAM pad, 50 ohm ODT
+ WRITE   16b @ 800 MHz -> tx_gear (16:8) -> serialiser 8:1 -> driver (POD legs) -> pad -> channel -> DRAM pad, 50 ohm ODT
  READ    DRAM POD driver 50 ohm -> channel -> pad -> termination (driver pull-up legs)
-           -> preamp (in against vref_dac) -> 4 x strongarm (data) -> deserialiser -> (read FIFO, logic)
-                                           -> strongarm + threshold_dac (monitor) -^
+           -> preamp (in against vref_dac) -> 4 x strongarm (data) -> deserialiser -> rx_fifo -> rx_gear (8:16)
+                                           -> monitor_strongarm + threshold_dac (monitor) -^        -> eye_counter, sequencer
  STROBE  DQS 6.4 GHz -> clock_receiver -> divider -> I, Q, IB, QB @ 3.2 GHz -> data and monitor interpolators
  TX CLK  6.4 GHz -> clock_receiver -> divider 3.2 GHz -> divider 1.6 GHz -> divider 800 MHz word clock
 ```
 
 ## Set-up and use
 
-The project needs ngspice 45, the ASAP7 kit under `$PDK_ROOT/asap7`, Python 3.11 and the
-sign-off command `signoff`, which is installed on the design machines and is the project's
-sign-off. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that
-everything that failed is listed in `signoff/pending`.
+The project needs ngspice 45, the ASAP7 kit under `$PDK_ROOT/asap7`, Python 3.11, Icarus
+Verilog, Verilator, Yosys and the sign-off command `signoff`, which is installed on the design
+machines and is the project's sign-off. Only a run whose last line reads SIGNOFF PASS is signed
+off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ```
 make lane     # PRBS7 read and write through pads and channel on transistors at tt, with eye plots
-make check    # the tests: pytest, then the deserialiser at 16 data codes on transistors
+make check    # the tests: pytest, Verilator lint and Yosys synthesis of the logic
 ```
 
-Both build what they need (the channel ladder from `channel/params.toml`). The Python packages are
-numpy, scipy, matplotlib and pytest (`pip install -e ".[test]"`). `.ci/run` does all of this in a
-fresh virtual environment and then runs `signoff run` on every configuration in `signoff/`.
+On first use both make a virtual environment in `build/venv` with the project's Python packages
+(numpy, scipy, matplotlib, pytest, cocotb), and build the channel ladder from
+`channel/params.toml`. `.ci/run` calls `make check` and then runs `signoff run` on every
+configuration in `signoff/`, with the same environment first on PATH.
 
-Other targets: `make lane CORNER=ss`, `make lane-behavioural` (the same lane on the behavioural
-cells of `circuits/behavioural/`, with `TRANSISTORS="cell ..."` swapping cells back to
-transistors), `make deserialiser-turn` (all 128 data codes) and `make channel-plot`.
+Other targets: `make lane CORNER=ss`, `make model` (the logic trains eight model pins on every
+training case, with its trace and map), `make logic` (the cocotb logic bench on Icarus),
+`make lane-behavioural` (the lane on the behavioural cells of `circuits/behavioural/`, with
+`TRANSISTORS="cell ..."` swapping cells back to transistors), `make deserialiser-turn` (all 128
+data codes) and `make channel-plot`.
 
 ## Results
 
-Figures from CI's `signoff run signoff/kayem.toml` on a fresh clone: the lane bench on
-transistors at each corner (schematic with estimated wire loads), the model's figures from the
-same runs (model), and the channel, dac and pi benches. The CI run took 3042 s of wall time on 8
-cores.
+Figures from CI's `signoff run signoff/kayem.toml` on a fresh clone of commit a2a2903: the lane,
+dac and model benches on transistors at each corner (schematic with estimated wire loads), the
+model's figures from the same runs (model), and the sequencer's codes from training the model of
+the lane's own pin. The CI run took CI_WALL s of wall time on 8 cores.
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
-| read errors / bits compared, PRBS7 | 0 / 536 | 0 / 544 | 0 / 544 | lane, schematic |
-| write errors / bits compared, PRBS7 | 0 / 528 | 0 / 528 | 0 / 528 | lane, schematic |
-| read eye at the data sampler input (mV, UI) | 169.3, 0.793 | 155.3, 0.785 | 187.5, 0.785 | lane, schematic |
-| sampling margin at the samplers' own clocks (ps) | 23.0 | 21.8 | 11.1 | lane, schematic |
-| write eye at the DRAM pad (mV, UI) | 146.1, 0.871 | 133.1, 0.766 | 172.0, 0.492 | lane, schematic |
+| read errors / bits compared, PRBS7 | 0 / 528 | 0 / 528 | 0 / 528 | lane, schematic |
+| distinct PRBS7 positions seen by every data sampler | 127 | 127 | 127 | lane, schematic |
+| write errors / bits compared, PRBS7 | 0 / 528 | 0 / 528 | 0 / 529 | lane, schematic |
+| read eye at the data sampler input (mV, UI) | 169.3, 0.785 | 159.0, 0.766 | 198.4, 0.785 | lane, schematic |
+| sampling margin at the samplers' own clocks (ps) | 23.0 | 20.7 | 13.3 | lane, schematic |
+| write eye at the DRAM pad (mV, UI) | 146.1, 0.871 | 134.6, 0.785 | 172.0, 0.832 | lane, schematic |
+| read FIFO setup / hold at rclkq (ps) | 133.5 / 177.9 | 128.0 / 183.3 | 137.3 / 174.2 | lane, schematic |
 | monitor ones minus data ones at the trained centre | 0 | 0 | 0 | lane, schematic |
-| monitor disagreements at the top threshold code | 0 | 0 | 0 | lane, schematic (unmet, see below) |
-| read / write energy (pJ/bit) | 0.270 / 0.024 | 0.240 / 0.023 | 0.334 / 0.030 | lane, schematic |
-| energy, write plus read, monitor off (pJ/bit) | 0.294 | 0.263 | 0.364 | lane, schematic |
-| model eye at the sampler input (mV, UI) | 181.2, 0.813 | 161.1, 0.813 | 197.3, 0.809 | model |
-| model eye error, height / width (%) | 7.0 / 2.5 | 3.7 / 3.5 | 5.3 / 3.0 | model against schematic |
-| trained codes: ZQ pull-up / pull-down, Vref, data phase, monitor centre | 32/32, 15, 5, 17 | 41/40, 15, 24, 17 | 26/27, 15, 18, 17 | model's exhaustive search |
-| threshold DAC step, smallest step (mV) | | 8.79, 7.50 | | dac bench, schematic |
-| interpolator smallest step (ps), INL (steps) | | 0.636, 2.56 | | pi bench, schematic |
-| channel loss at 6.4 GHz (dB), weaker FEXT (dB), pulse error (%) | 5.24, -26.1, 0.10 | | | channel bench, ladder |
-| lane CPU (s) | 3395 | 3289 | 3365 | lane |
+| monitor against data sampler 0 at code 31 / code 0 (% disagreeing) | 38.9 / 37.5 | 55.6 / 37.5 | 38.9 / 37.5 | lane, schematic (unmet, see below) |
+| read / write energy (pJ/bit) | 0.267 / 0.024 | 0.240 / 0.024 | 0.333 / 0.030 | lane, schematic |
+| energy, write plus read, monitor off (pJ/bit) | 0.291 | 0.263 | 0.363 | lane, schematic |
+| model eye at the sampler input (mV, UI) | 178.7, 0.797 | 157.5, 0.789 | 194.4, 0.797 | model |
+| model eye error, height / width (%) | 5.6 / 1.5 | 1.0 / 3.1 | 2.0 / 1.5 | model against schematic |
+| trained codes: ZQ pull-up / pull-down, Vref, data phase, monitor centre | 32/32, 15, 5, 15 | 42/41, 15, 24, 16 | 26/27, 15, 17, 16 | sequencer on the model |
+| monitor threshold with data moving, code 0 / code 31 (mV) | -156.2 / 167.7 | -126.7 / 133.3 | -134.3 / 136.5 | dac bench, schematic (unmet at ss and ff) |
+| worst still minus moving threshold, codes 8 to 24 (mV) | 6.3 | 11.3 | 12.9 | dac bench, schematic (unmet) |
+| threshold DAC mean step, smallest step, moving (mV) |  | 8.39, 2.62 |  | dac bench, schematic |
+| trained phase / threshold error, worst pin (steps) | 1.0 / 0.85 | 1.0 / 0.71 | 1.5 / 0.73 | model bench, logic on the model |
+| training cases' expectation misses, trained pins of 32 | 0, 30 | 0, 30 | 0, 30 | model bench |
 
-The deserialiser at 16 data codes over a full turn (`make check`, tt) had no error in 512 bits
-and a worst register window of 59.0 ps; all 128 codes are in `doc/deserialiser_turn.md`.
+The monitor's range covers the data in place: in the lane's read deck it decided zero on every
+sample at threshold code 31 and one on every sample at code 0, at every corner. The rows
+monitor_top_code and monitor_bottom_code still miss 40%, because with such a monitor the
+disagreement is data sampler 0's share of ones (or zeros) in windows of 18 and 16 samples, 7 and
+6 of them at tt. With data moving, the thresholds away from code 16 differ from the still ones
+that the trim sees, by the figures above, and the ends fall short of 145 mV at ss and ff
+(`doc/failures/monitor-top-code-in-situ.md`). All of these stand in `signoff/pending`.
 
-The monitor at the top threshold code should disagree with data sampler 0 and did not: inside
-the receiver its threshold at code 31 is well below the dac bench's +157 mV
-(`doc/failures/monitor-top-code-in-situ.md`). The model's training uses the dac bench's table and
-does not see this, so a map taken on the transistors would not match the model's in threshold.
+Block figures (preamp, samplers, DACs, interpolator, clocks, driver, channel) are in
+`doc/datasheet.md`; the deserialiser over a full turn in `doc/deserialiser_turn.md`; the logic's
+70 cocotb cases in `doc/logic.md` (0 failures and 0 unknown outputs in this CI run).
 
 The error counts are of the bits simulated, with no noise in the transistor runs, so they show
-no low error rate. The model's error-rate estimates assume 1.0 mV rms of noise and 1.0 ps rms of
-jitter.
+no low error rate. The model's error-rate estimates and training streams assume 1.0 mV rms of
+noise and 1.0 ps rms of jitter.
 
-The plots come from `make lane` at tt on the commit before the write deck was lengthened by 24
-bits, and the map from the model's search on that run's characterisation.
+The eye plots and the lane's map come from `signoff sim signoff/kayem.toml lane --corner tt` on
+commit 01824f0, whose circuits and lane code are those of a2a2903, with the same figures as the
+CI run at tt; the model's trace and map come from `make model` at tt on commit 5c96efb, before the
+monitor's own StrongARM and the string DAC.
 
 ![read eye at tt](doc/eye_read_tt.png) ![write eye at tt](doc/eye_write_tt.png)
 
-![model training map at tt](doc/training_map_tt.png) ![channel](doc/channel.png)
+![lane's training map at tt](doc/training_map_tt.png) ![channel](doc/channel.png)
 
-Not built yet, and listed in `signoff/pending`: the logic (sequencer, FIFOs, gears, counters,
-registers, ZQ control) with its cocotb and Icarus benches and the stock OpenROAD flow; the
-model bench for eight pins; the zq and mismatch benches; the wire-load study; and the four
-planted faults but the interpolator's.
+![model training trace at tt](doc/model_trace_tt.png) ![model map at tt](doc/model_map_tt.png)
+
+Not built yet, and listed in `signoff/pending`: the zq and mismatch benches, the stock OpenROAD
+flow for the logic with its timing rows and planted fault, the wire-load study and the area.
+
+## Benches
+
+Each bench runs at the corners its rows need, in `signoff run` and one at a time with
+`signoff sim signoff/kayem.toml BENCH --corner C`. CPU seconds are those each command bench
+printed in the CI run above (its own process and its ngspice runs), with every core busy: the
+deserialiser turn, for one, printed 1,398 s when it ran alone and 2,958 s here. The deck benches
+print no CPU time of their own.
+
+| bench | what it runs | cpu_s tt | ss | ff |
+|---|---|---|---|---|
+| frontend | deck: preamp, Vref DAC, bias; preamp_bandwidth | deck, not printed | | |
+| dac | command: the monitor's still and moving thresholds in the running receiver | 1737 | 2285 | 1853 |
+| pi | command: benches/pi.sp over four quarters side by side | | 552 | |
+| lane | command: characterisation, training on the model, read and write decks | 3437 | 4891 | 3561 |
+| model | command: characterisation, the logic training eight model pins per case | 1968 | 388 | 2026 |
+| deserialiser_turn | command: the read path at 16 data codes over a turn | 2958 | | |
+| channel | command: the channel ladder against its field solution | 12 | | |
+| logic | command: 70 cocotb cases on Icarus | 461 | | |
+| clocks, serialiser, deserialiser, driver, sampler | decks for the block figures; no row uses them, so CI does not run them | | | |
+
+The lane and the model bench at one corner share one characterisation: whichever starts first
+runs it and the other reads its figures (`build/characterisation`), so one of the two carries
+its CPU time. The faults rerun their rows after the rows: pi_quadrant_swap the pi bench,
+preamp_load_tenfold the frontend bench and inside_by_counts the logic bench.
 
 ## Blocks
 
@@ -108,10 +146,11 @@ wire load of cwire x cfactor on every local net. Device counts are from `python3
 | driver_leg | 16 | binary-weighted pull-up and pull-down leg with its pre-driver, 1600 ohm a unit |
 | pad | 2 | pad metal and ESD clamps, 200 fF |
 | bias | 11 | constant-gm beta multiplier |
-| preamp | 15 | single-ended to differential, unity gain, 21.7 GHz under five samplers |
+| preamp | 15 | single-ended to differential, unity gain, tail gate held by 200 fF |
 | vref_dac | 73 | resistor string from VDDQ, 0.450 to 0.605 V in 5 mV steps |
-| strongarm | 19 | StrongARM with NAND SR latch, 24-fin input pair |
-| threshold_dac | 30 | current-steering threshold DAC into the monitor's integrating nodes |
+| strongarm | 19 | data sampler: StrongARM with NAND SR latch, 24-fin input pair |
+| monitor_strongarm | 22 | monitor: the data sampler's input pair and a second 24-fin pair for the threshold |
+| threshold_dac | 135 | resistor string from vdd with two pmos trees: outp - outn in steps of a fraction of vdd |
 | quadrant_mux | 32 | picks two adjacent phases of the quadrature clocks |
 | interpolator_mixer | 48 | 32-step weighted mix of two phases |
 | zq_chopper | 16 | ZQ replica node select, input chopper and VDDQ/2 reference |
@@ -123,19 +162,20 @@ wire load of cwire x cfactor on every local net. Device counts are from `python3
 | serialiser | 286 | eight input flip_flops and seven serialiser_mux |
 | driver | 96 | six binary driver_legs |
 | interpolator | 256 | two quadrant_mux and four mixers for p0, p90, p180 and p270 |
-| receiver | 213 | preamp, vref_dac, four data strongarms, monitor strongarm and threshold_dac |
+| receiver | 321 | preamp, vref_dac, four data strongarms, monitor_strongarm and threshold_dac |
 | deserialiser | 348 | sixteen flip_flops and a divider on the data interpolator's phases |
-| read_path | 1084 | bias, receiver, data and monitor interpolators, deserialiser |
+| read_path | 1192 | bias, receiver, data and monitor interpolators, deserialiser |
 | zq_replica | 323 | pull-up and pull-down replicas, zq_chopper and a strongarm comparator |
-| dq_slice | 1468 | pad, driver, serialiser and read_path: one pin |
+| dq_slice | 1576 | pad, driver, serialiser and read_path: one pin |
 
-The read deck carries read_path, the strobe receiver, the driver and the pad (about 1,230
-devices), and the write deck the TX clock, serialiser, driver and pad (about 490), each with the
-channel and the other side's bench sources.
+The logic synthesises in Yosys to 35,810 generic cells with no latch (`make check`, `build/synth.log`, CI on commit a2a2903).
 
 ## Documents
 
-- `doc/datasheet.md`: modes, registers, power per block and the source of each figure.
+- `doc/datasheet.md`: modes, control inputs, power per block and block figures, each with its run.
+- `doc/logic.md`: the logic's ports, training sequence and register map.
+- `doc/model_training.md`: the model pins, the training loop on the logic and the model bench.
+- `doc/deserialiser_turn.md`: the read path over all 128 data codes.
 - `doc/design_review.rst`: the faults found in the plan, their fixes and the tests that cover them.
 - `doc/failures/`: one note per design failure met, with cause and fix.
 - `signoff/pending`: every row not met and every part not built yet, with its reason.

@@ -16,8 +16,10 @@ no extracted figure and no area.
 | low energy | read path with the monitor, its DAC and its interpolator powered down (men low), codes held | as read |
 | ZQ calibration | zq_replica against the 50 ohm reference on rzq | pad idle |
 
-The logic that sequences these modes (sequencer, zq_control, registers) is not written yet. Until
-it is, the lane bench sets the codes that the model's exhaustive search finds.
+The logic (`rtl/`, `doc/logic.md`) sequences these modes for eight pins: ZQ calibration, then
+training (trim, bootstrap, two maps and the final check), then mission mode with low energy as a
+register bit. The lane bench sets the codes that this logic's sequencer finds on the model of the
+lane's own pin.
 
 ## Control inputs of the transistor slice
 
@@ -27,14 +29,14 @@ it is, the lane bench sets the codes that the model's exhaustive search finds.
 | vc0..vc4 | 5 | Vref DAC code, 0.450 V + 5 mV x code at VDDQ = 0.70 V, ratiometric to VDDQ |
 | dc0..dc6 | 7 | data interpolator code, 2.44 ps a step, quadrant in dc6 dc5 |
 | mc0..mc6 | 7 | monitor interpolator code |
-| tc0..tc4 | 5 | monitor threshold code, about 10 mV a step at the sampler input, code 16 near zero |
+| tc0..tc4 | 5 | monitor threshold code, about 10 mV a step at the sampler input, zero between codes 15 and 16 |
 | cal | 1 | ties the preamp input to Vref for the monitor trim |
 | en, men | 1 + 1 | read path enable, monitor enable |
 | rstb | 1 | divider reset |
 
 The register map of the logic (control, status, ZQ codes and window, ones_band, vref_per_step,
-and per pin the data phase, Vref, trimmed zero, eye height and width and a map read port) comes
-with the logic.
+and per pin the data phase, Vref, trimmed zero, eye height and width and a map read port) is in
+`doc/logic.md`, generated with the RTL's constants from `rtl/registers.toml`.
 
 ## Power per block
 
@@ -66,6 +68,12 @@ run. Measured there on the lane's own supply, read takes 0.270 pJ/bit and write 
 
 ## Block figures
 
+The preamp rows, the monitor threshold rows and the ss column of the interpolator rows are from
+CI's `signoff run signoff/kayem.toml` on a fresh clone of commit a2a2903 (preamp gain and Vref
+step read the same there). The clock, driver, pad and sampler rows, and the tt and ff columns of
+the interpolator rows, are from the CI run recorded in commit 5cd1bc9 and were not refreshed;
+those blocks have not changed since.
+
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
 | clock receiver duty cycle (%) | 49.98 | 50.62 | 49.51 | clocks bench, schematic |
@@ -74,14 +82,18 @@ run. Measured there on the lane's own supply, read takes 0.270 pJ/bit and write 
 | code nearest 50 ohm, pull-up / pull-down | 32 / 32 | 41 / 40 | 26 / 26 | driver bench, schematic |
 | pad capacitance (fF) | 200 | 220 | 180 | driver bench, schematic |
 | preamp gain (V/V) | 1.013 | 0.955 | 1.048 | frontend bench, schematic |
-| preamp bandwidth under five samplers (GHz) | 21.7 | 20.1 | 22.2 | frontend bench, schematic |
+| preamp output common mode (mV) | 516 | 471 | 549 | frontend bench, schematic |
+| preamp bandwidth to 0.707 V/V under five samplers (GHz) | 22.7 | 18.9 | 24.4 | frontend bench, schematic |
 | Vref DAC step (mV) | 5.00 | 4.75 | 5.25 | frontend bench, schematic |
 | sampler aperture (ps) | 3.29 | 3.45 | 3.20 | sampler bench, schematic |
 | sampler clock to q (ps) | 21.7 | 29.1 | 17.1 | sampler bench, schematic |
-| threshold DAC step (mV) | 10.81 | 8.79 | 11.59 | dac bench, schematic |
-| threshold DAC smallest step (mV) | 8.75 | 7.50 | 9.38 | dac bench, schematic |
-| interpolator smallest step (ps) | 0.90 | 0.61 | 0.67 | pi bench, schematic |
-| interpolator INL (steps) | 3.17 | 2.57 | 4.20 | pi bench, schematic |
+| monitor threshold step, data moving, mean over 32 codes (mV) | | 8.39 | | dac bench, schematic |
+| monitor threshold smallest step, data moving (mV) | | 2.62 | | dac bench, schematic |
+| monitor threshold at code 0 / code 31, data moving (mV) | -156.2 / 167.7 | -126.7 / 133.3 | -134.3 / 136.5 | dac bench, schematic |
+| monitor threshold at code 16, still / moving (mV) | 7.5 / 8.2 | 7.9 / 4.7 | 6.7 / 6.9 | dac bench, schematic |
+| worst still minus moving threshold, codes 8 to 24 (mV) | 6.3 | 11.3 | 12.9 | dac bench, schematic (unmet) |
+| interpolator smallest step (ps) | 0.90 | 0.636 | 0.67 | pi bench, schematic (ss from this CI run) |
+| interpolator INL (steps) | 3.17 | 2.66 | 4.20 | pi bench, schematic (ss from this CI run) |
 | channel loss at 6.4 GHz (dB) | 5.24 | | | channel bench, ladder |
 | channel far-end crosstalk, weaker neighbour (dB) | -26.1 | | | channel bench, ladder |
 

@@ -20,7 +20,11 @@ The register window is the smaller of the setup and hold windows (data change to
 clock edge to the next data change, at vdd/2) of each of the sixteen registers, and the table gives
 the smallest of those at each code. The worst was 57.6 ps at code 43. At every code the worst register
 was one of the two that take sampler 3's retimed bit onto rclk (r3 on the rising edge, r7 on the
-falling edge), and no band of codes comes near a capture edge. `make check` runs every eighth code of the same bench, and in CI that gave 59.0 ps with no
-error in 512 bits.
+falling edge), and no band of codes comes near a capture edge. CI runs every eighth code of the
+same bench at tt, as the deserialiser_turn bench beside the lane (`signoff sim
+signoff/kayem.toml deserialiser_turn --corner tt`), with its figures in the README.
+
+The 128-code run above was made on an earlier netlist, before the monitor got its own
+StrongARM and the preamp's tail gate its capacitor, and has not been repeated since.
 
 Not run: the other corners and mismatch.

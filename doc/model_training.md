@@ -77,27 +77,37 @@ bench runs every file in the folder that KAYEM_TRAINING_CASES names, or in
 
 ## Results
 
-`signoff sim signoff/kayem.toml model --corner CORNER`, schematic figures with the model. The tt
-column is from `make model` on commit 5c96efb, and ss and ff are from commit f1266b9, which had
-the same model and training code with an earlier register file.
+From CI's `signoff run signoff/kayem.toml` on a fresh clone of commit a2a2903 (the model bench at
+each corner, schematic figures with the model), with the monitor's own StrongARM, the string
+threshold DAC and the preamp's tail-gate capacitor.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| centre_phase_error_steps | 1.5 | 1.5 | 1.5 |
-| centre_threshold_error_steps | 0.43 | 0.71 | 0.73 |
+| centre_phase_error_steps | 1.0 | 1.0 | 1.5 |
+| centre_threshold_error_steps | 0.85 | 0.71 | 0.73 |
 | expectation_misses | 0 | 0 | 0 |
 | trained pins of 32 | 30 | 30 | 30 |
 | map_time_ms | 0.676 | 0.676 | 0.676 |
-| cpu_s | 704 | 836 | 734 |
+| cpu_s | 1968 | 388 | 2026 |
 
-A map of 1,024 points of 528 words takes 540,675 word clocks. Most of the CPU time is the
-characterisation, with two ngspice runs at a time; the four cases run two at a time.
+At tt and ff the model bench ran the corner's characterisation and the lane read it; at ss the
+lane ran it and the model bench read it, so its CPU time is the training alone.
 
-At tt the trained levels lie from 1.8 mV above to 4.7 mV below the eye's middle, most of them
-below. The data samplers see the preamp's and their own offsets, which the trim hides from the
+A map of 1,024 points of 528 words takes 540,675 word clocks. The characterisation is shared
+with the lane at the same corner: whichever bench starts first runs it, four ngspice runs at a
+time, and the other reads its figures from `build/characterisation`, filed under a hash of the
+corner's netlist, every deck and the code that reads them. The four cases run two at a time.
+
+The monitor's thresholds in the model are the dac bench's still table, as the trim sees it, read
+in the running receiver at codes 0, 8, 16, 24 and 31 with the monitor clocked from the bench and
+joined by straight lines. With data moving the thresholds differ from it by up to the
+figures of dac_still_running in the README, which the model does not carry.
+
+In `make model` at tt on commit 5c96efb, before the monitor's own StrongARM and the string DAC,
+the trained levels lay from 1.8 mV above to 4.7 mV below the eye's middle, most of them below. The data samplers see the preamp's and their own offsets, which the trim hides from the
 monitor, and the Vref code moves in 5 mV steps.
 
-The plots are from the same tt run: the codes of the closed_eye case against word clocks, where
+The plots are from that tt run and were not made again: the codes of the closed_eye case against word clocks, where
 pin 3 keeps its held codes after its time-out, and pin 0's second map as the read port gave it.
 
 ![training trace at tt](model_trace_tt.png) ![pin 0's second map at tt](model_map_tt.png)

@@ -32,10 +32,17 @@ kept deciding zero up to +250 mV with a still input on a running clock.
 
 ## Status
 
-Not fixed: dac_still_running stays in signoff/pending with its figures, and the lane's rows at
-codes 31 and 0 show how far the range reaches in place. The cause of the remaining difference is
-not isolated. It grows with the distance between the two pairs' gate voltages, which points at
-the common mode at the sample or at the input still moving there after the data bit; the next
-step is to read both in the dac bench's moving decks, code by code. The trim sees the still
-table and the map the moving one, so near code 16, where the trim works, the two agreed within
-0.6 mV at every corner.
+In the lane with this monitor (`signoff sim signoff/kayem.toml lane --corner C`, schematic, tt,
+ss and ff) the read deck's ends part held the monitor at code 31 and then code 0. At code 31 it
+decided zero on all 18 of its samples and at code 0 one on all 16, at every corner, so its range
+in place covers the data. The lane's rows monitor_top_code and monitor_bottom_code still read
+38.9% and 37.5% at tt: with a monitor that never decides one, the disagreement is data sampler
+0's share of ones in the window, 7 of 18, and 16 samples hold only 6 zeros. Those rows want
+longer windows, and they stand in signoff/pending with that reason.
+
+dac_still_running, dac_top and dac_bottom stand in signoff/pending with their figures. The
+cause of the remaining difference between moving and still thresholds is not isolated. It grows
+with the distance between the two pairs' gate voltages, which points at the common mode at the
+sample or at the input still moving there after the data bit; the next step is to read both in
+the dac bench's moving decks, code by code. Near code 16, where the trim works, the two tables
+agreed within 0.6 mV at tt and 1.6 mV at ff at codes 15 and 16 in the runs of attempt 3.
