@@ -53,7 +53,7 @@ data codes) and `make channel-plot`.
 Figures from CI's `signoff run signoff/kayem.toml` on a fresh clone of commit a2a2903: the lane,
 dac and model benches on transistors at each corner (schematic with estimated wire loads), the
 model's figures from the same runs (model), and the sequencer's codes from training the model of
-the lane's own pin. The CI run took CI_WALL s of wall time on 8 cores.
+the lane's own pin. The CI run took 3,657 s of wall time on 8 cores, a minute over the hour that CI is held to; the dac bench added about 5,900 CPU seconds. Its verdict was SIGNOFF OPEN: everything that failed is in `signoff/pending`, and the three planted faults were caught.
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
