@@ -1,14 +1,13 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from kayem import channel
+from kayem import channel, spice
 
 PORT_OHM = 50.0
 NYQUIST_HZ = 6.4e9
@@ -282,12 +281,6 @@ def plot(freq, ac, path):
 
 # MAIN
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kayem.channel_bench")
     parser.add_argument("--plot", action="store_true", help="also write doc/channel.png")
@@ -312,7 +305,7 @@ def main(argv=None):
     if arguments.plot:
         plot(freq, ac, channel.ROOT / "doc" / "channel.png")
 
-    figures["cpu_s"] = cpu_seconds()
+    figures["cpu_s"] = spice.cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     return 0

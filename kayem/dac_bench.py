@@ -5,7 +5,6 @@ the deck's dac_sources.sp (the codes, the input mode and the data source) and re
 decks print. The locked DAC rows judge the table with moving input; the project's rows hold the
 still table, which the trim sees and characterisation reads, within 2 mV of it.
 """
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -173,9 +172,7 @@ def main():
     for code in sorted(still):
         print(f"still_mv_{code} = {still[code]:.4f}")
     figures = table_figures(moving, still)
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime
+    figures["cpu_s"] = spice.cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

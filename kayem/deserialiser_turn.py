@@ -1,5 +1,4 @@
 import os
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -134,15 +133,13 @@ def main():
         worst_hold = min(worst_hold, hold)
         errors_total += errors
         bits_total += compared
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"des_turn_codes = {len(codes)}")
     print(f"des_turn_errors = {errors_total}")
     print(f"des_turn_bits = {bits_total}")
     print(f"des_turn_margin_ps = {worst_margin * 1e12:.4g}")
     print(f"fifo_setup_ps = {worst_setup * 1e12:.4g}")
     print(f"fifo_hold_ps = {worst_hold * 1e12:.4g}")
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime:.4g}")
+    print(f"cpu_s = {spice.cpu_seconds():.4g}")
     return 0
 
 

@@ -2,7 +2,6 @@ import fcntl
 import hashlib
 import json
 import os
-import resource
 import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -702,9 +701,7 @@ def main():
     plot_eye(where["folder"] / "eye_write.png", write["t"], write["dram"], write["eye"]["t_bits"],
              f"write eye at the DRAM pad, {where['name']}, {view}", write["level"][0])
 
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    results["cpu_s"] = usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime
+    results["cpu_s"] = spice.cpu_seconds()
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -1,12 +1,13 @@
 import ast
 import os
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 from xml.etree import ElementTree
+
+from kayem import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\d+)\s*$")
@@ -142,12 +143,6 @@ def summarise(outcomes):
     return {"cases": cases, "failures": failures, "unknown_outputs": unknown[0] if unknown else None}
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def main(argv=None, root=ROOT):
     """Run every tb/logic/test_*.py, or those named, and print the bench's figures."""
     argv = sys.argv[1:] if argv is None else argv
@@ -177,7 +172,7 @@ def main(argv=None, root=ROOT):
         print(f"unknown_outputs = {summary['unknown_outputs']}")
     elif not argv:
         print("logic bench: no module reported unknown_outputs", file=sys.stderr)
-    print(f"cpu_s = {cpu_seconds():.4g}")
+    print(f"cpu_s = {spice.cpu_seconds():.4g}")
     crashed = any(outcome.error for outcome in outcomes)
     return 1 if crashed or (summary["unknown_outputs"] is None and not argv) else 0
 

@@ -1,5 +1,4 @@
 import os
-import resource
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -187,9 +186,7 @@ def main():
         "noise_mv_rms": model.OPTIONAL["noise_mv_rms"],
         "jitter_ps_rms": model.OPTIONAL["jitter_ps_rms"],
     }
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures_out["cpu_s"] = usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime
+    figures_out["cpu_s"] = spice.cpu_seconds()
     for name, value in figures_out.items():
         if value is None:
             print(f"model: no value for {name}")

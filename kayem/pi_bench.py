@@ -1,4 +1,3 @@
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -106,9 +105,7 @@ def main():
     where = corner()
     where["folder"].mkdir(parents=True, exist_ok=True)
     figures = combine(run_quarters(where, where["folder"]))
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime
+    figures["cpu_s"] = spice.cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -89,3 +89,15 @@ def test_pauses_excuse_only_their_own_interruptions():
     kept = spice.without_pauses(extra)
     assert "simulation interrupted" in kept and "Simulation interrupted due to error!" in kept
     assert spice.without_pauses(["simulation interrupted"]) == ["simulation interrupted"]
+
+
+def test_cpu_seconds_counts_the_runs_it_waited_for():
+    import subprocess
+    import sys
+    import time
+    before = spice.cpu_seconds()
+    start = time.monotonic()
+    subprocess.run([sys.executable, "-c", "sum(range(3 * 10**7))"], check=True)
+    wall = time.monotonic() - start
+    spent = spice.cpu_seconds() - before
+    assert 0.2 * wall < spent < 2.0 * wall + 0.05
