@@ -7,7 +7,7 @@ threshold dac in the running receiver
 * its decision turns from 0 to 1.
 *
 * kayem/dac_bench.py writes dac_sources.sp: the codes to measure, whether the input is still,
-* the search's priors, whether the monitor's clock comes from the bench, and the data sources
+* the search's priors, and the data sources
 * Vdata and Vgate. Each 3.2 GHz cycle holds a level over three bits around the monitor's
 * sample (bits -1, 0 and +1), and with moving input the fourth bit carries PRBS7 data at
 * +-150 mV, which data sampler 2 takes, so the preamp, the data samplers and the monitor's own
@@ -64,8 +64,11 @@ Xpad pad vdd vss pad
 
 * 3.2 GHZ CLOCKS
 * The strobe divider's four phases with its 20 ps edges, each through 100 ohm. The monitor
-* takes them through its interpolator at code 0; the data samplers take them straight,
-* delayed by about the interpolator's delay at tt, so data sampler 0 samples with the monitor.
+* takes them through its interpolator at code 0, for the still table as for the moving one,
+* since the trim reads the monitor on its interpolator. The data samplers take them straight,
+* delayed by about the interpolator's delay at tt, so data sampler 0 samples with the monitor
+* there; at ss the monitor samples about 32 ps after it. (With the data interpolator in the deck
+* as well, as in the read path, the operating point failed at ff.)
 Vi i_source 0 pulse(0 {vdd} 0 20p 20p 136.25p 312.5p)
 Vq q_source 0 pulse(0 {vdd} 78.125p 20p 20p 136.25p 312.5p)
 Vib ib_source 0 pulse({vdd} 0 0 20p 20p 136.25p 312.5p)
@@ -74,17 +77,10 @@ Ri i_source i 100
 Rq q_source q 100
 Rib ib_source ib 100
 Rqb qb_source qb 100
-* Characterisation reads the still table with the monitor clocked from the bench instead, with
-* the same edge, a tenth of the run time (bench_clock in dac_sources.sp).
-.if (bench_clock == 1)
-Vmclk mclk_source 0 pulse(0 {vdd} 96p 20p 20p 136.25p 312.5p)
-Rmclk mclk_source mclk 100
-.else
 Xpim i q ib qb 0 0 0 0 0 0 0 men mclk m90 m180 m270 vdd vss interpolator
 Cw_m90 m90 vss {cwire*cfactor}
 Cw_m180 m180 vss {cwire*cfactor}
 Cw_m270 m270 vss {cwire*cfactor}
-.endif
 Vp0 p0_source 0 pulse(0 {vdd} 96p 20p 20p 136.25p 312.5p)
 Vp90 p90_source 0 pulse(0 {vdd} 174.125p 20p 20p 136.25p 312.5p)
 Vp180 p180_source 0 pulse({vdd} 0 96p 20p 20p 136.25p 312.5p)
@@ -128,6 +124,10 @@ Cw_pad pad vss {cwire*cfactor}
 Cw_nbias nbias vss {cwire*cfactor}
 Cw_pbias pbias vss {cwire*cfactor}
 Cw_mclk mclk vss {cwire*cfactor}
+Cw_p0 p0 vss {cwire*cfactor}
+Cw_p90 p90 vss {cwire*cfactor}
+Cw_p180 p180 vss {cwire*cfactor}
+Cw_p270 p270 vss {cwire*cfactor}
 Cw_s0 s0 vss {cwire*cfactor}
 Cw_s1 s1 vss {cwire*cfactor}
 Cw_s2 s2 vss {cwire*cfactor}

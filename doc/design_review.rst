@@ -40,7 +40,7 @@ stands in signoff/pending until then.
        3 columns and may not be the whole map, else time_out with no code changed.
      - The sequencer's map, with logic bench cases for a closed eye, counts that tie past the
        eye's edge and a pin held at one, and the planted inside_by_counts caught by logic_bench
-       (built, logic). The lane's read deck compares the monitor with data sampler 0 at the
+       (built, logic). The lane's read decks compare the monitor with data sampler 0 at the
        trained centre and at threshold codes 31 and 0 (built, transistors; see R10).
    * - R3
      - An 80 mV by 0.45 UI eye at the slow corner with 30 mV of Vref offset is 3.6 to 7.2 codes
@@ -153,15 +153,16 @@ stands in signoff/pending until then.
        threshold DAC, whose threshold is the ratio of two equal transconductances rather than a
        precharge drop; a resistor-string DAC whose step is a fraction of the supply; 200 fF on
        the preamp's tail gate, so its common mode does not carry the bit before. The dac bench
-       measures each code in the running receiver, with moving and with still input.
+       measures each code in the running receiver, with moving and with still input, the
+       monitor on its interpolator in both, as the trim reads it. The lane's read decks hold the
+       monitor at code 31 and at code 0, each for 64 cycles of data sampler 0.
      - dac_still_running (2 mV at codes 8 to 24), dac_top and dac_bottom at every corner, the
        locked dac_lsb and dac_monotonic on the moving table at ss, and the lane's
        monitor_top_code and monitor_bottom_code at every corner (built, transistors; figures in
-       the README). Unmet and pending: moving and still thresholds still differ by several mV
-       away from code 16, and the lane's end windows are too short for the 40% rows although
-       the monitor decided zero on every sample at code 31 and one at code 0
-       (doc/failures/monitor-top-code-in-situ.md). The mismatch bench's
-       monitor_offset_trimmed comes with the corners (pending).
+       the README). Unmet and pending where the README says so: the dac bench's tables with the
+       data samplers on the bench's edges rather than the data interpolator, whose deck did not
+       start at ff, and the rows that rest on them (doc/failures/monitor-top-code-in-situ.md).
+       The mismatch bench's monitor_offset_trimmed comes with the corners (pending).
    * - R11
      - The read FIFO was to capture on rclk's rising edge, the same edge that launches r0 to r3,
        so a clock tree longer than the flip-flop's clock to q takes half of each word from the
@@ -191,13 +192,16 @@ stands in signoff/pending until then.
      - The deserialiser turn runs as a bench beside the lane, the pi bench sweeps its quarters
        side by side, the lane and the model bench share one characterisation per corner,
        characterisation reads the still threshold table at every eighth code, and the dac bench
-       measures at each corner only the codes its rows need.
+       measures at each corner only the codes its rows need. Every ngspice run takes one of the
+       machine's cores first, so that no more run at once than there are cores, and every run
+       uses KLU (doc/failures/ci-cpu-under-load.md).
      - Each bench's cpu_s and CI's wall time in the README's table of benches (built).
    * - R14
      - Three read decks each starting PRBS7 at bit 0 counted 524 bits of which 261 were
        distinct, and each sampler saw about 65 of the 127 positions.
      - serious
-     - The decks start at bit offsets 0, 176 and 352 and together cover 528 consecutive bits.
+     - The four read decks start at bit offsets 0, 96, 352 and 608 and together cover 736
+       consecutive bits.
      - read_positions (127 distinct positions for every sampler) at every corner (built,
        transistors).
 

@@ -19,17 +19,16 @@ PERIOD = 4 * UI                      # one 3.2 GHz cycle
 # The monitor's clock at interpolator code 0 first rises about 106 ps into each cycle of the
 # bench's i clock (tt); the data bit is placed half a cycle from it.
 CLOCK_PS = 106.0
-CLOCK_SLACK_PS = 40.0
-CLOCK_FROM_PS = 600.0                # the deck prints its first monitor edge after this                # the level bits leave 117 ps of flat input either side
+CLOCK_SLACK_PS = 40.0               # the level bits leave 117 ps of flat input either side
+CLOCK_FROM_PS = 600.0                # the deck prints its first monitor edge after this
 DATA_MV = 150.0
 EDGE = 20e-12
 COMPARED = range(8, 25)              # codes whose still and moving thresholds must agree
-WORKERS = 4
 
-# The still table first, with the monitor clocked from the bench, at the codes the rows compare
-# and the two ends; its levels, joined by straight lines between, are the priors of the moving
-# decks, whose codes are those the rows need: the whole table at ss for the locked rows, the
-# ends and codes 8 to 24 elsewhere. Each deck runs a list of codes.
+# The still table first, at the codes the rows compare and the two ends; its levels, joined by
+# straight lines between, are the priors of the moving decks, whose codes are those the rows
+# need: the whole table at ss for the locked rows, the ends and codes 8 to 24 elsewhere. Each
+# deck runs a list of codes, with the monitor on its interpolator.
 STILL = [[0] + list(range(8, 16)), list(range(16, 25)) + [31]]
 MOVING_ALL = [list(range(0, 8)), list(range(8, 16)), list(range(16, 24)), list(range(24, 32))]
 MOVING_ENDS = [[0] + list(range(8, 14)), list(range(14, 20)), list(range(20, 25)) + [31]]
@@ -62,28 +61,26 @@ def data_pwl(clock_ps=CLOCK_PS, amplitude_mv=DATA_MV):
     return text(data), text(gate)
 
 
-def sources(codes, still, bench_clock=0, priors=None):
+def sources(codes, still, priors=None):
     """dac_sources.sp for one deck of threshold codes; priors maps each code to its pad level
     in mV."""
     codes = list(codes)
     if not codes or any(not 0 <= code < CODES for code in codes) or len(set(codes)) != len(codes):
         raise ValueError(f"{codes} is not a list of distinct threshold codes")
-    if still not in (0, 1) or bench_clock not in (0, 1):
-        raise ValueError("still and bench_clock are 0 or 1")
+    if still not in (0, 1):
+        raise ValueError("still is 0 or 1")
     if priors is not None and any(code not in priors for code in codes):
         raise ValueError(f"a prior is needed for every code of {codes}")
     mode = "still input" if still else "moving input"
-    clock = "the monitor clocked from the bench" if bench_clock else "the monitor on its interpolator"
     if still:
         data = "Vdata data 0 0\nVgate gate 0 0"
     else:
         values, gate = data_pwl()
         data = f"Vdata data 0 {values}\nVgate gate 0 {gate}"
-    lines = [f"* written by kayem/dac_bench.py: codes {' '.join(map(str, codes))}, {mode}, {clock}",
+    lines = [f"* written by kayem/dac_bench.py: codes {' '.join(map(str, codes))}, {mode}",
              f".csparam code_count = {len(codes)}"]
     lines += [f".csparam code_at_{position} = {code}" for position, code in enumerate(codes)]
-    lines += [f".csparam still = {still}", f".csparam use_prior = {0 if priors is None else 1}",
-              f".param bench_clock = {bench_clock}"]
+    lines += [f".csparam still = {still}", f".csparam use_prior = {0 if priors is None else 1}"]
     for code in codes if priors is not None else ():
         lines.append(f".csparam prior_{code} = {priors[code] * 1e-3:.6g}")
     return "\n".join(lines + [data]) + "\n"
@@ -101,12 +98,12 @@ def deck(where, title):
     return spice.with_corner(title, spice.deck_body(DECK), where["header"], where["netlist"])
 
 
-def run_part(where, folder, codes, still, bench_clock=0, priors=None):
+def run_part(where, folder, codes, still, priors=None):
     """One deck in a folder of its own, since each includes its own dac_sources.sp."""
     name = f"{'still' if still else 'moving'}_{codes[0]}_{codes[-1]}"
     folder = folder / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "dac_sources.sp").write_text(sources(codes, still, bench_clock, priors))
+    (folder / "dac_sources.sp").write_text(sources(codes, still, priors))
     text = spice.run(deck(where, f"dac {name}"), folder, "dac")
     return name, spice.figures(text)
 
@@ -156,7 +153,8 @@ def table_figures(moving, still):
 
 
 def run_stage(where, parts, **options):
-    with ThreadPoolExecutor(WORKERS) as pool:
+    # every deck at once: spice.run holds each to a free core
+    with ThreadPoolExecutor(len(parts)) as pool:
         return list(pool.map(lambda part: run_part(where, where["folder"], *part, **options), parts))
 
 
@@ -164,7 +162,7 @@ def main():
     where = lane.corner()
     where["folder"].mkdir(parents=True, exist_ok=True)
     still_parts = [(codes, 1) for codes in STILL]
-    _, still, levels = tables(run_stage(where, still_parts, bench_clock=1), still_parts)
+    _, still, levels = tables(run_stage(where, still_parts), still_parts)
     moving_parts = [(codes, 0) for codes in moving_plan(where["name"])]
     moving, _, _ = tables(run_stage(where, moving_parts, priors=joined(levels)), moving_parts)
     for code in sorted(moving):

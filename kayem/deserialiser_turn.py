@@ -10,7 +10,6 @@ from kayem.stimulus import UI, nrz_pwl, pwl_text
 STOP = 5.0e-9
 FIRST_WORD = 2.5e-9
 STEP_PS = lane.CYCLE * 1e12 / 128
-WORKERS = 4
 
 # flip_flop instances of the deserialiser: data net, clock net
 RETIMING = {
@@ -119,7 +118,8 @@ def main():
                               ("frontend", lane.bench_deck("frontend", where))]))
     first_p0 = spice.require(spice.figures(logs[0]), ["first_p0"], "clock_path")[0]
     nbias_mv = spice.require(spice.figures(logs[1]), ["nbias_mv"], "frontend")[0]
-    with ThreadPoolExecutor(int(os.environ.get("KAYEM_WORKERS", WORKERS))) as pool:
+    # every code at once: spice.run holds each to a free core
+    with ThreadPoolExecutor(len(codes)) as pool:
         results = list(pool.map(lambda code: run_code(where, code, first_p0, nbias_mv), codes))
 
     worst_margin = worst_setup = worst_hold = np.inf

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from kayem import dac_bench, measure, model, pi_bench, spice, training
-from kayem.stimulus import UI, code_bits, nrz_pwl, pwl_text, steps_pwl
+from kayem.stimulus import UI, code_bits, nrz_pwl, pwl_text
 
 ROOT = spice.ROOT
 PERIOD = 127
@@ -18,17 +18,23 @@ CYCLE = 4 * UI                      # one 3.2 GHz period
 RESET_END = 0.3e-9
 SETTLE = 3.5e-9                     # bias, Vref, termination and interpolators settled
 WORD = 8 * UI                       # one 1.6 GHz FIFO entry
-READ_WORDS = 22                     # FIFO entries compared in each read deck, 528 bits in all
-READ_PARTS = ("centre", "ends", "off")
-END_SWITCH_WORDS = 11               # the monitor moves from threshold code 31 to code 0 here
-END_SETTLE = 2.0e-9                 # threshold DAC and pipeline after a code change
+# FIFO entries compared in each read deck, 736 bits in all at tt. The monitor sits at the trained
+# centre in one deck, at threshold code 31 in the next and code 0 in the third, each for 64
+# cycles of data sampler 0, which hold at least 42% ones and 42% zeros wherever they start in
+# PRBS7 (60 cycles hold 40%, 48 as little as 37.5%); the end codes take decks of their own,
+# side by side, since one deck stepping from code 31 to code 0 would be the lane's longest run
+# by 20 ns. The monitor is off in the fourth, which reads the energy over 127 bits; it runs
+# only where the energy rows are set, at the typical corner.
+READ_WORDS = {"centre": 12, "top": 32, "bottom": 32, "off": 16}
+READ_PARTS = tuple(READ_WORDS)
+END_CODES = {"top": 31, "bottom": 0}
+ENERGY_CORNERS = ("tt",)
 PIPELINE = 1.5e-9                   # channel, sampler and deserialiser latency
 WRITE_BITS = 4 * PERIOD + 40
 NEIGHBOUR_SHIFTS = (42, 85)
 SOURCE_OHM = 50.0
 DRAM_EDGE = 20e-12
 STROBE_EDGE = 20e-12
-WORKERS = 4
 # A 2 ps step moved deserialiser edges by under 0.3 ps against 1 ps and runs 1.5 times faster.
 # Every transistor deck starts from uic, with reset asserted, because the operating point of a
 # whole path fails at some codes; the Vref DAC's decoupling node is given its value, since it
@@ -75,11 +81,11 @@ THRESHOLD_CODES = [0, 8, 16, 24, 31]  # characterisation reads the still table a
 
 def characterisation_jobs(where):
     """The decks that characterise the corner, and the files they include from their folder."""
-    files = {"dac_sources.sp": dac_bench.sources(THRESHOLD_CODES, still=1, bench_clock=1)}
+    files = {"dac_sources.sp": dac_bench.sources(THRESHOLD_CODES, still=1)}
     jobs = {
         "frontend": bench_deck("frontend", where),
         "sampler": bench_deck("sampler", where),
-        # the monitor's still table, as the trim sees it, with its clock from the bench, at
+        # the monitor's still table, as the trim sees it, on its interpolator, at
         # THRESHOLD_CODES, joined by straight lines
         "dac": dac_bench.deck(where, "dac still table"),
         "driver": bench_deck("driver", where),
@@ -132,8 +138,9 @@ def characterise(where):
 def run_characterisation(where, folder, jobs, files):
     for name, text in files.items():
         (folder / name).write_text(text)
-    with ThreadPoolExecutor(WORKERS) as pool:
-        logs = dict(zip(jobs, pool.map(lambda item: spice.run(item[1], folder, item[0]), jobs.items())))
+    # every deck at once: spice.run holds each to a free core
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        logs = dict(zip(jobs, pool.map(lambda item: spice.run(item[1], folder, item[0], first=True), jobs.items())))
     found = {name: spice.figures(text) for name, text in logs.items()}
 
     figures = {}
@@ -278,48 +285,46 @@ def code_sources(prefix, pins, code, width):
     return "\n".join(lines)
 
 
-def stepped_code_sources(prefix, pins, codes, times, vdd, width):
-    lines = []
-    for k in range(width):
-        levels = [vdd * ((code >> k) & 1) for code in codes]
-        lines.append(f"V{prefix}{k} {prefix}src{k} 0 {pwl_text(steps_pwl(levels, times))}")
-        lines.append(f"R{prefix}{k} {prefix}src{k} {pins}{k} 1k")
-    return "\n".join(lines)
-
-
 def data_source(name, node, bits, vdd, start=0.0):
     points = nrz_pwl(bits, 0.0, vdd, edge=DRAM_EDGE, start=start)
     return f"V{name} {node}_emf 0 {pwl_text(points)}\nR{name} {node}_emf {node} {SOURCE_OHM:g}"
 
 
 # READ DECK
-def read_timing():
+def read_timing(words):
     first = SETTLE
-    last = first + READ_WORDS * WORD
-    switch = first + END_SWITCH_WORDS * WORD
+    last = first + words * WORD
     return {
-        "first": first, "last": last, "switch": switch,
-        "top": (first + PIPELINE, switch), "bottom": (switch + END_SETTLE, last),
+        "first": first, "last": last, "words": words,
         "energy_start": first, "energy_stop": first + PERIOD * UI,
         "stop": last + PIPELINE,
     }
+
+
+def read_parts(corner_name):
+    return tuple(part for part in READ_PARTS if part != "off" or corner_name in ENERGY_CORNERS)
+
+
+def read_offsets(parts=READ_PARTS):
+    """Each read deck's first bit in the PRBS7 stream, where the deck before it ended."""
+    offsets, start = {}, 0
+    for part in parts:
+        offsets[part] = start
+        start += 8 * READ_WORDS[part]
+    return offsets
 
 
 def read_deck(where, figures, codes, ladder, delay, part, offset):
     """One of the read decks that run side by side. Each sends the PRBS7 stream from its own
     offset, so that together they compare consecutive, distinct bits."""
     vdd = where["vdd"]
-    timing = read_timing()
+    timing = read_timing(READ_WORDS[part])
     count = int(np.ceil(timing["stop"] / UI)) + 1
     # neighbour bit n is victim bit n - shift, taken from the periodic stream before the offset
     stream = measure.prbs7(PERIOD + offset + count)
     bits = stream[PERIOD + offset:]
     neighbours = [stream[PERIOD + offset - shift:PERIOD + offset - shift + count] for shift in NEIGHBOUR_SHIFTS]
-    centre = codes["monitor_centre_code"]
-    if part == "ends":
-        threshold = stepped_code_sources("tc", "tc", [31, 0], [timing["switch"]], vdd, 5)
-    else:
-        threshold = code_sources("tc", "tc", centre, 5)
+    threshold = code_sources("tc", "tc", END_CODES.get(part, codes["monitor_centre_code"]), 5)
     # the monitor, its DAC and its interpolator are off in the deck that measures read energy
     monitor_enable = 0.0 if part == "off" else vdd
     probes = ["v(xrp.xrx.outp)", "v(xrp.xrx.outn)", "v(pad)", "v(rclkq)"] + FIFO_BITS
@@ -504,9 +509,9 @@ def measure_read(where, figures, run, energy=True):
     timing = run["timing"]
     t, waves = spice.read_table(where["folder"] / f"read_{run['part']}.txt", run["probes"])
     edges, table = words_at(t, waves, vdd)
-    keep = np.nonzero(edges > timing["first"])[0][:READ_WORDS]
-    if keep.size < READ_WORDS:
-        raise spice.SimulationError(f"read deck {run['part']}: {keep.size} FIFO words, {READ_WORDS} wanted")
+    keep = np.nonzero(edges > timing["first"])[0][:timing["words"]]
+    if keep.size < timing["words"]:
+        raise spice.SimulationError(f"read deck {run['part']}: {keep.size} FIFO words, {timing['words']} wanted")
     received = table[keep, :8].reshape(-1)
     errors, compared, lag = measure.compare(received, run["bits"][:PERIOD])
     setup, hold = fifo_margins(t, waves, edges[keep], vdd)
@@ -519,12 +524,9 @@ def measure_read(where, figures, run, energy=True):
     if run["part"] == "centre":
         found["monitor_count_difference"] = abs(int(monitor[keep].sum()) - int(data_zero[keep].sum()))
         found["monitor_samples_centre"] = 2 * keep.size
-    if run["part"] == "ends":
-        for name in ("top", "bottom"):
-            begin, end = timing[name]
-            rows = (edges > begin) & (edges <= end)
-            found[f"monitor_{name}_samples"] = 2 * int(rows.sum())
-            found[f"monitor_{name}_disagree_pct"] = disagreement_pct(monitor[rows], data_zero[rows])
+    if run["part"] in END_CODES:
+        found[f"monitor_{run['part']}_samples"] = 2 * keep.size
+        found[f"monitor_{run['part']}_disagree_pct"] = disagreement_pct(monitor[keep], data_zero[keep])
 
     # eye at the data sampler input
     differential = (waves["v(xrp.xrx.outp)"] - waves["v(xrp.xrx.outn)"]) * 1e3
@@ -563,14 +565,15 @@ def disagreement_pct(monitor, data):
     return 100.0 * np.count_nonzero(monitor != data) / monitor.size
 
 
-def combine_reads(parts):
-    """The lane's read figures over its read decks: counts add, margins and eyes take the worst."""
+def combine_reads(parts, wanted=READ_PARTS):
+    """The lane's read figures over its read decks: counts add, margins and eyes take the worst;
+    the read energy comes from the deck with the monitor off, where it ran."""
     by_part = {found["part"]: found for found in parts}
-    if sorted(by_part) != sorted(READ_PARTS):
-        raise spice.SimulationError(f"read decks {sorted(by_part)} are not {sorted(READ_PARTS)}")
+    if sorted(by_part) != sorted(wanted) or len(parts) != len(wanted):
+        raise spice.SimulationError(f"read decks {sorted(by_part)} are not {sorted(wanted)}")
     positions = [set().union(*(found["positions"][sampler] for found in parts)) for sampler in range(4)]
     worst_eye = min(parts, key=lambda found: found["eye_height_mv"])
-    return {
+    combined = {
         "read_errors": sum(found["errors"] for found in parts),
         "read_bits": sum(found["bits"] for found in parts),
         "read_positions": min(len(seen) for seen in positions),
@@ -581,13 +584,15 @@ def combine_reads(parts):
         "sampling_margin_ps": min(found["sampling_margin_ps"] for found in parts),
         "monitor_count_difference": by_part["centre"]["monitor_count_difference"],
         "monitor_samples_centre": by_part["centre"]["monitor_samples_centre"],
-        "monitor_top_disagree_pct": by_part["ends"]["monitor_top_disagree_pct"],
-        "monitor_top_samples": by_part["ends"]["monitor_top_samples"],
-        "monitor_bottom_disagree_pct": by_part["ends"]["monitor_bottom_disagree_pct"],
-        "monitor_bottom_samples": by_part["ends"]["monitor_bottom_samples"],
-        "read_pj_per_bit": by_part["off"]["read_pj_per_bit"],
+        "monitor_top_disagree_pct": by_part["top"]["monitor_top_disagree_pct"],
+        "monitor_top_samples": by_part["top"]["monitor_top_samples"],
+        "monitor_bottom_disagree_pct": by_part["bottom"]["monitor_bottom_disagree_pct"],
+        "monitor_bottom_samples": by_part["bottom"]["monitor_bottom_samples"],
         "eye": worst_eye["eye"], "t": worst_eye["t"], "differential": worst_eye["differential"],
     }
+    if "off" in by_part:
+        combined["read_pj_per_bit"] = by_part["off"]["read_pj_per_bit"]
+    return combined
 
 
 def best_eye(t, v, bits, threshold=0.0):
@@ -670,16 +675,17 @@ def main():
     (where["folder"] / "characterisation.json").write_text(json.dumps(
         {"figures": figures, "codes": codes}, indent=1, default=float))
 
-    reads = [read_deck(where, figures, codes, ladder, delay, part, 8 * READ_WORDS * k)
-             for k, part in enumerate(READ_PARTS)]
+    parts = read_parts(where["name"])
+    reads = [read_deck(where, figures, codes, ladder, delay, part, offset)
+             for part, offset in read_offsets(parts).items()]
     write_text, write_bits, change, stop, write_probes = write_deck(where, codes, ladder, figures["first_c16_ps"] * 1e-12)
     with ThreadPoolExecutor(len(reads) + 1) as pool:
-        jobs = [pool.submit(spice.run, deck, where["folder"], f"read_{run['part']}") for deck, run in reads]
-        jobs.append(pool.submit(spice.run, write_text, where["folder"], "write"))
+        jobs = [pool.submit(spice.run, deck, where["folder"], f"read_{run['part']}", True) for deck, run in reads]
+        jobs.append(pool.submit(spice.run, write_text, where["folder"], "write", True))
         for job in jobs:
             job.result()
 
-    read = combine_reads([measure_read(where, figures, run, energy=not behavioural) for _, run in reads])
+    read = combine_reads([measure_read(where, figures, run, energy=not behavioural) for _, run in reads], parts)
     write = measure_write(where, {"bits": write_bits, "change": change, "stop": stop, "probes": write_probes},
                           energy=not behavioural)
     modelled = [model.eye_read(figures, codes, run["bits"], run["neighbours"]) for _, run in reads]
@@ -687,7 +693,8 @@ def main():
                  "width_ui": min(found["width_ui"] for found in modelled)}
 
     results = {key: value for key, value in {**read, **write}.items() if np.isscalar(value)}
-    results["energy_pj_per_bit"] = read["read_pj_per_bit"] + write["write_pj_per_bit"]
+    if "read_pj_per_bit" in read:
+        results["energy_pj_per_bit"] = read["read_pj_per_bit"] + write["write_pj_per_bit"]
     results["model_eye_height_mv"] = predicted["height_mv"]
     results["model_eye_width_ui"] = predicted["width_ui"]
     results["model_eye_height_error_pct"] = 100 * abs(predicted["height_mv"] - read["eye_height_mv"]) / read["eye_height_mv"]

@@ -14,7 +14,6 @@ EXPECTS = ("trained", "time_out")
 PIN_KEYS = {"skew_ps": True, "vref_offset_mv": True, "expect": True, "pole_ghz": False}
 CASE_KEYS = {"name": True, "pin": True, "seed": False}
 CASE_WORKERS = 2
-CHARACTERISATION_WORKERS = 4
 # A pin that trains on an eye the exhaustive search finds closed gets the largest errors there
 # are, half a turn and the DAC's whole range.
 CLOSED_PHASE_STEPS = 64.0
@@ -147,7 +146,6 @@ def main():
     cases = load_cases(os.environ.get("KAYEM_TRAINING_CASES") or CASES)
 
     # the corner's blocks, read from the lane's characterisation where it ran first, then the logic
-    lane.WORKERS = CHARACTERISATION_WORKERS
     figures = lane.characterise(where)
     figures["strobe_offset_ps"] = (lane.channel_delay() + lane.STROBE_EDGE / 2) * 1e12
     build = training.build(folder / "logic")

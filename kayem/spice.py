@@ -1,7 +1,10 @@
+import fcntl
 import os
 import re
 import resource
 import subprocess
+import time
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -70,7 +73,42 @@ def without_pauses(lines):
     return kept
 
 
-def run(deck, folder, name):
+# CORES
+# Signoff starts every bench at once, and each runs several decks side by side: some thirty
+# ngspice runs on eight cores, whose CPU time grew to twice what each took alone. Every run
+# therefore takes one of the machine's cores first, a lock file under build/cores that all the
+# benches share, and waits while all are held. The runs on the lane's way to its read decks
+# (characterisation, then the read and write decks) look for a free core ten times as often,
+# so they mostly take the next one, since they end the longest chain of runs.
+CORES = ROOT / "build" / "cores"
+
+
+def core_count():
+    return int(os.environ.get("KAYEM_CORES") or os.cpu_count() or 1)
+
+
+@contextmanager
+def core(poll=0.2):
+    """Hold one of core_count() lock files for the length of the block."""
+    CORES.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(core_count()):
+            handle = open(CORES / f"{index}.lock", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(poll)
+
+
+def run(deck, folder, name, first=False):
     """Run one deck in batch mode and return what it printed; any error fails the run.
     Warnings go to their own file, because ngspice writes them unbuffered and they would
     split the printed figures."""
@@ -80,15 +118,19 @@ def run(deck, folder, name):
     log_path = folder / f"{name}.log"
     warnings_path = folder / f"{name}.warnings"
     deck_path.write_text(deck)
-    with open(log_path, "w") as log, open(warnings_path, "w") as warnings:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
-                              stderr=warnings, env=os.environ.copy())
+    with core(poll=0.05 if first else 0.5), open(log_path, "w") as log, open(warnings_path, "w") as warnings:
+        child = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
+                                 stderr=warnings, env=os.environ.copy())
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+    # each run's own CPU time beside its log, to show where a bench's time goes
+    (folder / f"{name}.cpu_s").write_text(f"{usage.ru_utime + usage.ru_stime:.1f}\n")
     text = log_path.read_text(errors="replace")
     lines = text.splitlines() + warnings_path.read_text(errors="replace").splitlines()
     lines = without_pauses(lines)
     bad = [line for line in lines if FAILURE.search(line) and "warning" not in line.lower()]
-    if done.returncode != 0 or bad:
-        reason = bad[0].strip() if bad else f"exit code {done.returncode}"
+    if child.returncode != 0 or bad:
+        reason = bad[0].strip() if bad else f"exit code {child.returncode}"
         raise SimulationError(f"{name}: {reason} (see {log_path})")
     return text
 

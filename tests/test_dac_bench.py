@@ -35,10 +35,10 @@ def test_sources_name_the_codes_and_mode():
     still = dac_bench.sources([8, 9, 10], 1)
     assert ".csparam code_count = 3" in still
     assert ".csparam code_at_0 = 8" in still and ".csparam code_at_2 = 10" in still
-    assert "Vdata data 0 0\nVgate gate 0 0\n" in still and ".param bench_clock = 0" in still
-    moving = dac_bench.sources([0, 31], 0, bench_clock=1)
+    assert "Vdata data 0 0\nVgate gate 0 0\n" in still and ".csparam still = 1" in still
+    moving = dac_bench.sources([0, 31], 0)
     assert "Vgate gate 0 pwl(" in moving and "r=0" in moving and ".csparam still = 0" in moving
-    assert ".param bench_clock = 1" in moving and ".csparam code_at_1 = 31" in moving
+    assert ".csparam code_at_1 = 31" in moving
     for codes, still_flag in (([], 0), ([32], 0), ([-1, 3], 0), ([4, 4], 0), ([3], 2)):
         with pytest.raises(ValueError):
             dac_bench.sources(codes, still_flag)

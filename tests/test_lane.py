@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kayem import count, deserialiser_turn, lane, spice
+from kayem import count, deserialiser_turn, lane, measure, spice
 
 CASES = spice.ROOT / "tests" / "cases"
 
@@ -230,24 +230,26 @@ def test_disagreement_counts_cycles_that_differ():
 
 
 def read_part(part, **changes):
-    found = {"part": part, "errors": 0, "bits": 176, "positions": [{0}, {1}, {2}, {3}],
+    found = {"part": part, "errors": 0, "bits": 8 * lane.READ_WORDS[part], "positions": [{0}, {1}, {2}, {3}],
              "fifo_setup_ps": 130.0, "fifo_hold_ps": 170.0, "eye_height_mv": 160.0, "eye_width_ui": 0.78,
-             "sampling_margin_ps": 22.0, "eye": {}, "t": None, "differential": None,
-             "monitor_count_difference": 0, "monitor_samples_centre": 44,
-             "monitor_top_disagree_pct": 50.0, "monitor_top_samples": 16,
-             "monitor_bottom_disagree_pct": 47.0, "monitor_bottom_samples": 14, "read_pj_per_bit": 0.27}
+             "sampling_margin_ps": 22.0, "eye": {}, "t": None, "differential": None, "read_pj_per_bit": 0.27}
+    if part == "centre":
+        found.update(monitor_count_difference=0, monitor_samples_centre=24)
+    if part in lane.END_CODES:
+        found.update({f"monitor_{part}_disagree_pct": 50.0, f"monitor_{part}_samples": 64})
     found.update(changes)
     return found
 
 
 def test_combine_reads_adds_counts_and_keeps_the_worst_margins_in_either_order():
     centre = read_part("centre", errors=1, eye_height_mv=150.0, fifo_hold_ps=160.0, positions=[{0, 4}, {1}, {2}, {3}])
-    ends = read_part("ends", eye_width_ui=0.70, fifo_setup_ps=120.0, sampling_margin_ps=18.0)
+    top = read_part("top", eye_width_ui=0.70, fifo_setup_ps=120.0, monitor_top_disagree_pct=43.75)
+    bottom = read_part("bottom", sampling_margin_ps=18.0, monitor_bottom_disagree_pct=46.875)
     off = read_part("off", errors=2, positions=[{5}, {6}, {7}, {8}], read_pj_per_bit=0.25)
-    for order in ([centre, ends, off], [off, ends, centre]):
+    for order in ([centre, top, bottom, off], [off, bottom, top, centre]):
         found = lane.combine_reads(order)
         assert found["read_errors"] == 3
-        assert found["read_bits"] == 528
+        assert found["read_bits"] == 736
         assert found["read_positions"] == 2
         assert found["eye_height_mv"] == 150.0
         assert found["eye_width_ui"] == 0.70
@@ -255,12 +257,59 @@ def test_combine_reads_adds_counts_and_keeps_the_worst_margins_in_either_order()
         assert found["fifo_hold_ps"] == 160.0
         assert found["sampling_margin_ps"] == 18.0
         assert found["read_pj_per_bit"] == 0.25
-        assert found["monitor_top_disagree_pct"] == 50.0
+        # each end code's figure comes from its own deck, not the other's
+        assert found["monitor_top_disagree_pct"] == 43.75
+        assert found["monitor_bottom_disagree_pct"] == 46.875
+        assert found["monitor_top_samples"] == 64
 
 
 def test_combine_reads_fails_without_every_deck():
     with pytest.raises(spice.SimulationError):
-        lane.combine_reads([read_part("centre"), read_part("off")])
+        lane.combine_reads([read_part("centre"), read_part("top"), read_part("off")])
+    with pytest.raises(spice.SimulationError):
+        lane.combine_reads([read_part("centre"), read_part("top"), read_part("top"), read_part("bottom")],
+                           ("centre", "top", "bottom", "off"))
+
+
+def test_the_energy_deck_runs_only_where_the_energy_rows_are():
+    assert lane.read_parts("tt") == ("centre", "top", "bottom", "off")
+    assert lane.read_parts("ss") == ("centre", "top", "bottom")
+    parts = [read_part(part) for part in lane.read_parts("ff")]
+    found = lane.combine_reads(parts, lane.read_parts("ff"))
+    assert "read_pj_per_bit" not in found and found["read_bits"] == 608
+    # the three decks still cover consecutive bits, every position for every sampler
+    seen = [set() for _ in range(4)]
+    for part, offset in lane.read_offsets(lane.read_parts("ff")).items():
+        for sampler, positions in enumerate(lane.sampler_positions(8 * lane.READ_WORDS[part], 40 + offset)):
+            seen[sampler] |= positions
+    assert [len(positions) for positions in seen] == [127] * 4
+
+
+def test_end_windows_hold_forty_percent_of_either_bit_wherever_they_start():
+    """Data sampler 0 takes every fourth bit; an end code's deck gives the monitor as many of
+    its cycles as the words hold, two a word."""
+    samples = 2 * lane.READ_WORDS["top"]
+    assert samples == 2 * lane.READ_WORDS["bottom"]
+    bits = np.array(measure.prbs7(127 * 12))[::4]
+    ones = np.array([bits[start:start + samples].sum() for start in range(127)])
+    assert min(ones.min(), samples - ones.max()) / samples >= 0.40
+
+
+def test_read_decks_start_where_the_last_ended_and_show_every_position():
+    offsets = lane.read_offsets()
+    assert offsets == {"centre": 0, "top": 96, "bottom": 352, "off": 608}
+    seen = [set() for _ in range(4)]
+    for part, offset in offsets.items():
+        for sampler, found in enumerate(lane.sampler_positions(8 * lane.READ_WORDS[part], 40 + offset)):
+            seen[sampler] |= found
+    assert [len(found) for found in seen] == [127] * 4
+
+
+def test_read_timing_holds_the_words_and_the_energy_window():
+    timing = {part: lane.read_timing(words) for part, words in lane.READ_WORDS.items()}
+    assert timing["off"]["energy_stop"] <= timing["off"]["last"]
+    assert timing["top"]["last"] - timing["top"]["first"] == pytest.approx(32 * lane.WORD)
+    assert timing["centre"]["stop"] == pytest.approx(lane.SETTLE + 12 * lane.WORD + lane.PIPELINE)
 
 
 def test_characterisation_key_follows_the_netlist_not_the_folder(tmp_path):

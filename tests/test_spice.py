@@ -71,6 +71,8 @@ def test_run_returns_the_printed_figures(tmp_path):
             "let mid = v(mid)\necho \"mid_v = $&mid\"\n.endc\n.end\n")
     text = spice.run(deck, tmp_path, "divider")
     assert spice.figures(text)["mid_v"] == pytest.approx(0.25)
+    # the run's own CPU time is filed beside its log
+    assert 0.0 <= float((tmp_path / "divider.cpu_s").read_text()) < 10.0
 
 
 def test_run_fails_on_an_error_in_the_deck(tmp_path):
@@ -101,3 +103,29 @@ def test_cpu_seconds_counts_the_runs_it_waited_for():
     wall = time.monotonic() - start
     spent = spice.cpu_seconds() - before
     assert 0.2 * wall < spent < 2.0 * wall + 0.05
+
+
+def test_runs_share_the_cores(monkeypatch, tmp_path):
+    """With one core, a second holder waits until the first lets go; with two, both hold."""
+    import threading
+    monkeypatch.setattr(spice, "CORES", tmp_path / "cores")
+    monkeypatch.setenv("KAYEM_CORES", "1")
+    order = []
+
+    def second():
+        with spice.core(poll=0.01):
+            order.append("second")
+
+    with spice.core(poll=0.01) as index:
+        assert index == 0
+        waiting = threading.Thread(target=second)
+        waiting.start()
+        waiting.join(0.3)
+        assert waiting.is_alive() and order == []
+        order.append("first")
+    waiting.join(5)
+    assert order == ["first", "second"]
+
+    monkeypatch.setenv("KAYEM_CORES", "2")
+    with spice.core(poll=0.01) as first, spice.core(poll=0.01) as other:
+        assert {first, other} == {0, 1}

@@ -29,20 +29,39 @@ kept deciding zero up to +250 mV with a still input on a running clock.
    thresholds are still farther from zero than the still ones at tt, by 0.1 mV at code 16
    rising to 6.3 mV at code 24, and nearer to zero at ss and ff (7.5 mV and 8.7 mV at code 8).
    The difference grows with the threshold and changes sign with the corner.
+4. A wider string, 120 ohm steps in place of 100, to bring code 31 past 145 mV at ss with data
+   moving (`signoff sim signoff/kayem.toml dac --corner ss`, schematic). With the monitor
+   clocked from the bench, code 24 came out at 105.9 mV and code 31 was not found over +-256 mV
+   at the pad: the preamp at ss cannot drive the sampler input that far. Put back to 100 ohm.
+5. The cause of the still-against-moving difference. The still table had been read with the
+   monitor clocked from the bench, and the moving one with the monitor on its interpolator. A
+   still deck with the monitor on its interpolator (ss, codes 0, 8, 24, 31, schematic, a copy of
+   the dac bench's deck with its own dac_sources.sp) gave -126.8, -61.6, 72.0 and 133.6 mV, within 1 mV of the
+   moving table (-126.7, -62.2, 73.0, 133.3), and at tt -157.6, -72.4, 89.0 and 171.0 mV
+   against -156.2, -74.6, 90.6 and 167.7. So the moving data moves the thresholds by little;
+   the clock on which the monitor sits moves them by a sixth at ss and ff. The trim reads the
+   monitor on its interpolator, so the still table is now read that way too, in the dac bench
+   and in characterisation.
+6. The data samplers on the data interpolator as well, as in the read path, so that data
+   sampler 0 fires with the monitor at every corner (in the deck above they take the bench's
+   edges, timed to the monitor at tt, and at ss the monitor fires about 32 ps after them). The
+   still table then read -122.4 / +149.2 mV at codes 0 / 31 at tt and -121.2 / +133.4 mV at ss:
+   the monitor's threshold also depends on when data sampler 0, on the same preamp output,
+   decides beside it. At ff the deck's operating point failed (gmin and source stepping and
+   the pseudo-transient start), also with a smooth probe, so that deck is not in use; the dac
+   bench keeps the data samplers on the bench's edges, and that difference stays open.
 
 ## Status
 
-In the lane with this monitor (`signoff sim signoff/kayem.toml lane --corner C`, schematic, tt,
-ss and ff) the read deck's ends part held the monitor at code 31 and then code 0. At code 31 it
-decided zero on all 18 of its samples and at code 0 one on all 16, at every corner, so its range
-in place covers the data. The lane's rows monitor_top_code and monitor_bottom_code still read
-38.9% and 37.5% at tt: with a monitor that never decides one, the disagreement is data sampler
-0's share of ones in the window, 7 of 18, and 16 samples hold only 6 zeros. Those rows want
-longer windows, and they stand in signoff/pending with that reason.
+The lane's end-code decks hold the monitor at code 31 in one deck and code 0 in another, each
+for 64 cycles of data sampler 0 (at least 42% ones and 42% zeros wherever they start in
+PRBS7). In `signoff sim signoff/kayem.toml lane --corner tt` (schematic) the monitor decided
+zero on all 64 samples at code 31 and one on all 64 at code 0, so it disagreed with data
+sampler 0 on 53.1% and 50.0% of cycles: monitor_top_code and monitor_bottom_code are met there.
+The earlier windows of 18 and 16 samples held too few of data sampler 0's ones and zeros
+(7 of 18 and 6 of 16 at tt) to show 40%.
 
-dac_still_running, dac_top and dac_bottom stand in signoff/pending with their figures. The
-cause of the remaining difference between moving and still thresholds is not isolated. It grows
-with the distance between the two pairs' gate voltages, which points at the common mode at the
-sample or at the input still moving there after the data bit; the next step is to read both in
-the dac bench's moving decks, code by code. Near code 16, where the trim works, the two tables
-agreed within 0.6 mV at tt and 1.6 mV at ff at codes 15 and 16 in the runs of attempt 3.
+dac_top and dac_bottom (145 mV with data moving, at the dac bench's clocks) and
+dac_still_running stand in signoff/pending with their figures from CI. The in-lane threshold
+range, with data sampler 0 firing beside the monitor, is narrower than the dac bench's at tt
+(attempt 6), which a bench with both interpolators that starts at ff is needed to settle.

@@ -1,0 +1,26 @@
+# CI over its hour
+
+## What failed
+
+CI on a fresh clone took 3,657 s of wall time on 8 cores (commit a2a2903), over the hour it is
+held to, with every bench passing or pending. The lane's read decks, the last runs to end, took
+36 minutes of wall time each for about 850 CPU seconds.
+
+## Cause
+
+Signoff starts every bench at once, and each bench ran four or five ngspice decks side by side:
+some thirty runs on eight cores. Each run's CPU time grew with the crowding, since the runs
+evict each other from the caches: the deserialiser turn printed 2,958 CPU seconds in CI and
+1,398 s alone, and the dac bench at tt 1,737 s in CI and 1,040 s with seven other runs beside
+it. The solver was Sparse 1.3, ngspice's default here; on the read deck 82% of the time is
+device evaluation (6,439 equations, 3.5 Newton iterations a time point).
+
+## Fix
+
+Every ngspice run now takes one of the machine's cores first (`spice.core`, a lock file each
+under build/cores, shared by every bench), so no more runs go at once than there are cores; the
+runs on the lane's way to its read decks look for a free core ten times as often, since they end
+the longest chain. The benches hand all their decks to the pool at once. KLU, set for every
+run in the configuration's [spice] options, ran the read deck 12% faster than Sparse with the
+same waveforms (within 0.1 uV over 1.5 ns). Each run files its CPU time beside its log
+(`NAME.cpu_s`), which shows where a bench's time goes. The wall time this gives is in the README.
