@@ -193,8 +193,8 @@ stands in signoff/pending until then.
        side by side, the lane and the model bench share one characterisation per corner,
        characterisation reads the still threshold table at every eighth code, and the dac bench
        measures at each corner only the codes its rows need. Every ngspice run takes one of the
-       machine's cores first, so that no more run at once than there are cores, and every run
-       uses KLU (doc/failures/ci-cpu-under-load.md).
+       machine's cores first, so that no more run at once than there are cores, and the long
+       transient decks use KLU (doc/failures/ci-cpu-under-load.md).
      - Each bench's cpu_s and CI's wall time in the README's table of benches (built).
    * - R14
      - Three read decks each starting PRBS7 at bit 0 counted 524 bits of which 261 were

@@ -59,6 +59,7 @@ Xrp pad cal vdd vdd vc0 vc1 vc2 vc3 vc4 tc0 tc1 tc2 tc3 tc4
 
 .ic v(xrp.xrx.vref)={0.525 * vdd / 0.7:.4f}
 {lane.tail_gate_ic({"nbias_mv": nbias_mv}, "xrp.xrx.xpre")}
+{lane.SOLVER}
 .tran {lane.STEP} {STOP:.4e} uic
 {lane.save(f"code{code}.txt", probes)}
 """

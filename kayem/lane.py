@@ -40,6 +40,10 @@ STROBE_EDGE = 20e-12
 # whole path fails at some codes; the Vref DAC's decoupling node is given its value, since it
 # would otherwise take several of its 3 ns time constants to charge.
 STEP = "2p"
+# KLU ran the read deck 12% faster than Sparse 1.3, its waveforms within 0.1 uV, so the long
+# transient decks use it. The frontend and driver decks keep Sparse: under KLU the frontend's
+# operating point failed with a preamp loaded tenfold, where it must print the collapsed figures.
+SOLVER = ".options klu"
 OFF_OHM = 1e6
 
 
@@ -212,6 +216,7 @@ Xpi i q ib qb 0 0 0 0 0 0 0 vdd p0 p90 p180 p270 vdd 0 interpolator
 Xpim i q ib qb 0 0 0 0 0 0 0 vdd m0 m90 m180 m270 vdd 0 interpolator
 Xtx tx_p tx_n vdd rstb c6 c6b c3 c3b c16 c16b wclk wclkb vdd 0 tx_clock
 {clock_loads()}
+{SOLVER}
 .tran {STEP} 3n uic
 .meas tran first_p0 when v(p0)={where['vdd'] / 2} rise=1 from=1.5n
 .meas tran first_c16 when v(c16)={where['vdd'] / 2} rise=1 from=1.5n
@@ -379,6 +384,7 @@ Xrp pad cal vdd men vc0 vc1 vc2 vc3 vc4 tc0 tc1 tc2 tc3 tc4
 
 .ic v(xrp.xrx.vref)={figures["vref_mv"][codes["vref_code"]] / 1e3:.4f}
 {tail_gate_ic(figures, "xrp.xrx.xpre")}
+{SOLVER}
 .tran {STEP} {timing["stop"]:.4e} uic
 {save(f"read_{part}.txt", probes)}
 """
@@ -464,6 +470,7 @@ Cdram_r dram_r 0 200f
 Cctrl_l ctrl_l 0 {{200f*cfactor}}
 Cctrl_r ctrl_r 0 {{200f*cfactor}}
 
+{SOLVER}
 .tran {STEP} {stop:.4e} uic
 {save("write.txt", probes)}
 """

@@ -77,9 +77,10 @@ def without_pauses(lines):
 # Signoff starts every bench at once, and each runs several decks side by side: some thirty
 # ngspice runs on eight cores, whose CPU time grew to twice what each took alone. Every run
 # therefore takes one of the machine's cores first, a lock file under build/cores that all the
-# benches share, and waits while all are held. The runs on the lane's way to its read decks
-# (characterisation, then the read and write decks) look for a free core ten times as often,
-# so they mostly take the next one, since they end the longest chain of runs.
+# benches share, and waits while all are held. The runs of the two chains (characterisation,
+# then the lane's read and write decks; the dac bench's still table, then its moving one) look
+# for a free core ten times as often, so they mostly take the next one, and the benches of
+# runs that stand alone (the deserialiser turn, the pi bench) fill the cores around them.
 CORES = ROOT / "build" / "cores"
 
 

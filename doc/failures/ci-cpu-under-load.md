@@ -19,8 +19,17 @@ device evaluation (6,439 equations, 3.5 Newton iterations a time point).
 
 Every ngspice run now takes one of the machine's cores first (`spice.core`, a lock file each
 under build/cores, shared by every bench), so no more runs go at once than there are cores; the
-runs on the lane's way to its read decks look for a free core ten times as often, since they end
-the longest chain. The benches hand all their decks to the pool at once. KLU, set for every
-run in the configuration's [spice] options, ran the read deck 12% faster than Sparse with the
-same waveforms (within 0.1 uV over 1.5 ns). Each run files its CPU time beside its log
-(`NAME.cpu_s`), which shows where a bench's time goes. The wall time this gives is in the README.
+runs of the two chains, characterisation then the lane's decks and the dac bench's still then
+moving tables, look for a free core ten times as often. The benches hand all their decks to the
+pool at once. Each run files its CPU time beside its log (`NAME.cpu_s`), which shows where a
+bench's time goes.
+
+KLU ran the read deck 12% faster than Sparse with the same waveforms (within 0.1 uV over
+1.5 ns). Set for every run in the configuration's [spice] options, it broke the planted
+preamp_load_tenfold: with the preamp loaded tenfold the frontend deck's operating point failed
+under KLU, so the bench crashed where it must print the collapsed preamp's figures, and the
+fault went uncaught (CI on commit 5387532). KLU is now set in the long transient decks only
+(the lane's, the deserialiser turn's, dac, pi, sampler, clocks, serialiser, deserialiser); the
+frontend and driver decks keep Sparse.
+
+The CI run's wall time and each bench's CPU seconds are in the README.
