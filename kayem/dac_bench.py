@@ -105,7 +105,7 @@ def run_part(where, folder, codes, still, priors=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "dac_sources.sp").write_text(sources(codes, still, priors))
     # the still table and then the moving one make a chain, so its runs take free cores early
-    text = spice.run(deck(where, f"dac {name}"), folder, "dac", first=True)
+    text = spice.run(deck(where, f"dac {name}"), folder, "dac", "chain")
     return name, spice.figures(text)
 
 

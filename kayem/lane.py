@@ -144,7 +144,7 @@ def run_characterisation(where, folder, jobs, files):
         (folder / name).write_text(text)
     # every deck at once: spice.run holds each to a free core
     with ThreadPoolExecutor(len(jobs)) as pool:
-        logs = dict(zip(jobs, pool.map(lambda item: spice.run(item[1], folder, item[0], first=True), jobs.items())))
+        logs = dict(zip(jobs, pool.map(lambda item: spice.run(item[1], folder, item[0], "lane"), jobs.items())))
     found = {name: spice.figures(text) for name, text in logs.items()}
 
     figures = {}
@@ -687,8 +687,8 @@ def main():
              for part, offset in read_offsets(parts).items()]
     write_text, write_bits, change, stop, write_probes = write_deck(where, codes, ladder, figures["first_c16_ps"] * 1e-12)
     with ThreadPoolExecutor(len(reads) + 1) as pool:
-        jobs = [pool.submit(spice.run, deck, where["folder"], f"read_{run['part']}", True) for deck, run in reads]
-        jobs.append(pool.submit(spice.run, write_text, where["folder"], "write", True))
+        jobs = [pool.submit(spice.run, deck, where["folder"], f"read_{run['part']}", "lane") for deck, run in reads]
+        jobs.append(pool.submit(spice.run, write_text, where["folder"], "write", "lane"))
         for job in jobs:
             job.result()
 

@@ -77,11 +77,13 @@ def without_pauses(lines):
 # Signoff starts every bench at once, and each runs several decks side by side: some thirty
 # ngspice runs on eight cores, whose CPU time grew to twice what each took alone. Every run
 # therefore takes one of the machine's cores first, a lock file under build/cores that all the
-# benches share, and waits while all are held. The runs of the two chains (characterisation,
-# then the lane's read and write decks; the dac bench's still table, then its moving one) look
-# for a free core ten times as often, so they mostly take the next one, and the benches of
-# runs that stand alone (the deserialiser turn, the pi bench) fill the cores around them.
+# benches share, and waits while all are held. How often a waiting run looks for a free core
+# sets which run mostly takes the next one: first the lane's chain (characterisation, then the
+# read and write decks, the longest runs, which end last), then the dac bench's (its still
+# table, then its moving one), then the runs that stand alone (the deserialiser turn, the pi
+# bench), which fill the cores around them.
 CORES = ROOT / "build" / "cores"
+POLL_S = {"lane": 0.02, "chain": 0.2, "alone": 1.0}
 
 
 def core_count():
@@ -109,17 +111,19 @@ def core(poll=0.2):
         time.sleep(poll)
 
 
-def run(deck, folder, name, first=False):
+def run(deck, folder, name, priority="alone"):
     """Run one deck in batch mode and return what it printed; any error fails the run.
     Warnings go to their own file, because ngspice writes them unbuffered and they would
     split the printed figures."""
+    if priority not in POLL_S:
+        raise ValueError(f"priority {priority!r} is not one of {sorted(POLL_S)}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     warnings_path = folder / f"{name}.warnings"
     deck_path.write_text(deck)
-    with core(poll=0.05 if first else 0.5), open(log_path, "w") as log, open(warnings_path, "w") as warnings:
+    with core(poll=POLL_S[priority]), open(log_path, "w") as log, open(warnings_path, "w") as warnings:
         child = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
                                  stderr=warnings, env=os.environ.copy())
         _, status, usage = os.wait4(child.pid, 0)

@@ -75,6 +75,13 @@ def test_run_returns_the_printed_figures(tmp_path):
     assert 0.0 <= float((tmp_path / "divider.cpu_s").read_text()) < 10.0
 
 
+def test_run_takes_only_a_known_priority(tmp_path):
+    with pytest.raises(ValueError):
+        spice.run("x\n.end\n", tmp_path, "x", "soon")
+    assert not (tmp_path / "x.sp").exists()
+    assert spice.POLL_S["lane"] < spice.POLL_S["chain"] < spice.POLL_S["alone"]
+
+
 def test_run_fails_on_an_error_in_the_deck(tmp_path):
     deck = "broken\nv1 top 0 1\nx1 top 0 nothing\n.op\n.end\n"
     with pytest.raises(spice.SimulationError):

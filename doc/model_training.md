@@ -94,12 +94,13 @@ At tt and ff the model bench ran the corner's characterisation and the lane read
 lane ran it and the model bench read it, so its CPU time is the training alone.
 
 A map of 1,024 points of 528 words takes 540,675 word clocks. The characterisation is shared
-with the lane at the same corner: whichever bench starts first runs it, four ngspice runs at a
-time, and the other reads its figures from `build/characterisation`, filed under a hash of the
-corner's netlist, every deck and the code that reads them. The four cases run two at a time.
+with the lane at the same corner: whichever bench starts first runs it, all its decks handed
+at once to the shared pool of cores, and the other reads its figures from
+`build/characterisation`, filed under a hash of the corner's netlist, every deck and the code
+that reads them. The four cases run two at a time.
 
 The monitor's thresholds in the model are the dac bench's still table, as the trim sees it, read
-in the running receiver at codes 0, 8, 16, 24 and 31 with the monitor clocked from the bench and
+in the running receiver at codes 0, 8, 16, 24 and 31 with the monitor on its interpolator, and
 joined by straight lines. With data moving the thresholds differ from it by up to the
 figures of dac_still_running in the README, which the model does not carry.
 

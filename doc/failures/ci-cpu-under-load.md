@@ -18,11 +18,18 @@ device evaluation (6,439 equations, 3.5 Newton iterations a time point).
 ## Fix
 
 Every ngspice run now takes one of the machine's cores first (`spice.core`, a lock file each
-under build/cores, shared by every bench), so no more runs go at once than there are cores; the
-runs of the two chains, characterisation then the lane's decks and the dac bench's still then
-moving tables, look for a free core ten times as often. The benches hand all their decks to the
-pool at once. Each run files its CPU time beside its log (`NAME.cpu_s`), which shows where a
-bench's time goes.
+under build/cores, shared by every bench), so no more runs go at once than there are cores. The
+benches hand all their decks to the pool at once, and a waiting run looks for a free core the
+more often the earlier it should start: the lane's chain (characterisation, then its read decks
+of 600 CPU seconds each, the longest runs), then the dac bench's still and moving tables, then
+the runs that stand alone. Each run files its CPU time beside its log (`NAME.cpu_s`), which
+shows where a bench's time goes.
+
+With the lane's chain first and every other run after it, CI took 2,665 s (commit 5387532), and
+the dac bench, starting its still table last, ended the spec rows 9 minutes after the lane.
+With the dac bench's runs as eager as the lane's, CI took 3,154 s (commit 06a0ae4): the
+characterisation shared the cores with the dac's still decks, and the lane's read decks started
+18 to 21 minutes in, against 11 to 15. The dac bench now comes second.
 
 KLU ran the read deck 12% faster than Sparse with the same waveforms (within 0.1 uV over
 1.5 ns). Set for every run in the configuration's [spice] options, it broke the planted
