@@ -50,40 +50,45 @@ data codes) and `make channel-plot`.
 
 ## Results
 
-Figures from CI's `signoff run signoff/kayem.toml` on a fresh clone of commit a2a2903: the lane,
+Figures from CI's `signoff run signoff/kayem.toml` on a fresh clone of commit b6125cc: the lane,
 dac and model benches on transistors at each corner (schematic with estimated wire loads), the
 model's figures from the same runs (model), and the sequencer's codes from training the model of
-the lane's own pin. The CI run took 3,657 s of wall time on 8 cores, a minute over the hour that CI is held to; the dac bench added about 5,900 CPU seconds. Its verdict was SIGNOFF OPEN: everything that failed is in `signoff/pending`, and the three planted faults were caught.
+the lane's own pin. The CI run took 2,746 s of wall time on 8 cores (2,528 s for the rows
+and 162 s for the planted faults), inside the hour that CI is held to. Its verdict was
+SIGNOFF OPEN: everything that failed is in `signoff/pending`, and the three planted faults were
+caught.
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
-| read errors / bits compared, PRBS7 | 0 / 528 | 0 / 528 | 0 / 528 | lane, schematic |
+| read errors / bits compared, PRBS7 | 0 / 736 | 0 / 608 | 0 / 608 | lane, schematic |
 | distinct PRBS7 positions seen by every data sampler | 127 | 127 | 127 | lane, schematic |
 | write errors / bits compared, PRBS7 | 0 / 528 | 0 / 528 | 0 / 529 | lane, schematic |
-| read eye at the data sampler input (mV, UI) | 169.3, 0.785 | 159.0, 0.766 | 198.4, 0.785 | lane, schematic |
-| sampling margin at the samplers' own clocks (ps) | 23.0 | 20.7 | 13.3 | lane, schematic |
+| read eye at the data sampler input (mV, UI) | 168.6, 0.789 | 158.6, 0.793 | 197.4, 0.809 | lane, schematic |
+| sampling margin at the samplers' own clocks (ps) | 20.2 | 21.8 | 14.2 | lane, schematic |
 | write eye at the DRAM pad (mV, UI) | 146.1, 0.871 | 134.6, 0.785 | 172.0, 0.832 | lane, schematic |
-| read FIFO setup / hold at rclkq (ps) | 133.5 / 177.9 | 128.0 / 183.3 | 137.3 / 174.2 | lane, schematic |
+| read FIFO setup / hold at rclkq (ps) | 134.1 / 177.3 | 128.0 / 183.3 | 137.3 / 174.2 | lane, schematic |
 | monitor ones minus data ones at the trained centre | 0 | 0 | 0 | lane, schematic |
-| monitor against data sampler 0 at code 31 / code 0 (% disagreeing) | 38.9 / 37.5 | 55.6 / 37.5 | 38.9 / 37.5 | lane, schematic (unmet, see below) |
-| read / write energy (pJ/bit) | 0.267 / 0.024 | 0.240 / 0.024 | 0.333 / 0.030 | lane, schematic |
-| energy, write plus read, monitor off (pJ/bit) | 0.291 | 0.263 | 0.363 | lane, schematic |
-| model eye at the sampler input (mV, UI) | 178.7, 0.797 | 157.5, 0.789 | 194.4, 0.797 | model |
-| model eye error, height / width (%) | 5.6 / 1.5 | 1.0 / 3.1 | 2.0 / 1.5 | model against schematic |
-| trained codes: ZQ pull-up / pull-down, Vref, data phase, monitor centre | 32/32, 15, 5, 15 | 42/41, 15, 24, 16 | 26/27, 15, 17, 16 | sequencer on the model |
-| monitor threshold with data moving, code 0 / code 31 (mV) | -156.2 / 167.7 | -126.7 / 133.3 | -134.3 / 136.5 | dac bench, schematic (unmet at ss and ff) |
-| worst still minus moving threshold, codes 8 to 24 (mV) | 6.3 | 11.3 | 12.9 | dac bench, schematic (unmet) |
-| threshold DAC mean step, smallest step, moving (mV) |  | 8.39, 2.62 |  | dac bench, schematic |
-| trained phase / threshold error, worst pin (steps) | 1.0 / 0.85 | 1.0 / 0.71 | 1.5 / 0.73 | model bench, logic on the model |
+| monitor against data sampler 0 at code 31 / code 0, 64 cycles each (% disagreeing) | 53.1 / 53.1 | 57.8 / 57.8 | 53.1 / 50.0 | lane, schematic |
+| read / write energy (pJ/bit) | 0.265 / 0.024 |  |  | lane, schematic (read at tt only) |
+| energy, write plus read, monitor off (pJ/bit) | 0.289 |  |  | lane, schematic (tt only) |
+| model eye at the sampler input (mV, UI) | 178.4, 0.797 | 157.2, 0.809 | 194.1, 0.812 | model |
+| model eye error, height / width (%) | 5.8 / 1.0 | 0.9 / 2.0 | 1.7 / 0.5 | model against schematic |
+| trained codes: ZQ pull-up / pull-down, Vref, data phase, monitor centre | 32/32, 15, 4, 16 | 42/41, 16, 24, 16 | 26/27, 16, 17, 16 | sequencer on the model |
+| monitor threshold with data moving, code 0 / code 31 (mV) | -158.0 / 174.1 | -128.6 / 133.1 | -137.0 / 143.5 | dac bench, schematic (unmet at ss and ff) |
+| worst still minus moving threshold, codes 8 to 24 (mV) | 2.7 | 1.1 | 4.3 | dac bench, schematic (unmet at tt and ff) |
+| threshold DAC mean step, smallest step, moving (mV) |  | 8.44, 4.10 |  | dac bench, schematic |
+| trained phase / threshold error, worst pin (steps) | 1.0 / 0.44 | 1.0 / 0.66 | 1.5 / 0.64 | model bench, logic on the model |
 | training cases' expectation misses, trained pins of 32 | 0, 30 | 0, 30 | 0, 30 | model bench |
 
-The monitor's range covers the data in place: in the lane's read deck it decided zero on every
-sample at threshold code 31 and one on every sample at code 0, at every corner. The rows
-monitor_top_code and monitor_bottom_code still miss 40%, because with such a monitor the
-disagreement is data sampler 0's share of ones (or zeros) in windows of 18 and 16 samples, 7 and
-6 of them at tt. With data moving, the thresholds away from code 16 differ from the still ones
-that the trim sees, by the figures above, and the ends fall short of 145 mV at ss and ff
-(`doc/failures/monitor-top-code-in-situ.md`). All of these stand in `signoff/pending`.
+The monitor's range covers the data in place. In the lane's end-code decks, 64 cycles of data
+sampler 0 each, the monitor decided zero on every sample at threshold code 31 at every corner,
+and one on every sample at code 0 at tt and ss and on 62 of 64 at ff, where the lowest zeros reach
+past code 0's threshold; so it disagreed with data sampler 0 on that sampler's ones or zeros,
+50% to 58%. The dac bench reads both its tables with the monitor on its interpolator, as the trim
+reads it; with data moving the ends fall short of 145 mV at ss and ff, and moving and still
+thresholds differ by more than 2 mV at tt and ff
+(`doc/failures/monitor-top-code-in-situ.md`). Those rows stand in `signoff/pending`. The read
+energy deck, with the monitor off, runs at tt only, where the energy rows are set.
 
 Block figures (preamp, samplers, DACs, interpolator, clocks, driver, channel) are in
 `doc/datasheet.md`; the deserialiser over a full turn in `doc/deserialiser_turn.md`; the logic's
@@ -93,10 +98,8 @@ The error counts are of the bits simulated, with no noise in the transistor runs
 no low error rate. The model's error-rate estimates and training streams assume 1.0 mV rms of
 noise and 1.0 ps rms of jitter.
 
-The eye plots and the lane's map come from `signoff sim signoff/kayem.toml lane --corner tt` on
-commit 01824f0, whose circuits and lane code are those of a2a2903, with the same figures as the
-CI run at tt; the model's trace and map come from `make model` at tt on commit 5c96efb, before the
-monitor's own StrongARM and the string DAC.
+The eye plots and the lane's map are those of this CI run at tt; the model's trace and map come
+from `make model` at tt on commit 5c96efb, before the monitor's own StrongARM and the string DAC.
 
 ![read eye at tt](doc/eye_read_tt.png) ![write eye at tt](doc/eye_write_tt.png)
 
@@ -110,21 +113,24 @@ flow for the logic with its timing rows and planted fault, the wire-load study a
 ## Benches
 
 Each bench runs at the corners its rows need, in `signoff run` and one at a time with
-`signoff sim signoff/kayem.toml BENCH --corner C`. CPU seconds are those each command bench
-printed in the CI run above (its own process and its ngspice runs), with every core busy: the
-deserialiser turn, for one, printed 1,398 s when it ran alone and 2,958 s here. The deck benches
-print no CPU time of their own.
+`signoff sim signoff/kayem.toml BENCH --corner C`. Every ngspice run that a command bench starts
+takes one of the machine's cores first (a lock file each under `build/cores`, shared by all the
+benches), so no more of them run at once than there are cores; the lane's chain of runs takes a
+free core first, the dac bench's second, and the runs that stand alone fill the rest
+(`doc/failures/ci-cpu-under-load.md`). Each run files its CPU seconds beside its log as
+`NAME.cpu_s`. The CPU seconds below are those each command bench printed in the CI run above
+(its own process and its ngspice runs). The deck benches print no CPU time of their own.
 
 | bench | what it runs | cpu_s tt | ss | ff |
 |---|---|---|---|---|
 | frontend | deck: preamp, Vref DAC, bias; preamp_bandwidth | deck, not printed | | |
-| dac | command: the monitor's still and moving thresholds in the running receiver | 1737 | 2285 | 1853 |
-| pi | command: benches/pi.sp over four quarters side by side | | 552 | |
-| lane | command: characterisation, training on the model, read and write decks | 3437 | 4891 | 3561 |
-| model | command: characterisation, the logic training eight model pins per case | 1968 | 388 | 2026 |
-| deserialiser_turn | command: the read path at 16 data codes over a turn | 2958 | | |
-| channel | command: the channel ladder against its field solution | 12 | | |
-| logic | command: 70 cocotb cases on Icarus | 461 | | |
+| dac | command: the monitor's still and moving thresholds in the running receiver | 1227 | 1525 | 1140 |
+| pi | command: benches/pi.sp over four quarters side by side | | 467 | |
+| lane | command: training on the model, then the read decks (trained centre, code 31, code 0, and at tt the monitor off) and the write deck, and the characterisation where it ran first | 2769 | 2144 | 3597 |
+| model | command: the logic training eight model pins per case, and the characterisation where it ran first | 1863 | 1800 | 381 |
+| deserialiser_turn | command: the read path at 16 data codes over a turn | 1892 | | |
+| channel | command: the channel ladder against its field solution | 11 | | |
+| logic | command: 70 cocotb cases on Icarus | 423 | | |
 | clocks, serialiser, deserialiser, driver, sampler | decks for the block figures; no row uses them, so CI does not run them | | | |
 
 The lane and the model bench at one corner share one characterisation: whichever starts first
@@ -168,7 +174,7 @@ wire load of cwire x cfactor on every local net. Device counts are from `python3
 | zq_replica | 323 | pull-up and pull-down replicas, zq_chopper and a strongarm comparator |
 | dq_slice | 1576 | pad, driver, serialiser and read_path: one pin |
 
-The logic synthesises in Yosys to 35,810 generic cells with no latch (`make check`, `build/synth.log`, CI on commit a2a2903).
+The logic synthesises in Yosys to 35,810 generic cells with no latch (`make check`, `build/synth.log`, CI on commit b6125cc).
 
 ## Documents
 

@@ -63,16 +63,17 @@ the whole slice's supply in each direction, and its figures are in the README.
 
 The lane's figures (PRBS7 errors and bits, eyes, sampling margin, energy, the monitor's counts and
 the model's agreement, at tt, ss and ff) are in the results table of the README, each with its
-run. Measured there on the lane's own supply, read takes 0.270 pJ/bit and write 0.024 pJ/bit at tt,
-0.294 pJ/bit in all against the 2.0 pJ/bit limit and the 1.2 pJ/bit stretch.
+run. Measured there on the lane's own supply at tt (CI on commit b6125cc), read takes
+0.265 pJ/bit and write 0.024 pJ/bit, 0.289 pJ/bit in all against the 2.0 pJ/bit limit
+and the 1.2 pJ/bit stretch. The read energy deck runs at tt only, where the energy rows are set.
 
 ## Block figures
 
-The preamp rows, the monitor threshold rows and the ss column of the interpolator rows are from
-CI's `signoff run signoff/kayem.toml` on a fresh clone of commit a2a2903 (preamp gain and Vref
-step read the same there). The clock, driver, pad and sampler rows, and the tt and ff columns of
-the interpolator rows, are from the CI run recorded in commit 5cd1bc9 and were not refreshed;
-those blocks have not changed since.
+The monitor threshold rows are from CI's `signoff run signoff/kayem.toml` on a fresh clone of
+commit b6125cc, where the dac bench reads both tables with the monitor on its interpolator. The
+preamp rows and the ss column of the interpolator rows are from CI on commit a2a2903; the clock,
+driver, pad and sampler rows, and the tt and ff columns of the interpolator rows, are from the CI
+run recorded in commit 5cd1bc9. Those were not refreshed; those blocks have not changed since.
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
@@ -87,11 +88,11 @@ those blocks have not changed since.
 | Vref DAC step (mV) | 5.00 | 4.75 | 5.25 | frontend bench, schematic |
 | sampler aperture (ps) | 3.29 | 3.45 | 3.20 | sampler bench, schematic |
 | sampler clock to q (ps) | 21.7 | 29.1 | 17.1 | sampler bench, schematic |
-| monitor threshold step, data moving, mean over 32 codes (mV) | | 8.39 | | dac bench, schematic |
-| monitor threshold smallest step, data moving (mV) | | 2.62 | | dac bench, schematic |
-| monitor threshold at code 0 / code 31, data moving (mV) | -156.2 / 167.7 | -126.7 / 133.3 | -134.3 / 136.5 | dac bench, schematic |
-| monitor threshold at code 16, still / moving (mV) | 7.5 / 8.2 | 7.9 / 4.7 | 6.7 / 6.9 | dac bench, schematic |
-| worst still minus moving threshold, codes 8 to 24 (mV) | 6.3 | 11.3 | 12.9 | dac bench, schematic (unmet) |
+| monitor threshold step, data moving, mean over 32 codes (mV) | | 8.44 | | dac bench, schematic |
+| monitor threshold smallest step, data moving (mV) | | 4.10 | | dac bench, schematic |
+| monitor threshold at code 0 / code 31, data moving (mV) | -158.0 / 174.1 | -128.6 / 133.1 | -137.0 / 143.5 | dac bench, schematic (unmet at ss and ff) |
+| monitor threshold at code 16, still / moving (mV) | 7.5 / 8.2 | 5.0 / 5.6 | 5.1 / 6.4 | dac bench, schematic |
+| worst still minus moving threshold, codes 8 to 24 (mV) | 2.7 | 1.1 | 4.3 | dac bench, schematic (unmet at tt and ff) |
 | interpolator smallest step (ps) | 0.90 | 0.636 | 0.67 | pi bench, schematic (ss from this CI run) |
 | interpolator INL (steps) | 3.17 | 2.66 | 4.20 | pi bench, schematic (ss from this CI run) |
 | channel loss at 6.4 GHz (dB) | 5.24 | | | channel bench, ladder |
