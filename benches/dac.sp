@@ -139,7 +139,7 @@ Cw_u2 u2 vss {cwire*cfactor}
 Cw_u3 u3 vss {cwire*cfactor}
 Cw_um um vss {cwire*cfactor}
 
-* KLU: the same waveforms as Sparse 1.3, about 12% faster on decks of this size
+* KLU, which ran the lane's read deck 12% faster than Sparse 1.3 with the same waveforms
 .options klu
 .option noinit
 

@@ -114,7 +114,7 @@ Nloadm0n loadm0 rm0 vss vss nmos_lvt l=20n nfin=2
 Nloadm1p loadm1 rm1 vdd vdd pmos_lvt l=20n nfin=2
 Nloadm1n loadm1 rm1 vss vss nmos_lvt l=20n nfin=2
 
-* KLU: the same waveforms as Sparse 1.3, about 12% faster on decks of this size
+* KLU, which ran the lane's read deck 12% faster than Sparse 1.3 with the same waveforms
 .options klu
 .control
 option interp

@@ -132,7 +132,7 @@ Cw_monitor2 monitor2 vss {cwire*cfactor}
 Cw_monitor3 monitor3 vss {cwire*cfactor}
 .endif
 
-* KLU: the same waveforms as Sparse 1.3, about 12% faster on decks of this size
+* KLU, which ran the lane's read deck 12% faster than Sparse 1.3 with the same waveforms
 .options klu
 .control
 * DELAY AT THE FIRST CODE

@@ -43,7 +43,7 @@ Rinn inn_source inn 1k
 Xsampler inp inn clk thp thn q qb sampler_vdd vss strongarm
 Xretime q retime_clk retimed vdd vss flip_flop
 
-* KLU: the same waveforms as Sparse 1.3, about 12% faster on decks of this size
+* KLU, which ran the lane's read deck 12% faster than Sparse 1.3 with the same waveforms
 .options klu
 .option noinit
 

@@ -73,7 +73,7 @@ Xdriver q vdd vss vss vss vss vdd vdd vss vss vss vss vdd pad vdd vss driver
 Xpad pad vdd vss pad
 Rterm pad vdd {50*rfactor}
 
-* KLU: the same waveforms as Sparse 1.3, about 12% faster on decks of this size
+* KLU, which ran the lane's read deck 12% faster than Sparse 1.3 with the same waveforms
 .options klu
 .control
 option interp
