@@ -1,0 +1,136 @@
+zq replica decisions and driver impedance
+
+* kayem/zq_bench.py writes zq_sources.sp. For the replica's decisions it holds the reference,
+* the slot times and the PWL sources of the codes, sel_pd, chop and the comparator clock, one
+* slot per decision. For the impedance it holds the pull-up and pull-down codes.
+
+.include zq_sources.sp
+
+* SUPPLY
+Vsupply vdd 0 {vdd}
+
+.if (impedance == 0)
+.include circuits/parent/zq_replica.sp
+
+* LOGIC STAND-INS
+Rpu0 pu0source pu0 1k
+Rpu1 pu1source pu1 1k
+Rpu2 pu2source pu2 1k
+Rpu3 pu3source pu3 1k
+Rpu4 pu4source pu4 1k
+Rpu5 pu5source pu5 1k
+Rpd0 pd0source pd0 1k
+Rpd1 pd1source pd1 1k
+Rpd2 pd2source pd2 1k
+Rpd3 pd3source pd3 1k
+Rpd4 pd4source pd4 1k
+Rpd5 pd5source pd5 1k
+Rselpd selpdsource selpd 1k
+Rchop chopsource chop 1k
+Rclock clocksource clock 1k
+Cw_pu0 pu0 0 {cwire*cfactor}
+Cw_pu1 pu1 0 {cwire*cfactor}
+Cw_pu2 pu2 0 {cwire*cfactor}
+Cw_pu3 pu3 0 {cwire*cfactor}
+Cw_pu4 pu4 0 {cwire*cfactor}
+Cw_pu5 pu5 0 {cwire*cfactor}
+Cw_pd0 pd0 0 {cwire*cfactor}
+Cw_pd1 pd1 0 {cwire*cfactor}
+Cw_pd2 pd2 0 {cwire*cfactor}
+Cw_pd3 pd3 0 {cwire*cfactor}
+Cw_pd4 pd4 0 {cwire*cfactor}
+Cw_pd5 pd5 0 {cwire*cfactor}
+Cw_selpd selpd 0 {cwire*cfactor}
+Cw_chop chop 0 {cwire*cfactor}
+Cw_clock clock 0 {cwire*cfactor}
+
+* REPLICA
+Xzq pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 selpd chop clock rzq q vdd 0 zq_replica
+Cw_rzq rzq 0 {cwire*cfactor}
+Cw_q q 0 {cwire*cfactor}
+
+* REFERENCE RESISTOR
+* RZQ is an off-chip precision part, so it takes no on-chip resistor spread from rfactor.
+Rzq rzq 0 {reference_ohm}
+
+* FLIP-FLOP INPUT STAND-IN
+Nqloadp qload q vdd vdd pmos_lvt l=20n nfin=2
+Nqloadn qload q 0 0 nmos_lvt l=20n nfin=2
+Cw_qload qload 0 {cwire*cfactor}
+
+.else
+.include circuits/parent/driver.sp
+
+* SERIALISER AND LOGIC STAND-INS
+Vdata datasource 0 {vdd}
+Rdata datasource data 1k
+Vpu0 pu0 0 {vdd*(floor(pull_up_code/1) - 2*floor(pull_up_code/2))}
+Vpu1 pu1 0 {vdd*(floor(pull_up_code/2) - 2*floor(pull_up_code/4))}
+Vpu2 pu2 0 {vdd*(floor(pull_up_code/4) - 2*floor(pull_up_code/8))}
+Vpu3 pu3 0 {vdd*(floor(pull_up_code/8) - 2*floor(pull_up_code/16))}
+Vpu4 pu4 0 {vdd*(floor(pull_up_code/16) - 2*floor(pull_up_code/32))}
+Vpu5 pu5 0 {vdd*(floor(pull_up_code/32) - 2*floor(pull_up_code/64))}
+Vpd0 pd0 0 {vdd*(floor(pull_down_code/1) - 2*floor(pull_down_code/2))}
+Vpd1 pd1 0 {vdd*(floor(pull_down_code/2) - 2*floor(pull_down_code/4))}
+Vpd2 pd2 0 {vdd*(floor(pull_down_code/4) - 2*floor(pull_down_code/8))}
+Vpd3 pd3 0 {vdd*(floor(pull_down_code/8) - 2*floor(pull_down_code/16))}
+Vpd4 pd4 0 {vdd*(floor(pull_down_code/16) - 2*floor(pull_down_code/32))}
+Vpd5 pd5 0 {vdd*(floor(pull_down_code/32) - 2*floor(pull_down_code/64))}
+Cw_data data 0 {cwire*cfactor}
+
+* DRIVER AND PAD
+Xdriver data pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 pad vdd 0 driver
+Xpad pad vdd 0 pad
+Cw_pad pad 0 {cwire*cfactor}
+
+* PAD HOLD
+* A 1 milliohm path to VDDQ/2 holds the pad there, and the current in Vhold is the driver's.
+Rhold pad hold 1m
+Vhold hold 0 {vdd/2}
+
+.endif
+
+.control
+set num_threads=1
+
+if impedance = 0
+
+  * DECISIONS
+  * q is read just before the next clock edge, after the latch has resolved and held.
+  tran 1p $&stop_time 0 3p
+  let slot = 0
+  while slot < slots
+    let at = read_at_$&slot
+    meas tran level find v(q) at=$&at
+    let millivolts = 1000*level
+    echo "q_mv_$&slot = $&millivolts"
+    let slot = slot + 1
+  end
+
+else
+
+  * PULL-UP, DATA HIGH
+  op
+  let supply = v(vdd)
+  set supply = "$&supply"
+  let ohm = (supply - v(pad))/i(Vhold)
+  echo "pull_up_ohm = $&ohm"
+
+  * PULL-DOWN, DATA LOW
+  alter Vdata dc = 0
+  op
+  let ohm = -v(pad)/i(Vhold)
+  echo "pull_down_ohm = $&ohm"
+
+  * TERMINATION, PULL-DOWN LEGS OFF AND DATA HIGH
+  alter Vdata dc = $supply
+  foreach bit 0 1 2 3 4 5
+    alter Vpd$bit dc = 0
+  end
+  op
+  let ohm = ($supply - v(pad))/i(Vhold)
+  echo "termination_ohm = $&ohm"
+
+end
+.endc
+.end

@@ -1,0 +1,389 @@
+import json
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from kayem import spice
+from kayem.register_map import REGISTERS
+
+DECK = spice.ROOT / "benches" / "zq.sp"
+SEARCH_MODULE = spice.ROOT / "tb" / "zq" / "zq_tables.py"
+RTL = spice.ROOT / "rtl" / "zq_control.sv"
+
+LEGS = 6
+FIRST_CODE = 32
+TOP_CODE = 2**LEGS - 1
+WINDOW = {name: field["reset"] for name, field in REGISTERS["zq_window"]["fields"].items()}
+HELD = (REGISTERS["zq_codes"]["fields"]["pull_up"]["reset"], REGISTERS["zq_codes"]["fields"]["pull_down"]["reset"])
+
+# SLOT TIMING
+EDGE_S = 15e-12
+FIRST_SETTLE_S = 300e-12
+SETTLE_S = 120e-12
+SETTLE_PER_UNIT_S = 14e-12          # a leg turns off through its 1-fin hold device, slowest for 32 units
+CHOP_SETTLE_S = 600e-12             # the VDDQ/2 divider recovers from the swap with a 250 ps time constant
+CLOCK_HIGH_S = 60e-12
+READ_BEFORE_S = 5e-12
+TAIL_S = 200e-12
+RAIL_FRACTION = 0.2                 # q must lie this close to a rail to count as a decision
+
+# FIRST GUESS OF THE CROSSING
+# One pull-up leg unit at each process, from the corner codes nearest 50 ohm. A guess only sets
+# which codes the first deck takes; codes the search asks for beyond them are taken in another.
+UNIT_OHM = {"tt": 1600.0, "ss": 2050.0, "ff": 1300.0}
+MARGIN = 2
+ROUNDS = 6
+
+REFERENCE_OHM = 50.0
+WRONG_OHM = (25.0, 100.0)
+RANGE_STEP_OHM = 2.5
+
+
+class SearchError(RuntimeError):
+    pass
+
+
+# SLOTS
+def slot_order(codes):
+    """Codes rising with chop low, then falling with chop high, so that chop turns once. codes
+    is a list for both chop states or {chop: list}."""
+    if not isinstance(codes, dict):
+        codes = {0: codes, 1: codes}
+    order = []
+    for chop in (0, 1):
+        chosen = sorted(set(int(code) for code in codes.get(chop, ())))
+        if chosen and (chosen[0] < 0 or chosen[-1] > TOP_CODE):
+            raise ValueError(f"{chosen} is not a list of replica codes")
+        order += [(chop, code) for code in (chosen if chop == 0 else reversed(chosen))]
+    if not order:
+        raise ValueError("no codes to take")
+    return order
+
+
+def largest_leg_off(before, after):
+    """Units of the largest leg that a code change turns off, 0 if none."""
+    off = before & ~after
+    return 1 << (off.bit_length() - 1) if off else 0
+
+
+def plan(order):
+    """Each slot's code, chop, start and clock rise, and the time its decision is read. A slot
+    starts as the clock falls, so the codes settle while the comparator precharges, and its
+    decision is read just before the next rise."""
+    slots = []
+    start = 0.0
+    previous = None
+    for chop, code in order:
+        if previous is None:
+            settle = FIRST_SETTLE_S
+        else:
+            settle = SETTLE_S + SETTLE_PER_UNIT_S * largest_leg_off(previous[1], code)
+            if chop != previous[0]:
+                settle = max(settle, CHOP_SETTLE_S)
+        rise = start + settle
+        slots.append({"chop": chop, "code": code, "start": start, "rise": rise})
+        start = rise + EDGE_S + CLOCK_HIGH_S
+        previous = (chop, code)
+    for slot, following in zip(slots, slots[1:]):
+        slot["read"] = following["rise"] - READ_BEFORE_S
+    slots[-1]["read"] = slots[-1]["rise"] + TAIL_S
+    return slots
+
+
+def pwl(changes, first):
+    """A PWL source from a level at time zero and (time, level) changes, with EDGE_S edges;
+    a level is 0 or 1, in units of vdd."""
+    points = [(0.0, first)]
+    level = first
+    for time, new in changes:
+        if new != level:
+            points += [(time, level), (time + EDGE_S, new)]
+            level = new
+    if len(points) == 1:
+        return "{vdd}" if first else "0"
+    text = " ".join(f"{1e12 * time:.3f}p {'{vdd}' if value else '0'}" for time, value in points)
+    return f"pwl({text})"
+
+
+def sources(order, reference_ohm, pull_up_code=None):
+    """zq_sources.sp for one deck of decisions. Without pull_up_code the slots' codes go to the
+    pull-up legs against RZQ; with it they go to the pull-down legs, the pull-up legs hold
+    pull_up_code and sel_pd is high."""
+    if not reference_ohm > 0:
+        raise ValueError(f"reference {reference_ohm} ohm")
+    slots = plan(order)
+    select = pull_up_code is not None
+    if select and not 0 <= pull_up_code <= TOP_CODE:
+        raise ValueError(f"pull-up code {pull_up_code}")
+    stop = slots[-1]["read"] + 10e-12
+    mode = f"pull-down search at pull-up code {pull_up_code}" if select else "pull-up search"
+    lines = [f"* written by kayem/zq_bench.py: {mode}, {len(slots)} slots, {reference_ohm:g} ohm",
+             ".param impedance = 0", ".csparam impedance = 0",
+             f".param reference_ohm = {reference_ohm:.6g}",
+             ".param pull_up_code = 0", ".param pull_down_code = 0",
+             f".csparam slots = {len(slots)}", f".csparam stop_time = {stop:.6g}"]
+    lines += [f".csparam read_at_{index} = {slot['read']:.6g}" for index, slot in enumerate(slots)]
+
+    searched = "pd" if select else "pu"
+    for bit in range(LEGS):
+        changes = [(slot["start"], (slot["code"] >> bit) & 1) for slot in slots]
+        lines.append(f"V{searched}{bit} {searched}{bit}source 0 {pwl(changes[1:], changes[0][1])}")
+    for bit in range(LEGS):
+        held = (pull_up_code >> bit) & 1 if select else 0
+        name = "pu" if select else "pd"
+        lines.append(f"V{name}{bit} {name}{bit}source 0 {'{vdd}' if held else '0'}")
+    lines.append(f"Vselpd selpdsource 0 {'{vdd}' if select else '0'}")
+    chops = [(slot["start"], slot["chop"]) for slot in slots]
+    lines.append(f"Vchop chopsource 0 {pwl(chops[1:], chops[0][1])}")
+    clock = []
+    for slot in slots:
+        clock += [(slot["rise"], 1), (slot["rise"] + EDGE_S + CLOCK_HIGH_S, 0)]
+    lines.append(f"Vclock clocksource 0 {pwl(clock, 0)}")
+    return "\n".join(lines) + "\n", slots
+
+
+def impedance_sources(pull_up_code, pull_down_code):
+    for code in (pull_up_code, pull_down_code):
+        if not 0 <= code <= TOP_CODE:
+            raise ValueError(f"code {code}")
+    return (f"* written by kayem/zq_bench.py: impedance at codes {pull_up_code} and {pull_down_code}\n"
+            ".param impedance = 1\n.csparam impedance = 1\n.param reference_ohm = 0\n"
+            f".param pull_up_code = {pull_up_code}\n.param pull_down_code = {pull_down_code}\n")
+
+
+def read_decisions(found, slots, vdd, source="zq"):
+    """{(chop, code): q} from the log's q_mv lines, one a slot."""
+    levels = spice.require(found, [f"q_mv_{index}" for index in range(len(slots))], source)
+    table = {}
+    for index, (slot, millivolts) in enumerate(zip(slots, levels)):
+        if millivolts > (1 - RAIL_FRACTION) * 1000 * vdd:
+            bit = 1
+        elif millivolts < RAIL_FRACTION * 1000 * vdd:
+            bit = 0
+        else:
+            raise spice.SimulationError(f"{source}: slot {index} left q at {millivolts:.4g} mV, on neither rail")
+        table[(slot["chop"], slot["code"])] = bit
+    return table
+
+
+# DECKS
+def deck(where, netlist, name):
+    body = spice.deck_body(DECK).replace(".include zq_sources.sp", f".include {name}_sources.sp")
+    if f"{name}_sources.sp" not in body:
+        raise spice.SimulationError(f"{DECK.name} does not include zq_sources.sp")
+    return spice.with_corner(f"zq {name}", body, where["header"], netlist)
+
+
+def run_deck(where, folder, netlist, name, include):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}_sources.sp").write_text(include)
+    return spice.figures(spice.run(deck(where, netlist, name), folder, name))
+
+
+def decisions(where, folder, netlist, reference_ohm, codes, pull_up_code=None, name="zq"):
+    """The transistor comparator's q at every code of codes in both chop states, against
+    reference_ohm, as {(chop, code): q}. Without pull_up_code the pull-up legs are searched
+    against RZQ; with it the pull-down legs against the pull-up legs at that code."""
+    include, slots = sources(slot_order(codes), reference_ohm, pull_up_code)
+    found = run_deck(where, folder, netlist, name, include)
+    return read_decisions(found, slots, where["vdd"], name)
+
+
+def impedance(where, folder, netlist, codes, name="zq_impedance"):
+    """Pull-up, pull-down and termination of the driver at (pull-up, pull-down) codes, in ohm,
+    with the pad held at VDDQ/2."""
+    found = run_deck(where, folder, netlist, name, impedance_sources(*codes))
+    names = ["pull_up_ohm", "pull_down_ohm", "termination_ohm"]
+    values = spice.require(found, names, name)
+    for label, value in zip(names, values):
+        if not 0 < value < 1e6:
+            raise spice.SimulationError(f"{name}: {label} = {value:g}")
+    return dict(zip(names, values))
+
+
+# SEARCH ON ICARUS
+def table_rows(tables):
+    """The JSON form of one search's tables."""
+    rows = {"pull_up": [[chop, code, bit] for (chop, code), bit in sorted(tables.get("pull_up", {}).items())],
+            "pull_down": [[chop, code, bit] for (chop, code), bit in sorted(tables.get("pull_down", {}).items())],
+            "pull_down_at": tables.get("pull_down_at")}
+    return rows
+
+
+def read_searches(path, count):
+    """The results the search bench wrote, one for each table set, in order."""
+    path = Path(path)
+    if not path.is_file():
+        raise SearchError(f"the search bench wrote no {path.name}")
+    try:
+        results = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise SearchError(f"{path.name}: {error}") from error
+    if not isinstance(results, list) or len(results) != count:
+        raise SearchError(f"{path.name} holds {len(results) if isinstance(results, list) else 'no'} results, not {count}")
+    keys = {"pull_up", "pull_down", "fail", "missing", "pull_up_found"}
+    for result in results:
+        if not isinstance(result, dict) or set(result) != keys:
+            raise SearchError(f"{path.name}: a result is garbled")
+        if result["missing"] is None and result["fail"] not in (0, 1):
+            raise SearchError(f"{path.name}: a finished search has no fail bit")
+    return results
+
+
+def search(tables, folder, window=None, held=HELD):
+    """Run the zq_control RTL on Icarus once for every set of tables, all in one run. Each
+    set is {"pull_up": {(chop, code): q}, "pull_down": {...}, "pull_down_at": pull-up code}.
+    A result holds the codes, fail, and, when the search asked for a decision that its tables
+    lack, missing = [select, chop, code] with the pull-up code it had found."""
+    from cocotb_tools.runner import get_runner
+
+    window = dict(WINDOW if window is None else window)
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    jobs = folder / "zq_tables.json"
+    results = folder / "zq_searches.json"
+    results.unlink(missing_ok=True)
+    jobs.write_text(json.dumps({"window": window, "held": list(held),
+                                "searches": [table_rows(entry) for entry in tables]}))
+    runner = get_runner("icarus")
+    runner.build(sources=[str(RTL)], hdl_toplevel="zq_control", build_dir=folder, timescale=("1ps", "1ps"),
+                 always=True, log_file=folder / "build.log")
+    if str(SEARCH_MODULE.parent) not in sys.path:
+        sys.path.insert(0, str(SEARCH_MODULE.parent))
+    runner.test(test_module=SEARCH_MODULE.stem, hdl_toplevel="zq_control", build_dir=folder, test_dir=folder,
+                results_xml=str(folder / "results.xml"), seed=1, timescale=("1ps", "1ps"),
+                extra_env={"KAYEM_ZQ_TABLES": str(jobs), "KAYEM_ZQ_SEARCHES": str(results)},
+                log_file=folder / "search.log")
+    return read_searches(results, len(tables))
+
+
+# ROUNDS
+def crossing_guess(where, reference_ohm, pull_up_code=None):
+    if pull_up_code is not None:
+        return float(pull_up_code)
+    unit = UNIT_OHM.get(where.get("process", where.get("name")), UNIT_OHM["tt"])
+    return unit / reference_ohm
+
+
+def first_codes(guess):
+    """Codes for the first deck of a search, {chop: list}: from FIRST_CODE to MARGIN past the
+    guessed crossing, within 1 to 62. When the straight search is expected to run out of codes,
+    the chopped search will not start, so its codes wait until it asks for them."""
+    low = max(1, min(FIRST_CODE, int(guess) - MARGIN))
+    high = min(TOP_CODE - 1, max(FIRST_CODE, int(guess) + 1 + MARGIN))
+    codes = list(range(low, high + 1))
+    if guess >= TOP_CODE or guess < 1:
+        return {0: codes}
+    return {0: codes, 1: codes}
+
+
+def wider_codes(known, code, guess):
+    """The codes that take a table of known codes to MARGIN past code, or the first codes
+    when there are none."""
+    if not known:
+        return first_codes(guess)[0]
+    if code > max(known):
+        return list(range(max(known) + 1, min(TOP_CODE - 1, code + MARGIN) + 1))
+    if code < min(known):
+        return list(range(max(1, code - MARGIN), min(known)))
+    raise SearchError(f"code {code} lies inside a table of codes {min(known)} to {max(known)}")
+
+
+def calibrate(where, folder, cases, window=None, held=HELD):
+    """ZQ searches on the transistor replica. Each case is (name, netlist, reference_ohm). Every
+    round takes the decks that the searches still need, side by side, then runs every search
+    still open in one Icarus run. Returns per case its codes, fail and tables."""
+    state = {}
+    for name, netlist, reference_ohm in cases:
+        state[name] = {"netlist": netlist, "reference_ohm": reference_ohm, "result": None, "decks": 0,
+                       "tables": {"pull_up": {}, "pull_down": {}, "pull_down_at": None},
+                       "need": ("pull_up", None, first_codes(crossing_guess(where, reference_ohm)))}
+    for round_index in range(ROUNDS):
+        open_cases = [name for name, case in state.items() if case["result"] is None]
+        if not open_cases:
+            break
+        jobs = []
+        for name in open_cases:
+            case = state[name]
+            side, pull_up_code, codes = case["need"]
+            jobs.append((name, side, pull_up_code, codes, f"{name}_{side}{case['decks']}"))
+            case["decks"] += 1
+
+        def take(job):
+            name, side, pull_up_code, codes, label = job
+            case = state[name]
+            return decisions(where, folder, case["netlist"], case["reference_ohm"], codes, pull_up_code, label)
+
+        with ThreadPoolExecutor(len(jobs)) as pool:
+            taken = list(pool.map(take, jobs))
+        for (name, side, pull_up_code, _, _), table in zip(jobs, taken):
+            tables = state[name]["tables"]
+            if side == "pull_down" and tables["pull_down_at"] != pull_up_code:
+                tables["pull_down"] = {}
+                tables["pull_down_at"] = pull_up_code
+            tables[side].update(table)
+
+        results = search([state[name]["tables"] for name in open_cases], Path(folder) / f"search{round_index}",
+                         window, held)
+        for name, result in zip(open_cases, results):
+            case = state[name]
+            if result["missing"] is None:
+                case["result"] = result
+                continue
+            select, chop, code = result["missing"]
+            tables = case["tables"]
+            if select == 0:
+                known = [c for k, c in tables["pull_up"] if k == chop]
+                guess = crossing_guess(where, case["reference_ohm"])
+                case["need"] = ("pull_up", None, {chop: wider_codes(known, code, guess)})
+            elif tables["pull_down_at"] != result["pull_up_found"]:
+                found = result["pull_up_found"]
+                case["need"] = ("pull_down", found, first_codes(crossing_guess(where, case["reference_ohm"], found)))
+            else:
+                known = [c for k, c in tables["pull_down"] if k == chop]
+                guess = crossing_guess(where, case["reference_ohm"], tables["pull_down_at"])
+                case["need"] = ("pull_down", tables["pull_down_at"], {chop: wider_codes(known, code, guess)})
+    unfinished = [name for name, case in state.items() if case["result"] is None]
+    if unfinished:
+        raise SearchError(f"searches {', '.join(unfinished)} still lack decisions after {ROUNDS} rounds")
+    return {name: dict(case["result"], reference_ohm=case["reference_ohm"], tables=case["tables"])
+            for name, case in state.items()}
+
+
+# BENCH
+def corner():
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise SystemExit("zq: run through signoff (SIGNOFF_HEADER and SIGNOFF_NETLIST unset)")
+    name = os.environ.get("SIGNOFF_CORNER", "tt")
+    return {
+        "name": name,
+        "process": os.environ.get("SIGNOFF_PROCESS", name),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "header": header,
+        "netlist": netlist,
+        "folder": Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "zq" / name),
+    }
+
+
+def main():
+    where = corner()
+    folder = where["folder"]
+    cases = [(f"r{reference:g}", where["netlist"], reference) for reference in (REFERENCE_OHM, *WRONG_OHM)]
+    found = calibrate(where, folder, cases)
+    nominal = found[f"r{REFERENCE_OHM:g}"]
+    figures = {"pull_up_code": nominal["pull_up"], "pull_down_code": nominal["pull_down"], "fail": nominal["fail"]}
+    for reference in WRONG_OHM:
+        figures[f"fail_{reference:g}_ohm"] = found[f"r{reference:g}"]["fail"]
+    figures.update(impedance(where, folder, where["netlist"], (nominal["pull_up"], nominal["pull_down"])))
+    figures["cpu_s"] = spice.cpu_seconds()
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
