@@ -96,8 +96,10 @@ set num_threads=1
 if impedance = 0
 
   * DECISIONS
-  * q is read just before the next clock edge, after the latch has resolved and held.
-  tran 1p $&stop_time 0 3p
+  * q is read just before the next clock edge, after the latch has resolved and held. Steps of
+  * 1 ps cost three times those of 3 ps, so the script runs 3 ps first and a run that stops on a
+  * time step too small is run again with max_step at 2 ps, then 1 ps.
+  tran 1p $&stop_time 0 $&max_step
   let slot = 0
   while slot < slots
     let at = read_at_$&slot

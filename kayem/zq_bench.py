@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -19,13 +20,17 @@ HELD = (REGISTERS["zq_codes"]["fields"]["pull_up"]["reset"], REGISTERS["zq_codes
 
 # SLOT TIMING
 EDGE_S = 15e-12
-FIRST_SETTLE_S = 300e-12
+FIRST_SETTLE_S = 100e-12
 SETTLE_S = 120e-12
+FAR_SETTLE_S = 40e-12               # codes more than NEAR codes from the guessed crossing need less
+NEAR = 5
 SETTLE_PER_UNIT_S = 14e-12          # a leg turns off through its 1-fin hold device, slowest for 32 units
-CHOP_SETTLE_S = 600e-12             # the VDDQ/2 divider recovers from the swap with a 250 ps time constant
+CHOP_SETTLE_S = 400e-12             # the VDDQ/2 divider recovers from the swap with a 250 ps time constant
 CLOCK_HIGH_S = 60e-12
+FAR_CLOCK_HIGH_S = 40e-12
 READ_BEFORE_S = 5e-12
-TAIL_S = 200e-12
+TAIL_S = 150e-12
+MAX_STEPS_S = (3e-12, 2e-12, 1e-12)
 RAIL_FRACTION = 0.2                 # q must lie this close to a rail to count as a decision
 
 # FIRST GUESS OF THE CROSSING
@@ -33,11 +38,13 @@ RAIL_FRACTION = 0.2                 # q must lie this close to a rail to count a
 # which codes the first deck takes; codes the search asks for beyond them are taken in another.
 UNIT_OHM = {"tt": 1600.0, "ss": 2050.0, "ff": 1300.0}
 MARGIN = 2
-ROUNDS = 6
+ROUNDS = 8
 
 REFERENCE_OHM = 50.0
 WRONG_OHM = (25.0, 100.0)
-RANGE_STEP_OHM = 2.5
+RANGE_STEP_OHM = 5.0
+REFERENCES = [20.0 + RANGE_STEP_OHM * index for index in range(21)]
+RANGE_ATTEMPTS = 4
 
 
 class SearchError(RuntimeError):
@@ -67,23 +74,26 @@ def largest_leg_off(before, after):
     return 1 << (off.bit_length() - 1) if off else 0
 
 
-def plan(order):
+def plan(order, guess=None):
     """Each slot's code, chop, start and clock rise, and the time its decision is read. A slot
     starts as the clock falls, so the codes settle while the comparator precharges, and its
-    decision is read just before the next rise."""
+    decision is read just before the next rise. Codes far from the guessed crossing, where the
+    inputs differ by 20 mV or more, settle and resolve in less time."""
     slots = []
     start = 0.0
     previous = None
     for chop, code in order:
+        far = guess is not None and abs(code - guess) > NEAR
         if previous is None:
             settle = FIRST_SETTLE_S
         else:
-            settle = SETTLE_S + SETTLE_PER_UNIT_S * largest_leg_off(previous[1], code)
+            settle = (FAR_SETTLE_S if far else SETTLE_S) + SETTLE_PER_UNIT_S * largest_leg_off(previous[1], code)
             if chop != previous[0]:
                 settle = max(settle, CHOP_SETTLE_S)
         rise = start + settle
-        slots.append({"chop": chop, "code": code, "start": start, "rise": rise})
-        start = rise + EDGE_S + CLOCK_HIGH_S
+        high = FAR_CLOCK_HIGH_S if far else CLOCK_HIGH_S
+        slots.append({"chop": chop, "code": code, "start": start, "rise": rise, "high": high})
+        start = rise + EDGE_S + high
         previous = (chop, code)
     for slot, following in zip(slots, slots[1:]):
         slot["read"] = following["rise"] - READ_BEFORE_S
@@ -106,13 +116,13 @@ def pwl(changes, first):
     return f"pwl({text})"
 
 
-def sources(order, reference_ohm, pull_up_code=None):
+def sources(order, reference_ohm, pull_up_code=None, guess=None, max_step=MAX_STEPS_S[0]):
     """zq_sources.sp for one deck of decisions. Without pull_up_code the slots' codes go to the
     pull-up legs against RZQ; with it they go to the pull-down legs, the pull-up legs hold
     pull_up_code and sel_pd is high."""
     if not reference_ohm > 0:
         raise ValueError(f"reference {reference_ohm} ohm")
-    slots = plan(order)
+    slots = plan(order, guess)
     select = pull_up_code is not None
     if select and not 0 <= pull_up_code <= TOP_CODE:
         raise ValueError(f"pull-up code {pull_up_code}")
@@ -122,7 +132,8 @@ def sources(order, reference_ohm, pull_up_code=None):
              ".param impedance = 0", ".csparam impedance = 0",
              f".param reference_ohm = {reference_ohm:.6g}",
              ".param pull_up_code = 0", ".param pull_down_code = 0",
-             f".csparam slots = {len(slots)}", f".csparam stop_time = {stop:.6g}"]
+             f".csparam slots = {len(slots)}", f".csparam stop_time = {stop:.6g}",
+             f".csparam max_step = {max_step:.3g}"]
     lines += [f".csparam read_at_{index} = {slot['read']:.6g}" for index, slot in enumerate(slots)]
 
     searched = "pd" if select else "pu"
@@ -138,7 +149,7 @@ def sources(order, reference_ohm, pull_up_code=None):
     lines.append(f"Vchop chopsource 0 {pwl(chops[1:], chops[0][1])}")
     clock = []
     for slot in slots:
-        clock += [(slot["rise"], 1), (slot["rise"] + EDGE_S + CLOCK_HIGH_S, 0)]
+        clock += [(slot["rise"], 1), (slot["rise"] + EDGE_S + slot["high"], 0)]
     lines.append(f"Vclock clocksource 0 {pwl(clock, 0)}")
     return "\n".join(lines) + "\n", slots
 
@@ -182,13 +193,22 @@ def run_deck(where, folder, netlist, name, include):
     return spice.figures(spice.run(deck(where, netlist, name), folder, name))
 
 
-def decisions(where, folder, netlist, reference_ohm, codes, pull_up_code=None, name="zq"):
+def decisions(where, folder, netlist, reference_ohm, codes, pull_up_code=None, name="zq", guess=None):
     """The transistor comparator's q at every code of codes in both chop states, against
     reference_ohm, as {(chop, code): q}. Without pull_up_code the pull-up legs are searched
-    against RZQ; with it the pull-down legs against the pull-up legs at that code."""
-    include, slots = sources(slot_order(codes), reference_ohm, pull_up_code)
-    found = run_deck(where, folder, netlist, name, include)
-    return read_decisions(found, slots, where["vdd"], name)
+    against RZQ; with it the pull-down legs against the pull-up legs at that code. guess, the
+    code where the decision is expected to turn, lets codes far from it settle for less time."""
+    for attempt, max_step in enumerate(MAX_STEPS_S):
+        include, slots = sources(slot_order(codes), reference_ohm, pull_up_code, guess, max_step)
+        label = name if attempt == 0 else f"{name}_step{1e12 * max_step:.0f}ps"
+        try:
+            found = run_deck(where, folder, netlist, label, include)
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or max_step == MAX_STEPS_S[-1]:
+                raise
+            print(f"zq: {label} stopped on a time step too small, run again with a smaller step", file=sys.stderr)
+            continue
+        return read_decisions(found, slots, where["vdd"], label)
 
 
 def impedance(where, folder, netlist, codes, name="zq_impedance"):
@@ -279,11 +299,13 @@ def first_codes(guess):
     return {0: codes, 1: codes}
 
 
-def wider_codes(known, code, guess):
-    """The codes that take a table of known codes to MARGIN past code, or the first codes
-    when there are none."""
-    if not known:
-        return first_codes(guess)[0]
+def first_guess(where, reference_ohm, pull_up_code=None):
+    guess = crossing_guess(where, reference_ohm, pull_up_code)
+    return first_codes(guess), guess
+
+
+def wider_codes(known, code):
+    """The codes that take a table of known codes to MARGIN past code."""
     if code > max(known):
         return list(range(max(known) + 1, min(TOP_CODE - 1, code + MARGIN) + 1))
     if code < min(known):
@@ -291,7 +313,7 @@ def wider_codes(known, code, guess):
     raise SearchError(f"code {code} lies inside a table of codes {min(known)} to {max(known)}")
 
 
-def calibrate(where, folder, cases, window=None, held=HELD):
+def calibrate(where, folder, cases, window=None, held=HELD, tag=""):
     """ZQ searches on the transistor replica. Each case is (name, netlist, reference_ohm). Every
     round takes the decks that the searches still need, side by side, then runs every search
     still open in one Icarus run. Returns per case its codes, fail and tables."""
@@ -299,7 +321,7 @@ def calibrate(where, folder, cases, window=None, held=HELD):
     for name, netlist, reference_ohm in cases:
         state[name] = {"netlist": netlist, "reference_ohm": reference_ohm, "result": None, "decks": 0,
                        "tables": {"pull_up": {}, "pull_down": {}, "pull_down_at": None},
-                       "need": ("pull_up", None, first_codes(crossing_guess(where, reference_ohm)))}
+                       "need": ("pull_up", None, *first_guess(where, reference_ohm))}
     for round_index in range(ROUNDS):
         open_cases = [name for name, case in state.items() if case["result"] is None]
         if not open_cases:
@@ -307,49 +329,122 @@ def calibrate(where, folder, cases, window=None, held=HELD):
         jobs = []
         for name in open_cases:
             case = state[name]
-            side, pull_up_code, codes = case["need"]
-            jobs.append((name, side, pull_up_code, codes, f"{name}_{side}{case['decks']}"))
+            side, pull_up_code, codes, guess = case["need"]
+            jobs.append((name, side, pull_up_code, codes, guess, f"{name}_{side}{case['decks']}"))
             case["decks"] += 1
 
         def take(job):
-            name, side, pull_up_code, codes, label = job
+            name, side, pull_up_code, codes, guess, label = job
             case = state[name]
-            return decisions(where, folder, case["netlist"], case["reference_ohm"], codes, pull_up_code, label)
+            return decisions(where, folder, case["netlist"], case["reference_ohm"], codes, pull_up_code, label, guess)
 
         with ThreadPoolExecutor(len(jobs)) as pool:
             taken = list(pool.map(take, jobs))
-        for (name, side, pull_up_code, _, _), table in zip(jobs, taken):
+        for (name, side, pull_up_code, *_), table in zip(jobs, taken):
             tables = state[name]["tables"]
             if side == "pull_down" and tables["pull_down_at"] != pull_up_code:
                 tables["pull_down"] = {}
                 tables["pull_down_at"] = pull_up_code
             tables[side].update(table)
 
-        results = search([state[name]["tables"] for name in open_cases], Path(folder) / f"search{round_index}",
+        results = search([state[name]["tables"] for name in open_cases], Path(folder) / f"search{tag}{round_index}",
                          window, held)
         for name, result in zip(open_cases, results):
             case = state[name]
             if result["missing"] is None:
                 case["result"] = result
                 continue
+            # a search that walked past its table crosses near the code it asked for
             select, chop, code = result["missing"]
             tables = case["tables"]
             if select == 0:
                 known = [c for k, c in tables["pull_up"] if k == chop]
-                guess = crossing_guess(where, case["reference_ohm"])
-                case["need"] = ("pull_up", None, {chop: wider_codes(known, code, guess)})
+                if known:
+                    case["need"] = ("pull_up", None, {chop: wider_codes(known, code)}, code)
+                else:
+                    straight = sorted(c for k, c in tables["pull_up"] if k != chop)
+                    case["need"] = ("pull_up", None, {chop: straight}, crossing_guess(where, case["reference_ohm"]))
             elif tables["pull_down_at"] != result["pull_up_found"]:
                 found = result["pull_up_found"]
-                case["need"] = ("pull_down", found, first_codes(crossing_guess(where, case["reference_ohm"], found)))
+                case["need"] = ("pull_down", found, *first_guess(where, case["reference_ohm"], found))
             else:
                 known = [c for k, c in tables["pull_down"] if k == chop]
-                guess = crossing_guess(where, case["reference_ohm"], tables["pull_down_at"])
-                case["need"] = ("pull_down", tables["pull_down_at"], {chop: wider_codes(known, code, guess)})
+                case["need"] = ("pull_down", tables["pull_down_at"], {chop: wider_codes(known, code)}, code)
     unfinished = [name for name, case in state.items() if case["result"] is None]
     if unfinished:
         raise SearchError(f"searches {', '.join(unfinished)} still lack decisions after {ROUNDS} rounds")
     return {name: dict(case["result"], reference_ohm=case["reference_ohm"], tables=case["tables"])
             for name, case in state.items()}
+
+
+# REFERENCE RANGE
+# The references are those of REFERENCES. Each edge of the range is found where a reference
+# passes and its neighbour outside it fails, starting at the neighbours that the 50 ohm codes
+# predict. Conductance is linear in code, and a search ends near the first code past its
+# crossing, so a reference R is taken to end on the 50 ohm codes times 50/R, rounded up. The
+# references between an edge and 50 ohm are not searched.
+def predicted_pass(reference_ohm, codes, window=None):
+    window = WINDOW if window is None else window
+    pull_up, pull_down = (math.ceil(code * REFERENCE_OHM / reference_ohm - 1e-9) for code in codes)
+    return (window["pull_up_min"] <= pull_up <= window["pull_up_max"]
+            and window["pull_down_min"] <= pull_down <= window["pull_down_max"])
+
+
+def edge_guesses(codes, window=None, references=None):
+    """The lowest and highest references that are predicted to pass with every reference
+    between them and 50 ohm."""
+    references = sorted(REFERENCES if references is None else references)
+    below = [reference for reference in references if reference < REFERENCE_OHM][::-1]
+    above = [reference for reference in references if reference > REFERENCE_OHM]
+    edges = []
+    for side in (below, above):
+        edge = REFERENCE_OHM
+        for reference in side:
+            if not predicted_pass(reference, codes, window):
+                break
+            edge = reference
+        edges.append(edge)
+    return tuple(edges)
+
+
+def next_edge(fails, inner, outward, step=RANGE_STEP_OHM, references=None):
+    """The reference to try next as one edge's inner reference, or None when inner passes and
+    the reference a step outward fails or lies past the list. fails maps reference to zq_fail."""
+    references = REFERENCES if references is None else references
+    outer = inner + outward * step
+    if fails[inner]:
+        return inner - outward * step
+    if outer not in references or fails[outer]:
+        return None
+    return outer
+
+
+def edge_references(edges, fails, step=RANGE_STEP_OHM, references=None):
+    """The references each edge still needs a search at."""
+    references = REFERENCES if references is None else references
+    wanted = {reference for outward, inner in edges.items() for reference in (inner, inner + outward * step)}
+    return sorted(reference for reference in wanted if reference not in fails and reference in references)
+
+
+def reference_range(where, folder, netlist, codes, fails, step=RANGE_STEP_OHM):
+    """The lowest and highest references of the list at which the search passes, with the
+    fail bit of every reference searched. fails holds the searches already run."""
+    fails = dict(fails)
+    low, high = edge_guesses(codes)
+    edges = {-1: low, 1: high}
+    for attempt in range(RANGE_ATTEMPTS):
+        wanted = edge_references(edges, fails, step)
+        if wanted:
+            found = calibrate(where, folder, [(f"r{reference:g}", netlist, reference) for reference in wanted],
+                              tag=f"_range{attempt}_")
+            fails.update({reference: found[f"r{reference:g}"]["fail"] for reference in wanted})
+        moves = {outward: next_edge(fails, inner, outward, step) for outward, inner in edges.items()}
+        if all(move is None for move in moves.values()):
+            return edges[-1], edges[1], fails
+        edges.update({outward: move for outward, move in moves.items() if move is not None})
+        if any(edges[outward] * outward < REFERENCE_OHM * outward for outward in edges):
+            raise SearchError(f"a range edge passed {REFERENCE_OHM:g} ohm")
+    raise SearchError(f"the reference range did not close in {RANGE_ATTEMPTS} attempts")
 
 
 # BENCH
@@ -372,13 +467,26 @@ def corner():
 def main():
     where = corner()
     folder = where["folder"]
-    cases = [(f"r{reference:g}", where["netlist"], reference) for reference in (REFERENCE_OHM, *WRONG_OHM)]
-    found = calibrate(where, folder, cases)
+    references = (REFERENCE_OHM, *WRONG_OHM)
+    found = calibrate(where, folder, [(f"r{reference:g}", where["netlist"], reference) for reference in references])
     nominal = found[f"r{REFERENCE_OHM:g}"]
-    figures = {"pull_up_code": nominal["pull_up"], "pull_down_code": nominal["pull_down"], "fail": nominal["fail"]}
+    codes = (nominal["pull_up"], nominal["pull_down"])
+    figures = {"pull_up_code": codes[0], "pull_down_code": codes[1], "fail": nominal["fail"]}
     for reference in WRONG_OHM:
         figures[f"fail_{reference:g}_ohm"] = found[f"r{reference:g}"]["fail"]
-    figures.update(impedance(where, folder, where["netlist"], (nominal["pull_up"], nominal["pull_down"])))
+    figures.update(impedance(where, folder, where["netlist"], codes))
+
+    # the range needs a passing search to start from
+    if nominal["fail"]:
+        print(f"zq: the {REFERENCE_OHM:g} ohm search failed, so no reference range", file=sys.stderr)
+    else:
+        fails = {reference: found[f"r{reference:g}"]["fail"] for reference in references}
+        low, high, fails = reference_range(where, folder, where["netlist"], codes, fails)
+        figures["reference_low_ohm"] = low
+        figures["reference_high_ohm"] = high
+        for reference, fail in sorted(fails.items()):
+            print(f"zq: {reference:g} ohm, fail {fail}")
+
     figures["cpu_s"] = spice.cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -1,0 +1,187 @@
+import json
+import shutil
+
+import pytest
+
+from kayem import spice, zq_bench
+
+CASES = spice.ROOT / "tests" / "cases"
+VDD = 0.7
+
+
+def replica(crossing, offset_codes=0.0, pull_down_crossing=None):
+    """Tables of an ideal replica whose straight and chopped decisions turn at crossing minus
+    and plus the offset, as the comparator's q: with chop high q is inverted."""
+    def pull_up(chop, code):
+        turn = crossing + (offset_codes if chop else -offset_codes)
+        return int(code > turn) ^ chop
+
+    def pull_down(chop, code):
+        turn = pull_down_crossing + (offset_codes if chop else -offset_codes)
+        return int(code < turn) ^ chop
+
+    tables = {"pull_up": {(chop, code): pull_up(chop, code) for chop in (0, 1) for code in range(1, 63)},
+              "pull_down": {}, "pull_down_at": None}
+    if pull_down_crossing is not None:
+        tables["pull_down"] = {(chop, code): pull_down(chop, code) for chop in (0, 1) for code in range(1, 63)}
+    return tables
+
+
+# SLOTS
+def test_chop_turns_once_with_codes_rising_then_falling():
+    order = zq_bench.slot_order([33, 31, 32])
+    assert order == [(0, 31), (0, 32), (0, 33), (1, 33), (1, 32), (1, 31)]
+
+
+def test_a_chop_state_can_have_codes_of_its_own():
+    assert zq_bench.slot_order({1: [40, 38]}) == [(1, 40), (1, 38)]
+    with pytest.raises(ValueError):
+        zq_bench.slot_order({0: [], 1: []})
+    with pytest.raises(ValueError):
+        zq_bench.slot_order([64])
+
+
+def test_the_largest_leg_turned_off_sets_the_wait():
+    assert zq_bench.largest_leg_off(32, 31) == 32
+    assert zq_bench.largest_leg_off(31, 32) == 16
+    assert zq_bench.largest_leg_off(33, 34) == 1
+    assert zq_bench.largest_leg_off(34, 35) == 0
+
+
+def test_slots_wait_for_the_legs_and_read_before_the_next_rise():
+    slots = zq_bench.plan([(0, 31), (0, 32), (1, 32)])
+    step = zq_bench.EDGE_S + zq_bench.CLOCK_HIGH_S
+    assert slots[0]["rise"] == pytest.approx(zq_bench.FIRST_SETTLE_S)
+    settle = slots[1]["rise"] - slots[1]["start"]
+    assert settle == pytest.approx(zq_bench.SETTLE_S + 16 * zq_bench.SETTLE_PER_UNIT_S)
+    assert slots[1]["start"] == pytest.approx(slots[0]["rise"] + step)
+    assert slots[2]["rise"] - slots[2]["start"] == pytest.approx(zq_bench.CHOP_SETTLE_S)
+    assert slots[0]["read"] == pytest.approx(slots[1]["rise"] - zq_bench.READ_BEFORE_S)
+    assert slots[2]["read"] == pytest.approx(slots[2]["rise"] + zq_bench.TAIL_S)
+
+
+def test_codes_far_from_the_crossing_settle_for_less():
+    near = zq_bench.plan([(0, 40), (0, 41)], guess=41)
+    far = zq_bench.plan([(0, 40), (0, 41)], guess=20)
+    assert far[1]["rise"] - far[1]["start"] == pytest.approx(zq_bench.FAR_SETTLE_S)
+    assert near[1]["rise"] - near[1]["start"] == pytest.approx(zq_bench.SETTLE_S)
+
+
+def test_sources_carry_each_code_bit_and_the_held_pull_up():
+    text, slots = zq_bench.sources([(0, 1), (0, 2)], 50.0, pull_up_code=5)
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("V")}
+    start = 1e12 * slots[1]["start"]
+    assert lines["Vpd0"].endswith(f"pwl(0.000p {{vdd}} {start:.3f}p {{vdd}} {start + 15:.3f}p 0)")
+    assert lines["Vpd1"].endswith(f"pwl(0.000p 0 {start:.3f}p 0 {start + 15:.3f}p {{vdd}})")
+    assert lines["Vpu0"].endswith("{vdd}") and lines["Vpu1"].endswith(" 0") and lines["Vpu2"].endswith("{vdd}")
+    assert lines["Vselpd"].endswith("{vdd}")
+    assert ".param reference_ohm = 50" in text
+    with pytest.raises(ValueError):
+        zq_bench.sources([(0, 1)], 0.0)
+
+
+# DECISIONS FROM THE LOG
+def test_decisions_are_read_by_slot():
+    slots = zq_bench.plan(zq_bench.slot_order([31, 32]))
+    found = {"q_mv_0": 0.001, "q_mv_1": 699.9, "q_mv_2": 0.002, "q_mv_3": 700.0}
+    table = zq_bench.read_decisions(found, slots, VDD)
+    assert table == {(0, 31): 0, (0, 32): 1, (1, 32): 0, (1, 31): 1}
+
+
+def test_a_level_between_the_rails_or_a_missing_slot_fails():
+    slots = zq_bench.plan(zq_bench.slot_order([31]))
+    with pytest.raises(spice.SimulationError, match="neither rail"):
+        zq_bench.read_decisions({"q_mv_0": 0.0, "q_mv_1": 350.0}, slots, VDD)
+    with pytest.raises(spice.SimulationError, match="q_mv_1"):
+        zq_bench.read_decisions({"q_mv_0": 0.0}, slots, VDD)
+
+
+def test_decisions_from_a_log(tmp_path):
+    slots = zq_bench.plan(zq_bench.slot_order([40]))
+    found = spice.figures((CASES / "zq_decisions.log").read_text())
+    assert zq_bench.read_decisions(found, slots, VDD) == {(0, 40): 1, (1, 40): 0}
+    garbled = spice.figures((CASES / "zq_decisions_garbled.log").read_text())
+    with pytest.raises(spice.SimulationError):
+        zq_bench.read_decisions(garbled, slots, VDD)
+
+
+# SEARCH RESULTS
+def test_search_results_must_be_whole(tmp_path):
+    good = {"pull_up": 32, "pull_down": 31, "fail": 0, "missing": None, "pull_up_found": 32}
+    path = tmp_path / "searches.json"
+    path.write_text(json.dumps([good]))
+    assert zq_bench.read_searches(path, 1) == [good]
+    with pytest.raises(zq_bench.SearchError):
+        zq_bench.read_searches(path, 2)
+    shutil.copy(CASES / "zq_searches_garbled.json", path)
+    with pytest.raises(zq_bench.SearchError):
+        zq_bench.read_searches(path, 1)
+    path.write_text(json.dumps([dict(good, fail=None)]))
+    with pytest.raises(zq_bench.SearchError):
+        zq_bench.read_searches(path, 1)
+    with pytest.raises(zq_bench.SearchError):
+        zq_bench.read_searches(tmp_path / "none.json", 1)
+
+
+# THE RTL ON TABLES
+def test_the_search_cancels_the_offset_and_fails_outside_the_window(tmp_path):
+    pull_down = replica(33.4, 1.2, pull_down_crossing=30.6)
+    pull_down["pull_down_at"] = 34
+    low = replica(17.3, 1.2)
+    high = replica(70.0)
+    first = replica(33.4, 1.2)
+    results = zq_bench.search([pull_down, low, high, first], tmp_path)
+
+    # the straight and chopped searches stop at 33 and 35, the pull-down ones at 30 and 32
+    assert results[0] == {"pull_up": 34, "pull_down": 31, "fail": 0, "missing": None, "pull_up_found": 34}
+    assert results[1]["fail"] == 1 and (results[1]["pull_up"], results[1]["pull_down"]) == zq_bench.HELD
+    assert results[2]["fail"] == 1 and results[2]["missing"] is None
+    assert results[3]["missing"] == [1, 0, 32] and results[3]["pull_up_found"] == 34
+
+
+def test_a_search_past_its_table_asks_for_the_code(tmp_path):
+    tables = replica(33.4)
+    tables["pull_up"] = {key: bit for key, bit in tables["pull_up"].items() if key[1] < 36}
+    tables["pull_up"] = {key: bit for key, bit in tables["pull_up"].items() if key[0] == 0}
+    result = zq_bench.search([tables], tmp_path)[0]
+    assert result["missing"] == [0, 1, 32]
+
+
+# CODES TO TAKE
+def test_first_codes_reach_past_the_guess_from_either_side():
+    assert zq_bench.first_codes(40.6) == {0: list(range(32, 44)), 1: list(range(32, 44))}
+    assert zq_bench.first_codes(20.2) == {0: list(range(18, 33)), 1: list(range(18, 33))}
+    assert zq_bench.first_codes(80.0) == {0: list(range(32, 63))}
+
+
+def test_wider_codes_extend_on_the_side_asked():
+    assert zq_bench.wider_codes([30, 31, 32], 33) == [33, 34, 35]
+    assert zq_bench.wider_codes([30, 31, 32], 29) == [27, 28, 29]
+    with pytest.raises(zq_bench.SearchError):
+        zq_bench.wider_codes([30, 31, 32], 31)
+
+
+# REFERENCE RANGE
+def test_edges_are_guessed_from_the_codes():
+    # with 32 and 31 at 50 ohm, 35 ohm ends the pull-up on 46 and 75 ohm the pull-down on 21
+    assert zq_bench.edge_guesses((32, 31)) == (40.0, 70.0)
+    assert zq_bench.edge_guesses((31, 32)) == (40.0, 70.0)
+    assert zq_bench.edge_guesses((40, 39)) == (45.0, 90.0)
+    assert zq_bench.predicted_pass(35.0, (31, 30))
+    assert not zq_bench.predicted_pass(35.0, (32, 30))
+    assert not zq_bench.predicted_pass(35.0, (30, 31))
+
+
+def test_an_edge_moves_until_inner_passes_and_outer_fails():
+    fails = {35.0: 1, 40.0: 0, 45.0: 0, 65.0: 0, 70.0: 0, 75.0: 1}
+    assert zq_bench.next_edge(fails, 40.0, -1) is None
+    assert zq_bench.next_edge(fails, 45.0, -1) == 40.0
+    assert zq_bench.next_edge(fails, 70.0, 1) is None
+    assert zq_bench.next_edge(fails, 65.0, 1) == 70.0
+    assert zq_bench.next_edge({35.0: 1, 40.0: 1}, 40.0, -1) == 45.0
+    assert zq_bench.edge_references({-1: 40.0, 1: 70.0}, {40.0: 0}) == [35.0, 70.0, 75.0]
+
+
+def test_an_edge_at_the_end_of_the_list_needs_no_outer_reference():
+    assert zq_bench.next_edge({20.0: 0}, 20.0, -1) is None
+    assert zq_bench.edge_references({-1: 20.0, 1: 120.0}, {}) == [20.0, 120.0]
