@@ -37,7 +37,7 @@ RAIL_FRACTION = 0.2                 # q must lie this close to a rail to count a
 # One pull-up leg unit at each process, from the corner codes nearest 50 ohm. A guess only sets
 # which codes the first deck takes; codes the search asks for beyond them are taken in another.
 UNIT_OHM = {"tt": 1600.0, "ss": 2050.0, "ff": 1300.0}
-MARGIN = 2
+MARGIN = 1
 ROUNDS = 8
 
 REFERENCE_OHM = 50.0
@@ -281,9 +281,11 @@ def search(tables, folder, window=None, held=HELD):
 
 # ROUNDS
 def crossing_guess(where, reference_ohm, pull_up_code=None):
+    """The code where a search is expected to cross: where may carry unit_ohm and
+    pull_down_ratio from an earlier search at the same corner, in place of UNIT_OHM and 1."""
     if pull_up_code is not None:
-        return float(pull_up_code)
-    unit = UNIT_OHM.get(where.get("process", where.get("name")), UNIT_OHM["tt"])
+        return pull_up_code * where.get("pull_down_ratio", 1.0)
+    unit = where.get("unit_ohm") or UNIT_OHM.get(where.get("process", where.get("name")), UNIT_OHM["tt"])
     return unit / reference_ohm
 
 
@@ -431,6 +433,7 @@ def reference_range(where, folder, netlist, codes, fails, step=RANGE_STEP_OHM):
     fail bit of every reference searched. fails holds the searches already run."""
     fails = dict(fails)
     low, high = edge_guesses(codes)
+    where = dict(where, unit_ohm=REFERENCE_OHM * (codes[0] - 0.5), pull_down_ratio=codes[1] / codes[0])
     edges = {-1: low, 1: high}
     for attempt in range(RANGE_ATTEMPTS):
         wanted = edge_references(edges, fails, step)

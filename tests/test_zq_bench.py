@@ -149,14 +149,14 @@ def test_a_search_past_its_table_asks_for_the_code(tmp_path):
 
 # CODES TO TAKE
 def test_first_codes_reach_past_the_guess_from_either_side():
-    assert zq_bench.first_codes(40.6) == {0: list(range(32, 44)), 1: list(range(32, 44))}
-    assert zq_bench.first_codes(20.2) == {0: list(range(18, 33)), 1: list(range(18, 33))}
+    assert zq_bench.first_codes(40.6) == {0: list(range(32, 43)), 1: list(range(32, 43))}
+    assert zq_bench.first_codes(20.2) == {0: list(range(19, 33)), 1: list(range(19, 33))}
     assert zq_bench.first_codes(80.0) == {0: list(range(32, 63))}
 
 
 def test_wider_codes_extend_on_the_side_asked():
-    assert zq_bench.wider_codes([30, 31, 32], 33) == [33, 34, 35]
-    assert zq_bench.wider_codes([30, 31, 32], 29) == [27, 28, 29]
+    assert zq_bench.wider_codes([30, 31, 32], 33) == [33, 34]
+    assert zq_bench.wider_codes([30, 31, 32], 29) == [28, 29]
     with pytest.raises(zq_bench.SearchError):
         zq_bench.wider_codes([30, 31, 32], 31)
 
