@@ -211,16 +211,21 @@ def decisions(where, folder, netlist, reference_ohm, codes, pull_up_code=None, n
         return read_decisions(found, slots, where["vdd"], label)
 
 
+IMPEDANCES = ["pull_up_ohm", "pull_down_ohm", "termination_ohm"]
+
+
+def read_impedance(found, source="zq_impedance"):
+    values = spice.require(found, IMPEDANCES, source)
+    for name, value in zip(IMPEDANCES, values):
+        if not 0 < value < 1e6:
+            raise spice.SimulationError(f"{source}: {name} = {value:g}")
+    return dict(zip(IMPEDANCES, values))
+
+
 def impedance(where, folder, netlist, codes, name="zq_impedance"):
     """Pull-up, pull-down and termination of the driver at (pull-up, pull-down) codes, in ohm,
     with the pad held at VDDQ/2."""
-    found = run_deck(where, folder, netlist, name, impedance_sources(*codes))
-    names = ["pull_up_ohm", "pull_down_ohm", "termination_ohm"]
-    values = spice.require(found, names, name)
-    for label, value in zip(names, values):
-        if not 0 < value < 1e6:
-            raise spice.SimulationError(f"{name}: {label} = {value:g}")
-    return dict(zip(names, values))
+    return read_impedance(run_deck(where, folder, netlist, name, impedance_sources(*codes)), name)
 
 
 # SEARCH ON ICARUS

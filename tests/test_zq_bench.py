@@ -105,6 +105,21 @@ def test_decisions_from_a_log(tmp_path):
         zq_bench.read_decisions(garbled, slots, VDD)
 
 
+# IMPEDANCE FROM THE LOG
+def test_impedance_is_read_by_name():
+    found = spice.figures((CASES / "zq_impedance.log").read_text())
+    assert zq_bench.read_impedance(found) == {"pull_up_ohm": 49.0096, "pull_down_ohm": 49.311,
+                                             "termination_ohm": 49.0102}
+
+
+def test_a_missing_or_negative_impedance_fails():
+    found = spice.figures((CASES / "zq_impedance.log").read_text())
+    with pytest.raises(spice.SimulationError, match="termination_ohm"):
+        zq_bench.read_impedance({name: value for name, value in found.items() if name != "termination_ohm"})
+    with pytest.raises(spice.SimulationError, match="pull_down_ohm"):
+        zq_bench.read_impedance(dict(found, pull_down_ohm=-49.3))
+
+
 # SEARCH RESULTS
 def test_search_results_must_be_whole(tmp_path):
     good = {"pull_up": 32, "pull_down": 31, "fail": 0, "missing": None, "pull_up_found": 32}
