@@ -103,6 +103,8 @@ if impedance = 0
   let slot = 0
   while slot < slots
     let at = read_at_$&slot
+    * a failed measure would keep this level, which no decision has
+    let level = -1
     meas tran level find v(q) at=$&at
     let millivolts = 1000*level
     echo "q_mv_$&slot = $&millivolts"

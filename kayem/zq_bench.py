@@ -168,9 +168,9 @@ def read_decisions(found, slots, vdd, source="zq"):
     levels = spice.require(found, [f"q_mv_{index}" for index in range(len(slots))], source)
     table = {}
     for index, (slot, millivolts) in enumerate(zip(slots, levels)):
-        if millivolts > (1 - RAIL_FRACTION) * 1000 * vdd:
+        if abs(millivolts - 1000 * vdd) < RAIL_FRACTION * 1000 * vdd:
             bit = 1
-        elif millivolts < RAIL_FRACTION * 1000 * vdd:
+        elif abs(millivolts) < RAIL_FRACTION * 1000 * vdd:
             bit = 0
         else:
             raise spice.SimulationError(f"{source}: slot {index} left q at {millivolts:.4g} mV, on neither rail")

@@ -92,6 +92,8 @@ def test_a_level_between_the_rails_or_a_missing_slot_fails():
     slots = zq_bench.plan(zq_bench.slot_order([31]))
     with pytest.raises(spice.SimulationError, match="neither rail"):
         zq_bench.read_decisions({"q_mv_0": 0.0, "q_mv_1": 350.0}, slots, VDD)
+    with pytest.raises(spice.SimulationError, match="neither rail"):
+        zq_bench.read_decisions({"q_mv_0": 0.0, "q_mv_1": -1000.0}, slots, VDD)
     with pytest.raises(spice.SimulationError, match="q_mv_1"):
         zq_bench.read_decisions({"q_mv_0": 0.0}, slots, VDD)
 
