@@ -93,7 +93,7 @@ Rp270 p270_source p270 100
 * RECEIVER
 Xbias en nbias pbias vdd vss bias
 Xrx pad cal en men vc0 vc1 vc2 vc3 vc4 tc0 tc1 tc2 tc3 tc4 nbias
-+ p0 p90 p180 p270 mclk s0 s1 s2 s3 sm vdd vss receiver
++ p0 p90 p180 p270 mclk s0 s1 s2 s3 sm vdd vdd vss receiver
 
 * RETIMING LOADS
 * Each sampler drives a deserialiser flip-flop, as in the read path.

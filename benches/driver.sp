@@ -36,7 +36,7 @@ Vpd4 pd4 0 0
 Vpd5 pd5 0 0
 
 * DRIVER AND PAD
-Xdriver data pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 pad vdd 0 driver
+Xdriver data pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 pad vdd vdd 0 driver
 Xpad pad vdd 0 pad
 Cw_pad pad 0 {cwire*cfactor}
 

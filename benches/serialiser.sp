@@ -69,7 +69,7 @@ Cw_q q vss {cwire*cfactor}
 * DRIVER AND FAR-END TERMINATION
 * Both arrays take code 33, near the middle of the ZQ range.
 .include circuits/parent/driver.sp
-Xdriver q vdd vss vss vss vss vdd vdd vss vss vss vss vdd pad vdd vss driver
+Xdriver q vdd vss vss vss vss vdd vdd vss vss vss vss vdd pad vdd vdd vss driver
 Xpad pad vdd vss pad
 Rterm pad vdd {50*rfactor}
 

@@ -1,4 +1,4 @@
-.subckt driver_leg data en_pu en_pd pad vdd vss units=1
+.subckt driver_leg data en_pu en_pd pad vddq vdd vss units=1
 
 * DATA INPUT
 Ninputp datab data vdd vdd pmos_lvt l=20n nfin=1 $ minimum: six legs load the serialiser
@@ -21,7 +21,9 @@ Ndrivedownp gatedown gatedownb vdd vdd pmos_lvt l=20n nfin={max(1, nint(units*3/
 Ndrivedownn gatedown gatedownb vss vss nmos_lvt l=20n nfin={max(1, nint(units/2))}
 
 * OUTPUT
-Npullup up gateup vdd vdd pmos_lvt l=20n nfin={14*units} $ about 580 ohm a unit, the unit moves 4% from 0.35 to 0.70 V
+* The output stage has its own supply pin, so that termination and pre-driver power are read
+* apart. The pull-up's gate swings only to vdd, so vddq must not sit above vdd.
+Npullup up gateup vddq vddq pmos_lvt l=20n nfin={14*units} $ about 580 ohm a unit, the unit moves 4% from 0.35 to 0.70 V
 Rup up pad {1020/units*rfactor}
 Npulldown down gatedown vss vss nmos_lvt l=20n nfin={10*units} $ about 610 ohm a unit, the unit rises 18% at a 0.70 V pad
 Rdown down pad {990/units*rfactor}

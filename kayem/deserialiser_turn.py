@@ -45,7 +45,7 @@ Vdata data_src 0 {pwl_text(points)}
 Rdata data_src pad 50
 Xpad pad vdd 0 pad
 Rhold vdd data_high 1k
-Xdriver data_high vdd 0 0 0 0 vdd 0 0 0 0 0 0 pad vdd 0 driver
+Xdriver data_high vdd 0 0 0 0 vdd 0 0 0 0 0 0 pad vdd vdd 0 driver
 
 Vcal cal 0 0
 {lane.code_sources("vc", "vc", 15, 5)}
@@ -54,7 +54,7 @@ Vcal cal 0 0
 {lane.code_sources("mc", "mc", code, 7)}
 Xrp pad cal vdd vdd vc0 vc1 vc2 vc3 vc4 tc0 tc1 tc2 tc3 tc4
 + dc0 dc1 dc2 dc3 dc4 dc5 dc6 mc0 mc1 mc2 mc3 mc4 mc5 mc6 i q ib qb rstb
-+ r0 r1 r2 r3 r4 r5 r6 r7 rm0 rm1 rclk rclkq vdd 0 read_path
++ r0 r1 r2 r3 r4 r5 r6 r7 rm0 rm1 rclk rclkq vdd vdd vdd vdd 0 read_path
 {lane.fifo_loads()}
 
 .ic v(xrp.xrx.vref)={0.525 * vdd / 0.7:.4f}

@@ -1,5 +1,5 @@
-.subckt driver_leg data en_pu en_pd pad vdd vss units=1
-Spu vdd pad pu_on vss bsw_leg
+.subckt driver_leg data en_pu en_pd pad vddq vdd vss units=1
+Spu vddq pad pu_on vss bsw_leg
 Spd pad vss pd_on vss bsw_leg
 Bpu pu_on vss v={v(en_pu) > vdd/2 && v(data) > vdd/2 ? vdd : 0}
 Bpd pd_on vss v={v(en_pd) > vdd/2 && v(data) < vdd/2 ? vdd : 0}
