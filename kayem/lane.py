@@ -233,7 +233,7 @@ Vslice vdd 0 {vdd}
 Vpad pad 0 DC {vdd/2} AC 1
 Xpad pad vdd 0 pad
 Rhold vdd data_high 1k
-Xdriver data_high 0 0 0 0 0 vdd 0 0 0 0 0 0 pad vdd 0 driver
+Xdriver data_high 0 0 0 0 0 vdd 0 0 0 0 0 0 pad vdd vdd 0 driver
 .ac lin 1 1e9 1e9
 .control
 run
@@ -252,9 +252,49 @@ READ_PARENTS = "\n".join(f".include circuits/parent/{name}.sp" for name in (
 
 
 def supply_and_reset():
-    return """Vslice vdd 0 {vdd}
-Vrst rst_src 0 PWL(0 0 0.3n 0 0.32n {vdd})
+    return f"Vslice vdd 0 {{vdd}}\n{reset_source()}"
+
+
+def reset_source():
+    return """Vrst rst_src 0 PWL(0 0 0.3n 0 0.32n {vdd})
 Rrst rst_src rstb 1k"""
+
+
+# BLOCK SUPPLIES
+# In the read and write decks every block of the slice has its own source, named after the
+# block, so that the slice's energy splits by block.
+READ_SUPPLIES = {
+    "termination": "vddq",            # driver legs' output stage and the pad's clamps
+    "preamp": "vdd_preamp",           # preamp, Vref DAC and bias
+    "samplers": "vdd_sampler",        # four data samplers, the monitor and its DAC
+    "interpolators": "vdd_interpolator",
+    "clocks": "vdd_clock",            # strobe receiver and divider
+    "deserialiser": "vdd_deserialiser",
+    "predrivers": "vdd_predriver",    # driver legs' gating
+}
+WRITE_SUPPLIES = {
+    "driver": "vddq",                 # driver legs' output stage and the pad's clamps
+    "predrivers": "vdd_predriver",
+    "clocks": "vdd_clock",            # TX clock receiver and dividers
+    "serialiser": "vdd_serialiser",
+}
+
+
+def block_supplies(blocks):
+    return "\n".join(f"V{block} {node} 0 {{vdd}}" for block, node in blocks.items())
+
+
+def supply_probes(blocks):
+    return [f"i(v{block})" for block in blocks]
+
+
+def block_energy(t, waves, blocks, vdd, start, stop, bits, direction):
+    """Each block's power in mW and their summed energy per bit over [start, stop]."""
+    currents = {block: -waves[f"i(v{block})"] for block in blocks}
+    energies = measure.supply_energies(t, currents, vdd, start, stop, bits)
+    found = {f"{direction}_power_{block}_mw": measure.power_mw(energy) for block, energy in energies.items()}
+    found[f"{direction}_pj_per_bit"] = sum(energies.values())
+    return found
 
 
 def strobe_sources(delay=0.0):
@@ -333,13 +373,14 @@ def read_deck(where, figures, codes, ladder, delay, part, offset):
     # the monitor, its DAC and its interpolator are off in the deck that measures read energy
     monitor_enable = 0.0 if part == "off" else vdd
     probes = ["v(xrp.xrx.outp)", "v(xrp.xrx.outn)", "v(pad)", "v(rclkq)"] + FIFO_BITS
-    probes += ["v(xrp.p0)", "v(xrp.p90)", "v(xrp.p180)", "v(xrp.p270)", "v(xrp.mclk)", "i(vslice)"]
+    probes += ["v(xrp.p0)", "v(xrp.p90)", "v(xrp.p180)", "v(xrp.p270)", "v(xrp.mclk)"] + supply_probes(READ_SUPPLIES)
     body = f"""
 .include {ladder}
 {READ_PARENTS}
 
-* SLICE SUPPLY AND RESET
-{supply_and_reset()}
+* SLICE SUPPLIES AND RESET
+{block_supplies(READ_SUPPLIES)}
+{reset_source()}
 
 * DRAM END AND NEIGHBOURS, ON THEIR OWN SUPPLY
 * The DRAM's own process and ZQ hold its driver, pad and termination, so they take no corner factor.
@@ -359,13 +400,13 @@ Rctrl_r ctrl_r vddq_dram 50
 
 * STROBE
 {strobe_sources(delay)}
-Xstrobe dqs_p dqs_n vdd rstb i q ib qb vdd 0 strobe_receiver
+Xstrobe dqs_p dqs_n vdd_clock rstb i q ib qb vdd_clock 0 strobe_receiver
 
 * PAD AND TERMINATION
-* The serialiser is held at ones on reads, so the driver's data input sits at vdd.
-Xpad pad vdd 0 pad
-Rhold vdd data_high 1k
-Xdriver data_high {' '.join(f'pu{k}' for k in range(6))} 0 0 0 0 0 0 pad vdd 0 driver
+* The serialiser is held at ones on reads, so the driver's data input is held high.
+Xpad pad vddq 0 pad
+Rhold vdd_predriver data_high 1k
+Xdriver data_high {' '.join(f'pu{k}' for k in range(6))} 0 0 0 0 0 0 pad vddq vdd_predriver 0 driver
 {code_sources("pu", "pu", codes["pu_code"], 6)}
 
 * RECEIVER, INTERPOLATORS, DESERIALISER
@@ -376,9 +417,10 @@ Rmen men_src men 1k
 {code_sources("dc", "dc", codes["data_phase_code"], 7)}
 {code_sources("mc", "mc", codes["data_phase_code"], 7)}
 {threshold}
-Xrp pad cal vdd men vc0 vc1 vc2 vc3 vc4 tc0 tc1 tc2 tc3 tc4
+Xrp pad cal vdd_preamp men vc0 vc1 vc2 vc3 vc4 tc0 tc1 tc2 tc3 tc4
 + dc0 dc1 dc2 dc3 dc4 dc5 dc6 mc0 mc1 mc2 mc3 mc4 mc5 mc6 i q ib qb rstb
-+ r0 r1 r2 r3 r4 r5 r6 r7 rm0 rm1 rclk rclkq vdd 0 read_path
++ r0 r1 r2 r3 r4 r5 r6 r7 rm0 rm1 rclk rclkq vdd_preamp vdd_sampler vdd_interpolator vdd_deserialiser 0
++ read_path
 * read FIFO inputs
 {fifo_loads()}
 
@@ -432,29 +474,31 @@ def write_deck(where, codes, ladder, first_c16):
         points = nrz_pwl(column, 0.0, vdd, ui=word, edge=15e-12, start=change - word)
         lines.append(f"Vd{k} d{k}_src 0 {pwl_text(points)}\nRd{k} d{k}_src d{k} 1k")
     stop = change + (words - 1) * word
-    probes = ["v(dram_v)", "v(pad)", "v(c16)", "i(vslice)"]
+    probes = ["v(dram_v)", "v(pad)", "v(c16)"] + supply_probes(WRITE_SUPPLIES)
     body = f"""
 .include {ladder}
 .include circuits/parent/tx_clock.sp
 .include circuits/parent/serialiser.sp
 .include circuits/parent/driver.sp
 
-* SLICE SUPPLY AND RESET
-{supply_and_reset()}
+* SLICE SUPPLIES AND RESET
+{block_supplies(WRITE_SUPPLIES)}
+{reset_source()}
 
 * TX CLOCK
 {tx_clock_sources()}
-Xtx tx_p tx_n vdd rstb c6 c6b c3 c3b c16 c16b wclk wclkb vdd 0 tx_clock
+Xtx tx_p tx_n vdd_clock rstb c6 c6b c3 c3b c16 c16b wclk wclkb vdd_clock 0 tx_clock
 Cwclk wclk 0 {{0.5f*cfactor}}
 Cwclkb wclkb 0 {{0.5f*cfactor}}
 
 * WORDS FROM THE 16:8 GEAR
 {chr(10).join(lines)}
-Xser d0 d1 d2 d3 d4 d5 d6 d7 c16 c16b c3 c3b c6 c6b data vdd 0 serialiser
-Xdriver data {' '.join(f'pu{k}' for k in range(6))} {' '.join(f'pd{k}' for k in range(6))} pad vdd 0 driver
+Xser d0 d1 d2 d3 d4 d5 d6 d7 c16 c16b c3 c3b c6 c6b data vdd_serialiser 0 serialiser
+Xdriver data {' '.join(f'pu{k}' for k in range(6))} {' '.join(f'pd{k}' for k in range(6))} pad vddq vdd_predriver 0
++ driver
 {code_sources("pu", "pu", codes["pu_code"], 6)}
 {code_sources("pd", "pd", codes["pd_code"], 6)}
-Xpad pad vdd 0 pad
+Xpad pad vddq 0 pad
 
 * CHANNEL, DRAM TERMINATION AND NEIGHBOURS ON THEIR OWN SUPPLY
 Vdram vddq_dram 0 {{vdd}}
@@ -551,8 +595,8 @@ def measure_read(where, figures, run, energy=True):
     if run["part"] == "off":
         found["read_pj_per_bit"] = float("nan")
         if energy:
-            found["read_pj_per_bit"] = measure.energy_per_bit(t, -waves["i(vslice)"], vdd, timing["energy_start"],
-                                                              timing["energy_stop"], PERIOD)
+            found.update(block_energy(t, waves, READ_SUPPLIES, vdd, timing["energy_start"], timing["energy_stop"],
+                                      PERIOD, "read"))
     return found
 
 
@@ -598,7 +642,8 @@ def combine_reads(parts, wanted=READ_PARTS):
         "eye": worst_eye["eye"], "t": worst_eye["t"], "differential": worst_eye["differential"],
     }
     if "off" in by_part:
-        combined["read_pj_per_bit"] = by_part["off"]["read_pj_per_bit"]
+        combined.update({key: value for key, value in by_part["off"].items()
+                         if key == "read_pj_per_bit" or key.startswith("read_power_")})
     return combined
 
 
@@ -632,14 +677,12 @@ def measure_write(where, run, energy=True):
     decided = (np.interp(times, t, waves["v(dram_v)"]) > level).astype(int)
     errors, compared, lag = measure.compare(decided, run["bits"][:PERIOD])
     span = 2 * PERIOD * UI
+    found = {"write_pj_per_bit": float("nan")}
     if energy:
-        energy = measure.energy_per_bit(t, -waves["i(vslice)"], vdd, start, start + span, 2 * PERIOD)
-    else:
-        energy = float("nan")
+        found = block_energy(t, waves, WRITE_SUPPLIES, vdd, start, start + span, 2 * PERIOD, "write")
     return {
         "write_errors": errors, "write_bits": compared, "write_lag": lag,
-        "write_eye_height_mv": eye["height"], "write_eye_width_ui": eye["width"],
-        "write_pj_per_bit": energy, "eye": eye,
+        "write_eye_height_mv": eye["height"], "write_eye_width_ui": eye["width"], **found, "eye": eye,
         "t": t[window], "dram": waves["v(dram_v)"][window] * 1e3, "level": [level * 1e3],
     }
 

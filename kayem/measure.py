@@ -207,6 +207,21 @@ def energy_per_bit(t, i, v, t0, t1, bits, ui=UI):
     return energy / bits * 1e12
 
 
+def supply_energies(t, currents, v, t0, t1, bits, ui=UI):
+    """energy_per_bit of each supply in a dict of supply currents, by the same names."""
+    if not currents:
+        raise ValueError("no supply currents given")
+    return {name: energy_per_bit(t, current, v, t0, t1, bits, ui) for name, current in currents.items()}
+
+
+def power_mw(pj_per_bit, ui=UI):
+    """Mean power in mW of a supply that draws pj_per_bit at one bit a UI."""
+    pj_per_bit = float(pj_per_bit)
+    if not np.isfinite(pj_per_bit) or pj_per_bit < 0:
+        raise ValueError("energy per bit must be a number of zero or more")
+    return pj_per_bit * 1e-12 / _positive(ui, "ui") * 1e3
+
+
 # FILES
 
 def load_wrdata(path):

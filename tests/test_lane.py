@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -283,6 +285,45 @@ def test_the_energy_deck_runs_only_where_the_energy_rows_are():
         for sampler, positions in enumerate(lane.sampler_positions(8 * lane.READ_WORDS[part], 40 + offset)):
             seen[sampler] |= positions
     assert [len(positions) for positions in seen] == [127] * 4
+
+
+def test_block_energy_gives_each_supply_its_power_and_the_sum_per_bit():
+    t = np.linspace(0.0, 20e-9, 2001)
+    start = 2e-9
+    # ngspice gives a source's current into its positive node, so a supply that delivers reads negative
+    waves = {"i(vtermination)": np.full_like(t, -3e-3), "i(vclocks)": np.full_like(t, -1e-3)}
+    blocks = {"termination": "vddq", "clocks": "vdd_clock"}
+    found = lane.block_energy(t, waves, blocks, 0.7, start, start + lane.PERIOD * lane.UI, lane.PERIOD, "read")
+    assert found["read_power_termination_mw"] == pytest.approx(2.1, rel=1e-6)
+    assert found["read_power_clocks_mw"] == pytest.approx(0.7, rel=1e-6)
+    assert found["read_pj_per_bit"] == pytest.approx(2.8 / 12.8, rel=1e-6)
+    with pytest.raises(ValueError):
+        lane.block_energy(t, {name: -wave for name, wave in waves.items()}, blocks, 0.7, start,
+                          start + lane.PERIOD * lane.UI, lane.PERIOD, "read")
+    with pytest.raises(KeyError):
+        lane.block_energy(t, {"i(vclocks)": waves["i(vclocks)"]}, blocks, 0.7, start,
+                          start + lane.PERIOD * lane.UI, lane.PERIOD, "read")
+
+
+def test_block_powers_come_from_the_deck_with_the_monitor_off():
+    off = read_part("off", read_power_clocks_mw=0.11, read_power_termination_mw=2.4)
+    others = [read_part(part, read_power_clocks_mw=9.0) for part in ("centre", "top", "bottom")]
+    for order in (others + [off], [off] + others[::-1]):
+        found = lane.combine_reads(order)
+        assert found["read_power_clocks_mw"] == 0.11
+        assert found["read_power_termination_mw"] == 2.4
+
+
+def test_every_slice_supply_is_a_source_of_its_deck():
+    figures = {"vref_mv": [0.5] * 32, "nbias_mv": 300.0, "first_c16_ps": 400.0}
+    codes = {"pu_code": 32, "pd_code": 32, "vref_code": 15, "data_phase_code": 4, "monitor_centre_code": 16}
+    where = {"vdd": 0.7, "header": "header.spice", "netlist": "cells.spice"}
+    read, _ = lane.read_deck(where, figures, codes, "ladder.sp", 0.0, "off", 0)
+    write = lane.write_deck(where, codes, "ladder.sp", 400e-12)[0]
+    for deck, blocks in ((read, lane.READ_SUPPLIES), (write, lane.WRITE_SUPPLIES)):
+        for block, node in blocks.items():
+            assert f"\nV{block} {node} 0 {{vdd}}\n" in deck
+        assert "Vslice" not in deck and not re.search(r"(?<![{\w])vdd(?![\w}])", deck)
 
 
 def test_end_windows_hold_forty_percent_of_either_bit_wherever_they_start():

@@ -247,6 +247,41 @@ def test_energy_refuses_bad_input(case):
         measure.energy_per_bit(t, current, supply, t0, t1, bits)
 
 
+def test_each_supply_keeps_its_own_energy():
+    t = np.linspace(0.0, 40e-9, 4001)
+    t0, t1 = 5e-9, 5e-9 + 127 * UI
+    currents = {"termination": np.full_like(t, 4e-3), "clocks": np.where(t < 10e-9, 0.0, 1e-3)}
+    found = measure.supply_energies(t, currents, 0.7, t0, t1, 127)
+    assert found["termination"] == pytest.approx(0.7 * 4e-3 * UI * 1e12, rel=1e-9)
+    assert found["clocks"] == pytest.approx(0.7 * 1e-3 * (t1 - 10e-9) / 127 * 1e12, rel=2e-3)
+    assert list(found) == ["termination", "clocks"]
+
+
+@pytest.mark.parametrize("case", ["none", "sign", "nan"])
+def test_supply_energies_refuse_bad_input(case):
+    t = np.linspace(0.0, 40e-9, 4001)
+    currents = {"termination": np.full_like(t, 4e-3), "clocks": np.full_like(t, 1e-3)}
+    if case == "none":
+        currents = {}
+    elif case == "sign":
+        currents["clocks"] = -currents["clocks"]
+    elif case == "nan":
+        currents["clocks"][7] = np.nan
+    with pytest.raises(ValueError):
+        measure.supply_energies(t, currents, 0.7, 5e-9, 5e-9 + 127 * UI, 127)
+
+
+def test_power_of_one_picojoule_a_bit():
+    assert measure.power_mw(1.0) == pytest.approx(12.8, rel=1e-9)
+    assert measure.power_mw(0.0) == 0.0
+
+
+@pytest.mark.parametrize("value", [-0.1, np.nan, "garbled"])
+def test_power_refuses_bad_energy(value):
+    with pytest.raises(ValueError):
+        measure.power_mw(value)
+
+
 # FILES
 
 def test_wrdata_file_is_read():
