@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: venv build lane model lane-behavioural check test deserialiser-turn channel-plot clean
+.PHONY: venv build lane model lane-behavioural check test deserialiser-turn channel-plot wires clean
 
 # PYTHON ENVIRONMENT
 # The old environment is removed first, so that python3 below is the one outside it.
@@ -63,6 +63,25 @@ deserialiser-turn: build
 
 channel-plot: build
 	$(PYTHON) -m kayem.channel_bench --plot
+
+# WIRE-LOAD STUDY
+# The lane at tt and ss and the mismatch bench at tt with every wire load doubled, set beside
+# the figures of a run at the normal load in doc/wire_loads.md. NORMAL defaults to the values
+# of a whole signoff run, as CI leaves them. signoff sim exits 1 when any row misses, and rows
+# may miss under doubled loads, so its status is not used; the generator fails on any figure
+# that a run did not give.
+NORMAL ?= $(RUNS)/kayem/spec/values.csv
+NORMAL_RUN ?= signoff run signoff/kayem.toml
+DOUBLED_CWIRE = 0.3e-15
+WIRES = lane:tt lane:ss mismatch:tt
+wires: build
+	for run in $(WIRES); do \
+		bench=$${run%:*}; corner=$${run#*:}; rm -rf build/wires_$${bench}_$$corner; \
+		$(SIM) $$bench --corner $$corner --at cwire=$(DOUBLED_CWIRE) --out build/wires_$${bench}_$$corner \
+			| tee build/wires_$${bench}_$$corner.log || true; \
+	done
+	$(PYTHON) -m kayem.wire_loads --normal $(NORMAL) --normal-run "$(NORMAL_RUN)" --cwire $(DOUBLED_CWIRE) \
+		$(foreach run,$(WIRES),--doubled $(run)=build/wires_$(subst :,_,$(run))) --out doc/wire_loads.md
 
 # LOGIC
 .PHONY: lint synth logic
