@@ -79,7 +79,7 @@ Vpd5 pd5 0 {vdd*(floor(pull_down_code/32) - 2*floor(pull_down_code/64))}
 Cw_data data 0 {cwire*cfactor}
 
 * DRIVER AND PAD
-Xdriver data pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 pad vdd 0 driver
+Xdriver data pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 pad vdd vdd 0 driver
 Xpad pad vdd 0 pad
 Cw_pad pad 0 {cwire*cfactor}
 
