@@ -73,6 +73,7 @@ let clk_to_q = 0
 let energy = 0
 let input_cap = 0
 let clock_cap = 0
+let found = 0
 
 * OFFSET
 * The differential input ramps from -3 to +3 mV and back at 0.25 mV per decision.
@@ -127,9 +128,13 @@ while cycle < 52
   let const.cycle = cycle + 1
 end
 setplot const
-let base = mean(response[0,7])
-let peak = vecmax(response)
-let index = 0
+* Cycle 0 is the latch's first decision from the operating point, and its residue can top
+* the window's peak (47 mV against 22 mV at ss with rfactor 0.85 and cfactor 0.90), so the base,
+* the peak and both half points come from cycle 1 on. A half point outside the sweep leaves
+* both figures unprinted.
+let base = mean(response[1,8])
+let peak = vecmax(response[1,51])
+let index = 1
 while index < 52
   if response[index] >= peak
     let peak_index = index
@@ -138,19 +143,25 @@ while index < 52
 end
 let half = base + (peak - base)/2
 let index = peak_index
-while response[index] > half
+while (index > 1) & (response[index] > half)
   let index = index - 1
 end
+let found = response[index] <= half
 let left = position[index] + (half - response[index])*(position[index+1] - position[index])/(response[index+1] - response[index])
 let index = peak_index
-while response[index] > half
+while (index < 51) & (response[index] > half)
   let index = index + 1
 end
+let found = found & (response[index] <= half)
 let right = position[index-1] + (half - response[index-1])*(position[index] - position[index-1])/(response[index] - response[index-1])
 let aperture = 1e12*(right - left)
 let sample_delay = 1e12*(left + right)/2
-echo "sa_aperture_ps = $&aperture"
-echo "sa_sample_delay_ps = $&sample_delay"
+if found
+  echo "sa_aperture_ps = $&aperture"
+  echo "sa_sample_delay_ps = $&sample_delay"
+else
+  echo "sampler window: a half point lies outside the sweep"
+end
 alterparam pulse_amp=0
 alterparam input_bias=0
 
