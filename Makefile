@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: venv build lane model lane-behavioural check test deserialiser-turn channel-plot clean
+.PHONY: venv build lane model lane-behavioural check test deserialiser-turn channel-plot crossed clean
 
 # PYTHON ENVIRONMENT
 # The old environment is removed first, so that python3 below is the one outside it.
@@ -80,6 +80,37 @@ synth:
 # every cocotb case on Icarus, with the reset test
 logic: venv
 	$(PYTHON) -m kayem.logic_bench
+
+# CROSSED CORNERS
+# The block benches at the corners that the specification's ranges allow beside the locked
+# three, outside CI. A failed run does not stop the others, and the target fails at the end.
+CROSSED = build/crossed
+CROSSED_DECKS = clocks serialiser deserialiser driver frontend sampler
+CROSSINGS = ss_cold ff_hot ss_low_rc ff_high_rc
+AT_ss_cold = --corner ss --at temp=0
+AT_ff_hot = --corner ff --at temp=100 --at vdd=0.665
+AT_ss_low_rc = --corner ss --at rfactor=0.85 --at cfactor=0.90
+AT_ff_high_rc = --corner ff --at rfactor=1.15 --at cfactor=1.10
+KAYEM_CORES ?= 2
+export KAYEM_CORES
+
+# signoff refuses an rfactor sweep on a deck whose own text never names rfactor, although its
+# cells do, so the decks take the two passive crossings as corners of signoff/crossed/kayem.toml
+DECKS_AT_ss_cold = $(AT_ss_cold)
+DECKS_AT_ff_hot = $(AT_ff_hot)
+DECKS_AT_ss_low_rc = --corner ss_low_rc
+DECKS_AT_ff_high_rc = --corner ff_high_rc
+
+crossed: build
+	mkdir -p $(addprefix $(CROSSED)/,$(CROSSINGS))
+	status=0; \
+	$(foreach crossing,$(CROSSINGS), \
+	signoff sim signoff/crossed/kayem.toml $(CROSSED_DECKS) -j $(KAYEM_CORES) $(DECKS_AT_$(crossing)) \
+		--out $(CROSSED)/$(crossing)/decks | tee $(CROSSED)/$(crossing)/decks.log || status=1;) \
+	$(foreach bench,pi dac,$(foreach crossing,$(CROSSINGS), \
+	$(SIM) $(bench) -j $(KAYEM_CORES) $(AT_$(crossing)) \
+		--out $(CROSSED)/$(crossing)/$(bench) | tee $(CROSSED)/$(crossing)/$(bench).log || status=1;)) \
+	exit $$status
 
 clean:
 	rm -rf build
