@@ -65,3 +65,8 @@ dac_top and dac_bottom (145 mV with data moving, at the dac bench's clocks) and
 dac_still_running stand in signoff/pending with their figures from CI. The in-lane threshold
 range, with data sampler 0 firing beside the monitor, is narrower than the dac bench's at tt
 (attempt 6), which a bench with both interpolators that starts at ff is needed to settle.
+
+At the crossed corners (`make crossed`, schematic) code 31 reached 132.5 to 144.2 mV and code 0
+-126.1 to -139.4 mV with data moving, short of 145 mV at all four, and still and moving
+thresholds differed by up to 2.49 mV at ff_hot and 2.39 mV at ff_high_rc. The figures are in
+the crossed-corners note.
