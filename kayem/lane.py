@@ -539,11 +539,15 @@ def measure_read(where, figures, run, energy=True):
     differential = (waves["v(xrp.xrx.outp)"] - waves["v(xrp.xrx.outn)"]) * 1e3
     window = (t > timing["first"]) & (t < timing["stop"] - UI)
     eye = best_eye(t[window], differential[window], run["bits"])
-    clocks = [crossings(t, waves[f"v(xrp.{name})"], vdd / 2) for name in ("p0", "p90", "p180", "p270")]
-    samples = np.sort(np.concatenate(clocks)) + figures["sa_sample_delay_ps"] * 1e-12
-    samples = samples[(samples > timing["first"]) & (samples < timing["stop"] - UI)]
+    samplers = []
+    for name in ("p0", "p90", "p180", "p270"):
+        instants = crossings(t, waves[f"v(xrp.{name})"], vdd / 2) + figures["sa_sample_delay_ps"] * 1e-12
+        samplers.append(instants[(instants > timing["first"]) & (instants < timing["stop"] - UI)])
     found["sampling_margin_ps"] = measure.sampling_margin(t[window], differential[window], UI, eye["t_bits"],
-                                                          run["bits"], samples, 0.0)
+                                                          run["bits"], np.sort(np.concatenate(samplers)), 0.0)
+    found["sampler_offsets_ps"] = measure.sampling_offsets(t[window], differential[window], UI, eye["t_bits"],
+                                                           run["bits"], samplers, 0.0)
+    found["sampler_instants"] = [instants.size for instants in samplers]
     found.update(eye_height_mv=eye["height"], eye_width_ui=eye["width"], eye=eye,
                  t=t[window], differential=differential[window])
 
@@ -579,6 +583,8 @@ def combine_reads(parts, wanted=READ_PARTS):
     if sorted(by_part) != sorted(wanted) or len(parts) != len(wanted):
         raise spice.SimulationError(f"read decks {sorted(by_part)} are not {sorted(wanted)}")
     positions = [set().union(*(found["positions"][sampler] for found in parts)) for sampler in range(4)]
+    offsets = sampler_offsets(parts)
+    common, spread = measure.sampling_split(offsets)
     worst_eye = min(parts, key=lambda found: found["eye_height_mv"])
     combined = {
         "read_errors": sum(found["errors"] for found in parts),
@@ -589,6 +595,9 @@ def combine_reads(parts, wanted=READ_PARTS):
         "eye_height_mv": min(found["eye_height_mv"] for found in parts),
         "eye_width_ui": min(found["eye_width_ui"] for found in parts),
         "sampling_margin_ps": min(found["sampling_margin_ps"] for found in parts),
+        **{f"sampling_offset_{sampler}_ps": offset for sampler, offset in enumerate(offsets)},
+        "sampling_common_ps": common,
+        "sampling_spread_ps": spread,
         "monitor_count_difference": by_part["centre"]["monitor_count_difference"],
         "monitor_samples_centre": by_part["centre"]["monitor_samples_centre"],
         "monitor_top_disagree_pct": by_part["top"]["monitor_top_disagree_pct"],
@@ -600,6 +609,18 @@ def combine_reads(parts, wanted=READ_PARTS):
     if "off" in by_part:
         combined["read_pj_per_bit"] = by_part["off"]["read_pj_per_bit"]
     return combined
+
+
+def sampler_offsets(parts):
+    """Each data sampler's offset from the eye centre over every read deck, each deck weighted
+    by that sampler's instants in it."""
+    if any(len(found["sampler_instants"]) != 4 or len(found["sampler_offsets_ps"]) != 4 for found in parts):
+        raise spice.SimulationError("a read deck lacks an offset or instants for some data sampler")
+    counts = np.array([found["sampler_instants"] for found in parts], dtype=float)
+    offsets = np.array([found["sampler_offsets_ps"] for found in parts], dtype=float)
+    if np.any(counts <= 0):
+        raise spice.SimulationError("a read deck has no instants for some data sampler")
+    return [float(value) for value in (counts * offsets).sum(axis=0) / counts.sum(axis=0)]
 
 
 def best_eye(t, v, bits, threshold=0.0):

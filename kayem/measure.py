@@ -181,6 +181,33 @@ def sampling_margin(t, v, ui, t_bits, bits, sample_times, threshold=0.0, steps=5
     return float(margin.min() * 1e12)
 
 
+def sampling_offsets(t, v, ui, t_bits, bits, samplers, threshold=0.0, steps=512):
+    """Mean signed distance in ps of each sampler's instants from the eye centre, late positive.
+
+    samplers holds one list of instants for each sampler. A closed eye has no centre and fails."""
+    groups = [np.atleast_1d(np.asarray(times, dtype=float)) for times in samplers]
+    if not groups or any(times.size == 0 or not np.all(np.isfinite(times)) for times in groups):
+        raise ValueError("every sampler needs a non-empty list of instants")
+    phases, _, start, length = _scan(t, v, ui, t_bits, bits, threshold, steps)
+    if length == 0:
+        raise ValueError("the eye is closed, so it has no centre")
+
+    centre = (phases[start] + phases[start + length - 1]) / 2
+    offsets = []
+    for times in groups:
+        offset = np.mod(times - t_bits - centre + ui / 2, ui) - ui / 2
+        offsets.append(float(offset.mean() * 1e12))
+    return offsets
+
+
+def sampling_split(offsets):
+    """Common part (mean) and spread (largest less smallest) of the four samplers' offsets."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.shape != (4,) or not np.all(np.isfinite(offsets)):
+        raise ValueError("the split needs one offset for each of the four samplers")
+    return float(offsets.mean()), float(offsets.max() - offsets.min())
+
+
 # ENERGY
 
 def energy_per_bit(t, i, v, t0, t1, bits, ui=UI):

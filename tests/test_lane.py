@@ -232,7 +232,8 @@ def test_disagreement_counts_cycles_that_differ():
 def read_part(part, **changes):
     found = {"part": part, "errors": 0, "bits": 8 * lane.READ_WORDS[part], "positions": [{0}, {1}, {2}, {3}],
              "fifo_setup_ps": 130.0, "fifo_hold_ps": 170.0, "eye_height_mv": 160.0, "eye_width_ui": 0.78,
-             "sampling_margin_ps": 22.0, "eye": {}, "t": None, "differential": None, "read_pj_per_bit": 0.27}
+             "sampling_margin_ps": 22.0, "sampler_offsets_ps": [1.0, 2.0, 0.0, -1.0], "sampler_instants": [10] * 4,
+             "eye": {}, "t": None, "differential": None, "read_pj_per_bit": 0.27}
     if part == "centre":
         found.update(monitor_count_difference=0, monitor_samples_centre=24)
     if part in lane.END_CODES:
@@ -261,6 +262,28 @@ def test_combine_reads_adds_counts_and_keeps_the_worst_margins_in_either_order()
         assert found["monitor_top_disagree_pct"] == 43.75
         assert found["monitor_bottom_disagree_pct"] == 46.875
         assert found["monitor_top_samples"] == 64
+
+
+def test_combine_reads_weights_each_deck_by_its_instants_in_either_order():
+    centre = read_part("centre", sampler_offsets_ps=[4.0, 2.0, 0.0, -1.0], sampler_instants=[30, 10, 10, 10])
+    top = read_part("top", sampler_offsets_ps=[0.0, 6.0, 0.0, -1.0], sampler_instants=[10, 30, 10, 10])
+    bottom = read_part("bottom", sampler_offsets_ps=[0.0, 2.0, 0.0, -1.0])
+    off = read_part("off", sampler_offsets_ps=[0.0, 2.0, 8.0, -1.0])
+    for order in ([centre, top, bottom, off], [off, bottom, top, centre]):
+        found = lane.combine_reads(order)
+        offsets = [found[f"sampling_offset_{sampler}_ps"] for sampler in range(4)]
+        assert offsets == pytest.approx([2.0, 4.0, 2.0, -1.0])
+        assert found["sampling_common_ps"] == pytest.approx(1.75)
+        assert found["sampling_spread_ps"] == pytest.approx(5.0)
+
+
+def test_combine_reads_fails_without_every_sampler():
+    short = read_part("top", sampler_offsets_ps=[1.0, 2.0, 0.0])
+    with pytest.raises(spice.SimulationError):
+        lane.combine_reads([read_part("centre"), short, read_part("bottom"), read_part("off")])
+    silent = read_part("top", sampler_instants=[10, 10, 0, 10])
+    with pytest.raises(spice.SimulationError):
+        lane.combine_reads([read_part("centre"), silent, read_part("bottom"), read_part("off")])
 
 
 def test_combine_reads_fails_without_every_deck():

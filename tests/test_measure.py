@@ -202,6 +202,65 @@ def test_sampling_margin_refuses_no_instants():
         measure.sampling_margin(t, v, UI, 0.0, bits, [], 0.25)
 
 
+def test_sampling_offsets_are_signed_from_the_eye_centre():
+    bits = measure.prbs7(254)
+    t, v = trapezoid(bits, edge=20e-12)
+    # open from 5 ps to UI - 5 ps at a quarter swing, so the centre sits mid-bit
+    centre = UI / 2
+    late = centre + 6e-12 + UI * np.arange(30, 60, 4)
+    early = centre - 3e-12 + UI * np.arange(90, 120, 4)
+    offsets = measure.sampling_offsets(t, v, UI, 0.0, bits, [late, early], threshold=0.25)
+    assert offsets == pytest.approx([6.0, -3.0], abs=0.1)
+    assert measure.sampling_offsets(t, v, UI, 0.0, bits, [early, late], 0.25) == pytest.approx([-3.0, 6.0], abs=0.1)
+
+
+def test_sampling_offsets_take_the_mean_over_the_instants():
+    bits = measure.prbs7(254)
+    t, v = trapezoid(bits, edge=20e-12)
+    instants = UI / 2 + np.array([2e-12 + 40 * UI, 6e-12 + 41 * UI, -2e-12 + 42 * UI])
+    assert measure.sampling_offsets(t, v, UI, 0.0, bits, [instants], 0.25) == pytest.approx([2.0], abs=0.1)
+
+
+def test_sampling_offsets_follow_a_later_eye():
+    bits = measure.prbs7(254)
+    t, v = trapezoid(bits, edge=20e-12)
+    instants = UI / 2 + UI * np.arange(40, 80, 4)
+    later = measure.sampling_offsets(t + 5e-12, v, UI, 0.0, bits, [instants], 0.25)
+    assert later == pytest.approx([-5.0], abs=0.1)
+
+
+def test_sampling_split_of_four_samplers_in_either_order():
+    offsets = [3.0, -1.0, 2.0, 0.0]
+    for order in (offsets, offsets[::-1]):
+        common, spread = measure.sampling_split(order)
+        assert common == pytest.approx(1.0)
+        assert spread == pytest.approx(4.0)
+    assert measure.sampling_split([-5.0, -4.0, -6.0, -5.0]) == pytest.approx((-5.0, 2.0))
+
+
+@pytest.mark.parametrize("case", ["no_sampler", "empty", "nan", "closed"])
+def test_sampling_offsets_refuse_garbled_input(case):
+    bits = measure.prbs7(254)
+    t, v = trapezoid(bits, edge=20e-12)
+    samplers, threshold = [[UI / 2 + 40 * UI]], 0.25
+    if case == "no_sampler":
+        samplers = []
+    elif case == "empty":
+        samplers = [[UI / 2 + 40 * UI], []]
+    elif case == "nan":
+        samplers = [[np.nan]]
+    elif case == "closed":
+        threshold = 1.5
+    with pytest.raises(ValueError):
+        measure.sampling_offsets(t, v, UI, 0.0, bits, samplers, threshold)
+
+
+@pytest.mark.parametrize("offsets", [[1.0, 2.0, 3.0], [1.0, 2.0, np.nan, 0.0], [1.0, 2.0, 3.0, 4.0, 5.0]])
+def test_sampling_split_refuses_other_than_four_numbers(offsets):
+    with pytest.raises(ValueError):
+        measure.sampling_split(offsets)
+
+
 # ENERGY
 
 def test_energy_of_a_constant_current_over_three_periods():
