@@ -207,6 +207,7 @@ def clock_path_deck(where, delay):
 .include circuits/parent/tx_clock.sp
 .include circuits/parent/interpolator.sp
 .include circuits/parent/serialiser.sp
+.include circuits/parent/deserialiser.sp
 
 {supply_and_reset()}
 {strobe_sources(delay)}
@@ -273,12 +274,21 @@ def tx_clock_sources():
 
 
 def clock_loads():
-    # the samplers and deserialiser on p0..p270, the serialiser on the TX clocks
+    # The data phases carry the read path's own loads: a sampler each, the deserialiser, whose
+    # divider loads p0 and p180 alone, and the read path's wires. Without the deserialiser p0
+    # came out 3 to 6 ps early against the read decks.
     return """Xload0 vdd vdd p0 lt0 ln0 lq0 lb0 vdd 0 strongarm
 Xload1 vdd vdd p90 lt1 ln1 lq1 lb1 vdd 0 strongarm
 Xload2 vdd vdd p180 lt2 ln2 lq2 lb2 vdd 0 strongarm
 Xload3 vdd vdd p270 lt3 ln3 lq3 lb3 vdd 0 strongarm
 Xloadm vdd vdd m0 vdd vdd lq4 lb4 vdd 0 monitor_strongarm
+Xdes lq0 lq1 lq2 lq3 lq4 p0 p90 p180 p270 rstb dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 drm0 drm1 drclk drclkq
++ vdd 0 deserialiser
+Cw_p0 p0 0 {cwire*cfactor}
+Cw_p90 p90 0 {cwire*cfactor}
+Cw_p180 p180 0 {cwire*cfactor}
+Cw_p270 p270 0 {cwire*cfactor}
+Cw_m0 m0 0 {cwire*cfactor}
 Xser 0 0 0 0 0 0 0 0 c16 c16b c3 c3b c6 c6b sq vdd 0 serialiser
 Csq sq 0 2f"""
 
