@@ -277,6 +277,16 @@ while index < 900
   end
   let index = index + 1
 end
+let level50 = before + 0.5*swing
+let rise50 = 900
+let index = 421
+while index < 900
+  if towards[index-1] < sense*level50 & towards[index] >= sense*level50
+    let rise50 = index - (stepout[index] - level50)/(stepout[index] - stepout[index-1])
+    break
+  end
+  let index = index + 1
+end
 let riseps = rise80 - rise20
 let stepgain = swing/0.2
 echo "preamp_step_gain_vv = $&stepgain"
@@ -303,6 +313,13 @@ let fit20 = mean(fitstep lt 0.2)*length(fitstep)*0.05e-12
 let fit80 = mean(fitstep lt 0.8)*length(fitstep)*0.05e-12
 let fitriseps = 1e12*(fit80 - fit20)
 echo "preamp_fit_rise_20_80_ps = $&fitriseps"
+
+* DELAY AGAINST THE FIT
+* The fit matches the magnitude alone. The model adds this delay, the transient's 50% point
+* less the fit's, both taken from the start of the ramp at 420 ps.
+let fit50 = mean(fitstep lt 0.5)*length(fitstep)*0.05e-12
+let delayps = rise50 - 420 - 1e12*fit50
+echo "preamp_delay_ps = $&delayps"
 
 * POWER DOWN
 alter venable dc = 0

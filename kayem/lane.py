@@ -149,7 +149,7 @@ def run_characterisation(where, folder, jobs, files):
 
     figures = {}
     figures["vref_mv"] = spice.require(found["frontend"], [f"vref_mv_{n}" for n in range(32)], "frontend")
-    for name in ("preamp_gain_vv", "preamp_pole1_ghz", "preamp_pole2_ghz", "preamp_offset_mv",
+    for name in ("preamp_gain_vv", "preamp_pole1_ghz", "preamp_pole2_ghz", "preamp_delay_ps", "preamp_offset_mv",
                  "preamp_f3db_ghz", "preamp_out_cm_mv", "nbias_mv"):
         figures[name] = spice.require(found["frontend"], [name], "frontend")[0]
     for name in ("sa_offset_mv", "sa_aperture_ps", "sa_sample_delay_ps", "sa_clk_to_q_ps"):

@@ -28,7 +28,8 @@ SCALARS = (
 )
 TABLES = {"r_pu_ohm": 64, "r_pd_ohm": 64, "vref_mv": 32, "thr_mv": 32, "phase_ps": 128}
 # Noise and jitter feed the error-rate estimate and the training streams, and every result states them.
-OPTIONAL = {"monitor_offset_mv": 0.0, "strobe_offset_ps": 0.0, "noise_mv_rms": 1.0, "jitter_ps_rms": 1.0}
+OPTIONAL = {"monitor_offset_mv": 0.0, "strobe_offset_ps": 0.0, "noise_mv_rms": 1.0, "jitter_ps_rms": 1.0,
+            "preamp_delay_ps": 0.0}
 
 GRID_MV = 1.0                   # threshold grid of the exhaustive centre
 MIN_OPENING = 3                 # codes and columns of the smallest opening the centre rule accepts
@@ -172,10 +173,12 @@ def _far_end(transfer, lines, vdd, source_ohm, load_ohm, pad_f, direction):
 
 
 def _preamp(params, v_pad_mv):
-    """Preamp gain and its two real poles on the pad voltage; Vref and offset are subtracted later."""
+    """Preamp gain, its two real poles and its delay against them on the pad voltage; Vref and
+    offset are subtracted later."""
     frequency = _frequencies(v_pad_mv.size) / 1e9
     poles = (1 + 1j * frequency / params["preamp_pole1_ghz"]) * (1 + 1j * frequency / params["preamp_pole2_ghz"])
-    return params["preamp_gain_vv"] * np.fft.irfft(np.fft.rfft(v_pad_mv) / poles, v_pad_mv.size)
+    delay = np.exp(-2j * np.pi * frequency * params["preamp_delay_ps"] * 1e-3)
+    return params["preamp_gain_vv"] * np.fft.irfft(np.fft.rfft(v_pad_mv) * delay / poles, v_pad_mv.size)
 
 
 def _patterns(bits, neighbour_bits, neighbour_shifts):

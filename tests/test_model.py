@@ -202,6 +202,20 @@ def test_preamp_gain_scales_the_level():
     assert found["height_mv"] == pytest.approx(700.0, abs=4.0)
 
 
+@pytest.mark.parametrize("delay_steps", [4, -4])
+def test_preamp_delay_moves_the_waveform_later(delay_steps):
+    step_ps = UI_PS / model.SAMPLES_PER_UI
+    base = model.Pin(block_figures(), 32, transfer=ideal_channel)
+    moved = model.Pin(block_figures(preamp_delay_ps=delay_steps * step_ps), 32, transfer=ideal_channel)
+    assert np.allclose(moved.amplified_mv, np.roll(base.amplified_mv, delay_steps), atol=1e-6)
+    assert not np.allclose(moved.amplified_mv, np.roll(base.amplified_mv, -delay_steps), atol=1.0)
+
+
+def test_preamp_delay_must_be_a_number():
+    with pytest.raises(ValueError):
+        model.check_params(block_figures(preamp_delay_ps=np.nan))
+
+
 @pytest.mark.parametrize("dense_start", [80, 16])
 def test_widest_opening_is_where_the_codes_are_dense(dense_start):
     steps = np.full(128, (312.5 - 32 * 1.8) / 96)

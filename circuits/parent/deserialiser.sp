@@ -18,6 +18,14 @@ Xalignm um p0 ua vdd vss flip_flop
 * cycle before r0 to r3, and words written there would come out pair-swapped.
 Xdivide p180 p0 rstb rclk rclkqb rclkb rclkq vdd vss divider
 
+* LOAD BALANCE
+* The divider's clock inputs put 48 fins on p0 and p180 that p90 and p270 lacked, and the
+* lane's samplers on p90 and p270 then sat 2 to 6 ps early. A second divider, running with
+* its outputs unused, and a flip-flop each on p90 and p180 give every phase the same load.
+Xbalance p270 p90 rstb bi bq bib bqb vdd vss divider
+Xbalance90 vdd p90 bd90 vdd vss flip_flop
+Xbalance180 vdd p180 bd180 vdd vss flip_flop
+
 * 1:2
 * r4 to r7 and rm1 are taken on the falling edge of rclk, so they change half a period
 * after r0 to r3 and rm0.
@@ -40,4 +48,10 @@ Cw_u3 u3 vss {cwire*cfactor}
 Cw_um um vss {cwire*cfactor}
 Cw_ua ua vss {cwire*cfactor}
 Cw_rclkb rclkb vss {cwire*cfactor}
+Cw_bi bi vss {cwire*cfactor}
+Cw_bq bq vss {cwire*cfactor}
+Cw_bib bib vss {cwire*cfactor}
+Cw_bqb bqb vss {cwire*cfactor}
+Cw_bd90 bd90 vss {cwire*cfactor}
+Cw_bd180 bd180 vss {cwire*cfactor}
 .ends deserialiser
