@@ -12,4 +12,4 @@ Fix: the deserialiser carries a second divider clocked by p270 and p90, running 
 | ff, 17 | -1.96 ps | -1.62 ps | +1.23 ps | -0.10 ps | +1.31 ps |
 | ss, 24 | -2.11 ps | -1.54 ps | +2.65 ps | -0.17 ps | +2.86 ps |
 
-What is left is the quadrature of the strobe clocks as the mixers see it. It puts p90 and p270 about 2 ps early at the low codes of a quadrant and up to 3 ps late at its high codes, which the uneven load used to hide at ss and ff. It stays inside the divider's 3 ps budget, but at ss it brings the spread close to its row.
+What is left is the quadrature of the strobe clocks as the mixers see it. It puts p90 and p270 about 2 ps early at the low codes of a quadrant and up to 3 ps late at its high codes, which the uneven load used to hide at ss and ff. It stays inside the divider's 3 ps budget, but at ss it brings the spread close to its row. With the fix the ss lane (code 22) read a spread of 2.82 ps and the tt lane (code 2) 2.20 ps.
