@@ -14,6 +14,6 @@ The error was not removed. We ran quarter 0 of benches/pi.sp (codes 0 to 32) at 
 
 Three times the capacitance takes 40% off the bow, while the common part needs it cut about five times at ff. The mixer legs are inverters that switch with the a and b edges, and at ff those edges are done well inside the 78 ps between the two phases, so the shared node follows a alone at low codes and b alone at high codes. Slowing a and b at their source failed before (the note on the weak quadrant_mux drive), and a larger capacitor slows ss most, where the node already moves for most of the half period.
 
-With the clock path, the preamp delay and the deserialiser's load fixed, the ss lane (`signoff sim signoff/kayem.toml lane --corner ss`, schematic) trained data code 22 and gave a common part of +6.56 ps and a spread of 2.82 ps. On the model the opening now runs from code 8 to code 35, whose middle in codes is 4.2 ps later than its middle in time, and the trained code 22 is 5.2 ps later. Sampler 0 sat 5.3 ps late, which that error accounts for within 0.5 ps. The tt lane ran out of its 90 minutes with its centre deck queued, since three corners shared two cores. That deck was then run alone and all four read decks measured by the lane's own code. It trained code 2 and gave a common part of -11.0 ps and a spread of 2.20 ps, where the model puts the middle of the opening in codes 11.0 ps early. The ff lane was stopped in its characterisation for lack of time and was not measured again.
+With the clock path, the preamp delay and the deserialiser's load fixed, the ss lane (`signoff sim signoff/kayem.toml lane --corner ss`, schematic) trained data code 22 and gave a common part of +6.56 ps and a spread of 2.82 ps. On the model the opening now runs from code 8 to code 35, whose middle in codes is 4.2 ps later than its middle in time, and the trained code 22 is 5.2 ps later. Sampler 0 sat 5.3 ps late, which that error accounts for within 0.5 ps. The tt lane ran out of its 90 minutes with its centre deck queued, since three corners shared two cores. That deck was then run alone and all four read decks measured by the lane's own code. It trained code 2 and gave a common part of -11.0 ps and a spread of 2.20 ps, where the model puts the middle of the opening in codes 11.1 ps early. The ff lane was stopped in its characterisation for lack of time and was not measured again.
 
 What is left to do is a mixer whose legs slew at a rate held by the bias block rather than by the corner (current-starved legs on nbias and pbias), sized so that the shared node crosses its threshold after both edges at every corner, or a centre rule that works in time rather than in codes. Both change the interpolator's rows, the dac bench and the model's centre, and were not attempted here.
