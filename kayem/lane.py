@@ -149,7 +149,7 @@ def run_characterisation(where, folder, jobs, files):
 
     figures = {}
     figures["vref_mv"] = spice.require(found["frontend"], [f"vref_mv_{n}" for n in range(32)], "frontend")
-    for name in ("preamp_gain_vv", "preamp_pole1_ghz", "preamp_pole2_ghz", "preamp_offset_mv",
+    for name in ("preamp_gain_vv", "preamp_pole1_ghz", "preamp_pole2_ghz", "preamp_delay_ps", "preamp_offset_mv",
                  "preamp_f3db_ghz", "preamp_out_cm_mv", "nbias_mv"):
         figures[name] = spice.require(found["frontend"], [name], "frontend")[0]
     for name in ("sa_offset_mv", "sa_aperture_ps", "sa_sample_delay_ps", "sa_clk_to_q_ps"):
@@ -207,6 +207,7 @@ def clock_path_deck(where, delay):
 .include circuits/parent/tx_clock.sp
 .include circuits/parent/interpolator.sp
 .include circuits/parent/serialiser.sp
+.include circuits/parent/deserialiser.sp
 
 {supply_and_reset()}
 {strobe_sources(delay)}
@@ -313,12 +314,21 @@ def tx_clock_sources():
 
 
 def clock_loads():
-    # the samplers and deserialiser on p0..p270, the serialiser on the TX clocks
+    # The data phases carry the read path's own loads: a sampler each, the deserialiser, whose
+    # divider loads p0 and p180 alone, and the read path's wires. Without the deserialiser p0
+    # came out 3 to 6 ps early against the read decks.
     return """Xload0 vdd vdd p0 lt0 ln0 lq0 lb0 vdd 0 strongarm
 Xload1 vdd vdd p90 lt1 ln1 lq1 lb1 vdd 0 strongarm
 Xload2 vdd vdd p180 lt2 ln2 lq2 lb2 vdd 0 strongarm
 Xload3 vdd vdd p270 lt3 ln3 lq3 lb3 vdd 0 strongarm
 Xloadm vdd vdd m0 vdd vdd lq4 lb4 vdd 0 monitor_strongarm
+Xdes lq0 lq1 lq2 lq3 lq4 p0 p90 p180 p270 rstb dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 drm0 drm1 drclk drclkq
++ vdd 0 deserialiser
+Cw_p0 p0 0 {cwire*cfactor}
+Cw_p90 p90 0 {cwire*cfactor}
+Cw_p180 p180 0 {cwire*cfactor}
+Cw_p270 p270 0 {cwire*cfactor}
+Cw_m0 m0 0 {cwire*cfactor}
 Xser 0 0 0 0 0 0 0 0 c16 c16b c3 c3b c6 c6b sq vdd 0 serialiser
 Csq sq 0 2f"""
 
@@ -583,11 +593,15 @@ def measure_read(where, figures, run, energy=True):
     differential = (waves["v(xrp.xrx.outp)"] - waves["v(xrp.xrx.outn)"]) * 1e3
     window = (t > timing["first"]) & (t < timing["stop"] - UI)
     eye = best_eye(t[window], differential[window], run["bits"])
-    clocks = [crossings(t, waves[f"v(xrp.{name})"], vdd / 2) for name in ("p0", "p90", "p180", "p270")]
-    samples = np.sort(np.concatenate(clocks)) + figures["sa_sample_delay_ps"] * 1e-12
-    samples = samples[(samples > timing["first"]) & (samples < timing["stop"] - UI)]
+    samplers = []
+    for name in ("p0", "p90", "p180", "p270"):
+        instants = crossings(t, waves[f"v(xrp.{name})"], vdd / 2) + figures["sa_sample_delay_ps"] * 1e-12
+        samplers.append(instants[(instants > timing["first"]) & (instants < timing["stop"] - UI)])
     found["sampling_margin_ps"] = measure.sampling_margin(t[window], differential[window], UI, eye["t_bits"],
-                                                          run["bits"], samples, 0.0)
+                                                          run["bits"], np.sort(np.concatenate(samplers)), 0.0)
+    found["sampler_offsets_ps"] = measure.sampling_offsets(t[window], differential[window], UI, eye["t_bits"],
+                                                           run["bits"], samplers, 0.0)
+    found["sampler_instants"] = [instants.size for instants in samplers]
     found.update(eye_height_mv=eye["height"], eye_width_ui=eye["width"], eye=eye,
                  t=t[window], differential=differential[window])
 
@@ -623,6 +637,8 @@ def combine_reads(parts, wanted=READ_PARTS):
     if sorted(by_part) != sorted(wanted) or len(parts) != len(wanted):
         raise spice.SimulationError(f"read decks {sorted(by_part)} are not {sorted(wanted)}")
     positions = [set().union(*(found["positions"][sampler] for found in parts)) for sampler in range(4)]
+    offsets = sampler_offsets(parts)
+    common, spread = measure.sampling_split(offsets)
     worst_eye = min(parts, key=lambda found: found["eye_height_mv"])
     combined = {
         "read_errors": sum(found["errors"] for found in parts),
@@ -633,6 +649,9 @@ def combine_reads(parts, wanted=READ_PARTS):
         "eye_height_mv": min(found["eye_height_mv"] for found in parts),
         "eye_width_ui": min(found["eye_width_ui"] for found in parts),
         "sampling_margin_ps": min(found["sampling_margin_ps"] for found in parts),
+        **{f"sampling_offset_{sampler}_ps": offset for sampler, offset in enumerate(offsets)},
+        "sampling_common_ps": common,
+        "sampling_spread_ps": spread,
         "monitor_count_difference": by_part["centre"]["monitor_count_difference"],
         "monitor_samples_centre": by_part["centre"]["monitor_samples_centre"],
         "monitor_top_disagree_pct": by_part["top"]["monitor_top_disagree_pct"],
@@ -645,6 +664,18 @@ def combine_reads(parts, wanted=READ_PARTS):
         combined.update({key: value for key, value in by_part["off"].items()
                          if key == "read_pj_per_bit" or key.startswith("read_power_")})
     return combined
+
+
+def sampler_offsets(parts):
+    """Each data sampler's offset from the eye centre over every read deck, each deck weighted
+    by that sampler's instants in it."""
+    if any(len(found["sampler_instants"]) != 4 or len(found["sampler_offsets_ps"]) != 4 for found in parts):
+        raise spice.SimulationError("a read deck lacks an offset or instants for some data sampler")
+    counts = np.array([found["sampler_instants"] for found in parts], dtype=float)
+    offsets = np.array([found["sampler_offsets_ps"] for found in parts], dtype=float)
+    if np.any(counts <= 0):
+        raise spice.SimulationError("a read deck has no instants for some data sampler")
+    return [float(value) for value in (counts * offsets).sum(axis=0) / counts.sum(axis=0)]
 
 
 def best_eye(t, v, bits, threshold=0.0):

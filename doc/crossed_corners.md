@@ -25,7 +25,7 @@ Each crossing is set over a locked corner with `--at`, for example `signoff sim
 signoff/kayem.toml pi --corner ss --at temp=0`. signoff refuses an rfactor or cfactor given that
 way to a deck whose own text never names it, although its cells do (the clocks deck names only
 cfactor, the sampler deck neither). The decks therefore take ss_low_rc and ff_high_rc as corners
-of signoff/crossed/kayem.toml, which includes the project's configuration and lies outside the
+of corners/crossed.toml, which includes the project's configuration and lies outside the
 folder that CI reads. The command benches take `--at` for the passives as well.
 
 Where a row applies to a bench, `signoff sim` judges it at the crossing in place of the row's
