@@ -35,11 +35,13 @@ lane: build
 	cp $(RUNS)/kayem.sim.lane/spec/lane/$(CORNER)/eye_write.png doc/eye_write_$(CORNER).png
 	cp $(RUNS)/kayem.sim.lane/spec/lane/$(CORNER)/training_map.png doc/training_map_$(CORNER).png
 
-# the logic trains eight model pins on every training case at one corner, with its trace and map
+# the logic trains eight model pins on every training case at one corner, with its trace, map
+# and bathtub
 model: build
 	$(SIM) model --corner $(CORNER) | tee build/model-$(CORNER).log
 	cp $(RUNS)/kayem.sim.model/spec/model/$(CORNER)/training_trace.png doc/model_trace_$(CORNER).png
 	cp $(RUNS)/kayem.sim.model/spec/model/$(CORNER)/training_map.png doc/model_map_$(CORNER).png
+	cp $(RUNS)/kayem.sim.model/spec/model/$(CORNER)/bathtub.png doc/bathtub_$(CORNER).png
 
 # the same lane on the behavioural cells, with ideal block figures; TRANSISTORS names the
 # cells swapped back to transistors, to bring the lane up one block at a time

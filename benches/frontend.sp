@@ -239,6 +239,17 @@ echo "preamp_pole2_ghz = $&pole2"
 echo "preamp_fit_error_pct = $&fiterror"
 set pole1 = $&pole1
 set pole2 = $&pole2
+set dcgain = $&gain
+
+* NOISE
+* The output noise is integrated to 100 GHz, the sweep's end, which is past the preamp's
+* second pole and under the 150 GHz band of the samplers' 3.3 ps aperture, so it is what the
+* samplers see. Dividing by the gain at 100 MHz refers it to the pad.
+noise v(outp,outn) vpad dec 20 1meg 100g 1
+let noiseout = 1000*onoise_total
+let noisein = noiseout/$dcgain
+echo "preamp_noise_out_mv_rms = $&noiseout"
+echo "preamp_noise_in_mv_rms = $&noisein"
 
 * STEP RESPONSE
 let base = $vrefdc - 0.1

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kayem import dac_bench, measure, model, pi_bench, spice, training
+from kayem import dac_bench, measure, model, noise, pi_bench, spice, training
 from kayem.stimulus import UI, code_bits, nrz_pwl, pwl_text
 
 ROOT = spice.ROOT
@@ -79,7 +79,7 @@ def bench_deck(name, where, replace=None):
 # filed under a hash of everything that made them: the corner's header and netlist, every
 # deck and source file, and the code that reads the logs.
 CACHE = ROOT / "build" / "characterisation"
-CACHE_SOURCES = ("lane.py", "pi_bench.py", "dac_bench.py", "spice.py")
+CACHE_SOURCES = ("lane.py", "pi_bench.py", "dac_bench.py", "spice.py", "noise.py")
 THRESHOLD_CODES = [0, 8, 16, 24, 31]  # characterisation reads the still table at these codes
 
 
@@ -95,6 +95,9 @@ def characterisation_jobs(where):
         "driver": bench_deck("driver", where),
         "clock_path": clock_path_deck(where, channel_delay()),
         "pad_load": pad_load_deck(where),
+        "sampler_noise": bench_deck("sampler_noise", where),
+        "strobe_noise": bench_deck("strobe_noise", where),
+        "strobe_edges": bench_deck("strobe_edges", where),
     }
     # both interpolators side by side, each with its own load, so both tables cost one sweep
     jobs.update(pi_bench.quarter_decks(where, monitor=True))
@@ -174,6 +177,23 @@ def run_characterisation(where, folder, jobs, files):
     figures["first_c16_ps"] = first_c16
     figures["pad_f"] = spice.require(found["pad_load"], ["pad_load_ff"], "pad_load")[0] * 1e-15
     figures["vdd"] = where["vdd"]
+
+    # noise and jitter
+    for name in ("preamp_noise_in_mv_rms", "preamp_noise_out_mv_rms"):
+        figures[name] = spice.require(found["frontend"], [name], "frontend")[0]
+    levels = spice.require(found["sampler_noise"], [f"sa_noise_level_mv_{k}" for k in range(11)], "sampler_noise")
+    ones = spice.require(found["sampler_noise"], [f"sa_noise_ones_{k}" for k in range(11)], "sampler_noise")
+    decisions, = spice.require(found["sampler_noise"], ["sa_noise_decisions_per_level"], "sampler_noise")
+    figures["sa_decision_offset_mv"], figures["sa_decision_noise_mv_rms"] = noise.decision_noise(levels, ones, decisions)
+    figures["sa_noise_injected_mv_rms"], = spice.require(found["sampler_noise"], ["sa_noise_injected_mv_rms"], "sampler_noise")
+    tables = {}
+    for kind, deck in (("noise_mv_rms", "strobe_noise"), ("bias_mv", "strobe_noise"), ("slope_mv_per_ps", "strobe_edges")):
+        names = [f"strobe_{cell}_{kind}" for cell in noise.STROBE_CELLS]
+        tables[kind] = dict(zip(noise.STROBE_CELLS, spice.require(found[deck], names, deck)))
+    jitter = noise.strobe_jitter(tables["noise_mv_rms"], tables["slope_mv_per_ps"], tables["bias_mv"], where["vdd"])
+    for cell in noise.STROBE_CELLS:
+        figures[f"strobe_{cell}_jitter_ps_rms"] = jitter[cell]
+    figures["strobe_jitter_ps_rms"] = jitter["total"]
     return figures
 
 

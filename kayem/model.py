@@ -27,8 +27,21 @@ SCALARS = (
     "preamp_offset_mv", "sa_offset_mv", "sa_aperture_ps", "sa_sample_delay_ps", "clock_delay_ps",
 )
 TABLES = {"r_pu_ohm": 64, "r_pd_ohm": 64, "vref_mv": 32, "thr_mv": 32, "phase_ps": 128}
-# Noise and jitter feed the error-rate estimate and the training streams, and every result states them.
+# Noise and jitter feed the error-rate estimate and the training streams, and every result states
+# them. At a corner they come from the blocks' own figures, BLOCK_NOISE. The 1.0 mV and 1.0 ps
+# below stand in only for the behavioural cells and the unit tests, and a given noise_mv_rms or
+# jitter_ps_rms overrides the blocks' figures.
 OPTIONAL = {"monitor_offset_mv": 0.0, "strobe_offset_ps": 0.0, "noise_mv_rms": 1.0, "jitter_ps_rms": 1.0}
+
+# BLOCK NOISE
+# noise_mv_rms is taken at the data sampler input, where the model decides. It adds in quadrature
+# the preamp's input-referred noise times its gain (a .noise run integrated to 100 GHz) and the
+# sampler's decision noise (the .noise of its input pair, injected as seeded noise into a
+# transient and read back as the spread of its decisions). The monitor is given the same noise,
+# although its threshold pair adds its own. jitter_ps_rms is the strobe path's, from receiver to
+# interpolator: each cell's output noise at its crossing over the slope there, in quadrature.
+# Both are rms and Gaussian, and the jitter moves the sampling instant.
+BLOCK_NOISE = ("preamp_noise_in_mv_rms", "sa_decision_noise_mv_rms", "strobe_jitter_ps_rms")
 
 GRID_MV = 1.0                   # threshold grid of the exhaustive centre
 MIN_OPENING = 3                 # codes and columns of the smallest opening the centre rule accepts
@@ -58,6 +71,19 @@ def check_params(params):
         checked[key] = float(params.get(key, default))
         if np.isnan(checked[key]):
             raise ValueError(f"{key} is NaN")
+    block = [key for key in BLOCK_NOISE if key in params]
+    if block:
+        if len(block) != len(BLOCK_NOISE):
+            raise KeyError(f"model parameters lack {', '.join(key for key in BLOCK_NOISE if key not in block)}")
+        for key in BLOCK_NOISE:
+            checked[key] = float(params[key])
+            if not checked[key] >= 0:
+                raise ValueError(f"{key} must be a number, not negative")
+        if "noise_mv_rms" not in params:
+            checked["noise_mv_rms"] = float(np.hypot(checked["preamp_gain_vv"] * checked["preamp_noise_in_mv_rms"],
+                                                     checked["sa_decision_noise_mv_rms"]))
+        if "jitter_ps_rms" not in params:
+            checked["jitter_ps_rms"] = checked["strobe_jitter_ps_rms"]
     if "monitor_phase_ps" in params:
         table = np.asarray(params["monitor_phase_ps"], dtype=float)
         if table.shape != (128,) or np.any(np.isnan(table)):
@@ -450,6 +476,14 @@ class Pin:
             rate = float(np.mean(0.5 * erfc(signed / (np.sqrt(2) * np.maximum(sigma, 1e-12)))))
         return {"errors": errors, "bits": bits, "lag": lag, "ber_estimate": rate,
                 "noise_mv_rms": params["noise_mv_rms"], "jitter_ps_rms": params["jitter_ps_rms"]}
+
+
+def bathtub(pin, vref_code, phase_codes=None):
+    """The error-rate estimate against the data phase code, at one Vref code."""
+    codes = np.arange(CODES_PER_TURN) if phase_codes is None else np.asarray(phase_codes, dtype=int)
+    if codes.ndim != 1 or codes.size == 0 or np.any((codes < 0) | (codes >= CODES_PER_TURN)):
+        raise ValueError(f"phase codes must lie from 0 to {CODES_PER_TURN - 1}")
+    return codes, np.array([pin.read_errors(int(code), vref_code)["ber_estimate"] for code in codes])
 
 
 # EXHAUSTIVE CENTRE

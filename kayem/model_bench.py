@@ -132,6 +132,49 @@ def describe(case, result, rows):
     return "\n".join(lines)
 
 
+# BATHTUB
+# the characterisation's noise figures, printed under their own names
+NOISE_FIGURES = ("preamp_noise_in_mv_rms", "preamp_noise_out_mv_rms", "sa_decision_noise_mv_rms",
+                 "sa_noise_injected_mv_rms", "strobe_receiver_jitter_ps_rms", "strobe_divider_jitter_ps_rms",
+                 "strobe_quadrant_mux_jitter_ps_rms", "strobe_mixer_jitter_ps_rms", "strobe_jitter_ps_rms")
+BER_FLOOR = 1e-30
+
+
+def plot_bathtub(path, params, case, result, corner):
+    """The error-rate estimate of a case's pin 0 against its data phase, at its trained Vref code,
+    with the phase given from the trained code in ps."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    spec, found = case["pins"][0], result["pins"][0]
+    if found["time_out"]:
+        raise ValueError(f"case {case['name']}: pin 0 timed out, so it has no trained codes")
+    pin = model.Pin(params, result["pull_up"], skew_ps=spec["skew_ps"], vref_offset_mv=spec["vref_offset_mv"],
+                    pole_ghz=spec.get("pole_ghz"))
+    codes, rates = model.bathtub(pin, found["vref_code"])
+    trained = found["data_phase"]
+    table = params["phase_ps"]
+    turn = model.CYCLE_PS
+    offset = (table[codes] - table[trained] + turn / 2) % turn - turn / 2
+    order = np.argsort(offset)
+
+    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=80)
+    axes.semilogy(offset[order], np.maximum(rates[order], BER_FLOOR), color="tab:blue", linewidth=1)
+    axes.axvline(0.0, color="grey", linewidth=0.6)
+    axes.set_ylim(BER_FLOOR, 1)
+    axes.set_xlim(-model.UI_PS, model.UI_PS)
+    axes.set_xlabel("data phase from the trained code (ps)")
+    axes.set_ylabel("error rate estimate")
+    axes.set_title(f"bathtub at {corner}, case {case['name']} pin 0, Vref code {found['vref_code']}, "
+                   f"phase code {trained}\nmodel estimate, {params['noise_mv_rms']:.2f} mV and "
+                   f"{params['jitter_ps_rms']:.2f} ps rms, make model CORNER={corner}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+    return {"trained": float(rates[codes == trained][0])}
+
+
 # BENCH
 
 def run_case(case, figures, folder, build):
@@ -148,6 +191,7 @@ def main():
     # the corner's blocks, read from the lane's characterisation where it ran first, then the logic
     figures = lane.characterise(where)
     figures["strobe_offset_ps"] = (lane.channel_delay() + lane.STROBE_EDGE / 2) * 1e12
+    params = model.check_params(figures)
     build = training.build(folder / "logic")
 
     with ThreadPoolExecutor(CASE_WORKERS) as pool:
@@ -164,6 +208,7 @@ def main():
         if map_clocks is None:
             map_clocks = training.map_word_clocks(result["points"])
         if index == 0:
+            bathtub = plot_bathtub(folder / "bathtub.png", params, case, result, where["name"])
             training.plot_trace(folder / "training_trace.png", result,
                                 f"training trace, case {case['name']}, {where['name']}, model and logic")
             found = training.final_map(result["points"])
@@ -181,9 +226,11 @@ def main():
         "centre_phase_error_steps": worst(all_rows, "phase_steps"),
         "centre_threshold_error_steps": worst(all_rows, "threshold_steps"),
         "map_time_ms": None if map_clocks is None else map_clocks * training.WORD_PS * 1e-9,
-        "noise_mv_rms": model.OPTIONAL["noise_mv_rms"],
-        "jitter_ps_rms": model.OPTIONAL["jitter_ps_rms"],
+        "noise_mv_rms": params["noise_mv_rms"],
+        "jitter_ps_rms": params["jitter_ps_rms"],
     }
+    figures_out.update({name: figures[name] for name in NOISE_FIGURES})
+    figures_out["bathtub_trained_ber_estimate"] = bathtub["trained"]
     figures_out["cpu_s"] = spice.cpu_seconds()
     for name, value in figures_out.items():
         if value is None:

@@ -383,7 +383,7 @@ def train(figures, pins, folder, build_dir, seed=1, map_pin=0, zq_offset_mv=ZQ_O
     if tests != 1 or failed or not result_path.exists():
         raise TrainingError(f"the training test failed (see {folder / 'simulation.log'})")
     result = json.loads(result_path.read_text())
+    checked = model.check_params(figures)
     result.update(seed=int(seed), zq_offset_mv=float(zq_offset_mv), rzq_ohm=float(rzq_ohm),
-                  noise_mv_rms=figures["noise_mv_rms"] if "noise_mv_rms" in figures else model.OPTIONAL["noise_mv_rms"],
-                  jitter_ps_rms=figures["jitter_ps_rms"] if "jitter_ps_rms" in figures else model.OPTIONAL["jitter_ps_rms"])
+                  noise_mv_rms=checked["noise_mv_rms"], jitter_ps_rms=checked["jitter_ps_rms"])
     return result
