@@ -728,6 +728,9 @@ def main():
     results["model_eye_width_error_pct"] = 100 * abs(predicted["width_ui"] - read["eye_width_ui"]) / read["eye_width_ui"]
     results.update({key: value for key, value in codes.items() if np.isscalar(value)})
     results["preamp_f3db_ghz"] = figures["preamp_f3db_ghz"]
+    results.update({name: figures[name] for name in noise.FIGURES if name in figures})
+    params = model.check_params(figures)
+    results["model_noise_mv_rms"], results["model_jitter_ps_rms"] = params["noise_mv_rms"], params["jitter_ps_rms"]
 
     view = "behavioural cells" if behavioural else "transistors"
     plot_eye(where["folder"] / "eye_read.png", read["t"], read["differential"], read["eye"]["t_bits"],

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kayem import lane, model, spice, training
+from kayem import lane, model, noise, spice, training
 
 ROOT = spice.ROOT
 CASES = ROOT / "tests" / "cases" / "training"
@@ -133,14 +133,10 @@ def describe(case, result, rows):
 
 
 # BATHTUB
-# the characterisation's noise figures, printed under their own names
-NOISE_FIGURES = ("preamp_noise_in_mv_rms", "preamp_noise_out_mv_rms", "sa_decision_noise_mv_rms",
-                 "sa_noise_injected_mv_rms", "strobe_receiver_jitter_ps_rms", "strobe_divider_jitter_ps_rms",
-                 "strobe_quadrant_mux_jitter_ps_rms", "strobe_mixer_jitter_ps_rms", "strobe_jitter_ps_rms")
 BER_FLOOR = 1e-30
 
 
-def plot_bathtub(path, params, case, result, corner):
+def plot_bathtub(path, params, case, result, corner, transfer=None):
     """The error-rate estimate of a case's pin 0 against its data phase, at its trained Vref code,
     with the phase given from the trained code in ps."""
     import matplotlib
@@ -151,7 +147,7 @@ def plot_bathtub(path, params, case, result, corner):
     if found["time_out"]:
         raise ValueError(f"case {case['name']}: pin 0 timed out, so it has no trained codes")
     pin = model.Pin(params, result["pull_up"], skew_ps=spec["skew_ps"], vref_offset_mv=spec["vref_offset_mv"],
-                    pole_ghz=spec.get("pole_ghz"))
+                    pole_ghz=spec.get("pole_ghz"), transfer=transfer)
     codes, rates = model.bathtub(pin, found["vref_code"])
     trained = found["data_phase"]
     table = params["phase_ps"]
@@ -229,7 +225,7 @@ def main():
         "noise_mv_rms": params["noise_mv_rms"],
         "jitter_ps_rms": params["jitter_ps_rms"],
     }
-    figures_out.update({name: figures[name] for name in NOISE_FIGURES})
+    figures_out.update({name: figures[name] for name in noise.FIGURES})
     figures_out["bathtub_trained_ber_estimate"] = bathtub["trained"]
     figures_out["cpu_s"] = spice.cpu_seconds()
     for name, value in figures_out.items():

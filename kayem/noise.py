@@ -3,6 +3,10 @@ from scipy.optimize import minimize
 from scipy.special import log_ndtr
 
 STROBE_CELLS = ("receiver", "divider", "quadrant_mux", "mixer")
+# the characterisation's noise figures, printed by the lane and model benches
+FIGURES = ("preamp_noise_in_mv_rms", "preamp_noise_out_mv_rms", "sa_decision_noise_mv_rms",
+           "sa_noise_injected_mv_rms", *(f"strobe_{cell}_jitter_ps_rms" for cell in STROBE_CELLS),
+           "strobe_jitter_ps_rms")
 CROSSING_RANGE = (0.2, 0.8)     # of vdd, where a cell's output may sit at its noise run
 
 

@@ -448,3 +448,61 @@ def test_bad_channel_response_raises():
         return {"thru": np.full(len(freq_hz), np.nan), "fext_l": 0, "fext_r": 0}
     with pytest.raises(ValueError):
         model.Pin(block_figures(), 32, transfer=broken)
+
+
+# BLOCK NOISE
+
+def block_noise(**changes):
+    noise = {"preamp_gain_vv": 0.8, "preamp_noise_in_mv_rms": 1.5, "sa_decision_noise_mv_rms": 1.6,
+             "strobe_jitter_ps_rms": 0.7}
+    figures = block_figures(**{**noise, **changes})
+    del figures["noise_mv_rms"], figures["jitter_ps_rms"]
+    return figures
+
+
+def test_block_noise_adds_the_preamp_output_and_sampler_in_quadrature():
+    params = model.check_params(block_noise())
+    assert params["noise_mv_rms"] == pytest.approx(2.0)       # 1.5 x 0.8 and 1.6
+    assert params["jitter_ps_rms"] == pytest.approx(0.7)
+
+
+def test_block_noise_takes_the_larger_whichever_block_it_comes_from():
+    preamp = model.check_params(block_noise(preamp_noise_in_mv_rms=5.0, sa_decision_noise_mv_rms=0.3))
+    sampler = model.check_params(block_noise(preamp_noise_in_mv_rms=0.375, sa_decision_noise_mv_rms=4.0))
+    assert preamp["noise_mv_rms"] == pytest.approx(sampler["noise_mv_rms"])
+    assert preamp["noise_mv_rms"] > 4.0
+
+
+def test_stated_noise_overrides_the_blocks():
+    params = model.check_params({**block_noise(), "noise_mv_rms": 3.0, "jitter_ps_rms": 0.2})
+    assert params["noise_mv_rms"] == 3.0 and params["jitter_ps_rms"] == 0.2
+
+
+def test_partial_or_bad_block_noise_fails():
+    partial = block_noise()
+    del partial["strobe_jitter_ps_rms"]
+    with pytest.raises(KeyError, match="strobe_jitter_ps_rms"):
+        model.check_params(partial)
+    with pytest.raises(ValueError):
+        model.check_params(block_noise(sa_decision_noise_mv_rms=-1.0))
+    with pytest.raises(ValueError):
+        model.check_params(block_noise(preamp_noise_in_mv_rms=float("nan")))
+
+
+# BATHTUB
+
+def test_bathtub_is_low_at_the_centre_and_high_at_the_edges():
+    pin = model.Pin(ideal_figures(noise_mv_rms=20.0, jitter_ps_rms=2.0), 32, transfer=ideal_channel)
+    centre = model.exhaustive_centre(pin)
+    middle = int(round(centre["phase_code"]))
+    edge = (middle + 16) % 128                                  # half a UI away
+    codes, rates = model.bathtub(pin, 15, [middle, edge])
+    assert list(codes) == [middle, edge]
+    assert rates[0] < 1e-6 < 0.05 < rates[1]
+
+
+@pytest.mark.parametrize("codes", [[128], [-1], []])
+def test_bathtub_rejects_codes_off_the_turn(codes):
+    pin = model.Pin(ideal_figures(), 32, transfer=ideal_channel)
+    with pytest.raises(ValueError):
+        model.bathtub(pin, 15, codes)

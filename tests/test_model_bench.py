@@ -117,3 +117,27 @@ def test_pin_trained_on_a_closed_eye_gets_the_largest_errors():
     row = model_bench.judge(case, result, ideal_figures(), transfer=ideal_channel)[0]
     assert not row["open"] and row["miss"]
     assert (row["phase_steps"], row["threshold_steps"]) == (64.0, 32.0)
+
+
+# BATHTUB
+
+def bathtub_case(time_out=False):
+    case = {"name": "spread", "pins": [{"skew_ps": 0.0, "vref_offset_mv": 0.0}]}
+    result = {"pull_up": 32, "pins": [{"time_out": time_out, "vref_code": 15, "data_phase": 61}]}
+    return case, result
+
+
+def test_bathtub_is_drawn_at_the_trained_codes(tmp_path):
+    from kayem import model
+    params = model.check_params(ideal_figures(noise_mv_rms=20.0, jitter_ps_rms=2.0))
+    found = model_bench.plot_bathtub(tmp_path / "bathtub.png", params, *bathtub_case(), "ss", transfer=ideal_channel)
+    assert (tmp_path / "bathtub.png").stat().st_size > 1000
+    assert found["trained"] < 1e-6
+
+
+def test_bathtub_of_a_timed_out_pin_fails(tmp_path):
+    from kayem import model
+    params = model.check_params(ideal_figures())
+    with pytest.raises(ValueError, match="timed out"):
+        model_bench.plot_bathtub(tmp_path / "bathtub.png", params, *bathtub_case(time_out=True), "ss",
+                                 transfer=ideal_channel)

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -94,3 +95,18 @@ def test_strobe_jitter_missing_cell_fails():
     del slope["divider"]
     with pytest.raises(ValueError, match="divider"):
         noise.strobe_jitter(noise_mv, slope, bias, vdd=0.7)
+
+
+# DECKS
+
+def test_noise_decks_join_the_characterisation_and_keep_sparse(tmp_path):
+    from kayem import lane
+    (tmp_path / "header.spice").write_text(".param vdd=0.7\n")
+    (tmp_path / "cells.spice").write_text(".subckt a\n.ends\n")
+    place = {"name": "tt", "vdd": 0.7, "header": str(tmp_path / "header.spice"),
+             "netlist": str(tmp_path / "cells.spice"), "folder": tmp_path}
+    jobs, _ = lane.characterisation_jobs(place)
+    for name in ("frontend", "sampler_noise", "strobe_noise"):
+        assert re.search(r"^noise ", jobs[name], re.MULTILINE), name
+        assert not re.search(r"^\s*\.?options?\s+klu", jobs[name], re.MULTILINE | re.IGNORECASE), name
+    assert "strobe_edges" in jobs

@@ -21,11 +21,53 @@ lane does. Two figures set a pin apart:
 The termination follows the pull-up legs that the logic drives, so the pin is rebuilt when ZQ
 changes the code. The logic gets its samples as the deserialiser would hand them over: r0 to r7
 for two cycles of the 3.2 GHz clock and rm0, rm1 from the monitor on the cycles of r0 and r4.
-Every decision carries its own Gaussian noise and every sampling instant its own jitter,
-1.0 mV rms and 1.0 ps rms, drawn from a generator seeded by the case's seed and the pin's index.
+Every decision carries its own Gaussian noise and every sampling instant its own jitter, at
+the corner's figures below, drawn from a generator seeded by the case's seed and the pin's index.
 With cal set both preamp inputs sit at Vref, so the trim sees only offset and noise. The ZQ
 comparator decides on the model's driver tables against a 50 ohm RZQ, with 8 mV of offset
 referred to its inp.
+
+## Noise and jitter
+
+The model's noise and jitter come from the blocks at each corner, in four decks that run with
+the characterisation. Both are rms and Gaussian, and the model adds its parts in quadrature.
+
+- Noise at the data sampler input (noise_mv_rms) is the preamp's input-referred noise times its
+  gain, and the sampler's decision noise. The preamp's figure is a .noise run of the frontend
+  testbench at Vref code 15, integrated from 1 MHz to 100 GHz and divided by the gain at
+  100 MHz. 100 GHz lies past the preamp's second pole and under the 150 GHz band of the
+  samplers' 3.3 ps aperture, so this is the noise the samplers see.
+- The sampler's decision noise cannot come from a .noise run, because a StrongARM has no
+  operating point while it decides. `benches/sampler_noise.sp` takes the .noise density of a
+  copy of its input pair at the start of integration (at 10 GHz), injects it as seeded Gaussian
+  steps of 2 ps in series with both gates, and counts the decisions over eleven input levels
+  from -5 to +5 mV, 16 at each. A Gaussian fit to the counts (`kayem/noise.py`) gives the
+  offset and the rms noise. Latch noise and the integrating nodes' own kT/C are not injected.
+  The monitor is given the same noise, although its threshold pair adds its own.
+- Jitter (jitter_ps_rms) is the strobe path's, receiver to interpolator. `benches/strobe_noise.sp`
+  holds a copy of each cell at its crossing and integrates its output noise from 1 MHz to
+  100 GHz, and `benches/strobe_edges.sp` runs the strobe path as the lane does and reads each
+  node's slope from 40 to 60% of vdd, the slower edge of the two. Each cell's jitter is its noise
+  over its slope. The receiver is read at its input stage's output and the mixer at its shared
+  node, whose edges set their timing; the inverters behind them are fast and left out.
+
+A node held at its crossing builds up the noise of the cell's whole gain, which an edge passing
+through in a few picoseconds does not, so the jitter is an upper estimate. The quadrant mux,
+whose outputs are slowed for the mixer legs, sets most of it.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+FIGURE_ROWS
+
+These come from the decks alone, run with ngspice on each corner's header (RUN_NOTE). The four
+decks took CPU_NOTE CPU seconds at tt, ss and ff.
+
+The bathtub below is the model's error-rate estimate for pin 0 of the spread case at ss against
+its data phase, at the Vref code that the logic trained, from `make model CORNER=ss` on commit
+BATHTUB_COMMIT. It is an estimate from the noise and jitter above on 508 bits of PRBS7, not a
+measured rate.
+
+![bathtub at ss](bathtub_ss.png)
 
 ## Harness and speed
 
