@@ -468,6 +468,7 @@ class Pin:
         times = np.array([self.sample_times(phase_code, sampler) for sampler in range(4)]).T.reshape(-1)
         margin = self.sampler_input(times, vref_code) - params["sa_offset_mv"]
         slope = (self.sampler_input(times + 0.5, vref_code) - self.sampler_input(times - 0.5, vref_code))
+        # the noise and the jitter through the eye's local slope, in quadrature
         sigma = np.hypot(params["noise_mv_rms"], slope * params["jitter_ps_rms"])
         signed = np.where(sent == 1, margin, -margin)
         if np.all(sigma == 0):

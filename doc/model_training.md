@@ -49,7 +49,7 @@ the characterisation. Both are rms and Gaussian, and the model adds its parts in
   100 GHz, and `benches/strobe_edges.sp` runs the strobe path as the lane does and reads each
   node's slope from 40 to 60% of vdd, the slower edge of the two. Each cell's jitter is its noise
   over its slope. The receiver is read at its input stage's output and the mixer at its shared
-  node, whose edges set their timing; the inverters behind them are fast and left out.
+  node, whose edges set their timing. The inverters behind them are fast and are left out.
 
 A node held at its crossing builds up the noise of the cell's whole gain, which an edge passing
 through in a few picoseconds does not, so the jitter is an upper estimate. The quadrant mux,
@@ -57,15 +57,24 @@ whose outputs are slowed for the mixer legs, sets most of it.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-FIGURE_ROWS
+| preamp noise, input-referred (mV rms) | 1.51 | 1.92 | 1.29 |
+| preamp noise at the samplers (mV rms) | 1.53 | 1.83 | 1.36 |
+| sampler decision noise (mV rms) | 1.24 | 1.65 | 1.06 |
+| noise at the sampler input, noise_mv_rms (mV rms) | 1.97 | 2.47 | 1.72 |
+| jitter of receiver, divider, quadrant mux, mixer (ps rms) | 0.043, 0.039, 0.59, 0.13 | 0.067, 0.068, 0.75, 0.21 | 0.028, 0.028, 0.46, 0.091 |
+| strobe jitter, jitter_ps_rms (ps rms) | 0.61 | 0.78 | 0.47 |
+| CPU seconds of the three new decks | 164 | 168 | 187 |
 
-These come from the decks alone, run with ngspice on each corner's header (RUN_NOTE). The four
-decks took CPU_NOTE CPU seconds at tt, ss and ff.
+The ss column is from the characterisation of `make model CORNER=ss` on commit 2099f5a. At tt
+and ff the three new decks were run alone with ngspice on the corner's header and the preamp's
+figures come from `signoff sim signoff/kayem.toml frontend --corner tt` (and `ff`). The
+sampler's figure rests on 176 decisions and is good to about 20%.
 
-The bathtub below is the model's error-rate estimate for pin 0 of the spread case at ss against
-its data phase, at the Vref code that the logic trained, from `make model CORNER=ss` on commit
-BATHTUB_COMMIT. It is an estimate from the noise and jitter above on 508 bits of PRBS7, not a
-measured rate.
+The bathtub below is the model's error-rate estimate for pin 0 of the closed_eye case (the first
+case, whose pin 0 trains) at ss, against its data phase, at the Vref code that the logic trained
+(16, data phase code 24). It comes from the same `make model CORNER=ss` run on commit 2099f5a and
+is an estimate from the noise and jitter above over 508 bits of PRBS7, not a measured rate. Its
+floor is drawn at 1e-30.
 
 ![bathtub at ss](bathtub_ss.png)
 
