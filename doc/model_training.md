@@ -67,7 +67,9 @@ whose outputs are slowed for the mixer legs, sets most of it.
 
 The ss column is from the characterisation of `make model CORNER=ss` on commit 2099f5a. At tt
 and ff the three new decks were run alone with ngspice on the corner's header and the preamp's
-figures come from `signoff sim signoff/kayem.toml frontend --corner tt` (and `ff`). The
+figures come from `signoff sim signoff/kayem.toml frontend --corner tt` (and `ff`).
+`signoff sim signoff/kayem.toml model --corner tt` on commit 5c6db90 then gave the same tt
+figures from its own characterisation, with the new decks taking 158 CPU seconds. The
 sampler's figure rests on 176 decisions and is good to about 20%.
 
 The bathtub below is the model's error-rate estimate for pin 0 of the closed_eye case (the first
