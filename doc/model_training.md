@@ -21,11 +21,64 @@ lane does. Two figures set a pin apart:
 The termination follows the pull-up legs that the logic drives, so the pin is rebuilt when ZQ
 changes the code. The logic gets its samples as the deserialiser would hand them over: r0 to r7
 for two cycles of the 3.2 GHz clock and rm0, rm1 from the monitor on the cycles of r0 and r4.
-Every decision carries its own Gaussian noise and every sampling instant its own jitter,
-1.0 mV rms and 1.0 ps rms, drawn from a generator seeded by the case's seed and the pin's index.
+Every decision carries its own Gaussian noise and every sampling instant its own jitter, at
+the corner's figures below, drawn from a generator seeded by the case's seed and the pin's index.
 With cal set both preamp inputs sit at Vref, so the trim sees only offset and noise. The ZQ
 comparator decides on the model's driver tables against a 50 ohm RZQ, with 8 mV of offset
 referred to its inp.
+
+## Noise and jitter
+
+The model's noise and jitter come from the blocks at each corner, in four decks that run with
+the characterisation. Both are rms and Gaussian, and the model adds its parts in quadrature.
+
+- Noise at the data sampler input (noise_mv_rms) is the preamp's input-referred noise times its
+  gain, and the sampler's decision noise. The preamp's figure is a .noise run of the frontend
+  testbench at Vref code 15, integrated from 1 MHz to 100 GHz and divided by the gain at
+  100 MHz. 100 GHz lies past the preamp's second pole and under the 150 GHz band of the
+  samplers' 3.3 ps aperture, so this is the noise the samplers see.
+- The sampler's decision noise cannot come from a .noise run, because a StrongARM has no
+  operating point while it decides. `benches/sampler_noise.sp` takes the .noise density of a
+  copy of its input pair at the start of integration (at 10 GHz), injects it as seeded Gaussian
+  steps of 2 ps in series with both gates, and counts the decisions over eleven input levels
+  from -5 to +5 mV, 16 at each. A Gaussian fit to the counts (`kayem/noise.py`) gives the
+  offset and the rms noise. Latch noise and the integrating nodes' own kT/C are not injected.
+  The monitor is given the same noise, although its threshold pair adds its own.
+- Jitter (jitter_ps_rms) is the strobe path's, receiver to interpolator. `benches/strobe_noise.sp`
+  holds a copy of each cell at its crossing and integrates its output noise from 1 MHz to
+  100 GHz, and `benches/strobe_edges.sp` runs the strobe path as the lane does and reads each
+  node's slope from 40 to 60% of vdd, the slower edge of the two. Each cell's jitter is its noise
+  over its slope. The receiver is read at its input stage's output and the mixer at its shared
+  node, whose edges set their timing. The inverters behind them are fast and are left out.
+
+A node held at its crossing builds up the noise of the cell's whole gain, which an edge passing
+through in a few picoseconds does not, so the jitter is an upper estimate. The quadrant mux,
+whose outputs are slowed for the mixer legs, sets most of it.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| preamp noise, input-referred (mV rms) | 1.51 | 1.92 | 1.29 |
+| preamp noise at the samplers (mV rms) | 1.53 | 1.83 | 1.36 |
+| sampler decision noise (mV rms) | 1.24 | 1.65 | 1.06 |
+| noise at the sampler input, noise_mv_rms (mV rms) | 1.97 | 2.47 | 1.72 |
+| jitter of receiver, divider, quadrant mux, mixer (ps rms) | 0.043, 0.039, 0.59, 0.13 | 0.067, 0.068, 0.75, 0.21 | 0.028, 0.028, 0.46, 0.091 |
+| strobe jitter, jitter_ps_rms (ps rms) | 0.61 | 0.78 | 0.47 |
+| CPU seconds of the three new decks | 164 | 168 | 187 |
+
+The ss column is from the characterisation of `make model CORNER=ss` on commit 2099f5a. At tt
+and ff the three new decks were run alone with ngspice on the corner's header and the preamp's
+figures come from `signoff sim signoff/kayem.toml frontend --corner tt` (and `ff`).
+`signoff sim signoff/kayem.toml model --corner tt` on commit 5c6db90 then gave the same tt
+figures from its own characterisation, with the new decks taking 158 CPU seconds. The
+sampler's figure rests on 176 decisions and is good to about 20%.
+
+The bathtub below is the model's error-rate estimate for pin 0 of the closed_eye case (the first
+case, whose pin 0 trains) at ss, against its data phase, at the Vref code that the logic trained
+(16, data phase code 24). It comes from the same `make model CORNER=ss` run on commit 2099f5a and
+is an estimate from the noise and jitter above over 508 bits of PRBS7, not a measured rate. Its
+floor is drawn at 1e-30.
+
+![bathtub at ss](bathtub_ss.png)
 
 ## Harness and speed
 
