@@ -1,0 +1,279 @@
+receiver offsets under mismatch, one seed
+
+* kayem/mismatch_bench.py gives every device of the netlist a threshold shift delvtrand with a
+* sigma of 15 mV over the square root of its fins, and writes mismatch_sources.sp: the seed, the
+* termination code and the pad ramp. Each seed is one run of this deck.
+*
+* The trim runs first, as the sequencer does it: cal high, so both preamp inputs sit at Vref,
+* and k is the lowest code at which the monitor decides zero. Then, in a second run with cal
+* low, the pad ramps up at 8 mV a cycle through every sampler's threshold while the monitor
+* alternates between codes k - 1 and k. The deck writes the ramp's waveforms, from which the
+* script takes each sampler's input (pad less Vref) at its clock edge, the decision, and the
+* latch's early imbalance, which places the threshold between two decisions. On seed 101 at tt
+* a ramp of 0.5 mV a cycle gave every threshold within 1.2 mV of this one's and the monitor's
+* residual within 0.5 mV; the rest is the kickback of the other samplers' decisions, which
+* moves with the pattern.
+*
+* The clocks are bench sources through 100 ohm with 20 ps edges, not the interpolators, which
+* an offset measurement does not need. The monitor samples with data sampler 0, as at the
+* trained centre.
+
+.include circuits/parent/receiver.sp
+.include circuits/parent/driver.sp
+.include mismatch_sources.sp
+
+.csparam supply = {vdd}
+
+* SUPPLIES AND CONTROLS
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ven en_source 0 {vdd}
+Ren en_source en 1k
+Rmen en_source men 1k
+Vcal cal_source 0 {vdd}
+Rcal cal_source cal 1k
+* Vref code 15
+Vvc0 vc_high 0 {vdd}
+Vvc4 vc_low 0 0
+Rvc0 vc_high vc0 1k
+Rvc1 vc_high vc1 1k
+Rvc2 vc_high vc2 1k
+Rvc3 vc_high vc3 1k
+Rvc4 vc_low vc4 1k
+
+* THRESHOLD CODE
+* Each bit is a level, set by the trim, and a toggle in series that the ramp turns on where the
+* bit differs between codes k - 1 and k. The toggles change 50 ps after a monitor edge, once
+* its latch has decided, to leave the DAC most of a cycle to settle; the monitor then takes code
+* k at odd edges (counted from 106 ps) and code k - 1 at even ones.
+Vtc0 tc0_level 0 0
+Vtc1 tc1_level 0 0
+Vtc2 tc2_level 0 0
+Vtc3 tc3_level 0 0
+Vtc4 tc4_level 0 {vdd}
+Vtoggle0 tc0_source tc0_level pulse(0 0 146p 20p 20p 292.5p 625p)
+Vtoggle1 tc1_source tc1_level pulse(0 0 146p 20p 20p 292.5p 625p)
+Vtoggle2 tc2_source tc2_level pulse(0 0 146p 20p 20p 292.5p 625p)
+Vtoggle3 tc3_source tc3_level pulse(0 0 146p 20p 20p 292.5p 625p)
+Vtoggle4 tc4_source tc4_level pulse(0 0 146p 20p 20p 292.5p 625p)
+Rtc0 tc0_source tc0 1k
+Rtc1 tc1_source tc1 1k
+Rtc2 tc2_source tc2 1k
+Rtc3 tc3_source tc3 1k
+Rtc4 tc4_source tc4 1k
+
+* PAD AND TERMINATION
+* The DRAM's 50 ohm output carries the ramp of mismatch_sources.sp (Vramp, from pad_centre to
+* pad_drive) on a level that the deck sets from two operating points. The pull-up legs
+* terminate the pad.
+Vcentre pad_centre 0 {0.75*vdd}
+Rdram pad_drive pad 50
+Xpad pad vdd vss pad
+Rhold vdd data_high 1k
+Xdriver data_high pu0 pu1 pu2 pu3 pu4 pu5 vss vss vss vss vss vss pad vdd vss driver
+
+* 3.2 GHZ CLOCKS
+* Rising edges cross half supply at 106 ps plus a quarter period per phase.
+Vp0 p0_source 0 pulse(0 {vdd} 96p 20p 20p 136.25p 312.5p)
+Vp90 p90_source 0 pulse(0 {vdd} 174.125p 20p 20p 136.25p 312.5p)
+Vp180 p180_source 0 pulse({vdd} 0 96p 20p 20p 136.25p 312.5p)
+Vp270 p270_source 0 pulse({vdd} 0 174.125p 20p 20p 136.25p 312.5p)
+Vmclk mclk_source 0 pulse(0 {vdd} 96p 20p 20p 136.25p 312.5p)
+Rp0 p0_source p0 100
+Rp90 p90_source p90 100
+Rp180 p180_source p180 100
+Rp270 p270_source p270 100
+Rmclk mclk_source mclk 100
+
+* RECEIVER
+Xbias en nbias pbias vdd vss bias
+Xrx pad cal en men vc0 vc1 vc2 vc3 vc4 tc0 tc1 tc2 tc3 tc4 nbias
++ p0 p90 p180 p270 mclk s0 s1 s2 s3 sm vdd vss receiver
+
+* RETIMING LOADS
+Xr0 s0 p270 u0 vdd vss flip_flop
+Xr1 s1 p270 u1 vdd vss flip_flop
+Xr2 s2 p0 u2 vdd vss flip_flop
+Xr3 s3 p90 u3 vdd vss flip_flop
+Xrm sm p180 um vdd vss flip_flop
+
+* WIRE LOADS
+Cw_pad pad vss {cwire*cfactor}
+Cw_data_high data_high vss {cwire*cfactor}
+Cw_nbias nbias vss {cwire*cfactor}
+Cw_pbias pbias vss {cwire*cfactor}
+Cw_mclk mclk vss {cwire*cfactor}
+Cw_p0 p0 vss {cwire*cfactor}
+Cw_p90 p90 vss {cwire*cfactor}
+Cw_p180 p180 vss {cwire*cfactor}
+Cw_p270 p270 vss {cwire*cfactor}
+Cw_s0 s0 vss {cwire*cfactor}
+Cw_s1 s1 vss {cwire*cfactor}
+Cw_s2 s2 vss {cwire*cfactor}
+Cw_s3 s3 vss {cwire*cfactor}
+Cw_sm sm vss {cwire*cfactor}
+Cw_u0 u0 vss {cwire*cfactor}
+Cw_u1 u1 vss {cwire*cfactor}
+Cw_u2 u2 vss {cwire*cfactor}
+Cw_u3 u3 vss {cwire*cfactor}
+Cw_um um vss {cwire*cfactor}
+
+.options klu
+.option noinit
+
+.control
+set num_threads=1
+let period = 312.5e-12
+let first_edge = 106e-12
+let half = supply/2
+
+* TRIM
+* With cal high, a binary search for the lowest code at which the monitor decides zero. The
+* string DAC is monotonic, so this is the code k at which a scan up from code 0 stops. Codes 12
+* and 20 are taken as the bounds until tested; a bound that decides the other way moves out by
+* eight codes, to -1 (taken as one) or 32 (taken as zero), and k of 0 or 32 is a failed trim.
+* The first code is read at the first edge, from the operating point. Each decision is read
+* 70 ps after its edge, when the latch has settled at every corner, and the next code is set
+* there and read at the next edge. One or two codes' step then settles to within about 1 mV,
+* which can move k only where a threshold lies that close to zero, and there the residual is
+* near half a step whichever code is taken.
+alter vcal dc = $&supply
+alter vcentre dc = $&centre_try
+let low = 12
+let high = 20
+let low_tested = 0
+let high_tested = 0
+let code = 16
+let searching = 1
+let tries = 0
+let stop_at = first_edge + 70p
+while searching = 1
+  delete all
+  stop when time > $&stop_at
+  if tries = 0
+    tran 2p 100n
+  else
+    resume
+  end
+  let decision = v(sm)[length(time) - 1]
+  echo "trim_step $&code $&decision"
+  if decision > half
+    let low = code
+    let low_tested = 1
+    if code = high
+      let high = code + 8
+      let high_tested = 0
+      if high > 31
+        let high = 32
+        let high_tested = 1
+      end
+    end
+  else
+    if code = low
+      let low = code - 8
+      let low_tested = 0
+      if low < 0
+        let low = -1
+        let low_tested = 1
+      end
+    end
+    let high = code
+    let high_tested = 1
+  end
+  if high - low > 1
+    let code = floor((low + high)/2)
+  else
+    if low_tested = 0
+      let code = low
+    else
+      if high_tested = 0
+        let code = high
+      else
+        let searching = 0
+      end
+    end
+  end
+  let tries = tries + 1
+  if tries > 12
+    let searching = 0
+  end
+  let bit = code
+  let level0 = supply*(bit - 2*floor(bit/2))
+  let bit = floor(bit/2)
+  let level1 = supply*(bit - 2*floor(bit/2))
+  let bit = floor(bit/2)
+  let level2 = supply*(bit - 2*floor(bit/2))
+  let bit = floor(bit/2)
+  let level3 = supply*(bit - 2*floor(bit/2))
+  let bit = floor(bit/2)
+  let level4 = supply*(bit - 2*floor(bit/2))
+  alter vtc0 dc = $&level0
+  alter vtc1 dc = $&level1
+  alter vtc2 dc = $&level2
+  alter vtc3 dc = $&level3
+  alter vtc4 dc = $&level4
+  let stop_at = stop_at + period
+end
+echo "trim_code = $&high"
+
+* PAD LEVEL
+* The trim's operating point gives the pad's level and its share of the DRAM source's swing
+* (the termination against the DRAM's 50 ohm), and with cal high the preamp's offset at its
+* output, about its input offset at a gain near one. The ramp's middle is put halfway between
+* that offset and zero, since the data samplers' thresholds lie about the first and the
+* trimmed monitor's about the second.
+let source_start = centre_try + ramp_first
+let input_start = v(pad)[0] - v(xrx.vref)[0]
+let pad_gain = (supply - v(pad)[0])/(supply - source_start)
+let preamp_offset = v(xrx.outn)[0] - v(xrx.outp)[0]
+let centre = source_start + (preamp_offset/2 - input_start)/pad_gain
+let preamp_output_offset_mv = 1e3*preamp_offset
+echo "pad_gain = $&pad_gain"
+echo "preamp_output_offset_mv = $&preamp_output_offset_mv"
+
+* RAMP
+* A new run from its own operating point, with cal low, the monitor alternating codes k - 1
+* and k, and the pad ramping as mismatch_sources.sp has it. The run ends 220 ps after the
+* ramp's last edge, for that edge's decision.
+if high > 0 & high < 32
+  let bit = high - 1
+  let next = high
+  let level0 = supply*(bit - 2*floor(bit/2))
+  let toggle0 = supply*(next - 2*floor(next/2)) - level0
+  let bit = floor(bit/2)
+  let next = floor(next/2)
+  let level1 = supply*(bit - 2*floor(bit/2))
+  let toggle1 = supply*(next - 2*floor(next/2)) - level1
+  let bit = floor(bit/2)
+  let next = floor(next/2)
+  let level2 = supply*(bit - 2*floor(bit/2))
+  let toggle2 = supply*(next - 2*floor(next/2)) - level2
+  let bit = floor(bit/2)
+  let next = floor(next/2)
+  let level3 = supply*(bit - 2*floor(bit/2))
+  let toggle3 = supply*(next - 2*floor(next/2)) - level3
+  let bit = floor(bit/2)
+  let next = floor(next/2)
+  let level4 = supply*(bit - 2*floor(bit/2))
+  let toggle4 = supply*(next - 2*floor(next/2)) - level4
+  alter vtc0 dc = $&level0
+  alter vtc1 dc = $&level1
+  alter vtc2 dc = $&level2
+  alter vtc3 dc = $&level3
+  alter vtc4 dc = $&level4
+  alter @vtoggle0[pulse] = [ 0 $&toggle0 146p 20p 20p 292.5p 625p ]
+  alter @vtoggle1[pulse] = [ 0 $&toggle1 146p 20p 20p 292.5p 625p ]
+  alter @vtoggle2[pulse] = [ 0 $&toggle2 146p 20p 20p 292.5p 625p ]
+  alter @vtoggle3[pulse] = [ 0 $&toggle3 146p 20p 20p 292.5p 625p ]
+  alter @vtoggle4[pulse] = [ 0 $&toggle4 146p 20p 20p 292.5p 625p ]
+  alter vcal dc = 0
+  alter vcentre dc = $&centre
+  delete all
+  tran 2p $&ramp_stop
+  linearize v(pad) v(xrx.vref) v(tc0) v(tc1) v(tc2) v(tc3) v(tc4) v(xrx.xs0.setb) v(xrx.xs0.resetb) v(s0) v(xrx.xs1.setb) v(xrx.xs1.resetb) v(s1) v(xrx.xs2.setb) v(xrx.xs2.resetb) v(s2) v(xrx.xs3.setb) v(xrx.xs3.resetb) v(s3) v(xrx.xsm.setb) v(xrx.xsm.resetb) v(sm)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata mismatch_ramp.txt v(pad) v(xrx.vref) v(tc0) v(tc1) v(tc2) v(tc3) v(tc4) v(xrx.xs0.setb) v(xrx.xs0.resetb) v(s0) v(xrx.xs1.setb) v(xrx.xs1.resetb) v(s1) v(xrx.xs2.setb) v(xrx.xs2.resetb) v(s2) v(xrx.xs3.setb) v(xrx.xs3.resetb) v(s3) v(xrx.xsm.setb) v(xrx.xsm.resetb) v(sm)
+end
+.endc
+.end
