@@ -1,8 +1,8 @@
 receiver offsets under mismatch, one seed
 
 * kayem/mismatch_bench.py gives every device of the netlist a threshold shift delvtrand with a
-* sigma of 15 mV over the square root of its fins, and writes mismatch_sources.sp: the seed, the
-* termination code and the pad ramp. Each seed is one run of this deck.
+* sigma of 15 mV over the square root of its fins, puts each run's seed ahead of it, and writes
+* mismatch_sources.sp: the termination code and the pad ramp. Each seed is one run of this deck.
 *
 * The trim runs first, as the sequencer does it: cal high, so both preamp inputs sit at Vref,
 * and k is the lowest code at which the monitor decides zero. Then, in a second run with cal

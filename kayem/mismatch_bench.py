@@ -5,6 +5,7 @@ one fin, falling with the square root of its fin count. This script writes that 
 each seed's mismatch_sources.sp, and turns each run's ramp into the data samplers' thresholds
 and the monitor's residual offset after the trim.
 """
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -24,7 +25,7 @@ LATCH = {"s0": "xrx.xs0", "s1": "xrx.xs1", "s2": "xrx.xs2", "s3": "xrx.xs3", "sm
 DECISION_DELAY = 200e-12             # q read this long after the sampler's edge
 CODE_BITS = 5
 
-# The sequencer's pull-up code on the model at each corner terminates the pad.
+# The sequencer's pull-up code on the model at each process corner terminates the pad.
 PULL_UP_CODE = {"tt": 32, "ss": 42, "ff": 26}
 
 # PAD RAMP
@@ -63,6 +64,28 @@ def mismatched(netlist, sigma=SIGMA_ONE_FIN_V):
     return "\n".join(lines) + "\n", devices
 
 
+SEED_OPTION = re.compile(r"\bseed\s*=\s*\S+", re.IGNORECASE)
+OPTION_LINE = re.compile(r"^\s*\.options?\b", re.IGNORECASE)
+
+
+def seedless(header):
+    """The corner's header without its seed. ngspice keeps the first seed it reads, so each
+    run's own seed must come ahead of any other."""
+    lines = []
+    for line in header.splitlines():
+        if OPTION_LINE.match(line) and SEED_OPTION.search(line):
+            line = SEED_OPTION.sub("", line)
+            if not OPTION_LINE.sub("", line).strip():
+                continue
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def seeded(netlist, seed):
+    """A seed's netlist: its seed, then the mismatched cells."""
+    return f".options seed={seed}\n.include {netlist}\n"
+
+
 # SOURCES
 def ramp_points():
     """(time, source volts) of the DRAM source's ramp about its middle."""
@@ -84,7 +107,6 @@ def sources(seed, pull_up_code):
     if not 0 <= pull_up_code < 64:
         raise ValueError(f"pull-up code {pull_up_code} is not a 6-bit code")
     lines = [f"* written by kayem/mismatch_bench.py: seed {seed}, pull-up code {pull_up_code}",
-             f".options seed={seed}",
              f".csparam centre_try = {CENTRE_TRY}",
              f".csparam ramp_stop = {ramp_stop():.6e}",
              f".csparam ramp_first = {ramp_points()[0][1]:.6f}"]
@@ -228,8 +250,10 @@ def trim_result(text, seed):
 def run_seed(where, netlist, seed):
     folder = where["folder"] / f"seed{seed}"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "mismatch_sources.sp").write_text(sources(seed, PULL_UP_CODE[where["name"]]))
-    deck = spice.with_corner(f"mismatch seed {seed}", spice.deck_body(DECK), where["header"], netlist)
+    (folder / "mismatch_sources.sp").write_text(sources(seed, PULL_UP_CODE[where["process"]]))
+    (folder / "seed_cells.sp").write_text(seeded(netlist, seed))
+    deck = spice.with_corner(f"mismatch seed {seed}", spice.deck_body(DECK), where["seedless_header"],
+                             folder / "seed_cells.sp")
     trim_code, preamp_offset = trim_result(spice.run(deck, folder, "mismatch"), seed)
     time, table = spice.read_table(folder / TABLE, COLUMNS)
     try:
@@ -244,12 +268,15 @@ def run_seed(where, netlist, seed):
 
 def main():
     where = lane.corner()
-    if where["name"] not in PULL_UP_CODE:
-        raise SystemExit(f"mismatch: no pull-up code for corner {where['name']}")
+    where["process"] = os.environ.get("SIGNOFF_PROCESS", where["name"])
+    if where["process"] not in PULL_UP_CODE:
+        raise SystemExit(f"mismatch: no pull-up code for process {where['process']}")
     where["folder"].mkdir(parents=True, exist_ok=True)
     text, devices = mismatched(Path(where["netlist"]).read_text())
     netlist = where["folder"] / "mismatch_cells.sp"
     netlist.write_text(text)
+    where["seedless_header"] = where["folder"] / "seedless_header.sp"
+    where["seedless_header"].write_text(seedless(Path(where["header"]).read_text()))
     print(f"device_lines = {devices}")
 
     with ThreadPoolExecutor(spice.core_count()) as pool:

@@ -32,6 +32,12 @@ def test_a_device_without_fins_or_a_netlist_without_devices_fails():
         mismatch_bench.mismatched("Rup a b 1k\n")
 
 
+def test_each_run_brings_its_own_seed_ahead_of_the_cells():
+    header = "* tt\n.include models.pm\n.option seed=1 \n.options reltol=1e-3 SEED = 5\n.temp 25\n"
+    assert mismatch_bench.seedless(header) == "* tt\n.include models.pm\n.options reltol=1e-3 \n.temp 25\n"
+    assert mismatch_bench.seeded("cells.sp", 107) == ".options seed=107\n.include cells.sp\n"
+
+
 # SOURCES
 def test_ramp_covers_the_pad_span_at_its_rate():
     points = mismatch_bench.ramp_points()
@@ -42,7 +48,7 @@ def test_ramp_covers_the_pad_span_at_its_rate():
     slope = (volts[-1] - volts[1]) / (times[-1] - times[1])
     assert slope * mismatch_bench.PERIOD == pytest.approx(0.016)
     text = mismatch_bench.sources(107, 42)
-    assert ".options seed=107" in text
+    assert "seed" not in text.replace("seed 107", "")
     assert "Vpu1 pu1 0 {vdd}" in text and "Vpu3 pu3 0 {vdd}" in text and "Vpu5 pu5 0 {vdd}" in text
     assert "Vpu0 pu0 0 0" in text and "Vpu2 pu2 0 0" in text and "Vpu4 pu4 0 0" in text
     with pytest.raises(ValueError):
