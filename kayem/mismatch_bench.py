@@ -31,8 +31,8 @@ PULL_UP_CODE = {"tt": 32, "ss": 42, "ff": 26}
 # PAD RAMP
 # Pad levels (mV about the ramp's middle) and the rate between them (mV a cycle). The DRAM
 # source moves about twice the pad, across 50 ohm into the 50 ohm termination.
-RAMP_LEVELS_MV = (-24.0, 24.0)
-RAMP_RATES_MV = (8.0,)
+RAMP_LEVELS_MV = (-32.0, 32.0)
+RAMP_RATES_MV = (10.67,)
 RAMP_START = 0.1e-9
 PAD_SHARE = 0.5
 CENTRE_TRY = 0.35                    # DRAM source's middle level during the trim
@@ -100,7 +100,7 @@ def ramp_points():
 
 def ramp_stop():
     """Long enough for the last decision of the ramp's last edge."""
-    return ramp_points()[-1][0] + DECISION_DELAY + 20e-12
+    return ramp_window()[1] + DECISION_DELAY + 20e-12
 
 
 def sources(seed, pull_up_code):
@@ -190,8 +190,10 @@ def codes_at(time, table, edges, supply):
 
 
 def ramp_window():
+    """The edges whose decisions are read: from the ramp's start to three quarters of a cycle
+    past its top, so that every sampler decides once at the top level."""
     points = ramp_points()
-    return points[1][0], points[-1][0]
+    return points[1][0], points[-1][0] + PERIOD * max(SAMPLERS.values())
 
 
 def offsets(time, table, trim_code, supply):

@@ -42,11 +42,12 @@ def test_each_run_brings_its_own_seed_ahead_of_the_cells():
 def test_ramp_covers_the_pad_span_at_its_rate():
     points = mismatch_bench.ramp_points()
     times, volts = np.array(points).T
-    assert volts[0] == pytest.approx(-0.048) and volts[-1] == pytest.approx(0.048)
+    assert volts[0] == pytest.approx(-0.064) and volts[-1] == pytest.approx(0.064)
     assert np.all(np.diff(times) > 0)
-    # 8 mV a cycle at the pad is 16 mV at the source
+    # 10.67 mV a cycle at the pad is 21.34 mV at the source
     slope = (volts[-1] - volts[1]) / (times[-1] - times[1])
-    assert slope * mismatch_bench.PERIOD == pytest.approx(0.016)
+    assert slope * mismatch_bench.PERIOD == pytest.approx(0.02134)
+    assert mismatch_bench.ramp_stop() > times[-1] + 0.75 * mismatch_bench.PERIOD + mismatch_bench.DECISION_DELAY
     text = mismatch_bench.sources(107, 42)
     assert "seed" not in text.replace("seed 107", "")
     assert "Vpu1 pu1 0 {vdd}" in text and "Vpu3 pu3 0 {vdd}" in text and "Vpu5 pu5 0 {vdd}" in text
