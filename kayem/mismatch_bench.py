@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kayem import lane, spice
+from kayem import lane, spice, zq_bench
 
 DECK = spice.ROOT / "benches" / "mismatch.sp"
 SEEDS = tuple(range(101, 151))
@@ -33,7 +33,7 @@ PULL_UP_CODE = {"tt": 32, "ss": 42, "ff": 26}
 # source moves about twice the pad, across 50 ohm into the 50 ohm termination.
 RAMP_LEVELS_MV = (-32.0, 32.0)
 RAMP_RATES_MV = (10.67,)
-RAMP_START = 0.1e-9
+RAMP_START = 0.4e-9                  # the first decisions after the operating point are not taken
 PAD_SHARE = 0.5
 CENTRE_TRY = 0.35                    # DRAM source's middle level during the trim
 
@@ -238,6 +238,18 @@ def worst(values):
     return float(np.max(np.abs(values)))
 
 
+def zq_error_pct(impedances, reference_ohm=zq_bench.REFERENCE_OHM):
+    """The worst deviation from the reference of pull-up, pull-down and termination, in % of
+    the reference, over samples given as {name: ohm} each."""
+    names = ("pull_up_ohm", "pull_down_ohm", "termination_ohm")
+    deviations = []
+    for found in impedances:
+        if set(found) != set(names) or not all(np.isfinite(found[name]) and found[name] > 0 for name in names):
+            raise ValueError(f"impedances {found} are not pull-up, pull-down and termination in ohm")
+        deviations += [found[name] - reference_ohm for name in names]
+    return 100 * worst(deviations) / reference_ohm
+
+
 # RUNS
 def trim_result(text, seed):
     """The trim code k and the preamp's output offset (mV) from a seed's log; a trim that ended at
@@ -268,6 +280,24 @@ def run_seed(where, netlist, seed):
     return seed, found
 
 
+def zq_samples(where, netlists):
+    """The ZQ searches, chopped, on each seed's replica, and the driver's impedance at the codes
+    each found. netlists maps each seed to its seeded netlist."""
+    folder = where["folder"] / "zq"
+    zq_where = dict(where, header=where["seedless_header"])
+    cases = [(f"seed{seed}", netlist, zq_bench.REFERENCE_OHM) for seed, netlist in netlists.items()]
+    found = zq_bench.calibrate(zq_where, folder, cases)
+
+    def measure(seed):
+        result = found[f"seed{seed}"]
+        codes = (result["pull_up"], result["pull_down"])
+        return seed, result["fail"], codes, zq_bench.impedance(zq_where, folder, netlists[seed], codes,
+                                                               f"seed{seed}_impedance")
+
+    with ThreadPoolExecutor(spice.core_count()) as pool:
+        return list(pool.map(measure, netlists))
+
+
 def main():
     where = lane.corner()
     where["process"] = os.environ.get("SIGNOFF_PROCESS", where["name"])
@@ -283,6 +313,7 @@ def main():
 
     with ThreadPoolExecutor(spice.core_count()) as pool:
         results = dict(pool.map(lambda seed: run_seed(where, netlist, seed), SEEDS))
+    zq = zq_samples(where, {seed: where["folder"] / f"seed{seed}" / "seed_cells.sp" for seed in SEEDS})
 
     thresholds = []
     for seed in SEEDS:
@@ -300,6 +331,11 @@ def main():
     print(f"preamp_output_offset_sigma_mv = {preamp.std(ddof=1):.4f}")
     print(f"sampler_offset_3sigma_mv = {sampler_figure(thresholds):.4f}")
     print(f"monitor_offset_trimmed_mv = {worst(residuals):.4f}")
+    for seed, fail, codes, found in zq:
+        print(f"seed {seed}: zq codes {codes[0]} and {codes[1]}, fail {fail}, "
+              + ", ".join(f"{name} {value:.2f}" for name, value in found.items()))
+    print(f"zq_fails = {sum(fail for _, fail, _, _ in zq)}")
+    print(f"zq_error_pct = {zq_error_pct([found for *_, found in zq]):.4f}")
     print(f"samples = {len(SEEDS)}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
     return 0

@@ -188,6 +188,20 @@ def test_worst_takes_the_largest_magnitude_in_either_order():
         mismatch_bench.worst([1.0, np.inf])
 
 
+def test_zq_error_is_the_worst_of_three_impedances_in_either_order():
+    first = {"pull_up_ohm": 51.0, "pull_down_ohm": 47.5, "termination_ohm": 50.5}
+    second = {"pull_up_ohm": 53.0, "pull_down_ohm": 49.0, "termination_ohm": 52.0}
+    assert mismatch_bench.zq_error_pct([first, second]) == pytest.approx(6.0)
+    assert mismatch_bench.zq_error_pct([second, first]) == pytest.approx(6.0)
+    assert mismatch_bench.zq_error_pct([first]) == pytest.approx(5.0)
+    with pytest.raises(ValueError):
+        mismatch_bench.zq_error_pct([{"pull_up_ohm": 51.0, "pull_down_ohm": 47.5}])
+    with pytest.raises(ValueError):
+        mismatch_bench.zq_error_pct([dict(first, termination_ohm=np.nan)])
+    with pytest.raises(ValueError):
+        mismatch_bench.zq_error_pct([])
+
+
 def test_residual_is_the_half_code_mean():
     found = {"monitor_15": -0.006, "monitor_16": 0.0045}
     assert mismatch_bench.trimmed_residual(found, 16) == pytest.approx(-0.00075)
