@@ -6,7 +6,7 @@ receiver offsets under mismatch, one seed
 *
 * The trim runs first, as the sequencer does it: cal high, so both preamp inputs sit at Vref,
 * and k is the lowest code at which the monitor decides zero. Then, in a second run with cal
-* low, the pad ramps up at 10.67 mV a cycle through every sampler's threshold while the monitor
+* low, the pad ramps up through every sampler's threshold while the monitor
 * alternates between codes k - 1 and k. The deck writes the ramp's waveforms, from which the
 * script takes each sampler's input (pad less Vref) at its clock edge, the decision, and the
 * latch's early imbalance, which places the threshold between two decisions. On seed 101 at tt

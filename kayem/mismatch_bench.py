@@ -29,10 +29,12 @@ CODE_BITS = 5
 PULL_UP_CODE = {"tt": 32, "ss": 42, "ff": 26}
 
 # PAD RAMP
-# Pad levels (mV about the ramp's middle) and the rate between them (mV a cycle). The DRAM
-# source moves about twice the pad, across 50 ohm into the 50 ohm termination.
-RAMP_LEVELS_MV = (-32.0, 32.0)
-RAMP_RATES_MV = (10.67,)
+# Pad levels (mV about the ramp's middle) and the rate between them (mV a cycle): slower
+# through the middle, where the trimmed monitor's thresholds and most samplers' lie, faster out
+# to the samplers that lie furthest. The DRAM source moves about twice the pad, across 50 ohm
+# into the 50 ohm termination.
+RAMP_LEVELS_MV = (-48.0, -16.0, 16.0, 48.0)
+RAMP_RATES_MV = (16.0, 8.0, 16.0)
 RAMP_START = 0.4e-9                  # the first decisions after the operating point are not taken
 PAD_SHARE = 0.5
 CENTRE_TRY = 0.35                    # DRAM source's middle level during the trim
@@ -190,10 +192,10 @@ def codes_at(time, table, edges, supply):
 
 
 def ramp_window():
-    """The edges whose decisions are read: from the ramp's start to three quarters of a cycle
-    past its top, so that every sampler decides once at the top level."""
+    """The edges whose decisions are read: from the ramp's start to a cycle past its top, so
+    that every sampler decides once at the top level."""
     points = ramp_points()
-    return points[1][0], points[-1][0] + PERIOD * max(SAMPLERS.values())
+    return points[1][0], points[-1][0] + PERIOD
 
 
 def offsets(time, table, trim_code, supply):

@@ -42,12 +42,15 @@ def test_each_run_brings_its_own_seed_ahead_of_the_cells():
 def test_ramp_covers_the_pad_span_at_its_rate():
     points = mismatch_bench.ramp_points()
     times, volts = np.array(points).T
-    assert volts[0] == pytest.approx(-0.064) and volts[-1] == pytest.approx(0.064)
+    assert volts[0] == pytest.approx(-0.096) and volts[-1] == pytest.approx(0.096)
     assert np.all(np.diff(times) > 0)
-    # 10.67 mV a cycle at the pad is 21.34 mV at the source
-    slope = (volts[-1] - volts[1]) / (times[-1] - times[1])
-    assert slope * mismatch_bench.PERIOD == pytest.approx(0.02134)
-    assert mismatch_bench.ramp_stop() > times[-1] + 0.75 * mismatch_bench.PERIOD + mismatch_bench.DECISION_DELAY
+    # 8 mV a cycle at the pad through the middle is 16 mV at the source, 16 mV outside
+    middle = (volts[3] - volts[2]) / (times[3] - times[2])
+    assert volts[2] == pytest.approx(-0.032) and volts[3] == pytest.approx(0.032)
+    assert middle * mismatch_bench.PERIOD == pytest.approx(0.016)
+    outer = (volts[2] - volts[1]) / (times[2] - times[1])
+    assert outer * mismatch_bench.PERIOD == pytest.approx(0.032)
+    assert mismatch_bench.ramp_stop() > times[-1] + mismatch_bench.PERIOD + mismatch_bench.DECISION_DELAY
     text = mismatch_bench.sources(107, 42)
     assert "seed" not in text.replace("seed 107", "")
     assert "Vpu1 pu1 0 {vdd}" in text and "Vpu3 pu3 0 {vdd}" in text and "Vpu5 pu5 0 {vdd}" in text
