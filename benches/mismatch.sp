@@ -6,13 +6,13 @@ receiver offsets under mismatch, one seed
 *
 * The trim runs first, as the sequencer does it: cal high, so both preamp inputs sit at Vref,
 * and k is the lowest code at which the monitor decides zero. Then, in a second run with cal
-* low, the pad ramps up through every sampler's threshold while the monitor
-* alternates between codes k - 1 and k. The deck writes the ramp's waveforms, from which the
+* low, the pad ramps up through every sampler's threshold while the monitor alternates between
+* codes k - 1 and k. The deck writes the ramp's waveforms, from which the
 * script takes each sampler's input (pad less Vref) at its clock edge, the decision, and the
-* latch's early imbalance, which places the threshold between two decisions. On seed 101 at tt
-* a ramp of 0.5 mV a cycle gave every threshold within 1.2 mV of this one's and the monitor's
-* residual within 0.5 mV; the rest is the kickback of the other samplers' decisions, which
-* moves with the pattern.
+* latch's early imbalance, which places the threshold between two decisions. On one sample at
+* tt, a ramp of 0.5 mV a cycle put every threshold within 1.2 mV of one of 8 mV a cycle, and the
+* monitor's residual within 0.5 mV. The rest is the kickback of the other samplers' decisions,
+* which moves with the pattern.
 *
 * The clocks are bench sources through 100 ohm with 20 ps edges, not the interpolators, which
 * an offset measurement does not need. The monitor samples with data sampler 0, as at the
