@@ -1,10 +1,3 @@
-"""Receiver offsets under device mismatch, benches/mismatch.sp over fixed seeds side by side.
-
-Every device of the corner's netlist gets a threshold shift delvtrand with a sigma of 15 mV for
-one fin, falling with the square root of its fin count. This script writes that netlist and
-each seed's mismatch_sources.sp, and turns each run's ramp into the data samplers' thresholds
-and the monitor's residual offset after the trim.
-"""
 import os
 import re
 import sys
@@ -16,8 +9,8 @@ import numpy as np
 from kayem import lane, spice, zq_bench
 
 DECK = spice.ROOT / "benches" / "mismatch.sp"
-SEEDS = tuple(range(101, 151))
-SIGMA_ONE_FIN_V = 0.015
+SEEDS = tuple(range(101, 151))         # fixed, one ngspice run each
+SIGMA_ONE_FIN_V = 0.015               # threshold sigma of a one-fin device, over the root of the fins
 PERIOD = 312.5e-12                   # one 3.2 GHz cycle
 FIRST_EDGE = 106e-12                 # the bench clocks' first rising edge at half supply
 SAMPLERS = {"s0": 0.0, "s1": 0.25, "s2": 0.5, "s3": 0.75, "sm": 0.0}  # clock phase in cycles
