@@ -9,8 +9,8 @@ import numpy as np
 from kayem import lane, spice, zq_bench
 
 DECK = spice.ROOT / "benches" / "mismatch.sp"
-SEEDS = tuple(range(101, 151))         # fixed, one ngspice run each
-SIGMA_ONE_FIN_V = 0.015               # threshold sigma of a one-fin device, over the root of the fins
+SEEDS = tuple(range(101, 151))       # fixed, one ngspice run each
+SIGMA_ONE_FIN_V = 0.015              # threshold sigma of a one-fin device, over the root of the fins
 PERIOD = 312.5e-12                   # one 3.2 GHz cycle
 FIRST_EDGE = 106e-12                 # the bench clocks' first rising edge at half supply
 SAMPLERS = {"s0": 0.0, "s1": 0.25, "s2": 0.5, "s3": 0.75, "sm": 0.0}  # clock phase in cycles
