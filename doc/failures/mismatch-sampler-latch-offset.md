@@ -9,7 +9,8 @@ sampler_offset_3sigma_mv = 24.04 against the specification's 20 mV. The threshol
 about a mean of 0.68 mV, against the 5.6 mV the architecture's Budgets section plans. The
 furthest lay at -33.1 mV (seed 126, sampler 2) and -26.0 mV (seed 121, sampler 1). The preamp's
 offset alone, with cal high, spread with a sigma of 4.28 mV, against the 3.4 mV planned. At ss
-(`--corner ss`) the figure was 23.00 mV, with a sigma of 7.47 mV.
+(`--corner ss`) the figure was 23.00 mV, with a sigma of 7.47 mV, and at ff 24.03 mV, with a
+sigma of 7.78 mV.
 
 ## Cause
 
@@ -30,4 +31,4 @@ overdrive of the input pair (more fins than R9's 24, or less tail current) or mo
 move before the latch starts. Each of these moves the sampler's aperture, its clock-to-q and
 the preamp's load, so the change must be run through the sampler, frontend, dac and lane
 benches as well as this one. The monitor has the same input pair and latch, but the trim
-removes its offset, and monitor_offset_trimmed was met (9.03 mV at tt, 9.01 mV at ss).
+removes its offset, and monitor_offset_trimmed was met at tt and ss (9.03 and 9.01 mV).
