@@ -3,8 +3,8 @@
 ## What failed
 
 The mismatch bench (`signoff sim signoff/kayem.toml mismatch --corner ff`, schematic, 50 seeds)
-gave monitor_offset_trimmed_mv = 10.47 mV (the bench's own functions on its 50 runs, read before its ZQ part ended) against the specification's 10 mV. The same bench
-gave 9.03 mV at tt and 9.01 mV at ss. The worst sample at ff (seed 119) trimmed to k = 16 with
+gave monitor_offset_trimmed_mv = 10.47 against the specification's 10 mV. The same bench gave
+9.03 mV at tt and 9.01 mV at ss. The worst sample at ff (seed 119) trimmed to k = 16 with
 cal high, and with the pad as input its thresholds lay at -17.24 mV (code 15) and -3.71 mV
 (code 16), so the half code sat 10.47 mV below zero.
 
