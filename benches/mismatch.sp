@@ -70,7 +70,7 @@ Vcentre pad_centre 0 {0.75*vdd}
 Rdram pad_drive pad 50
 Xpad pad vdd vss pad
 Rhold vdd data_high 1k
-Xdriver data_high pu0 pu1 pu2 pu3 pu4 pu5 vss vss vss vss vss vss pad vdd vss driver
+Xdriver data_high pu0 pu1 pu2 pu3 pu4 pu5 vss vss vss vss vss vss pad vdd vdd vss driver
 
 * 3.2 GHZ CLOCKS
 * Rising edges cross half supply at 106 ps plus a quarter period per phase.
@@ -88,7 +88,7 @@ Rmclk mclk_source mclk 100
 * RECEIVER
 Xbias en nbias pbias vdd vss bias
 Xrx pad cal en men vc0 vc1 vc2 vc3 vc4 tc0 tc1 tc2 tc3 tc4 nbias
-+ p0 p90 p180 p270 mclk s0 s1 s2 s3 sm vdd vss receiver
++ p0 p90 p180 p270 mclk s0 s1 s2 s3 sm vdd vdd vss receiver
 
 * RETIMING LOADS
 Xr0 s0 p270 u0 vdd vss flip_flop
