@@ -29,7 +29,11 @@ stands in signoff/pending until then.
        codes.
      - The sequencer's trim, with logic bench cases at +4 mV, -37 mV, a preamp offset, exactly
        half a step, a count already below 1024 at code 0 and one that never falls (built, logic).
-       The mismatch bench's monitor_offset_trimmed comes with the corners (pending).
+       The mismatch bench runs the trim's rule on 50 seeds at every corner and reads the
+       monitor's residual at the half code; monitor_offset_trimmed is met at tt and ss and
+       missed at ff by half a wider step plus the cal path's difference from the pad path
+       (built, transistors, CI on commit b4b4a34; unmet at ff and pending,
+       doc/failures/mismatch-monitor-trim-residual.md).
    * - R2
      - Past the eye edge the monitor takes the neighbouring bit, whose PRBS7 ones count equals
        sampler 0's in 20 of 127 window positions. A silent pad reads 2048 everywhere, so the whole
@@ -58,8 +62,11 @@ stands in signoff/pending until then.
        zq_fail outside zq_window, the corner codes widened by 4.
      - zq_control's chopped search with logic bench cases at 50 ohm with comparator offsets and
        at RZQ of 25 and 100 ohm, which end in zq_fail with the old codes kept (built, logic). The
-       zq bench on the transistor replica and the mismatch bench's zq_mismatch come with the
-       corners (pending).
+       zq bench runs zq_control's search on Icarus against the transistor replica's decisions at
+       every corner, at 0 and 100 C, and measures the driver at the codes found (zq_pull_up,
+       zq_pull_down, zq_termination), with 25 and 100 ohm raising zq_fail (zq_fail_25_ohm,
+       zq_fail_100_ohm); the mismatch bench runs the same search on each of its 50 seeds
+       (zq_mismatch). Built, transistors and logic, CI on commit b4b4a34.
    * - R5
      - With the deserialiser on the strobe's fixed 1.6 GHz clock, some band of data codes puts
        the samplers' output change in the capture window (about 45 ps at the slow corner).
@@ -102,7 +109,10 @@ stands in signoff/pending until then.
      - Design the samplers to a sigma of 5.6 mV with 24 fins or more per input device, and check
        the preamp's bandwidth with five samplers as its load.
      - 24-fin inputs in circuits/strongarm.sp and preamp_f3db_ghz under five samplers from the
-       frontend bench and the lane (built). sampler_offset comes with the mismatch bench.
+       frontend bench and the lane (built). The mismatch bench's sampler_offset at every corner
+       (built, transistors, CI on commit b4b4a34). The row is unmet: the StrongARM's latch and load devices reach
+       its input almost one for one, which the sizing did not count
+       (doc/failures/mismatch-sampler-latch-offset.md; pending).
    * - S1
      - With ISI of 80 mV x b[n] + 55 mV x (b[n-1] + b[n+1]) the eye is closed and sampler 0 puts
        out the majority of three bits. The monitor makes the same errors near zero threshold, so
@@ -130,8 +140,9 @@ stands in signoff/pending until then.
      - Hold the offset measured from the preamp input to each data sampler's decision, with
        mismatch in both preamp and sampler, to 20 mV at 3 sigma, and size the preamp's input pair
        and loads for it.
-     - The mismatch bench's sampler_offset figure is defined that way and comes with the corners
-       (pending).
+     - The mismatch bench's sampler_offset, from the preamp input to each data sampler's decision
+       with mismatch on every device of both, over 50 seeds and four samplers at every corner
+       (built, transistors, CI on commit b4b4a34; unmet and pending, see R9).
    * - S4
      - No block makes the 800 MHz word clock on the write side, so a supplied clock has an
        undefined phase against the TX 1.6 GHz clock, and tx_gear can capture a mixture of two
@@ -162,7 +173,7 @@ stands in signoff/pending until then.
        the README). Unmet and pending where the README says so: the dac bench's tables with the
        data samplers on the bench's edges rather than the data interpolator, whose deck did not
        start at ff, and the rows that rest on them (doc/failures/monitor-top-code-in-situ.md).
-       The mismatch bench's monitor_offset_trimmed comes with the corners (pending).
+       The mismatch bench's monitor_offset_trimmed, see R1 (CI on commit b4b4a34).
    * - R11
      - The read FIFO was to capture on rclk's rising edge, the same edge that launches r0 to r3,
        so a clock tree longer than the flip-flop's clock to q takes half of each word from the
@@ -180,11 +191,13 @@ stands in signoff/pending until then.
      - serious
      - The exhaustive centre is the middle of the model's noiseless eye at the sampler input
        over all 128 phases and 1 mV thresholds; the training streams carry seeded noise and
-       jitter of 1.0 mV and 1.0 ps rms; the monitor's interpolator has its own phase table; the
+       jitter at the corner's rms; the monitor's interpolator has its own phase table; the
        preamp fault is aimed at a preamp bandwidth row.
      - trained_phase and trained_threshold on the model bench's cases at every corner, and
-       preamp_load_tenfold caught by preamp_bandwidth (built). Noise and jitter from block runs
-       come with the corners (pending: model_noise_from_blocks).
+       preamp_load_tenfold caught by preamp_bandwidth (built). The training streams and the
+       error-rate estimate carry the corner's own noise and jitter from block runs: the preamp's
+       .noise, the sampler's decisions under seeded input noise, and the strobe cells' noise at
+       their crossings (built, CI on commit b4b4a34).
    * - R13
      - A fresh-clone CI of the first lane took 4,139 s, and the planned work added more than
        the hour allows.
@@ -203,5 +216,5 @@ stands in signoff/pending until then.
      - The four read decks start at bit offsets 0, 96, 352 and 608 and together cover 736
        consecutive bits.
      - read_positions (127 distinct positions for every sampler) at every corner (built,
-       transistors).
+       transistors, CI on commit b4b4a34).
 
