@@ -190,7 +190,9 @@ def run_deck(where, folder, netlist, name, include):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}_sources.sp").write_text(include)
-    return spice.figures(spice.run(deck(where, netlist, name), folder, name))
+    # the searches wait on these decks one round at a time, so they take a free core ahead of
+    # the runs that stand alone
+    return spice.figures(spice.run(deck(where, netlist, name), folder, name, "chain"))
 
 
 def decisions(where, folder, netlist, reference_ohm, codes, pull_up_code=None, name="zq", guess=None):
