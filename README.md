@@ -46,57 +46,68 @@ Other targets: `make lane CORNER=ss`, `make model` (the logic trains eight model
 training case, with its trace and map), `make logic` (the cocotb logic bench on Icarus),
 `make lane-behavioural` (the lane on the behavioural cells of `circuits/behavioural/`, with
 `TRANSISTORS="cell ..."` swapping cells back to transistors), `make deserialiser-turn` (all 128
-data codes) and `make channel-plot`.
+data codes), `make channel-plot`, `make wires NORMAL=path/to/spec/values.csv` (the lane at tt
+and ss and the mismatch bench at tt with every wire load doubled, beside a normal run's values in
+`doc/wire_loads.md`) and `make crossed` (the block benches at the crossed corners, outside CI).
 
 ## Results
 
-Figures from CI's `signoff run signoff/kayem.toml` on a fresh clone of commit b6125cc: the lane,
-dac and model benches on transistors at each corner (schematic with estimated wire loads), the
-model's figures from the same runs (model), and the sequencer's codes from training the model of
-the lane's own pin. The CI run took 2,746 s of wall time on 8 cores (2,528 s for the rows
-and 162 s for the planted faults), inside the hour that CI is held to. Its verdict was
-SIGNOFF OPEN: everything that failed is in `signoff/pending`, and the three planted faults were
-caught.
+Figures from CI's `signoff run signoff/kayem.toml` on a fresh clone of commit b4b4a34: the
+lane, dac, zq, mismatch and model benches on transistors at each corner (schematic with estimated
+wire loads), the model's figures from the same runs (model), and the sequencer's codes from
+training the model of the lane's own pin. The CI run took 4,210 s of wall time on 8 cores (3,926 s for the rows and 220 s for the planted faults), over the hour that CI is held to, and its verdict was SIGNOFF FAIL: the zq bench at tt and 0 C and at ff and 100 C ran past its 30-minute limit while its decks waited for cores behind the lane's, and monitor_bottom_code read 39.1% at tt against 40; both are taken up after this run (an hour and an earlier core for the zq bench, and a pending row), and CI was not run again. The three planted faults were caught. Empty zq cells are the two runs that timed out.
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
 | read errors / bits compared, PRBS7 | 0 / 736 | 0 / 608 | 0 / 608 | lane, schematic |
 | distinct PRBS7 positions seen by every data sampler | 127 | 127 | 127 | lane, schematic |
 | write errors / bits compared, PRBS7 | 0 / 528 | 0 / 528 | 0 / 529 | lane, schematic |
-| read eye at the data sampler input (mV, UI) | 168.6, 0.789 | 158.6, 0.793 | 197.4, 0.809 | lane, schematic |
-| sampling margin at the samplers' own clocks (ps) | 20.2 | 21.8 | 14.2 | lane, schematic |
+| read eye at the data sampler input (mV, UI) | 170.0, 0.812 | 157.9, 0.770 | 200.3, 0.812 | lane, schematic |
+| sampling margin at the samplers' own clocks (ps) | 19.4 | 22.0 | 23.3 | lane, schematic |
+| samplers' instants against the eye's centre, common part / spread (ps, late positive) | -11.1 / 2.2 | +6.6 / 2.8 | +7.6 / 0.8 | lane, schematic (common part unmet) |
 | write eye at the DRAM pad (mV, UI) | 146.1, 0.871 | 134.6, 0.785 | 172.0, 0.832 | lane, schematic |
-| read FIFO setup / hold at rclkq (ps) | 134.1 / 177.3 | 128.0 / 183.3 | 137.3 / 174.2 | lane, schematic |
+| read FIFO setup / hold at rclkq (ps) | 134.9 / 176.5 | 127.8 / 183.5 | 136.7 / 175.0 | lane, schematic |
 | monitor ones minus data ones at the trained centre | 0 | 0 | 0 | lane, schematic |
-| monitor against data sampler 0 at code 31 / code 0, 64 cycles each (% disagreeing) | 53.1 / 53.1 | 57.8 / 57.8 | 53.1 / 50.0 | lane, schematic |
-| read / write energy (pJ/bit) | 0.265 / 0.024 |  |  | lane, schematic (read at tt only) |
-| energy, write plus read, monitor off (pJ/bit) | 0.289 |  |  | lane, schematic (tt only) |
-| model eye at the sampler input (mV, UI) | 178.4, 0.797 | 157.2, 0.809 | 194.1, 0.812 | model |
-| model eye error, height / width (%) | 5.8 / 1.0 | 0.9 / 2.0 | 1.7 / 0.5 | model against schematic |
-| trained codes: ZQ pull-up / pull-down, Vref, data phase, monitor centre | 32/32, 15, 4, 16 | 42/41, 16, 24, 16 | 26/27, 16, 17, 16 | sequencer on the model |
+| monitor against data sampler 0 at code 31 / code 0, 64 cycles each (% disagreeing) | 48.4 / 39.1 | 57.8 / 57.8 | 53.1 / 45.3 | lane, schematic |
+| read / write energy (pJ/bit) | 0.263 / 0.024 |  |  | lane, schematic (tt only) |
+| energy, write plus read, monitor off (pJ/bit) | 0.287 |  |  | lane, schematic (tt only) |
+| model eye at the sampler input (mV, UI) | 178.4, 0.812 | 157.2, 0.789 | 194.1, 0.812 | model |
+| model eye error, height / width (%) | 4.9 / 0.0 | 0.4 / 2.5 | 3.1 / 0.0 | model against schematic |
+| model noise at the sampler input / strobe jitter (mV, ps rms) | 1.97 / 0.61 | 2.47 / 0.78 | 1.72 / 0.47 | model, from schematic block runs |
+| trained codes: ZQ pull-up / pull-down, Vref, data phase, monitor centre | 32/32, 16, 2, 16 | 42/41, 15, 22, 15 | 26/27, 16, 14, 16 | sequencer on the model |
+| ZQ codes found, pull-up / pull-down, 0 C and 100 C |  | 39/39, 42/41 |  | zq bench, zq_control on the schematic replica |
+| pull-up / pull-down / termination after ZQ, 0 C (ohm) |  | 48.9 / 48.4 / 48.9 | 49.5 / 48.7 / 49.5 | zq bench, schematic |
+| pull-up / pull-down / termination after ZQ, 100 C (ohm) | 49.3 / 48.9 / 49.3 | 49.2 / 48.7 / 49.2 |  | zq bench, schematic |
+| references with zq_fail low, 0 C / 100 C (ohm, 5 ohm steps) |  | 45-90 / 50-95 |  | zq bench, schematic |
+| data sampler offset under mismatch, mean magnitude + 3 sigma (mV) | 24.0 | 23.0 | 24.0 | mismatch bench, 50 seeds, schematic (unmet) |
+| monitor offset after the trim, worst of 50 (mV) | 9.03 | 9.01 | 10.47 | mismatch bench, schematic (unmet at ff) |
+| driver and termination error after ZQ under mismatch, worst of 50 (%) | 3.32 | 2.64 | 6.16 | mismatch bench, schematic |
 | monitor threshold with data moving, code 0 / code 31 (mV) | -158.0 / 174.1 | -128.6 / 133.1 | -137.0 / 143.5 | dac bench, schematic (unmet at ss and ff) |
 | worst still minus moving threshold, codes 8 to 24 (mV) | 2.7 | 1.1 | 4.3 | dac bench, schematic (unmet at tt and ff) |
 | threshold DAC mean step, smallest step, moving (mV) |  | 8.44, 4.10 |  | dac bench, schematic |
-| trained phase / threshold error, worst pin (steps) | 1.0 / 0.44 | 1.0 / 0.66 | 1.5 / 0.64 | model bench, logic on the model |
+| trained phase / threshold error, worst pin (steps) | 1.5 / 0.45 | 1.5 / 0.62 | 1.5 / 0.56 | model bench, logic on the model |
 | training cases' expectation misses, trained pins of 32 | 0, 30 | 0, 30 | 0, 30 | model bench |
 
-The monitor's range covers the data in place. In the lane's end-code decks, 64 cycles of data
-sampler 0 each, the monitor decided zero on every sample at threshold code 31 at every corner,
-and one on every sample at code 0 at tt and ss and on 62 of 64 at ff, where the lowest zeros reach
-past code 0's threshold; so it disagreed with data sampler 0 on that sampler's ones or zeros,
-50% to 58%. The dac bench reads both its tables with the monitor on its interpolator, as the trim
-reads it; with data moving the ends fall short of 145 mV at ss and ff, and moving and still
-thresholds differ by more than 2 mV at tt and ff
-(`doc/failures/monitor-top-code-in-situ.md`). Those rows stand in `signoff/pending`. The read
-energy deck, with the monitor off, runs at tt only, where the energy rows are set.
+In the lane's end-code decks, 64 cycles of data sampler 0 each, the monitor disagreed with data
+sampler 0 on 48.4% of cycles at code 31 and 39.1% at code 0 at tt, under the 40% row; the CI
+run before this one read 53.1% at both. The cause is not yet found (the trained data phase moved
+from code 4 to code 2 with the sampling fixes), and the row stands in `signoff/pending`. The dac
+bench reads both its tables with the monitor on its interpolator, as the trim reads it; with data
+moving the ends fall short of 145 mV at ss and ff, and moving and still thresholds differ by more
+than 2 mV at tt and ff (`doc/failures/monitor-top-code-in-situ.md`). Those rows stand in
+`signoff/pending`. The read energy deck, with the monitor off, runs at tt only, where the energy
+rows are set.
 
 Block figures (preamp, samplers, DACs, interpolator, clocks, driver, channel) are in
 `doc/datasheet.md`; the deserialiser over a full turn in `doc/deserialiser_turn.md`; the logic's
 70 cocotb cases in `doc/logic.md` (0 failures and 0 unknown outputs in this CI run).
 
 The error counts are of the bits simulated, with no noise in the transistor runs, so they show
-no low error rate. The model's error-rate estimates and training streams assume 1.0 mV rms of
-noise and 1.0 ps rms of jitter.
+no low error rate. The model's error-rate estimates and training streams use the corner's own
+noise and jitter from block runs (`doc/model_training.md`): the preamp's input noise from .noise,
+the sampler's decision noise from decisions under seeded input noise, added in quadrature, and the
+strobe cells' noise at their crossings over the edge's slope. The bathtub at ss is from
+`make model CORNER=ss` on commit 2099f5a, before the sampling fixes were merged.
 
 The eye plots and the lane's map are those of this CI run at tt; the model's trace and map come
 from `make model` at tt on commit 5c96efb, before the monitor's own StrongARM and the string DAC.
@@ -107,8 +118,12 @@ from `make model` at tt on commit 5c96efb, before the monitor's own StrongARM an
 
 ![model training trace at tt](doc/model_trace_tt.png) ![model map at tt](doc/model_map_tt.png)
 
-Not built yet, and listed in `signoff/pending`: the zq and mismatch benches, the stock OpenROAD
-flow for the logic with its timing rows and planted fault, the wire-load study and the area.
+![bathtub at ss](doc/bathtub_ss.png)
+
+Not built yet, and listed in `signoff/pending`: the stock OpenROAD flow for the logic with its
+timing rows and planted fault, and the area. The wire-load study (`make wires`) has its doubled
+runs; `doc/wire_loads.md` sets them beside CI's figures. The crossed corners are in
+`doc/crossed_corners.md`.
 
 ## Benches
 
@@ -116,7 +131,8 @@ Each bench runs at the corners its rows need, in `signoff run` and one at a time
 `signoff sim signoff/kayem.toml BENCH --corner C`. Every ngspice run that a command bench starts
 takes one of the machine's cores first (a lock file each under `build/cores`, shared by all the
 benches), so no more of them run at once than there are cores; the lane's chain of runs takes a
-free core first, the dac bench's second, and the runs that stand alone fill the rest
+free core first, the dac bench's and the zq searches' second, and the runs that stand alone fill
+the rest
 (`doc/failures/ci-cpu-under-load.md`). Each run files its CPU seconds beside its log as
 `NAME.cpu_s`. The CPU seconds below are those each command bench printed in the CI run above
 (its own process and its ngspice runs). The deck benches print no CPU time of their own.
@@ -124,13 +140,15 @@ free core first, the dac bench's second, and the runs that stand alone fill the 
 | bench | what it runs | cpu_s tt | ss | ff |
 |---|---|---|---|---|
 | frontend | deck: preamp, Vref DAC, bias; preamp_bandwidth | deck, not printed | | |
-| dac | command: the monitor's still and moving thresholds in the running receiver | 1227 | 1525 | 1140 |
-| pi | command: benches/pi.sp over four quarters side by side | | 467 | |
-| lane | command: training on the model, then the read decks (trained centre, code 31, code 0, and at tt the monitor off) and the write deck, and the characterisation where it ran first | 2769 | 2144 | 3597 |
-| model | command: the logic training eight model pins per case, and the characterisation where it ran first | 1863 | 1800 | 381 |
-| deserialiser_turn | command: the read path at 16 data codes over a turn | 1892 | | |
-| channel | command: the channel ladder against its field solution | 11 | | |
-| logic | command: 70 cocotb cases on Icarus | 423 | | |
+| dac | command: the monitor's still and moving thresholds in the running receiver | 1395 | 1423 | 1481 |
+| pi | command: benches/pi.sp over four quarters side by side | | 490 | |
+| lane | command: training on the model, then the read decks (trained centre, code 31, code 0, and at tt the monitor off) and the write deck, and the characterisation where it ran first | 4340 | 4080 | 4130 |
+| model | command: the logic training eight model pins per case, and the characterisation where it ran first | 358 | 318 | 341 |
+| deserialiser_turn | command: the read path at 16 data codes over a turn | 2320 | | |
+| zq | command: benches/zq.sp decision decks for zq_control's search on Icarus at 50, 25 and 100 ohm and at the reference range's edges, then the driver at the codes found, at 0 C / 100 C | time-out / 141 | 144 / 94 | 216 / time-out |
+| mismatch | command: 50 seeds of the receiver with the trim and a pad ramp, and the zq bench's searches on each seed | 2707 | 3318 | 3055 |
+| channel | command: the channel ladder against its field solution | 9 | | |
+| logic | command: 70 cocotb cases on Icarus | 417 | | |
 | clocks, serialiser, deserialiser, driver, sampler | decks for the block figures; no row uses them, so CI does not run them | | | |
 
 The lane and the model bench at one corner share one characterisation: whichever starts first

@@ -40,7 +40,27 @@ and per pin the data phase, Vref, trimmed zero, eye height and width and a map r
 
 ## Power per block
 
-Typical corner, each block's own supply over whole periods, from its block bench
+The lane's read and write decks feed every block from its own source. At tt, over whole PRBS7
+periods with the monitor off (CI on commit b4b4a34, lane bench, schematic):
+
+| block | read (uW) | write (uW) |
+|---|---|---|
+| termination (pull-up legs' output stage) | 2373 | |
+| driver output stage | | 65 |
+| pre-drivers (driver legs' gating) | 0.02 | 85 |
+| preamp, Vref DAC and bias | 338 | |
+| four data samplers (monitor and its DAC off) | 27 | |
+| data and monitor interpolators (monitor's off) | 444 | |
+| clocks (strobe receiver and divider on reads, TX clock chain on writes) | 111 | 135 |
+| deserialiser | 69 | |
+| serialiser | | 24 |
+
+The write figures exclude the DRAM-end termination, which has its own source, as do the two
+neighbours. The deserialiser's figure includes the second divider that evens out the load on the
+four data phases.
+
+The block benches measured these before the split, each on its own supply, and are kept for
+reference. Typical corner, each block's own supply over whole periods, from its block bench
 (`signoff sim signoff/kayem.toml BENCH --corner tt`, schematic).
 
 | block | bench | power (uW) | note |
@@ -56,7 +76,25 @@ Typical corner, each block's own supply over whole periods, from its block bench
 | four data samplers | sampler | 29 | 2.29 fJ a decision at 3.2 GHz |
 | deserialiser | deserialiser | 50 | |
 
-The termination draws about 7 mA from VDDQ while the DRAM drives a zero. The lane bench measures
+The termination draws about 7 mA from VDDQ while the DRAM drives a zero.
+
+## ZQ
+
+The zq bench runs the logic's chopped search on the transistor replica against a 50 ohm reference
+and measures the driver at the codes found. Its figures are in the README. A search against a
+reference outside the range below raises zq_fail and keeps the old codes; the range is taken in
+5 ohm steps between 20 and 120 ohm (zq bench, schematic). Four of the six are from CI on commit
+b4b4a34; tt at 0 C and ff at 100 C timed out there, and their ranges are from
+`signoff sim signoff/kayem.toml zq` on commit 969620e, which gave the same figures as CI where
+both ran.
+
+| corner | 0 C (ohm) | 100 C (ohm) |
+|---|---|---|
+| tt | 40 to 75 | 40 to 80 |
+| ss | 45 to 90 | 50 to 95 |
+| ff | 35 to 60 | 35 to 65 |
+
+At ss and 100 C a 45 ohm reference already raises zq_fail. The lane bench measures
 the whole slice's supply in each direction, and its figures are in the README.
 
 ## Figures and their sources
@@ -86,8 +124,10 @@ run recorded in commit 5cd1bc9. Those were not refreshed; those blocks have not 
 | preamp output common mode (mV) | 516 | 471 | 549 | frontend bench, schematic |
 | preamp bandwidth to 0.707 V/V under five samplers (GHz) | 22.7 | 18.9 | 24.4 | frontend bench, schematic |
 | Vref DAC step (mV) | 5.00 | 4.75 | 5.25 | frontend bench, schematic |
-| sampler aperture (ps) | 3.29 | 3.45 | 3.20 | sampler bench, schematic |
+| sampler aperture (ps) | 3.30 | 3.52 | 3.19 | sampler bench, schematic, after its window fix (`make crossed`, locked corners) |
 | sampler clock to q (ps) | 21.7 | 29.1 | 17.1 | sampler bench, schematic |
+| noise at the sampler input, preamp and sampler decision in quadrature (mV rms) | 1.97 | 2.47 | 1.72 | model bench's block runs, schematic (CI on commit b4b4a34) |
+| strobe path jitter, receiver, divider, quadrant mux and mixer in quadrature (ps rms) | 0.61 | 0.78 | 0.47 | model bench's block runs, schematic (CI on commit b4b4a34) |
 | monitor threshold step, data moving, mean over 32 codes (mV) | | 8.44 | | dac bench, schematic |
 | monitor threshold smallest step, data moving (mV) | | 4.10 | | dac bench, schematic |
 | monitor threshold at code 0 / code 31, data moving (mV) | -158.0 / 174.1 | -128.6 / 133.1 | -137.0 / 143.5 | dac bench, schematic (unmet at ss and ff) |

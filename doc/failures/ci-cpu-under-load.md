@@ -40,3 +40,13 @@ fault went uncaught (CI on commit 5387532). KLU is now set in the long transient
 frontend and driver decks keep Sparse.
 
 The CI run's wall time and each bench's CPU seconds are in the README.
+
+With the zq and mismatch benches added, CI on commit b4b4a34 took 4,210 s (3,926 s for the rows)
+and failed. The mismatch bench took 2,707, 3,318 and 3,055 CPU seconds at tt, ss and ff, twice
+its plan, and its three runs held three of the eight places that `signoff run` gives to benches
+at once while their decks waited for cores, so the dac, model and deserialiser-turn benches
+started 20 to 40 minutes in. Two zq runs (tt at 0 C, ff at 100 C) had their decks wait behind
+the lane's for the whole of their 30 minutes and were stopped with no figure. The zq bench now
+has an hour a run and its decks take a core ahead of the runs that stand alone (commit 03e461b,
+not yet run through CI). The mismatch bench's cost, and the places its waiting runs hold, are
+the next thing to take out of CI's time.
