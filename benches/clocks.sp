@@ -5,8 +5,8 @@ clock receiver and divider testbench
 
 * WORD CLOCK STAND-IN
 .subckt clock_pin_load pin vdd vss
-Nnload drain pin vss vss nmos_lvt l=20n nfin=2
-Npload drain pin vdd vdd pmos_lvt l=20n nfin=2
+Nnload drain pin vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Npload drain pin vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 Cw_drain drain vss {cwire*cfactor}
 .ends clock_pin_load
 

@@ -91,28 +91,28 @@ Xdes s0 s1 s2 s3 sm p0 p90 p180 p270 rstb r0 r1 r2 r3 r4 r5 r6 r7 rm0 rm1 rclk r
 * FIFO INPUT STAND-INS
 * Ten flip_flop clock inputs on rclkq, the FIFO's write clock, and one 2+2 fin gate on
 * every output.
-Nclockp clockload rclkq vdd vdd pmos_lvt l=20n nfin=20
-Nclockn clockload rclkq vss vss nmos_lvt l=20n nfin=20
-Nload0p load0 r0 vdd vdd pmos_lvt l=20n nfin=2
-Nload0n load0 r0 vss vss nmos_lvt l=20n nfin=2
-Nload1p load1 r1 vdd vdd pmos_lvt l=20n nfin=2
-Nload1n load1 r1 vss vss nmos_lvt l=20n nfin=2
-Nload2p load2 r2 vdd vdd pmos_lvt l=20n nfin=2
-Nload2n load2 r2 vss vss nmos_lvt l=20n nfin=2
-Nload3p load3 r3 vdd vdd pmos_lvt l=20n nfin=2
-Nload3n load3 r3 vss vss nmos_lvt l=20n nfin=2
-Nload4p load4 r4 vdd vdd pmos_lvt l=20n nfin=2
-Nload4n load4 r4 vss vss nmos_lvt l=20n nfin=2
-Nload5p load5 r5 vdd vdd pmos_lvt l=20n nfin=2
-Nload5n load5 r5 vss vss nmos_lvt l=20n nfin=2
-Nload6p load6 r6 vdd vdd pmos_lvt l=20n nfin=2
-Nload6n load6 r6 vss vss nmos_lvt l=20n nfin=2
-Nload7p load7 r7 vdd vdd pmos_lvt l=20n nfin=2
-Nload7n load7 r7 vss vss nmos_lvt l=20n nfin=2
-Nloadm0p loadm0 rm0 vdd vdd pmos_lvt l=20n nfin=2
-Nloadm0n loadm0 rm0 vss vss nmos_lvt l=20n nfin=2
-Nloadm1p loadm1 rm1 vdd vdd pmos_lvt l=20n nfin=2
-Nloadm1n loadm1 rm1 vss vss nmos_lvt l=20n nfin=2
+Nclockp clockload rclkq vdd vdd pmos_lvt l=20n nfin=20 asej={jarea(20)} adej={jarea(20)} psej={jperim(20)} pdej={jperim(20)}
+Nclockn clockload rclkq vss vss nmos_lvt l=20n nfin=20 asej={jarea(20)} adej={jarea(20)} psej={jperim(20)} pdej={jperim(20)}
+Nload0p load0 r0 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nload0n load0 r0 vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nload1p load1 r1 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nload1n load1 r1 vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nload2p load2 r2 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nload2n load2 r2 vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nload3p load3 r3 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nload3n load3 r3 vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nload4p load4 r4 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nload4n load4 r4 vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nload5p load5 r5 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nload5n load5 r5 vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nload6p load6 r6 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nload6n load6 r6 vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nload7p load7 r7 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nload7n load7 r7 vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nloadm0p loadm0 rm0 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nloadm0n loadm0 rm0 vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nloadm1p loadm1 rm1 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nloadm1n loadm1 rm1 vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 
 * KLU, which ran the lane's read deck 12% faster than Sparse 1.3 with the same waveforms
 .options klu

@@ -48,10 +48,10 @@ Vterm term 0 {vdd/2}
 * REFERENCE INVERTER
 * A 4+4 fin inverter with a fanout of four, fed like the driver, to compare input charge.
 Rreference source reference 1k
-Nreferencep referenceb reference vdd vdd pmos_lvt l=20n nfin=4
-Nreferencen referenceb reference 0 0 nmos_lvt l=20n nfin=4
-Nloadp referenceload referenceb vdd vdd pmos_lvt l=20n nfin=16
-Nloadn referenceload referenceb 0 0 nmos_lvt l=20n nfin=16
+Nreferencep referenceb reference vdd vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nreferencen referenceb reference 0 0 nmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nloadp referenceload referenceb vdd vdd pmos_lvt l=20n nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)}
+Nloadn referenceload referenceb 0 0 nmos_lvt l=20n nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)}
 Cw_reference reference 0 {cwire*cfactor}
 Cw_referenceb referenceb 0 {cwire*cfactor}
 Cw_referenceload referenceload 0 {cwire*cfactor}
@@ -78,8 +78,8 @@ Cw_rzq rzq 0 {cwire*cfactor}
 Cw_q q 0 {cwire*cfactor}
 
 * FLIP-FLOP INPUT STAND-IN
-Nqloadp qload q vddzq vddzq pmos_lvt l=20n nfin=2
-Nqloadn qload q 0 0 nmos_lvt l=20n nfin=2
+Nqloadp qload q vddzq vddzq pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nqloadn qload q 0 0 nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 Cw_qload qload 0 {cwire*cfactor}
 
 .control

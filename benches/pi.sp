@@ -84,12 +84,12 @@ Xpi i q ib qb code0 code1 code2 code3 code4 code5 code6 en p0 p90 p180 p270 vdd 
 * PHASE LOADS
 * One StrongARM clock input (8+8 fins) and two flip_flop clock inputs (2+2 fins each).
 .subckt phase_load phase vdd vss
-Nsamplerp samplerd phase vdd vdd pmos_lvt l=20n nfin=8
-Nsamplern samplerd phase vss vss nmos_lvt l=20n nfin=8
-Nflop1p flop1d phase vdd vdd pmos_lvt l=20n nfin=2
-Nflop1n flop1d phase vss vss nmos_lvt l=20n nfin=2
-Nflop2p flop2d phase vdd vdd pmos_lvt l=20n nfin=2
-Nflop2n flop2d phase vss vss nmos_lvt l=20n nfin=2
+Nsamplerp samplerd phase vdd vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nsamplern samplerd phase vss vss nmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nflop1p flop1d phase vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nflop1n flop1d phase vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nflop2p flop2d phase vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nflop2n flop2d phase vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 Cw_samplerd samplerd vss {cwire*cfactor}
 Cw_flop1d flop1d vss {cwire*cfactor}
 Cw_flop2d flop2d vss {cwire*cfactor}

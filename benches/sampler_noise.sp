@@ -17,9 +17,9 @@ Vpair_p pair_gp 0 dc {input_cm} ac 0.5
 Vpair_n pair_gn 0 dc {input_cm} ac -0.5
 Vsense_p vdd pair_dp 0
 Vsense_n vdd pair_dn 0
-Npair_p pair_dp pair_gp pair_tail vss nmos_lvt l=20n nfin=24 $ as the sampler's input pair
-Npair_n pair_dn pair_gn pair_tail vss nmos_lvt l=20n nfin=24
-Npair_tail pair_tail vdd vss vss nmos_lvt l=20n nfin=24 $ as the sampler's tail
+Npair_p pair_dp pair_gp pair_tail vss nmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)} $ as the sampler's input pair
+Npair_n pair_dn pair_gn pair_tail vss nmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Npair_tail pair_tail vdd vss vss nmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)} $ as the sampler's tail
 Cw_pair_tail pair_tail vss {cwire*cfactor}
 Hsense pair_out 0 ccvs vsense_p 1k
 Hsense_n pair_outn 0 ccvs vsense_n 1k

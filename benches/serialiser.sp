@@ -15,8 +15,8 @@ Vrstb rstbs 0 pwl(0 0 200p 0 215p {vdd})
 Rrstb rstbs rstb 1k
 .include circuits/parent/tx_clock.sp
 Xclock pllp plln vdd rstb c6 c6b c3 c3b c16 c16b wclk wclkb vddclock vss tx_clock
-Nwordp wordload wclk vdd vdd pmos_lvt l=20n nfin=2
-Nwordn wordload wclk vss vss nmos_lvt l=20n nfin=2
+Nwordp wordload wclk vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nwordn wordload wclk vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 Cw_wordload wordload vss {cwire*cfactor}
 
 * WORDS

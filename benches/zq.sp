@@ -54,8 +54,8 @@ Cw_q q 0 {cwire*cfactor}
 Rzq rzq 0 {reference_ohm}
 
 * FLIP-FLOP INPUT STAND-IN
-Nqloadp qload q vdd vdd pmos_lvt l=20n nfin=2
-Nqloadn qload q 0 0 nmos_lvt l=20n nfin=2
+Nqloadp qload q vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nqloadn qload q 0 0 nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 Cw_qload qload 0 {cwire*cfactor}
 
 .else

@@ -1,47 +1,47 @@
 .subckt quadrant_mux i q ib qb sel0 sel1 en a b vdd vss
 
 * SELECT COMPLEMENTS
-Nsel0p sel0b sel0 vdd vdd pmos_lvt l=20n nfin=1
-Nsel0n sel0b sel0 vss vss nmos_lvt l=20n nfin=1
-Nsel1p sel1b sel1 vdd vdd pmos_lvt l=20n nfin=1
-Nsel1n sel1b sel1 vss vss nmos_lvt l=20n nfin=1
+Nsel0p sel0b sel0 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nsel0n sel0b sel0 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nsel1p sel1b sel1 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nsel1n sel1b sel1 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 
 * PHASE OR COMPLEMENT, BY SEL1
 * The tree carries the complement of each output because the output NAND inverts.
 * pair1 feeds a only, pair2 feeds both outputs and pair3 feeds b only.
-Npair1in pair1 sel1b ib vss nmos_lvt l=20n nfin=2
-Npair1ip pair1 sel1 ib vdd pmos_lvt l=20n nfin=2
-Npair1cn pair1 sel1 i vss nmos_lvt l=20n nfin=2
-Npair1cp pair1 sel1b i vdd pmos_lvt l=20n nfin=2
-Npair2in pair2 sel1b qb vss nmos_lvt l=20n nfin=2
-Npair2ip pair2 sel1 qb vdd pmos_lvt l=20n nfin=2
-Npair2cn pair2 sel1 q vss nmos_lvt l=20n nfin=2
-Npair2cp pair2 sel1b q vdd pmos_lvt l=20n nfin=2
-Npair3in pair3 sel1b i vss nmos_lvt l=20n nfin=2
-Npair3ip pair3 sel1 i vdd pmos_lvt l=20n nfin=2
-Npair3cn pair3 sel1 ib vss nmos_lvt l=20n nfin=2
-Npair3cp pair3 sel1b ib vdd pmos_lvt l=20n nfin=2
+Npair1in pair1 sel1b ib vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Npair1ip pair1 sel1 ib vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Npair1cn pair1 sel1 i vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Npair1cp pair1 sel1b i vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Npair2in pair2 sel1b qb vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Npair2ip pair2 sel1 qb vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Npair2cn pair2 sel1 q vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Npair2cp pair2 sel1b q vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Npair3in pair3 sel1b i vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Npair3ip pair3 sel1 i vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Npair3cn pair3 sel1 ib vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Npair3cp pair3 sel1b ib vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 
 * ADJACENT PHASE, BY SEL0
-Npicka1n pickeda sel0b pair1 vss nmos_lvt l=20n nfin=2
-Npicka1p pickeda sel0 pair1 vdd pmos_lvt l=20n nfin=2
-Npicka2n pickeda sel0 pair2 vss nmos_lvt l=20n nfin=2
-Npicka2p pickeda sel0b pair2 vdd pmos_lvt l=20n nfin=2
-Npickb2n pickedb sel0b pair2 vss nmos_lvt l=20n nfin=2
-Npickb2p pickedb sel0 pair2 vdd pmos_lvt l=20n nfin=2
-Npickb3n pickedb sel0 pair3 vss nmos_lvt l=20n nfin=2
-Npickb3p pickedb sel0b pair3 vdd pmos_lvt l=20n nfin=2
+Npicka1n pickeda sel0b pair1 vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Npicka1p pickeda sel0 pair1 vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Npicka2n pickeda sel0 pair2 vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Npicka2p pickeda sel0b pair2 vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Npickb2n pickedb sel0b pair2 vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Npickb2p pickedb sel0 pair2 vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Npickb3n pickedb sel0 pair3 vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Npickb3p pickedb sel0b pair3 vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 
 * OUTPUT NANDS, PARKED HIGH WHEN EN IS LOW
 * Sized so that a and b have slow edges into the mixer legs they drive.
-Nappick a pickeda vdd vdd pmos_lvt l=20n nfin=3
-Napen a en vdd vdd pmos_lvt l=20n nfin=3
-Nanpick a pickeda astack vss nmos_lvt l=20n nfin=4
-Nanen astack en vss vss nmos_lvt l=20n nfin=4
-Nbppick b pickedb vdd vdd pmos_lvt l=20n nfin=3
-Nbpen b en vdd vdd pmos_lvt l=20n nfin=3
-Nbnpick b pickedb bstack vss nmos_lvt l=20n nfin=4
-Nbnen bstack en vss vss nmos_lvt l=20n nfin=4
+Nappick a pickeda vdd vdd pmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)}
+Napen a en vdd vdd pmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)}
+Nanpick a pickeda astack vss nmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nanen astack en vss vss nmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nbppick b pickedb vdd vdd pmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)}
+Nbpen b en vdd vdd pmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)}
+Nbnpick b pickedb bstack vss nmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nbnen bstack en vss vss nmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
 
 * WIRE LOADS
 Cw_sel0b sel0b vss {cwire*cfactor}

@@ -9,16 +9,16 @@
 
 * CODE INVERTERS
 * 4 fins: codeb0 drives 32 of the 24-fin switch gates.
-Ninvp0 codeb0 code0 vdd vdd pmos_lvt l=20n nfin=4
-Ninvn0 codeb0 code0 vss vss nmos_lvt l=20n nfin=4
-Ninvp1 codeb1 code1 vdd vdd pmos_lvt l=20n nfin=4
-Ninvn1 codeb1 code1 vss vss nmos_lvt l=20n nfin=4
-Ninvp2 codeb2 code2 vdd vdd pmos_lvt l=20n nfin=4
-Ninvn2 codeb2 code2 vss vss nmos_lvt l=20n nfin=4
-Ninvp3 codeb3 code3 vdd vdd pmos_lvt l=20n nfin=4
-Ninvn3 codeb3 code3 vss vss nmos_lvt l=20n nfin=4
-Ninvp4 codeb4 code4 vdd vdd pmos_lvt l=20n nfin=4
-Ninvn4 codeb4 code4 vss vss nmos_lvt l=20n nfin=4
+Ninvp0 codeb0 code0 vdd vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Ninvn0 codeb0 code0 vss vss nmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Ninvp1 codeb1 code1 vdd vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Ninvn1 codeb1 code1 vss vss nmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Ninvp2 codeb2 code2 vdd vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Ninvn2 codeb2 code2 vss vss nmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Ninvp3 codeb3 code3 vdd vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Ninvn3 codeb3 code3 vss vss nmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Ninvp4 codeb4 code4 vdd vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Ninvn4 codeb4 code4 vss vss nmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
 
 * RESISTOR STRING
 * 44 uA at tt: 4.38 mV a step, 0.452 to 0.588 V, centred on the preamp output's common mode
@@ -57,136 +57,136 @@ Rstring3 tap3 tap2 {100*rfactor}
 Rstring2 tap2 tap1 {100*rfactor}
 Rstring1 tap1 tap0 {100*rfactor}
 Rbottom tap0 foot {10.2e3*rfactor}
-Nfoot foot en vss vss nmos_lvt l=20n nfin=16 $ about 130 ohm, so en low leaves no current
+Nfoot foot en vss vss nmos_lvt l=20n nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)} $ about 130 ohm, so en low leaves no current
 
 * P TREE
-Nplo0_0 p1_0 code0 tap0 vdd pmos_lvt l=20n nfin=24 $ 24 fins: a code settles to 0.1 mV in two cycles at ss
-Nphi0_0 p1_0 codeb0 tap1 vdd pmos_lvt l=20n nfin=24
-Nplo0_1 p1_1 code0 tap2 vdd pmos_lvt l=20n nfin=24
-Nphi0_1 p1_1 codeb0 tap3 vdd pmos_lvt l=20n nfin=24
-Nplo0_2 p1_2 code0 tap4 vdd pmos_lvt l=20n nfin=24
-Nphi0_2 p1_2 codeb0 tap5 vdd pmos_lvt l=20n nfin=24
-Nplo0_3 p1_3 code0 tap6 vdd pmos_lvt l=20n nfin=24
-Nphi0_3 p1_3 codeb0 tap7 vdd pmos_lvt l=20n nfin=24
-Nplo0_4 p1_4 code0 tap8 vdd pmos_lvt l=20n nfin=24
-Nphi0_4 p1_4 codeb0 tap9 vdd pmos_lvt l=20n nfin=24
-Nplo0_5 p1_5 code0 tap10 vdd pmos_lvt l=20n nfin=24
-Nphi0_5 p1_5 codeb0 tap11 vdd pmos_lvt l=20n nfin=24
-Nplo0_6 p1_6 code0 tap12 vdd pmos_lvt l=20n nfin=24
-Nphi0_6 p1_6 codeb0 tap13 vdd pmos_lvt l=20n nfin=24
-Nplo0_7 p1_7 code0 tap14 vdd pmos_lvt l=20n nfin=24
-Nphi0_7 p1_7 codeb0 tap15 vdd pmos_lvt l=20n nfin=24
-Nplo0_8 p1_8 code0 tap16 vdd pmos_lvt l=20n nfin=24
-Nphi0_8 p1_8 codeb0 tap17 vdd pmos_lvt l=20n nfin=24
-Nplo0_9 p1_9 code0 tap18 vdd pmos_lvt l=20n nfin=24
-Nphi0_9 p1_9 codeb0 tap19 vdd pmos_lvt l=20n nfin=24
-Nplo0_10 p1_10 code0 tap20 vdd pmos_lvt l=20n nfin=24
-Nphi0_10 p1_10 codeb0 tap21 vdd pmos_lvt l=20n nfin=24
-Nplo0_11 p1_11 code0 tap22 vdd pmos_lvt l=20n nfin=24
-Nphi0_11 p1_11 codeb0 tap23 vdd pmos_lvt l=20n nfin=24
-Nplo0_12 p1_12 code0 tap24 vdd pmos_lvt l=20n nfin=24
-Nphi0_12 p1_12 codeb0 tap25 vdd pmos_lvt l=20n nfin=24
-Nplo0_13 p1_13 code0 tap26 vdd pmos_lvt l=20n nfin=24
-Nphi0_13 p1_13 codeb0 tap27 vdd pmos_lvt l=20n nfin=24
-Nplo0_14 p1_14 code0 tap28 vdd pmos_lvt l=20n nfin=24
-Nphi0_14 p1_14 codeb0 tap29 vdd pmos_lvt l=20n nfin=24
-Nplo0_15 p1_15 code0 tap30 vdd pmos_lvt l=20n nfin=24
-Nphi0_15 p1_15 codeb0 tap31 vdd pmos_lvt l=20n nfin=24
-Nplo1_0 p2_0 code1 p1_0 vdd pmos_lvt l=20n nfin=24
-Nphi1_0 p2_0 codeb1 p1_1 vdd pmos_lvt l=20n nfin=24
-Nplo1_1 p2_1 code1 p1_2 vdd pmos_lvt l=20n nfin=24
-Nphi1_1 p2_1 codeb1 p1_3 vdd pmos_lvt l=20n nfin=24
-Nplo1_2 p2_2 code1 p1_4 vdd pmos_lvt l=20n nfin=24
-Nphi1_2 p2_2 codeb1 p1_5 vdd pmos_lvt l=20n nfin=24
-Nplo1_3 p2_3 code1 p1_6 vdd pmos_lvt l=20n nfin=24
-Nphi1_3 p2_3 codeb1 p1_7 vdd pmos_lvt l=20n nfin=24
-Nplo1_4 p2_4 code1 p1_8 vdd pmos_lvt l=20n nfin=24
-Nphi1_4 p2_4 codeb1 p1_9 vdd pmos_lvt l=20n nfin=24
-Nplo1_5 p2_5 code1 p1_10 vdd pmos_lvt l=20n nfin=24
-Nphi1_5 p2_5 codeb1 p1_11 vdd pmos_lvt l=20n nfin=24
-Nplo1_6 p2_6 code1 p1_12 vdd pmos_lvt l=20n nfin=24
-Nphi1_6 p2_6 codeb1 p1_13 vdd pmos_lvt l=20n nfin=24
-Nplo1_7 p2_7 code1 p1_14 vdd pmos_lvt l=20n nfin=24
-Nphi1_7 p2_7 codeb1 p1_15 vdd pmos_lvt l=20n nfin=24
-Nplo2_0 p3_0 code2 p2_0 vdd pmos_lvt l=20n nfin=24
-Nphi2_0 p3_0 codeb2 p2_1 vdd pmos_lvt l=20n nfin=24
-Nplo2_1 p3_1 code2 p2_2 vdd pmos_lvt l=20n nfin=24
-Nphi2_1 p3_1 codeb2 p2_3 vdd pmos_lvt l=20n nfin=24
-Nplo2_2 p3_2 code2 p2_4 vdd pmos_lvt l=20n nfin=24
-Nphi2_2 p3_2 codeb2 p2_5 vdd pmos_lvt l=20n nfin=24
-Nplo2_3 p3_3 code2 p2_6 vdd pmos_lvt l=20n nfin=24
-Nphi2_3 p3_3 codeb2 p2_7 vdd pmos_lvt l=20n nfin=24
-Nplo3_0 p4_0 code3 p3_0 vdd pmos_lvt l=20n nfin=24
-Nphi3_0 p4_0 codeb3 p3_1 vdd pmos_lvt l=20n nfin=24
-Nplo3_1 p4_1 code3 p3_2 vdd pmos_lvt l=20n nfin=24
-Nphi3_1 p4_1 codeb3 p3_3 vdd pmos_lvt l=20n nfin=24
-Nplo4_0 outp code4 p4_0 vdd pmos_lvt l=20n nfin=24
-Nphi4_0 outp codeb4 p4_1 vdd pmos_lvt l=20n nfin=24
+Nplo0_0 p1_0 code0 tap0 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)} $ 24 fins: a code settles to 0.1 mV in two cycles at ss
+Nphi0_0 p1_0 codeb0 tap1 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nplo0_1 p1_1 code0 tap2 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nphi0_1 p1_1 codeb0 tap3 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nplo0_2 p1_2 code0 tap4 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nphi0_2 p1_2 codeb0 tap5 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nplo0_3 p1_3 code0 tap6 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nphi0_3 p1_3 codeb0 tap7 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nplo0_4 p1_4 code0 tap8 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nphi0_4 p1_4 codeb0 tap9 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nplo0_5 p1_5 code0 tap10 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nphi0_5 p1_5 codeb0 tap11 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nplo0_6 p1_6 code0 tap12 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nphi0_6 p1_6 codeb0 tap13 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nplo0_7 p1_7 code0 tap14 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nphi0_7 p1_7 codeb0 tap15 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nplo0_8 p1_8 code0 tap16 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nphi0_8 p1_8 codeb0 tap17 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nplo0_9 p1_9 code0 tap18 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nphi0_9 p1_9 codeb0 tap19 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nplo0_10 p1_10 code0 tap20 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nphi0_10 p1_10 codeb0 tap21 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nplo0_11 p1_11 code0 tap22 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nphi0_11 p1_11 codeb0 tap23 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nplo0_12 p1_12 code0 tap24 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nphi0_12 p1_12 codeb0 tap25 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nplo0_13 p1_13 code0 tap26 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nphi0_13 p1_13 codeb0 tap27 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nplo0_14 p1_14 code0 tap28 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nphi0_14 p1_14 codeb0 tap29 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nplo0_15 p1_15 code0 tap30 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nphi0_15 p1_15 codeb0 tap31 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nplo1_0 p2_0 code1 p1_0 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nphi1_0 p2_0 codeb1 p1_1 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nplo1_1 p2_1 code1 p1_2 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nphi1_1 p2_1 codeb1 p1_3 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nplo1_2 p2_2 code1 p1_4 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nphi1_2 p2_2 codeb1 p1_5 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nplo1_3 p2_3 code1 p1_6 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nphi1_3 p2_3 codeb1 p1_7 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nplo1_4 p2_4 code1 p1_8 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nphi1_4 p2_4 codeb1 p1_9 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nplo1_5 p2_5 code1 p1_10 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nphi1_5 p2_5 codeb1 p1_11 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nplo1_6 p2_6 code1 p1_12 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nphi1_6 p2_6 codeb1 p1_13 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nplo1_7 p2_7 code1 p1_14 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nphi1_7 p2_7 codeb1 p1_15 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nplo2_0 p3_0 code2 p2_0 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nphi2_0 p3_0 codeb2 p2_1 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nplo2_1 p3_1 code2 p2_2 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nphi2_1 p3_1 codeb2 p2_3 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nplo2_2 p3_2 code2 p2_4 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nphi2_2 p3_2 codeb2 p2_5 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nplo2_3 p3_3 code2 p2_6 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nphi2_3 p3_3 codeb2 p2_7 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nplo3_0 p4_0 code3 p3_0 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nphi3_0 p4_0 codeb3 p3_1 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nplo3_1 p4_1 code3 p3_2 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nphi3_1 p4_1 codeb3 p3_3 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nplo4_0 outp code4 p4_0 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nphi4_0 outp codeb4 p4_1 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
 
 * outn takes tap 31 - k: the same tree with every code bit inverted
 * N TREE
-Nnlo0_0 n1_0 codeb0 tap0 vdd pmos_lvt l=20n nfin=24 $ 24 fins: a code settles to 0.1 mV in two cycles at ss
-Nnhi0_0 n1_0 code0 tap1 vdd pmos_lvt l=20n nfin=24
-Nnlo0_1 n1_1 codeb0 tap2 vdd pmos_lvt l=20n nfin=24
-Nnhi0_1 n1_1 code0 tap3 vdd pmos_lvt l=20n nfin=24
-Nnlo0_2 n1_2 codeb0 tap4 vdd pmos_lvt l=20n nfin=24
-Nnhi0_2 n1_2 code0 tap5 vdd pmos_lvt l=20n nfin=24
-Nnlo0_3 n1_3 codeb0 tap6 vdd pmos_lvt l=20n nfin=24
-Nnhi0_3 n1_3 code0 tap7 vdd pmos_lvt l=20n nfin=24
-Nnlo0_4 n1_4 codeb0 tap8 vdd pmos_lvt l=20n nfin=24
-Nnhi0_4 n1_4 code0 tap9 vdd pmos_lvt l=20n nfin=24
-Nnlo0_5 n1_5 codeb0 tap10 vdd pmos_lvt l=20n nfin=24
-Nnhi0_5 n1_5 code0 tap11 vdd pmos_lvt l=20n nfin=24
-Nnlo0_6 n1_6 codeb0 tap12 vdd pmos_lvt l=20n nfin=24
-Nnhi0_6 n1_6 code0 tap13 vdd pmos_lvt l=20n nfin=24
-Nnlo0_7 n1_7 codeb0 tap14 vdd pmos_lvt l=20n nfin=24
-Nnhi0_7 n1_7 code0 tap15 vdd pmos_lvt l=20n nfin=24
-Nnlo0_8 n1_8 codeb0 tap16 vdd pmos_lvt l=20n nfin=24
-Nnhi0_8 n1_8 code0 tap17 vdd pmos_lvt l=20n nfin=24
-Nnlo0_9 n1_9 codeb0 tap18 vdd pmos_lvt l=20n nfin=24
-Nnhi0_9 n1_9 code0 tap19 vdd pmos_lvt l=20n nfin=24
-Nnlo0_10 n1_10 codeb0 tap20 vdd pmos_lvt l=20n nfin=24
-Nnhi0_10 n1_10 code0 tap21 vdd pmos_lvt l=20n nfin=24
-Nnlo0_11 n1_11 codeb0 tap22 vdd pmos_lvt l=20n nfin=24
-Nnhi0_11 n1_11 code0 tap23 vdd pmos_lvt l=20n nfin=24
-Nnlo0_12 n1_12 codeb0 tap24 vdd pmos_lvt l=20n nfin=24
-Nnhi0_12 n1_12 code0 tap25 vdd pmos_lvt l=20n nfin=24
-Nnlo0_13 n1_13 codeb0 tap26 vdd pmos_lvt l=20n nfin=24
-Nnhi0_13 n1_13 code0 tap27 vdd pmos_lvt l=20n nfin=24
-Nnlo0_14 n1_14 codeb0 tap28 vdd pmos_lvt l=20n nfin=24
-Nnhi0_14 n1_14 code0 tap29 vdd pmos_lvt l=20n nfin=24
-Nnlo0_15 n1_15 codeb0 tap30 vdd pmos_lvt l=20n nfin=24
-Nnhi0_15 n1_15 code0 tap31 vdd pmos_lvt l=20n nfin=24
-Nnlo1_0 n2_0 codeb1 n1_0 vdd pmos_lvt l=20n nfin=24
-Nnhi1_0 n2_0 code1 n1_1 vdd pmos_lvt l=20n nfin=24
-Nnlo1_1 n2_1 codeb1 n1_2 vdd pmos_lvt l=20n nfin=24
-Nnhi1_1 n2_1 code1 n1_3 vdd pmos_lvt l=20n nfin=24
-Nnlo1_2 n2_2 codeb1 n1_4 vdd pmos_lvt l=20n nfin=24
-Nnhi1_2 n2_2 code1 n1_5 vdd pmos_lvt l=20n nfin=24
-Nnlo1_3 n2_3 codeb1 n1_6 vdd pmos_lvt l=20n nfin=24
-Nnhi1_3 n2_3 code1 n1_7 vdd pmos_lvt l=20n nfin=24
-Nnlo1_4 n2_4 codeb1 n1_8 vdd pmos_lvt l=20n nfin=24
-Nnhi1_4 n2_4 code1 n1_9 vdd pmos_lvt l=20n nfin=24
-Nnlo1_5 n2_5 codeb1 n1_10 vdd pmos_lvt l=20n nfin=24
-Nnhi1_5 n2_5 code1 n1_11 vdd pmos_lvt l=20n nfin=24
-Nnlo1_6 n2_6 codeb1 n1_12 vdd pmos_lvt l=20n nfin=24
-Nnhi1_6 n2_6 code1 n1_13 vdd pmos_lvt l=20n nfin=24
-Nnlo1_7 n2_7 codeb1 n1_14 vdd pmos_lvt l=20n nfin=24
-Nnhi1_7 n2_7 code1 n1_15 vdd pmos_lvt l=20n nfin=24
-Nnlo2_0 n3_0 codeb2 n2_0 vdd pmos_lvt l=20n nfin=24
-Nnhi2_0 n3_0 code2 n2_1 vdd pmos_lvt l=20n nfin=24
-Nnlo2_1 n3_1 codeb2 n2_2 vdd pmos_lvt l=20n nfin=24
-Nnhi2_1 n3_1 code2 n2_3 vdd pmos_lvt l=20n nfin=24
-Nnlo2_2 n3_2 codeb2 n2_4 vdd pmos_lvt l=20n nfin=24
-Nnhi2_2 n3_2 code2 n2_5 vdd pmos_lvt l=20n nfin=24
-Nnlo2_3 n3_3 codeb2 n2_6 vdd pmos_lvt l=20n nfin=24
-Nnhi2_3 n3_3 code2 n2_7 vdd pmos_lvt l=20n nfin=24
-Nnlo3_0 n4_0 codeb3 n3_0 vdd pmos_lvt l=20n nfin=24
-Nnhi3_0 n4_0 code3 n3_1 vdd pmos_lvt l=20n nfin=24
-Nnlo3_1 n4_1 codeb3 n3_2 vdd pmos_lvt l=20n nfin=24
-Nnhi3_1 n4_1 code3 n3_3 vdd pmos_lvt l=20n nfin=24
-Nnlo4_0 outn codeb4 n4_0 vdd pmos_lvt l=20n nfin=24
-Nnhi4_0 outn code4 n4_1 vdd pmos_lvt l=20n nfin=24
+Nnlo0_0 n1_0 codeb0 tap0 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)} $ 24 fins: a code settles to 0.1 mV in two cycles at ss
+Nnhi0_0 n1_0 code0 tap1 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnlo0_1 n1_1 codeb0 tap2 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnhi0_1 n1_1 code0 tap3 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnlo0_2 n1_2 codeb0 tap4 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnhi0_2 n1_2 code0 tap5 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnlo0_3 n1_3 codeb0 tap6 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnhi0_3 n1_3 code0 tap7 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnlo0_4 n1_4 codeb0 tap8 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnhi0_4 n1_4 code0 tap9 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnlo0_5 n1_5 codeb0 tap10 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnhi0_5 n1_5 code0 tap11 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnlo0_6 n1_6 codeb0 tap12 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnhi0_6 n1_6 code0 tap13 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnlo0_7 n1_7 codeb0 tap14 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnhi0_7 n1_7 code0 tap15 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnlo0_8 n1_8 codeb0 tap16 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnhi0_8 n1_8 code0 tap17 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnlo0_9 n1_9 codeb0 tap18 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnhi0_9 n1_9 code0 tap19 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnlo0_10 n1_10 codeb0 tap20 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnhi0_10 n1_10 code0 tap21 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnlo0_11 n1_11 codeb0 tap22 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnhi0_11 n1_11 code0 tap23 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnlo0_12 n1_12 codeb0 tap24 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnhi0_12 n1_12 code0 tap25 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnlo0_13 n1_13 codeb0 tap26 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnhi0_13 n1_13 code0 tap27 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnlo0_14 n1_14 codeb0 tap28 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnhi0_14 n1_14 code0 tap29 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnlo0_15 n1_15 codeb0 tap30 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnhi0_15 n1_15 code0 tap31 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnlo1_0 n2_0 codeb1 n1_0 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnhi1_0 n2_0 code1 n1_1 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnlo1_1 n2_1 codeb1 n1_2 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnhi1_1 n2_1 code1 n1_3 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnlo1_2 n2_2 codeb1 n1_4 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnhi1_2 n2_2 code1 n1_5 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnlo1_3 n2_3 codeb1 n1_6 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnhi1_3 n2_3 code1 n1_7 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnlo1_4 n2_4 codeb1 n1_8 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnhi1_4 n2_4 code1 n1_9 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnlo1_5 n2_5 codeb1 n1_10 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnhi1_5 n2_5 code1 n1_11 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnlo1_6 n2_6 codeb1 n1_12 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnhi1_6 n2_6 code1 n1_13 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnlo1_7 n2_7 codeb1 n1_14 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnhi1_7 n2_7 code1 n1_15 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnlo2_0 n3_0 codeb2 n2_0 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnhi2_0 n3_0 code2 n2_1 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnlo2_1 n3_1 codeb2 n2_2 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnhi2_1 n3_1 code2 n2_3 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnlo2_2 n3_2 codeb2 n2_4 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnhi2_2 n3_2 code2 n2_5 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnlo2_3 n3_3 codeb2 n2_6 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnhi2_3 n3_3 code2 n2_7 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnlo3_0 n4_0 codeb3 n3_0 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnhi3_0 n4_0 code3 n3_1 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnlo3_1 n4_1 codeb3 n3_2 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnhi3_1 n4_1 code3 n3_3 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnlo4_0 outn codeb4 n4_0 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
+Nnhi4_0 outn code4 n4_1 vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}
 
 * FILTER
 * 20 fF with the tree's own capacitance: a step from code 0 to 16 came within 3.5 mV after one

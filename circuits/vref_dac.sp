@@ -1,16 +1,16 @@
 .subckt vref_dac code0 code1 code2 code3 code4 en vref vdd vss
 
 * CODE INVERTERS
-Ninvp0 codeb0 code0 vdd vdd pmos_lvt l=20n nfin=1
-Ninvn0 codeb0 code0 vss vss nmos_lvt l=20n nfin=1
-Ninvp1 codeb1 code1 vdd vdd pmos_lvt l=20n nfin=1
-Ninvn1 codeb1 code1 vss vss nmos_lvt l=20n nfin=1
-Ninvp2 codeb2 code2 vdd vdd pmos_lvt l=20n nfin=1
-Ninvn2 codeb2 code2 vss vss nmos_lvt l=20n nfin=1
-Ninvp3 codeb3 code3 vdd vdd pmos_lvt l=20n nfin=1
-Ninvn3 codeb3 code3 vss vss nmos_lvt l=20n nfin=1
-Ninvp4 codeb4 code4 vdd vdd pmos_lvt l=20n nfin=1
-Ninvn4 codeb4 code4 vss vss nmos_lvt l=20n nfin=1
+Ninvp0 codeb0 code0 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ninvn0 codeb0 code0 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ninvp1 codeb1 code1 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ninvn1 codeb1 code1 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ninvp2 codeb2 code2 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ninvn2 codeb2 code2 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ninvp3 codeb3 code3 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ninvn3 codeb3 code3 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ninvp4 codeb4 code4 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ninvn4 codeb4 code4 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 
 * RESISTOR STRING
 * The bottom resistor is short by the 132 ohm of Nfoot at tt so that tap0 lands on 0.450 V.
@@ -47,71 +47,71 @@ Rstring3 tap3 tap2 {200*rfactor}
 Rstring2 tap2 tap1 {200*rfactor}
 Rstring1 tap1 tap0 {200*rfactor}
 Rbottom tap0 foot {17.868e3*rfactor}
-Nfoot foot en vss vss nmos_lvt l=20n nfin=40 $ 132 ohm, so its spread moves tap0 by under 1 mV
+Nfoot foot en vss vss nmos_lvt l=20n nfin=40 asej={jarea(40)} adej={jarea(40)} psej={jperim(40)} pdej={jperim(40)} $ 132 ohm, so its spread moves tap0 by under 1 mV
 
 * SWITCH TREE
-Nlow0_0 node1_0 code0 tap0 vdd pmos_lvt l=20n nfin=4 $ tree under 16 kohm at tt
-Nhigh0_0 node1_0 codeb0 tap1 vdd pmos_lvt l=20n nfin=4
-Nlow0_1 node1_1 code0 tap2 vdd pmos_lvt l=20n nfin=4
-Nhigh0_1 node1_1 codeb0 tap3 vdd pmos_lvt l=20n nfin=4
-Nlow0_2 node1_2 code0 tap4 vdd pmos_lvt l=20n nfin=4
-Nhigh0_2 node1_2 codeb0 tap5 vdd pmos_lvt l=20n nfin=4
-Nlow0_3 node1_3 code0 tap6 vdd pmos_lvt l=20n nfin=4
-Nhigh0_3 node1_3 codeb0 tap7 vdd pmos_lvt l=20n nfin=4
-Nlow0_4 node1_4 code0 tap8 vdd pmos_lvt l=20n nfin=4
-Nhigh0_4 node1_4 codeb0 tap9 vdd pmos_lvt l=20n nfin=4
-Nlow0_5 node1_5 code0 tap10 vdd pmos_lvt l=20n nfin=4
-Nhigh0_5 node1_5 codeb0 tap11 vdd pmos_lvt l=20n nfin=4
-Nlow0_6 node1_6 code0 tap12 vdd pmos_lvt l=20n nfin=4
-Nhigh0_6 node1_6 codeb0 tap13 vdd pmos_lvt l=20n nfin=4
-Nlow0_7 node1_7 code0 tap14 vdd pmos_lvt l=20n nfin=4
-Nhigh0_7 node1_7 codeb0 tap15 vdd pmos_lvt l=20n nfin=4
-Nlow0_8 node1_8 code0 tap16 vdd pmos_lvt l=20n nfin=4
-Nhigh0_8 node1_8 codeb0 tap17 vdd pmos_lvt l=20n nfin=4
-Nlow0_9 node1_9 code0 tap18 vdd pmos_lvt l=20n nfin=4
-Nhigh0_9 node1_9 codeb0 tap19 vdd pmos_lvt l=20n nfin=4
-Nlow0_10 node1_10 code0 tap20 vdd pmos_lvt l=20n nfin=4
-Nhigh0_10 node1_10 codeb0 tap21 vdd pmos_lvt l=20n nfin=4
-Nlow0_11 node1_11 code0 tap22 vdd pmos_lvt l=20n nfin=4
-Nhigh0_11 node1_11 codeb0 tap23 vdd pmos_lvt l=20n nfin=4
-Nlow0_12 node1_12 code0 tap24 vdd pmos_lvt l=20n nfin=4
-Nhigh0_12 node1_12 codeb0 tap25 vdd pmos_lvt l=20n nfin=4
-Nlow0_13 node1_13 code0 tap26 vdd pmos_lvt l=20n nfin=4
-Nhigh0_13 node1_13 codeb0 tap27 vdd pmos_lvt l=20n nfin=4
-Nlow0_14 node1_14 code0 tap28 vdd pmos_lvt l=20n nfin=4
-Nhigh0_14 node1_14 codeb0 tap29 vdd pmos_lvt l=20n nfin=4
-Nlow0_15 node1_15 code0 tap30 vdd pmos_lvt l=20n nfin=4
-Nhigh0_15 node1_15 codeb0 tap31 vdd pmos_lvt l=20n nfin=4
-Nlow1_0 node2_0 code1 node1_0 vdd pmos_lvt l=20n nfin=8 $ upper levels doubled
-Nhigh1_0 node2_0 codeb1 node1_1 vdd pmos_lvt l=20n nfin=8
-Nlow1_1 node2_1 code1 node1_2 vdd pmos_lvt l=20n nfin=8
-Nhigh1_1 node2_1 codeb1 node1_3 vdd pmos_lvt l=20n nfin=8
-Nlow1_2 node2_2 code1 node1_4 vdd pmos_lvt l=20n nfin=8
-Nhigh1_2 node2_2 codeb1 node1_5 vdd pmos_lvt l=20n nfin=8
-Nlow1_3 node2_3 code1 node1_6 vdd pmos_lvt l=20n nfin=8
-Nhigh1_3 node2_3 codeb1 node1_7 vdd pmos_lvt l=20n nfin=8
-Nlow1_4 node2_4 code1 node1_8 vdd pmos_lvt l=20n nfin=8
-Nhigh1_4 node2_4 codeb1 node1_9 vdd pmos_lvt l=20n nfin=8
-Nlow1_5 node2_5 code1 node1_10 vdd pmos_lvt l=20n nfin=8
-Nhigh1_5 node2_5 codeb1 node1_11 vdd pmos_lvt l=20n nfin=8
-Nlow1_6 node2_6 code1 node1_12 vdd pmos_lvt l=20n nfin=8
-Nhigh1_6 node2_6 codeb1 node1_13 vdd pmos_lvt l=20n nfin=8
-Nlow1_7 node2_7 code1 node1_14 vdd pmos_lvt l=20n nfin=8
-Nhigh1_7 node2_7 codeb1 node1_15 vdd pmos_lvt l=20n nfin=8
-Nlow2_0 node3_0 code2 node2_0 vdd pmos_lvt l=20n nfin=8
-Nhigh2_0 node3_0 codeb2 node2_1 vdd pmos_lvt l=20n nfin=8
-Nlow2_1 node3_1 code2 node2_2 vdd pmos_lvt l=20n nfin=8
-Nhigh2_1 node3_1 codeb2 node2_3 vdd pmos_lvt l=20n nfin=8
-Nlow2_2 node3_2 code2 node2_4 vdd pmos_lvt l=20n nfin=8
-Nhigh2_2 node3_2 codeb2 node2_5 vdd pmos_lvt l=20n nfin=8
-Nlow2_3 node3_3 code2 node2_6 vdd pmos_lvt l=20n nfin=8
-Nhigh2_3 node3_3 codeb2 node2_7 vdd pmos_lvt l=20n nfin=8
-Nlow3_0 node4_0 code3 node3_0 vdd pmos_lvt l=20n nfin=8
-Nhigh3_0 node4_0 codeb3 node3_1 vdd pmos_lvt l=20n nfin=8
-Nlow3_1 node4_1 code3 node3_2 vdd pmos_lvt l=20n nfin=8
-Nhigh3_1 node4_1 codeb3 node3_3 vdd pmos_lvt l=20n nfin=8
-Nlow4_0 vref code4 node4_0 vdd pmos_lvt l=20n nfin=8
-Nhigh4_0 vref codeb4 node4_1 vdd pmos_lvt l=20n nfin=8
+Nlow0_0 node1_0 code0 tap0 vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ tree under 16 kohm at tt
+Nhigh0_0 node1_0 codeb0 tap1 vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nlow0_1 node1_1 code0 tap2 vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nhigh0_1 node1_1 codeb0 tap3 vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nlow0_2 node1_2 code0 tap4 vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nhigh0_2 node1_2 codeb0 tap5 vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nlow0_3 node1_3 code0 tap6 vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nhigh0_3 node1_3 codeb0 tap7 vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nlow0_4 node1_4 code0 tap8 vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nhigh0_4 node1_4 codeb0 tap9 vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nlow0_5 node1_5 code0 tap10 vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nhigh0_5 node1_5 codeb0 tap11 vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nlow0_6 node1_6 code0 tap12 vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nhigh0_6 node1_6 codeb0 tap13 vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nlow0_7 node1_7 code0 tap14 vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nhigh0_7 node1_7 codeb0 tap15 vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nlow0_8 node1_8 code0 tap16 vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nhigh0_8 node1_8 codeb0 tap17 vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nlow0_9 node1_9 code0 tap18 vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nhigh0_9 node1_9 codeb0 tap19 vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nlow0_10 node1_10 code0 tap20 vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nhigh0_10 node1_10 codeb0 tap21 vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nlow0_11 node1_11 code0 tap22 vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nhigh0_11 node1_11 codeb0 tap23 vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nlow0_12 node1_12 code0 tap24 vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nhigh0_12 node1_12 codeb0 tap25 vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nlow0_13 node1_13 code0 tap26 vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nhigh0_13 node1_13 codeb0 tap27 vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nlow0_14 node1_14 code0 tap28 vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nhigh0_14 node1_14 codeb0 tap29 vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nlow0_15 node1_15 code0 tap30 vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nhigh0_15 node1_15 codeb0 tap31 vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nlow1_0 node2_0 code1 node1_0 vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)} $ upper levels doubled
+Nhigh1_0 node2_0 codeb1 node1_1 vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nlow1_1 node2_1 code1 node1_2 vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nhigh1_1 node2_1 codeb1 node1_3 vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nlow1_2 node2_2 code1 node1_4 vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nhigh1_2 node2_2 codeb1 node1_5 vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nlow1_3 node2_3 code1 node1_6 vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nhigh1_3 node2_3 codeb1 node1_7 vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nlow1_4 node2_4 code1 node1_8 vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nhigh1_4 node2_4 codeb1 node1_9 vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nlow1_5 node2_5 code1 node1_10 vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nhigh1_5 node2_5 codeb1 node1_11 vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nlow1_6 node2_6 code1 node1_12 vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nhigh1_6 node2_6 codeb1 node1_13 vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nlow1_7 node2_7 code1 node1_14 vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nhigh1_7 node2_7 codeb1 node1_15 vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nlow2_0 node3_0 code2 node2_0 vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nhigh2_0 node3_0 codeb2 node2_1 vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nlow2_1 node3_1 code2 node2_2 vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nhigh2_1 node3_1 codeb2 node2_3 vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nlow2_2 node3_2 code2 node2_4 vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nhigh2_2 node3_2 codeb2 node2_5 vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nlow2_3 node3_3 code2 node2_6 vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nhigh2_3 node3_3 codeb2 node2_7 vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nlow3_0 node4_0 code3 node3_0 vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nhigh3_0 node4_0 codeb3 node3_1 vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nlow3_1 node4_1 code3 node3_2 vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nhigh3_1 node4_1 codeb3 node3_3 vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nlow4_0 vref code4 node4_0 vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nhigh4_0 vref codeb4 node4_1 vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 
 * DECOUPLING
 * Sized to hold vref against kickback through the preamp gate while still settling a 30 mV step within 20 ns through the tree.

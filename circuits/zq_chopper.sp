@@ -6,26 +6,26 @@ Rhalfdown half vss {5e3*rfactor}
 Chalf half vss {100f*cfactor}
 
 * CONTROL INVERTERS
-Nselp sel_pdb sel_pd vdd vdd pmos_lvt l=20n nfin=1
-Nseln sel_pdb sel_pd vss vss nmos_lvt l=20n nfin=1
-Nchopp chopb chop vdd vdd pmos_lvt l=20n nfin=1
-Nchopn chopb chop vss vss nmos_lvt l=20n nfin=1
+Nselp sel_pdb sel_pd vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nseln sel_pdb sel_pd vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nchopp chopb chop vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nchopn chopb chop vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 
 * NODE SELECT
-Nrzqn rzq sel_pdb node vss nmos_lvt l=20n nfin=8
-Nrzqp rzq sel_pd node vdd pmos_lvt l=20n nfin=8
-Npdnoden pdnode sel_pd node vss nmos_lvt l=20n nfin=8
-Npdnodep pdnode sel_pdb node vdd pmos_lvt l=20n nfin=8
+Nrzqn rzq sel_pdb node vss nmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nrzqp rzq sel_pd node vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Npdnoden pdnode sel_pd node vss nmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Npdnodep pdnode sel_pdb node vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 
 * CHOPPER
-Nstraightpn node chopb inp vss nmos_lvt l=20n nfin=8
-Nstraightpp node chop inp vdd pmos_lvt l=20n nfin=8
-Nstraightnn half chopb inn vss nmos_lvt l=20n nfin=8
-Nstraightnp half chop inn vdd pmos_lvt l=20n nfin=8
-Ncrosspn half chop inp vss nmos_lvt l=20n nfin=8
-Ncrosspp half chopb inp vdd pmos_lvt l=20n nfin=8
-Ncrossnn node chop inn vss nmos_lvt l=20n nfin=8
-Ncrossnp node chopb inn vdd pmos_lvt l=20n nfin=8
+Nstraightpn node chopb inp vss nmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nstraightpp node chop inp vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nstraightnn half chopb inn vss nmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nstraightnp half chop inn vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Ncrosspn half chop inp vss nmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Ncrosspp half chopb inp vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Ncrossnn node chop inn vss nmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Ncrossnp node chopb inn vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 
 * KICKBACK HOLD
 * Equal capacitors sit on the comparator side of the switches. Without them the kickback
