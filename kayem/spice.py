@@ -3,6 +3,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 import time
 from contextlib import contextmanager
 from pathlib import Path
@@ -123,21 +124,47 @@ def run(deck, folder, name, priority="alone"):
     log_path = folder / f"{name}.log"
     warnings_path = folder / f"{name}.warnings"
     deck_path.write_text(deck)
+    label = run_label(folder, name)
     with core(poll=POLL_S[priority]), open(log_path, "w") as log, open(warnings_path, "w") as warnings:
+        progress(f"ngspice {label} started")
+        begun = time.monotonic()
         child = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
                                  stderr=warnings, env=os.environ.copy())
         _, status, usage = os.wait4(child.pid, 0)
         child.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     # each run's own CPU time beside its log, to show where a bench's time goes
-    (folder / f"{name}.cpu_s").write_text(f"{usage.ru_utime + usage.ru_stime:.1f}\n")
+    (folder / f"{name}.cpu_s").write_text(f"{cpu:.1f}\n")
     text = log_path.read_text(errors="replace")
     lines = text.splitlines() + warnings_path.read_text(errors="replace").splitlines()
     lines = without_pauses(lines)
     bad = [line for line in lines if FAILURE.search(line) and "warning" not in line.lower()]
+    ending = "failed" if child.returncode != 0 or bad else "ended"
+    progress(f"ngspice {label} {ending} after {cpu:.1f} CPU s, {time.monotonic() - begun:.0f} s wall")
     if child.returncode != 0 or bad:
         reason = bad[0].strip() if bad else f"exit code {child.returncode}"
         raise SimulationError(f"{name}: {reason} (see {log_path})")
     return text
+
+
+# PROGRESS
+# Each run says when it starts and ends on stderr, since stdout carries the figures that signoff
+# reads. The lines hold no '=' and no error word, so signoff reads neither a figure nor a
+# failure in them.
+def run_label(folder, name):
+    """The run's name, under its folder where that is inside the bench's own."""
+    own = os.environ.get("SIGNOFF_DIR")
+    if own:
+        try:
+            inside = Path(folder).resolve().relative_to(Path(own).resolve())
+        except ValueError:
+            return name
+        return str(inside / name)
+    return name
+
+
+def progress(line):
+    print(line, file=sys.stderr, flush=True)
 
 
 def read_table(path, names):
