@@ -100,15 +100,30 @@ def combine(found):
     return figures
 
 
+def failed_edges(found):
+    return sum(spice.require(found[name], ["failed_edges"], name)[0] for name in quarter_names())
+
+
+def report(found):
+    """The lines the bench prints and its exit status. A run with a missed edge prints the count
+    alone and fails, since its steps, INL and phase table were read from edges that are not there."""
+    missed = failed_edges(found)
+    if missed:
+        return [f"failed_edges = {missed:g}"], 1
+    figures = combine(found)
+    figures["cpu_s"] = spice.cpu_seconds()
+    return [f"{name} = {value:.6g}" for name, value in figures.items()], 0
+
+
 def main():
     from kayem.lane import corner
     where = corner()
     where["folder"].mkdir(parents=True, exist_ok=True)
-    figures = combine(run_quarters(where, where["folder"]))
-    figures["cpu_s"] = spice.cpu_seconds()
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    lines, status = report(run_quarters(where, where["folder"]))
+    print("\n".join(lines))
+    if status:
+        print("pi: interpolator edges were not found, so the turn has no figures", file=sys.stderr)
+    return status
 
 
 if __name__ == "__main__":

@@ -121,3 +121,37 @@ def test_the_deck_takes_the_quarter_and_the_monitor_switch(tmp_path):
     assert ".param code_first = 96" in deck and ".param code_count = 32" in deck
     assert ".param monitor_table = 1" in deck
     assert ".param monitor_table = 0" in pi_bench.quarter_deck(where, 0)
+
+
+# WHAT THE BENCH PRINTS
+def run_main(monkeypatch, tmp_path, found):
+    from kayem import lane
+    monkeypatch.setattr(lane, "corner", lambda: {"folder": tmp_path})
+    monkeypatch.setattr(pi_bench, "run_quarters", lambda where, folder: found)
+    return pi_bench.main()
+
+
+def test_a_clean_turn_prints_its_figures_and_table(monkeypatch, tmp_path, capsys):
+    assert run_main(monkeypatch, tmp_path, quarter_logs(straight())) == 0
+    found = spice.figures(capsys.readouterr().out)
+    assert found["min_step_ps"] == pytest.approx(STEP, rel=1e-5)
+    assert found["inl_steps"] == pytest.approx(0.0, abs=1e-5)
+    assert found["failed_edges"] == 0
+    assert found["phase_ps_127"] == pytest.approx(straight()[127], rel=1e-5)
+
+
+@pytest.mark.parametrize("quarter", ["pi0", "pi3"])
+def test_a_missed_edge_prints_the_failure_alone_and_fails(monkeypatch, tmp_path, capsys, quarter):
+    logs = quarter_logs(straight())
+    logs[quarter]["failed_edges"] = 2
+    assert run_main(monkeypatch, tmp_path, logs) != 0
+    out = capsys.readouterr()
+    assert spice.figures(out.out) == {"failed_edges": 2}
+    assert "=" not in out.err and "not found" in out.err
+
+
+def test_a_quarter_without_its_edge_count_fails(monkeypatch, tmp_path):
+    logs = quarter_logs(straight())
+    del logs["pi2"]["failed_edges"]
+    with pytest.raises(spice.SimulationError):
+        run_main(monkeypatch, tmp_path, logs)
