@@ -392,3 +392,341 @@ def test_characterisation_key_follows_the_netlist_not_the_folder(tmp_path):
         keys.append(lane.characterisation_key(place, jobs, files))
     assert keys[0] == keys[1]
     assert keys[2] != keys[0]
+
+
+# WHOLE READ AND WRITE MEASURES
+# Synthetic wrdata tables with the decks' own columns, written where the decks write theirs, and
+# read back through measure_read and measure_write.
+VDD = 0.7
+STEP_S = 1e-12
+SAMPLE_DELAY_PS = 4.0
+SAMPLER_OFFSETS_PS = (0.0, 5.0, -3.0, 2.0)
+LATENCY = 1.0e-9 + 0.3 * UI_S       # first bit's start at the sampler input
+WRITE_LATENCY = 1.0e-9 + 0.8 * UI_S  # and at the DRAM pad
+FIRST_WORD_EDGE = 0.45e-9
+WORD_ALIGNMENT = -24                # rclkq edge w writes bits 8w - 24 to 8w - 17
+EARLY_CHANGE = 170e-12              # r0 to r3 and rm0 change this long after an edge
+LATE_CHANGE = 480e-12               # r4 to r7 and rm1 this long after it
+READ_CURRENTS_MA = {"termination": 3.0, "preamp": 0.5, "samplers": 0.25, "interpolators": 1.0,
+                    "clocks": 0.75, "deserialiser": 0.2, "predrivers": 0.1}
+WRITE_CURRENTS_MA = {"driver": 2.0, "predrivers": 0.5, "clocks": 1.0, "serialiser": 0.25}
+
+
+def write_table(path, t, columns):
+    data = np.column_stack([t] + list(columns.values()))
+    np.savetxt(path, data, fmt="%.9e", header=" ".join(["time", *columns]), comments="")
+
+
+def steps(t, times, levels, edge=10e-12):
+    """levels[0] before times[0], levels[k + 1] after times[k], each change a linear edge
+    centred on its time."""
+    points_t, points_v = [t[0]], [levels[0]]
+    for time, before, after in zip(times, levels[:-1], levels[1:]):
+        points_t += [time - edge / 2, time + edge / 2]
+        points_v += [before, after]
+    points_t.append(t[-1])
+    points_v.append(levels[-1])
+    return np.interp(t, points_t, points_v)
+
+
+def where_and_figures(tmp_path):
+    where = {"vdd": VDD, "header": "header.spice", "netlist": "cells.spice", "folder": tmp_path}
+    figures = {"vref_mv": [500.0] * 32, "nbias_mv": 300.0, "first_c16_ps": 400.0,
+               "sa_sample_delay_ps": SAMPLE_DELAY_PS}
+    codes = {"pu_code": 32, "pd_code": 32, "vref_code": 15, "data_phase_code": 4, "monitor_centre_code": 16}
+    return where, figures, codes
+
+
+def read_run(tmp_path, part, flips=(), inverted=False, monitor_flips=(), rows=None, first_edge=FIRST_WORD_EDGE):
+    """A read deck's run as the lane builds it, and a table for it: the deck's bits at the
+    sampler input from LATENCY on, +-100 mV with the neighbours reaching 0.15 UI into each bit,
+    sampler clocks at the bit centres moved by SAMPLER_OFFSETS_PS, and FIFO words with their
+    bits changing EARLY_CHANGE and LATE_CHANGE after each rclkq edge. flips names FIFO bits
+    (word, bit) to invert, monitor_flips the monitor's (word, 0 or 1)."""
+    where, figures, codes = where_and_figures(tmp_path)
+    _, run = lane.read_deck(where, figures, codes, "ladder.sp", 0.0, part, lane.read_offsets()[part])
+    bits = run["bits"]
+    t = np.arange(0.0, run["timing"]["stop"] + STEP_S / 2, STEP_S)
+    waves = {}
+    differential = eye_stream(bits, LATENCY, t) / 1e3
+    waves["v(xrp.xrx.outp)"] = 0.5 + differential / 2
+    waves["v(xrp.xrx.outn)"] = 0.5 - differential / 2
+    waves["v(pad)"] = np.full_like(t, 0.55)
+
+    # FIFO words
+    edges = first_edge + lane.WORD * np.arange(int(t[-1] / lane.WORD) + 1)
+    words = np.array([[bits[8 * w + WORD_ALIGNMENT + k] if 8 * w + WORD_ALIGNMENT >= 0 else 0 for k in range(8)]
+                      for w in range(edges.size)])
+    for word, bit in flips:
+        words[word, bit] ^= 1
+    if inverted:
+        words ^= 1
+    monitor = words[:, [0, 4]].copy()
+    for word, sample in monitor_flips:
+        monitor[word, sample] ^= 1
+    waves["v(rclkq)"] = steps(t, np.sort(np.concatenate([edges, edges + lane.WORD / 2])),
+                              [0.0] + [VDD, 0.0] * edges.size)
+    columns = {**{f"v(r{k})": words[:, k] for k in range(8)}, "v(rm0)": monitor[:, 0], "v(rm1)": monitor[:, 1]}
+    for name, column in columns.items():
+        change = EARLY_CHANGE if name in ("v(r0)", "v(r1)", "v(r2)", "v(r3)", "v(rm0)") else LATE_CHANGE
+        # word w is in place from the edge before its own
+        waves[name] = steps(t, edges[:-1] + change, VDD * column)
+
+    # sampler clocks, rising at each sampler's bit centres
+    for sampler, name in enumerate(("p0", "p90", "p180", "p270")):
+        rises = (LATENCY + (sampler + 0.5) * UI_S + (SAMPLER_OFFSETS_PS[sampler] - SAMPLE_DELAY_PS) * 1e-12
+                 + 4 * UI_S * np.arange(int(t[-1] / (4 * UI_S)) + 1))
+        waves[f"v(xrp.{name})"] = steps(t, np.sort(np.concatenate([rises, rises + 2 * UI_S])),
+                                        [0.0] + [VDD, 0.0] * rises.size)
+    waves["v(xrp.mclk)"] = np.zeros_like(t)
+    for block, milliamps in READ_CURRENTS_MA.items():
+        waves[f"i(v{block})"] = np.full_like(t, -milliamps * 1e-3)
+
+    end = t.size if rows is None else rows
+    write_table(tmp_path / f"read_{part}.txt", t[:end], {name: waves[name][:end] for name in run["probes"]})
+    return where, figures, run, edges
+
+
+def write_run(tmp_path, flip=None, inverted=False, rows=None, latency=WRITE_LATENCY):
+    """The write deck's run and a table for it: the deck's bits at the DRAM pad from latency
+    on, 0.35 V to 0.70 V about the 0.525 V level, neighbours reaching 0.15 UI into each bit."""
+    where, _, codes = where_and_figures(tmp_path)
+    _, bits, change, stop, probes = lane.write_deck(where, codes, "ladder.sp", 400e-12)
+    sent = bits.copy()
+    if flip is not None:
+        sent[flip] ^= 1
+    t = np.arange(0.0, stop + STEP_S / 2, STEP_S)
+    level = eye_stream(sent, latency, t) / 1e3
+    if inverted:
+        level = -level
+    waves = {"v(dram_v)": 0.525 + 1.75 * level, "v(pad)": np.full_like(t, 0.5), "v(c16)": np.zeros_like(t)}
+    for block, milliamps in WRITE_CURRENTS_MA.items():
+        waves[f"i(v{block})"] = np.full_like(t, -milliamps * 1e-3)
+    end = t.size if rows is None else rows
+    write_table(tmp_path / "write.txt", t[:end], {name: waves[name][:end] for name in probes})
+    return where, {"bits": bits, "change": change, "stop": stop, "probes": probes}
+
+
+def expected_read_lag(first_edge=FIRST_WORD_EDGE):
+    """The first kept word is the first rclkq edge after the deck's settling time."""
+    first_word = int(np.floor((lane.SETTLE - first_edge) / lane.WORD)) + 1
+    return (8 * first_word + WORD_ALIGNMENT) % lane.PERIOD
+
+
+def test_a_clean_read_table_gives_its_known_figures(tmp_path):
+    where, figures, run, _ = read_run(tmp_path, "centre")
+    found = lane.measure_read(where, figures, run)
+    assert expected_read_lag() == 16
+    assert (found["errors"], found["bits"], found["lag"]) == (0, 96, 16)
+    assert found["fifo_setup_ps"] == pytest.approx(lane.WORD * 1e12 - LATE_CHANGE * 1e12, abs=0.5)
+    assert found["fifo_hold_ps"] == pytest.approx(EARLY_CHANGE * 1e12, abs=0.5)
+    assert found["eye_height_mv"] == pytest.approx(200.0, abs=0.5)
+    assert found["eye_width_ui"] == pytest.approx(0.70, abs=0.02)
+    assert found["sampler_offsets_ps"] == pytest.approx(list(SAMPLER_OFFSETS_PS), abs=0.5)
+    # the opening's half-width, 0.35 UI, less the latest sampler's 5 ps
+    assert found["sampling_margin_ps"] == pytest.approx(0.35 * UI_S * 1e12 - 5.0, abs=0.5)
+    assert found["monitor_count_difference"] == 0 and found["monitor_samples_centre"] == 24
+    assert [len(seen) for seen in found["positions"]] == [24] * 4
+    assert found["positions"][0] == set(range(16, 16 + 96, 4))
+    assert "read_pj_per_bit" not in found
+
+
+def test_a_read_one_bit_wrong_gives_one_error_at_the_same_lag(tmp_path):
+    where, figures, run, _ = read_run(tmp_path, "centre", flips=[(9, 5)])
+    found = lane.measure_read(where, figures, run)
+    assert (found["errors"], found["bits"], found["lag"]) == (1, 96, 16)
+
+
+def test_a_read_one_word_later_moves_the_lag_by_eight(tmp_path):
+    where, figures, run, _ = read_run(tmp_path, "centre", first_edge=FIRST_WORD_EDGE + lane.WORD)
+    found = lane.measure_read(where, figures, run)
+    assert expected_read_lag(FIRST_WORD_EDGE + lane.WORD) == 8
+    assert (found["errors"], found["lag"]) == (0, 8)
+
+
+def test_an_inverted_read_is_not_error_free(tmp_path):
+    where, figures, run, _ = read_run(tmp_path, "centre", inverted=True)
+    found = lane.measure_read(where, figures, run)
+    assert found["errors"] >= 10
+
+
+def test_an_inverted_read_eye_fails(tmp_path):
+    where, figures, run, _ = read_run(tmp_path, "centre")
+    path = tmp_path / "read_centre.txt"
+    header, *rows = path.read_text().splitlines()
+    names = header.split()
+    data = np.loadtxt(rows)
+    data[:, names.index("v(xrp.xrx.outp)")], data[:, names.index("v(xrp.xrx.outn)")] = (
+        data[:, names.index("v(xrp.xrx.outn)")], data[:, names.index("v(xrp.xrx.outp)")].copy())
+    np.savetxt(path, data, fmt="%.9e", header=header, comments="")
+    with pytest.raises(ValueError):
+        lane.measure_read(where, figures, run)
+
+
+def test_the_monitor_count_takes_the_kept_words_alone(tmp_path):
+    _, _, run, _ = read_run(tmp_path, "centre")
+    # words 5 to 16 are kept; two of their monitor samples where data sampler 0 read 0 go to
+    # 1, and two samples of words 1 and 2, ahead of the settling time, likewise
+    zeros = [word for word in range(5, 17) if run["bits"][8 * word + WORD_ALIGNMENT] == 0][:2]
+    flips = [(word, 0) for word in zeros] + [(1, 1), (2, 0)]
+    where, figures, run, _ = read_run(tmp_path, "centre", monitor_flips=flips)
+    found = lane.measure_read(where, figures, run)
+    assert found["monitor_count_difference"] == 2
+    assert found["errors"] == 0
+
+
+def test_the_monitor_figures_count_its_own_disagreements(tmp_path):
+    # two of the 64 monitor cycles differ from data sampler 0, in words 6 and 30 of the deck
+    where, figures, run, _ = read_run(tmp_path, "top", monitor_flips=[(6, 0), (30, 1)])
+    found = lane.measure_read(where, figures, run)
+    assert found["monitor_top_samples"] == 64
+    assert found["monitor_top_disagree_pct"] == pytest.approx(100 * 2 / 64)
+    assert found["errors"] == 0 and found["bits"] == 256
+
+
+def test_the_read_energy_comes_from_each_supply(tmp_path):
+    where, figures, run, _ = read_run(tmp_path, "off")
+    found = lane.measure_read(where, figures, run)
+    for block, milliamps in READ_CURRENTS_MA.items():
+        assert found[f"read_power_{block}_mw"] == pytest.approx(milliamps * VDD, rel=1e-6)
+    total_mw = sum(READ_CURRENTS_MA.values()) * VDD
+    assert found["read_pj_per_bit"] == pytest.approx(total_mw * 1e-3 * UI_S * 1e12, rel=1e-6)
+
+
+def test_a_read_table_short_of_its_words_fails(tmp_path):
+    where, figures, run, _ = read_run(tmp_path, "centre")
+    read_run(tmp_path, "centre", rows=int(0.5 * run["timing"]["stop"] / STEP_S))
+    with pytest.raises(spice.SimulationError):
+        lane.measure_read(where, figures, run)
+
+
+@pytest.mark.xfail(strict=True, reason="measure_read does not check that its table reaches the deck's stop time")
+def test_a_read_table_short_of_its_stop_fails(tmp_path):
+    where, figures, run, _ = read_run(tmp_path, "centre")
+    read_run(tmp_path, "centre", rows=int(0.9 * run["timing"]["stop"] / STEP_S))
+    with pytest.raises(spice.SimulationError):
+        lane.measure_read(where, figures, run)
+
+
+def test_a_read_table_cut_inside_a_line_fails(tmp_path):
+    where, figures, run, _ = read_run(tmp_path, "centre")
+    path = tmp_path / "read_centre.txt"
+    text = path.read_text()
+    path.write_text(text[:len(text) // 2])
+    with pytest.raises((spice.SimulationError, ValueError)):
+        lane.measure_read(where, figures, run)
+
+
+@pytest.mark.parametrize("garble", ["nan", "word", "column"])
+def test_a_garbled_read_table_fails(tmp_path, garble):
+    where, figures, run, _ = read_run(tmp_path, "centre")
+    path = tmp_path / "read_centre.txt"
+    lines = path.read_text().splitlines()
+    fields = lines[5000].split()
+    if garble == "nan":
+        fields[3] = "nan"
+    elif garble == "word":
+        fields[3] = "0.7V"
+    else:
+        fields = fields[:-1]
+    lines[5000] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises((spice.SimulationError, ValueError)):
+        lane.measure_read(where, figures, run)
+
+
+def test_a_missing_read_table_or_column_fails(tmp_path):
+    where, figures, run, _ = read_run(tmp_path, "centre")
+    with pytest.raises(spice.SimulationError):
+        lane.measure_read(where, figures, {**run, "probes": run["probes"] + ["v(extra)"]})
+    (tmp_path / "read_centre.txt").unlink()
+    with pytest.raises(spice.SimulationError):
+        lane.measure_read(where, figures, run)
+
+
+def expected_write_lag(run, latency=WRITE_LATENCY):
+    """The first decision after the settling time is the bit that starts in the UI before it."""
+    return int(np.ceil((run["change"] + lane.SETTLE - latency) / UI_S)) % lane.PERIOD
+
+
+def test_a_clean_write_table_gives_its_known_figures(tmp_path):
+    where, run = write_run(tmp_path)
+    found = lane.measure_write(where, run)
+    assert (found["write_errors"], found["write_lag"]) == (0, expected_write_lag(run))
+    assert found["write_lag"] == 41
+    # decisions from bit 41 up to the last whose instant, 0.15 UI into the bit where the opening
+    # starts, falls a UI before the deck's stop: bit 569
+    last = int((run["stop"] - UI_S - WRITE_LATENCY - 0.15 * UI_S) / UI_S)
+    assert found["write_bits"] == last - 41 == 529
+    assert found["write_eye_height_mv"] == pytest.approx(350.0, abs=0.5)
+    assert found["write_eye_width_ui"] == pytest.approx(0.70, abs=0.02)
+    for block, milliamps in WRITE_CURRENTS_MA.items():
+        assert found[f"write_power_{block}_mw"] == pytest.approx(milliamps * VDD, rel=1e-6)
+    total_mw = sum(WRITE_CURRENTS_MA.values()) * VDD
+    assert found["write_pj_per_bit"] == pytest.approx(total_mw * 1e-3 * UI_S * 1e12, rel=1e-6)
+
+
+def test_a_later_write_lowers_the_lag(tmp_path):
+    where, run = write_run(tmp_path, latency=WRITE_LATENCY + 3 * UI_S)
+    found = lane.measure_write(where, run)
+    assert (found["write_errors"], found["write_lag"]) == (0, 38)
+
+
+def test_a_write_one_bit_wrong_gives_one_error_at_the_same_lag(tmp_path):
+    where, run = write_run(tmp_path, flip=200)
+    found = lane.measure_write(where, run)
+    assert (found["write_errors"], found["write_lag"]) == (1, 41)
+    # the wrong bit sits among the right ones, so the eye against the sent bits is shut
+    assert found["write_eye_width_ui"] == 0.0
+
+
+def test_an_inverted_write_is_not_error_free(tmp_path):
+    where, run = write_run(tmp_path, inverted=True)
+    found = lane.measure_write(where, run)
+    assert found["write_errors"] >= 50
+
+
+def test_a_write_table_short_of_its_energy_window_fails(tmp_path):
+    where, run = write_run(tmp_path)
+    write_run(tmp_path, rows=int(0.4 * run["stop"] / STEP_S))
+    with pytest.raises((spice.SimulationError, ValueError)):
+        lane.measure_write(where, run)
+
+
+# A table cut 0.2 ns short decides its last bits on the last value and read 0 errors.
+@pytest.mark.xfail(strict=True, reason="measure_write does not check that its table reaches the deck's stop time")
+@pytest.mark.parametrize("energy", [True, False])
+def test_a_write_table_short_of_its_stop_fails(tmp_path, energy):
+    where, run = write_run(tmp_path)
+    write_run(tmp_path, rows=int(0.995 * run["stop"] / STEP_S))
+    with pytest.raises(spice.SimulationError):
+        lane.measure_write(where, run, energy=energy)
+
+
+@pytest.mark.parametrize("garble", ["nan", "word", "column", "cut"])
+def test_a_garbled_write_table_fails(tmp_path, garble):
+    where, run = write_run(tmp_path)
+    path = tmp_path / "write.txt"
+    text = path.read_text()
+    if garble == "cut":
+        path.write_text(text[:len(text) // 2])
+    else:
+        lines = text.splitlines()
+        fields = lines[9000].split()
+        if garble == "nan":
+            fields[1] = "nan"
+        elif garble == "word":
+            fields[1] = "0.7V"
+        else:
+            fields = fields[:-1]
+        lines[9000] = " ".join(fields)
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises((spice.SimulationError, ValueError)):
+        lane.measure_write(where, run)
+
+
+def test_a_missing_write_table_fails(tmp_path):
+    where, run = write_run(tmp_path)
+    (tmp_path / "write.txt").unlink()
+    with pytest.raises(spice.SimulationError):
+        lane.measure_write(where, run)
