@@ -71,9 +71,11 @@ channel-plot: build
 # the figures of a run at the normal load in doc/wire_loads.md. NORMAL defaults to the values
 # of a whole signoff run, as CI leaves them. signoff sim exits 1 when any row misses, and rows
 # may miss under doubled loads, so its status is not used; the generator fails on any figure
-# that a run did not give.
+# that a run did not give. Each run's commit is that of the clone holding it; NORMAL_COMMIT
+# names the normal run's where that clone is gone.
 NORMAL ?= $(RUNS)/kayem/spec/values.csv
 NORMAL_RUN ?= signoff run signoff/kayem.toml
+NORMAL_COMMIT ?=
 DOUBLED_CWIRE = 0.3e-15
 WIRES = lane:tt lane:ss mismatch:tt
 wires: build
@@ -83,6 +85,7 @@ wires: build
 			| tee build/wires_$${bench}_$$corner.log || true; \
 	done
 	$(PYTHON) -m kayem.wire_loads --normal $(NORMAL) --normal-run "$(NORMAL_RUN)" --cwire $(DOUBLED_CWIRE) \
+		$(if $(NORMAL_COMMIT),--normal-commit $(NORMAL_COMMIT)) \
 		$(foreach run,$(WIRES),--doubled $(run)=build/wires_$(subst :,_,$(run))) --out doc/wire_loads.md
 
 # LOGIC

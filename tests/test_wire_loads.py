@@ -1,4 +1,5 @@
 import shutil
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -16,7 +17,11 @@ def runs(folder):
             ("mismatch", "tt"): folder / "wires_mismatch_tt"}
 
 
-def copy(tmp_path):
+def copy(tmp_path, monkeypatch):
+    """The cases in a clone of their own, at a commit of its own."""
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "kayem.toml").write_text("")
+    monkeypatch.setattr(wire_loads, "commit_of", lambda root: "1234abc" if root == tmp_path else "other")
     shutil.copytree(CASES, tmp_path / "runs")
     return tmp_path / "runs"
 
@@ -45,8 +50,8 @@ def test_every_figure_has_its_row():
         assert rows[row].startswith(f"{bench}.")
 
 
-def test_a_missing_figure_fails(tmp_path):
-    folder = copy(tmp_path)
+def test_a_missing_figure_fails(tmp_path, monkeypatch):
+    folder = copy(tmp_path, monkeypatch)
     values = folder / "wires_lane_ss" / "spec" / "values.csv"
     values.write_text("".join(line for line in values.read_text().splitlines(True)
                               if not line.startswith("write_eye_width,")))
@@ -60,16 +65,16 @@ def test_a_bad_or_missing_file_fails(name):
         wire_loads.study(CASES / name, NORMAL_RUN, runs(CASES), "0.3e-15")
 
 
-def test_a_run_at_the_normal_load_is_refused(tmp_path):
-    folder = copy(tmp_path)
+def test_a_run_at_the_normal_load_is_refused(tmp_path, monkeypatch):
+    folder = copy(tmp_path, monkeypatch)
     values = folder / "wires_lane_tt" / "spec" / "values.csv"
     values.write_text(values.read_text().replace("tt cwire=3e-16", "tt"))
     with pytest.raises(wire_loads.StudyError, match="no value"):
         wire_loads.study(folder / "normal.csv", NORMAL_RUN, runs(folder), "0.3e-15")
 
 
-def test_a_row_given_twice_is_refused(tmp_path):
-    folder = copy(tmp_path)
+def test_a_row_given_twice_is_refused(tmp_path, monkeypatch):
+    folder = copy(tmp_path, monkeypatch)
     values = folder / "normal.csv"
     values.write_text(values.read_text() + "energy,tt,0.3,pJ/bit,schematic\n")
     with pytest.raises(wire_loads.StudyError, match="twice"):
@@ -91,3 +96,53 @@ def test_main_writes_the_page_only_when_every_figure_is_there(tmp_path):
     broken = tmp_path / "broken.md"
     assert wire_loads.main(["--normal", str(CASES / "garbled.csv"), "--out", str(broken)] + arguments) == 1
     assert not broken.exists()
+
+
+# PATHS AND COMMITS
+def test_the_page_names_paths_in_the_project_and_the_commit_of_each_run():
+    found = wire_loads.study(CASES / "normal.csv", NORMAL_RUN, runs(CASES), "0.3e-15")
+    text = wire_loads.document(found)
+    head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True,
+                          text=True, check=True).stdout.strip()
+    assert str(ROOT) not in text
+    assert "| normal | " + head in text
+    assert "`tests/cases/wire_loads/normal.csv`" in text
+    assert ("--out tests/cases/wire_loads/wires_lane_ss` | `tests/cases/wire_loads/wires_lane_ss/spec/values.csv` |"
+            in text)
+    assert all(run["commit"].startswith(head) for run in found["runs"])
+
+
+def test_a_run_in_another_clone_takes_that_clone_s_commit_or_the_one_given(tmp_path, monkeypatch):
+    folder = copy(tmp_path, monkeypatch)
+    found = wire_loads.study(folder / "normal.csv", NORMAL_RUN, runs(CASES), "0.3e-15")
+    assert found["runs"][0] == {"name": "normal", "command": NORMAL_RUN, "values": "runs/normal.csv",
+                                "commit": "1234abc"}
+    assert {run["commit"] for run in found["runs"][1:]} == {"other"}
+    given = wire_loads.study(folder / "normal.csv", NORMAL_RUN, runs(CASES), "0.3e-15", normal_commit="b4b4a34")
+    assert given["runs"][0]["commit"] == "b4b4a34"
+    assert str(tmp_path) not in wire_loads.document(given)
+
+
+def test_values_in_no_clone_of_the_project_fail(tmp_path):
+    shutil.copy(CASES / "normal.csv", tmp_path / "normal.csv")
+    with pytest.raises(wire_loads.StudyError, match="no clone"):
+        wire_loads.study(tmp_path / "normal.csv", NORMAL_RUN, runs(CASES), "0.3e-15")
+
+
+def test_local_changes_outside_the_documents_mark_the_commit(tmp_path):
+    def git(*words):
+        subprocess.run(["git", "-C", str(tmp_path), *words], check=True, capture_output=True)
+    git("init", "-q")
+    for name in ("kayem.py", "doc/page.md"):
+        (tmp_path / name).parent.mkdir(exist_ok=True)
+        (tmp_path / name).write_text("first\n")
+    git("add", ".")
+    git("-c", "user.name=test", "-c", "user.email=test@example.com", "commit", "-q", "-m", "first")
+    commit = wire_loads.commit_of(tmp_path)
+    assert " " not in commit
+    (tmp_path / "doc" / "page.md").write_text("second\n")
+    assert wire_loads.commit_of(tmp_path) == commit
+    (tmp_path / "kayem.py").write_text("second\n")
+    assert wire_loads.commit_of(tmp_path) == commit + " with local changes"
+    with pytest.raises(wire_loads.StudyError):
+        wire_loads.commit_of(tmp_path.parent / "nowhere")
