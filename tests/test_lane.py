@@ -437,10 +437,11 @@ def where_and_figures(tmp_path):
     return where, figures, codes
 
 
-def read_run(tmp_path, part, flips=(), inverted=False, monitor_flips=(), rows=None, first_edge=FIRST_WORD_EDGE):
+def read_run(tmp_path, part, flips=(), inverted=False, monitor_flips=(), rows=None, first_edge=FIRST_WORD_EDGE,
+             offsets=SAMPLER_OFFSETS_PS):
     """A read deck's run as the lane builds it, and a table for it: the deck's bits at the
     sampler input from LATENCY on, +-100 mV with the neighbours reaching 0.15 UI into each bit,
-    sampler clocks at the bit centres moved by SAMPLER_OFFSETS_PS, and FIFO words with their
+    sampler clocks at the bit centres moved by offsets (ps), and FIFO words with their
     bits changing EARLY_CHANGE and LATE_CHANGE after each rclkq edge. flips names FIFO bits
     (word, bit) to invert, monitor_flips the monitor's (word, 0 or 1)."""
     where, figures, codes = where_and_figures(tmp_path)
@@ -474,7 +475,7 @@ def read_run(tmp_path, part, flips=(), inverted=False, monitor_flips=(), rows=No
 
     # sampler clocks, rising at each sampler's bit centres
     for sampler, name in enumerate(("p0", "p90", "p180", "p270")):
-        rises = (LATENCY + (sampler + 0.5) * UI_S + (SAMPLER_OFFSETS_PS[sampler] - SAMPLE_DELAY_PS) * 1e-12
+        rises = (LATENCY + (sampler + 0.5) * UI_S + (offsets[sampler] - SAMPLE_DELAY_PS) * 1e-12
                  + 4 * UI_S * np.arange(int(t[-1] / (4 * UI_S)) + 1))
         waves[f"v(xrp.{name})"] = steps(t, np.sort(np.concatenate([rises, rises + 2 * UI_S])),
                                         [0.0] + [VDD, 0.0] * rises.size)
@@ -484,7 +485,7 @@ def read_run(tmp_path, part, flips=(), inverted=False, monitor_flips=(), rows=No
 
     end = t.size if rows is None else rows
     write_table(tmp_path / f"read_{part}.txt", t[:end], {name: waves[name][:end] for name in run["probes"]})
-    return where, figures, run, edges
+    return where, figures, run
 
 
 def write_run(tmp_path, flip=None, inverted=False, rows=None, latency=WRITE_LATENCY):
@@ -514,7 +515,7 @@ def expected_read_lag(first_edge=FIRST_WORD_EDGE):
 
 
 def test_a_clean_read_table_gives_its_known_figures(tmp_path):
-    where, figures, run, _ = read_run(tmp_path, "centre")
+    where, figures, run = read_run(tmp_path, "centre")
     found = lane.measure_read(where, figures, run)
     assert expected_read_lag() == 16
     assert (found["errors"], found["bits"], found["lag"]) == (0, 96, 16)
@@ -531,27 +532,37 @@ def test_a_clean_read_table_gives_its_known_figures(tmp_path):
     assert "read_pj_per_bit" not in found
 
 
+@pytest.mark.parametrize("offsets", [(-6.0, 1.0, 2.0, 0.0), (0.0, 2.0, 1.0, -6.0), (1.0, 6.5, -2.0, 0.0)])
+def test_the_sampling_margin_is_the_worst_sampler_s_in_any_order(tmp_path, offsets):
+    where, figures, run = read_run(tmp_path, "centre", offsets=offsets)
+    found = lane.measure_read(where, figures, run)
+    assert found["sampler_offsets_ps"] == pytest.approx(list(offsets), abs=0.5)
+    # the 1 ps table moves the opening's left edge up to 1 ps late
+    worst = max(abs(offset) for offset in offsets)
+    assert found["sampling_margin_ps"] == pytest.approx(0.35 * UI_S * 1e12 - worst, abs=1.0)
+
+
 def test_a_read_one_bit_wrong_gives_one_error_at_the_same_lag(tmp_path):
-    where, figures, run, _ = read_run(tmp_path, "centre", flips=[(9, 5)])
+    where, figures, run = read_run(tmp_path, "centre", flips=[(9, 5)])
     found = lane.measure_read(where, figures, run)
     assert (found["errors"], found["bits"], found["lag"]) == (1, 96, 16)
 
 
 def test_a_read_one_word_later_moves_the_lag_by_eight(tmp_path):
-    where, figures, run, _ = read_run(tmp_path, "centre", first_edge=FIRST_WORD_EDGE + lane.WORD)
+    where, figures, run = read_run(tmp_path, "centre", first_edge=FIRST_WORD_EDGE + lane.WORD)
     found = lane.measure_read(where, figures, run)
     assert expected_read_lag(FIRST_WORD_EDGE + lane.WORD) == 8
     assert (found["errors"], found["lag"]) == (0, 8)
 
 
 def test_an_inverted_read_is_not_error_free(tmp_path):
-    where, figures, run, _ = read_run(tmp_path, "centre", inverted=True)
+    where, figures, run = read_run(tmp_path, "centre", inverted=True)
     found = lane.measure_read(where, figures, run)
     assert found["errors"] >= 10
 
 
 def test_an_inverted_read_eye_fails(tmp_path):
-    where, figures, run, _ = read_run(tmp_path, "centre")
+    where, figures, run = read_run(tmp_path, "centre")
     path = tmp_path / "read_centre.txt"
     header, *rows = path.read_text().splitlines()
     names = header.split()
@@ -564,12 +575,12 @@ def test_an_inverted_read_eye_fails(tmp_path):
 
 
 def test_the_monitor_count_takes_the_kept_words_alone(tmp_path):
-    _, _, run, _ = read_run(tmp_path, "centre")
+    _, _, run = read_run(tmp_path, "centre")
     # words 5 to 16 are kept; two of their monitor samples where data sampler 0 read 0 go to
     # 1, and two samples of words 1 and 2, ahead of the settling time, likewise
     zeros = [word for word in range(5, 17) if run["bits"][8 * word + WORD_ALIGNMENT] == 0][:2]
     flips = [(word, 0) for word in zeros] + [(1, 1), (2, 0)]
-    where, figures, run, _ = read_run(tmp_path, "centre", monitor_flips=flips)
+    where, figures, run = read_run(tmp_path, "centre", monitor_flips=flips)
     found = lane.measure_read(where, figures, run)
     assert found["monitor_count_difference"] == 2
     assert found["errors"] == 0
@@ -577,7 +588,7 @@ def test_the_monitor_count_takes_the_kept_words_alone(tmp_path):
 
 def test_the_monitor_figures_count_its_own_disagreements(tmp_path):
     # two of the 64 monitor cycles differ from data sampler 0, in words 6 and 30 of the deck
-    where, figures, run, _ = read_run(tmp_path, "top", monitor_flips=[(6, 0), (30, 1)])
+    where, figures, run = read_run(tmp_path, "top", monitor_flips=[(6, 0), (30, 1)])
     found = lane.measure_read(where, figures, run)
     assert found["monitor_top_samples"] == 64
     assert found["monitor_top_disagree_pct"] == pytest.approx(100 * 2 / 64)
@@ -585,7 +596,7 @@ def test_the_monitor_figures_count_its_own_disagreements(tmp_path):
 
 
 def test_the_read_energy_comes_from_each_supply(tmp_path):
-    where, figures, run, _ = read_run(tmp_path, "off")
+    where, figures, run = read_run(tmp_path, "off")
     found = lane.measure_read(where, figures, run)
     for block, milliamps in READ_CURRENTS_MA.items():
         assert found[f"read_power_{block}_mw"] == pytest.approx(milliamps * VDD, rel=1e-6)
@@ -594,7 +605,7 @@ def test_the_read_energy_comes_from_each_supply(tmp_path):
 
 
 def test_a_read_table_short_of_its_words_fails(tmp_path):
-    where, figures, run, _ = read_run(tmp_path, "centre")
+    where, figures, run = read_run(tmp_path, "centre")
     read_run(tmp_path, "centre", rows=int(0.5 * run["timing"]["stop"] / STEP_S))
     with pytest.raises(spice.SimulationError):
         lane.measure_read(where, figures, run)
@@ -602,14 +613,14 @@ def test_a_read_table_short_of_its_words_fails(tmp_path):
 
 @pytest.mark.xfail(strict=True, reason="measure_read does not check that its table reaches the deck's stop time")
 def test_a_read_table_short_of_its_stop_fails(tmp_path):
-    where, figures, run, _ = read_run(tmp_path, "centre")
+    where, figures, run = read_run(tmp_path, "centre")
     read_run(tmp_path, "centre", rows=int(0.9 * run["timing"]["stop"] / STEP_S))
     with pytest.raises(spice.SimulationError):
         lane.measure_read(where, figures, run)
 
 
 def test_a_read_table_cut_inside_a_line_fails(tmp_path):
-    where, figures, run, _ = read_run(tmp_path, "centre")
+    where, figures, run = read_run(tmp_path, "centre")
     path = tmp_path / "read_centre.txt"
     text = path.read_text()
     path.write_text(text[:len(text) // 2])
@@ -619,7 +630,7 @@ def test_a_read_table_cut_inside_a_line_fails(tmp_path):
 
 @pytest.mark.parametrize("garble", ["nan", "word", "column"])
 def test_a_garbled_read_table_fails(tmp_path, garble):
-    where, figures, run, _ = read_run(tmp_path, "centre")
+    where, figures, run = read_run(tmp_path, "centre")
     path = tmp_path / "read_centre.txt"
     lines = path.read_text().splitlines()
     fields = lines[5000].split()
@@ -636,7 +647,7 @@ def test_a_garbled_read_table_fails(tmp_path, garble):
 
 
 def test_a_missing_read_table_or_column_fails(tmp_path):
-    where, figures, run, _ = read_run(tmp_path, "centre")
+    where, figures, run = read_run(tmp_path, "centre")
     with pytest.raises(spice.SimulationError):
         lane.measure_read(where, figures, {**run, "probes": run["probes"] + ["v(extra)"]})
     (tmp_path / "read_centre.txt").unlink()
