@@ -28,20 +28,46 @@ build: build/channel/ladder.sp
 build/channel/ladder.sp: channel/params.toml kayem/channel.py | $(VENV)/installed
 	$(PYTHON) -m kayem.channel
 
+# ONE BENCH AT ONE CORNER, FOLLOWED
+# signoff sim shows what a bench printed only after the bench has ended, so the bench's own log
+# is followed for the line that each ngspice run prints as it starts and ends. The plots are
+# copied and the missed rows listed whatever the verdict, and the target keeps the run's exit
+# status. $(call follow,BENCH,PLOT:COPY ...) copies each PLOT of the run to doc/COPY.
+BENCH_DIR = $(RUNS)/kayem.sim.$(1)/spec/$(1)/$(CORNER)
+BENCH_LOG = build/$(1)-$(CORNER).log
+define follow
+	@rm -f $(BENCH_DIR)/command.log
+	@echo "$(SIM) $(1) --corner $(CORNER), into $(BENCH_LOG)"
+	@($(SIM) $(1) --corner $(CORNER) > $(BENCH_LOG) 2>&1) & sim=$$!; \
+	tail -n +1 -F --pid=$$sim $(BENCH_DIR)/command.log 2>/dev/null | grep --line-buffered '^ngspice '; \
+	wait $$sim; status=$$?; \
+	cat $(BENCH_LOG); \
+	copied=0; \
+	for plot in $(2); do cp $(BENCH_DIR)/$${plot%%:*} doc/$${plot#*:} || copied=1; done; \
+	missed=$$(sed -n 's/^row \([^,]*\), \(missed\|not measured\).*/\1/p' $(BENCH_LOG)); \
+	if [ -n "$$missed" ]; then \
+		echo "rows missed by $(1) at $(CORNER):"; \
+		for row in $$missed; do \
+			if grep -q "^kayem:spec:$$row[[:space:]]" signoff/pending; then where="listed in signoff/pending"; \
+			else where="not in signoff/pending"; fi; \
+			echo "  $$row, $$where"; \
+		done; \
+	fi; \
+	[ $$status -eq 0 ] || echo "$(1) at $(CORNER): signoff sim exited $$status"; \
+	[ $$status -ne 0 ] || status=$$copied; \
+	exit $$status
+endef
+
 # PRBS7 read and write on transistors at one corner, with eye plots
 lane: build
-	$(SIM) lane --corner $(CORNER) | tee build/lane-$(CORNER).log
-	cp $(RUNS)/kayem.sim.lane/spec/lane/$(CORNER)/eye_read.png doc/eye_read_$(CORNER).png
-	cp $(RUNS)/kayem.sim.lane/spec/lane/$(CORNER)/eye_write.png doc/eye_write_$(CORNER).png
-	cp $(RUNS)/kayem.sim.lane/spec/lane/$(CORNER)/training_map.png doc/training_map_$(CORNER).png
+	$(call follow,lane,eye_read.png:eye_read_$(CORNER).png eye_write.png:eye_write_$(CORNER).png \
+		training_map.png:training_map_$(CORNER).png)
 
 # the logic trains eight model pins on every training case at one corner, with its trace, map
 # and bathtub
 model: build
-	$(SIM) model --corner $(CORNER) | tee build/model-$(CORNER).log
-	cp $(RUNS)/kayem.sim.model/spec/model/$(CORNER)/training_trace.png doc/model_trace_$(CORNER).png
-	cp $(RUNS)/kayem.sim.model/spec/model/$(CORNER)/training_map.png doc/model_map_$(CORNER).png
-	cp $(RUNS)/kayem.sim.model/spec/model/$(CORNER)/bathtub.png doc/bathtub_$(CORNER).png
+	$(call follow,model,training_trace.png:model_trace_$(CORNER).png training_map.png:model_map_$(CORNER).png \
+		bathtub.png:bathtub_$(CORNER).png)
 
 # the same lane on the behavioural cells, with ideal block figures; TRANSISTORS names the
 # cells swapped back to transistors, to bring the lane up one block at a time
@@ -115,8 +141,8 @@ AT_ss_cold = --corner ss --at temp=0
 AT_ff_hot = --corner ff --at temp=100 --at vdd=0.665
 AT_ss_low_rc = --corner ss --at rfactor=0.85 --at cfactor=0.90
 AT_ff_high_rc = --corner ff --at rfactor=1.15 --at cfactor=1.10
-KAYEM_CORES ?= 2
-export KAYEM_CORES
+# two ngspice runs at a time unless KAYEM_CORES says otherwise, for this target alone
+crossed: export KAYEM_CORES ?= 2
 
 # signoff refuses an rfactor sweep on a deck whose own text never names rfactor, although its
 # cells do, so the decks take the two passive crossings as corners of corners/crossed.toml
