@@ -589,6 +589,9 @@ def measure_read(where, figures, run, energy=True):
     vdd = where["vdd"]
     timing = run["timing"]
     t, waves = spice.read_table(where["folder"] / f"read_{run['part']}.txt", run["probes"])
+    if t[-1] < timing["stop"] - UI / 2:
+        raise spice.SimulationError(f"read deck {run['part']}: its table ends at {t[-1] * 1e9:.3f} ns, "
+                                    f"short of {timing['stop'] * 1e9:.3f} ns")
     edges, table = words_at(t, waves, vdd)
     keep = np.nonzero(edges > timing["first"])[0][:timing["words"]]
     if keep.size < timing["words"]:
@@ -718,6 +721,9 @@ def best_eye(t, v, bits, threshold=0.0):
 def measure_write(where, run, energy=True):
     vdd = where["vdd"]
     t, waves = spice.read_table(where["folder"] / "write.txt", run["probes"])
+    if t[-1] < run["stop"] - UI / 2:
+        raise spice.SimulationError(f"write deck: its table ends at {t[-1] * 1e9:.3f} ns, "
+                                    f"short of {run['stop'] * 1e9:.3f} ns")
     start = run["change"] + SETTLE
     window = (t > start) & (t < run["stop"] - UI)
     level = 0.75 * vdd

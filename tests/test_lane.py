@@ -611,7 +611,6 @@ def test_a_read_table_short_of_its_words_fails(tmp_path):
         lane.measure_read(where, figures, run)
 
 
-@pytest.mark.xfail(strict=True, reason="measure_read does not check that its table reaches the deck's stop time")
 def test_a_read_table_short_of_its_stop_fails(tmp_path):
     where, figures, run = read_run(tmp_path, "centre")
     read_run(tmp_path, "centre", rows=int(0.9 * run["timing"]["stop"] / STEP_S))
@@ -705,7 +704,6 @@ def test_a_write_table_short_of_its_energy_window_fails(tmp_path):
 
 
 # A table cut 0.2 ns short decides its last bits on the last value and read 0 errors.
-@pytest.mark.xfail(strict=True, reason="measure_write does not check that its table reaches the deck's stop time")
 @pytest.mark.parametrize("energy", [True, False])
 def test_a_write_table_short_of_its_stop_fails(tmp_path, energy):
     where, run = write_run(tmp_path)
