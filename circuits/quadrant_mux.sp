@@ -33,15 +33,17 @@ Npickb3n pickedb sel0 pair3 vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jare
 Npickb3p pickedb sel0b pair3 vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 
 * OUTPUT NANDS, PARKED HIGH WHEN EN IS LOW
-* Sized so that a and b have slow edges into the mixer legs they drive.
-Nappick a pickeda vdd vdd pmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)}
-Napen a en vdd vdd pmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)}
-Nanpick a pickeda astack vss nmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
-Nanen astack en vss vss nmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
-Nbppick b pickedb vdd vdd pmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)}
-Nbpen b en vdd vdd pmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)}
-Nbnpick b pickedb bstack vss nmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
-Nbnen bstack en vss vss nmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+* Sized so that a and b have slow edges into the mixer legs they drive. With the select
+* gates' diffusions on a and b, the 3/4-fin stage of before slowed them until the mixer
+* stepped back 7.3 ps at its mid-quadrant carry at ss, so it is 5/7 fins now.
+Nappick a pickeda vdd vdd pmos_lvt l=20n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)}
+Napen a en vdd vdd pmos_lvt l=20n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)}
+Nanpick a pickeda astack vss nmos_lvt l=20n nfin=7 asej={jarea(7)} adej={jarea(7)} psej={jperim(7)} pdej={jperim(7)}
+Nanen astack en vss vss nmos_lvt l=20n nfin=7 asej={jarea(7)} adej={jarea(7)} psej={jperim(7)} pdej={jperim(7)}
+Nbppick b pickedb vdd vdd pmos_lvt l=20n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)}
+Nbpen b en vdd vdd pmos_lvt l=20n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)}
+Nbnpick b pickedb bstack vss nmos_lvt l=20n nfin=7 asej={jarea(7)} adej={jarea(7)} psej={jperim(7)} pdej={jperim(7)}
+Nbnen bstack en vss vss nmos_lvt l=20n nfin=7 asej={jarea(7)} adej={jarea(7)} psej={jperim(7)} pdej={jperim(7)}
 
 * WIRE LOADS
 Cw_sel0b sel0b vss {cwire*cfactor}
