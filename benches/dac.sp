@@ -6,10 +6,10 @@ threshold dac in the running receiver
 * differential level at the sampler input, read just before the monitor's clock edge, at which
 * its decision turns from 0 to 1.
 *
-* kayem/dac_bench.py writes dac_sources.sp: the codes to measure, whether the input is still,
-* the search's priors, and the data sources
-* Vdata and Vgate. Each 3.2 GHz cycle holds a level over three bits around the monitor's
-* sample (bits -1, 0 and +1), and with moving input the fourth bit carries PRBS7 data at
+* kayem/dac_bench.py writes dac_sources.sp: the codes in the order run, which of them get a
+* still search and which a moving one, a prior pad level for each, and the data sources Vdata
+* and Vgate. Each 3.2 GHz cycle holds a level over three bits around the monitor's sample (bits
+* -1, 0 and +1), and with moving input (Vmove at 1) the fourth bit carries PRBS7 data at
 * +-150 mV, which data sampler 2 takes, so the preamp, the data samplers and the monitor's own
 * decision all move between samples. With still input the level alone is held.
 
@@ -58,7 +58,8 @@ Rtc4 tc4_source tc4 1k
 * bit, where Vgate of dac_sources.sp hands over, along 20 ps edges, to the data source Vdata,
 * +-150 mV about the pad's level of zero as the eye's outer levels lie, whatever the level.
 Vlevel pad_level 0 {pad_cm}
-Bpad pad_source 0 v={v(pad_level)*(1 - v(gate)) + (pad_cm + v(data))*v(gate)}
+Vmove move 0 0
+Bpad pad_source 0 v={v(pad_level)*(1 - v(gate)*v(move)) + (pad_cm + v(data))*v(gate)*v(move)}
 Rpad pad_source pad 50
 Xpad pad vdd vss pad
 
@@ -66,9 +67,10 @@ Xpad pad vdd vss pad
 * The strobe divider's four phases with its 20 ps edges, each through 100 ohm. The monitor
 * takes them through its interpolator at code 0, for the still table as for the moving one,
 * since the trim reads the monitor on its interpolator. The data samplers take them straight,
-* delayed by about the interpolator's delay at tt, so data sampler 0 samples with the monitor
-* there; at ss the monitor samples about 32 ps after it. (With the data interpolator in the deck
-* as well, as in the read path, the operating point failed at ff.)
+* delayed by the interpolator's delay at tt before the devices had junction capacitance. Now
+* the monitor samples about 28 ps after data sampler 0 at tt and about 62 ps after it at ss.
+* (With the data interpolator in the deck as well, as in the read path, the operating point
+* failed at ff.)
 Vi i_source 0 pulse(0 {vdd} 0 20p 20p 136.25p 312.5p)
 Vq q_source 0 pulse(0 {vdd} 78.125p 20p 20p 136.25p 312.5p)
 Vib ib_source 0 pulse({vdd} 0 0 20p 20p 136.25p 312.5p)
@@ -145,17 +147,18 @@ Cw_um um vss {cwire*cfactor}
 
 .control
 set num_threads=1
+* only what the search reads is kept
+save mclk probe sm
 let period = 312.5e-12
 let half = supply/2
 let code = 0
 let position = 0
-let per_code = 0.009
+let pass = 0
+let active = 0
+let tier = 0
 let width = 0
 let steps = 0
 let centre = 0
-let previous = 0
-let last_step = 0
-let wide = 1 - use_prior
 let low = 0
 let high = 0
 let level = 0
@@ -165,142 +168,197 @@ let below = 0
 let above = 0
 let found_below = 0
 let found_above = 0
+let found = 0
 let threshold = 0
+let at_level = 0
 let index = 0
 let hold = 0
 let next_edge = 0
 let stop_at = 0
 let bit = 0
 let last = 0
-let done = 0
+let value = 0
+let dac_done = -1
+let mode_done = -1
+* the last level found in each mode, its code and the slope from the one before
+let known_0 = 0
+let known_1 = 0
+let level_0 = 0
+let level_1 = 0
+let done_0 = 0
+let done_1 = 0
+let slope_0 = 0.009
+let slope_1 = 0.009
+* search widths and steps: still and moving from the code before, moving from the still level,
+* the prior, and the two wider tries
+let width_0 = 0.002
+let steps_0 = 3
+let width_1 = 0.004
+let steps_1 = 4
+let width_2 = 0.005
+let steps_2 = 4
+let width_3 = 0.016
+let steps_3 = 6
+let width_4 = 0.064
+let steps_4 = 8
+let width_5 = 0.256
+let steps_5 = 10
 
 * THE MONITOR'S CLOCK
 * The run starts from the operating point. Take the first rising edge of the monitor's clock
 * after 0.6 ns; every read below is timed from it, one 3.2 GHz period apart.
 stop when time > 1.2n
-tran 2p 10u
+tran 3p 10u
 meas tran first_edge when v(mclk)=$&half rise=1 from=0.6n
 let clock_ps = 1e12*(first_edge - 0.6n)
 echo "monitor_clock_ps = $&clock_ps"
-* the first edge still ahead of the paused run
 let next_edge = first_edge
 while next_edge < 1.22n
   let next_edge = next_edge + period
 end
 
 * SEARCH
-* Each code of the list code_at_0 .. gets a binary search on the pad level. A step sets the
-* level 190 ps after a monitor edge, when the decision is made and the level bits are over,
-* and reads the decision 190 ps after the next edge; with still input the level is held for
-* two samples and the second is read in the last three steps. The first code, and a code more
-* than one from the last, waits a cycle more for the DAC. The run pauses once a step, since each
-* pause costs about as much as a cycle, and reads the sampler-input level that the probe held
-* at the judged edge. Without priors the first code searches +-256 mV in ten steps, and each
-* later code +-16 mV in six steps about the level its neighbours predict. With priors
-* (use_prior, and prior_CODE in volts at the pad, from the still table) each code searches
-* +-16 mV in six steps about its prior. A search that does not bracket the threshold runs again
-* over the wide range. The threshold is the mean of the sampler-input levels that the probe
-* held at the last level decided 0 and the last decided 1.
-let position = 0
-while position < code_count
-  let code = code_at_$&position
-  let bit = code
-  let index = 0
-  while index < 5
-    let last = bit - 2*floor(bit/2)
-    let value = supply*last
-    if index = 0
-      alter vtc0 dc = $&value
+* The list code_at_0 .. is run twice: first a binary search on the pad level with still input
+* at each code whose still_at_N is 1, then one with moving input at each code whose
+* moving_at_N is 1, so the input changes mode once. A step sets the level 190 ps after a
+* monitor edge and reads the decision, and the sampler-input level that the probe held, 190 ps
+* after the next edge; the run pauses once a step. After a jump of more than one code, and
+* after the input changes mode, the first step waits a cycle more. Each search takes the first
+* centre of these that it has:
+*   moving, the still level at the same code               +-5 mV in 4 steps
+*   still, the level of the code before on its slope       +-2 mV in 3 steps
+*   moving, the level of the code before on its slope      +-4 mV in 4 steps
+*   the prior, prior_at_N                                  +-16 mV in 6 steps
+* A search that does not bracket the threshold runs again over +-16, +-64 and +-256 mV. The
+* threshold is the mean of the sampler-input levels that the probe held at the last level
+* decided 0 and the last decided 1.
+let pass = 0
+while pass < 2
+  let value = pass
+  alter vmove dc = $&value
+  let position = 0
+  while position < code_count
+    let active = still_at_$&position
+    if pass = 1
+      let active = moving_at_$&position
     end
-    if index = 1
-      alter vtc1 dc = $&value
+    if active = 1
+      let code = code_at_$&position
+      let bit = code
+      let index = 0
+      while index < 5
+        let last = bit - 2*floor(bit/2)
+        let value = supply*last
+        if index = 0
+          alter vtc0 dc = $&value
+        end
+        if index = 1
+          alter vtc1 dc = $&value
+        end
+        if index = 2
+          alter vtc2 dc = $&value
+        end
+        if index = 3
+          alter vtc3 dc = $&value
+        end
+        if index = 4
+          alter vtc4 dc = $&value
+        end
+        let bit = floor(bit/2)
+        let index = index + 1
+      end
+      * the DAC's string settles for a cycle more after a jump
+      let hold = 1
+      if dac_done < 0 | abs(code - dac_done) > 1
+        let hold = 2
+      end
+      let dac_done = code
+      if mode_done >= 0 & pass <> mode_done
+        let hold = 2
+      end
+      let mode_done = pass
+      let tier = 3
+      let centre = prior_at_$&position
+      if pass = 1 & still_at_$&position = 1
+        let tier = 2
+        let centre = still_level_$&code
+      else
+        if known_$&pass = 1 & abs(code - done_$&pass) = 1
+          let tier = pass
+          let centre = level_$&pass + slope_$&pass*(code - done_$&pass)
+        end
+      end
+      let found = 0
+      while found = 0 & tier < 6
+        let width = width_$&tier
+        let steps = steps_$&tier
+        if tier = 5
+          let centre = 0
+        end
+        let low = centre - width
+        let high = centre + width
+        let found_below = 0
+        let found_above = 0
+        let index = 0
+        while index < steps
+          let level = (low + high)/2
+          let value = pad_cm + level
+          alter vlevel dc = $&value
+          let next_edge = next_edge + (hold - 1)*period
+          let stop_at = next_edge + 190p
+          delete all
+          stop when time > $&stop_at
+          resume
+          let sample = v(probe)[length(time) - 1]
+          let decision = v(sm)[length(time) - 1]
+          let next_edge = next_edge + period
+          if decision > half
+            let high = level
+            let above = sample
+            let found_above = 1
+          else
+            let low = level
+            let below = sample
+            let found_below = 1
+          end
+          let index = index + 1
+          let hold = 1
+        end
+        if found_below + found_above = 2
+          let found = 1
+        else
+          let tier = tier + 1
+          if tier < 3
+            let tier = 3
+          end
+        end
+      end
+      if found = 0
+        echo "dac: code $&code not found over +-256 mV"
+        let position = code_count
+        let pass = 2
+      else
+        let threshold = 500*(below + above)
+        let at_level = (low + high)/2
+        if pass = 0
+          echo "still_mv_$&code = $&threshold"
+          let value = 1000*at_level
+          echo "still_level_mv_$&code = $&value"
+          let still_level_$&code = at_level
+        else
+          echo "thr_mv_$&code = $&threshold"
+        end
+        if known_$&pass = 1 & code <> done_$&pass
+          let slope_$&pass = (at_level - level_$&pass)/(code - done_$&pass)
+        end
+        let level_$&pass = at_level
+        let done_$&pass = code
+        let known_$&pass = 1
+      end
     end
-    if index = 2
-      alter vtc2 dc = $&value
-    end
-    if index = 3
-      alter vtc3 dc = $&value
-    end
-    if index = 4
-      alter vtc4 dc = $&value
-    end
-    let bit = floor(bit/2)
-    let index = index + 1
-  end
-  if wide = 1
-    let width = 0.256
-    let steps = 10
-  else
-    let width = 0.016
-    let steps = 6
-    if use_prior = 1
-      let centre = prior_$&code
-    else
-      let centre = previous + per_code*(code - done)
-    end
-  end
-  let low = centre - width
-  let high = centre + width
-  let found_below = 0
-  let found_above = 0
-  * a cycle more for the first code and after a jump of more than one code
-  let hold = 1
-  if position = 0 | abs(code - done) > 1
-    let hold = 2
-  end
-  let index = 0
-  while index < steps
-    let level = (low + high)/2
-    let value = pad_cm + level
-    alter vlevel dc = $&value
-    * one pause a step, after the judged edge
-    let next_edge = next_edge + (hold - 1)*period
-    let stop_at = next_edge + 190p
-    delete all
-    stop when time > $&stop_at
-    resume
-    let sample = v(probe)[length(time) - 1]
-    let decision = v(sm)[length(time) - 1]
-    let next_edge = next_edge + period
-    if decision > half
-      let high = level
-      let above = sample
-      let found_above = 1
-    else
-      let low = level
-      let below = sample
-      let found_below = 1
-    end
-    let index = index + 1
-    let hold = 1
-    if index >= steps - 3
-      let hold = 1 + still
-    end
-  end
-  if found_below + found_above = 2
-    let threshold = 500*(below + above)
-    let at_level = 500*(low + high)
-    if still = 1
-      echo "still_mv_$&code = $&threshold"
-      echo "still_level_mv_$&code = $&at_level"
-    else
-      echo "thr_mv_$&code = $&threshold"
-    end
-    if position > 0
-      let per_code = ((low + high)/2 - previous)/(code - done)
-    end
-    let previous = (low + high)/2
-    let done = code
-    let wide = 0
     let position = position + 1
-  else
-    if wide = 1
-      echo "dac: code $&code not found over +-256 mV"
-      let position = code_count
-    else
-      let wide = 1
-    end
   end
+  let pass = pass + 1
 end
 .endc
 .end

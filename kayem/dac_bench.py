@@ -1,8 +1,8 @@
 """The monitor's threshold table in the running receiver, benches/dac.sp side by side.
 
-Each deck runs a range of threshold codes with moving or still input. This script writes only
-the deck's dac_sources.sp (the codes, the input mode and the data source) and reads what the
-decks print. The locked DAC rows judge the table with moving input; the project's rows hold the
+Each deck runs a list of threshold codes, with a still and then a moving search at each code
+that needs them. This script writes only the deck's dac_sources.sp (the codes, the searches,
+their priors and the data source) and reads what the decks print. The locked DAC rows judge the table with moving input; the project's rows hold the
 still table, which the trim sees and characterisation reads, within 2 mV of it.
 """
 import sys
@@ -16,26 +16,35 @@ from kayem.stimulus import UI
 DECK = spice.ROOT / "benches" / "dac.sp"
 CODES = 32
 PERIOD = 4 * UI                      # one 3.2 GHz cycle
-# The monitor's clock at interpolator code 0 first rises about 106 ps into each cycle of the
-# bench's i clock (tt); the data bit is placed half a cycle from it.
-CLOCK_PS = 106.0
+# The monitor's clock at interpolator code 0 first rises about 134 ps into each cycle of the
+# bench's i clock (tt, with junction capacitance); the data bit is placed half a cycle from it.
+CLOCK_PS = 134.0
 CLOCK_SLACK_PS = 40.0               # the level bits leave 117 ps of flat input either side
 CLOCK_FROM_PS = 600.0                # the deck prints its first monitor edge after this
 DATA_MV = 150.0
 EDGE = 20e-12
 COMPARED = range(8, 25)              # codes whose still and moving thresholds must agree
+# The still pad levels at tt (signoff sim signoff/kayem.toml dac --corner tt, commit 5d61194),
+# joined by straight lines; each deck's first code, and a code away from the one before, is
+# searched about this within +-16 mV, and more widely if that fails.
+NOMINAL_LEVEL_MV = {0: -144.25, 8: -64.5, 16: 5.75, 24: 76.25, 31: 154.0}
 
-# The still table first, at the codes the rows compare and the two ends; its levels, joined by
-# straight lines between, are the priors of the moving decks, whose codes are those the rows
-# need: the whole table at ss for the locked rows, the ends and codes 8 to 24 elsewhere. Each
-# deck runs a list of codes, with the monitor on its interpolator.
-STILL = [[0] + list(range(8, 16)), list(range(16, 25)) + [31]]
-MOVING_ALL = [list(range(0, 8)), list(range(8, 16)), list(range(16, 24)), list(range(24, 32))]
-MOVING_ENDS = [[0] + list(range(8, 14)), list(range(14, 20)), list(range(20, 25)) + [31]]
+# Both tables in the same decks: the still table at the codes the rows compare and the two ends,
+# and the moving one at the codes the rows need, the whole table at ss for the locked rows and
+# the still table's codes elsewhere. Each code's moving search starts from its still level.
+STILL_CODES = [0] + list(range(8, 25)) + [31]
+DECKS = {"ss": [list(range(0, 16)), list(range(16, 32))]}
+DECKS_ELSEWHERE = [[0] + list(range(8, 16)), list(range(16, 25)) + [31]]
 
 
-def moving_plan(corner_name):
-    return MOVING_ALL if corner_name == "ss" else MOVING_ENDS
+def plan(corner_name):
+    """(codes, still codes, moving codes) of each deck at a corner."""
+    parts = []
+    for codes in DECKS.get(corner_name, DECKS_ELSEWHERE):
+        still = [code for code in codes if code in STILL_CODES]
+        moving = codes if corner_name == "ss" else still
+        parts.append((codes, still, moving))
+    return parts
 
 
 # SOURCES
@@ -61,28 +70,38 @@ def data_pwl(clock_ps=CLOCK_PS, amplitude_mv=DATA_MV):
     return text(data), text(gate)
 
 
-def sources(codes, still, priors=None):
-    """dac_sources.sp for one deck of threshold codes; priors maps each code to its pad level
-    in mV."""
+def sources(codes, still, moving=None):
+    """dac_sources.sp for one deck: the codes in the order run, with a still search at each
+    code if still is 1 (or at each code of still, if it is a list), and a moving search at
+    each code of moving (by default at every code when still is 0)."""
     codes = list(codes)
     if not codes or any(not 0 <= code < CODES for code in codes) or len(set(codes)) != len(codes):
         raise ValueError(f"{codes} is not a list of distinct threshold codes")
-    if still not in (0, 1):
-        raise ValueError("still is 0 or 1")
-    if priors is not None and any(code not in priors for code in codes):
-        raise ValueError(f"a prior is needed for every code of {codes}")
-    mode = "still input" if still else "moving input"
-    if still:
-        data = "Vdata data 0 0\nVgate gate 0 0"
-    else:
+    if isinstance(still, int):
+        if still not in (0, 1):
+            raise ValueError("still is 0, 1 or a list of codes")
+        still = codes if still else []
+    still = set(still)
+    moving = set(codes if moving is None and not still else moving or ())
+    if not still <= set(codes):
+        raise ValueError(f"still codes {sorted(still - set(codes))} are not among {codes}")
+    if not moving <= set(codes):
+        raise ValueError(f"moving codes {sorted(moving - set(codes))} are not among {codes}")
+    if not still and not moving:
+        raise ValueError("a deck with neither still nor moving searches measures nothing")
+    if moving:
         values, gate = data_pwl()
         data = f"Vdata data 0 {values}\nVgate gate 0 {gate}"
-    lines = [f"* written by kayem/dac_bench.py: codes {' '.join(map(str, codes))}, {mode}",
+    else:
+        data = "Vdata data 0 0\nVgate gate 0 0"
+    nominal = joined(NOMINAL_LEVEL_MV)
+    mode = " and ".join(name for name, on in (("still", still), ("moving", moving)) if on)
+    lines = [f"* written by kayem/dac_bench.py: codes {' '.join(map(str, codes))}, {mode} input",
              f".csparam code_count = {len(codes)}"]
-    lines += [f".csparam code_at_{position} = {code}" for position, code in enumerate(codes)]
-    lines += [f".csparam still = {still}", f".csparam use_prior = {0 if priors is None else 1}"]
-    for code in codes if priors is not None else ():
-        lines.append(f".csparam prior_{code} = {priors[code] * 1e-3:.6g}")
+    for position, code in enumerate(codes):
+        lines += [f".csparam code_at_{position} = {code}", f".csparam still_at_{position} = {int(code in still)}",
+                  f".csparam moving_at_{position} = {int(code in moving)}",
+                  f".csparam prior_at_{position} = {nominal[code] * 1e-3:.6g}"]
     return "\n".join(lines + [data]) + "\n"
 
 
@@ -98,36 +117,32 @@ def deck(where, title):
     return spice.with_corner(title, spice.deck_body(DECK), where["header"], where["netlist"])
 
 
-def run_part(where, folder, codes, still, priors=None):
+def run_part(where, folder, codes, still, moving):
     """One deck in a folder of its own, since each includes its own dac_sources.sp."""
-    name = f"{'still' if still else 'moving'}_{codes[0]}_{codes[-1]}"
+    name = f"codes_{codes[0]}_{codes[-1]}"
     folder = folder / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "dac_sources.sp").write_text(sources(codes, still, priors))
-    # the still table and then the moving one make a chain, so its runs take free cores early
+    (folder / "dac_sources.sp").write_text(sources(codes, still, moving))
     text = spice.run(deck(where, f"dac {name}"), folder, "dac", "chain")
     return name, spice.figures(text)
 
 
 # TABLES
 def tables(found, parts):
-    """The moving and still thresholds, and the still pad levels, by code, from each part's
-    figures; parts are (codes, still). A part whose monitor clock lies away from where its data
-    was placed, or that lacks a code, fails."""
-    moving, still, levels = {}, {}, {}
-    for (codes, is_still), (name, figures) in zip(parts, found):
+    """The moving and still thresholds by code from each deck's figures; parts are (codes,
+    still codes, moving codes). A deck whose monitor clock lies away from where its data was
+    placed, or that lacks a code, fails."""
+    moving, still = {}, {}
+    for (_, still_codes, moving_codes), (name, figures) in zip(parts, found):
         after = spice.require(figures, ["monitor_clock_ps"], name)[0]
         phase = (CLOCK_FROM_PS + after) % (PERIOD * 1e12)
         offset = (phase - CLOCK_PS + PERIOD * 5e11) % (PERIOD * 1e12) - PERIOD * 5e11
         if abs(offset) > CLOCK_SLACK_PS:
             raise spice.SimulationError(f"{name}: the monitor clock lies {offset:.1f} ps from "
                                         f"{CLOCK_PS} ps, outside the flat input")
-        if is_still:
-            still.update(zip(codes, spice.require(figures, [f"still_mv_{code}" for code in codes], name)))
-            levels.update(zip(codes, spice.require(figures, [f"still_level_mv_{code}" for code in codes], name)))
-        else:
-            moving.update(zip(codes, spice.require(figures, [f"thr_mv_{code}" for code in codes], name)))
-    return moving, still, levels
+        still.update(zip(still_codes, spice.require(figures, [f"still_mv_{code}" for code in still_codes], name)))
+        moving.update(zip(moving_codes, spice.require(figures, [f"thr_mv_{code}" for code in moving_codes], name)))
+    return moving, still
 
 
 def table_figures(moving, still):
@@ -153,19 +168,14 @@ def table_figures(moving, still):
     return out
 
 
-def run_stage(where, parts, **options):
-    # every deck at once: spice.run holds each to a free core
-    with ThreadPoolExecutor(len(parts)) as pool:
-        return list(pool.map(lambda part: run_part(where, where["folder"], *part, **options), parts))
-
-
 def main():
     where = lane.corner()
     where["folder"].mkdir(parents=True, exist_ok=True)
-    still_parts = [(codes, 1) for codes in STILL]
-    _, still, levels = tables(run_stage(where, still_parts), still_parts)
-    moving_parts = [(codes, 0) for codes in moving_plan(where["name"])]
-    moving, _, _ = tables(run_stage(where, moving_parts, priors=joined(levels)), moving_parts)
+    parts = plan(where["name"])
+    # every deck at once: spice.run holds each to a free core
+    with ThreadPoolExecutor(len(parts)) as pool:
+        found = list(pool.map(lambda part: run_part(where, where["folder"], *part), parts))
+    moving, still = tables(found, parts)
     for code in sorted(moving):
         print(f"thr_mv_{code} = {moving[code]:.4f}")
     for code in sorted(still):

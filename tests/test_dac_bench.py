@@ -35,67 +35,72 @@ def test_sources_name_the_codes_and_mode():
     still = dac_bench.sources([8, 9, 10], 1)
     assert ".csparam code_count = 3" in still
     assert ".csparam code_at_0 = 8" in still and ".csparam code_at_2 = 10" in still
-    assert "Vdata data 0 0\nVgate gate 0 0\n" in still and ".csparam still = 1" in still
+    assert "Vdata data 0 0\nVgate gate 0 0\n" in still
+    assert ".csparam still_at_1 = 1" in still and ".csparam moving_at_1 = 0" in still
     moving = dac_bench.sources([0, 31], 0)
-    assert "Vgate gate 0 pwl(" in moving and "r=0" in moving and ".csparam still = 0" in moving
+    assert "Vgate gate 0 pwl(" in moving and "r=0" in moving
     assert ".csparam code_at_1 = 31" in moving
+    assert ".csparam still_at_1 = 0" in moving and ".csparam moving_at_1 = 1" in moving
+    both = dac_bench.sources([0, 1, 2], [0, 2], moving=[1, 2])
+    assert "Vgate gate 0 pwl(" in both
+    for position, (is_still, is_moving) in enumerate(((1, 0), (0, 1), (1, 1))):
+        assert f".csparam still_at_{position} = {is_still}" in both
+        assert f".csparam moving_at_{position} = {is_moving}" in both
+    # every search has its prior pad level, in volts, from the nominal table
+    assert ".csparam prior_at_0 = -0.14425" in both and ".csparam prior_at_2 = -0.1243" in both
     for codes, still_flag in (([], 0), ([32], 0), ([-1, 3], 0), ([4, 4], 0), ([3], 2)):
         with pytest.raises(ValueError):
             dac_bench.sources(codes, still_flag)
-    assert ".csparam use_prior = 0" in still and "prior_" not in still.replace("use_prior", "")
-    primed = dac_bench.sources([8, 9], 0, priors={8: -81.5, 9: -70.25})
-    assert ".csparam use_prior = 1" in primed
-    assert ".csparam prior_8 = -0.0815" in primed and ".csparam prior_9 = -0.07025" in primed
-    with pytest.raises(ValueError):
-        dac_bench.sources([8, 9, 10], 0, priors={8: -81.5, 9: -70.25})
+    for still_flag, moving_codes in (([5], None), (0, [5]), (0, [])):
+        with pytest.raises(ValueError):
+            dac_bench.sources([3, 4], still_flag, moving=moving_codes)
 
 
-def part_figures(codes, still, values, clock_ps=dac_bench.CLOCK_PS):
-    prefix = "still_mv" if still else "thr_mv"
-    figures = {f"{prefix}_{code}": value for code, value in zip(codes, values)}
-    if still:
-        figures.update({f"still_level_mv_{code}": value / 1.1 for code, value in zip(codes, values)})
+def test_plan_runs_every_code_the_rows_need():
+    for corner in ("tt", "ss", "ff"):
+        parts = dac_bench.plan(corner)
+        codes = [code for part in parts for code in part[0]]
+        still = [code for part in parts for code in part[1]]
+        moving = [code for part in parts for code in part[2]]
+        assert len(set(codes)) == len(codes)
+        assert sorted(still) == sorted(dac_bench.STILL_CODES)
+        assert set(dac_bench.COMPARED) <= set(still) and {0, 31} <= set(still)
+        assert sorted(moving) == (list(range(32)) if corner == "ss" else sorted(still))
+
+
+def part_figures(still_codes, moving_codes, values, clock_ps=dac_bench.CLOCK_PS):
+    figures = {f"still_mv_{code}": values[code] - 1.0 for code in still_codes}
+    figures.update({f"thr_mv_{code}": values[code] for code in moving_codes})
     figures["monitor_clock_ps"] = (clock_ps - dac_bench.CLOCK_FROM_PS) % T_PS
     return figures
 
 
 def test_tables_sort_moving_and_still():
-    parts = [([0, 1, 2], 0), ([1, 2], 1)]
-    found = [("moving", part_figures([0, 1, 2], 0, [-10.0, 0.5, 11.0])),
-             ("still", part_figures([1, 2], 1, [1.0, 12.0]))]
-    moving, still, levels = dac_bench.tables(found, parts)
-    assert moving == {0: -10.0, 1: 0.5, 2: 11.0}
-    assert still == {1: 1.0, 2: 12.0}
-    assert levels == pytest.approx({1: 1.0 / 1.1, 2: 12.0 / 1.1})
+    values = {0: -10.0, 1: 0.5, 2: 11.0}
+    parts = [([0, 1], [0], [0, 1]), ([2], [2], [])]
+    found = [("a", part_figures([0], [0, 1], values)), ("b", part_figures([2], [], values))]
+    moving, still = dac_bench.tables(found, parts)
+    assert moving == {0: -10.0, 1: 0.5}
+    assert still == {0: -11.0, 2: 10.0}
 
 
 @pytest.mark.parametrize("shift", [-45.0, 45.0])
 def test_tables_fail_on_a_clock_away_from_the_data(shift):
-    parts = [([0], 0)]
-    found = [("moving", part_figures([0], 0, [1.0], clock_ps=dac_bench.CLOCK_PS + shift))]
+    parts = [([0], [], [0])]
+    found = [("a", part_figures([], [0], {0: 1.0}, clock_ps=dac_bench.CLOCK_PS + shift))]
     with pytest.raises(spice.SimulationError):
         dac_bench.tables(found, parts)
-    inside = [("moving", part_figures([0], 0, [1.0], clock_ps=dac_bench.CLOCK_PS + shift / 2))]
+    inside = [("a", part_figures([], [0], {0: 1.0}, clock_ps=dac_bench.CLOCK_PS + shift / 2))]
     assert dac_bench.tables(inside, parts)[0] == {0: 1.0}
 
 
-def test_tables_fail_on_a_still_part_without_its_levels():
-    figures = part_figures([0, 1], 1, [1.0, 2.0])
-    del figures["still_level_mv_1"]
+@pytest.mark.parametrize("name", ["still_mv_1", "thr_mv_2", "monitor_clock_ps"])
+def test_tables_fail_on_a_missing_code_or_clock(name):
+    parts = [([0, 1, 2], [0, 1], [0, 2])]
+    figures = part_figures([0, 1], [0, 2], {0: 1.0, 1: 2.0, 2: 3.0})
+    del figures[name]
     with pytest.raises(spice.SimulationError):
-        dac_bench.tables([("still", figures)], [([0, 1], 1)])
-
-
-def test_tables_fail_on_a_missing_code_or_clock():
-    parts = [([0, 1, 2], 0)]
-    figures = part_figures([0, 1, 2], 0, [1.0, 2.0, 3.0])
-    del figures["thr_mv_1"]
-    with pytest.raises(spice.SimulationError):
-        dac_bench.tables([("moving", figures)], parts)
-    figures = part_figures([0, 1, 2], 0, [1.0, 2.0, 3.0])
-    del figures["monitor_clock_ps"]
-    with pytest.raises(spice.SimulationError):
-        dac_bench.tables([("moving", figures)], parts)
+        dac_bench.tables([("a", figures)], parts)
 
 
 def full_table(step=10.0, zero=-160.0):
