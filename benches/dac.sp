@@ -68,9 +68,9 @@ Xpad pad vdd vss pad
 * takes them through its interpolator at code 0, for the still table as for the moving one,
 * since the trim reads the monitor on its interpolator. The data samplers take them straight,
 * delayed by the interpolator's delay at tt before the devices had junction capacitance. Now
-* the monitor samples about 28 ps after data sampler 0 at tt and about 62 ps after it at ss.
-* (With the data interpolator in the deck as well, as in the read path, the operating point
-* failed at ff.)
+* the monitor samples about 28 ps after data sampler 0 at tt, 62 ps after it at ss and with it
+* at ff. With the data interpolator in the deck as well, as in the read path, the operating
+* point converged with its code at 0 and failed at codes 16 and 112.
 Vi i_source 0 pulse(0 {vdd} 0 20p 20p 136.25p 312.5p)
 Vq q_source 0 pulse(0 {vdd} 78.125p 20p 20p 136.25p 312.5p)
 Vib ib_source 0 pulse({vdd} 0 0 20p 20p 136.25p 312.5p)
@@ -208,6 +208,7 @@ let steps_5 = 10
 * The run starts from the operating point. Take the first rising edge of the monitor's clock
 * after 0.6 ns; every read below is timed from it, one 3.2 GHz period apart.
 stop when time > 1.2n
+* at most 3 ps a step, since at 5 ps the run stopped on a time step too small at en
 tran 3p 10u
 meas tran first_edge when v(mclk)=$&half rise=1 from=0.6n
 let clock_ps = 1e12*(first_edge - 0.6n)

@@ -51,6 +51,42 @@ kept deciding zero up to +250 mV with a still input on a running clock.
    the pseudo-transient start), also with a smooth probe, so that deck is not in use; the dac
    bench keeps the data samplers on the bench's edges, and that difference stays open.
 
+7. Junction capacitance on every device (commit 5d61194) delayed the monitor's interpolator:
+   its clock now rises about 134 ps into the cycle at tt, 169 ps at ss and 109 ps at ff, where
+   the bench's data bit was placed for 106 ps and the data samplers' edges for 106 ps. At ss
+   the dac bench then failed its own check that the monitor samples on the flat input (62.7 ps
+   away, against 40 ps of slack), after the still decks. At tt and ff it ran
+   (`signoff sim signoff/kayem.toml dac --corner tt`, and `--corner ss,ff`, schematic, commit
+   5d61194): with data moving code 0 / code 31 read -138.9 / +142.8 mV at tt and -162.3 /
+   +170.4 mV at ff, and still and moving thresholds differed by up to 4.1 mV at tt and 5.1 mV at
+   ff. The data bit is now placed for 134 ps, so ss runs again.
+8. The data samplers on the data interpolator, as in the read path, at tt: copies of the new
+   dac deck whose p0 to p270 come from a second interpolator on the same i, q, ib and qb, its
+   code through 1 kohm, run by hand on the header and netlist of `signoff sim
+   signoff/kayem.toml dac --corner tt` (schematic), at codes 0, 8, 16, 24 and 31. At the data
+   phase (data interpolator at code 0,
+   as the monitor) the operating point converged at tt and at ff. At tt the still table read
+   -137.9, -61.5, 9.9, 80.9 and 154.6 mV and the moving one -133.8, -60.9, 8.0, 82.5 and
+   152.3 mV, against -138.3, -65.6, 5.2, 76.8 and 143.2 mV (still) with the data samplers on
+   the bench's edges: with data sampler 0 firing beside the monitor the table sits 4 to 5 mV
+   higher in the middle and code 31 reaches 11 mV further. With the data interpolator at code
+   16 or 112 (the monitor 16 codes before or after the data phase) the operating point failed
+   at tt, with NaN on the enable node after gmin and source stepping. Started at code 0, with
+   the data interpolator's code moved after the operating point, the decks ran (codes 8, 16
+   and 24):
+
+   | offset of the monitor from the data phase (codes) | -16 | 0 | +16 |
+   |---|---|---|---|
+   | still, codes 8 / 16 / 24 (mV) | -66.2 / 5.7 / 75.6 | -61.5 / 9.9 / 80.9 | -63.0 / 5.5 / 72.7 |
+   | moving, codes 8 / 16 / 24 (mV) | -65.9 / 6.8 / 75.2 | -60.9 / 8.0 / 82.5 | -62.8 / 6.5 / 72.5 |
+
+   The threshold spreads over the three offsets by up to 8.2 mV still and 10.0 mV moving (code
+   24), against the 2 mV that the still and moving tables must agree within. The three decks
+   took 822 CPU seconds (five codes at the data phase, three at each offset). The whole set-up,
+   19 codes in both tables at three offsets, would cost about three times what the bench now
+   costs, five to six times its budget, so the bench stays on the bench's edges and does not
+   print the spread yet.
+
 ## Status
 
 The lane's end-code decks hold the monitor at code 31 in one deck and code 0 in another, each
@@ -61,12 +97,18 @@ sampler 0 on 53.1% and 50.0% of cycles: monitor_top_code and monitor_bottom_code
 The earlier windows of 18 and 16 samples held too few of data sampler 0's ones and zeros
 (7 of 18 and 6 of 16 at tt) to show 40%.
 
-dac_top and dac_bottom (145 mV with data moving, at the dac bench's clocks) and
-dac_still_running stand in signoff/pending with their figures from CI. The in-lane threshold
-range, with data sampler 0 firing beside the monitor, is narrower than the dac bench's at tt
-(attempt 6), which a bench with both interpolators that starts at ff is needed to settle.
+The dac bench on commit a214285 (`signoff sim signoff/kayem.toml dac --corner tt`, then
+`--corner ss,ff`, schematic, data samplers on the bench's edges) reads, with data moving, code 0
+/ code 31 at -135.2 / +143.5 mV at tt, -128.7 / +136.3 mV at ss and -160.2 / +170.7 mV at ff,
+and the still and moving thresholds at codes 8 to 24 differ by up to 3.50, 1.48 and 7.08 mV.
+dac_top and dac_bottom (145 mV) miss at tt and ss and dac_still_running at tt and ff; they
+stand in signoff/pending. The data bit is placed for the monitor's clock at tt, which lies 25 ps
+later than at ff and 35 ps earlier than at ss, so the data bit sits off the middle of its
+window at ss and ff. Attempt 8 shows that the set-up the rows are meant for, with the data
+samplers on the data interpolator, moves the thresholds by more than the rows allow, so the
+circuit must be mended there before those rows can be judged in that set-up.
 
-At the crossed corners (`make crossed`, schematic) code 31 reached 132.5 to 144.2 mV and code 0
--126.1 to -139.4 mV with data moving, short of 145 mV at all four, and still and moving
+Before the junction capacitance, at the crossed corners (`make crossed`, schematic) code 31
+reached 132.5 to 144.2 mV and code 0 -126.1 to -139.4 mV with data moving, short of 145 mV at all four, and still and moving
 thresholds differed by up to 2.49 mV at ff_hot and 2.39 mV at ff_high_rc. The figures are in
 the crossed-corners note.
