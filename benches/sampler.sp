@@ -81,7 +81,7 @@ let found = 0
 * and the mean of the rising and falling crossings cancels the ramp step.
 alterparam ramp_on=1
 reset
-tran 1p 15.5n
+tran 2p 15.5n
 let const.vhalf = v(vdd)[0]/2
 meas tran up_time when v(q)=$&vhalf rise=1
 meas tran down_time when v(q)=$&vhalf fall=1 from=8n
@@ -103,10 +103,12 @@ alterparam ramp_on=0
 * The response is resetb - setb at the instant a pulse-free cycle brings their common mode
 * to vdd/2, which is early in regeneration and still linear in the input.
 * The window includes the test pulse itself, so it slightly overstates the aperture.
+* A 0.5 ps step moved the aperture by 0.1% against 0.25 ps, at half the time, because the
+* triangle's corners are breakpoints either way.
 alterparam pulse_amp=10m
 alterparam input_bias=1m
 reset
-tran 0.25p 16.6n
+tran 0.5p 16.6n
 let latch_cm = (v(xsampler.setb) + v(xsampler.resetb))/2
 let pin_diff = v(inp) - v(inn)
 meas tran pin_peak max_at pin_diff from=94p to=104p
@@ -121,7 +123,7 @@ let first_edge = edge - 312.5p
 let const.cycle = 0
 while cycle < 52
   let const.edge = first_edge + cycle*312.5p
-  let slot = (edge + read_delay)/0.25p
+  let slot = (edge + read_delay)/0.5p
   let lower = floor(slot)
   let const.response[cycle] = latch_diff[lower] + (slot - lower)*(latch_diff[lower+1] - latch_diff[lower])
   let const.position[cycle] = 97.5p + cycle*313p + pin_delay - edge

@@ -81,6 +81,7 @@ def bench_deck(name, where, replace=None):
 CACHE = ROOT / "build" / "characterisation"
 CACHE_SOURCES = ("lane.py", "pi_bench.py", "dac_bench.py", "spice.py", "noise.py")
 THRESHOLD_CODES = [0, 8, 16, 24, 31]  # characterisation reads the still table at these codes
+PI_STEPS = ("2p", "4p")              # the sweep's and the first run's maximum steps
 
 
 def characterisation_jobs(where):
@@ -93,14 +94,17 @@ def characterisation_jobs(where):
         # THRESHOLD_CODES, joined by straight lines
         "dac": dac_bench.deck(where, "dac still table"),
         "driver": bench_deck("driver", where),
-        "clock_path": clock_path_deck(where, channel_delay()),
+        # the clock path also reads the strobe cells' slopes, as the lane loads them
+        "clock_path": clock_path_deck(where, channel_delay(), slopes=True),
         "pad_load": pad_load_deck(where),
         "sampler_noise": bench_deck("sampler_noise", where),
         "strobe_noise": bench_deck("strobe_noise", where),
-        "strobe_edges": bench_deck("strobe_edges", where),
     }
-    # both interpolators side by side, each with its own load, so both tables cost one sweep
-    jobs.update(pi_bench.quarter_decks(where, monitor=True))
+    # Both interpolators side by side, each with its own load, so both tables cost one sweep.
+    # At a 2 ps step every code moved by under 0.25 ps against 1 ps, at half the time, and
+    # the turn stays in quarters because a sweep across a quadrant change read up to 4 ps late
+    # on the codes after it.
+    jobs.update(pi_bench.quarter_decks(where, monitor=True, steps=PI_STEPS))
     return jobs, files
 
 
@@ -187,7 +191,7 @@ def run_characterisation(where, folder, jobs, files):
     figures["sa_decision_offset_mv"], figures["sa_decision_noise_mv_rms"] = noise.decision_noise(levels, ones, decisions)
     figures["sa_noise_injected_mv_rms"], = spice.require(found["sampler_noise"], ["sa_noise_injected_mv_rms"], "sampler_noise")
     tables = {}
-    for kind, deck in (("noise_mv_rms", "strobe_noise"), ("bias_mv", "strobe_noise"), ("slope_mv_per_ps", "strobe_edges")):
+    for kind, deck in (("noise_mv_rms", "strobe_noise"), ("bias_mv", "strobe_noise"), ("slope_mv_per_ps", "clock_path")):
         names = [f"strobe_{cell}_{kind}" for cell in noise.STROBE_CELLS]
         tables[kind] = dict(zip(noise.STROBE_CELLS, spice.require(found[deck], names, deck)))
     jitter = noise.strobe_jitter(tables["noise_mv_rms"], tables["slope_mv_per_ps"], tables["bias_mv"], where["vdd"])
@@ -219,9 +223,41 @@ def nominal(where):
     }
 
 
-def clock_path_deck(where, delay):
+def clock_path_deck(where, delay, slopes=False):
     """Absolute timing of the data interpolator's p0 at code 0 and of the TX 1.6 GHz clock,
-    with the same strobe, TX clock and reset sources as the lane decks."""
+    with the same strobe, TX clock and reset sources as the lane decks; slopes adds the strobe
+    cells' slopes at their crossings, which the behavioural cells lack."""
+    vdd = where["vdd"]
+    slope_lines = f"""
+* STROBE SLOPES
+* The mean slope from 40 to 60% of vdd on the first rising and falling edges after 1.5 ns,
+* in mV/ps, the slower of the two kept. The receiver is read on its input stage's output and
+* the mixer on its shared node, as in the strobe noise testbench. The times are preset so that
+* a failed measure gives a negative slope.
+set cells = ( receiver divider quadrant_mux mixer )
+set nodes = ( xstrobe.xreceiver.a i xpi.edge0 xpi.xmix0.mix )
+let index = 1
+while index <= 4
+  set cell = $cells[$&index]
+  set node = $nodes[$&index]
+  let rise_low = 1
+  let rise_high = -1
+  let fall_high = 1
+  let fall_low = -1
+  meas tran rise_low when v($node)={0.4 * vdd:.6g} rise=1 from=1.5n
+  meas tran rise_high when v($node)={0.6 * vdd:.6g} rise=1 from=$&rise_low
+  meas tran fall_high when v($node)={0.6 * vdd:.6g} fall=1 from=1.5n
+  meas tran fall_low when v($node)={0.4 * vdd:.6g} fall=1 from=$&fall_high
+  let rising = 1e-9*{0.2 * vdd:.6g}/(rise_high - rise_low)
+  let falling = 1e-9*{0.2 * vdd:.6g}/(fall_low - fall_high)
+  let slowest = rising
+  if falling < rising
+    let slowest = falling
+  end
+  echo "strobe_{{$cell}}_slope_mv_per_ps = $&slowest"
+  let index = index + 1
+end
+""" if slopes else ""
     body = f"""
 .include circuits/parent/strobe_receiver.sp
 .include circuits/parent/tx_clock.sp
@@ -238,9 +274,13 @@ Xpim i q ib qb 0 0 0 0 0 0 0 vdd m0 m90 m180 m270 vdd 0 interpolator
 Xtx tx_p tx_n vdd rstb c6 c6b c3 c3b c16 c16b wclk wclkb vdd 0 tx_clock
 {clock_loads()}
 {SOLVER}
-.tran {STEP} 3n uic
-.meas tran first_p0 when v(p0)={where['vdd'] / 2} rise=1 from=1.5n
-.meas tran first_c16 when v(c16)={where['vdd'] / 2} rise=1 from=1.5n
+.control
+* The first edges after 1.5 ns come within a period of it, p0's by 1.82 ns and c16's by
+* 2.13 ns, so the run stops at 2.3 ns.
+tran {STEP} 2.3n uic
+meas tran first_p0 when v(p0)={vdd / 2:.6g} rise=1 from=1.5n
+meas tran first_c16 when v(c16)={vdd / 2:.6g} rise=1 from=1.5n
+{slope_lines}.endc
 .end
 """
     return spice.with_corner("clock path timing", body, where["header"], where["netlist"])

@@ -739,3 +739,15 @@ def test_a_missing_write_table_fails(tmp_path):
     (tmp_path / "write.txt").unlink()
     with pytest.raises(spice.SimulationError):
         lane.measure_write(where, run)
+
+
+def test_only_the_characterisation_reads_the_strobe_slopes_on_the_clock_path():
+    where = {"vdd": 0.7, "header": "header.spice", "netlist": "cells.spice"}
+    plain = lane.clock_path_deck(where, 0.0)
+    with_slopes = lane.clock_path_deck(where, 0.0, slopes=True)
+    assert "slope_mv_per_ps" not in plain
+    assert "slope_mv_per_ps" in with_slopes
+    for deck in (plain, with_slopes):
+        assert "meas tran first_p0 when v(p0)=0.35 rise=1 from=1.5n" in deck
+        assert "tran 2p 2.3n uic" in deck
+    assert "when v($node)=0.28 rise=1" in with_slopes and "when v($node)=0.42 rise=1" in with_slopes

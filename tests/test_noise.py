@@ -109,4 +109,6 @@ def test_noise_decks_join_the_characterisation_and_keep_sparse(tmp_path):
     for name in ("frontend", "sampler_noise", "strobe_noise"):
         assert re.search(r"^noise ", jobs[name], re.MULTILINE), name
         assert not re.search(r"^\s*\.?options?\s+klu", jobs[name], re.MULTILINE | re.IGNORECASE), name
-    assert "strobe_edges" in jobs
+    cells = re.search(r"^set cells = \( (.*) \)$", jobs["clock_path"], re.MULTILINE).group(1).split()
+    assert tuple(cells) == noise.STROBE_CELLS
+    assert 'echo "strobe_{$cell}_slope_mv_per_ps = $&slowest"' in jobs["clock_path"]

@@ -46,10 +46,11 @@ the characterisation. Both are rms and Gaussian, and the model adds its parts in
   The monitor is given the same noise, although its threshold pair adds its own.
 - Jitter (jitter_ps_rms) is the strobe path's, receiver to interpolator. `benches/strobe_noise.sp`
   holds a copy of each cell at its crossing and integrates its output noise from 1 MHz to
-  100 GHz, and `benches/strobe_edges.sp` runs the strobe path as the lane does and reads each
-  node's slope from 40 to 60% of vdd, the slower edge of the two. Each cell's jitter is its noise
-  over its slope. The receiver is read at its input stage's output and the mixer at its shared
-  node, whose edges set their timing. The inverters behind them are fast and are left out.
+  100 GHz, and the lane's clock-path deck, which runs the strobe path with the lane's own
+  loads, reads each node's slope from 40 to 60% of vdd, the slower edge of the two. Each cell's
+  jitter is its noise over its slope. The receiver is read at its input stage's output and the
+  mixer at its shared node, whose edges set their timing. The inverters behind them are fast
+  and are left out.
 
 A node held at its crossing builds up the noise of the cell's whole gain, which an edge passing
 through in a few picoseconds does not, so the jitter is an upper estimate. The quadrant mux,
