@@ -79,11 +79,13 @@ let found = 0
 * The differential input ramps from -3 to +3 mV and back at 0.25 mV per decision.
 * Each crossing is read at the clock edge that made the first changed decision,
 * and the mean of the rising and falling crossings cancels the ramp step.
+* The rising crossing is searched from 0.6 ns, after the first two decisions, because at ss
+* the first decision from the operating point can set q high at -3 mV.
 alterparam ramp_on=1
 reset
 tran 2p 15.5n
 let const.vhalf = v(vdd)[0]/2
-meas tran up_time when v(q)=$&vhalf rise=1
+meas tran up_time when v(q)=$&vhalf rise=1 from=0.6n
 meas tran down_time when v(q)=$&vhalf fall=1 from=8n
 let up_edge = 107.5p + 312.5p*floor((up_time - 107.5p)/312.5p)
 let down_edge = 107.5p + 312.5p*floor((down_time - 107.5p)/312.5p)
