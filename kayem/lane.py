@@ -2,6 +2,7 @@ import fcntl
 import hashlib
 import json
 import os
+import re
 import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -77,7 +78,8 @@ def bench_deck(name, where, replace=None):
 # The lane and the model bench characterise the same corner with the same cells. The first
 # to start runs the decks; the other waits on the lock and reads its figures, which are
 # filed under a hash of everything that made them: the corner's header and netlist, every
-# deck and source file, and the code that reads the logs.
+# deck, the parents the decks include and the files written beside them, and the code that
+# reads the logs.
 CACHE = ROOT / "build" / "characterisation"
 CACHE_SOURCES = ("lane.py", "pi_bench.py", "dac_bench.py", "spice.py", "noise.py")
 THRESHOLD_CODES = [0, 8, 16, 24, 31]  # characterisation reads the still table at these codes
@@ -108,6 +110,24 @@ def characterisation_jobs(where):
     return jobs, files
 
 
+INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\s\"]+)\"?", re.IGNORECASE | re.MULTILINE)
+
+
+def included(text, files):
+    """The project files that a deck includes by a relative path (the parents), whose text the
+    key must cover, since the deck names them only. Absolute paths are the corner's header and
+    netlist or the kit's; a relative one must be a project file or one written beside the deck."""
+    found = set()
+    for path in INCLUDE.findall(text):
+        if Path(path).is_absolute() or path in files:
+            continue
+        if not (ROOT / path).is_file():
+            raise spice.SimulationError(f"characterisation: a deck includes {path}, which is neither "
+                                        "a project file nor written beside it")
+        found.add(path)
+    return found
+
+
 def characterisation_key(where, jobs, files):
     digest = hashlib.sha256()
     digest.update(f"{where['name']} {where['vdd']!r}".encode())
@@ -120,6 +140,8 @@ def characterisation_key(where, jobs, files):
         digest.update(f"{name}\n{text}".encode())
     for name in sorted(files):
         digest.update(f"{name}\n{files[name]}".encode())
+    for path in sorted(set().union(*(included(jobs[name], files) for name in jobs))):
+        digest.update(f"{path}\n".encode() + (ROOT / path).read_bytes())
     for name in CACHE_SOURCES:
         digest.update((ROOT / "kayem" / name).read_bytes())
     return digest.hexdigest()[:20]
