@@ -17,9 +17,9 @@ the measure had nothing to read. The downward crossing was found at 11.70 ns as 
 in the model bench's characterisation on commit 5d61194, q first rose at 4.52 ns and the offset
 came out at 0.125 mV.
 
-## Status
+## Fix
 
-Not fixed. q leaving zero before any clock edge points at the latch's state at start-up under
-noinit rather than at a decision. Until the deck reads its crossing from the first clocked
-decision on, the sampler bench and the model bench cannot give a figure at ff, and the model
-bench's planted fault cannot be shown to move a row there.
+The same start-up decision was met at ss (sampler-offset-start-up.md), and the rising crossing
+is now searched from 0.6 ns. With that deck the sampler bench at ff read an offset of 0.125 mV
+and a hysteresis of 0.141 mV (`signoff sim signoff/kayem.toml sampler --corner ff`,
+schematic). The model bench and the planted fault were not run at ff again.
