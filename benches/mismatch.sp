@@ -2,21 +2,25 @@ receiver offsets under mismatch, one seed
 
 * kayem/mismatch_bench.py gives every device of the netlist a threshold shift delvtrand with a
 * sigma of 15 mV over the square root of its fins, puts each run's seed ahead of it, and writes
-* mismatch_sources.sp: the termination code and the pad ramp. Each seed is one run of this deck.
+* mismatch_sources.sp: the termination code (the seed's own ZQ pull-up code), the pad ramp's
+* points and the operating point's nodesets. Each seed is one run of this deck.
 *
 * The trim runs first, as the sequencer does it: cal high, so both preamp inputs sit at Vref,
-* and k is the lowest code at which the monitor decides zero. Then, in a second run with cal
-* low, the pad ramps up through every sampler's threshold while the monitor alternates between
-* codes k - 1 and k. The deck writes the ramp's waveforms, from which the
-* script takes each sampler's input (pad less Vref) at its clock edge, the decision, and the
-* latch's early imbalance, which places the threshold between two decisions. On one sample at
-* tt, a ramp of 0.5 mV a cycle put every threshold within 1.2 mV of one of 8 mV a cycle, and the
-* monitor's residual within 0.5 mV. The rest is the kickback of the other samplers' decisions,
-* which moves with the pattern.
+* and k is the lowest code at which the monitor decides zero. The same run then goes on with
+* cal low: the pad ramps up through every sampler's threshold while the monitor alternates
+* between codes k - 1 and k. The deck writes the run's waveforms, from which the script takes
+* each sampler's input (pad less Vref) at its clock edge, the decision, and the latch's early
+* imbalance, which places the threshold between two decisions. On one sample at tt, a ramp of
+* 0.5 mV a cycle put every threshold within 1.2 mV of one of 8 mV a cycle, and the monitor's
+* residual within 0.5 mV. The rest is the kickback of the other samplers' decisions, which
+* moves with the pattern.
 *
 * The clocks are bench sources through 100 ohm with 20 ps edges, not the interpolators, which
 * an offset measurement does not need. The monitor samples with data sampler 0, as at the
 * trained centre.
+*
+* With operating_point = 1 the deck only takes the trim's operating point and prints every
+* node, from which the script writes the nodesets of the seeds' runs.
 
 .include circuits/parent/receiver.sp
 .include circuits/parent/driver.sp
@@ -64,8 +68,8 @@ Rtc4 tc4_source tc4 1k
 
 * PAD AND TERMINATION
 * The DRAM's 50 ohm output carries the ramp of mismatch_sources.sp (Vramp, from pad_centre to
-* pad_drive) on a level that the deck sets from two operating points. The pull-up legs
-* terminate the pad.
+* pad_drive), held at its first level through the trim, on a level that the deck sets from the
+* trim's operating point. The pull-up legs terminate the pad at the seed's own ZQ code.
 Vcentre pad_centre 0 {0.75*vdd}
 Rdram pad_drive pad 50
 Xpad pad vdd vss pad
@@ -126,154 +130,184 @@ set num_threads=1
 let period = 312.5e-12
 let first_edge = 106e-12
 let half = supply/2
-
-* TRIM
-* With cal high, a binary search for the lowest code at which the monitor decides zero. The
-* string DAC is monotonic, so this is the code k at which a scan up from code 0 stops. Codes 12
-* and 20 are taken as the bounds until tested; a bound that decides the other way moves out by
-* eight codes, to -1 (taken as one) or 32 (taken as zero), and k of 0 or 32 is a failed trim.
-* The first code is read at the first edge, from the operating point. Each decision is read
-* 70 ps after its edge, when the latch has settled at every corner, and the next code is set
-* there and read at the next edge. One or two codes' step then settles to within about 1 mV,
-* which can move k only where a threshold lies that close to zero, and there the residual is
-* near half a step whichever code is taken.
 alter vcal dc = $&supply
 alter vcentre dc = $&centre_try
-let low = 12
-let high = 20
-let low_tested = 0
-let high_tested = 0
-let code = 16
-let searching = 1
-let tries = 0
-let stop_at = first_edge + 70p
-while searching = 1
-  delete all
-  stop when time > $&stop_at
-  if tries = 0
-    tran 2p 100n
-  else
-    resume
-  end
-  let decision = v(sm)[length(time) - 1]
-  echo "trim_step $&code $&decision"
-  if decision > half
-    let low = code
-    let low_tested = 1
-    if code = high
-      let high = code + 8
-      let high_tested = 0
-      if high > 31
-        let high = 32
-        let high_tested = 1
-      end
-    end
-  else
-    if code = low
-      let low = code - 8
-      let low_tested = 0
-      if low < 0
-        let low = -1
-        let low_tested = 1
-      end
-    end
-    let high = code
-    let high_tested = 1
-  end
-  if high - low > 1
-    let code = floor((low + high)/2)
-  else
-    if low_tested = 0
-      let code = low
+
+if operating_point = 1
+
+  * OPERATING POINT
+  * The trim's operating point on the cells without mismatch, at the seeds' termination code.
+  * Every seed's run starts its own from these node voltages (mismatch_sources.sp's nodesets),
+  * which takes some ten Newton iterations where a start from nothing took 900 to 1,400.
+  op
+  print all > mismatch_op.txt
+
+else
+
+  * TRIM
+  * With cal high, a binary search for the lowest code at which the monitor decides zero. The
+  * string DAC is monotonic, so this is the code k at which a scan up from code 0 stops. Codes 12
+  * and 20 are taken as the bounds until tested; a bound that decides the other way moves out by
+  * eight codes, to -1 (taken as one) or 32 (taken as zero), and k of 0 or 32 is a failed trim.
+  * The first code is read at the first edge, from the operating point. Each decision is read
+  * 70 ps after its edge, when the latch has settled at every corner, and the next code is set
+  * there and read at the next edge. One or two codes' step then settles to within about 1 mV,
+  * which can move k only where a threshold lies that close to zero, and there the residual is
+  * near half a step whichever code is taken.
+  let low = 12
+  let high = 20
+  let low_tested = 0
+  let high_tested = 0
+  let code = 16
+  let searching = 1
+  let tries = 0
+  let stop_at = first_edge + 70p
+  while searching = 1
+    delete all
+    stop when time > $&stop_at
+    if tries = 0
+      tran 2p 100n
     else
-      if high_tested = 0
-        let code = high
+      resume
+    end
+    let decision = v(sm)[length(time) - 1]
+    echo "trim_step $&code $&decision"
+    if decision > half
+      let low = code
+      let low_tested = 1
+      if code = high
+        let high = code + 8
+        let high_tested = 0
+        if high > 31
+          let high = 32
+          let high_tested = 1
+        end
+      end
+    else
+      if code = low
+        let low = code - 8
+        let low_tested = 0
+        if low < 0
+          let low = -1
+          let low_tested = 1
+        end
+      end
+      let high = code
+      let high_tested = 1
+    end
+    if high - low > 1
+      let code = floor((low + high)/2)
+    else
+      if low_tested = 0
+        let code = low
       else
-        let searching = 0
+        if high_tested = 0
+          let code = high
+        else
+          let searching = 0
+        end
       end
     end
+    let tries = tries + 1
+    if tries > 12
+      let searching = 0
+    end
+    let bit = code
+    let level0 = supply*(bit - 2*floor(bit/2))
+    let bit = floor(bit/2)
+    let level1 = supply*(bit - 2*floor(bit/2))
+    let bit = floor(bit/2)
+    let level2 = supply*(bit - 2*floor(bit/2))
+    let bit = floor(bit/2)
+    let level3 = supply*(bit - 2*floor(bit/2))
+    let bit = floor(bit/2)
+    let level4 = supply*(bit - 2*floor(bit/2))
+    alter vtc0 dc = $&level0
+    alter vtc1 dc = $&level1
+    alter vtc2 dc = $&level2
+    alter vtc3 dc = $&level3
+    alter vtc4 dc = $&level4
+    let stop_at = stop_at + period
   end
-  let tries = tries + 1
-  if tries > 12
-    let searching = 0
+  echo "trim_code = $&high"
+
+  * PAD LEVEL
+  * The trim's operating point gives the pad's level and its share of the DRAM source's swing
+  * (the termination against the DRAM's 50 ohm), and with cal high the preamp's offset at its
+  * output, about its input offset at a gain near one. The ramp's middle is put halfway between
+  * that offset and zero, since the data samplers' thresholds lie about the first and the
+  * trimmed monitor's about the second.
+  let source_start = centre_try + ramp_first
+  let input_start = v(pad)[0] - v(xrx.vref)[0]
+  let pad_gain = (supply - v(pad)[0])/(supply - source_start)
+  let preamp_offset = v(xrx.outn)[0] - v(xrx.outp)[0]
+  let centre = source_start + (preamp_offset/2 - input_start)/pad_gain
+  let preamp_output_offset_mv = 1e3*preamp_offset
+  echo "pad_gain = $&pad_gain"
+  echo "preamp_output_offset_mv = $&preamp_output_offset_mv"
+
+  * RAMP
+  * The run goes on from the trim with cal low and the monitor alternating codes k - 1 and k,
+  * in place of a second run from an operating point of its own, which cost 820 to 1,530 Newton
+  * iterations and at tt failed on seed 131 (doc/failures/zq-mismatch-bench-time.md). The
+  * ramp's times are counted from a whole number of cycles (ramp_shift), so each sampler's
+  * edges meet the ramp where a run from time zero would: after the trim's last decision, at
+  * least ramp_settle passes before the first edge whose decision is read (ramp_t1 after the
+  * shift). A run from its own operating point and this one placed every threshold of one seed
+  * at tt within 0.02 mV of each other, and 0.22 ns or 0.54 ns from the trim to the first edge
+  * read within 0.04 mV. The toggles change 40 ps after a monitor edge, as from time zero. The
+  * run ends ramp_end after the shift, for the decision of the ramp's last edge.
+  if high > 0 & high < 32
+    let now = time[length(time) - 1]
+    let shift = period*ceil((now + ramp_settle - ramp_t1)/period)
+    let toggle_at = shift + 146p
+    let bit = high - 1
+    let next = high
+    let level0 = supply*(bit - 2*floor(bit/2))
+    let toggle0 = supply*(next - 2*floor(next/2)) - level0
+    let bit = floor(bit/2)
+    let next = floor(next/2)
+    let level1 = supply*(bit - 2*floor(bit/2))
+    let toggle1 = supply*(next - 2*floor(next/2)) - level1
+    let bit = floor(bit/2)
+    let next = floor(next/2)
+    let level2 = supply*(bit - 2*floor(bit/2))
+    let toggle2 = supply*(next - 2*floor(next/2)) - level2
+    let bit = floor(bit/2)
+    let next = floor(next/2)
+    let level3 = supply*(bit - 2*floor(bit/2))
+    let toggle3 = supply*(next - 2*floor(next/2)) - level3
+    let bit = floor(bit/2)
+    let next = floor(next/2)
+    let level4 = supply*(bit - 2*floor(bit/2))
+    let toggle4 = supply*(next - 2*floor(next/2)) - level4
+    alter vtc0 dc = $&level0
+    alter vtc1 dc = $&level1
+    alter vtc2 dc = $&level2
+    alter vtc3 dc = $&level3
+    alter vtc4 dc = $&level4
+    alter @vtoggle0[pulse] = [ 0 $&toggle0 $&toggle_at 20p 20p 292.5p 625p ]
+    alter @vtoggle1[pulse] = [ 0 $&toggle1 $&toggle_at 20p 20p 292.5p 625p ]
+    alter @vtoggle2[pulse] = [ 0 $&toggle2 $&toggle_at 20p 20p 292.5p 625p ]
+    alter @vtoggle3[pulse] = [ 0 $&toggle3 $&toggle_at 20p 20p 292.5p 625p ]
+    alter @vtoggle4[pulse] = [ 0 $&toggle4 $&toggle_at 20p 20p 292.5p 625p ]
+    alter vcal dc = 0
+    alter vcentre dc = $&centre
+    let ramp_at_1 = shift + ramp_t1
+    let ramp_at_2 = shift + ramp_t2
+    let ramp_at_3 = shift + ramp_t3
+    let ramp_at_4 = shift + ramp_t4
+    let ramp_stop = shift + ramp_end
+    alter @vramp[pwl] = [ 0 $&ramp_v0 $&now $&ramp_v0 $&ramp_at_1 $&ramp_v1 $&ramp_at_2 $&ramp_v2 $&ramp_at_3 $&ramp_v3 $&ramp_at_4 $&ramp_v4 ]
+    echo "ramp_shift = $&shift"
+    delete all
+    stop when time > $&ramp_stop
+    resume
+    set wr_singlescale
+    set wr_vecnames
+    wrdata mismatch_ramp.txt v(pad) v(xrx.vref) v(tc0) v(tc1) v(tc2) v(tc3) v(tc4) v(xrx.xs0.setb) v(xrx.xs0.resetb) v(s0) v(xrx.xs1.setb) v(xrx.xs1.resetb) v(s1) v(xrx.xs2.setb) v(xrx.xs2.resetb) v(s2) v(xrx.xs3.setb) v(xrx.xs3.resetb) v(s3) v(xrx.xsm.setb) v(xrx.xsm.resetb) v(sm)
   end
-  let bit = code
-  let level0 = supply*(bit - 2*floor(bit/2))
-  let bit = floor(bit/2)
-  let level1 = supply*(bit - 2*floor(bit/2))
-  let bit = floor(bit/2)
-  let level2 = supply*(bit - 2*floor(bit/2))
-  let bit = floor(bit/2)
-  let level3 = supply*(bit - 2*floor(bit/2))
-  let bit = floor(bit/2)
-  let level4 = supply*(bit - 2*floor(bit/2))
-  alter vtc0 dc = $&level0
-  alter vtc1 dc = $&level1
-  alter vtc2 dc = $&level2
-  alter vtc3 dc = $&level3
-  alter vtc4 dc = $&level4
-  let stop_at = stop_at + period
-end
-echo "trim_code = $&high"
 
-* PAD LEVEL
-* The trim's operating point gives the pad's level and its share of the DRAM source's swing
-* (the termination against the DRAM's 50 ohm), and with cal high the preamp's offset at its
-* output, about its input offset at a gain near one. The ramp's middle is put halfway between
-* that offset and zero, since the data samplers' thresholds lie about the first and the
-* trimmed monitor's about the second.
-let source_start = centre_try + ramp_first
-let input_start = v(pad)[0] - v(xrx.vref)[0]
-let pad_gain = (supply - v(pad)[0])/(supply - source_start)
-let preamp_offset = v(xrx.outn)[0] - v(xrx.outp)[0]
-let centre = source_start + (preamp_offset/2 - input_start)/pad_gain
-let preamp_output_offset_mv = 1e3*preamp_offset
-echo "pad_gain = $&pad_gain"
-echo "preamp_output_offset_mv = $&preamp_output_offset_mv"
-
-* RAMP
-* A new run from its own operating point, with cal low, the monitor alternating codes k - 1
-* and k, and the pad ramping as mismatch_sources.sp has it. The run ends 220 ps after the
-* ramp's last edge, for that edge's decision.
-if high > 0 & high < 32
-  let bit = high - 1
-  let next = high
-  let level0 = supply*(bit - 2*floor(bit/2))
-  let toggle0 = supply*(next - 2*floor(next/2)) - level0
-  let bit = floor(bit/2)
-  let next = floor(next/2)
-  let level1 = supply*(bit - 2*floor(bit/2))
-  let toggle1 = supply*(next - 2*floor(next/2)) - level1
-  let bit = floor(bit/2)
-  let next = floor(next/2)
-  let level2 = supply*(bit - 2*floor(bit/2))
-  let toggle2 = supply*(next - 2*floor(next/2)) - level2
-  let bit = floor(bit/2)
-  let next = floor(next/2)
-  let level3 = supply*(bit - 2*floor(bit/2))
-  let toggle3 = supply*(next - 2*floor(next/2)) - level3
-  let bit = floor(bit/2)
-  let next = floor(next/2)
-  let level4 = supply*(bit - 2*floor(bit/2))
-  let toggle4 = supply*(next - 2*floor(next/2)) - level4
-  alter vtc0 dc = $&level0
-  alter vtc1 dc = $&level1
-  alter vtc2 dc = $&level2
-  alter vtc3 dc = $&level3
-  alter vtc4 dc = $&level4
-  alter @vtoggle0[pulse] = [ 0 $&toggle0 146p 20p 20p 292.5p 625p ]
-  alter @vtoggle1[pulse] = [ 0 $&toggle1 146p 20p 20p 292.5p 625p ]
-  alter @vtoggle2[pulse] = [ 0 $&toggle2 146p 20p 20p 292.5p 625p ]
-  alter @vtoggle3[pulse] = [ 0 $&toggle3 146p 20p 20p 292.5p 625p ]
-  alter @vtoggle4[pulse] = [ 0 $&toggle4 146p 20p 20p 292.5p 625p ]
-  alter vcal dc = 0
-  alter vcentre dc = $&centre
-  delete all
-  tran 2p $&ramp_stop
-  linearize v(pad) v(xrx.vref) v(tc0) v(tc1) v(tc2) v(tc3) v(tc4) v(xrx.xs0.setb) v(xrx.xs0.resetb) v(s0) v(xrx.xs1.setb) v(xrx.xs1.resetb) v(s1) v(xrx.xs2.setb) v(xrx.xs2.resetb) v(s2) v(xrx.xs3.setb) v(xrx.xs3.resetb) v(s3) v(xrx.xsm.setb) v(xrx.xsm.resetb) v(sm)
-  set wr_singlescale
-  set wr_vecnames
-  wrdata mismatch_ramp.txt v(pad) v(xrx.vref) v(tc0) v(tc1) v(tc2) v(tc3) v(tc4) v(xrx.xs0.setb) v(xrx.xs0.resetb) v(s0) v(xrx.xs1.setb) v(xrx.xs1.resetb) v(s1) v(xrx.xs2.setb) v(xrx.xs2.resetb) v(s2) v(xrx.xs3.setb) v(xrx.xs3.resetb) v(s3) v(xrx.xsm.setb) v(xrx.xsm.resetb) v(sm)
 end
 .endc
 .end

@@ -2,7 +2,8 @@ zq replica decisions and driver impedance
 
 * kayem/zq_bench.py writes zq_sources.sp. For the replica's decisions it holds the reference,
 * the slot times and the PWL sources of the codes, sel_pd, chop and the comparator clock, one
-* slot per decision. For the impedance it holds the pull-up and pull-down codes.
+* slot per decision, and may hold nodesets for the operating point. For the impedance it holds
+* the pull-up and pull-down codes.
 
 .include zq_sources.sp
 
@@ -93,12 +94,22 @@ Vhold hold 0 {vdd/2}
 .control
 set num_threads=1
 
-if impedance = 0
+if impedance = 0 & operating_point = 1
+
+  * OPERATING POINT
+  * At the first slot's codes, printed for the nodesets of decks that start where this one does.
+  op
+  print all > zq_op.txt
+
+end
+if impedance = 0 & operating_point = 0
 
   * DECISIONS
   * q is read just before the next clock edge, after the latch has resolved and held. Steps of
-  * 1 ps cost three times those of 3 ps, so the script runs 3 ps first and a run that stops on a
-  * time step too small is run again with max_step at 2 ps, then 1 ps.
+  * 1 ps cost three times those of 3 ps, so the script runs 4 ps first and a run that stops on a
+  * time step too small is run again with max_step at 2 ps, then 1 ps. At 4 ps every decision
+  * of the zq bench's decks at tt, at 0 and 100 C, was that of 3 ps; at 6 ps one of them, next to
+  * the crossing, was not (doc/failures/zq-mismatch-bench-time.md).
   tran 1p $&stop_time 0 $&max_step
   let slot = 0
   while slot < slots
@@ -111,7 +122,8 @@ if impedance = 0
     let slot = slot + 1
   end
 
-else
+end
+if impedance = 1
 
   * PULL-UP, DATA HIGH
   op

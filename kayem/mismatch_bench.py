@@ -15,11 +15,8 @@ PERIOD = 312.5e-12                   # one 3.2 GHz cycle
 FIRST_EDGE = 106e-12                 # the bench clocks' first rising edge at half supply
 SAMPLERS = {"s0": 0.0, "s1": 0.25, "s2": 0.5, "s3": 0.75, "sm": 0.0}  # clock phase in cycles
 LATCH = {"s0": "xrx.xs0", "s1": "xrx.xs1", "s2": "xrx.xs2", "s3": "xrx.xs3", "sm": "xrx.xsm"}
-DECISION_DELAY = 200e-12             # q read this long after the sampler's edge
+DECISION_DELAY = 100e-12             # q read this long after the sampler's edge; settled by 70 ps
 CODE_BITS = 5
-
-# The sequencer's pull-up code on the model at each process corner terminates the pad.
-PULL_UP_CODE = {"tt": 32, "ss": 42, "ff": 26}
 
 # PAD RAMP
 # Pad levels (mV about the ramp's middle) and the rate between them (mV a cycle): slower
@@ -28,7 +25,8 @@ PULL_UP_CODE = {"tt": 32, "ss": 42, "ff": 26}
 # into the 50 ohm termination.
 RAMP_LEVELS_MV = (-48.0, -16.0, 16.0, 48.0)
 RAMP_RATES_MV = (16.0, 8.0, 16.0)
-RAMP_START = 0.4e-9                  # the first decisions after the operating point are not taken
+RAMP_START = 0.4e-9                  # the ramp's first level is held this long after the shift
+RAMP_SETTLE = 0.2e-9                 # at least this long from the trim's end to the first edge read
 PAD_SHARE = 0.5
 CENTRE_TRY = 0.35                    # DRAM source's middle level during the trim
 
@@ -83,7 +81,8 @@ def seeded(netlist, seed):
 
 # SOURCES
 def ramp_points():
-    """(time, source volts) of the DRAM source's ramp about its middle."""
+    """(time, source volts) of the DRAM source's ramp about its middle, in time from the whole
+    cycle (the shift) after the trim from which the deck counts it."""
     level = RAMP_LEVELS_MV[0] / PAD_SHARE * 1e-3
     points = [(0.0, level), (RAMP_START, level)]
     time = RAMP_START
@@ -94,22 +93,41 @@ def ramp_points():
 
 
 def ramp_stop():
-    """Long enough for the last decision of the ramp's last edge."""
+    """Long enough for the last decision of the ramp's last edge, from the shift."""
     return ramp_window()[1] + DECISION_DELAY + 20e-12
 
 
-def sources(seed, pull_up_code):
+def sources(seed, pull_up_code, nodeset="", operating_point=False):
+    """mismatch_sources.sp: the termination code, the ramp's points for the deck to place after
+    the trim, and the nodesets that start the run's operating point. With operating_point the
+    deck takes the operating point alone."""
     if not 0 <= pull_up_code < 64:
         raise ValueError(f"pull-up code {pull_up_code} is not a 6-bit code")
-    lines = [f"* written by kayem/mismatch_bench.py: seed {seed}, pull-up code {pull_up_code}",
+    points = ramp_points()
+    if len(points) != 5:
+        raise ValueError(f"the deck places a ramp of five points, not {len(points)}")
+    mode = "operating point" if operating_point else f"seed {seed}"
+    lines = [f"* written by kayem/mismatch_bench.py: {mode}, pull-up code {pull_up_code}",
+             f".csparam operating_point = {1 if operating_point else 0}",
              f".csparam centre_try = {CENTRE_TRY}",
-             f".csparam ramp_stop = {ramp_stop():.6e}",
-             f".csparam ramp_first = {ramp_points()[0][1]:.6f}"]
+             f".csparam ramp_first = {points[0][1]:.6f}",
+             f".csparam ramp_settle = {RAMP_SETTLE:.6e}",
+             f".csparam ramp_end = {ramp_stop():.6e}"]
+    lines += [f".csparam ramp_t{index} = {time:.6e}" for index, (time, _) in enumerate(points) if index]
+    lines += [f".csparam ramp_v{index} = {volts:.6f}" for index, (_, volts) in enumerate(points)]
     for bit in range(6):
         lines.append(f"Vpu{bit} pu{bit} 0 {'{vdd}' if pull_up_code >> bit & 1 else '0'}")
-    points = " ".join(f"{time:.6e} {volts:.6f}" for time, volts in ramp_points())
-    lines.append(f"Vramp pad_drive pad_centre pwl({points})")
-    return "\n".join(lines) + "\n"
+    # held at the first level through the trim; the deck gives it the ramp's points after it
+    lines.append(f"Vramp pad_drive pad_centre pwl(0 {points[0][1]:.6f} 1 {points[0][1]:.6f})")
+    return "\n".join(lines) + "\n" + nodeset
+
+
+# NODESETS
+# Each seed's run starts its operating point from the node voltages of an operating point on
+# the cells without mismatch at the same termination code (zq_bench.nodeset_lines). Those
+# converge in some ten Newton iterations, where a start from nothing took 900 to 1,400 through
+# gmin and source stepping.
+OPERATING_POINT = "mismatch_op.txt"
 
 
 # THRESHOLDS
@@ -119,8 +137,9 @@ def threshold(inputs, decisions, responses):
     The latch's early imbalance (resetb - setb), which crosses zero where the decision turns,
     places it by straight-line interpolation between neighbouring inputs. A decision taken
     within a fraction of a millivolt of the threshold can fall either way, so the crossing may
-    lie one input outside the bracket; the one nearest the bracket's middle is taken, and a
-    bracket with no crossing near it gives its middle."""
+    lie one input outside the bracket; the one nearest the bracket's middle is taken. A latch
+    whose imbalance does not cross zero there gives no threshold: the bracket alone is 8 to 16
+    mV wide, so its middle would be a guess of up to 8 mV, and the seed fails."""
     inputs, decisions, responses = (np.asarray(value, dtype=float) for value in (inputs, decisions, responses))
     if not (inputs.shape == decisions.shape == responses.shape) or inputs.ndim != 1 or inputs.size < 2:
         raise ValueError("inputs, decisions and responses must be equal lists of two or more")
@@ -145,7 +164,8 @@ def threshold(inputs, decisions, responses):
             if low <= crossing <= high:
                 crossings.append(crossing)
     if not crossings:
-        return middle
+        raise ValueError(f"the decisions turn between {inputs[zeros - 1] * 1e3:.2f} and {inputs[zeros] * 1e3:.2f} mV, "
+                         f"but the latch's imbalance does not cross zero from {low * 1e3:.2f} to {high * 1e3:.2f} mV")
     return min(crossings, key=lambda crossing: abs(crossing - middle))
 
 
@@ -191,21 +211,29 @@ def ramp_window():
     return points[1][0], points[-1][0] + PERIOD
 
 
-def offsets(time, table, trim_code, supply):
+def named_threshold(name, inputs, decisions, responses):
+    try:
+        return threshold(inputs, decisions, responses)
+    except ValueError as error:
+        raise ValueError(f"{name}: {error}") from error
+
+
+def offsets(time, table, trim_code, supply, shift=0.0):
     """The four data samplers' thresholds and the monitor's at codes k - 1 and k, in volts at
-    the preamp input, from one seed's ramp."""
-    start, stop = ramp_window()
+    the preamp input, from one seed's ramp, whose times count from shift."""
+    start, stop = (shift + edge for edge in ramp_window())
     found = {}
     for name in ("s0", "s1", "s2", "s3"):
         inputs, decisions, responses, _ = samples(time, table, name, start, stop, supply)
-        found[name] = threshold(inputs, decisions, responses)
+        found[name] = named_threshold(name, inputs, decisions, responses)
     inputs, decisions, responses, edges = samples(time, table, "sm", start, stop, supply)
     codes = codes_at(time, table, edges, supply)
     for code in (trim_code - 1, trim_code):
         taken = codes == code
         if np.count_nonzero(taken) < 2:
             raise ValueError(f"the monitor took code {code} at {np.count_nonzero(taken)} edges of the ramp")
-        found[f"monitor_{code}"] = threshold(inputs[taken], decisions[taken], responses[taken])
+        found[f"monitor_{code}"] = named_threshold(f"monitor at code {code}", inputs[taken], decisions[taken],
+                                                   responses[taken])
     strays = sorted(set(codes.tolist()) - {trim_code - 1, trim_code})
     if strays:
         raise ValueError(f"the monitor took codes {strays} beside {trim_code - 1} and {trim_code}")
@@ -256,48 +284,87 @@ def trim_result(text, seed):
     return int(trim_code), preamp_offset
 
 
-def run_seed(where, netlist, seed):
+def ramp_shift(text, seed):
+    """The whole cycles after the trim from which the deck counted the ramp's times (s)."""
+    shift, = spice.require(spice.figures(text), ["ramp_shift"], f"seed {seed}")
+    if not 0 < shift < 1e-6:
+        raise spice.SimulationError(f"seed {seed}: ramp shift {shift:g} s")
+    return shift
+
+
+def deck(where, netlist, title):
+    return spice.with_corner(title, spice.deck_body(DECK), where["seedless_header"], netlist)
+
+
+class OperatingPoints:
+    """The nodesets at each termination code, each from one operating-point run on the cells
+    without mismatch, taken once when a seed first needs it."""
+
+    def __init__(self, where):
+        self.where = where
+        self.fixed = zq_bench.source_nodes(spice.deck_body(DECK) + sources(0, 0))
+        self.once = zq_bench.Once(self.take)
+
+    def __call__(self, pull_up_code):
+        return self.once(pull_up_code)
+
+    def take(self, pull_up_code):
+        folder = self.where["folder"] / f"op_code{pull_up_code}"
+        folder.mkdir(parents=True, exist_ok=True)
+        printed = folder / OPERATING_POINT
+        printed.unlink(missing_ok=True)
+        (folder / "mismatch_sources.sp").write_text(sources(0, pull_up_code, operating_point=True))
+        spice.run(deck(self.where, self.where["netlist"], f"mismatch operating point at pull-up code {pull_up_code}"),
+                  folder, "mismatch_op")
+        if not printed.is_file():
+            raise spice.SimulationError(f"the operating point at pull-up code {pull_up_code} printed no {OPERATING_POINT}")
+        return zq_bench.nodeset_lines(printed.read_text(errors="replace"), self.fixed)
+
+
+def run_seed(where, seed, pull_up_code, nodeset=""):
+    """One seed's trim and ramp with the pad terminated at the seed's own pull-up code."""
     folder = where["folder"] / f"seed{seed}"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "mismatch_sources.sp").write_text(sources(seed, PULL_UP_CODE[where["process"]]))
-    (folder / "seed_cells.sp").write_text(seeded(netlist, seed))
-    deck = spice.with_corner(f"mismatch seed {seed}", spice.deck_body(DECK), where["seedless_header"],
-                             folder / "seed_cells.sp")
-    trim_code, preamp_offset = trim_result(spice.run(deck, folder, "mismatch"), seed)
+    (folder / TABLE).unlink(missing_ok=True)
+    (folder / "mismatch_sources.sp").write_text(sources(seed, pull_up_code, nodeset))
+    text = spice.run(deck(where, folder / "seed_cells.sp", f"mismatch seed {seed}"), folder, "mismatch")
+    trim_code, preamp_offset = trim_result(text, seed)
+    shift = ramp_shift(text, seed)
     time, table = spice.read_table(folder / TABLE, COLUMNS)
     try:
-        found = offsets(time, table, trim_code, where["vdd"])
+        found = offsets(time, table, trim_code, where["vdd"], shift)
     except ValueError as error:
         raise spice.SimulationError(f"seed {seed}: {error}") from error
     found["residual"] = trimmed_residual(found, trim_code)
     found["trim_code"] = trim_code
     found["preamp_output_offset_mv"] = preamp_offset
-    return seed, found
+    return found
 
 
-def zq_samples(where, netlists):
-    """The ZQ searches, chopped, on each seed's replica, and the driver's impedance at the codes
-    each found. netlists maps each seed to its seeded netlist."""
-    folder = where["folder"] / "zq"
+def zq_searches(where, seeds):
+    """The chopped ZQ search on each seed's replica, all seeds' decks side by side, before any
+    other run of the seed: {seed: result with pull_up, pull_down and fail}."""
     zq_where = dict(where, header=where["seedless_header"])
-    cases = [(f"seed{seed}", netlist, zq_bench.REFERENCE_OHM) for seed, netlist in netlists.items()]
-    found = zq_bench.calibrate(zq_where, folder, cases)
+    cases = [(f"seed{seed}", where["folder"] / f"seed{seed}" / "seed_cells.sp", zq_bench.REFERENCE_OHM)
+             for seed in seeds]
+    found = zq_bench.calibrate(zq_where, where["folder"] / "zq", cases, nodeset_netlist=where["netlist"])
+    return {seed: found[f"seed{seed}"] for seed in seeds}
 
-    def measure(seed):
-        result = found[f"seed{seed}"]
-        codes = (result["pull_up"], result["pull_down"])
-        return seed, result["fail"], codes, zq_bench.impedance(zq_where, folder, netlists[seed], codes,
-                                                               f"seed{seed}_impedance")
 
-    with ThreadPoolExecutor(spice.core_count()) as pool:
-        return list(pool.map(measure, netlists))
+def measure_seed(where, seed, search, operating_points):
+    """A seed whose search passed: the driver's impedance at its codes, then its receiver
+    terminated at its pull-up code."""
+    codes = (search["pull_up"], search["pull_down"])
+    zq_where = dict(where, header=where["seedless_header"])
+    impedance = zq_bench.impedance(zq_where, where["folder"] / "zq", where["folder"] / f"seed{seed}" / "seed_cells.sp",
+                                   codes, f"seed{seed}_impedance")
+    found = run_seed(where, seed, codes[0], operating_points(codes[0]))
+    return seed, impedance, found
 
 
 def main():
     where = lane.corner()
     where["process"] = os.environ.get("SIGNOFF_PROCESS", where["name"])
-    if where["process"] not in PULL_UP_CODE:
-        raise SystemExit(f"mismatch: no pull-up code for process {where['process']}")
     where["folder"].mkdir(parents=True, exist_ok=True)
     text, devices = mismatched(Path(where["netlist"]).read_text())
     netlist = where["folder"] / "mismatch_cells.sp"
@@ -305,33 +372,49 @@ def main():
     where["seedless_header"] = where["folder"] / "seedless_header.sp"
     where["seedless_header"].write_text(seedless(Path(where["header"]).read_text()))
     print(f"device_lines = {devices}")
+    for seed in SEEDS:
+        folder = where["folder"] / f"seed{seed}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "seed_cells.sp").write_text(seeded(netlist, seed))
 
+    # each seed's ZQ search comes first: its pull-up code terminates the seed's pad, and a seed
+    # whose search failed is counted and not measured at the codes the logic held
+    searches = zq_searches(where, SEEDS)
+    failed = [seed for seed in SEEDS if searches[seed]["fail"]]
+    for seed in failed:
+        print(f"seed {seed}: the zq search failed, so the seed is not measured", file=sys.stderr)
+    passed = [seed for seed in SEEDS if seed not in failed]
+    operating_points = OperatingPoints(where)
     with ThreadPoolExecutor(spice.core_count()) as pool:
-        results = dict(pool.map(lambda seed: run_seed(where, netlist, seed), SEEDS))
-    zq = zq_samples(where, {seed: where["folder"] / f"seed{seed}" / "seed_cells.sp" for seed in SEEDS})
+        measured = list(pool.map(lambda seed: measure_seed(where, seed, searches[seed], operating_points), passed))
 
     thresholds = []
-    for seed in SEEDS:
-        found = results[seed]
+    for seed, impedance, found in measured:
         values = [found[name] * 1e3 for name in ("s0", "s1", "s2", "s3")]
         thresholds.append(values)
         print(f"seed {seed}: samplers {' '.join(f'{value:.2f}' for value in values)} mV, "
               f"trim code {found['trim_code']}, monitor residual {found['residual'] * 1e3:.2f} mV, "
               f"preamp {found['preamp_output_offset_mv']:.2f} mV")
-    thresholds = np.array(thresholds)
-    residuals = [results[seed]["residual"] * 1e3 for seed in SEEDS]
-    preamp = np.array([results[seed]["preamp_output_offset_mv"] for seed in SEEDS])
-    print(f"sampler_offset_mean_mv = {thresholds.mean():.4f}")
-    print(f"sampler_offset_sigma_mv = {thresholds.std(ddof=1):.4f}")
-    print(f"preamp_output_offset_sigma_mv = {preamp.std(ddof=1):.4f}")
-    print(f"sampler_offset_3sigma_mv = {sampler_figure(thresholds):.4f}")
-    print(f"monitor_offset_trimmed_mv = {worst(residuals):.4f}")
-    for seed, fail, codes, found in zq:
-        print(f"seed {seed}: zq codes {codes[0]} and {codes[1]}, fail {fail}, "
-              + ", ".join(f"{name} {value:.2f}" for name, value in found.items()))
-    print(f"zq_fails = {sum(fail for _, fail, _, _ in zq)}")
-    print(f"zq_error_pct = {zq_error_pct([found for *_, found in zq]):.4f}")
-    print(f"samples = {len(SEEDS)}")
+    impedances = {seed: impedance for seed, impedance, _ in measured}
+    for seed in SEEDS:
+        search = searches[seed]
+        line = f"seed {seed}: zq codes {search['pull_up']} and {search['pull_down']}, fail {search['fail']}"
+        if seed in impedances:
+            line += ", " + ", ".join(f"{name} {value:.2f}" for name, value in impedances[seed].items())
+        print(line)
+    print(f"zq_fails = {len(failed)}")
+    if len(measured) > 1:
+        thresholds = np.array(thresholds)
+        residuals = [found["residual"] * 1e3 for _, _, found in measured]
+        preamp = np.array([found["preamp_output_offset_mv"] for _, _, found in measured])
+        print(f"sampler_offset_mean_mv = {thresholds.mean():.4f}")
+        print(f"sampler_offset_sigma_mv = {thresholds.std(ddof=1):.4f}")
+        print(f"preamp_output_offset_sigma_mv = {preamp.std(ddof=1):.4f}")
+        print(f"sampler_offset_3sigma_mv = {sampler_figure(thresholds):.4f}")
+        print(f"monitor_offset_trimmed_mv = {worst(residuals):.4f}")
+        print(f"zq_error_pct = {zq_error_pct(list(impedances.values())):.4f}")
+    # the samples behind the offset figures: a seed whose search failed is not one
+    print(f"samples = {len(measured)}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
     return 0
 

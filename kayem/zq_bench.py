@@ -1,7 +1,9 @@
 import json
 import math
 import os
+import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -30,7 +32,7 @@ CLOCK_HIGH_S = 60e-12
 FAR_CLOCK_HIGH_S = 40e-12
 READ_BEFORE_S = 5e-12
 TAIL_S = 150e-12
-MAX_STEPS_S = (3e-12, 2e-12, 1e-12)
+MAX_STEPS_S = (4e-12, 2e-12, 1e-12)  # first, then after a time step too small
 RAIL_FRACTION = 0.2                 # q must lie this close to a rail to count as a decision
 
 # FIRST GUESS OF THE CROSSING
@@ -38,6 +40,10 @@ RAIL_FRACTION = 0.2                 # q must lie this close to a rail to count a
 # which codes the first deck takes; codes the search asks for beyond them are taken in another.
 UNIT_OHM = {"tt": 1600.0, "ss": 2050.0, "ff": 1300.0}
 MARGIN = 1
+# A search that walks past its table is given WIDER_MARGIN codes past the code it asked for:
+# a search against a wrong reference walks many codes (25 ohm at ff and 100 C took two such
+# decks), and a mismatched comparator's one or two.
+WIDER_MARGIN = 3
 ROUNDS = 8
 
 REFERENCE_OHM = 50.0
@@ -116,10 +122,12 @@ def pwl(changes, first):
     return f"pwl({text})"
 
 
-def sources(order, reference_ohm, pull_up_code=None, guess=None, max_step=MAX_STEPS_S[0]):
+def sources(order, reference_ohm, pull_up_code=None, guess=None, max_step=MAX_STEPS_S[0], nodeset="",
+            operating_point=False):
     """zq_sources.sp for one deck of decisions. Without pull_up_code the slots' codes go to the
     pull-up legs against RZQ; with it they go to the pull-down legs, the pull-up legs hold
-    pull_up_code and sel_pd is high."""
+    pull_up_code and sel_pd is high. nodeset starts the operating point; with operating_point
+    the deck takes its operating point alone, at the first slot's code."""
     if not reference_ohm > 0:
         raise ValueError(f"reference {reference_ohm} ohm")
     slots = plan(order, guess)
@@ -130,6 +138,7 @@ def sources(order, reference_ohm, pull_up_code=None, guess=None, max_step=MAX_ST
     mode = f"pull-down search at pull-up code {pull_up_code}" if select else "pull-up search"
     lines = [f"* written by kayem/zq_bench.py: {mode}, {len(slots)} slots, {reference_ohm:g} ohm",
              ".param impedance = 0", ".csparam impedance = 0",
+             f".csparam operating_point = {1 if operating_point else 0}",
              f".param reference_ohm = {reference_ohm:.6g}",
              ".param pull_up_code = 0", ".param pull_down_code = 0",
              f".csparam slots = {len(slots)}", f".csparam stop_time = {stop:.6g}",
@@ -151,7 +160,7 @@ def sources(order, reference_ohm, pull_up_code=None, guess=None, max_step=MAX_ST
     for slot in slots:
         clock += [(slot["rise"], 1), (slot["rise"] + EDGE_S + slot["high"], 0)]
     lines.append(f"Vclock clocksource 0 {pwl(clock, 0)}")
-    return "\n".join(lines) + "\n", slots
+    return "\n".join(lines) + "\n" + nodeset, slots
 
 
 def impedance_sources(pull_up_code, pull_down_code):
@@ -159,7 +168,7 @@ def impedance_sources(pull_up_code, pull_down_code):
         if not 0 <= code <= TOP_CODE:
             raise ValueError(f"code {code}")
     return (f"* written by kayem/zq_bench.py: impedance at codes {pull_up_code} and {pull_down_code}\n"
-            ".param impedance = 1\n.csparam impedance = 1\n.param reference_ohm = 0\n"
+            ".param impedance = 1\n.csparam impedance = 1\n.csparam operating_point = 0\n.param reference_ohm = 0\n"
             f".param pull_up_code = {pull_up_code}\n.param pull_down_code = {pull_down_code}\n")
 
 
@@ -195,13 +204,17 @@ def run_deck(where, folder, netlist, name, include):
     return spice.figures(spice.run(deck(where, netlist, name), folder, name, "chain"))
 
 
-def decisions(where, folder, netlist, reference_ohm, codes, pull_up_code=None, name="zq", guess=None):
+def decisions(where, folder, netlist, reference_ohm, codes, pull_up_code=None, name="zq", guess=None,
+              nodesets=None):
     """The transistor comparator's q at every code of codes in both chop states, against
     reference_ohm, as {(chop, code): q}. Without pull_up_code the pull-up legs are searched
     against RZQ; with it the pull-down legs against the pull-up legs at that code. guess, the
-    code where the decision is expected to turn, lets codes far from it settle for less time."""
+    code where the decision is expected to turn, lets codes far from it settle for less time.
+    nodesets, a Nodesets, starts the deck's operating point from its own at the same first slot."""
+    order = slot_order(codes)
+    nodeset = nodesets.at(reference_ohm, pull_up_code, order) if nodesets else ""
     for attempt, max_step in enumerate(MAX_STEPS_S):
-        include, slots = sources(slot_order(codes), reference_ohm, pull_up_code, guess, max_step)
+        include, slots = sources(order, reference_ohm, pull_up_code, guess, max_step, nodeset)
         label = name if attempt == 0 else f"{name}_step{1e12 * max_step:.0f}ps"
         try:
             found = run_deck(where, folder, netlist, label, include)
@@ -211,6 +224,93 @@ def decisions(where, folder, netlist, reference_ohm, codes, pull_up_code=None, n
             print(f"zq: {label} stopped on a time step too small, run again with a smaller step", file=sys.stderr)
             continue
         return read_decisions(found, slots, where["vdd"], label)
+
+
+# NODESETS
+# A deck's operating point from nothing takes some 500 Newton iterations, through gmin
+# stepping, of some 3,000 for the whole deck. Where many decks start from the same state on
+# cells that differ only by mismatch (the mismatch bench's seeds), each starts from the node
+# voltages of one operating point of that state on the cells without mismatch, in some ten.
+OP_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+
+
+def source_nodes(text):
+    """The nodes of every voltage source in a netlist's text, which take no nodeset (ngspice
+    fails on a nodeset at a node that a source holds)."""
+    nodes = set()
+    for line in text.splitlines():
+        fields = line.split()
+        if line[:1] in ("V", "v") and len(fields) >= 3:
+            nodes.update(field.lower() for field in fields[1:3])
+    return nodes - {"0", "gnd"}
+
+
+def nodeset_lines(text, fixed=()):
+    """.nodeset lines from the 'name = volts' lines that ngspice's print all gives at an
+    operating point: every node but the models' own inner nodes (with #), the branch currents
+    and the nodes in fixed."""
+    fixed = {name.lower() for name in fixed}
+    lines = []
+    for line in text.splitlines():
+        match = OP_LINE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        if "#" in name or name.lower() in fixed:
+            continue
+        try:
+            volts = float(value)
+        except ValueError:
+            continue
+        if math.isfinite(volts):
+            lines.append(f".nodeset v({name})={volts:.9g}")
+    if not lines:
+        raise spice.SimulationError("the operating point printed no node voltage")
+    return "\n".join(lines) + "\n"
+
+
+class Once:
+    """compute(key) once for each key, by the first thread to ask; the others wait for it."""
+
+    def __init__(self, compute):
+        self.compute = compute
+        self.lock = threading.Lock()
+        self.entries = {}
+
+    def __call__(self, key):
+        with self.lock:
+            entry = self.entries.setdefault(key, {"lock": threading.Lock(), "done": False, "value": None})
+        with entry["lock"]:
+            if not entry["done"]:
+                entry["value"] = self.compute(key)
+                entry["done"] = True
+            return entry["value"]
+
+
+class Nodesets:
+    """Nodesets for decision decks, each from an operating-point run of the same sources on
+    netlist, once for each starting state: reference, held pull-up code and first slot."""
+
+    def __init__(self, where, folder, netlist):
+        self.where, self.folder, self.netlist = where, Path(folder), netlist
+        self.once = Once(self.take)
+
+    def at(self, reference_ohm, pull_up_code, order):
+        return self.once((reference_ohm, pull_up_code, order[0]))
+
+    def take(self, key):
+        reference_ohm, pull_up_code, first = key
+        include, _ = sources([first], reference_ohm, pull_up_code, operating_point=True)
+        side = "pull_down" if pull_up_code is not None else "pull_up"
+        held = "" if pull_up_code is None else f"_at{pull_up_code}"
+        folder = self.folder / f"op_r{reference_ohm:g}_{side}{held}_chop{first[0]}_code{first[1]}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "zq_op.txt").unlink(missing_ok=True)
+        run_deck(self.where, folder, self.netlist, "zq_op", include)
+        printed = folder / "zq_op.txt"
+        if not printed.is_file():
+            raise spice.SimulationError(f"{folder.name}: the operating point printed no zq_op.txt")
+        return nodeset_lines(printed.read_text(errors="replace"), source_nodes(spice.deck_body(DECK) + include))
 
 
 IMPEDANCES = ["pull_up_ohm", "pull_down_ohm", "termination_ohm"]
@@ -314,18 +414,21 @@ def first_guess(where, reference_ohm, pull_up_code=None):
 
 
 def wider_codes(known, code):
-    """The codes that take a table of known codes to MARGIN past code."""
+    """The codes that take a table of known codes to WIDER_MARGIN past code."""
     if code > max(known):
-        return list(range(max(known) + 1, min(TOP_CODE - 1, code + MARGIN) + 1))
+        return list(range(max(known) + 1, min(TOP_CODE - 1, code + WIDER_MARGIN) + 1))
     if code < min(known):
-        return list(range(max(1, code - MARGIN), min(known)))
+        return list(range(max(1, code - WIDER_MARGIN), min(known)))
     raise SearchError(f"code {code} lies inside a table of codes {min(known)} to {max(known)}")
 
 
-def calibrate(where, folder, cases, window=None, held=HELD, tag=""):
+def calibrate(where, folder, cases, window=None, held=HELD, tag="", nodeset_netlist=None):
     """ZQ searches on the transistor replica. Each case is (name, netlist, reference_ohm). Every
     round takes the decks that the searches still need, side by side, then runs every search
-    still open in one Icarus run. Returns per case its codes, fail and tables."""
+    still open in one Icarus run. Returns per case its codes, fail and tables. With
+    nodeset_netlist, the cells without mismatch, each deck starts its operating point from one
+    on those cells at the same first slot."""
+    nodesets = Nodesets(where, folder, nodeset_netlist) if nodeset_netlist else None
     state = {}
     for name, netlist, reference_ohm in cases:
         state[name] = {"netlist": netlist, "reference_ohm": reference_ohm, "result": None, "decks": 0,
@@ -345,7 +448,8 @@ def calibrate(where, folder, cases, window=None, held=HELD, tag=""):
         def take(job):
             name, side, pull_up_code, codes, guess, label = job
             case = state[name]
-            return decisions(where, folder, case["netlist"], case["reference_ohm"], codes, pull_up_code, label, guess)
+            return decisions(where, folder, case["netlist"], case["reference_ohm"], codes, pull_up_code, label, guess,
+                             nodesets)
 
         with ThreadPoolExecutor(len(jobs)) as pool:
             taken = list(pool.map(take, jobs))
@@ -480,16 +584,18 @@ def main():
     references = (REFERENCE_OHM, *WRONG_OHM)
     found = calibrate(where, folder, [(f"r{reference:g}", where["netlist"], reference) for reference in references])
     nominal = found[f"r{REFERENCE_OHM:g}"]
-    codes = (nominal["pull_up"], nominal["pull_down"])
-    figures = {"pull_up_code": codes[0], "pull_down_code": codes[1], "fail": nominal["fail"]}
-    for reference in WRONG_OHM:
-        figures[f"fail_{reference:g}_ohm"] = found[f"r{reference:g}"]["fail"]
-    figures.update(impedance(where, folder, where["netlist"], codes))
+    figures = {f"fail_{reference:g}_ohm": found[f"r{reference:g}"]["fail"] for reference in references}
 
-    # the range needs a passing search to start from
+    # A failed search keeps the codes the logic held (zq_codes' reset), which read near 50 ohm at
+    # tt, so the driver is not measured there: the impedance rows then have no value and fail.
+    # The reference range needs a passing search to start from.
     if nominal["fail"]:
-        print(f"zq: the {REFERENCE_OHM:g} ohm search failed, so no reference range", file=sys.stderr)
+        print(f"zq: the {REFERENCE_OHM:g} ohm search failed, so neither the driver at the held codes "
+              f"{nominal['pull_up']}/{nominal['pull_down']} nor a reference range is measured", file=sys.stderr)
     else:
+        codes = (nominal["pull_up"], nominal["pull_down"])
+        figures.update(pull_up_code=codes[0], pull_down_code=codes[1])
+        figures.update(impedance(where, folder, where["netlist"], codes))
         fails = {reference: found[f"r{reference:g}"]["fail"] for reference in references}
         low, high, fails = reference_range(where, folder, where["netlist"], codes, fails)
         figures["reference_low_ohm"] = low

@@ -51,10 +51,25 @@ def test_ramp_covers_the_pad_span_at_its_rate():
     outer = (volts[2] - volts[1]) / (times[2] - times[1])
     assert outer * mismatch_bench.PERIOD == pytest.approx(0.032)
     assert mismatch_bench.ramp_stop() > times[-1] + mismatch_bench.PERIOD + mismatch_bench.DECISION_DELAY
+
+
+def test_sources_carry_the_code_the_ramp_for_the_deck_and_the_nodesets():
     text = mismatch_bench.sources(107, 42)
     assert "seed" not in text.replace("seed 107", "")
     assert "Vpu1 pu1 0 {vdd}" in text and "Vpu3 pu3 0 {vdd}" in text and "Vpu5 pu5 0 {vdd}" in text
     assert "Vpu0 pu0 0 0" in text and "Vpu2 pu2 0 0" in text and "Vpu4 pu4 0 0" in text
+    assert ".csparam operating_point = 0" in text and ".nodeset" not in text
+    # the ramp is held at its first level through the trim; the deck places its points after it
+    assert "Vramp pad_drive pad_centre pwl(0 -0.096000 1 -0.096000)" in text
+    points = mismatch_bench.ramp_points()
+    for index, (time, volts) in enumerate(points):
+        if index:
+            assert f".csparam ramp_t{index} = {time:.6e}" in text
+        assert f".csparam ramp_v{index} = {volts:.6f}" in text
+    assert f".csparam ramp_end = {mismatch_bench.ramp_stop():.6e}" in text
+    seeded = mismatch_bench.sources(107, 42, ".nodeset v(pad)=0.48\n")
+    assert seeded.endswith(".nodeset v(pad)=0.48\n")
+    assert ".csparam operating_point = 1" in mismatch_bench.sources(0, 32, operating_point=True)
     with pytest.raises(ValueError):
         mismatch_bench.sources(107, 64)
 
@@ -85,10 +100,11 @@ def test_a_decision_at_the_threshold_that_fell_early_keeps_the_crossing():
     assert found == pytest.approx(-10.6e-3 + 7.9e-3 / 85, abs=1e-9)
 
 
-def test_imbalance_of_the_wrong_sign_gives_the_bracket_middle():
+def test_a_latch_whose_imbalance_does_not_cross_gives_no_threshold():
+    # the bracket's middle would be a guess of up to half of 8 mV; the seed fails instead
     inputs, decisions, responses = linear_ramp(0.0031)
-    found = mismatch_bench.threshold(inputs, decisions, -responses)
-    assert found == pytest.approx(0.004)
+    with pytest.raises(ValueError, match="does not cross zero"):
+        mismatch_bench.threshold(inputs, decisions, -responses)
 
 
 def test_threshold_rejects_a_ramp_that_misses_it_or_garbled_input():
@@ -109,13 +125,14 @@ def test_threshold_rejects_a_ramp_that_misses_it_or_garbled_input():
 
 
 # SAMPLES FROM A RAMP TABLE
-def synthetic_table(thresholds, codes=(15, 16), supply=0.7, step=1e-12):
-    """Waveforms of an ideal receiver on the bench's ramp: every latch's common mode falls
-    through half supply 8 ps after its edge, with an imbalance of 10 V/V times the input less
-    its threshold, and q holds the decision. thresholds maps s0..s3 and each monitor code."""
-    start, stop = mismatch_bench.ramp_window()
+def synthetic_table(thresholds, codes=(15, 16), supply=0.7, step=1e-12, shift=0.0, flipped=()):
+    """Waveforms of an ideal receiver on the bench's ramp, counted from shift: every latch's
+    common mode falls through half supply 8 ps after its edge, with an imbalance of 10 V/V
+    times the input less its threshold (of the wrong sign for the latches in flipped), and q
+    holds the decision. thresholds maps s0..s3 and each monitor code."""
+    start, stop = (shift + edge for edge in mismatch_bench.ramp_window())
     time = np.arange(0.0, stop + 0.5e-9, step)
-    points = np.array(mismatch_bench.ramp_points())
+    points = np.array(mismatch_bench.ramp_points()) + [shift, 0.0]
     pad = 0.55 + mismatch_bench.PAD_SHARE * np.interp(time, points[:, 0], points[:, 1])
     vref = np.full_like(time, 0.55)
     table = {"v(pad)": pad, "v(xrx.vref)": vref}
@@ -137,7 +154,7 @@ def synthetic_table(thresholds, codes=(15, 16), supply=0.7, step=1e-12):
                 limit = thresholds[f"monitor_{sample_code}"]
             else:
                 limit = thresholds[name]
-            imbalance = 10.0 * (level - limit)
+            imbalance = 10.0 * (level - limit) * (-1 if name in flipped else 1)
             window = (time >= edge) & (time < edge + 40e-12)
             fall = supply - (time[window] - edge) / 8e-12 * supply / 2
             setb[window] = fall - imbalance / 2
@@ -155,6 +172,24 @@ def test_offsets_from_a_synthetic_ramp():
     for name, value in thresholds.items():
         assert found[name] == pytest.approx(value, abs=0.05e-3), name
     assert mismatch_bench.trimmed_residual(found, 16) == pytest.approx(-0.0016, abs=0.05e-3)
+
+
+def test_offsets_from_a_ramp_counted_from_the_shift_after_the_trim():
+    thresholds = {"s0": 0.0012, "s1": -0.0063, "s2": 0.0151, "s3": -0.0152,
+                  "monitor_15": -0.0071, "monitor_16": 0.0039}
+    shift = 3 * mismatch_bench.PERIOD
+    time, table = synthetic_table(thresholds, shift=shift)
+    found = mismatch_bench.offsets(time, table, 16, 0.7, shift)
+    for name, value in thresholds.items():
+        assert found[name] == pytest.approx(value, abs=0.05e-3), name
+
+
+def test_a_latch_without_a_crossing_fails_the_seed_by_name():
+    thresholds = {"s0": 0.0012, "s1": -0.0063, "s2": 0.0151, "s3": -0.0152,
+                  "monitor_15": -0.0071, "monitor_16": 0.0039}
+    time, table = synthetic_table(thresholds, flipped=("s2",))
+    with pytest.raises(ValueError, match="^s2: .*does not cross zero"):
+        mismatch_bench.offsets(time, table, 16, 0.7)
 
 
 def test_offsets_fail_when_the_monitor_took_other_codes():
@@ -212,7 +247,25 @@ def test_residual_is_the_half_code_mean():
         mismatch_bench.trimmed_residual(found, 17)
 
 
+# NODESETS
+def test_operating_points_become_nodesets_off_the_sources():
+    fixed = mismatch_bench.zq_bench.source_nodes(mismatch_bench.spice.deck_body(mismatch_bench.DECK)
+                                                 + mismatch_bench.sources(0, 32))
+    assert {"vdd", "pad_centre", "pad_drive", "pu5", "cal_source", "tc0_level"} <= fixed
+    assert "pad" not in fixed and "cal" not in fixed
+    printed = ("cal = 6.9999999909e-01\ncal_source = 7.0000000000e-01\npad = 4.7977116900e-01\n"
+               "n.xbias.ndiode#di = 6.9999998735e-01\nvcal#branch = -1.2e-12\nxrx.xs0.setb = 6.99e-01\n")
+    lines = mismatch_bench.zq_bench.nodeset_lines(printed, fixed).splitlines()
+    assert lines == [".nodeset v(cal)=0.699999999", ".nodeset v(pad)=0.479771169", ".nodeset v(xrx.xs0.setb)=0.699"]
+
+
 # LOGS
+def test_ramp_shift_reads_the_log():
+    assert mismatch_bench.ramp_shift("trim_code = 15\nramp_shift = 9.375E-10\n", 101) == pytest.approx(0.9375e-9)
+    with pytest.raises(spice.SimulationError):
+        mismatch_bench.ramp_shift("trim_code = 15\n", 101)
+
+
 def test_trim_result_reads_the_log():
     text = (CASES / "mismatch_log.txt").read_text()
     assert mismatch_bench.trim_result(text, 101) == (16, pytest.approx(-1.79347))
@@ -223,3 +276,62 @@ def test_trim_result_reads_the_log():
 def test_trim_result_fails_on_a_failed_or_garbled_log(case):
     with pytest.raises(spice.SimulationError):
         mismatch_bench.trim_result((CASES / case).read_text(), 101)
+
+
+# ZQ FIRST
+def fake_corner(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("Nup a b vss vss nmos_lvt l=20n nfin=2\n")
+    header = tmp_path / "header.sp"
+    header.write_text("* tt\n.options seed=1\n")
+    return {"name": "tt", "vdd": 0.7, "header": str(header), "netlist": str(netlist), "folder": tmp_path / "run"}
+
+
+def test_a_seed_whose_zq_search_failed_is_counted_and_not_measured(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(mismatch_bench, "SEEDS", (101, 102, 103))
+    monkeypatch.setattr(mismatch_bench.lane, "corner", lambda: fake_corner(tmp_path))
+    searches = {101: {"pull_up": 33, "pull_down": 31, "fail": 0},
+                102: {"pull_up": 32, "pull_down": 32, "fail": 1},
+                103: {"pull_up": 31, "pull_down": 30, "fail": 0}}
+    monkeypatch.setattr(mismatch_bench, "zq_searches", lambda where, seeds: {seed: searches[seed] for seed in seeds})
+    measured = []
+
+    def measure(where, seed, search, operating_points):
+        measured.append((seed, search["pull_up"]))
+        found = {"s0": 0.001, "s1": -0.002, "s2": 0.003, "s3": -0.001, "residual": 0.004 * (seed - 100),
+                 "trim_code": 16, "preamp_output_offset_mv": 1.0}
+        return seed, {"pull_up_ohm": 51.0, "pull_down_ohm": 48.0, "termination_ohm": 51.0}, found
+
+    monkeypatch.setattr(mismatch_bench, "measure_seed", measure)
+    assert mismatch_bench.main() == 0
+    figures = spice.figures(capsys.readouterr().out)
+    assert sorted(measured) == [(101, 33), (103, 31)]
+    assert figures["zq_fails"] == 1
+    assert figures["samples"] == 2
+    assert figures["monitor_offset_trimmed_mv"] == pytest.approx(12.0)
+    assert figures["zq_error_pct"] == pytest.approx(4.0)
+
+
+def test_every_search_failing_leaves_no_offset_figure(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(mismatch_bench, "SEEDS", (101, 102))
+    monkeypatch.setattr(mismatch_bench.lane, "corner", lambda: fake_corner(tmp_path))
+    monkeypatch.setattr(mismatch_bench, "zq_searches",
+                        lambda where, seeds: {seed: {"pull_up": 32, "pull_down": 32, "fail": 1} for seed in seeds})
+    monkeypatch.setattr(mismatch_bench, "measure_seed", lambda *args: pytest.fail("a failed seed was measured"))
+    assert mismatch_bench.main() == 0
+    figures = spice.figures(capsys.readouterr().out)
+    assert figures["zq_fails"] == 2 and figures["samples"] == 0
+    assert "sampler_offset_3sigma_mv" not in figures and "zq_error_pct" not in figures
+
+
+def test_each_seed_terminates_at_its_own_searched_code(tmp_path, monkeypatch):
+    where = dict(fake_corner(tmp_path), seedless_header=tmp_path / "header.sp")
+    taken = {}
+    monkeypatch.setattr(mismatch_bench.zq_bench, "impedance",
+                        lambda where, folder, netlist, codes, name: taken.setdefault("impedance", codes) and
+                        {"pull_up_ohm": 50.0, "pull_down_ohm": 50.0, "termination_ohm": 50.0})
+    monkeypatch.setattr(mismatch_bench, "run_seed",
+                        lambda where, seed, code, nodeset: taken.update(seed=seed, code=code, nodeset=nodeset) or {})
+    search = {"pull_up": 35, "pull_down": 33, "fail": 0}
+    mismatch_bench.measure_seed(where, 117, search, lambda code: f"* nodesets at {code}\n")
+    assert taken == {"impedance": (35, 33), "seed": 117, "code": 35, "nodeset": "* nodesets at 35\n"}

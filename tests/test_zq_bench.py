@@ -172,8 +172,9 @@ def test_first_codes_reach_past_the_guess_from_either_side():
 
 
 def test_wider_codes_extend_on_the_side_asked():
-    assert zq_bench.wider_codes([30, 31, 32], 33) == [33, 34]
-    assert zq_bench.wider_codes([30, 31, 32], 29) == [28, 29]
+    assert zq_bench.wider_codes([30, 31, 32], 33) == [33, 34, 35, 36]
+    assert zq_bench.wider_codes([30, 31, 32], 29) == [26, 27, 28, 29]
+    assert zq_bench.wider_codes([58, 59, 60], 61) == [61, 62]
     with pytest.raises(zq_bench.SearchError):
         zq_bench.wider_codes([30, 31, 32], 31)
 
@@ -202,3 +203,81 @@ def test_an_edge_moves_until_inner_passes_and_outer_fails():
 def test_an_edge_at_the_end_of_the_list_needs_no_outer_reference():
     assert zq_bench.next_edge({20.0: 0}, 20.0, -1) is None
     assert zq_bench.edge_references({-1: 20.0, 1: 120.0}, {}) == [20.0, 120.0]
+
+
+# NODESETS
+def test_nodesets_skip_inner_nodes_branches_and_held_nodes():
+    include, _ = zq_bench.sources([(0, 31)], 50.0, operating_point=True)
+    assert ".csparam operating_point = 1" in include
+    fixed = zq_bench.source_nodes(spice.deck_body(zq_bench.DECK) + include)
+    assert {"vdd", "pu0source", "chopsource", "clocksource", "selpdsource"} <= fixed
+    # the impedance branch's sources hold pu0 to pd5 there, so those take no nodeset either
+    assert "rzq" not in fixed and "q" not in fixed
+    printed = ("rzq = 3.4e-01\npu0source = 7.0e-01\npu0 = 6.9999e-01\nn.xzq.xcompare.nin#di = 1e-3\n"
+               "vsupply#branch = -1e-3\nxzq.half = nan\nxzq.inp = 3.5e-01\n")
+    assert zq_bench.nodeset_lines(printed, fixed).splitlines() == [
+        ".nodeset v(rzq)=0.34", ".nodeset v(xzq.inp)=0.35"]
+    with pytest.raises(spice.SimulationError):
+        zq_bench.nodeset_lines("no nodes here\n")
+
+
+def test_a_deck_carries_its_nodesets():
+    include, _ = zq_bench.sources([(0, 31), (0, 32)], 50.0, nodeset=".nodeset v(rzq)=0.34\n")
+    assert include.endswith(".nodeset v(rzq)=0.34\n")
+    assert ".csparam operating_point = 0" in include
+    assert ".csparam operating_point = 0" in zq_bench.impedance_sources(32, 31)
+
+
+def test_once_computes_each_key_once_across_threads():
+    from concurrent.futures import ThreadPoolExecutor
+    calls = []
+    once = zq_bench.Once(lambda key: calls.append(key) or key * 2)
+    with ThreadPoolExecutor(8) as pool:
+        assert list(pool.map(once, [1, 2, 1, 1, 2, 3])) == [2, 4, 2, 2, 4, 6]
+    assert sorted(calls) == [1, 2, 3]
+
+
+# BENCH
+def zq_corner(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.sp"))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+
+def searches(fail_50):
+    def calibrate(where, folder, cases, **options):
+        found = {}
+        for name, _, reference in cases:
+            fail = fail_50 if reference == 50.0 else 1
+            codes = zq_bench.HELD if fail else (33, 31)
+            found[name] = {"pull_up": codes[0], "pull_down": codes[1], "fail": fail, "reference_ohm": reference}
+        return found
+    return calibrate
+
+
+def test_a_failed_50_ohm_search_measures_no_driver_at_the_held_codes(tmp_path, monkeypatch, capsys):
+    zq_corner(tmp_path, monkeypatch)
+    monkeypatch.setattr(zq_bench, "calibrate", searches(fail_50=1))
+    monkeypatch.setattr(zq_bench, "impedance", lambda *args: pytest.fail("the driver was measured at held codes"))
+    monkeypatch.setattr(zq_bench, "reference_range", lambda *args: pytest.fail("a range from a failed search"))
+    assert zq_bench.main() == 0
+    figures = spice.figures(capsys.readouterr().out)
+    assert figures["fail_50_ohm"] == 1 and figures["fail_25_ohm"] == 1 and figures["fail_100_ohm"] == 1
+    # the impedance rows then have no value, which signoff fails
+    for name in zq_bench.IMPEDANCES + ["pull_up_code", "pull_down_code", "reference_low_ohm"]:
+        assert name not in figures
+
+
+def test_a_passing_search_measures_the_driver_at_its_codes(tmp_path, monkeypatch, capsys):
+    zq_corner(tmp_path, monkeypatch)
+    monkeypatch.setattr(zq_bench, "calibrate", searches(fail_50=0))
+    taken = []
+    monkeypatch.setattr(zq_bench, "impedance", lambda where, folder, netlist, codes: taken.append(codes) or
+                        {"pull_up_ohm": 49.0, "pull_down_ohm": 49.5, "termination_ohm": 49.0})
+    monkeypatch.setattr(zq_bench, "reference_range", lambda where, folder, netlist, codes, fails: (40.0, 75.0, fails))
+    assert zq_bench.main() == 0
+    figures = spice.figures(capsys.readouterr().out)
+    assert taken == [(33, 31)]
+    assert figures["fail_50_ohm"] == 0 and figures["pull_up_ohm"] == 49.0 and figures["reference_high_ohm"] == 75.0

@@ -1,0 +1,115 @@
+# The mismatch and zq benches over their CPU budgets
+
+## What failed
+
+In CI on commit b4b4a34 the mismatch bench took 2,707, 3,318 and 3,055 CPU seconds at tt, ss
+and ff, against a budget of 1,000 a run, and the zq bench 250 to 360 a run (both temperature
+ends) against 300. On commit 5d61194 (junctions on every device) the mismatch bench at tt
+(`signoff sim signoff/kayem.toml mismatch --corner tt`) stopped at seed 131: the ramp's own
+operating point failed through dynamic gmin, true gmin and source stepping, then the transient
+op ("Timestep too small; initial timepoint: trouble with node en").
+
+## Where the time went
+
+From `rusage all` in copies of the decks at tt, on one machine shared with other runs, so the
+counts of Newton iterations are the figures to compare; CPU seconds there ran about 1.4 times
+CI's (the zq bench at tt and 100 C: 196 s against 141 s in CI on b4b4a34).
+
+- Device evaluation (ngspice's matrix load) was 89 to 91% of every deck's analysis time, the
+  factor and solve 4 to 5%.
+- The receiver runs of seeds 101 and 102: 10,395 and 10,648 iterations, of which 1,432 and 949
+  for the trim's operating point, 821 and 1,532 for the ramp's own, 1,560 for the trim's
+  transient (493 points) and 6,582 and 6,607 for the ramp's (2,058 points, almost all at the
+  2 ps maximum step).
+- One ZQ decision deck (50 ohm pull-up, 8 slots, 2.63 ns): 3,311 iterations, 507 of them the
+  operating point (gmin stepping), 2,804 for 983 points at the 3 ps maximum step.
+- The ZQ searches of the 50 seeds took 136 decks where 100 are the least: with its
+  comparator's offset, a seed's straight or chopped search walked one or two codes past the
+  four codes of its first table (guess less one to guess plus two) in 35 of 100 searches, and
+  each such walk took a deck and an Icarus round of its own. A first table two codes wider
+  would cost every deck more than the walks cost, and tables taken three codes past the code
+  asked for, in place of one, left the 35 decks as they were (they save decks where a search
+  walks far, as the 25 ohm search at ff and 100 C does). The searches came after all 50
+  receiver runs, and took 999 CPU seconds on the shared machine, the receiver runs 2,427 for
+  49 seeds.
+- In the zq bench the reference range's searches (four to six decks at each temperature) took
+  about 60% of each run's CPU time, the 25 and 100 ohm searches about 30%.
+
+## Step size
+
+The receiver's thresholds move with the maximum step: seed 102's sampler 2 read -10.25, -10.55
+and -12.22 mV at 1, 2 and 3 ps, sampler 3 -14.56, -15.25 and -16.26 mV; at 4 ps and above the
+ramp stopped on a time step too small (trouble with node en), and with Gear at 6 ps too. Samplers 2 and
+3 decide as samplers 0 and 1 and the monitor reset, which a coarser step misplaces. The
+receiver keeps 2 ps. Resampling the waveforms onto a 2 ps grid (linearize) had moved
+thresholds by up to 0.4 mV against the solver's own points at the same step (the monitor at
+code 17: 1.92 mV resampled, 2.33 mV raw, 2.62 mV raw at 1 ps), so the deck now writes the raw
+points.
+
+At 4 ps every decision of the zq bench's 20 decks at tt, at 0 and 100 C, was that of 3 ps. At
+6 ps one was not: the 75 ohm pull-down deck at 0 C at code 22, next to its crossing, where 1
+and 4 ps agreed with 3 ps. At 10 ps the 50 ohm deck stopped on a time step too small.
+
+## Fix
+
+- The ramp goes on from the trim in the same run, with cal low, in place of a second run from
+  an operating point of its own, which cost 821 to 1,532 iterations and is the one that failed at seed 131. Its times count
+  from a whole number of cycles after the trim, so each sampler meets the ramp where a run from
+  time zero did, with at least 0.2 ns from the trim's last decision to the first edge read.
+  With 0.54 ns and 0.22 ns the thresholds of seed 102 agreed within 0.04 mV, and a run from
+  its own operating point within 0.02 mV of the former. q is read 100 ps after the edge in
+  place of 200 (the trim reads it at 70 ps).
+- Each seed's operating point starts from nodesets: an operating point on the cells without
+  mismatch at the seed's termination code, printed once for each code the seeds use. It
+  converges in 9 iterations in place of 949 to 1,432. The mismatch bench's ZQ decks do the
+  same, with one operating point for each starting state (reference, held pull-up code and
+  first slot) on the replica without mismatch.
+- ZQ decision decks run at 4 ps first (2 ps, then 1 ps, after a time step too small).
+- A ZQ search that walks past its table is given three codes past the code it asked for.
+- Each seed's ZQ search runs first, all seeds side by side, and its pull-up code terminates
+  the seed's receiver (R16); the impedance is measured only for seeds whose search passed.
+
+## After the fix
+
+On the same shared machine, `signoff sim signoff/kayem.toml mismatch --corner tt` and the
+same for zq, before (commit 5d61194, its 49 seeds that ran and its ZQ searches run on their
+own) and after:
+
+| figure at tt | before | after |
+|---|---|---|
+| Newton iterations of one seed's receiver run (seeds 101 to 103) | 9,528 to 10,648 | 7,641 to 7,703 |
+| receiver runs, CPU s, two runs after | 2,427 for 49 seeds (seed 131 failed) | 2,114 and 2,094 for 50 |
+| ZQ searches and impedances, CPU s | 1,037 | 814 and 1,005 |
+| mismatch bench cpu_s | none: it stopped at seed 131; its runs add to about 3,500 | 2,962 and 3,136 |
+| zq bench cpu_s, 0 C + 100 C, two runs each | 211.7 + 196.3, 222.8 + 240.4 | 173.6 + 155.1, 166.5 + 185.4 |
+| sampler_offset_3sigma_mv | 21.28 (49 seeds) | 21.52 (50), 21.15 on the same 49 |
+| monitor_offset_trimmed_mv | 8.02 | 8.21 |
+| zq_error_pct, zq_fails | 3.317, 0 | 3.317, 0 |
+
+At ss and ff after the fix (no run before it there): cpu_s 3,441 and 3,284, of which the ZQ
+searches 1,575 and 1,051 (at ss every search walks from code 32 to about 42 in both chop
+states, and 18 of 50 pull-up searches walked past their first table); sampler_offset_3sigma_mv
+21.36 and 22.50, monitor_offset_trimmed_mv 12.86 and 8.07, zq_error_pct 2.642 and 6.155,
+zq_fails 0 and 0. The ZQ error matches CI's on b4b4a34 (2.64 and 6.16). At ss seed 141 trims to
+k = 20 and sits a step off (12.86 mV); the deck as it was before this change gave that seed
+12.87 mV, and seed 119 at ff, 10.47 mV in CI on b4b4a34, trims to k = 17 (-1.32 mV before this
+change, -1.13 after), so both come with the junctions of commit 5d61194, not with this change.
+The zq bench after the fix took 172.0 + 118.4 CPU seconds at ss and 197.3 + 188.5 at ff (CI
+on b4b4a34: 144 + 94 at ss, 216 at ff and 0 C, the other run stopped), with no deck run again
+at a smaller step; its codes, impedances and ranges at ss are CI's on b4b4a34. Every seed's
+search found pull-up code 42 at ss, 32 or 33 at tt (the bench had held 32) and 26
+or 27 at ff (held 26).
+
+Over the 49 seeds both runs measured at tt, the 196 data sampler thresholds moved by 0.12 mV rms
+(0.31 mV at most), no trim code changed, the trimmed residuals moved by up to 0.78 mV (the
+monitor's thresholds at one code are 16 mV apart on the ramp, against 8 mV for a data
+sampler), and every seed's ZQ codes were the same. The zq bench's codes, impedances and
+reference ranges at tt were the same at both temperatures.
+
+## What is left
+
+The mismatch bench stays over its 1,000 CPU seconds: its receiver runs alone are some 383,000
+Newton iterations at the 2 ps step that the thresholds need, about 1,300 CPU seconds at CI's
+rate. The budget needs fewer simulated cycles a seed (a faster ramp or fewer seeds), which
+would cost the thresholds' accuracy or the 50 samples, or a cheaper receiver deck (the five
+retiming flip-flops are a fifth of its devices).
