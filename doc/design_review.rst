@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and saw only the
 requirements and the plan. They worked concrete cases through it and reported only faults they
 could show. A second review of the plan and the specification added the cases S1 to S4, and a
-review of the first transistor lane and the plan for training added R10 to R14. Each row
+review of the first transistor lane and the plan for training added R10 to R14, and a
+review after the corners landed added R15 to R25. Each row
 below is a fault that held, with its fix and the test or run that covers it. "Built" means the fix
 is in the design now and its cover runs in CI; "with the logic" and "with the corners" mean the
 fix is written into the part's description and the cover arrives with that part, and the item
@@ -217,4 +218,104 @@ stands in signoff/pending until then.
        consecutive bits.
      - read_positions (127 distinct positions for every sampler) at every corner (built,
        transistors, CI on commit b4b4a34).
-
+   * - R15
+     - The lane and the model bench shared one characterisation through build/characterisation,
+       keyed by a hash that covered the parents' .include lines but not their text. With
+       pi_quadrant_swap applied to circuits/parent/interpolator.sp the key stayed the same, so
+       lane and model rows could pass on another circuit's figures.
+     - serious
+     - No cache. Each bench characterises in its own run folder, and the characterisation is cut
+       to fit the budget of six runs a CI.
+     - The key now covers the text of every parent the decks include (tests/test_lane.py), so a
+       fault in a parent characterises afresh. The cache itself stays until the characterisation
+       fits its budget: it took 1,343 CPU s at tt and 1,440 at ss after the cut against 800
+       (doc/failures/characterisation-cpu-budget.md; pending: characterisation_cache).
+   * - R16
+     - A failed 50 ohm ZQ search kept the reset codes 32/32, which read 49.9/50.0 ohm at tt, so
+       the impedance rows passed on a dead search. The mismatch bench's ZQ failures had no row,
+       and every seed was terminated at a pull-up code copied from the model's training.
+     - serious
+     - Rows on the 50 ohm search's fail flag at both temperature ends and on the mismatch
+       bench's ZQ failures; no impedance is printed from held codes; each seed is terminated at
+       its own searched code.
+     - zq_fail_50_ohm (0 at 0 and 100 C, every corner), and a failed 50 ohm search prints no
+       impedance, so zq_pull_up, zq_pull_down and zq_termination fail with it; mismatch_zq_fails
+       (0); each mismatch seed runs its own search first and is terminated at its own code; a latch
+       with no crossing fails its seed (tests/test_zq_bench.py, tests/test_mismatch_bench.py).
+       Built, transistors and logic.
+   * - R17
+     - DQS was driven into the strobe receiver from 0.2 to 0.5 V pulses with no pad, line or
+       termination. Under the slice's termination a POD DQS swings 0.35 to 0.70 V, which moved
+       the receiver's duty cycle from 49.96% to 57.5%, and to 70.7% through the channel.
+     - serious
+     - DQS from bench POD drivers through two channel lines, pads and 50 ohm to VDDQ, and a
+       receiver with an NMOS input pair.
+     - Taken up with the strobe path's redesign (pending: strobe_through_channel).
+   * - R18
+     - The strobe divider drove one slice's interpolators but serves the byte's eight. Sixteen
+       interpolators on it at tt moved I-to-Q by about 8 ps and p0 at code 0 by 17.7 ps.
+     - serious
+     - A clock_buffer per slice, and the byte's spine as the divider's load.
+     - Taken up with the strobe path's redesign (pending: clock_buffer).
+   * - R19
+     - With data sampler 0 on the data interpolator, as in the read path, the monitor's still
+       table at tt read -122/+149 mV against -158/+171 mV with the data samplers on the bench's
+       edges. monitor_bottom_code fell from 53.1% to 39.1% at tt.
+     - serious
+     - The dac bench measures with the data samplers on the data interpolator at the phases the
+       map scans about them; the monitor is isolated from the kickback or the kickback is cut.
+     - Measured by hand at tt with the data samplers on the data interpolator: the thresholds spread
+       by up to 8.2 mV still and 10.0 mV moving over offsets of -16, 0 and +16 codes at codes 8 to
+       24 (doc/failures/monitor-top-code-in-situ.md, attempts 7 and 8). The bench does not run that
+       set-up yet, and the circuit is not mended (pending: dac_top, dac_bottom, dac_still_running,
+       monitor_bottom_code).
+   * - R20
+     - The sampler offset budget counted the input pair alone; the thresholds spread with 7.5 to
+       7.8 mV sigma, 23 to 24 mV at 3 sigma against 20.
+     - serious
+     - The preamp's pair and tails doubled, a 32-fin sampler pair, the latch's share cut to
+       2.4 mV sigma.
+     - Taken up with the samplers' redesign (pending: sampler_offset).
+   * - R21
+     - The logic stored the map per column and took a maximum over eight pins in one cycle: 48,695
+       cells, 7,063 flip-flops and -2.07 ns of slack after global route.
+     - serious
+     - No per-column storage, registered marker compares, data registers without reset.
+     - Taken up with the logic's flow (pending: flow).
+   * - R22
+     - No device carried junction geometry, and the kit's cards set cfs = cfd = 0, so a 10-fin
+       drain read 0.113 fF with gate overlap alone.
+     - serious
+     - One rule on fin count in circuits/junctions.sp, included in every signoff header, gives
+       every device its asej, adej, psej and pdej. The added load on the interpolator's a and b
+       broke pi_monotonic at ss (-7.32 ps), and the quadrant_mux's output stage was resized
+       (doc/failures/junctions-quadrant-mux-drive.md).
+     - tests/test_junctions.py checks every device line in circuits/ and benches/ and the drain
+       capacitance of a 10-fin device (0.27 fF against 0.11 fF without). Built, transistors.
+   * - R23
+     - CI took 4,577 s and about 32,000 CPU seconds on the corners' landing, and 6,470 s on
+       another machine, before characterisation in both benches, the model-carried fault and the
+       flow twice.
+     - serious
+     - Each bench's budget in CPU seconds a run (characterisation 800, lane decks 1,600, dac 500,
+       mismatch 1,000, zq 300, deserialiser turn 1,200), CI within 60 minutes on 8 cores.
+     - Each bench prints its cpu_s and the README tables them with CI's wall time. Cut so far: the
+       characterisation by about a third, the dac bench by about half, the zq bench by a fifth; the
+       characterisation, mismatch, dac and deserialiser turn are still over their budgets
+       (doc/failures/characterisation-cpu-budget.md, dac-bench-cpu-budget.md, zq-mismatch-bench-time.md).
+   * - R24
+     - Both circuit faults were caught by block rows, so no planted slip showed the model
+       following the circuits.
+     - serious
+     - A circuit slip that characterisation carries into the model, caught by a row of the model
+       bench.
+     - threshold_dac_bits_swapped, code3 and code4 swapped on the threshold DAC's ports, caught by
+       trained_threshold on the model bench: 9.12 steps at tt and 8.16 at ss against 2 (signoff sim
+       of the model bench on a patched copy, schematic and model). Built.
+   * - R25
+     - A marker sent once shows at its one rotation for one word cycle, so a search of one offset
+       a cycle practically never finds all eight pins.
+     - serious
+     - The 16 compares a pin are registered in the arrival cycle, and rotation and arrival are
+       taken over the following cycles.
+     - Taken up with the logic's flow (pending: flow).

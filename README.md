@@ -39,7 +39,11 @@ make check    # the tests: pytest, Verilator lint and Yosys synthesis of the log
 
 On first use both make a virtual environment in `build/venv` with the project's Python packages
 (numpy, scipy, matplotlib, pytest, cocotb), and build the channel ladder from
-`channel/params.toml`. `.ci/run` calls `make check` and then runs `signoff run` on every
+`channel/params.toml`. `make lane` runs its ngspice decks on all of the machine's cores and
+prints a line as each deck starts and ends, with its CPU seconds. Whatever the verdict, it then
+copies the eye plots and the lane's training map to `doc/`, lists the rows it missed with
+whether `signoff/pending` lists them, and exits with the run's status. `make model` works the
+same way. `.ci/run` calls `make check` and then runs `signoff run` on every
 configuration in `signoff/`, with the same environment first on PATH.
 
 Other targets: `make lane CORNER=ss`, `make model` (the logic trains eight model pins on every
