@@ -267,8 +267,9 @@ stands in signoff/pending until then.
      - Measured by hand at tt with the data samplers on the data interpolator: the thresholds spread
        by up to 8.2 mV still and 10.0 mV moving over offsets of -16, 0 and +16 codes at codes 8 to
        24 (doc/failures/monitor-top-code-in-situ.md, attempts 7 and 8). The bench does not run that
-       set-up yet, and the circuit is not mended (pending: dac_top, dac_bottom, dac_still_running,
-       monitor_bottom_code).
+       set-up yet, and the circuit is not mended (pending: dac_top, dac_bottom, dac_still_running).
+       monitor_bottom_code read 53.1%, 57.8% and 53.1% at tt, ss and ff in signoff sim of the lane
+       after the junctions and the interpolator's drive (met).
    * - R20
      - The sampler offset budget counted the input pair alone; the thresholds spread with 7.5 to
        7.8 mV sigma, 23 to 24 mV at 3 sigma against 20.
