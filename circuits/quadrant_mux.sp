@@ -21,6 +21,13 @@ Npair3in pair3 sel1b i vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)}
 Npair3ip pair3 sel1 i vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 Npair3cn pair3 sel1 ib vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 Npair3cp pair3 sel1b ib vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+* i and ib feed two pairs each, q and qb one, so a dummy pair on q and qb gives each divider
+* output the same select devices. Without it p90 came 3.0 ps early at code 124 at tt and 2.8 ps
+* early at code 9 at ff.
+Npair4in pair4 sel1b qb vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Npair4ip pair4 sel1 qb vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Npair4cn pair4 sel1 q vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Npair4cp pair4 sel1b q vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 
 * ADJACENT PHASE, BY SEL0
 Npicka1n pickeda sel0b pair1 vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
@@ -51,6 +58,7 @@ Cw_sel1b sel1b vss {cwire*cfactor}
 Cw_pair1 pair1 vss {cwire*cfactor}
 Cw_pair2 pair2 vss {cwire*cfactor}
 Cw_pair3 pair3 vss {cwire*cfactor}
+Cw_pair4 pair4 vss {cwire*cfactor}
 Cw_pickeda pickeda vss {cwire*cfactor}
 Cw_pickedb pickedb vss {cwire*cfactor}
 Cw_astack astack vss {cwire*cfactor}
