@@ -39,7 +39,9 @@ def main():
     leaves = sorted((ROOT / "circuits").glob("*.sp"))
     parents = sorted((ROOT / "circuits" / "parent").glob("*.sp"))
     found = subcircuits(leaves + parents)
-    for path in leaves + parents:
+    # circuits/junctions.sp holds the junction rule and no cell
+    cells = [path for path in leaves + parents if subcircuits([path])]
+    for path in cells:
         name = path.stem
         kind = "leaf" if path.parent.name == "circuits" else "parent"
         print(f"{name:20s} {kind:7s} {devices(name, found):5d}")

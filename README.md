@@ -163,7 +163,10 @@ preamp_load_tenfold the frontend bench and inside_by_counts the logic bench.
 ## Blocks
 
 Every block in the lane's decks is transistors: ASAP7 BSIM-CMG devices with ideal R and C, and a
-wire load of cwire x cfactor on every local net. Device counts are from `python3 -m kayem.count`.
+wire load of cwire x cfactor on every local net. Every device carries its source and drain
+junctions (asej, adej, psej, pdej) from one rule on its fin count in `circuits/junctions.sp`,
+which every signoff header includes, since the kit's cards give no drain capacitance beyond the
+gate overlap. Device counts are from `python3 -m kayem.count`.
 
 | leaf cell | devices | function |
 |---|---|---|
@@ -179,7 +182,7 @@ wire load of cwire x cfactor on every local net. Device counts are from `python3
 | strongarm | 19 | data sampler: StrongARM with NAND SR latch, 24-fin input pair |
 | monitor_strongarm | 22 | monitor: the data sampler's input pair and a second 24-fin pair for the threshold |
 | threshold_dac | 135 | resistor string from vdd with two pmos trees: outp - outn in steps of a fraction of vdd |
-| quadrant_mux | 32 | picks two adjacent phases of the quadrature clocks |
+| quadrant_mux | 36 | picks two adjacent phases of the quadrature clocks, with a dummy select pair so that every divider output carries the same load |
 | interpolator_mixer | 48 | 32-step weighted mix of two phases |
 | zq_chopper | 16 | ZQ replica node select, input chopper and VDDQ/2 reference |
 
@@ -189,12 +192,12 @@ wire load of cwire x cfactor on every local net. Device counts are from `python3
 | strobe_receiver | 48 | clock_receiver and divider for DQS |
 | serialiser | 286 | eight input flip_flops and seven serialiser_mux |
 | driver | 96 | six binary driver_legs |
-| interpolator | 256 | two quadrant_mux and four mixers for p0, p90, p180 and p270 |
+| interpolator | 264 | two quadrant_mux and four mixers for p0, p90, p180 and p270 |
 | receiver | 321 | preamp, vref_dac, four data strongarms, monitor_strongarm and threshold_dac |
-| deserialiser | 348 | sixteen flip_flops and a divider on the data interpolator's phases |
-| read_path | 1192 | bias, receiver, data and monitor interpolators, deserialiser |
+| deserialiser | 416 | sixteen flip_flops and a divider on the data interpolator's phases |
+| read_path | 1276 | bias, receiver, data and monitor interpolators, deserialiser |
 | zq_replica | 323 | pull-up and pull-down replicas, zq_chopper and a strongarm comparator |
-| dq_slice | 1576 | pad, driver, serialiser and read_path: one pin |
+| dq_slice | 1660 | pad, driver, serialiser and read_path: one pin |
 
 The logic synthesises in Yosys to 35,810 generic cells with no latch (`make check`, `build/synth.log`, CI on commit b6125cc).
 
