@@ -56,6 +56,24 @@ and ss and the mismatch bench at tt with every wire load doubled, beside a norma
 
 ## Results
 
+Every device now carries its junctions, and the interpolator's quadrant mux was resized and
+balanced for them (`doc/failures/junctions-quadrant-mux-drive.md`,
+`doc/failures/quadrant-mux-divider-load.md`). The lane after the junctions, from
+`signoff sim signoff/kayem.toml lane` at each corner (schematic, no CI run yet):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| commit | 1c8a418 | 3f3fbf9 | 1c8a418 |
+| read errors / bits, write errors / bits | 0 / 736, 0 / 528 | 0 / 608, 0 / 528 | 0 / 608, 0 / 529 |
+| read eye at the data sampler input (mV, UI) | 170.6, 0.809 | 152.2, 0.793 | 183.6, 0.785 |
+| monitor against data sampler 0 at code 31 / code 0 (% disagreeing) | 53.1 / 53.1 | 57.8 / 57.8 | 53.1 / 53.1 |
+| samplers' instants against the eye's centre, common part / spread (ps) | -4.50 / 3.35 | +4.76 / 1.02 | -9.73 / 2.94 |
+| energy, write plus read, monitor off (pJ/bit) | 0.303 | | |
+
+The spread of 3.35 ps at tt missed its 3 ps row, and the quadrant mux's dummy select pair of
+commit 6a28247 is its mend; the common part at ff stays in `signoff/pending`. The table below is
+from the CI run before these changes.
+
 Figures from CI's `signoff run signoff/kayem.toml` on a fresh clone of commit b4b4a34: the
 lane, dac, zq, mismatch and model benches on transistors at each corner (schematic with estimated
 wire loads), the model's figures from the same runs (model), and the sequencer's codes from
