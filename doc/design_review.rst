@@ -312,7 +312,8 @@ stands in signoff/pending until then.
        bench.
      - threshold_dac_bits_swapped, code3 and code4 swapped on the threshold DAC's ports, caught by
        trained_threshold on the model bench: 9.12 steps at tt and 8.16 at ss against 2 (signoff sim
-       of the model bench on a patched copy, schematic and model). Built.
+       of the model bench on a patched copy, schematic and model). The patch is written but not
+       in CI, for its cost (pending: threshold_dac_bits_swapped).
    * - R25
      - A marker sent once shows at its one rotation for one word cycle, so a search of one offset
        a cycle practically never finds all eight pins.
