@@ -70,8 +70,10 @@ balanced for them (`doc/failures/junctions-quadrant-mux-drive.md`,
 | samplers' instants against the eye's centre, common part / spread (ps) | -4.50 / 3.35 | +4.76 / 1.02 | -9.73 / 2.94 |
 | energy, write plus read, monitor off (pJ/bit) | 0.303 | | |
 
-The spread of 3.35 ps at tt missed its 3 ps row, and the quadrant mux's dummy select pair of
-commit 6a28247 is its mend; the common part at ff stays in `signoff/pending`. The table below is
+The spread of 3.35 ps at tt missed its 3 ps row. The quadrant mux's dummy select pair of commit
+6a28247 mends it: on that commit the lane at tt met every row, with a spread of 1.48 ps, a common
+part of -2.50 ps, a read eye of 176.2 mV by 0.809 UI and 0.304 pJ/bit (`signoff sim`, schematic).
+ss and ff were not run again after it. The common part at ff stays in `signoff/pending`. The table below is
 from the CI run before these changes.
 
 Figures from CI's `signoff run signoff/kayem.toml` on a fresh clone of commit b4b4a34: the
