@@ -7,8 +7,8 @@ phase interpolator code sweep testbench
 .param code_first = 0
 .param code_count = 128
 .param monitor_table = 0
-* The lane's characterisation runs the sweep at a 2 ps maximum step and the first run, which
-* only places the sweep, at 4 ps; the pi bench keeps 1 ps for both.
+* The lane's characterisation runs the sweep and the first run, which only places the sweep,
+* at a 2 ps maximum step; the pi bench keeps 1 ps for both.
 .param time_step = 1p
 .param place_step = 1p
 

@@ -83,7 +83,8 @@ def bench_deck(name, where, replace=None):
 CACHE = ROOT / "build" / "characterisation"
 CACHE_SOURCES = ("lane.py", "pi_bench.py", "dac_bench.py", "spice.py", "noise.py")
 THRESHOLD_CODES = [0, 8, 16, 24, 31]  # characterisation reads the still table at these codes
-PI_STEPS = ("2p", "4p")              # the sweep's and the first run's maximum steps
+PI_STEPS = ("2p", "2p")              # the sweep's and the first run's maximum steps; at 4 ps
+                                     # the first run stopped on a too-small step at ff
 
 
 def characterisation_jobs(where):
