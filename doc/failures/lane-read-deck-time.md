@@ -21,3 +21,14 @@ register window by under 0.3 ps against 1 ps, and took 182 CPU seconds against 2
 also has a 90-minute limit. The device count stays as it is, because each block is at or near its
 first-cut budget, and the four-mixer interpolator is what gives p180 and p270 the same path as p0
 and p90.
+
+## Solver options
+
+The read deck's cost was measured again after the junctions, on the first 3 ns of the centre read
+deck at ff (commit ceac29a, copied and run alone with `rusage all` on a shared machine). Matrix
+load, which is device evaluation, was 88% of the analysis time, factor and solve 5%, and the
+channel's ladder about 17% of the whole (the same deck with the channel replaced by resistors).
+The deck took 3.6 Newton iterations a time point, 1,957 points for 3 ns. A looser reltol (2e-3,
+3e-3), looser vntol and abstol, or Gear integration changed the iterations by -5% to +5%, so the
+solver's options are left at their defaults and the read decks' cost stays set by their simulated
+time.
