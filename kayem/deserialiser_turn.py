@@ -7,9 +7,24 @@ import numpy as np
 from kayem import lane, measure, spice
 from kayem.stimulus import UI, nrz_pwl, pwl_text
 
-STOP = 5.0e-9
-FIRST_WORD = 2.5e-9
 STEP_PS = lane.CYCLE * 1e12 / 128
+
+# DECK TIMING
+# Each deck starts 1.25 ns into the PRBS7 stream, at bit 16. That is two 1.6 GHz periods, so
+# the strobe, the dividers and the data keep their phases to one another, and the compared
+# words hold the same bits as a deck run from the stream's start would hold after 2.5 ns.
+# Windows are taken from half a nanosecond before the first compared word, 0.43 ns after reset
+# ends. The registers can show their first captures after reset there, which the longer run
+# had long passed, so a register's window can come out smaller than in a run from the start.
+SKIPPED = 1.25e-9
+FIRST_WORD = 2.5e-9 - SKIPPED
+STOP = 5.0e-9 - SKIPPED
+WORDS = 4                            # FIFO words compared at each code, 32 bits
+LEAD = 0.5e-9                        # windows taken from this long before the first word
+# At a 4 ps maximum step every register window and FIFO margin of the code 0 deck moved by
+# 0.55 ps or less against 2 ps, for half the Newton iterations. The clock path deck keeps the
+# lane's step, since the data is placed from its p0.
+STEP = "4p"
 
 # flip_flop instances of the deserialiser: data net, clock net
 RETIMING = {
@@ -28,7 +43,9 @@ def deck(where, code, first_p0, nbias_mv):
     mid-bit, so that any error is the deserialiser's own."""
     vdd = where["vdd"]
     sample = first_p0 + code * STEP_PS * 1e-12
-    bits = measure.prbs7(int(STOP / UI) + 4)
+    skipped = round(SKIPPED / UI)
+    stream = measure.prbs7(skipped + int(STOP / UI) + 4)
+    bits = stream[skipped:]
     points = nrz_pwl(bits, 0.0, vdd, edge=20e-12, start=(sample - UI / 2) % UI)
     nets = sorted({net for pair in RETIMING.values() for net in pair} | {"rclk"})
     probes = [f"v(xrp.{net})" if net != "rclk" else "v(rclk)" for net in nets]
@@ -60,10 +77,37 @@ Xrp pad cal vdd vdd vc0 vc1 vc2 vc3 vc4 tc0 tc1 tc2 tc3 tc4
 .ic v(xrp.xrx.vref)={0.525 * vdd / 0.7:.4f}
 {lane.tail_gate_ic({"nbias_mv": nbias_mv}, "xrp.xrx.xpre")}
 {lane.SOLVER}
-.tran {lane.STEP} {STOP:.4e} uic
+.save {' '.join(probes)}
+.tran {STEP} {STOP:.4e} uic
 {lane.save(f"code{code}.txt", probes)}
 """
     return spice.with_corner(f"deserialiser at data code {code}", body, where["header"], where["netlist"]), bits, probes
+
+
+def clock_deck(where):
+    """p0's first rising edge after 1.5 ns at data code 0, as in the lane's clock path deck but
+    without the TX clock and the serialiser, which the turn does not read."""
+    vdd = where["vdd"]
+    loads = "\n".join(line for line in lane.clock_loads().splitlines() if not line.startswith(("Xser ", "Csq ")))
+    body = f"""
+.include circuits/parent/strobe_receiver.sp
+.include circuits/parent/interpolator.sp
+.include circuits/parent/deserialiser.sp
+
+{lane.supply_and_reset()}
+{lane.strobe_sources()}
+Xstrobe dqs_p dqs_n vdd rstb i q ib qb vdd 0 strobe_receiver
+Xpi i q ib qb 0 0 0 0 0 0 0 vdd p0 p90 p180 p270 vdd 0 interpolator
+Xpim i q ib qb 0 0 0 0 0 0 0 vdd m0 m90 m180 m270 vdd 0 interpolator
+{loads}
+{lane.SOLVER}
+.control
+tran {lane.STEP} 2n uic
+meas tran first_p0 when v(p0)={vdd / 2:.6g} rise=1 from=1.5n
+.endc
+.end
+"""
+    return spice.with_corner("clock path timing", body, where["header"], where["netlist"])
 
 
 def margins(t, waves, vdd, after):
@@ -90,15 +134,23 @@ def margins(t, waves, vdd, after):
     return worst
 
 
+def compared_words(edges, table, first, words=WORDS):
+    """The FIFO edges and data bits of the first words written after a time."""
+    keep = np.nonzero(edges > first)[0][:words]
+    if keep.size < words:
+        raise spice.SimulationError(f"{keep.size} FIFO words after {first * 1e9:.3g} ns, {words} wanted")
+    return edges[keep], table[keep, :8].reshape(-1)
+
+
 def run_code(where, code, first_p0, nbias_mv):
     text, bits, probes = deck(where, code, first_p0, nbias_mv)
     spice.run(text, where["folder"], f"code{code}")
     t, waves = spice.read_table(where["folder"] / f"code{code}.txt", probes)
     edges, table = lane.words_at(t, waves, where["vdd"])
-    keep = edges > FIRST_WORD
-    errors, compared, _ = measure.compare(table[keep, :8].reshape(-1), bits[:lane.PERIOD])
-    fifo = lane.fifo_margins(t, waves, edges[keep], where["vdd"])
-    found = margins(t, waves, where["vdd"], FIRST_WORD - 0.5e-9)
+    edges, received = compared_words(edges, table, FIRST_WORD)
+    errors, compared, _ = measure.compare(received, bits[:lane.PERIOD])
+    fifo = lane.fifo_margins(t, waves, edges, where["vdd"])
+    found = margins(t, waves, where["vdd"], FIRST_WORD - LEAD)
     return code, errors, compared, found, fifo
 
 
@@ -115,7 +167,7 @@ def main():
     # the clock path's timing, and nbias from the frontend bench for the preamp's tail gate
     with ThreadPoolExecutor(2) as pool:
         logs = list(pool.map(lambda job: spice.run(job[1], where["folder"], job[0]),
-                             [("clock_path", lane.clock_path_deck(where, 0.0)),
+                             [("clock_path", clock_deck(where)),
                               ("frontend", lane.bench_deck("frontend", where))]))
     first_p0 = spice.require(spice.figures(logs[0]), ["first_p0"], "clock_path")[0]
     nbias_mv = spice.require(spice.figures(logs[1]), ["nbias_mv"], "frontend")[0]

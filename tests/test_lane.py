@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from kayem import count, deserialiser_turn, lane, measure, spice
+from kayem.stimulus import UI
 
 CASES = spice.ROOT / "tests" / "cases"
 
@@ -49,6 +50,40 @@ def test_margins_fail_when_the_clock_never_rises(monkeypatch):
     waves = {"v(xrp.a)": np.zeros_like(t), "v(xrp.clk)": np.zeros_like(t)}
     with pytest.raises(spice.SimulationError):
         deserialiser_turn.margins(t, waves, 0.7, 0.0)
+
+
+def test_turn_deck_sends_the_stream_from_its_skipped_bits():
+    where = {"vdd": 0.7, "header": "header.spice", "netlist": "cells.spice"}
+    first_p0 = 1.7e-9
+    text, _, _ = deserialiser_turn.deck(where, 8, first_p0, 340.0)
+    pwl = re.search(r"^Vdata data_src 0 PWL\((.*)\)$", text, re.MULTILINE).group(1).split()
+    times, levels = np.array(pwl[0::2], dtype=float), np.array(pwl[1::2], dtype=float)
+    # bit n of a stream sent from time zero is centred at start + (n + 1/2) UI, and the deck
+    # must carry it SKIPPED earlier
+    sample = first_p0 + 8 * deserialiser_turn.STEP_PS * 1e-12
+    start = (sample - UI / 2) % UI
+    stream = measure.prbs7(64)
+    for n in range(32, 64):
+        level = np.interp(start + (n + 0.5) * UI - deserialiser_turn.SKIPPED, times, levels)
+        assert level == pytest.approx(0.7 * stream[n], abs=1e-9)
+
+
+def test_compared_words_take_the_first_words_after_the_time():
+    edges = np.array([0.5e-9, 1.1e-9, 1.7e-9, 2.3e-9, 2.9e-9, 3.5e-9])
+    table = np.arange(6)[:, None] * 10 + np.arange(10)[None, :]
+    found, bits = deserialiser_turn.compared_words(edges, table, 1.0e-9, words=3)
+    assert np.allclose(found, [1.1e-9, 1.7e-9, 2.3e-9])
+    assert list(bits) == [10, 11, 12, 13, 14, 15, 16, 17, 20, 21, 22, 23, 24, 25, 26, 27,
+                          30, 31, 32, 33, 34, 35, 36, 37]
+
+
+def test_compared_words_fail_when_the_run_holds_too_few():
+    edges = np.array([0.5e-9, 1.1e-9, 1.7e-9])
+    table = np.zeros((3, 10), dtype=int)
+    with pytest.raises(spice.SimulationError):
+        deserialiser_turn.compared_words(edges, table, 1.0e-9, words=3)
+    with pytest.raises(spice.SimulationError):
+        deserialiser_turn.compared_words(edges[:0], table[:0], 0.0, words=1)
 
 
 # DEVICE COUNTS
