@@ -85,8 +85,9 @@ Xrp pad cal vdd vdd vc0 vc1 vc2 vc3 vc4 tc0 tc1 tc2 tc3 tc4
 
 
 def clock_deck(where):
-    """p0's first rising edge after 1.5 ns at data code 0, as in the lane's clock path deck but
-    without the TX clock and the serialiser, which the turn does not read."""
+    """p0's first rising edge after 0.9 ns at data code 0, on the lane's clock path without the
+    TX clock and the serialiser, which the turn does not read. The data is placed from it
+    within a UI, and at tt it came two periods before the edge after 1.5 ns to within 1 fs."""
     vdd = where["vdd"]
     loads = "\n".join(line for line in lane.clock_loads().splitlines() if not line.startswith(("Xser ", "Csq ")))
     body = f"""
@@ -102,12 +103,38 @@ Xpim i q ib qb 0 0 0 0 0 0 0 vdd m0 m90 m180 m270 vdd 0 interpolator
 {loads}
 {lane.SOLVER}
 .control
-tran {lane.STEP} 2n uic
-meas tran first_p0 when v(p0)={vdd / 2:.6g} rise=1 from=1.5n
+tran {lane.STEP} 1.4n uic
+meas tran first_p0 when v(p0)={vdd / 2:.6g} rise=1 from=0.9n
 .endc
 .end
 """
     return spice.with_corner("clock path timing", body, where["header"], where["netlist"])
+
+
+def bias_deck(where):
+    """nbias at the operating point of the bias, the Vref DAC at code 15 and the preamp with
+    its input at Vref, as the frontend bench reads it, for the preamp's tail gate."""
+    body = f"""
+Vsupply vdd 0 {{vdd}}
+Venable en 0 {{vdd}}
+Vcal cal 0 0
+{lane.code_sources("vc", "vc", 15, 5)}
+Xbias en nbias pbias vdd 0 bias
+Xdac vc0 vc1 vc2 vc3 vc4 en vref vdd 0 vref_dac
+Xpreamp vref vref cal en nbias outp outn vdd 0 preamp
+Cw_nbias nbias 0 {{cwire*cfactor}}
+Cw_pbias pbias 0 {{cwire*cfactor}}
+Cw_vref vref 0 {{cwire*cfactor}}
+Cw_outp outp 0 {{2*cwire*cfactor}}
+Cw_outn outn 0 {{2*cwire*cfactor}}
+.control
+op
+let nbias_mv = 1000*v(nbias)
+echo "nbias_mv = $&nbias_mv"
+.endc
+.end
+"""
+    return spice.with_corner("bias operating point", body, where["header"], where["netlist"])
 
 
 def margins(t, waves, vdd, after):
@@ -164,13 +191,13 @@ def main():
         codes = [int(code) for code in chosen.split(",")]
     else:
         codes = list(range(0, 128, 8))
-    # the clock path's timing, and nbias from the frontend bench for the preamp's tail gate
+    # the clock path's timing, and nbias for the preamp's tail gate
     with ThreadPoolExecutor(2) as pool:
         logs = list(pool.map(lambda job: spice.run(job[1], where["folder"], job[0]),
                              [("clock_path", clock_deck(where)),
-                              ("frontend", lane.bench_deck("frontend", where))]))
+                              ("bias", bias_deck(where))]))
     first_p0 = spice.require(spice.figures(logs[0]), ["first_p0"], "clock_path")[0]
-    nbias_mv = spice.require(spice.figures(logs[1]), ["nbias_mv"], "frontend")[0]
+    nbias_mv = spice.require(spice.figures(logs[1]), ["nbias_mv"], "bias")[0]
     # every code at once: spice.run holds each to a free core
     with ThreadPoolExecutor(len(codes)) as pool:
         results = list(pool.map(lambda code: run_code(where, code, first_p0, nbias_mv), codes))
