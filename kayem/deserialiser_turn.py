@@ -21,9 +21,9 @@ FIRST_WORD = 2.5e-9 - SKIPPED
 STOP = 5.0e-9 - SKIPPED
 WORDS = 4                            # FIFO words compared at each code, 32 bits
 LEAD = 0.5e-9                        # windows taken from this long before the first word
-# At a 4 ps maximum step every register window and FIFO margin of the code 0 deck moved by
-# 0.55 ps or less against 2 ps, for half the Newton iterations. The clock path deck keeps the
-# lane's step, since the data is placed from its p0.
+# At a 4 ps maximum step the code 0 deck's register windows moved by 0.4 ps or less and its
+# FIFO setup by 0.54 ps against 2 ps, for half the Newton iterations. The clock path deck keeps
+# the lane's step, since the data is placed from its p0.
 STEP = "4p"
 
 # flip_flop instances of the deserialiser: data net, clock net
@@ -86,8 +86,8 @@ Xrp pad cal vdd vdd vc0 vc1 vc2 vc3 vc4 tc0 tc1 tc2 tc3 tc4
 
 def clock_deck(where):
     """p0's first rising edge after 0.9 ns at data code 0, on the lane's clock path without the
-    TX clock and the serialiser, which the turn does not read. The data is placed from it
-    within a UI, and at tt it came two periods before the edge after 1.5 ns to within 1 fs."""
+    TX clock and the serialiser, which the turn does not read. Only its phase within a UI places
+    the data, and at tt it came two periods before the edge after 1.5 ns to within 1 fs."""
     vdd = where["vdd"]
     loads = "\n".join(line for line in lane.clock_loads().splitlines() if not line.startswith(("Xser ", "Csq ")))
     body = f"""

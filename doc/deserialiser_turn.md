@@ -27,4 +27,12 @@ signoff/kayem.toml deserialiser_turn --corner tt`), with its figures in the READ
 The 128-code run above was made on an earlier netlist, before the monitor got its own
 StrongARM and the preamp's tail gate its capacitor, and has not been repeated since.
 
+The bench has since been cut to fit its CPU budget. Each deck now starts 1.25 ns into the same
+PRBS7 stream, so the four compared words hold the same bits, and runs 3.75 ns at a 4 ps maximum
+step. At the sixteen codes of CI this moved every code's smallest window down by 0.14 to 0.52 ps
+and the read FIFO's setup and hold by 0.62 ps or less (`signoff sim` at tt on commits ceac29a
+and 551e03c, schematic, failure note Deserialiser turn over its CPU budget). By the sixteen
+codes' CPU time, a 128-code run of the bench as it is now would take about 9,000 CPU seconds.
+It has not been run.
+
 Not run: the other corners and mismatch.
