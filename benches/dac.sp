@@ -12,6 +12,8 @@ threshold dac in the running receiver
 * -1, 0 and +1), and with moving input (Vmove at 1) the fourth bit carries PRBS7 data at
 * +-150 mV, which data sampler 2 takes, so the preamp, the data samplers and the monitor's own
 * decision all move between samples. With still input the level alone is held.
+* The data bit is placed from the monitor_clock_ps that a run of this deck with no codes
+* (code_count 0) prints at the same corner; that run ends at 1.2 ns.
 
 .include circuits/parent/receiver.sp
 .include circuits/parent/interpolator.sp

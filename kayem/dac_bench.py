@@ -1,8 +1,9 @@
 """The monitor's threshold table in the running receiver, benches/dac.sp side by side.
 
 Each deck runs a list of threshold codes, with a still and then a moving search at each code
-that needs them. This script writes only the deck's dac_sources.sp (the codes, the searches,
-their priors and the data source) and reads what the decks print. The locked DAC rows judge the table with moving input; the project's rows hold the
+that needs them. A first run of the deck with no codes measures the monitor's clock, from which
+the data bit is placed. This script writes only the deck's dac_sources.sp (the codes, the
+searches, their priors and the data source) and reads what the decks print. The locked DAC rows judge the table with moving input; the project's rows hold the
 still table, which the trim sees and characterisation reads, within 2 mV of it.
 """
 import sys
@@ -16,10 +17,10 @@ from kayem.stimulus import UI
 DECK = spice.ROOT / "benches" / "dac.sp"
 CODES = 32
 PERIOD = 4 * UI                      # one 3.2 GHz cycle
-# The monitor's clock at interpolator code 0 first rises about 134 ps into each cycle of the
-# bench's i clock (tt, with junction capacitance); the data bit is placed half a cycle from it.
-CLOCK_PS = 134.0
-CLOCK_SLACK_PS = 40.0               # the level bits leave 117 ps of flat input either side
+# The data bit is placed half a cycle from the monitor's clock as a run of the deck with no
+# codes measures it at the corner. Each deck prints its own first edge, which must lie within
+# the flat input of the level bits (117 ps either side) of that placement.
+CLOCK_SLACK_PS = 40.0
 CLOCK_FROM_PS = 600.0                # the deck prints its first monitor edge after this
 DATA_MV = 150.0
 EDGE = 20e-12
@@ -48,10 +49,22 @@ def plan(corner_name):
 
 
 # SOURCES
-def data_pwl(clock_ps=CLOCK_PS, amplitude_mv=DATA_MV):
+def clock_phase_ps(figures, source):
+    """Where the monitor's clock first rises in each cycle of the bench's i clock, from the
+    monitor_clock_ps that a deck prints (its first rise after CLOCK_FROM_PS)."""
+    after = spice.require(figures, ["monitor_clock_ps"], source)[0]
+    if not 0 <= after < PERIOD * 1e12:
+        raise spice.SimulationError(f"{source}: the monitor clock's first rise lies {after} ps after "
+                                    f"{CLOCK_FROM_PS} ps, not within one cycle")
+    return (CLOCK_FROM_PS + after) % (PERIOD * 1e12)
+
+
+def data_pwl(clock_ps, amplitude_mv=DATA_MV):
     """The data bit, and the gate that hands the pad to it, on the one bit of each cycle that
-    lies half a cycle from the monitor's sample, as repeating PWLs over 127 cycles of PRBS7.
-    The data source changes only while the gate is shut."""
+    lies half a cycle from the monitor's sample at clock_ps, as repeating PWLs over 127 cycles
+    of PRBS7. The data source changes only while the gate is shut."""
+    if not 0 <= clock_ps < PERIOD * 1e12:
+        raise ValueError(f"a monitor clock at {clock_ps} ps is not within one cycle")
     bits = measure.prbs7(127)
     start = (clock_ps * 1e-12) % PERIOD + 1.5 * UI
     values = [amplitude_mv * 1e-3 * (1 if bit else -1) for bit in bits]
@@ -70,10 +83,17 @@ def data_pwl(clock_ps=CLOCK_PS, amplitude_mv=DATA_MV):
     return text(data), text(gate)
 
 
-def sources(codes, still, moving=None):
+def clock_sources():
+    """dac_sources.sp for the run that measures the monitor's clock: no codes and no data."""
+    return ("* written by kayem/dac_bench.py: no codes, the monitor's clock only\n"
+            ".csparam code_count = 0\nVdata data 0 0\nVgate gate 0 0\n")
+
+
+def sources(codes, still, moving=None, clock_ps=None):
     """dac_sources.sp for one deck: the codes in the order run, with a still search at each
     code if still is 1 (or at each code of still, if it is a list), and a moving search at
-    each code of moving (by default at every code when still is 0)."""
+    each code of moving (by default at every code when still is 0). Moving input needs the
+    phase of the monitor's clock (clock_ps) to place its data bit."""
     codes = list(codes)
     if not codes or any(not 0 <= code < CODES for code in codes) or len(set(codes)) != len(codes):
         raise ValueError(f"{codes} is not a list of distinct threshold codes")
@@ -90,7 +110,9 @@ def sources(codes, still, moving=None):
     if not still and not moving:
         raise ValueError("a deck with neither still nor moving searches measures nothing")
     if moving:
-        values, gate = data_pwl()
+        if clock_ps is None:
+            raise ValueError("moving input needs the monitor's clock to place its data bit")
+        values, gate = data_pwl(clock_ps)
         data = f"Vdata data 0 {values}\nVgate gate 0 {gate}"
     else:
         data = "Vdata data 0 0\nVgate gate 0 0"
@@ -117,32 +139,41 @@ def deck(where, title):
     return spice.with_corner(title, spice.deck_body(DECK), where["header"], where["netlist"])
 
 
-def run_part(where, folder, codes, still, moving):
+def run_deck(where, folder, name, text):
     """One deck in a folder of its own, since each includes its own dac_sources.sp."""
-    name = f"codes_{codes[0]}_{codes[-1]}"
     folder = folder / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "dac_sources.sp").write_text(sources(codes, still, moving))
-    text = spice.run(deck(where, f"dac {name}"), folder, "dac", "chain")
-    return name, spice.figures(text)
+    (folder / "dac_sources.sp").write_text(text)
+    return spice.figures(spice.run(deck(where, f"dac {name}"), folder, "dac", "chain"))
+
+
+def run_part(where, folder, clock_ps, codes, still, moving):
+    name = f"codes_{codes[0]}_{codes[-1]}"
+    return name, run_deck(where, folder, name, sources(codes, still, moving, clock_ps))
 
 
 # TABLES
-def tables(found, parts):
-    """The moving and still thresholds by code from each deck's figures; parts are (codes,
-    still codes, moving codes). A deck whose monitor clock lies away from where its data was
-    placed, or that lacks a code, fails."""
-    moving, still = {}, {}
+def clock_offset_ps(phase_ps, clock_ps):
+    """phase_ps less clock_ps, folded into half a cycle either way."""
+    cycle = PERIOD * 1e12
+    return (phase_ps - clock_ps + cycle / 2) % cycle - cycle / 2
+
+
+def tables(found, parts, clock_ps):
+    """The moving and still thresholds by code from each deck's figures, and the offset of the
+    deck's monitor clock from clock_ps, where its data was placed, that lies furthest; parts
+    are (codes, still codes, moving codes). A deck whose clock lies outside CLOCK_SLACK_PS, or
+    that lacks a code, fails."""
+    moving, still, worst = {}, {}, 0.0
     for (_, still_codes, moving_codes), (name, figures) in zip(parts, found):
-        after = spice.require(figures, ["monitor_clock_ps"], name)[0]
-        phase = (CLOCK_FROM_PS + after) % (PERIOD * 1e12)
-        offset = (phase - CLOCK_PS + PERIOD * 5e11) % (PERIOD * 1e12) - PERIOD * 5e11
+        offset = clock_offset_ps(clock_phase_ps(figures, name), clock_ps)
         if abs(offset) > CLOCK_SLACK_PS:
             raise spice.SimulationError(f"{name}: the monitor clock lies {offset:.1f} ps from "
-                                        f"{CLOCK_PS} ps, outside the flat input")
+                                        f"{clock_ps:.1f} ps, where its data was placed")
+        worst = max(worst, offset, key=abs)
         still.update(zip(still_codes, spice.require(figures, [f"still_mv_{code}" for code in still_codes], name)))
         moving.update(zip(moving_codes, spice.require(figures, [f"thr_mv_{code}" for code in moving_codes], name)))
-    return moving, still
+    return moving, still, worst
 
 
 def table_figures(moving, still):
@@ -172,15 +203,21 @@ def main():
     where = lane.corner()
     where["folder"].mkdir(parents=True, exist_ok=True)
     parts = plan(where["name"])
+
+    # monitor clock at the corner
+    clock_ps = clock_phase_ps(run_deck(where, where["folder"], "clock", clock_sources()), "clock")
+
     # every deck at once: spice.run holds each to a free core
     with ThreadPoolExecutor(len(parts)) as pool:
-        found = list(pool.map(lambda part: run_part(where, where["folder"], *part), parts))
-    moving, still = tables(found, parts)
+        found = list(pool.map(lambda part: run_part(where, where["folder"], clock_ps, *part), parts))
+    moving, still, offset = tables(found, parts, clock_ps)
     for code in sorted(moving):
         print(f"thr_mv_{code} = {moving[code]:.4f}")
     for code in sorted(still):
         print(f"still_mv_{code} = {still[code]:.4f}")
     figures = table_figures(moving, still)
+    figures["clock_ps"] = clock_ps
+    figures["clock_offset_ps"] = offset
     figures["cpu_s"] = spice.cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -5,6 +5,7 @@ from kayem import dac_bench, measure, spice
 from kayem.stimulus import UI
 
 T_PS = dac_bench.PERIOD * 1e12
+PLACED_PS = 134.0
 
 
 def pwl_points(text):
@@ -37,11 +38,11 @@ def test_sources_name_the_codes_and_mode():
     assert ".csparam code_at_0 = 8" in still and ".csparam code_at_2 = 10" in still
     assert "Vdata data 0 0\nVgate gate 0 0\n" in still
     assert ".csparam still_at_1 = 1" in still and ".csparam moving_at_1 = 0" in still
-    moving = dac_bench.sources([0, 31], 0)
+    moving = dac_bench.sources([0, 31], 0, clock_ps=PLACED_PS)
     assert "Vgate gate 0 pwl(" in moving and "r=0" in moving
     assert ".csparam code_at_1 = 31" in moving
     assert ".csparam still_at_1 = 0" in moving and ".csparam moving_at_1 = 1" in moving
-    both = dac_bench.sources([0, 1, 2], [0, 2], moving=[1, 2])
+    both = dac_bench.sources([0, 1, 2], [0, 2], moving=[1, 2], clock_ps=PLACED_PS)
     assert "Vgate gate 0 pwl(" in both
     for position, (is_still, is_moving) in enumerate(((1, 0), (0, 1), (1, 1))):
         assert f".csparam still_at_{position} = {is_still}" in both
@@ -68,7 +69,7 @@ def test_plan_runs_every_code_the_rows_need():
         assert sorted(moving) == (list(range(32)) if corner == "ss" else sorted(still))
 
 
-def part_figures(still_codes, moving_codes, values, clock_ps=dac_bench.CLOCK_PS):
+def part_figures(still_codes, moving_codes, values, clock_ps=PLACED_PS):
     figures = {f"still_mv_{code}": values[code] - 1.0 for code in still_codes}
     figures.update({f"thr_mv_{code}": values[code] for code in moving_codes})
     figures["monitor_clock_ps"] = (clock_ps - dac_bench.CLOCK_FROM_PS) % T_PS
@@ -79,19 +80,35 @@ def test_tables_sort_moving_and_still():
     values = {0: -10.0, 1: 0.5, 2: 11.0}
     parts = [([0, 1], [0], [0, 1]), ([2], [2], [])]
     found = [("a", part_figures([0], [0, 1], values)), ("b", part_figures([2], [], values))]
-    moving, still = dac_bench.tables(found, parts)
+    moving, still, offset = dac_bench.tables(found, parts, PLACED_PS)
     assert moving == {0: -10.0, 1: 0.5}
     assert still == {0: -11.0, 2: 10.0}
+    assert offset == pytest.approx(0.0, abs=1e-9)
 
 
 @pytest.mark.parametrize("shift", [-45.0, 45.0])
 def test_tables_fail_on_a_clock_away_from_the_data(shift):
     parts = [([0], [], [0])]
-    found = [("a", part_figures([], [0], {0: 1.0}, clock_ps=dac_bench.CLOCK_PS + shift))]
+    found = [("a", part_figures([], [0], {0: 1.0}, clock_ps=PLACED_PS + shift))]
     with pytest.raises(spice.SimulationError):
-        dac_bench.tables(found, parts)
-    inside = [("a", part_figures([], [0], {0: 1.0}, clock_ps=dac_bench.CLOCK_PS + shift / 2))]
-    assert dac_bench.tables(inside, parts)[0] == {0: 1.0}
+        dac_bench.tables(found, parts, PLACED_PS)
+    inside = [("a", part_figures([], [0], {0: 1.0}, clock_ps=PLACED_PS + shift / 2))]
+    moving, _, offset = dac_bench.tables(inside, parts, PLACED_PS)
+    assert moving == {0: 1.0}
+    assert offset == pytest.approx(shift / 2)
+
+
+@pytest.mark.parametrize("shifts", [(-10.0, 25.0), (25.0, -10.0), (-25.0, 10.0)])
+def test_tables_give_the_clock_offset_furthest_from_the_data(shifts):
+    parts = [([0], [], [0]), ([1], [], [1])]
+    found = [(name, part_figures([], [code], {code: 1.0}, clock_ps=PLACED_PS + shift))
+             for name, code, shift in zip("ab", (0, 1), shifts)]
+    assert dac_bench.tables(found, parts, PLACED_PS)[2] == pytest.approx(max(shifts, key=abs))
+
+
+def test_offset_folds_across_the_cycle():
+    assert dac_bench.clock_offset_ps(5.0, T_PS - 5.0) == pytest.approx(10.0)
+    assert dac_bench.clock_offset_ps(T_PS - 5.0, 5.0) == pytest.approx(-10.0)
 
 
 @pytest.mark.parametrize("name", ["still_mv_1", "thr_mv_2", "monitor_clock_ps"])
@@ -100,7 +117,7 @@ def test_tables_fail_on_a_missing_code_or_clock(name):
     figures = part_figures([0, 1], [0, 2], {0: 1.0, 1: 2.0, 2: 3.0})
     del figures[name]
     with pytest.raises(spice.SimulationError):
-        dac_bench.tables([("a", figures)], parts)
+        dac_bench.tables([("a", figures)], parts, PLACED_PS)
 
 
 def full_table(step=10.0, zero=-160.0):
@@ -157,3 +174,87 @@ def test_joined_table_draws_straight_lines():
         dac_bench.joined({8: -80.0, 31: 150.0})
     with pytest.raises(ValueError):
         dac_bench.joined({})
+
+
+# PLACEMENT
+def first_gate_rise_s(text):
+    gate = text[text.index("Vgate gate 0 pwl("):].splitlines()[0]
+    gate_t, gate_v = pwl_points(gate)
+    opening = np.flatnonzero(np.diff(gate_v) > 0)[0]
+    return (gate_t[opening] + gate_t[opening + 1]) / 2
+
+
+@pytest.mark.parametrize("printed, phase", [(80.0, 55.0), (250.0, 225.0), (25.0, 0.0)])
+def test_data_bit_is_placed_from_the_measured_clock(printed, phase):
+    # the deck prints its first rise after 600 ps, so 80 ps is 680 ps, 55 ps into a cycle
+    clock = dac_bench.clock_phase_ps({"monitor_clock_ps": printed}, "clock")
+    assert clock == pytest.approx(phase)
+    text = dac_bench.sources([16, 17], 0, clock_ps=clock)
+    assert first_gate_rise_s(text) == pytest.approx((phase + 1.5 * UI * 1e12) * 1e-12, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("printed", [None, float("nan"), -3.0, T_PS, 1e4])
+def test_a_missing_or_garbled_clock_fails(printed):
+    figures = {} if printed is None else {"monitor_clock_ps": printed}
+    with pytest.raises(spice.SimulationError):
+        dac_bench.clock_phase_ps(figures, "clock")
+
+
+def test_moving_input_needs_the_clock():
+    with pytest.raises(ValueError):
+        dac_bench.sources([16, 17], 0)
+    with pytest.raises(ValueError):
+        dac_bench.sources([16, 17], 0, clock_ps=-1.0)
+    assert "Vgate gate 0 0" in dac_bench.sources([16, 17], 1)
+
+
+def test_clock_run_has_no_codes_and_no_data():
+    text = dac_bench.clock_sources()
+    assert ".csparam code_count = 0" in text
+    assert "Vdata data 0 0\nVgate gate 0 0" in text
+    assert "code_at_" not in text
+
+
+def fake_bench(monkeypatch, tmp_path, clock_figures, deck_clock_ps):
+    """dac_bench.main on a corner whose decks are replaced by what they would print."""
+    written = {}
+
+    def run_deck(where, folder, name, text):
+        written[name] = text
+        if name == "clock":
+            return dict(clock_figures)
+        codes = [int(line.split("=")[1]) for line in text.splitlines() if line.startswith(".csparam code_at_")]
+        figures = {f"still_mv_{code}": 10.0 * code - 160.0 for code in codes}
+        figures.update({f"thr_mv_{code}": 10.0 * code - 160.0 for code in codes})
+        figures["monitor_clock_ps"] = (deck_clock_ps - dac_bench.CLOCK_FROM_PS) % T_PS
+        return figures
+
+    monkeypatch.setattr(dac_bench.lane, "corner", lambda: {"name": "tt", "folder": tmp_path})
+    monkeypatch.setattr(dac_bench, "run_deck", run_deck)
+    return written
+
+
+def test_bench_places_every_deck_from_the_clock_run(monkeypatch, tmp_path, capsys):
+    written = fake_bench(monkeypatch, tmp_path, {"monitor_clock_ps": 80.0}, 55.0 + 3.0)
+    assert dac_bench.main() == 0
+    figures = spice.figures(capsys.readouterr().out)
+    assert figures["clock_ps"] == pytest.approx(55.0)
+    assert figures["clock_offset_ps"] == pytest.approx(3.0)
+    decks = [name for name in written if name != "clock"]
+    assert len(decks) == 2
+    for name in decks:
+        assert first_gate_rise_s(written[name]) == pytest.approx((55.0 + 1.5 * UI * 1e12) * 1e-12, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("clock_figures", [{}, {"monitor_clock_ps": -20.0}, {"monitor_clock_ps": float("inf")}])
+def test_bench_fails_without_a_clock(monkeypatch, tmp_path, clock_figures):
+    written = fake_bench(monkeypatch, tmp_path, clock_figures, 55.0)
+    with pytest.raises(spice.SimulationError):
+        dac_bench.main()
+    assert list(written) == ["clock"]
+
+
+def test_bench_fails_on_a_deck_clock_away_from_its_data(monkeypatch, tmp_path):
+    fake_bench(monkeypatch, tmp_path, {"monitor_clock_ps": 80.0}, 55.0 + 50.0)
+    with pytest.raises(spice.SimulationError):
+        dac_bench.main()
