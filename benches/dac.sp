@@ -191,26 +191,31 @@ let done_0 = 0
 let done_1 = 0
 let slope_0 = 0.009
 let slope_1 = 0.009
+let shifted = 0
+let failed = 0
 * search widths and steps: still and moving from the code before, moving from the still level,
-* the prior, and the two wider tries
+* the prior as dac_sources.sp sets it, and the three wider tries
 let width_0 = 0.002
 let steps_0 = 3
 let width_1 = 0.004
 let steps_1 = 4
 let width_2 = 0.005
 let steps_2 = 4
-let width_3 = 0.016
-let steps_3 = 6
-let width_4 = 0.064
-let steps_4 = 8
-let width_5 = 0.256
-let steps_5 = 10
+let width_3 = prior_width
+let steps_3 = prior_steps
+let width_4 = 0.016
+let steps_4 = 6
+let width_5 = 0.064
+let steps_5 = 8
+let width_6 = 0.256
+let steps_6 = 10
 
 * THE MONITOR'S CLOCK
 * The run starts from the operating point. Take the first rising edge of the monitor's clock
 * after 0.6 ns; every read below is timed from it, one 3.2 GHz period apart.
 stop when time > 1.2n
-* at most 3 ps a step, since at 5 ps the run stopped on a time step too small at en
+* At most 3 ps a step. At 4 ps the still thresholds moved by up to 1.5 mV, and at 5 and 6 ps
+* the run stopped on a time step too small at en.
 tran 3p 10u
 meas tran first_edge when v(mclk)=$&half rise=1 from=0.6n
 let clock_ps = 1e12*(first_edge - 0.6n)
@@ -231,10 +236,11 @@ end
 *   moving, the still level at the same code               +-5 mV in 4 steps
 *   still, the level of the code before on its slope       +-2 mV in 3 steps
 *   moving, the level of the code before on its slope      +-4 mV in 4 steps
-*   the prior, prior_at_N                                  +-16 mV in 6 steps
-* A search that does not bracket the threshold runs again over +-16, +-64 and +-256 mV. The
-* threshold is the mean of the sampler-input levels that the probe held at the last level
-* decided 0 and the last decided 1.
+*   the prior, prior_at_N                                  +-prior_width in prior_steps
+* A search that does not bracket the threshold runs once more over the same width beside the
+* first, on the side its decisions point to, and then about that centre over those of +-16, +-64
+* and +-256 mV that are wider. The threshold is the mean of the sampler-input levels that the
+* probe held at the last level decided 0 and the last decided 1.
 let pass = 0
 while pass < 2
   let value = pass
@@ -292,10 +298,11 @@ while pass < 2
         end
       end
       let found = 0
-      while found = 0 & tier < 6
+      let shifted = 0
+      while found = 0 & tier < 7
         let width = width_$&tier
         let steps = steps_$&tier
-        if tier = 5
+        if tier = 6
           let centre = 0
         end
         let low = centre - width
@@ -330,9 +337,22 @@ while pass < 2
         if found_below + found_above = 2
           let found = 1
         else
-          let tier = tier + 1
-          if tier < 3
-            let tier = 3
+          if shifted = 0 & tier < 4
+            let shifted = 1
+            if found_above = 1
+              let centre = centre - 2*width
+            else
+              let centre = centre + 2*width
+            end
+          else
+            let failed = width
+            let tier = tier + 1
+            if tier < 4
+              let tier = 4
+            end
+            while tier < 6 & width_$&tier <= failed
+              let tier = tier + 1
+            end
           end
         end
       end

@@ -29,6 +29,14 @@ COMPARED = range(8, 25)              # codes whose still and moving thresholds m
 # joined by straight lines; each deck's first code, and a code away from the one before, is
 # searched about this within +-16 mV, and more widely if that fails.
 NOMINAL_LEVEL_MV = {0: -144.25, 8: -64.5, 16: 5.75, 24: 76.25, 31: 154.0}
+# The bench's own priors at tt, ss and ff, the still pad levels of each corner on commit ceac29a
+# (signoff sim), searched within +-4 mV in 4 steps. Other corners take the nominal table.
+PRIOR_LEVEL_MV = {
+    "tt": {0: -141.5, 8: -62.25, 16: 4.5, 24: 74.0, 31: 150.25},
+    "ss": {0: -141.5, 8: -64.75, 16: 5.5, 24: 77.5, 31: 167.25},
+}
+PRIOR_MV, PRIOR_STEPS = 4.0, 4
+NOMINAL_MV, NOMINAL_STEPS = 16.0, 6
 
 # Both tables in the same decks: the still table at the codes the rows compare and the two ends,
 # and the moving one at the codes the rows need, the whole table at ss for the locked rows and
@@ -85,15 +93,30 @@ def data_pwl(clock_ps, amplitude_mv=DATA_MV):
 
 def clock_sources():
     """dac_sources.sp for the run that measures the monitor's clock: no codes and no data."""
-    return ("* written by kayem/dac_bench.py: no codes, the monitor's clock only\n"
-            ".csparam code_count = 0\nVdata data 0 0\nVgate gate 0 0\n")
+    return "\n".join(["* written by kayem/dac_bench.py: no codes, the monitor's clock only",
+                      ".csparam code_count = 0", *search_width(NOMINAL_MV, NOMINAL_STEPS),
+                      "Vdata data 0 0", "Vgate gate 0 0"]) + "\n"
 
 
-def sources(codes, still, moving=None, clock_ps=None):
+def search_width(width_mv, steps):
+    if not 0 < width_mv <= 64 or not 1 <= steps <= 10 or int(steps) != steps:
+        raise ValueError(f"a prior search of +-{width_mv} mV in {steps} steps")
+    return [f".csparam prior_width = {width_mv * 1e-3:.6g}", f".csparam prior_steps = {int(steps)}"]
+
+
+def priors(corner_name):
+    """The prior pad levels, their search width (mV) and steps at a corner."""
+    if corner_name in PRIOR_LEVEL_MV:
+        return PRIOR_LEVEL_MV[corner_name], PRIOR_MV, PRIOR_STEPS
+    return NOMINAL_LEVEL_MV, NOMINAL_MV, NOMINAL_STEPS
+
+
+def sources(codes, still, moving=None, clock_ps=None, prior=(NOMINAL_LEVEL_MV, NOMINAL_MV, NOMINAL_STEPS)):
     """dac_sources.sp for one deck: the codes in the order run, with a still search at each
     code if still is 1 (or at each code of still, if it is a list), and a moving search at
     each code of moving (by default at every code when still is 0). Moving input needs the
-    phase of the monitor's clock (clock_ps) to place its data bit."""
+    phase of the monitor's clock (clock_ps) to place its data bit. prior is the table of prior
+    pad levels, with the width (mV) and steps of the search about them."""
     codes = list(codes)
     if not codes or any(not 0 <= code < CODES for code in codes) or len(set(codes)) != len(codes):
         raise ValueError(f"{codes} is not a list of distinct threshold codes")
@@ -116,10 +139,11 @@ def sources(codes, still, moving=None, clock_ps=None):
         data = f"Vdata data 0 {values}\nVgate gate 0 {gate}"
     else:
         data = "Vdata data 0 0\nVgate gate 0 0"
-    nominal = joined(NOMINAL_LEVEL_MV)
+    table, width_mv, steps = prior
+    nominal = joined(table)
     mode = " and ".join(name for name, on in (("still", still), ("moving", moving)) if on)
     lines = [f"* written by kayem/dac_bench.py: codes {' '.join(map(str, codes))}, {mode} input",
-             f".csparam code_count = {len(codes)}"]
+             f".csparam code_count = {len(codes)}", *search_width(width_mv, steps)]
     for position, code in enumerate(codes):
         lines += [f".csparam code_at_{position} = {code}", f".csparam still_at_{position} = {int(code in still)}",
                   f".csparam moving_at_{position} = {int(code in moving)}",
@@ -149,7 +173,8 @@ def run_deck(where, folder, name, text):
 
 def run_part(where, folder, clock_ps, codes, still, moving):
     name = f"codes_{codes[0]}_{codes[-1]}"
-    return name, run_deck(where, folder, name, sources(codes, still, moving, clock_ps))
+    text = sources(codes, still, moving, clock_ps, priors(where["name"]))
+    return name, run_deck(where, folder, name, text)
 
 
 # TABLES

@@ -57,6 +57,22 @@ def test_sources_name_the_codes_and_mode():
             dac_bench.sources([3, 4], still_flag, moving=moving_codes)
 
 
+def test_priors_by_corner():
+    text = dac_bench.sources([0, 4], 1)
+    assert ".csparam prior_width = 0.016" in text and ".csparam prior_steps = 6" in text
+    assert ".csparam prior_at_0 = -0.14425" in text
+    for corner in dac_bench.PRIOR_LEVEL_MV:
+        table, width_mv, steps = dac_bench.priors(corner)
+        text = dac_bench.sources([0, 4], 1, prior=(table, width_mv, steps))
+        assert ".csparam prior_width = 0.004" in text and ".csparam prior_steps = 4" in text
+        halfway = (table[0] + (table[8] - table[0]) / 2) * 1e-3
+        assert f".csparam prior_at_1 = {halfway:.6g}" in text
+    assert dac_bench.priors("ss_low_rc") == (dac_bench.NOMINAL_LEVEL_MV, 16.0, 6)
+    for width_mv, steps in ((0.0, 4), (4.0, 0), (4.0, 2.5), (100.0, 6)):
+        with pytest.raises(ValueError):
+            dac_bench.sources([0], 1, prior=(dac_bench.NOMINAL_LEVEL_MV, width_mv, steps))
+
+
 def test_plan_runs_every_code_the_rows_need():
     for corner in ("tt", "ss", "ff"):
         parts = dac_bench.plan(corner)
@@ -211,6 +227,7 @@ def test_moving_input_needs_the_clock():
 def test_clock_run_has_no_codes_and_no_data():
     text = dac_bench.clock_sources()
     assert ".csparam code_count = 0" in text
+    assert ".csparam prior_width = 0.016" in text
     assert "Vdata data 0 0\nVgate gate 0 0" in text
     assert "code_at_" not in text
 
