@@ -214,8 +214,8 @@ let steps_6 = 10
 * The run starts from the operating point. Take the first rising edge of the monitor's clock
 * after 0.6 ns; every read below is timed from it, one 3.2 GHz period apart.
 stop when time > 1.2n
-* At most 3 ps a step. At 4 ps code 31's still threshold moved by 2.4 mV and code 0's by 1.2 mV
-* at tt, and at 5 and 6 ps the run stopped on a time step too small at en.
+* At most 3 ps a step. At 4 ps code 31's still threshold at tt moved by 2.4 mV and the ff run
+* stopped on a time step too small at en, as the tt run did at 5 and 6 ps.
 tran 3p 10u
 meas tran first_edge when v(mclk)=$&half rise=1 from=0.6n
 let clock_ps = 1e12*(first_edge - 0.6n)

@@ -95,11 +95,11 @@ def data_pwl(clock_ps, amplitude_mv=DATA_MV):
 def clock_sources():
     """dac_sources.sp for the run that measures the monitor's clock: no codes and no data."""
     return "\n".join(["* written by kayem/dac_bench.py: no codes, the monitor's clock only",
-                      ".csparam code_count = 0", *search_width(NOMINAL_MV, NOMINAL_STEPS),
+                      ".csparam code_count = 0", *prior_search(NOMINAL_MV, NOMINAL_STEPS),
                       "Vdata data 0 0", "Vgate gate 0 0"]) + "\n"
 
 
-def search_width(width_mv, steps):
+def prior_search(width_mv, steps):
     if not 0 < width_mv <= 64 or not 1 <= steps <= 10 or int(steps) != steps:
         raise ValueError(f"a prior search of +-{width_mv} mV in {steps} steps")
     return [f".csparam prior_width = {width_mv * 1e-3:.6g}", f".csparam prior_steps = {int(steps)}"]
@@ -141,14 +141,14 @@ def sources(codes, still, moving=None, clock_ps=None, prior=(NOMINAL_LEVEL_MV, N
     else:
         data = "Vdata data 0 0\nVgate gate 0 0"
     table, width_mv, steps = prior
-    nominal = joined(table)
+    levels = joined(table)
     mode = " and ".join(name for name, on in (("still", still), ("moving", moving)) if on)
     lines = [f"* written by kayem/dac_bench.py: codes {' '.join(map(str, codes))}, {mode} input",
-             f".csparam code_count = {len(codes)}", *search_width(width_mv, steps)]
+             f".csparam code_count = {len(codes)}", *prior_search(width_mv, steps)]
     for position, code in enumerate(codes):
         lines += [f".csparam code_at_{position} = {code}", f".csparam still_at_{position} = {int(code in still)}",
                   f".csparam moving_at_{position} = {int(code in moving)}",
-                  f".csparam prior_at_{position} = {nominal[code] * 1e-3:.6g}"]
+                  f".csparam prior_at_{position} = {levels[code] * 1e-3:.6g}"]
     return "\n".join(lines + [data]) + "\n"
 
 
