@@ -193,6 +193,7 @@ let slope_0 = 0.009
 let slope_1 = 0.009
 let shifted = 0
 let failed = 0
+let skip = 0
 * search widths and steps: still and moving from the code before, moving from the still level,
 * the prior as dac_sources.sp sets it, and the three wider tries
 let width_0 = 0.002
@@ -350,8 +351,15 @@ while pass < 2
             if tier < 4
               let tier = 4
             end
-            while tier < 6 & width_$&tier <= failed
-              let tier = tier + 1
+            let skip = 1
+            while skip = 1
+              let skip = 0
+              if tier < 7
+                if width_$&tier <= failed
+                  let tier = tier + 1
+                  let skip = 1
+                end
+              end
             end
           end
         end
