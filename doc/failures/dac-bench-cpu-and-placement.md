@@ -1,0 +1,123 @@
+# DAC bench data placement and CPU time
+
+## What failed
+
+The dac bench places its moving data bit half a cycle from the monitor's sample, and a deck
+fails when its own monitor clock lies more than 40 ps from where the bit was placed. The bit was
+placed for a clock 134 ps into each cycle of the bench's i clock, read at tt before the quadrant
+mux had its dummy pair. On commit ceac29a (`signoff sim signoff/kayem.toml dac --corner C`,
+schematic) the monitor clock first rose 111.9 ps into the cycle at tt, 147.7 ps at ss and
+89.2 ps at ff. The data bit therefore lay 22.1 ps early at tt and 13.7 ps late at ss, and the ff
+run failed on the check, 44.8 ps out.
+
+The bench also printed cpu_s 968 at tt and 959 at ss in CI against a budget of 500 CPU seconds a
+run. On ceac29a here it printed 707 at tt and 887 at ss, on a machine carrying 5 to 14 runnable
+processes on 8 cores. The same decks with the same decisions took 12 to 21% less CPU time in
+one run than in another, so CPU figures here compare only roughly, and the number of pauses
+(one a decision) is the firmer measure.
+
+## Placement
+
+The bench now runs the deck once with no codes at the corner (code_count 0, no data), which ends
+at 1.2 ns, and reads its monitor_clock_ps. The data and gate sources of both decks are written
+from that phase. Each deck still prints its own first edge, and a deck whose edge lies more than
+40 ps from the placed phase fails, as does a clock run that prints no edge or one outside a
+cycle. The bench prints the phase as clock_ps and the largest offset of a deck as
+clock_offset_ps. The clock run costs 17 to 23 CPU s.
+
+## Where the time goes
+
+We ran copies of the tt deck by hand with `rusage all` (SPICE_USERINIT_DIR set to the run's
+spice folder).
+
+- A 2 ns transient from the operating point at the 3 ps step took 1,122 time points and 3,800
+  Newton iterations, 31.1 s, of which 28.5 s was matrix load, the BSIM-CMG evaluation. The
+  operating point took about 1,000 iterations of gmin stepping, about 8 s.
+- A deck costs 3.6 to 4.6 CPU s a pause here, each pause one decision and one 3.2 GHz cycle,
+  so the time follows the number of decisions. Both decks paused 171 times at tt, 205 at ss and
+  165 at ff on ceac29a, and each also runs its operating point and 1.2 ns of start.
+- The probe's two switches cost nothing: without them a 3 ns transient took 5,715 iterations
+  against 5,716.
+
+## Attempts
+
+1. Priors for each corner. A deck's first code and each jump (codes 0, 8, 16, 24 and 31) were
+   searched within +-16 mV in 6 steps about the tt still levels of commit 5d61194. They are now
+   searched within +-4 mV in 4 steps, the same 0.5 mV bracket, about the still levels of each
+   corner on ceac29a. Other corners (the crossed ones) keep the nominal table and +-16 mV. The
+   characterisation's call keeps +-16 mV in 6 steps.
+2. A search that does not bracket the threshold ran again about the same centre over +-16 mV
+   in 6 steps. It now runs once more at the same width beside the first, on the side its
+   decisions point to, and only then over the wider tries. The characterisation runs the same
+   deck, so this holds there too.
+3. A 4 ps maximum step (commit 32d897c). On codes 16 to 20 at tt by hand it cost 4.2 s a pause
+   against 4.8 s, and code 16 took the same levels with a still threshold 0.014 mV away. The
+   whole bench took 579 CPU s at tt against 641 and 772 at ss against 861, but code 31's still
+   level at tt came out 3.5 mV higher from the same prior (threshold 140.48 against 138.08 mV),
+   and code 0's still threshold moved by 1.2 mV at tt and 2.2 mV at ss. The step changes what is
+   measured at the ends of the table, and the ff run stopped at 2.60 ns on a time step too small
+   at en. We went back to 3 ps (commit af72e0b).
+4. A 5 or 6 ps step, on codes 16 to 20 at tt by hand: the searching deck stopped at 2.45 ns on a time step too small, at the
+   probe's first switch, and at en once the switches were taken out. A plain 6 ps transient
+   needed 20% fewer iterations.
+5. Moving searches about the still level within +-2.5 mV in 3 steps in place of +-5 mV in 4 was
+   not run. At tt on 8fd7b6b 4 of the 19 codes lay more than 1.9 mV from their still level, and
+   each of those would cost 3 steps more, so it would save about 7 steps of 151.
+
+Attempts 1 and 2 are in the bench (commits 449dc85 and 8dd5e05). They saved 20 pauses at tt
+and 8 at ff. At ss the decks paused 210 times against 205: the prior searches saved 8, and
+more searches ran a second window, which the deck does not print.
+
+A changed search visits other levels, and the still thresholds then move by a quarter step
+(0.25 mV) at most codes and by up to 1.3 mV at a few, where a decision within a fraction of a
+millivolt of the threshold flips and the codes after it follow other levels. To tell this from
+a change in the measurement, we ran the deck of ceac29a by hand on the still codes 16 to 24 and
+31 at tt with only the prior of code 16 raised by 0.25 mV. It found the same levels as 449dc85
+at every one of those codes, and thresholds within 0.01 mV of its own, so the moves of up to
+1.26 mV at codes 18 to 24 against ceac29a come from the search's path alone. The moving
+thresholds scatter by 1 to 2 mV as well, with the data bits that fall on the search's steps.
+
+## Results
+
+Schematic, `signoff sim signoff/kayem.toml dac --corner C`. Steps are the pauses of both decks.
+On ceac29a the clock offset is from the fixed 134 ps; afterwards it is from the measured phase.
+The ff run on ceac29a failed on its clock, and its figures are from its decks' logs. Commit
+8249121 changes the deck only where every wider search has failed, and its runs gave the same
+figures as 449dc85 and 8dd5e05 to the last digit printed.
+
+| corner | commit | clock phase (ps) | clock offset (ps) | steps | CPU s (clock run, decks) | cpu_s |
+|---|---|---|---|---|---|---|
+| tt | ceac29a | 111.9 | -22.1 | 171 | 339, 367 | 707 |
+| tt | 8fd7b6b (placement) | 111.9 | -0.01 | 171 | 23, 297, 345 | 668 |
+| tt | 449dc85 | 111.9 | -0.01 | 151 | 21, 306, 312 | 641 |
+| tt | 8249121 | 111.9 | -0.01 | 151 | 17, 291, 248 | 557 |
+| ss | ceac29a | 147.7 | +13.7 | 205 | 446, 439 | 887 |
+| ss | 8dd5e05 | 147.7 | 0.00 | 210 | 17, 445, 398 | 861 |
+| ss | 8249121 | 147.7 | 0.00 | 210 | 19, 387, 351 | 759 |
+| ff | ceac29a | 89.2 | -44.8, failed | 165 | 347, 335 | failed |
+| ff | 8dd5e05 | 89.2 | 0.00 | 157 | 18, 382, 334 | 736 |
+| ff | 8249121 | 89.2 | 0.00 | 157 | 13, 286, 276 | 577 |
+
+| corner | commit | code 0 / code 31, moving (mV) | still against moving, worst (mV) | mean step, smallest step (mV) |
+|---|---|---|---|---|
+| tt | ceac29a | -130.7 / 138.0 | 4.07 | |
+| tt | 8fd7b6b | -132.7 / 140.1 | 4.10 | |
+| tt | 449dc85 | -132.9 / 137.9 | 3.87 | |
+| ss | ceac29a | -128.0 / 137.1 | 2.54 | 8.55, 6.24 |
+| ss | 8dd5e05 | -127.9 / 137.0 | 2.42 | 8.55, 5.86 |
+| ff | ceac29a | -139.8 / 145.7 | 2.70 | |
+| ff | 8dd5e05 | -140.7 / 147.6 | 2.84 | |
+
+dac_lsb and dac_monotonic (the smallest step) stay met at ss. dac_top is now met at ff (147.6 mV), where the run
+before failed, and stays missed at tt and ss. dac_bottom and dac_still_running stay missed.
+With the data placed from the clock, the still thresholds at tt were the same to 0.1 uV and
+the moving ones moved by up to 2.5 mV (codes 0, 10 and 31) and by under 0.7 mV elsewhere.
+
+## Status
+
+The budget of 500 CPU seconds a run is not reached. The bench takes about 150 decisions at tt
+and ff and 210 at ss at about 4 s each, and three operating points with their start. A larger
+step changes the figures at the ends of the table, and the searches are already close to the
+fewest decisions that bracket each threshold to 0.5 or 0.6 mV. What is left is fewer decisions, for
+instance moving searches over a narrower window once the moving-against-still difference is
+smaller, or a circuit that is cheaper to evaluate.
