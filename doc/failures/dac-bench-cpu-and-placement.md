@@ -49,7 +49,9 @@ spice folder).
 2. A search that does not bracket the threshold ran again about the same centre over +-16 mV
    in 6 steps. It now runs once more at the same width beside the first, on the side its
    decisions point to, and only then over the wider tries. The characterisation runs the same
-   deck, so this holds there too.
+   deck, so this holds there too. Its call, run by hand at tt on 8249121, read -134.01, -62.58,
+   4.55, 73.59 and 138.26 mV at codes 0, 8, 16, 24 and 31 in 31 pauses (each search bracketed
+   at once) and 91 CPU s, within 0.08 mV of the bench's still table on ceac29a.
 3. A 4 ps maximum step (commit 32d897c). On codes 16 to 20 at tt by hand it cost 4.2 s a pause
    against 4.8 s, and code 16 took the same levels with a still threshold 0.014 mV away. The
    whole bench took 579 CPU s at tt against 641 and 772 at ss against 861, but code 31's still
