@@ -300,9 +300,59 @@ else
     let ramp_stop = shift + ramp_end
     alter @vramp[pwl] = [ 0 $&ramp_v0 $&now $&ramp_v0 $&ramp_at_1 $&ramp_v1 $&ramp_at_2 $&ramp_v2 $&ramp_at_3 $&ramp_v3 $&ramp_at_4 $&ramp_v4 ]
     echo "ramp_shift = $&shift"
-    delete all
-    stop when time > $&ramp_stop
-    resume
+
+    * RAMP END
+    * A sampler's threshold needs its decisions up to the second one past its last zero (the
+    * script's bracket reaches one input past the turn), and no more. From two cycles into the
+    * ramp the run stops once a cycle and reads each data sampler's last two decisions and the
+    * monitor's last four (two at each code), as the script reads them, decision_delay after the
+    * edge; once all are one it ends there, which is the run up to that time as it would have
+    * been, and otherwise it goes on to ramp_stop (doc/failures/zq-mismatch-bench-time.md). A stop
+    * is a breakpoint of the run, which cuts its time step, so the stops fall where the p0 clock
+    * starts to fall (96 + 20 + 136.25 ps into each cycle), a breakpoint that the run takes anyway.
+    let check_phase = 252.25e-12
+    let check_at = shift + check_phase + period*ceil((ramp_t1 + 2*period + decision_delay - check_phase)/period)
+    let ramping = 1
+    while ramping = 1
+      if check_at > ramp_stop
+        let check_at = ramp_stop
+      end
+      delete all
+      stop when time > $&check_at
+      resume
+      let now = time[length(time) - 1]
+      if check_at >= ramp_stop
+        let ramping = 0
+      else
+        let ones = 0
+        foreach sampler 0 1 2 3
+          let last = floor((now - decision_delay - first_edge)/period - $sampler/4)
+          let read_at = first_edge + (last + $sampler/4)*period + decision_delay
+          meas tran ramp_late find v(s$sampler) at=$&read_at
+          let read_at = read_at - period
+          meas tran ramp_early find v(s$sampler) at=$&read_at
+          if ramp_late > half & ramp_early > half
+            let ones = ones + 1
+          end
+        end
+        let last = floor((now - decision_delay - first_edge)/period)
+        let count = 0
+        while count < 4
+          let read_at = first_edge + (last - count)*period + decision_delay
+          meas tran ramp_late find v(sm) at=$&read_at
+          if ramp_late > half
+            let ones = ones + 1
+          end
+          let count = count + 1
+        end
+        if ones = 8
+          let ramping = 0
+        else
+          let check_at = check_at + period
+        end
+      end
+    end
+    echo "ramp_end = $&now"
     set wr_singlescale
     set wr_vecnames
     wrdata mismatch_ramp.txt v(pad) v(xrx.vref) v(tc0) v(tc1) v(tc2) v(tc3) v(tc4) v(xrx.xs0.setb) v(xrx.xs0.resetb) v(s0) v(xrx.xs1.setb) v(xrx.xs1.resetb) v(s1) v(xrx.xs2.setb) v(xrx.xs2.resetb) v(s2) v(xrx.xs3.setb) v(xrx.xs3.resetb) v(s3) v(xrx.xsm.setb) v(xrx.xsm.resetb) v(sm)

@@ -112,7 +112,8 @@ def sources(seed, pull_up_code, nodeset="", operating_point=False):
              f".csparam centre_try = {CENTRE_TRY}",
              f".csparam ramp_first = {points[0][1]:.6f}",
              f".csparam ramp_settle = {RAMP_SETTLE:.6e}",
-             f".csparam ramp_end = {ramp_stop():.6e}"]
+             f".csparam ramp_end = {ramp_stop():.6e}",
+             f".csparam decision_delay = {DECISION_DELAY:.6e}"]
     lines += [f".csparam ramp_t{index} = {time:.6e}" for index, (time, _) in enumerate(points) if index]
     lines += [f".csparam ramp_v{index} = {volts:.6f}" for index, (_, volts) in enumerate(points)]
     for bit in range(6):
@@ -220,8 +221,11 @@ def named_threshold(name, inputs, decisions, responses):
 
 def offsets(time, table, trim_code, supply, shift=0.0):
     """The four data samplers' thresholds and the monitor's at codes k - 1 and k, in volts at
-    the preamp input, from one seed's ramp, whose times count from shift."""
+    the preamp input, from one seed's ramp, whose times count from shift. The deck ends the
+    ramp once every sampler has decided one twice past its threshold, so the edges read stop
+    where the run does."""
     start, stop = (shift + edge for edge in ramp_window())
+    stop = min(stop, time[-1] - DECISION_DELAY)
     found = {}
     for name in ("s0", "s1", "s2", "s3"):
         inputs, decisions, responses, _ = samples(time, table, name, start, stop, supply)
