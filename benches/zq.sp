@@ -103,6 +103,159 @@ if impedance = 0 & operating_point = 1
 
 end
 if impedance = 0 & operating_point = 0
+if walk = 1
+
+  * WALK
+  * The deck takes the codes that zq_control asks for, in its order: from first_code, one code a
+  * slot in the direction of the first decision until the decision turns, with chop low, then
+  * again from first_code with chop high. Each slot's codes and clock are set as the slot
+  * begins, with the waits of a table deck's slot (settle, the largest leg turned off, the chop
+  * swap and the codes far from the guess), and its q is read read_after past the clock's fall,
+  * when the next slot begins. A walk that reaches code 1 or 62 still going stops, as the logic
+  * fails there. The script runs the logic on these decisions as on a table's.
+  let half = supply/2
+  let code = first_code
+  let chop_state = 0
+  let first = 1
+  let up = 0
+  let slot = 0
+  let start = 0
+  let walking = 1
+  let previous_code = code
+  let previous_chop = chop_state
+  while walking = 1
+    let far = 0
+    if abs(code - guess) > near
+      let far = 1
+    end
+    if slot = 0
+      let wait = first_settle
+    else
+      let wait = settle_near
+      if far = 1
+        let wait = settle_far
+      end
+      let largest = 0
+      let unit = 1
+      foreach bit 0 1 2 3 4 5
+        let was_on = floor(previous_code/unit) - 2*floor(previous_code/(2*unit))
+        let is_on = floor(code/unit) - 2*floor(code/(2*unit))
+        if was_on = 1 & is_on = 0
+          let largest = unit
+        end
+        let unit = 2*unit
+      end
+      let wait = wait + settle_per_unit*largest
+      if chop_state <> previous_chop & wait < chop_settle
+        let wait = chop_settle
+      end
+      let code_end = start + edge
+      let was0 = supply*(floor(previous_code/1) - 2*floor(previous_code/2))
+      let new0 = supply*(floor(code/1) - 2*floor(code/2))
+      let was1 = supply*(floor(previous_code/2) - 2*floor(previous_code/4))
+      let new1 = supply*(floor(code/2) - 2*floor(code/4))
+      let was2 = supply*(floor(previous_code/4) - 2*floor(previous_code/8))
+      let new2 = supply*(floor(code/4) - 2*floor(code/8))
+      let was3 = supply*(floor(previous_code/8) - 2*floor(previous_code/16))
+      let new3 = supply*(floor(code/8) - 2*floor(code/16))
+      let was4 = supply*(floor(previous_code/16) - 2*floor(previous_code/32))
+      let new4 = supply*(floor(code/16) - 2*floor(code/32))
+      let was5 = supply*(floor(previous_code/32) - 2*floor(previous_code/64))
+      let new5 = supply*(floor(code/32) - 2*floor(code/64))
+      if side = 0
+        alter @vpu0[pwl] = [ 0 $&was0 $&start $&was0 $&code_end $&new0 ]
+        alter @vpu1[pwl] = [ 0 $&was1 $&start $&was1 $&code_end $&new1 ]
+        alter @vpu2[pwl] = [ 0 $&was2 $&start $&was2 $&code_end $&new2 ]
+        alter @vpu3[pwl] = [ 0 $&was3 $&start $&was3 $&code_end $&new3 ]
+        alter @vpu4[pwl] = [ 0 $&was4 $&start $&was4 $&code_end $&new4 ]
+        alter @vpu5[pwl] = [ 0 $&was5 $&start $&was5 $&code_end $&new5 ]
+      else
+        alter @vpd0[pwl] = [ 0 $&was0 $&start $&was0 $&code_end $&new0 ]
+        alter @vpd1[pwl] = [ 0 $&was1 $&start $&was1 $&code_end $&new1 ]
+        alter @vpd2[pwl] = [ 0 $&was2 $&start $&was2 $&code_end $&new2 ]
+        alter @vpd3[pwl] = [ 0 $&was3 $&start $&was3 $&code_end $&new3 ]
+        alter @vpd4[pwl] = [ 0 $&was4 $&start $&was4 $&code_end $&new4 ]
+        alter @vpd5[pwl] = [ 0 $&was5 $&start $&was5 $&code_end $&new5 ]
+      end
+      let was_chop = supply*previous_chop
+      let new_chop = supply*chop_state
+      alter @vchop[pwl] = [ 0 $&was_chop $&start $&was_chop $&code_end $&new_chop ]
+    end
+    let high = clock_high_near
+    if far = 1
+      let high = clock_high_far
+    end
+    let rise = start + wait
+    let rise_end = rise + edge
+    let fall = rise_end + high
+    let fall_end = fall + edge
+    let read_at = fall + read_after
+    alter @vclock[pwl] = [ 0 0 $&rise 0 $&rise_end $&supply $&fall $&supply $&fall_end 0 ]
+    delete all
+    stop when time > $&read_at
+    if slot = 0
+      tran 1p 1u 0 $&max_step
+    else
+      resume
+    end
+    let millivolts = 1000*v(q)[length(time) - 1]
+    echo "walk_chop_$&slot = $&chop_state"
+    echo "walk_code_$&slot = $&code"
+    echo "q_mv_$&slot = $&millivolts"
+    let decision = 0
+    if millivolts > 1000*half
+      let decision = 1
+    end
+    let above = decision + chop_state - 2*decision*chop_state
+    let past = above
+    if side = 1
+      let past = 1 - above
+    end
+    let previous_code = code
+    let previous_chop = chop_state
+    let finished = 0
+    if first = 1
+      let up = 1 - past
+      let first = 0
+    else
+      if up = 1
+        let finished = past
+      else
+        let finished = 1 - past
+      end
+    end
+    if finished = 0
+      if up = 1
+        if code = top_code - 1
+          let walking = 0
+        else
+          let code = code + 1
+        end
+      else
+        if code = 1
+          let walking = 0
+        else
+          let code = code - 1
+        end
+      end
+    else
+      if chop_state = 0
+        let chop_state = 1
+        let code = first_code
+        let first = 1
+      else
+        let walking = 0
+      end
+    end
+    let slot = slot + 1
+    if slot >= slot_limit
+      let walking = 0
+    end
+    let start = time[length(time) - 1]
+  end
+  echo "walk_slots = $&slot"
+
+else
 
   * DECISIONS
   * q is read just before the next clock edge, after the latch has resolved and held. Steps of
@@ -122,6 +275,7 @@ if impedance = 0 & operating_point = 0
     let slot = slot + 1
   end
 
+end
 end
 if impedance = 1
 

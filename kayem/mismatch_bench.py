@@ -351,7 +351,7 @@ def zq_searches(where, seeds):
     zq_where = dict(where, header=where["seedless_header"])
     cases = [(f"seed{seed}", where["folder"] / f"seed{seed}" / "seed_cells.sp", zq_bench.REFERENCE_OHM)
              for seed in seeds]
-    found = zq_bench.calibrate(zq_where, where["folder"] / "zq", cases, nodeset_netlist=where["netlist"])
+    found = zq_bench.calibrate(zq_where, where["folder"] / "zq", cases, nodeset_netlist=where["netlist"], walk=True)
     return {seed: found[f"seed{seed}"] for seed in seeds}
 
 

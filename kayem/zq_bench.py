@@ -138,7 +138,7 @@ def sources(order, reference_ohm, pull_up_code=None, guess=None, max_step=MAX_ST
     mode = f"pull-down search at pull-up code {pull_up_code}" if select else "pull-up search"
     lines = [f"* written by kayem/zq_bench.py: {mode}, {len(slots)} slots, {reference_ohm:g} ohm",
              ".param impedance = 0", ".csparam impedance = 0",
-             f".csparam operating_point = {1 if operating_point else 0}",
+             f".csparam operating_point = {1 if operating_point else 0}", ".csparam walk = 0",
              f".param reference_ohm = {reference_ohm:.6g}",
              ".param pull_up_code = 0", ".param pull_down_code = 0",
              f".csparam slots = {len(slots)}", f".csparam stop_time = {stop:.6g}",
@@ -161,6 +161,69 @@ def sources(order, reference_ohm, pull_up_code=None, guess=None, max_step=MAX_ST
         clock += [(slot["rise"], 1), (slot["rise"] + EDGE_S + slot["high"], 0)]
     lines.append(f"Vclock clocksource 0 {pwl(clock, 0)}")
     return "\n".join(lines) + "\n" + nodeset, slots
+
+
+# WALK
+# A walk deck takes the codes that zq_control will ask for, in its order, one slot each: from
+# FIRST_CODE in the direction of the first decision until the decision turns, with chop low,
+# then with chop high. A table deck takes every code of its table in both chop states, most of
+# them codes that the search never asks for, and a search that walks past its table needs
+# another deck and another round on Icarus. Each slot keeps a table slot's waits; its q is read
+# READ_AFTER_S past the clock's fall, when the next slot's codes begin to change, so that the
+# deck knows where the walk goes next.
+READ_AFTER_S = 20e-12
+WALK_SLOT_LIMIT = 2 * TOP_CODE
+
+
+def walk_sources(reference_ohm, pull_up_code=None, guess=None, max_step=MAX_STEPS_S[0], nodeset=""):
+    """zq_sources.sp for one walk deck: the slots' waits and the sources at the first slot's
+    codes, which the deck changes slot by slot. Without pull_up_code the pull-up legs are walked
+    against RZQ; with it the pull-down legs, with the pull-up legs at pull_up_code."""
+    if not reference_ohm > 0:
+        raise ValueError(f"reference {reference_ohm} ohm")
+    select = pull_up_code is not None
+    if select and not 0 <= pull_up_code <= TOP_CODE:
+        raise ValueError(f"pull-up code {pull_up_code}")
+    mode = f"pull-down walk at pull-up code {pull_up_code}" if select else "pull-up walk"
+    guess = FIRST_CODE if guess is None else guess
+    lines = [f"* written by kayem/zq_bench.py: {mode}, {reference_ohm:g} ohm",
+             ".param impedance = 0", ".csparam impedance = 0", ".csparam operating_point = 0", ".csparam walk = 1",
+             ".csparam supply = {vdd}",
+             f".param reference_ohm = {reference_ohm:.6g}",
+             ".param pull_up_code = 0", ".param pull_down_code = 0",
+             f".csparam side = {1 if select else 0}", f".csparam first_code = {FIRST_CODE}",
+             f".csparam top_code = {TOP_CODE}", f".csparam guess = {guess:.6g}", f".csparam near = {NEAR}",
+             f".csparam first_settle = {FIRST_SETTLE_S:.6g}", f".csparam settle_near = {SETTLE_S:.6g}",
+             f".csparam settle_far = {FAR_SETTLE_S:.6g}", f".csparam settle_per_unit = {SETTLE_PER_UNIT_S:.6g}",
+             f".csparam chop_settle = {CHOP_SETTLE_S:.6g}", f".csparam clock_high_near = {CLOCK_HIGH_S:.6g}",
+             f".csparam clock_high_far = {FAR_CLOCK_HIGH_S:.6g}", f".csparam edge = {EDGE_S:.6g}",
+             f".csparam read_after = {READ_AFTER_S:.6g}", f".csparam slot_limit = {WALK_SLOT_LIMIT}",
+             f".csparam max_step = {max_step:.3g}"]
+    searched = "pd" if select else "pu"
+    for bit in range(LEGS):
+        level = "{vdd}" if (FIRST_CODE >> bit) & 1 else "0"
+        lines.append(f"V{searched}{bit} {searched}{bit}source 0 pwl(0 {level} 1 {level})")
+    for bit in range(LEGS):
+        held = (pull_up_code >> bit) & 1 if select else 0
+        name = "pu" if select else "pd"
+        lines.append(f"V{name}{bit} {name}{bit}source 0 {'{vdd}' if held else '0'}")
+    lines.append(f"Vselpd selpdsource 0 {'{vdd}' if select else '0'}")
+    lines.append("Vchop chopsource 0 pwl(0 0 1 0)")
+    lines.append("Vclock clocksource 0 pwl(0 0 1 0)")
+    return "\n".join(lines) + "\n" + nodeset
+
+
+def read_walk(found, vdd, source="zq walk"):
+    """{(chop, code): q} from a walk deck's log: walk_chop_, walk_code_ and q_mv_ lines, one of
+    each a slot."""
+    count, = spice.require(found, ["walk_slots"], source)
+    if count != int(count) or not 0 < count <= WALK_SLOT_LIMIT:
+        raise spice.SimulationError(f"{source}: walk of {count:g} slots")
+    slots = []
+    for index in range(int(count)):
+        chop, code = spice.require(found, [f"walk_chop_{index}", f"walk_code_{index}"], source)
+        slots.append({"chop": int(chop), "code": int(code)})
+    return read_decisions(found, slots, vdd, source)
 
 
 def impedance_sources(pull_up_code, pull_down_code):
@@ -211,6 +274,19 @@ def decisions(where, folder, netlist, reference_ohm, codes, pull_up_code=None, n
     against RZQ; with it the pull-down legs against the pull-up legs at that code. guess, the
     code where the decision is expected to turn, lets codes far from it settle for less time.
     nodesets, a Nodesets, starts the deck's operating point from its own at the same first slot."""
+    if codes == "walk":
+        nodeset = nodesets.at(reference_ohm, pull_up_code, [(0, FIRST_CODE)]) if nodesets else ""
+        for attempt, max_step in enumerate(MAX_STEPS_S):
+            include = walk_sources(reference_ohm, pull_up_code, guess, max_step, nodeset)
+            label = name if attempt == 0 else f"{name}_step{1e12 * max_step:.0f}ps"
+            try:
+                found = run_deck(where, folder, netlist, label, include)
+            except spice.SimulationError as error:
+                if "timestep too small" not in str(error).lower() or max_step == MAX_STEPS_S[-1]:
+                    raise
+                print(f"zq: {label} stopped on a time step too small, run again with a smaller step", file=sys.stderr)
+                continue
+            return read_walk(found, where["vdd"], label)
     order = slot_order(codes)
     nodeset = nodesets.at(reference_ohm, pull_up_code, order) if nodesets else ""
     for attempt, max_step in enumerate(MAX_STEPS_S):
@@ -422,18 +498,25 @@ def wider_codes(known, code):
     raise SearchError(f"code {code} lies inside a table of codes {min(known)} to {max(known)}")
 
 
-def calibrate(where, folder, cases, window=None, held=HELD, tag="", nodeset_netlist=None):
+def walk_guess(where, reference_ohm, pull_up_code=None):
+    """A walk deck's codes and guess: it takes the codes the logic asks for."""
+    return "walk", crossing_guess(where, reference_ohm, pull_up_code)
+
+
+def calibrate(where, folder, cases, window=None, held=HELD, tag="", nodeset_netlist=None, walk=False):
     """ZQ searches on the transistor replica. Each case is (name, netlist, reference_ohm). Every
     round takes the decks that the searches still need, side by side, then runs every search
     still open in one Icarus run. Returns per case its codes, fail and tables. With
     nodeset_netlist, the cells without mismatch, each deck starts its operating point from one
-    on those cells at the same first slot."""
+    on those cells at the same first slot. With walk, each side's first deck is a walk deck,
+    which takes the codes the logic asks for, so a search takes one deck a side."""
     nodesets = Nodesets(where, folder, nodeset_netlist) if nodeset_netlist else None
+    guessed = walk_guess if walk else first_guess
     state = {}
     for name, netlist, reference_ohm in cases:
         state[name] = {"netlist": netlist, "reference_ohm": reference_ohm, "result": None, "decks": 0,
                        "tables": {"pull_up": {}, "pull_down": {}, "pull_down_at": None},
-                       "need": ("pull_up", None, *first_guess(where, reference_ohm))}
+                       "need": ("pull_up", None, *guessed(where, reference_ohm))}
     for round_index in range(ROUNDS):
         open_cases = [name for name, case in state.items() if case["result"] is None]
         if not open_cases:
@@ -479,7 +562,7 @@ def calibrate(where, folder, cases, window=None, held=HELD, tag="", nodeset_netl
                     case["need"] = ("pull_up", None, {chop: straight}, crossing_guess(where, case["reference_ohm"]))
             elif tables["pull_down_at"] != result["pull_up_found"]:
                 found = result["pull_up_found"]
-                case["need"] = ("pull_down", found, *first_guess(where, case["reference_ohm"], found))
+                case["need"] = ("pull_down", found, *guessed(where, case["reference_ohm"], found))
             else:
                 known = [c for k, c in tables["pull_down"] if k == chop]
                 case["need"] = ("pull_down", tables["pull_down_at"], {chop: wider_codes(known, code)}, code)
