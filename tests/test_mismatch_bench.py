@@ -67,6 +67,7 @@ def test_sources_carry_the_code_the_ramp_for_the_deck_and_the_nodesets():
             assert f".csparam ramp_t{index} = {time:.6e}" in text
         assert f".csparam ramp_v{index} = {volts:.6f}" in text
     assert f".csparam ramp_end = {mismatch_bench.ramp_stop():.6e}" in text
+    assert f".csparam decision_delay = {mismatch_bench.DECISION_DELAY:.6e}" in text
     seeded = mismatch_bench.sources(107, 42, ".nodeset v(pad)=0.48\n")
     assert seeded.endswith(".nodeset v(pad)=0.48\n")
     assert ".csparam operating_point = 1" in mismatch_bench.sources(0, 32, operating_point=True)
@@ -180,6 +181,20 @@ def test_offsets_from_a_ramp_counted_from_the_shift_after_the_trim():
     shift = 3 * mismatch_bench.PERIOD
     time, table = synthetic_table(thresholds, shift=shift)
     found = mismatch_bench.offsets(time, table, 16, 0.7, shift)
+    for name, value in thresholds.items():
+        assert found[name] == pytest.approx(value, abs=0.05e-3), name
+
+
+def test_offsets_from_a_ramp_that_the_deck_ended_early():
+    # the deck ends the ramp once every sampler has decided one twice past its threshold, here
+    # about the ramp's +16 mV level; the edges read stop where the run does
+    thresholds = {"s0": 0.0012, "s1": -0.0063, "s2": 0.0051, "s3": -0.0152,
+                  "monitor_15": -0.0071, "monitor_16": 0.0039}
+    shift = 3 * mismatch_bench.PERIOD
+    time, table = synthetic_table(thresholds, shift=shift)
+    end = shift + mismatch_bench.ramp_points()[3][0] + 0.3e-9
+    kept = time <= end
+    found = mismatch_bench.offsets(time[kept], {name: values[kept] for name, values in table.items()}, 16, 0.7, shift)
     for name, value in thresholds.items():
         assert found[name] == pytest.approx(value, abs=0.05e-3), name
 

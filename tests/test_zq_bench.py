@@ -164,6 +164,77 @@ def test_a_search_past_its_table_asks_for_the_code(tmp_path):
     assert result["missing"] == [0, 1, 32]
 
 
+# WALK DECKS
+def walked(tables, side, pull_up_code=None):
+    """The decisions a walk deck takes, by the rule of benches/zq.sp's WALK: from FIRST_CODE in
+    the direction of the first decision until it turns, chop low, then chop high."""
+    select = 1 if side == "pull_down" else 0
+    taken = {}
+    for chop in (0, 1):
+        code, up = zq_bench.FIRST_CODE, None
+        while True:
+            bit = tables[side][(chop, code)]
+            taken[(chop, code)] = bit
+            past = (bit ^ chop) ^ select
+            if up is None:
+                up = not past
+            elif past == up:
+                break
+            if code == (zq_bench.TOP_CODE - 1 if up else 1):
+                return taken
+            code += 1 if up else -1
+    return taken
+
+
+def test_walk_sources_start_at_the_first_code_and_hold_the_pull_up():
+    text = zq_bench.walk_sources(50.0, pull_up_code=5, guess=5.0)
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("V")}
+    for bit in range(zq_bench.LEGS):
+        level = "{vdd}" if zq_bench.FIRST_CODE >> bit & 1 else "0"
+        assert lines[f"Vpd{bit}"].endswith(f"pwl(0 {level} 1 {level})")
+    assert lines["Vpu0"].endswith("{vdd}") and lines["Vpu1"].endswith(" 0") and lines["Vpu2"].endswith("{vdd}")
+    assert lines["Vselpd"].endswith("{vdd}") and lines["Vchop"].endswith("pwl(0 0 1 0)")
+    assert ".csparam walk = 1" in text and ".csparam side = 1" in text and ".csparam guess = 5" in text
+    assert f".csparam settle_near = {zq_bench.SETTLE_S:.6g}" in text
+    pull_up = zq_bench.walk_sources(50.0, nodeset=".nodeset v(q)=0.3\n")
+    assert ".csparam side = 0" in pull_up and pull_up.endswith(".nodeset v(q)=0.3\n")
+    assert ".csparam walk = 0" in zq_bench.sources([(0, 31)], 50.0)[0]
+    with pytest.raises(ValueError):
+        zq_bench.walk_sources(0.0)
+    with pytest.raises(ValueError):
+        zq_bench.walk_sources(50.0, pull_up_code=64)
+
+
+def test_walk_decisions_are_read_by_slot_with_their_codes():
+    found = {"walk_slots": 3, "walk_chop_0": 0, "walk_code_0": 32, "q_mv_0": 0.01,
+             "walk_chop_1": 0, "walk_code_1": 33, "q_mv_1": 699.9, "walk_chop_2": 1, "walk_code_2": 32,
+             "q_mv_2": 700.0}
+    assert zq_bench.read_walk(found, VDD) == {(0, 32): 0, (0, 33): 1, (1, 32): 1}
+    with pytest.raises(spice.SimulationError, match="neither rail"):
+        zq_bench.read_walk(dict(found, q_mv_1=350.0), VDD)
+    with pytest.raises(spice.SimulationError, match="walk_code_2"):
+        zq_bench.read_walk({name: value for name, value in found.items() if name != "walk_code_2"}, VDD)
+    with pytest.raises(spice.SimulationError, match="walk of 0 slots"):
+        zq_bench.read_walk(dict(found, walk_slots=0), VDD)
+
+
+def test_the_logic_finds_every_decision_it_asks_for_in_the_walks(tmp_path):
+    cases = [(33.4, 1.2, 30.6), (31.6, -2.3, 34.2), (32.5, 0.4, 31.5)]
+    tables = []
+    for crossing, offset, pull_down_crossing in cases:
+        full = replica(crossing, offset, pull_down_crossing)
+        tables.append({"pull_up": walked(full, "pull_up"), "pull_down": {}, "pull_down_at": None})
+    results = zq_bench.search(tables, tmp_path / "up")
+    assert all(result["missing"][0] == 1 for result in results)
+    for entry, result, (crossing, offset, pull_down_crossing) in zip(tables, results, cases):
+        full = replica(crossing, offset, pull_down_crossing)
+        entry["pull_down"] = walked(full, "pull_down", result["pull_up_found"])
+        entry["pull_down_at"] = result["pull_up_found"]
+    results = zq_bench.search(tables, tmp_path / "down")
+    assert all(result["missing"] is None and result["fail"] == 0 for result in results)
+    assert results[0]["pull_up"] == 34 and results[0]["pull_down"] == 31
+
+
 # CODES TO TAKE
 def test_first_codes_reach_past_the_guess_from_either_side():
     assert zq_bench.first_codes(40.6) == {0: list(range(32, 43)), 1: list(range(32, 43))}
