@@ -122,7 +122,9 @@ Cw_u2 u2 vss {cwire*cfactor}
 Cw_u3 u3 vss {cwire*cfactor}
 Cw_um um vss {cwire*cfactor}
 
-.options klu
+* reltol 1e-2 in place of 1e-3 takes 12% fewer Newton iterations; on three seeds at tt every
+* threshold and residual moved by 0.05 mV or less (doc/failures/zq-mismatch-bench-time.md)
+.options klu reltol=1e-2
 .option noinit
 
 .control
@@ -302,13 +304,16 @@ else
     echo "ramp_shift = $&shift"
 
     * RAMP END
-    * A sampler's threshold needs its decisions up to the second one past its last zero (the
-    * script's bracket reaches one input past the turn), and no more. From two cycles into the
-    * ramp the run stops once a cycle and reads each data sampler's last two decisions and the
-    * monitor's last four (two at each code), as the script reads them, decision_delay after the
-    * edge; once all are one it ends there, which is the run up to that time as it would have
-    * been, and otherwise it goes on to ramp_stop (doc/failures/zq-mismatch-bench-time.md). A stop
-    * is a breakpoint of the run, which cuts its time step, so the stops fall where the p0 clock
+    * The script places a threshold between a sampler's last zero and its first one after it,
+    * from the latch's early imbalance, and looks one input further only where that imbalance
+    * at the first one is still negative. So the run needs, for each data sampler and for the
+    * monitor at each of its two codes, a last decision of one that either follows another one or
+    * has an imbalance above zero; from two cycles into the ramp it stops once a cycle, reads
+    * those decisions as the script does (decision_delay after the edge, the imbalance where the
+    * latch's common mode falls through half supply), and ends once all have one; otherwise it
+    * goes on to ramp_stop. The run up to there is the run as it would have been, so each
+    * threshold is the one a full ramp gives (doc/failures/zq-mismatch-bench-time.md). A stop is
+    * a breakpoint of the run, which cuts its time step, so the stops fall where the p0 clock
     * starts to fall (96 + 20 + 136.25 ps into each cycle), a breakpoint that the run takes anyway.
     let check_phase = 252.25e-12
     let check_at = shift + check_phase + period*ceil((ramp_t1 + 2*period + decision_delay - check_phase)/period)
@@ -324,28 +329,110 @@ else
       if check_at >= ramp_stop
         let ramping = 0
       else
-        let ones = 0
-        foreach sampler 0 1 2 3
-          let last = floor((now - decision_delay - first_edge)/period - $sampler/4)
-          let read_at = first_edge + (last + $sampler/4)*period + decision_delay
-          meas tran ramp_late find v(s$sampler) at=$&read_at
-          let read_at = read_at - period
-          meas tran ramp_early find v(s$sampler) at=$&read_at
-          if ramp_late > half & ramp_early > half
-            let ones = ones + 1
+        let done = 0
+        * sampler 0, a quarter cycle per sampler after sampler 0
+        let last = floor((now - decision_delay - first_edge)/period - 0)
+        let edge_at = first_edge + (last + 0)*period
+        let read_at = edge_at + decision_delay
+        meas tran ramp_late find v(s0) at=$&read_at
+        let read_at = read_at - period
+        meas tran ramp_early find v(s0) at=$&read_at
+        if ramp_late > half
+          if ramp_early > half
+            let done = done + 1
+          else
+            let ramp_common = v(xrx.xs0.setb) + v(xrx.xs0.resetb)
+            let ramp_imbalance = v(xrx.xs0.resetb) - v(xrx.xs0.setb)
+            meas tran ramp_cross when ramp_common=$&supply fall=1 td=$&edge_at
+            meas tran ramp_response find ramp_imbalance at=$&ramp_cross
+            if ramp_response > response_margin
+              let done = done + 1
+            end
           end
         end
-        let last = floor((now - decision_delay - first_edge)/period)
-        let count = 0
-        while count < 4
-          let read_at = first_edge + (last - count)*period + decision_delay
+        * sampler 1, a quarter cycle per sampler after sampler 0
+        let last = floor((now - decision_delay - first_edge)/period - 0.25)
+        let edge_at = first_edge + (last + 0.25)*period
+        let read_at = edge_at + decision_delay
+        meas tran ramp_late find v(s1) at=$&read_at
+        let read_at = read_at - period
+        meas tran ramp_early find v(s1) at=$&read_at
+        if ramp_late > half
+          if ramp_early > half
+            let done = done + 1
+          else
+            let ramp_common = v(xrx.xs1.setb) + v(xrx.xs1.resetb)
+            let ramp_imbalance = v(xrx.xs1.resetb) - v(xrx.xs1.setb)
+            meas tran ramp_cross when ramp_common=$&supply fall=1 td=$&edge_at
+            meas tran ramp_response find ramp_imbalance at=$&ramp_cross
+            if ramp_response > response_margin
+              let done = done + 1
+            end
+          end
+        end
+        * sampler 2, a quarter cycle per sampler after sampler 0
+        let last = floor((now - decision_delay - first_edge)/period - 0.5)
+        let edge_at = first_edge + (last + 0.5)*period
+        let read_at = edge_at + decision_delay
+        meas tran ramp_late find v(s2) at=$&read_at
+        let read_at = read_at - period
+        meas tran ramp_early find v(s2) at=$&read_at
+        if ramp_late > half
+          if ramp_early > half
+            let done = done + 1
+          else
+            let ramp_common = v(xrx.xs2.setb) + v(xrx.xs2.resetb)
+            let ramp_imbalance = v(xrx.xs2.resetb) - v(xrx.xs2.setb)
+            meas tran ramp_cross when ramp_common=$&supply fall=1 td=$&edge_at
+            meas tran ramp_response find ramp_imbalance at=$&ramp_cross
+            if ramp_response > response_margin
+              let done = done + 1
+            end
+          end
+        end
+        * sampler 3, a quarter cycle per sampler after sampler 0
+        let last = floor((now - decision_delay - first_edge)/period - 0.75)
+        let edge_at = first_edge + (last + 0.75)*period
+        let read_at = edge_at + decision_delay
+        meas tran ramp_late find v(s3) at=$&read_at
+        let read_at = read_at - period
+        meas tran ramp_early find v(s3) at=$&read_at
+        if ramp_late > half
+          if ramp_early > half
+            let done = done + 1
+          else
+            let ramp_common = v(xrx.xs3.setb) + v(xrx.xs3.resetb)
+            let ramp_imbalance = v(xrx.xs3.resetb) - v(xrx.xs3.setb)
+            meas tran ramp_cross when ramp_common=$&supply fall=1 td=$&edge_at
+            meas tran ramp_response find ramp_imbalance at=$&ramp_cross
+            if ramp_response > response_margin
+              let done = done + 1
+            end
+          end
+        end
+        * the monitor takes each code at every other edge
+        foreach back 0 1
+          let last = floor((now - decision_delay - first_edge)/period) - $back
+          let edge_at = first_edge + last*period
+          let read_at = edge_at + decision_delay
           meas tran ramp_late find v(sm) at=$&read_at
+          let read_at = read_at - 2*period
+          meas tran ramp_early find v(sm) at=$&read_at
           if ramp_late > half
-            let ones = ones + 1
+            if ramp_early > half
+              let done = done + 1
+            else
+              let ramp_common = v(xrx.xsm.setb) + v(xrx.xsm.resetb)
+              let ramp_imbalance = v(xrx.xsm.resetb) - v(xrx.xsm.setb)
+              meas tran ramp_cross when ramp_common=$&supply fall=1 td=$&edge_at
+              meas tran ramp_response find ramp_imbalance at=$&ramp_cross
+              if ramp_response > response_margin
+                let done = done + 1
+              end
+            end
           end
-          let count = count + 1
         end
-        if ones = 8
+        if done = 6
           let ramping = 0
         else
           let check_at = check_at + period

@@ -16,6 +16,9 @@ FIRST_EDGE = 106e-12                 # the bench clocks' first rising edge at ha
 SAMPLERS = {"s0": 0.0, "s1": 0.25, "s2": 0.5, "s3": 0.75, "sm": 0.0}  # clock phase in cycles
 LATCH = {"s0": "xrx.xs0", "s1": "xrx.xs1", "s2": "xrx.xs2", "s3": "xrx.xs3", "sm": "xrx.xsm"}
 DECISION_DELAY = 100e-12             # q read this long after the sampler's edge; settled by 70 ps
+# The deck ends the ramp at a sampler's first one past its last zero once the latch's early
+# imbalance there lies this far above zero, where the script's crossing cannot lie past it.
+RESPONSE_MARGIN_V = 1e-3
 CODE_BITS = 5
 
 # PAD RAMP
@@ -113,7 +116,8 @@ def sources(seed, pull_up_code, nodeset="", operating_point=False):
              f".csparam ramp_first = {points[0][1]:.6f}",
              f".csparam ramp_settle = {RAMP_SETTLE:.6e}",
              f".csparam ramp_end = {ramp_stop():.6e}",
-             f".csparam decision_delay = {DECISION_DELAY:.6e}"]
+             f".csparam decision_delay = {DECISION_DELAY:.6e}",
+             f".csparam response_margin = {RESPONSE_MARGIN_V:.6e}"]
     lines += [f".csparam ramp_t{index} = {time:.6e}" for index, (time, _) in enumerate(points) if index]
     lines += [f".csparam ramp_v{index} = {volts:.6f}" for index, (_, volts) in enumerate(points)]
     for bit in range(6):

@@ -68,6 +68,7 @@ def test_sources_carry_the_code_the_ramp_for_the_deck_and_the_nodesets():
         assert f".csparam ramp_v{index} = {volts:.6f}" in text
     assert f".csparam ramp_end = {mismatch_bench.ramp_stop():.6e}" in text
     assert f".csparam decision_delay = {mismatch_bench.DECISION_DELAY:.6e}" in text
+    assert f".csparam response_margin = {mismatch_bench.RESPONSE_MARGIN_V:.6e}" in text
     seeded = mismatch_bench.sources(107, 42, ".nodeset v(pad)=0.48\n")
     assert seeded.endswith(".nodeset v(pad)=0.48\n")
     assert ".csparam operating_point = 1" in mismatch_bench.sources(0, 32, operating_point=True)
