@@ -113,3 +113,62 @@ Newton iterations at the 2 ps step that the thresholds need, about 1,300 CPU sec
 rate. The budget needs fewer simulated cycles a seed (a faster ramp or fewer seeds), which
 would cost the thresholds' accuracy or the 50 samples, or a cheaper receiver deck (the five
 retiming flip-flops are a fifth of its devices).
+
+## Second cut: a ramp that ends at the last threshold, and ZQ decks that walk
+
+Figures from copies of seed decks at tt at pull-up code 32, with `rusage all`; Newton
+iterations compare, CPU seconds do not (the machine ran at a load of 12 to 17 on 8 cores).
+
+| tried on seed 101 (7,654 iterations, 2,372 points as it was) | iterations | thresholds moved |
+|---|---|---|
+| reltol 3e-3 | 7,285 | 0.006 mV at most |
+| reltol 1e-2 | 6,761 | 0.02 mV |
+| vntol 1e-5, abstol 1e-10 | 6,938 | 0.006 mV |
+| clocks as B sources (no breakpoints): 2,072 points | 7,706 | 0.17 mV (sampler 3): dropped |
+| retiming flip-flops taken out | 7,533 | 0.11 mV, monitor 0.15 mV: dropped |
+| ramp ended at each sampler's second one, stops at any time | 5,953 | 0.03 mV |
+| the same, stops on the p0 clock's falling breakpoint | 5,953 | none (0.001 mV) |
+| ramp ended at the first one with a positive imbalance | 5,359 | none |
+| the same and reltol 1e-2 (as kept) | 4,778 | 0.02 mV |
+
+- A `stop when` is a breakpoint, which cuts the time step and moved a threshold 0.03 mV; on a
+  breakpoint that the clocks make anyway the run to that time is unchanged.
+- Ending at each sampler's second one saved only 7% on seeds 102 and 103: the monitor takes each
+  code every other cycle, so its second one at its upper code comes near the ramp's top. The
+  script looks past a sampler's first one only where the latch's imbalance there is negative,
+  so the deck reads that imbalance (as the script does) and ends once every data sampler and
+  both monitor codes have a first one with an imbalance above 1 mV, or two ones. Seeds 101 to
+  103: 5,359, 5,923 and 5,984 iterations, every threshold as with the whole ramp.
+- reltol 1e-2 on seeds 102 and 103: 12% fewer iterations, thresholds within 0.01 mV and the
+  monitor's within 0.044 mV. In five ZQ decks it took 8% fewer, with the same decisions; the ZQ
+  decks keep 1e-3.
+- A ZQ table deck takes its codes in both chop states, half of them codes that the search
+  never asks for, and the searches that walked past their tables took 37 more decks at tt
+  (137, in six Icarus rounds). A walk deck (benches/zq.sp, WALK) takes the codes zq_control asks for in its
+  order, each slot with a table slot's waits, reading q 20 ps after the clock falls to choose
+  the next code: one deck a side, two rounds. At tt a walk takes 4 or 5 slots where a table
+  took 8, but
+  the waits that cost most remain (568 ps when the 32-unit leg turns off, 400 ps for the chop
+  swap).
+- Seed 103's search ends at 32/32 where the table's ended at 33/33: the walk's decision at
+  code 33, chop low, is one, the table's zero. A deck that holds code 33 from its operating
+  point decides zero; code 32 then 33 decides one at the 120 ps settle that both deck kinds
+  use, zero at 240 or 500 ps. The table's order (31, 32, 33) happened to give the settled
+  decision; the walk's is the order of the logic. Its thresholds moved by 0.011 mV at most.
+
+Both runs side by side on the same machine, `signoff sim signoff/kayem.toml mismatch --corner
+tt` on ceac29a (before) and 5dda8d2 (after):
+
+| figure at tt | before | after |
+|---|---|---|
+| receiver runs, CPU s | 1,750 | 1,320 |
+| ZQ decision decks, CPU s | 728 (137 decks, 6 rounds) | 372 (100 decks, 2 rounds) |
+| impedances and operating points, CPU s | 48 | 39 |
+| mismatch bench cpu_s | 2,560 | 1,748 |
+| sampler_offset_3sigma_mv | 21.520 | 21.523 |
+| monitor_offset_trimmed_mv | 8.206 (seed 127) | 8.152 (seed 127) |
+| zq_error_pct, samples, zq_fails | 3.317, 50, 0 | 3.317, 50, 0 |
+
+Per seed, over the 49 seeds at the same codes, the 196 data sampler thresholds moved by 0.005
+mV rms (0.033 at most) and the trimmed residuals by 0.029 mV rms (0.09 at most, seed 114); no
+trim code changed. These are reltol's: the ramp's end leaves the run as it was.
