@@ -172,3 +172,36 @@ tt` on ceac29a (before) and 5dda8d2 (after):
 Per seed, over the 49 seeds at the same codes, the 196 data sampler thresholds moved by 0.005
 mV rms (0.033 at most) and the trimmed residuals by 0.029 mV rms (0.09 at most, seed 114); no
 trim code changed. These are reltol's: the ramp's end leaves the run as it was.
+
+At ss and ff on 5dda8d2, against the runs after the first cut above (no run of ceac29a there):
+
+| figure | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|
+| mismatch bench cpu_s | 3,441 | 2,061 | 3,284 | 1,999 |
+| ZQ decision decks, CPU s | (searches 1,575) | 966 (100 decks) | (searches 1,051) | 898 (101 decks) |
+| receiver runs, CPU s | | 1,043 | | 1,045 |
+| sampler_offset_3sigma_mv | 21.36 | 21.354 | 22.50 | 22.527 |
+| monitor_offset_trimmed_mv | 12.86 (seed 141) | 12.660 (seed 141) | 8.07 | 7.927 (seed 114) |
+| zq_error_pct, samples, zq_fails | 2.642, 50, 0 | 2.642, 50, 0 | 6.155, 50, 0 | 6.155, 50, 0 |
+
+Every seed's pull-up code at ss is 42, as before. Seed 141 at ss, run by hand: the deck of
+ceac29a and this one at reltol 1e-3 both give 12.856 mV (the ramp's end changes nothing at ss
+either), at reltol 1e-2 12.660 mV: its monitor thresholds at codes 19 and 20, at +5.5 and
++20.2 mV, moved by -0.18 and -0.21 mV, its data samplers' by 0.004 mV at most. The monitor's
+thresholds lie where the ramp is 16 mV a step for one code, and reltol's 0.2 mV there is its
+largest move seen; a deck at reltol 1e-3 costs some 12% more receiver time. One ff walk deck
+(seed 127's pull-up) ran again at 2 ps after a time step too small at 4 ps.
+
+## What is left
+
+The bench stays over its 1,000 CPU seconds: 1,748, 2,061 and 1,999 at tt, ss and ff. At ss
+and ff every walk starts at code 32, as zq_control does, and goes 10 codes up (ss) or 6 down
+(ff) in each chop state: 21 and 15 slots a deck, where tt takes 5, so the walk saves the decks
+past the tables there but few slots, and the ZQ decks are 900 to 970 s. Each ramp now ends about
+a cycle past +16 mV (43 of 50 seeds at tt), so a seed's run is the trim, 0.2 to 0.5 ns, and
+some 7.5 cycles of ramp at the 2 ps step: 21 to 26 CPU s a seed, 1,040 to 1,320 s for 50. What
+the budget still needs: a walk that starts nearer the crossing (the logic's FIRST_CODE, or far
+codes settled for less, which the leg turn-off waits of 448 ps do not allow now), and a cheaper
+receiver deck (the driver's legs, the Vref DAC and the retiming flip-flops are half its 529
+devices and hold still through the ramp, but taking the flip-flops out moved thresholds by 0.11
+mV), or fewer simulated cycles a seed at a cost in the thresholds' accuracy.
