@@ -202,6 +202,6 @@ a cycle past +16 mV (43 of 50 seeds at tt), so a seed's run is the trim, 0.2 to 
 some 7.5 cycles of ramp at the 2 ps step: 21 to 26 CPU s a seed, 1,040 to 1,320 s for 50. What
 the budget still needs: a walk that starts nearer the crossing (the logic's FIRST_CODE, or far
 codes settled for less, which the leg turn-off waits of 448 ps do not allow now), and a cheaper
-receiver deck (the driver's legs, the Vref DAC and the retiming flip-flops are half its 529
-devices and hold still through the ramp, but taking the flip-flops out moved thresholds by 0.11
-mV), or fewer simulated cycles a seed at a cost in the thresholds' accuracy.
+receiver deck (the driver's legs and the Vref DAC hold still through the ramp, and with the
+retiming flip-flops they are 269 of its 530 devices, but taking the flip-flops out moved
+thresholds by 0.11 mV), or fewer simulated cycles a seed at a cost in the thresholds' accuracy.
