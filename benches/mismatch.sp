@@ -258,7 +258,8 @@ else
   * shift). A run from its own operating point and this one placed every threshold of one seed
   * at tt within 0.02 mV of each other, and 0.22 ns or 0.54 ns from the trim to the first edge
   * read within 0.04 mV. The toggles change 40 ps after a monitor edge, as from time zero. The
-  * run ends ramp_end after the shift, for the decision of the ramp's last edge.
+  * run ends once every threshold is bracketed (RAMP END), at the latest ramp_end after the
+  * shift, for the decision of the ramp's last edge.
   if high > 0 & high < 32
     let now = time[length(time) - 1]
     let shift = period*ceil((now + ramp_settle - ramp_t1)/period)
