@@ -144,12 +144,11 @@ iterations compare, CPU seconds do not (the machine ran at a load of 12 to 17 on
   decks keep 1e-3.
 - A ZQ table deck takes its codes in both chop states, half of them codes that the search
   never asks for, and the searches that walked past their tables took 37 more decks at tt
-  (137, in six Icarus rounds). A walk deck (benches/zq.sp, WALK) takes the codes zq_control asks for in its
-  order, each slot with a table slot's waits, reading q 20 ps after the clock falls to choose
-  the next code: one deck a side, two rounds. At tt a walk takes 4 or 5 slots where a table
-  took 8, but
-  the waits that cost most remain (568 ps when the 32-unit leg turns off, 400 ps for the chop
-  swap).
+  (137, in six Icarus rounds). A walk deck (benches/zq.sp, WALK) takes the codes zq_control
+  asks for in its order, each slot with a table slot's waits, reading q 20 ps after the clock
+  falls to choose the next code: one deck a side, two rounds. At tt a walk takes 4 or 5 slots
+  where a table took 8, but the waits that cost most remain (568 ps when the 32-unit leg turns
+  off, 400 ps for the chop swap).
 - Seed 103's search ends at 32/32 where the table's ended at 33/33: the walk's decision at
   code 33, chop low, is one, the table's zero. A deck that holds code 33 from its operating
   point decides zero; code 32 then 33 decides one at the 120 ps settle that both deck kinds
