@@ -16,6 +16,9 @@ FIRST_EDGE = 106e-12                 # the bench clocks' first rising edge at ha
 SAMPLERS = {"s0": 0.0, "s1": 0.25, "s2": 0.5, "s3": 0.75, "sm": 0.0}  # clock phase in cycles
 LATCH = {"s0": "xrx.xs0", "s1": "xrx.xs1", "s2": "xrx.xs2", "s3": "xrx.xs3", "sm": "xrx.xsm"}
 DECISION_DELAY = 100e-12             # q read this long after the sampler's edge; settled by 70 ps
+# The deck ends the ramp at a sampler's first one past its last zero once the latch's early
+# imbalance there lies this far above zero, where the script's crossing cannot lie past it.
+RESPONSE_MARGIN_V = 1e-3
 CODE_BITS = 5
 
 # PAD RAMP
@@ -112,7 +115,9 @@ def sources(seed, pull_up_code, nodeset="", operating_point=False):
              f".csparam centre_try = {CENTRE_TRY}",
              f".csparam ramp_first = {points[0][1]:.6f}",
              f".csparam ramp_settle = {RAMP_SETTLE:.6e}",
-             f".csparam ramp_end = {ramp_stop():.6e}"]
+             f".csparam ramp_end = {ramp_stop():.6e}",
+             f".csparam decision_delay = {DECISION_DELAY:.6e}",
+             f".csparam response_margin = {RESPONSE_MARGIN_V:.6e}"]
     lines += [f".csparam ramp_t{index} = {time:.6e}" for index, (time, _) in enumerate(points) if index]
     lines += [f".csparam ramp_v{index} = {volts:.6f}" for index, (_, volts) in enumerate(points)]
     for bit in range(6):
@@ -220,8 +225,11 @@ def named_threshold(name, inputs, decisions, responses):
 
 def offsets(time, table, trim_code, supply, shift=0.0):
     """The four data samplers' thresholds and the monitor's at codes k - 1 and k, in volts at
-    the preamp input, from one seed's ramp, whose times count from shift."""
+    the preamp input, from one seed's ramp, whose times count from shift. The deck ends the
+    ramp once every sampler has decided one twice past its threshold, so the edges read stop
+    where the run does."""
     start, stop = (shift + edge for edge in ramp_window())
+    stop = min(stop, time[-1] - DECISION_DELAY)
     found = {}
     for name in ("s0", "s1", "s2", "s3"):
         inputs, decisions, responses, _ = samples(time, table, name, start, stop, supply)
@@ -347,7 +355,7 @@ def zq_searches(where, seeds):
     zq_where = dict(where, header=where["seedless_header"])
     cases = [(f"seed{seed}", where["folder"] / f"seed{seed}" / "seed_cells.sp", zq_bench.REFERENCE_OHM)
              for seed in seeds]
-    found = zq_bench.calibrate(zq_where, where["folder"] / "zq", cases, nodeset_netlist=where["netlist"])
+    found = zq_bench.calibrate(zq_where, where["folder"] / "zq", cases, nodeset_netlist=where["netlist"], walk=True)
     return {seed: found[f"seed{seed}"] for seed in seeds}
 
 
