@@ -301,9 +301,17 @@ stands in signoff/pending until then.
      - Each bench's budget in CPU seconds a run (characterisation 800, lane decks 1,600, dac 500,
        mismatch 1,000, zq 300, deserialiser turn 1,200), CI within 60 minutes on 8 cores.
      - Each bench prints its cpu_s and the README tables them with CI's wall time. Cut so far: the
-       characterisation by about a third, the dac bench by about half, the zq bench by a fifth; the
-       characterisation, mismatch, dac and deserialiser turn are still over their budgets
-       (doc/failures/characterisation-cpu-budget.md, dac-bench-cpu-budget.md, zq-mismatch-bench-time.md).
+       characterisation by about a third, the zq bench by a fifth, the deserialiser turn to 1,187
+       CPU s at tt from 2,455 (a later start with the same compared bits and a 4 ps step), the
+       mismatch bench to 1,748, 2,061 and 1,999 at tt, ss and ff from 2,560 at tt (ramps that end
+       at the last threshold, reltol 1e-2 on the receiver, ZQ walk decks) and the dac bench to
+       557, 759 and 577 from 707, 887 and a failed run at ff (searches about each corner's own
+       levels), each in signoff sim of that bench on a shared machine. The characterisation, lane
+       decks, mismatch and dac benches are still over their budgets; the lane's read decks cost
+       what their simulated time costs, since the solver's tolerances moved their Newton
+       iterations by 5% or less (doc/failures/characterisation-cpu-budget.md,
+       dac-bench-cpu-and-placement.md, zq-mismatch-bench-time.md,
+       deserialiser-turn-cpu-budget.md, lane-read-deck-time.md).
    * - R24
      - Both circuit faults were caught by block rows, so no planted slip showed the model
        following the circuits.
