@@ -112,3 +112,140 @@ Before the junction capacitance, at the crossed corners (`make crossed`, schemat
 reached 132.5 to 144.2 mV and code 0 -126.1 to -139.4 mV with data moving, short of 145 mV at all four, and still and moving
 thresholds differed by up to 2.49 mV at ff_hot and 2.39 mV at ff_high_rc. The figures are in
 the crossed-corners note.
+
+## Kickback study
+
+We measured at tt what data sampler 0's decision puts on the shared preamp outputs beside the
+monitor, and tried three changes at the samplers' inputs. Every figure in this section is from
+the schematic on commit 80aba4f at tt, read on copies of the dac bench's deck from `signoff sim
+signoff/kayem.toml dac --corner tt --out build/sim-dac` on one core. That run was stopped once
+it had written its header, netlist and decks (its clock deck put the monitor's clock 111.9 ps
+into the cycle), so it gave no table of its own.
+
+Each deck differs from the bench's deck as follows:
+
+- The data samplers' p0 to p270 come from a second interpolator on i, q, ib and qb, enabled by
+  en, with its code through 1 kohm. The code is 0 for the operating point and steps at 0.3 ns
+  to 16 (the monitor 16 codes before the data phase, offset -16) or 112 (offset +16), or stays
+  at 0.
+- Only still searches are run, at codes 8 and 24, within +-8 mV of a pad level of -64 and
+  +75 mV in 5 steps, wider where that did not bracket the threshold (+-32 mV in 7 steps with
+  the series resistors below). Decks of their own ran code 16 alone, about +6 mV, without a
+  candidate and with the crossed capacitors.
+- After the searches, with code 24 still set, the pad is held for three cycles at +74 mV (data
+  sampler 0 decides one) and three at -62 mV (it decides zero), and outp and outn are read
+  around the monitor's clock edge (mclk at half the supply) in the last cycle of each.
+- One ngspice ran at a time. A deck took 69 to 195 CPU s, and the study about 3,000 CPU s.
+
+To separate data sampler 0 from the rest, a variant of each deck holds data sampler 0's clock
+pin at ground through 100 ohm (data sampler 0 silent). Its p0 net still loads the interpolator
+through the retiming flip-flops and 0.3 fF in place of the sampler's clock gate.
+
+### Data sampler 0's kick
+
+The kick is outp and outn with data sampler 0 firing less the same deck with it silent, at the
+same offset and pad level. Times are taken from the monitor's clock edge, and each pair of
+figures is for the pad at +74 / -62 mV.
+
+| offset of the monitor from the data phase (codes) | -16 | 0 | +16 |
+|---|---|---|---|
+| data sampler 0's clock edge (ps) | +47.6 | -3.9 | -30.1 |
+| differential kick, peak (mV) | -9.5 / +6.2 | -9.3 / +6.0 | -10.2 / +6.7 |
+| time of the differential peak (ps) | +51.5 | -0.5 | -26.5 |
+| common-mode kick, peak (mV) | -27.5 / -27.9 | -29.4 / -29.8 | -28.7 / -29.2 |
+| time of the common-mode peak (ps) | +54.5 | +2.5 | -23.5 |
+| differential kick, mean over 0 to 10 ps (mV) | 0.0 / 0.0 | -2.9 / +0.1 | +0.6 / +0.3 |
+
+The differential kick opposes the input, so it pulls the outputs together, and it peaks about
+4 ps after the sampler's own clock edge. The common-mode kick is about 29 mV down and has
+recovered to within 1 mV some 30 ps later. At offset 0 the difference from about 5 ps after the
+edge on also holds the monitor's own decision, which is not the same in the two decks.
+
+The monitor's still thresholds at the sampler input (mV) are:
+
+| offset (codes) | -16 | 0 | +16 | spread |
+|---|---|---|---|---|
+| code 8, data sampler 0 firing | -65.9 | -64.6 | -65.8 | 1.34 |
+| code 24, data sampler 0 firing | 77.3 | 76.3 | 77.3 | 0.94 |
+| code 16, data sampler 0 firing | 5.1 | 6.0 | 5.2 | 0.87 |
+| code 8, data sampler 0 silent | -65.4 | -61.7 | -67.2 | 5.47 |
+| code 24, data sampler 0 silent | 77.3 | 68.6 | 78.1 | 9.47 |
+
+On this commit the thresholds spread over the three offsets by 1.34 mV at code 8, 0.87 mV at
+code 16 and 0.94 mV at code 24, inside the 2 mV within which the still and moving tables must agree. With data
+sampler 0 silent at offset 0 no sampler fires within 74 ps of the monitor, and its thresholds
+come 2.8 and 7.8 mV nearer zero. With a
+sampler 30 ps before it (p270 at offset -16) or 48 ps after it (p90 at offset +16) they are as
+wide as with data sampler 0 beside it. We take this to mean that near its threshold, where the
+search stops, the monitor resolves slowly enough that a kick up to about 50 ps after its edge
+still moves the decision. In the read path a data sampler fires every 78 ps, so one is always
+within 39 ps of the monitor and the table is read in the wide state at every offset.
+
+### Attempt 8 again
+
+The same decks with the quadrant mux of commit d036c25 (3/4-fin output NANDs and no dummy
+select pair), on which attempt 8 was run, read:
+
+| offset (codes) | -16 | 0 | +16 | spread |
+|---|---|---|---|---|
+| code 8 (mV) | -65.9 | -61.3 | -62.7 | 4.62 |
+| code 24 (mV) | 75.9 | 81.1 | 72.6 | 8.54 |
+
+This is attempt 8's table to within 0.3 mV. With that mux the monitor's clock rose 134.4 ps into
+the cycle, 22 ps later than now (112.2 ps), and data sampler 0's edge lay at +42.6 and -35.1 ps
+at offsets -16 and +16. So most of attempt 8's spread went with the quadrant mux of that commit, and on
+this commit the kick moves the thresholds over the three offsets by 1.3 mV at most.
+
+### Candidates
+
+Each candidate is placed on the four data samplers and the monitor alike, so the monitor still
+loads the preamp as a data sampler does. The candidates were run as copies of the cells made
+for this study, which are not kept in the project; each is described below.
+
+- Dummies. A 12-fin nmos from each input to the opposite integrating node, its drain and
+  source tied, carries as much overlap as the input device's gate-drain overlap.
+- Crossed capacitors. 0.27 fF from each input to the opposite integrating node, the input
+  device's gate-drain overlap from the model (cgdo 1.6e-10 F/m over 24 fins of 70.5 nm).
+- Series resistors. 3 kohm from each preamp output to each sampler's gate, with a wire load on
+  each new net.
+
+| candidate | code 8 at -16 / 0 / +16 (mV) | spread | code 24 at -16 / 0 / +16 (mV) | spread | common-mode kick (mV) |
+|---|---|---|---|---|---|
+| none | -65.9 / -64.6 / -65.8 | 1.34 | 77.3 / 76.3 / 77.3 | 0.94 | -33 |
+| dummies | -63.9 / -61.4 / -63.8 | 2.50 | 73.7 / 71.7 / 73.7 | 2.02 | -43 |
+| crossed capacitors | -65.4 / -65.0 / -65.8 | 0.84 | 77.1 / 77.1 / 77.1 | 0.05 | -41 |
+| series resistors | -95.8 / -95.9 / -95.8 | 0.18 | 113.5 / 112.7 / 113.5 | 0.80 | -23 |
+
+At code 16 the crossed capacitors read 5.4 / 5.8 / 5.4 mV, a spread of 0.40 mV against
+0.87 mV without them. The other two candidates were not run at code 16.
+
+The common-mode kick here is the largest excursion of the outputs' common mode from 5 ps before
+to 15 ps after the monitor's edge, against its level 20 ps before, at offset 0 and +74 mV, with
+the monitor's own kick in it.
+
+What each costs, taking the input device's gate capacitance as about 1.7 fF at most (from the
+model's oxide and overlap):
+
+- The dummies add 10 devices of 12 fins. Each input carries 0.27 fF more while its dummy is off
+  and about 0.85 fF once the integrating node falls a threshold below the input, late in the
+  decision. The common-mode kick grows by 10 mV and the spread roughly doubles, so they are
+  dropped.
+- The crossed capacitors add 10 capacitors of 0.27 fF and no devices. Each preamp output
+  carries 1.35 fF more over the five samplers, about 16% more sampler load, and the
+  common-mode kick grows by 8 mV. The power is that of 0.27 fF a node a cycle. They hold the
+  spread to 0.84, 0.40 and 0.05 mV at codes 8, 16 and 24, with the thresholds at -16 and +16
+  within 0.6 mV of where they were.
+- The series resistors add 10 resistors and 10 wire loads and no power, and give each sampler
+  input a pole near 5 ps (3 kohm with about 1.7 fF). They hold the spread, but the monitor's own
+  kick now stays on its gates and widens its thresholds by 45 to 48% (code 24 from 77 to
+  113 mV), so the threshold is no longer set by the two pairs alone. They are dropped.
+
+The crossed capacitors are the candidate to carry forward. Because the spread on this commit
+is already inside 2 mV at codes 8, 16 and 24, they are needed only if the full set-up (codes 8
+to 24, still and moving, at tt, ss and ff) shows more than 2 mV, and the data samplers' own
+rows must be run with them first.
+
+Not run: codes other than 8, 16 and 24, moving tables, corners other than tt, the dac bench
+itself with the data samplers on the data interpolator, the data samplers' own rows and the
+lane with any candidate, other sizes of each candidate, and the isolation stage in front of the
+monitor with matched stages in front of the data samplers.
