@@ -56,75 +56,62 @@ and ss and the mismatch bench at tt with every wire load doubled, beside a norma
 
 ## Results
 
-Every device now carries its junctions, and the interpolator's quadrant mux was resized and
-balanced for them (`doc/failures/junctions-quadrant-mux-drive.md`,
-`doc/failures/quadrant-mux-divider-load.md`). The lane after the junctions, from
-`signoff sim signoff/kayem.toml lane` at each corner (schematic, no CI run yet):
-
-| figure | tt | ss | ff |
-|---|---|---|---|
-| commit | 1c8a418 | 3f3fbf9 | 1c8a418 |
-| read errors / bits, write errors / bits | 0 / 736, 0 / 528 | 0 / 608, 0 / 528 | 0 / 608, 0 / 529 |
-| read eye at the data sampler input (mV, UI) | 170.6, 0.809 | 152.2, 0.793 | 183.6, 0.785 |
-| monitor against data sampler 0 at code 31 / code 0 (% disagreeing) | 53.1 / 53.1 | 57.8 / 57.8 | 53.1 / 53.1 |
-| samplers' instants against the eye's centre, common part / spread (ps) | -4.50 / 3.35 | +4.76 / 1.02 | -9.73 / 2.94 |
-| energy, write plus read, monitor off (pJ/bit) | 0.303 | | |
-
-The spread of 3.35 ps at tt missed its 3 ps row. The quadrant mux's dummy select pair of commit
-6a28247 mends it: on that commit the lane at tt met every row, with a spread of 1.48 ps, a common
-part of -2.50 ps, a read eye of 176.2 mV by 0.809 UI and 0.304 pJ/bit (`signoff sim`, schematic).
-ss and ff were not run again after it. The common part at ff stays in `signoff/pending`. The table below is
-from the CI run before these changes.
-
-Figures from CI's `signoff run signoff/kayem.toml` on a fresh clone of commit b4b4a34: the
-lane, dac, zq, mismatch and model benches on transistors at each corner (schematic with estimated
-wire loads), the model's figures from the same runs (model), and the sequencer's codes from
-training the model of the lane's own pin. The CI run took 4,210 s of wall time on 8 cores (3,926 s for the rows and 220 s for the planted faults), over the hour that CI is held to, and its verdict was SIGNOFF FAIL: the zq bench at tt and 0 C and at ff and 100 C ran past its 30-minute limit while its decks waited for cores behind the lane's, and monitor_bottom_code read 39.1% at tt against 40; both are taken up after this run (an hour and an earlier core for the zq bench, and a pending row), and CI was not run again. The three planted faults were caught. Empty zq cells are the two runs that timed out.
+Figures from CI's `signoff run signoff/kayem.toml` on a fresh clone of commit 80aba4f
+(`.ci/run` on 8 cores): the benches on transistors at each corner (schematic, with estimated
+wire loads and the junctions of every device), the model's figures from the same runs (model),
+and the sequencer's codes from training the model of the lane's own pin. The run took 4,165 s
+of wall time, 3,860 s for the rows and 222 s for the three planted faults, each of which was
+caught, and about 28,300 CPU seconds. Its verdict was SIGNOFF OPEN: 46 of 57 rows met, and the
+eleven missed are the rows that `signoff/pending` lists (sampler_offset, monitor_offset_trimmed,
+dac_still_running, dac_top, dac_bottom, sampling_common at ff, and the five rows of the flow,
+which is not built yet).
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
 | read errors / bits compared, PRBS7 | 0 / 736 | 0 / 608 | 0 / 608 | lane, schematic |
 | distinct PRBS7 positions seen by every data sampler | 127 | 127 | 127 | lane, schematic |
 | write errors / bits compared, PRBS7 | 0 / 528 | 0 / 528 | 0 / 529 | lane, schematic |
-| read eye at the data sampler input (mV, UI) | 170.0, 0.812 | 157.9, 0.770 | 200.3, 0.812 | lane, schematic |
-| sampling margin at the samplers' own clocks (ps) | 19.4 | 22.0 | 23.3 | lane, schematic |
-| samplers' instants against the eye's centre, common part / spread (ps, late positive) | -11.1 / 2.2 | +6.6 / 2.8 | +7.6 / 0.8 | lane, schematic (common part unmet) |
-| write eye at the DRAM pad (mV, UI) | 146.1, 0.871 | 134.6, 0.785 | 172.0, 0.832 | lane, schematic |
-| read FIFO setup / hold at rclkq (ps) | 134.9 / 176.5 | 127.8 / 183.5 | 136.7 / 175.0 | lane, schematic |
+| read eye at the data sampler input (mV, UI) | 176.2, 0.809 | 151.9, 0.793 | 184.9, 0.785 | lane, schematic |
+| sampling margin at the samplers' own clocks (ps) | 28.3 | 26.4 | 18.6 | lane, schematic |
+| samplers' instants against the eye's centre, common part / spread (ps, late positive) | -2.50 / 1.48 | +4.24 / 0.45 | -12.18 / 0.25 | lane, schematic (common part unmet at ff) |
+| write eye at the DRAM pad (mV, UI) | 145.2, 0.844 | 132.6, 0.730 | 161.5, 0.824 | lane, schematic |
+| read FIFO setup / hold at rclkq (ps) | 131.1 / 180.5 | 118.9 / 192.8 | 135.4 / 176.3 | lane, schematic |
 | monitor ones minus data ones at the trained centre | 0 | 0 | 0 | lane, schematic |
-| monitor against data sampler 0 at code 31 / code 0, 64 cycles each (% disagreeing) | 48.4 / 39.1 | 57.8 / 57.8 | 53.1 / 45.3 | lane, schematic |
-| read / write energy (pJ/bit) | 0.263 / 0.024 |  |  | lane, schematic (tt only) |
-| energy, write plus read, monitor off (pJ/bit) | 0.287 |  |  | lane, schematic (tt only) |
-| model eye at the sampler input (mV, UI) | 178.4, 0.812 | 157.2, 0.789 | 194.1, 0.812 | model |
-| model eye error, height / width (%) | 4.9 / 0.0 | 0.4 / 2.5 | 3.1 / 0.0 | model against schematic |
-| model noise at the sampler input / strobe jitter (mV, ps rms) | 1.97 / 0.61 | 2.47 / 0.78 | 1.72 / 0.47 | model, from schematic block runs |
-| trained codes: ZQ pull-up / pull-down, Vref, data phase, monitor centre | 32/32, 16, 2, 16 | 42/41, 15, 22, 15 | 26/27, 16, 14, 16 | sequencer on the model |
-| ZQ codes found, pull-up / pull-down, 0 C and 100 C |  | 39/39, 42/41 |  | zq bench, zq_control on the schematic replica |
-| pull-up / pull-down / termination after ZQ, 0 C (ohm) |  | 48.9 / 48.4 / 48.9 | 49.5 / 48.7 / 49.5 | zq bench, schematic |
-| pull-up / pull-down / termination after ZQ, 100 C (ohm) | 49.3 / 48.9 / 49.3 | 49.2 / 48.7 / 49.2 |  | zq bench, schematic |
-| references with zq_fail low, 0 C / 100 C (ohm, 5 ohm steps) |  | 45-90 / 50-95 |  | zq bench, schematic |
-| data sampler offset under mismatch, mean magnitude + 3 sigma (mV) | 24.0 | 23.0 | 24.0 | mismatch bench, 50 seeds, schematic (unmet) |
-| monitor offset after the trim, worst of 50 (mV) | 9.03 | 9.01 | 10.47 | mismatch bench, schematic (unmet at ff) |
+| monitor against data sampler 0 at code 31 / code 0, 64 cycles each (% disagreeing) | 53.1 / 53.1 | 57.8 / 57.8 | 51.6 / 51.6 | lane, schematic |
+| read / write energy (pJ/bit) | 0.276 / 0.028 | | | lane, schematic (tt only) |
+| energy, write plus read, monitor off (pJ/bit) | 0.304 | | | lane, schematic (tt only) |
+| model eye at the sampler input (mV, UI) | 176.9, 0.809 | 155.4, 0.805 | 192.8, 0.793 | model |
+| model eye error, height / width (%) | 0.4 / 0.0 | 2.3 / 1.5 | 4.3 / 1.0 | model against schematic |
+| model noise at the sampler input / strobe jitter (mV, ps rms) | 1.62 / 0.59 | 2.07 / 0.81 | 1.47 / 0.43 | model, from schematic block runs |
+| trained codes: ZQ pull-up / pull-down, Vref, data phase, monitor centre | 32/32, 16, 124, 16 | 42/41, 16, 11, 16 | 26/27, 15, 8, 15 | sequencer on the model |
+| ZQ codes found, pull-up / pull-down, 0 C and 100 C | 32/32, 34/34 | 39/39, 42/41 | 27/28, 28/29 | zq bench, zq_control on the schematic replica |
+| pull-up / pull-down / termination after ZQ, 0 C (ohm) | 49.0 / 49.3 / 49.0 | 48.9 / 48.4 / 48.9 | 47.7 / 46.9 / 47.7 | zq bench, schematic |
+| pull-up / pull-down / termination after ZQ, 100 C (ohm) | 49.3 / 48.9 / 49.3 | 49.2 / 48.7 / 49.2 | 48.5 / 47.6 / 48.5 | zq bench, schematic |
+| 50 ohm searches failed, 0 C / 100 C | 0 / 0 | 0 / 0 | 0 / 0 | zq bench |
+| references with zq_fail low, 0 C / 100 C (ohm, 5 ohm steps) | 40-75 / 40-80 | 45-90 / 50-95 | 35-60 / 35-65 | zq bench, schematic |
+| data sampler offset under mismatch, mean magnitude + 3 sigma (mV) | 21.5 | 21.4 | 22.5 | mismatch bench, 50 seeds, schematic (unmet) |
+| monitor offset after the trim, worst of 50 (mV) | 8.15 | 12.66 | 7.93 | mismatch bench, schematic (unmet at ss) |
 | driver and termination error after ZQ under mismatch, worst of 50 (%) | 3.32 | 2.64 | 6.16 | mismatch bench, schematic |
-| monitor threshold with data moving, code 0 / code 31 (mV) | -158.0 / 174.1 | -128.6 / 133.1 | -137.0 / 143.5 | dac bench, schematic (unmet at ss and ff) |
-| worst still minus moving threshold, codes 8 to 24 (mV) | 2.7 | 1.1 | 4.3 | dac bench, schematic (unmet at tt and ff) |
-| threshold DAC mean step, smallest step, moving (mV) |  | 8.44, 4.10 |  | dac bench, schematic |
-| trained phase / threshold error, worst pin (steps) | 1.5 / 0.45 | 1.5 / 0.62 | 1.5 / 0.56 | model bench, logic on the model |
+| ZQ searches failed among the 50 seeds | 0 | 0 | 0 | mismatch bench |
+| monitor threshold with data moving, code 0 / code 31 (mV) | -132.9 / 137.9 | -127.9 / 137.0 | -140.7 / 147.6 | dac bench, schematic (unmet but code 31 at ff) |
+| worst still minus moving threshold, codes 8 to 24 (mV) | 3.87 | 2.42 | 2.84 | dac bench, schematic (unmet) |
+| threshold DAC mean step, smallest step, moving (mV) | | 8.55, 5.86 | | dac bench, schematic |
+| monitor clock's first rise in the dac deck (ps into the cycle) | 111.9 | 147.7 | 89.2 | dac bench, schematic |
+| interpolator smallest step (ps), INL (steps) | | 0.50, 2.50 | | pi bench, schematic |
+| deserialiser over a turn: errors / bits, worst register window (ps) | 0 / 512, 50.7 | | | deserialiser_turn, schematic |
+| trained phase / threshold error, worst pin (steps) | 1.5 / 0.52 | 1.5 / 0.57 | 1.5 / 0.70 | model bench, logic on the model |
 | training cases' expectation misses, trained pins of 32 | 0, 30 | 0, 30 | 0, 30 | model bench |
+| logic cases, failures, unknown outputs | 70, 0, 0 | | | logic bench, Icarus |
+| channel loss at 6.4 GHz, far-end crosstalk (dB) | 5.24, -26.1 | | | channel bench, ladder |
 
-In the lane's end-code decks, 64 cycles of data sampler 0 each, the monitor disagreed with data
-sampler 0 on 48.4% of cycles at code 31 and 39.1% at code 0 at tt, under the 40% row; the CI
-run before this one read 53.1% at both. The cause is not yet found (the trained data phase moved
-from code 4 to code 2 with the sampling fixes), and the row stands in `signoff/pending`. The dac
-bench reads both its tables with the monitor on its interpolator, as the trim reads it; with data
-moving the ends fall short of 145 mV at ss and ff, and moving and still thresholds differ by more
-than 2 mV at tt and ff (`doc/failures/monitor-top-code-in-situ.md`). Those rows stand in
-`signoff/pending`. The read energy deck, with the monitor off, runs at tt only, where the energy
-rows are set.
-
-Block figures (preamp, samplers, DACs, interpolator, clocks, driver, channel) are in
-`doc/datasheet.md`; the deserialiser over a full turn in `doc/deserialiser_turn.md`; the logic's
-70 cocotb cases in `doc/logic.md` (0 failures and 0 unknown outputs in this CI run).
+The rows still missed have their causes and attempts in `doc/failures/`. The data samplers'
+offset under mismatch is set by the StrongARM's latch and loads as much as by its input pair
+(`mismatch-sampler-latch-offset.md`). The monitor's trim at ss leaves one seed a step off
+(`mismatch-monitor-trim-residual.md`). The threshold DAC's ends and its still-against-moving
+agreement are short in the running receiver (`monitor-top-code-in-situ.md`, whose kickback study
+found the monitor's thresholds at tt within 1.3 mV over data phases 16 codes either side, with
+the data samplers on the data interpolator). At ff the interpolator's nonlinearity puts the
+trained data phase 12 ps early against the eye's centre (`lane-sampling-interpolator-inl.md`).
 
 The error counts are of the bits simulated, with no noise in the transistor runs, so they show
 no low error rate. The model's error-rate estimates and training streams use the corner's own
@@ -132,6 +119,10 @@ noise and jitter from block runs (`doc/model_training.md`): the preamp's input n
 the sampler's decision noise from decisions under seeded input noise, added in quadrature, and the
 strobe cells' noise at their crossings over the edge's slope. The bathtub at ss is from
 `make model CORNER=ss` on commit 2099f5a, before the sampling fixes were merged.
+
+Block figures (preamp, samplers, DACs, interpolator, clocks, driver, channel) are in
+`doc/datasheet.md`; the deserialiser over a full turn in `doc/deserialiser_turn.md`; the logic's
+70 cocotb cases in `doc/logic.md`.
 
 The eye plots and the lane's map are those of this CI run at tt; the model's trace and map come
 from `make model` at tt on commit 5c96efb, before the monitor's own StrongARM and the string DAC.
@@ -145,8 +136,9 @@ from `make model` at tt on commit 5c96efb, before the monitor's own StrongARM an
 ![bathtub at ss](doc/bathtub_ss.png)
 
 Not built yet, and listed in `signoff/pending`: the stock OpenROAD flow for the logic with its
-timing rows and planted fault, and the area. The wire-load study (`make wires`) has its doubled
-runs; `doc/wire_loads.md` sets them beside CI's figures. The crossed corners are in
+timing rows and planted fault, the area, the slice's clock buffer and the byte's spine, DQS
+through the channel, and the model-carried fault in CI. The wire-load study (`make wires`) has
+its doubled runs; `doc/wire_loads.md` sets them beside CI's figures. The crossed corners are in
 `doc/crossed_corners.md`.
 
 ## Benches
@@ -159,26 +151,45 @@ free core first, the dac bench's and the zq searches' second, and the runs that 
 the rest
 (`doc/failures/ci-cpu-under-load.md`). Each run files its CPU seconds beside its log as
 `NAME.cpu_s`. The CPU seconds below are those each command bench printed in the CI run above
-(its own process and its ngspice runs). The deck benches print no CPU time of their own.
+(its own process and its ngspice runs), beside the budget of a run from the architecture's
+Budgets. The deck benches print no CPU time of their own.
 
-| bench | what it runs | cpu_s tt | ss | ff |
-|---|---|---|---|---|
-| frontend | deck: preamp, Vref DAC, bias; preamp_bandwidth | deck, not printed | | |
-| dac | command: the monitor's still and moving thresholds in the running receiver | 1395 | 1423 | 1481 |
-| pi | command: benches/pi.sp over four quarters side by side | | 490 | |
-| lane | command: training on the model, then the read decks (trained centre, code 31, code 0, and at tt the monitor off) and the write deck, and the characterisation where it ran first | 4340 | 4080 | 4130 |
-| model | command: the logic training eight model pins per case, and the characterisation where it ran first | 358 | 318 | 341 |
-| deserialiser_turn | command: the read path at 16 data codes over a turn | 2320 | | |
-| zq | command: benches/zq.sp decision decks for zq_control's search on Icarus at 50, 25 and 100 ohm and at the reference range's edges, then the driver at the codes found, at 0 C / 100 C | time-out / 141 | 144 / 94 | 216 / time-out |
-| mismatch | command: 50 seeds of the receiver with the trim and a pad ramp, and the zq bench's searches on each seed | 2707 | 3318 | 3055 |
-| channel | command: the channel ladder against its field solution | 9 | | |
-| logic | command: 70 cocotb cases on Icarus | 417 | | |
-| clocks, serialiser, deserialiser, driver, sampler | decks for the block figures; no row uses them, so CI does not run them | | | |
+| bench | what it runs | budget a run | cpu_s tt | ss | ff |
+|---|---|---|---|---|---|
+| frontend | deck: preamp, Vref DAC, bias; preamp_bandwidth | | deck, not printed | | |
+| dac | command: the monitor's still and moving thresholds in the running receiver, placed from the monitor clock measured first | 500 | 589 | 961 | 710 |
+| pi | command: benches/pi.sp over four quarters side by side | 490 | | 665 | |
+| lane | command: the characterisation, training on the model, then the read decks (trained centre, code 31, code 0, and at tt the monitor off) and the write deck | 800 + 1,600 | 4,890 | 4,057 | 4,443 |
+| of which the characterisation | the block decks and the interpolator's sweep | 800 | 1,143 | 1,143 | 1,184 |
+| of which the read and write decks | | 1,600 | 3,439 | 2,676 | 2,969 |
+| model | command: the logic training eight model pins per case, on the characterisation that the lane ran | 300 | 407 | 383 | 388 |
+| deserialiser_turn | command: the read path at 16 data codes over a turn | 1,200 | 1,166 | | |
+| zq | command: benches/zq.sp decision decks for zq_control's search on Icarus at 50, 25 and 100 ohm and at the reference range's edges, then the driver at the codes found, 0 C + 100 C | 300 | 141 + 133 | 156 + 106 | 174 + 181 |
+| mismatch | command: 50 seeds, each with its own ZQ search by walk decks, then the receiver with the trim and a pad ramp that ends at the last threshold | 1,000 | 1,876 | 2,704 | 2,759 |
+| channel | command: the channel ladder against its field solution | 430 with logic | 14 | | |
+| logic | command: 70 cocotb cases on Icarus | | 443 | | |
+| clocks, serialiser, deserialiser, driver, sampler | decks for the block figures; no row uses them, so CI does not run them | | | | |
+
+The benches' cpu_s add to about 28,300 CPU s, and CI took 4,165 s of wall time against the
+60 minutes it is held to. Over their budgets are:
+
+- the characterisation, where the interpolator's four quarters take about 670 CPU s of a run
+  (`doc/failures/characterisation-cpu-budget.md`);
+- the lane's read and write decks, whose cost is their simulated time at a 2 ps step, since the
+  solver's tolerances moved their Newton iterations by 5% or less (`doc/failures/lane-read-deck-time.md`);
+- the mismatch bench, whose receiver runs and ZQ walks took 1,748, 2,061 and 1,999 CPU s in
+  `signoff sim` beside other runs, and more under CI's load (`doc/failures/zq-mismatch-bench-time.md`);
+- the dac bench, most at ss, where the locked rows need the whole table with data moving
+  (`doc/failures/dac-bench-cpu-and-placement.md`);
+- the pi bench at ss, the model bench's training and the logic bench, by a third or less.
 
 The lane and the model bench at one corner share one characterisation: whichever starts first
 runs it and the other reads its figures (`build/characterisation`), so one of the two carries
-its CPU time. The faults rerun their rows after the rows: pi_quadrant_swap the pi bench,
-preamp_load_tenfold the frontend bench and inside_by_counts the logic bench.
+its CPU time. Removing that cache would add three characterisations, about 3,500 CPU s, and it
+stays until the characterisation fits its budget (`signoff/pending`: characterisation_cache).
+The model-carried fault is kept out of CI for the same reason. The faults rerun their rows after
+the rows: pi_quadrant_swap the pi bench, preamp_load_tenfold the frontend bench and
+inside_by_counts the logic bench.
 
 ## Blocks
 
