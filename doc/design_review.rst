@@ -313,7 +313,9 @@ stands in signoff/pending until then.
        levels), each in signoff sim of that bench on a shared machine. The characterisation, lane
        decks, mismatch and dac benches are still over their budgets; the lane's read decks cost
        what their simulated time costs, since the solver's tolerances moved their Newton
-       iterations by 5% or less (doc/failures/characterisation-cpu-budget.md,
+       iterations by 5% or less. CI on a fresh clone of commit 80aba4f took 4,165 s of wall time
+       and about 28,300 CPU s, with the benches' figures in the README
+       (doc/failures/characterisation-cpu-budget.md,
        dac-bench-cpu-and-placement.md, zq-mismatch-bench-time.md,
        deserialiser-turn-cpu-budget.md, lane-read-deck-time.md).
    * - R24
