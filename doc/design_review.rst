@@ -228,7 +228,7 @@ stands in signoff/pending until then.
        to fit the budget of six runs a CI.
      - The key now covers the text of every parent the decks include (tests/test_lane.py), so a
        fault in a parent characterises afresh. The cache itself stays until the characterisation
-       fits its budget: it took 1,343 CPU s at tt and 1,440 at ss after the cut against 800
+       fits its budget: it took 1,143 to 1,184 CPU s a corner in CI on commit 80aba4f against 800
        (doc/failures/characterisation-cpu-budget.md; pending: characterisation_cache).
    * - R16
      - A failed 50 ohm ZQ search kept the reset codes 32/32, which read 49.9/50.0 ohm at tt, so
