@@ -50,6 +50,7 @@ both corners side by side on an otherwise idle machine), against CI's run of 80a
 
 The read decks' figures moved by 0.33 mV and 0.15 ps at most, but the write eye closed by 2.5
 and 2.6 mV. The decks took 2,441 CPU s at tt and 2,012 at ss against 2,713 and 2,540 at 2 ps in
-`signoff sim` of commit ceac29a on a similar load, 10% and 21% less, because many time points are
-set by the sources' edges and not by the step limit. That is not enough to bring the decks
+`signoff sim` of the same decks on commit ceac29a, 10% and 21% less. Those 2 ps runs shared the
+machine with more runs than the 3 ps ones, so the saving is if anything smaller. Many time
+points are set by the sources' edges and not by the step limit. That is not enough to bring the decks
 within 1,600 CPU s, so the decks stay at 2 ps.
