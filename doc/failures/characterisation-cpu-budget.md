@@ -60,3 +60,11 @@ between runs (the strobe noise deck 33 s and 21 s at tt). With less beside it, q
 The characterisation is still over its budget. Most of what remains is the interpolator sweep,
 128 periods of two interpolators and the strobe path, plus the settling and placing run that
 each quarter repeats, and the still table.
+
+## In CI after the dac bench's searches
+
+In CI on a fresh clone of commit 80aba4f the characterisation took 1,143, 1,143 and 1,184 CPU s
+at tt, ss and ff. The still table's deck took 144 to 162 CPU s against 281 and 365 above, since
+its searches now start about each corner's own levels (`dac-bench-cpu-and-placement.md`), and
+the four interpolator quarters 650 to 686 CPU s. The placing run of each quarter now takes the
+sweep's 2 ps step (`characterisation-placement-step-ff.md`).
