@@ -64,7 +64,8 @@ of wall time, 3,860 s for the rows and 222 s for the three planted faults, each 
 caught, and about 28,300 CPU seconds. Its verdict was SIGNOFF OPEN: 46 of 57 rows met, and the
 eleven missed are the rows that `signoff/pending` lists (sampler_offset, monitor_offset_trimmed,
 dac_still_running, dac_top, dac_bottom, sampling_common at ff, and the five rows of the flow,
-which is not built yet).
+which is not built yet). CI on a fresh clone of commit 9e47e1e, whose changes after 80aba4f are in
+documents and `signoff/pending` only, gave the same verdict and the same 46 rows in 3,797 s.
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
