@@ -276,30 +276,30 @@ def decisions(where, folder, netlist, reference_ohm, codes, pull_up_code=None, n
     nodesets, a Nodesets, starts the deck's operating point from its own at the same first slot."""
     if codes == "walk":
         nodeset = nodesets.at(reference_ohm, pull_up_code, [(0, FIRST_CODE)]) if nodesets else ""
-        for attempt, max_step in enumerate(MAX_STEPS_S):
-            include = walk_sources(reference_ohm, pull_up_code, guess, max_step, nodeset)
-            label = name if attempt == 0 else f"{name}_step{1e12 * max_step:.0f}ps"
-            try:
-                found = run_deck(where, folder, netlist, label, include)
-            except spice.SimulationError as error:
-                if "timestep too small" not in str(error).lower() or max_step == MAX_STEPS_S[-1]:
-                    raise
-                print(f"zq: {label} stopped on a time step too small, run again with a smaller step", file=sys.stderr)
-                continue
-            return read_walk(found, where["vdd"], label)
+        found, label, _ = run_stepping_down(
+            where, folder, netlist, name,
+            lambda max_step: (walk_sources(reference_ohm, pull_up_code, guess, max_step, nodeset), None))
+        return read_walk(found, where["vdd"], label)
     order = slot_order(codes)
     nodeset = nodesets.at(reference_ohm, pull_up_code, order) if nodesets else ""
+    found, label, slots = run_stepping_down(
+        where, folder, netlist, name,
+        lambda max_step: sources(order, reference_ohm, pull_up_code, guess, max_step, nodeset))
+    return read_decisions(found, slots, where["vdd"], label)
+
+
+def run_stepping_down(where, folder, netlist, name, written):
+    """The deck at each maximum step of MAX_STEPS_S in turn, until one run ends; written(step)
+    gives its sources and what reading them needs. Only a time step too small moves on."""
     for attempt, max_step in enumerate(MAX_STEPS_S):
-        include, slots = sources(order, reference_ohm, pull_up_code, guess, max_step, nodeset)
+        include, extra = written(max_step)
         label = name if attempt == 0 else f"{name}_step{1e12 * max_step:.0f}ps"
         try:
-            found = run_deck(where, folder, netlist, label, include)
+            return run_deck(where, folder, netlist, label, include), label, extra
         except spice.SimulationError as error:
             if "timestep too small" not in str(error).lower() or max_step == MAX_STEPS_S[-1]:
                 raise
             print(f"zq: {label} stopped on a time step too small, run again with a smaller step", file=sys.stderr)
-            continue
-        return read_decisions(found, slots, where["vdd"], label)
 
 
 # NODESETS
