@@ -15,7 +15,8 @@ TOPLEVEL = "model_harness"
 # The loop runs on Verilator, because Icarus took 14 to 16 CPU seconds a 100,000 word clocks of
 # the harness and logic, over 200 s a sequence. Warnings from the logic are logged, not fatal.
 SIMULATOR = "verilator"
-BUILD_ARGS = {"verilator": ["--timing", "-O3", "-Wno-fatal"], "icarus": []}
+# The generated C++ is compiled at -O2 in place of Verilator's -Os, which ran a case 15% slower.
+BUILD_ARGS = {"verilator": ["--timing", "-O3", "-Wno-fatal", "-CFLAGS", "-O2"], "icarus": []}
 
 PINS = register_map.PINS
 WORD_PS = 1250                      # 800 MHz word clock
@@ -339,11 +340,28 @@ def sources():
     return [package, *sorted(path for path in (ROOT / "rtl").glob("*.sv") if path != package), HARNESS]
 
 
+def _builder(simulator):
+    """cocotb's runner, for Verilator without the --public-flat-rw that cocotb adds. With the
+    flag every signal may be written through VPI, so Verilator evaluates the whole logic again
+    on every time step, and a case took two and a half times the CPU time for the same result
+    to the bit. The harness marks the signals that Python reaches itself."""
+    from cocotb_tools.runner import Verilator, get_runner
+    if simulator != "verilator":
+        return get_runner(simulator)
+
+    class Builder(Verilator):
+        def _build_command(self):
+            commands = super()._build_command()
+            commands[0].remove("--public-flat-rw")
+            return commands
+
+    return Builder()
+
+
 def build(folder, simulator=SIMULATOR):
     """Compile the logic and the harness once for every case."""
-    from cocotb_tools.runner import get_runner
     folder = Path(folder)
-    runner = get_runner(simulator)
+    runner = _builder(simulator)
     runner.build(sources=sources(), hdl_toplevel=TOPLEVEL, build_dir=folder, timescale=("1ps", "1ps"),
                  build_args=BUILD_ARGS[simulator], always=True, log_file=folder / "build.log")
     return folder

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -33,6 +35,15 @@ def test_decode_covers_the_harness_vector():
     width = sum(width * count for _, width, count in training.CODE_FIELDS)
     assert width == training.PINS * 26 + 20
     assert training.decode(1 << (width - 1))["data_phase"][-1] == 64
+
+
+def test_harness_marks_every_signal_python_reaches():
+    # the harness is built without --public-flat-rw, so an unmarked signal is out of reach
+    text = training.HARNESS.read_text()
+    marked = set(re.findall(r"(\w+)\s*/\* verilator public_flat_rw \*/", text))
+    reached = set(re.findall(r"dut\.(?:lane\[\w+\]\.)?(\w+)", (training.ROOT / "kayem" / "training.py").read_text()))
+    assert reached >= {"codes", "cycle", "wclk", "reg_read_data", "data_stream", "monitor_stream"}
+    assert reached <= marked
 
 
 def test_pack_puts_element_0_in_bit_0():

@@ -12,10 +12,10 @@ module model_harness #(
 
   // CLOCKS AND RESET
   logic            tx_clk = 1'b0;
-  logic            wclk   = 1'b0;
+  logic            wclk /* verilator public_flat_rw */ = 1'b0;
   wire  [PINS-1:0] rclk;
   logic            rst_n  = 1'b0;
-  logic [31:0]     cycle  = '0;                 // word clocks since reset
+  logic [31:0]     cycle /* verilator public_flat_rw */ = '0;  // word clocks since reset
 
   always begin
     #TX_HIGH_PS tx_clk = 1'b1;
@@ -30,11 +30,11 @@ module model_harness #(
   always @(posedge wclk) cycle <= cycle + 32'd1;
 
   // REGISTER PORT, DRIVEN FROM PYTHON
-  logic        reg_write      = 1'b0;
-  logic        reg_read       = 1'b0;
-  logic [7:0]  reg_address    = '0;
-  logic [31:0] reg_write_data = '0;
-  logic [31:0] reg_read_data;
+  logic        reg_write      /* verilator public_flat_rw */ = 1'b0;
+  logic        reg_read       /* verilator public_flat_rw */ = 1'b0;
+  logic [7:0]  reg_address    /* verilator public_flat_rw */ = '0;
+  logic [31:0] reg_write_data /* verilator public_flat_rw */ = '0;
+  logic [31:0] reg_read_data  /* verilator public_flat_rw */;
 
   // LOGIC
   logic [PINS*16-1:0] read_word;
@@ -90,13 +90,14 @@ module model_harness #(
   );
 
   // CODES SEEN BY THE MODEL
-  // Python waits on this one vector, so it runs only when some code moves.
-  wire [PINS*26+20-1:0] codes = {data_phase, monitor_phase, vref_code, threshold_code, cal,
-                                 monitor_enable, pull_up_legs, zq_pull_up, zq_pull_down,
-                                 zq_select_pull_down, zq_chop};
+  // Python waits on this one vector, so it runs only when some code moves. Python reaches only
+  // the signals marked public_flat_rw, because the harness is built without --public-flat-rw.
+  wire [PINS*26+20-1:0] codes /* verilator public_flat_rw */ =
+    {data_phase, monitor_phase, vref_code, threshold_code, cal, monitor_enable, pull_up_legs,
+     zq_pull_up, zq_pull_down, zq_select_pull_down, zq_chop};
 
   // ZQ COMPARATOR
-  logic zq_level = 1'b0;                        // the model's decision at the codes now held
+  logic zq_level /* verilator public_flat_rw */ = 1'b0;  // the model's decision at the codes now held
 
   always @(posedge zq_clock) zq_decision <= #RESOLVE_PS zq_level;
 
@@ -124,8 +125,8 @@ module model_harness #(
   assign rclk = {PINS{read_clock}};
 
   for (genvar p = 0; p < PINS; p++) begin : lane
-    logic [8*WORDS-1:0] data_stream    = '0;
-    logic [2*WORDS-1:0] monitor_stream = '0;
+    logic [8*WORDS-1:0] data_stream    /* verilator public_flat_rw */ = '0;
+    logic [2*WORDS-1:0] monitor_stream /* verilator public_flat_rw */ = '0;
     logic [7:0]         bits           = '0;
     logic [1:0]         monitor        = '0;
 
