@@ -78,10 +78,12 @@ def data_pwl(clock_ps, amplitude_mv=DATA_MV):
     start = (clock_ps * 1e-12) % PERIOD + 1.5 * UI
     values = [amplitude_mv * 1e-3 * (1 if bit else -1) for bit in bits]
     data, gate = [(0.0, values[-1])], [(0.0, 0.0)]
+    # The data source ramps to its next bit over the whole time the gate is shut, between the
+    # gate's own corners, because every corner of a source is a breakpoint that cuts the step.
     for cycle, value in enumerate(values):
         rise = start + cycle * PERIOD
         fall = rise + UI
-        data += [(rise - 2 * EDGE, data[-1][1]), (rise - EDGE, value)]
+        data += [(rise - EDGE / 2, value), (fall + EDGE / 2, value)]
         gate += list(zip((rise - EDGE / 2, rise + EDGE / 2, fall - EDGE / 2, fall + EDGE / 2), (0.0, 1.0, 1.0, 0.0)))
     end = 127 * PERIOD + start - 2 * EDGE
     data.append((end, values[-1]))

@@ -32,6 +32,14 @@ def test_data_bit_lies_half_a_cycle_from_the_sample():
     assert gate_t[-1] < 127 * dac_bench.PERIOD + 100e-12 + 1.5 * UI
 
 
+def test_data_corners_lie_on_the_gate_corners():
+    data, gate = dac_bench.data_pwl(clock_ps=100.0)
+    data_t, _ = pwl_points(data)
+    gate_t, _ = pwl_points(gate)
+    assert set(data_t) <= set(gate_t)
+    assert np.all(np.diff(data_t) > 0)
+
+
 def test_sources_name_the_codes_and_mode():
     still = dac_bench.sources([8, 9, 10], 1)
     assert ".csparam code_count = 3" in still
