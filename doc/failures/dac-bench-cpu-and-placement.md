@@ -123,3 +123,78 @@ step changes the figures at the ends of the table, and the searches are already 
 fewest decisions that bracket each threshold to 0.5 or 0.6 mV. What is left is fewer decisions, for
 instance moving searches over a narrower window once the moving-against-still difference is
 smaller, or a circuit that is cheaper to evaluate.
+
+## Cost of a cycle and of a failed search
+
+CI on a fresh clone of commit 80aba4f printed cpu_s 589, 961 and 710 at tt, ss and ff. The dac
+bench has not changed since, and the same bench on commit 327a644 here (`signoff sim
+signoff/kayem.toml dac --corner C`, schematic, on a machine shared with other runs) printed
+345.5, 484.6 and 370.0, with the figures of 8249121 above. Under CI's load every CPU figure
+reads 1.7 to 2.0 times higher.
+
+We ran copies of the tt deck at codes 16 to 18, still and then moving, by hand with `rusage
+all` after each pass (327a644, schematic).
+
+- Matrix load was 30.3 s of the 33.5 s taken by the operating point and the still pass. A
+  still cycle took about 158 time points and a moving one 178, at 3.4 to 3.5 Newton iterations
+  a point and about 2 CPU s a cycle. The step limit alone would give 104 points a cycle. Much of
+  the rest comes from the 16 to 22 corners a cycle of the clock and data sources, since ngspice
+  cuts the step after each breakpoint to a tenth of the last one.
+- With no data source (Vdata and Vgate at 0) the still pass took 2,374 points against 2,641,
+  with the same thresholds to 0.1 uV.
+- The data samplers' clocks moved by 2.1 ps onto the edges of i and q took 8% fewer points,
+  but moved the still thresholds by 0.55, 1.55 and 2.56 mV. That change was dropped.
+
+Copies of the decks of codes 0 to 15 at ss and at tt (327a644) were run with an echo after
+each search. Every search bracketed at once except the still one at code 11 (12 steps in
+place of 3) and the moving one at code 3 (14 in place of 4) at ss, and the still one at code 9
+(12 steps) at tt. Each of these ended 1.25 to 2.25 mV from its first centre, inside its first
+window. The monitor decided the same way at every level of that window, so the window beside
+it missed as well, and the +-16 mV try found the threshold. Counted from the pauses, failed
+searches cost 12, 19 and 18 of the 151, 210 and 157 pauses at tt, ss and ff.
+
+## Data source on the gate's corners
+
+The data source used to change from 40 to 20 ps before the middle of the gate's rising edge,
+which gave each cycle two breakpoints of its own. It now ramps to its next bit over the whole
+time the gate is shut, between the gate's corners, so the pad sees the same waveform (commit
+951b552). The deck at codes 16 to 18 by hand then took 4,783 points and 16,436 iterations
+against 4,951 and 16,888, with the thresholds within 0.01 uV.
+
+| corner | commit | pauses | CPU s (clock run, decks) | cpu_s |
+|---|---|---|---|---|
+| tt | 327a644 | 151 | 10.0, 163.4, 171.4 | 345.5 |
+| ss | 327a644 | 210 | 12.3, 252.9, 218.5 | 484.6 |
+| ff | 327a644 | 157 | 8.4, 190.5, 170.6 | 370.0 |
+| tt | 951b552 | 151 | 8.9, 151.0, 152.6 | 313.0 |
+| ss | 951b552 | 210 | 9.8, 247.1, 210.4 | 467.9 |
+| ff | 951b552 | 157 | 8.0, 191.9, 167.6 | 368.0 |
+
+Both tables came out the same at every code and corner, still and moving, to the fourth
+decimal printed, and so did every row's figure. The runs on 327a644 and 951b552 did not share
+the machine's load, so their CPU figures differ by more than the 3% the breakpoints account for.
+Run side by side at ss, each bench on one core (KAYEM_CORES=1), 327a644 printed 502.8 CPU s
+and 951b552 482.5, 4% less, with the same figures. One deck of a pair took 11 to 15% more or
+less than its twin, so only the whole runs compare.
+
+## Status on 951b552
+
+Here the bench runs within 500 CPU seconds at every corner, but at the ratio above CI would
+print about 800 to 940 at ss. Without failures the decks would pause 139, 191 and 139 times at
+tt, ss and ff, for 38 searches at tt and ff and 51 at ss, 3 or 4 decisions each, and a decision
+costs a cycle of about 2 CPU s here. Three starts from the operating point (the clock run and
+two decks) cost about 30 s more. Halving the time therefore needs half the decisions or a cycle
+at half the cost. The sources' corners gave 4%. Elsewhere a 4 ps step took 10% less and moved
+the ends of the table (attempt 3), looser solver tolerances changed the Newton iterations by
+-12 to +5%, and clocks without breakpoints took 13% fewer points, no fewer iterations, and
+moved a threshold by 0.17 mV (the notes Lane read deck over its time limit and The mismatch and
+zq benches over their CPU budgets). What is left to try:
+
+- A search that misses its first window runs about the same centre over twice the width, in
+  place of the window beside it and then +-16 mV. This would save about half of the 12 to 19
+  pauses that failed searches cost, but every later code of the deck would then follow other
+  levels, so its figures would move by the search's path (up to 1.3 mV at a few codes).
+- The clock run folded into the decks. Each deck would write its data source for a clock at
+  phase 0 and delay it (the PWL's td, which `alter` accepts in ngspice 45 on a small test
+  deck) once it has read its own first edge, saving 8 to 12 CPU s a run.
+
