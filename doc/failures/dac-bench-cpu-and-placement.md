@@ -190,10 +190,16 @@ the ends of the table (attempt 3), looser solver tolerances changed the Newton i
 moved a threshold by 0.17 mV (the notes Lane read deck over its time limit and The mismatch and
 zq benches over their CPU budgets). What is left to try:
 
-- A search that misses its first window runs about the same centre over twice the width, in
-  place of the window beside it and then +-16 mV. This would save about half of the 12 to 19
-  pauses that failed searches cost, but every later code of the deck would then follow other
-  levels, so its figures would move by the search's path (up to 1.3 mV at a few codes).
+- A search that misses its first window runs about the same centre over twice the width with
+  a step more, in place of the window beside it and then +-16 mV. On a copy of commit 80991ab
+  with that change (`signoff sim signoff/kayem.toml dac --corner ss`, schematic) the decks
+  paused 205 times against 210 and the bench printed 445.8 CPU s against 467.9 for 951b552.
+  The still search at code 11 took 7 steps in place of 12 and every still threshold stayed
+  within 4 uV. The moving pass of codes 0 to 15 then started 5 cycles earlier, each decision met
+  other bits of the PRBS7 data, and its thresholds moved by up to 3.66 mV (code 7) and 2.09 mV
+  at code 0. dac_bottom read 130.0 mV against 127.9, dac_lsb 8.61 against 8.55 mV and
+  dac_monotonic 5.51 against 5.86 mV, so the change is not kept. Any change of the pauses
+  before a moving pass moves its thresholds in this way.
 - The clock run folded into the decks. Each deck would write its data source for a clock at
   phase 0 and delay it (the PWL's td, which `alter` accepts in ngspice 45 on a small test
   deck) once it has read its own first edge, saving 8 to 12 CPU s a run.
