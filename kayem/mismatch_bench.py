@@ -349,13 +349,30 @@ def run_seed(where, seed, pull_up_code, nodeset=""):
     return found
 
 
+def walk_starts(nominal):
+    """The codes the seeds' walks and logic start from, from the search on the cells without
+    mismatch, which must have passed."""
+    if nominal["fail"]:
+        raise zq_bench.SearchError(f"the search on the cells without mismatch failed "
+                                   f"({nominal['pull_up']}/{nominal['pull_down']}), so the seeds' walks have no start")
+    return {side: zq_bench.walk_start(nominal[side]) for side in ("pull_up", "pull_down")}
+
+
 def zq_searches(where, seeds):
     """The chopped ZQ search on each seed's replica, all seeds' decks side by side, before any
-    other run of the seed: {seed: result with pull_up, pull_down and fail}."""
+    other run of the seed: {seed: result with pull_up, pull_down and fail}. A search on the cells
+    without mismatch, from the logic's own first code, runs first and sets where the seeds'
+    walks start."""
     zq_where = dict(where, header=where["seedless_header"])
+    nominal = zq_bench.calibrate(zq_where, where["folder"] / "zq_nominal",
+                                 [("nominal", where["netlist"], zq_bench.REFERENCE_OHM)], walk=True)["nominal"]
+    starts = walk_starts(nominal)
+    print(f"zq without mismatch: codes {nominal['pull_up']} and {nominal['pull_down']}, "
+          f"so the seeds' walks start at {starts['pull_up']} and {starts['pull_down']}", file=sys.stderr)
     cases = [(f"seed{seed}", where["folder"] / f"seed{seed}" / "seed_cells.sp", zq_bench.REFERENCE_OHM)
              for seed in seeds]
-    found = zq_bench.calibrate(zq_where, where["folder"] / "zq", cases, nodeset_netlist=where["netlist"], walk=True)
+    found = zq_bench.calibrate(zq_where, where["folder"] / "zq", cases, nodeset_netlist=where["netlist"], walk=True,
+                               first_codes=starts)
     return {seed: found[f"seed{seed}"] for seed in seeds}
 
 

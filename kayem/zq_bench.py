@@ -174,16 +174,44 @@ def sources(order, reference_ohm, pull_up_code=None, guess=None, max_step=MAX_ST
 READ_AFTER_S = 20e-12
 WALK_SLOT_LIMIT = 2 * TOP_CODE
 
+# WALK STARTS
+# Where many searches differ only by mismatch (the mismatch bench's seeds), a walk from
+# FIRST_CODE takes the same far codes in every one of them: at ss and ff some ten a chop state,
+# with the waits of the legs that turn off. There the walks and the logic start START_MARGIN
+# codes short of the crossing that one search on the cells without mismatch found, on the side
+# that a walk from FIRST_CODE comes from, so that the logic stops where it would from
+# FIRST_CODE. The comparator's offset under mismatch moves a seed's straight and chopped
+# crossings by up to 3 codes at ss, and a walk that starts past its crossing turns back to it.
+# It then meets the codes next to the crossing from the other side, and the replica, not fully
+# settled in a slot, can decide one of them the other way: at ss 2 of 50 seeds ended a code
+# lower than from FIRST_CODE. A margin of 4 gave every seed's codes at ss, but took 60% more
+# slots.
+START_MARGIN = 2
 
-def walk_sources(reference_ohm, pull_up_code=None, guess=None, max_step=MAX_STEPS_S[0], nodeset=""):
+
+def walk_start(found):
+    """The code to start from, for a search from FIRST_CODE that ended at found, the lowest
+    code past its crossing: never past FIRST_CODE, so a crossing near it changes nothing."""
+    if not 0 < found < TOP_CODE:
+        raise ValueError(f"code {found} is not a code a search ends at")
+    if found > FIRST_CODE:
+        return max(FIRST_CODE, found - START_MARGIN)
+    return min(FIRST_CODE, found - 1 + START_MARGIN)
+
+
+def walk_sources(reference_ohm, pull_up_code=None, guess=None, max_step=MAX_STEPS_S[0], nodeset="",
+                 first_code=FIRST_CODE):
     """zq_sources.sp for one walk deck: the slots' waits and the sources at the first slot's
     codes, which the deck changes slot by slot. Without pull_up_code the pull-up legs are walked
-    against RZQ; with it the pull-down legs, with the pull-up legs at pull_up_code."""
+    against RZQ; with it the pull-down legs, with the pull-up legs at pull_up_code. Both chop
+    states start from first_code."""
     if not reference_ohm > 0:
         raise ValueError(f"reference {reference_ohm} ohm")
     select = pull_up_code is not None
     if select and not 0 <= pull_up_code <= TOP_CODE:
         raise ValueError(f"pull-up code {pull_up_code}")
+    if not 0 < first_code < TOP_CODE:
+        raise ValueError(f"first code {first_code}")
     mode = f"pull-down walk at pull-up code {pull_up_code}" if select else "pull-up walk"
     guess = FIRST_CODE if guess is None else guess
     lines = [f"* written by kayem/zq_bench.py: {mode}, {reference_ohm:g} ohm",
@@ -191,7 +219,7 @@ def walk_sources(reference_ohm, pull_up_code=None, guess=None, max_step=MAX_STEP
              ".csparam supply = {vdd}",
              f".param reference_ohm = {reference_ohm:.6g}",
              ".param pull_up_code = 0", ".param pull_down_code = 0",
-             f".csparam side = {1 if select else 0}", f".csparam first_code = {FIRST_CODE}",
+             f".csparam side = {1 if select else 0}", f".csparam first_code = {first_code}",
              f".csparam top_code = {TOP_CODE}", f".csparam guess = {guess:.6g}", f".csparam near = {NEAR}",
              f".csparam first_settle = {FIRST_SETTLE_S:.6g}", f".csparam settle_near = {SETTLE_S:.6g}",
              f".csparam settle_far = {FAR_SETTLE_S:.6g}", f".csparam settle_per_unit = {SETTLE_PER_UNIT_S:.6g}",
@@ -201,7 +229,7 @@ def walk_sources(reference_ohm, pull_up_code=None, guess=None, max_step=MAX_STEP
              f".csparam max_step = {max_step:.3g}"]
     searched = "pd" if select else "pu"
     for bit in range(LEGS):
-        level = "{vdd}" if (FIRST_CODE >> bit) & 1 else "0"
+        level = "{vdd}" if (first_code >> bit) & 1 else "0"
         lines.append(f"V{searched}{bit} {searched}{bit}source 0 pwl(0 {level} 1 {level})")
     for bit in range(LEGS):
         held = (pull_up_code >> bit) & 1 if select else 0
@@ -268,17 +296,18 @@ def run_deck(where, folder, netlist, name, include):
 
 
 def decisions(where, folder, netlist, reference_ohm, codes, pull_up_code=None, name="zq", guess=None,
-              nodesets=None):
+              nodesets=None, first_code=FIRST_CODE):
     """The transistor comparator's q at every code of codes in both chop states, against
     reference_ohm, as {(chop, code): q}. Without pull_up_code the pull-up legs are searched
     against RZQ; with it the pull-down legs against the pull-up legs at that code. guess, the
     code where the decision is expected to turn, lets codes far from it settle for less time.
-    nodesets, a Nodesets, starts the deck's operating point from its own at the same first slot."""
+    nodesets, a Nodesets, starts the deck's operating point from its own at the same first slot.
+    codes "walk" takes a walk deck from first_code."""
     if codes == "walk":
-        nodeset = nodesets.at(reference_ohm, pull_up_code, [(0, FIRST_CODE)]) if nodesets else ""
+        nodeset = nodesets.at(reference_ohm, pull_up_code, [(0, first_code)]) if nodesets else ""
         found, label, _ = run_stepping_down(
             where, folder, netlist, name,
-            lambda max_step: (walk_sources(reference_ohm, pull_up_code, guess, max_step, nodeset), None))
+            lambda max_step: (walk_sources(reference_ohm, pull_up_code, guess, max_step, nodeset, first_code), None))
         return read_walk(found, where["vdd"], label)
     order = slot_order(codes)
     nodeset = nodesets.at(reference_ohm, pull_up_code, order) if nodesets else ""
@@ -435,11 +464,12 @@ def read_searches(path, count):
     return results
 
 
-def search(tables, folder, window=None, held=HELD):
+def search(tables, folder, window=None, held=HELD, first_codes=None):
     """Run the zq_control RTL on Icarus once for every set of tables, all in one run. Each
     set is {"pull_up": {(chop, code): q}, "pull_down": {...}, "pull_down_at": pull-up code}.
     A result holds the codes, fail, and, when the search asked for a decision that its tables
-    lack, missing = [select, chop, code] with the pull-up code it had found."""
+    lack, missing = [select, chop, code] with the pull-up code it had found. first_codes,
+    {"pull_up": code, "pull_down": code}, sets the codes the logic starts from (FIRST_CODE)."""
     from cocotb_tools.runner import get_runner
 
     window = dict(WINDOW if window is None else window)
@@ -452,7 +482,7 @@ def search(tables, folder, window=None, held=HELD):
                                 "searches": [table_rows(entry) for entry in tables]}))
     runner = get_runner("icarus")
     runner.build(sources=[str(RTL)], hdl_toplevel="zq_control", build_dir=folder, timescale=("1ps", "1ps"),
-                 always=True, log_file=folder / "build.log")
+                 parameters=start_parameters(first_codes), always=True, log_file=folder / "build.log")
     if str(SEARCH_MODULE.parent) not in sys.path:
         sys.path.insert(0, str(SEARCH_MODULE.parent))
     runner.test(test_module=SEARCH_MODULE.stem, hdl_toplevel="zq_control", build_dir=folder, test_dir=folder,
@@ -460,6 +490,18 @@ def search(tables, folder, window=None, held=HELD):
                 extra_env={"KAYEM_ZQ_TABLES": str(jobs), "KAYEM_ZQ_SEARCHES": str(results)},
                 log_file=folder / "search.log")
     return read_searches(results, len(tables))
+
+
+def start_parameters(first_codes=None):
+    """zq_control's parameters for searches that start from first_codes."""
+    first_codes = dict(first_codes or {})
+    if set(first_codes) - {"pull_up", "pull_down"}:
+        raise ValueError(f"start codes {first_codes} are not for pull-up and pull-down")
+    codes = {side: first_codes.get(side, FIRST_CODE) for side in ("pull_up", "pull_down")}
+    for side, code in codes.items():
+        if code != int(code) or not 0 < code < TOP_CODE:
+            raise ValueError(f"{side} start code {code}")
+    return {"FIRST_PULL_UP": int(codes["pull_up"]), "FIRST_PULL_DOWN": int(codes["pull_down"])}
 
 
 # ROUNDS
@@ -503,13 +545,17 @@ def walk_guess(where, reference_ohm, pull_up_code=None):
     return "walk", crossing_guess(where, reference_ohm, pull_up_code)
 
 
-def calibrate(where, folder, cases, window=None, held=HELD, tag="", nodeset_netlist=None, walk=False):
+def calibrate(where, folder, cases, window=None, held=HELD, tag="", nodeset_netlist=None, walk=False,
+              first_codes=None):
     """ZQ searches on the transistor replica. Each case is (name, netlist, reference_ohm). Every
     round takes the decks that the searches still need, side by side, then runs every search
     still open in one Icarus run. Returns per case its codes, fail and tables. With
     nodeset_netlist, the cells without mismatch, each deck starts its operating point from one
     on those cells at the same first slot. With walk, each side's first deck is a walk deck,
-    which takes the codes the logic asks for, so a search takes one deck a side."""
+    which takes the codes the logic asks for, so a search takes one deck a side. first_codes
+    (walk_start) starts the walks and the logic on each side nearer the crossing."""
+    starts = start_parameters(first_codes)
+    starts = {"pull_up": starts["FIRST_PULL_UP"], "pull_down": starts["FIRST_PULL_DOWN"]}
     nodesets = Nodesets(where, folder, nodeset_netlist) if nodeset_netlist else None
     guessed = walk_guess if walk else first_guess
     state = {}
@@ -532,7 +578,7 @@ def calibrate(where, folder, cases, window=None, held=HELD, tag="", nodeset_netl
             name, side, pull_up_code, codes, guess, label = job
             case = state[name]
             return decisions(where, folder, case["netlist"], case["reference_ohm"], codes, pull_up_code, label, guess,
-                             nodesets)
+                             nodesets, starts[side])
 
         with ThreadPoolExecutor(len(jobs)) as pool:
             taken = list(pool.map(take, jobs))
@@ -544,7 +590,7 @@ def calibrate(where, folder, cases, window=None, held=HELD, tag="", nodeset_netl
             tables[side].update(table)
 
         results = search([state[name]["tables"] for name in open_cases], Path(folder) / f"search{tag}{round_index}",
-                         window, held)
+                         window, held, first_codes)
         for name, result in zip(open_cases, results):
             case = state[name]
             if result["missing"] is None:

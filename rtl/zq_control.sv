@@ -1,6 +1,8 @@
 // ZQ calibration by a chopped linear search of the pull-up against RZQ, then the pull-down.
 module zq_control #(
-  parameter int SETTLE = 16                   // word clocks from a code change to the compare
+  parameter int         SETTLE          = 16,     // word clocks from a code change to the compare
+  parameter logic [5:0] FIRST_PULL_UP   = 6'd32,  // code each pull-up search starts from
+  parameter logic [5:0] FIRST_PULL_DOWN = 6'd32   // code each pull-down search starts from
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -24,7 +26,6 @@ module zq_control #(
   input  logic       decision
 );
 
-  localparam logic [5:0] FIRST_CODE = 6'd32;
   localparam int         RESOLVE    = 3;        // clocks from the comparator clock to its synchronised decision
   localparam int         TIMER_BITS = $clog2(SETTLE + RESOLVE);
 
@@ -79,7 +80,7 @@ module zq_control #(
     if (!rst_n) begin
       state          <= IDLE;
       search         <= '0;
-      code           <= FIRST_CODE;
+      code           <= FIRST_PULL_UP;
       upward         <= 1'b0;
       first          <= 1'b1;
       timer          <= '0;
@@ -99,7 +100,7 @@ module zq_control #(
           if (start) begin
             state  <= SETTLING;
             search <= '0;
-            code   <= FIRST_CODE;
+            code   <= FIRST_PULL_UP;
             first  <= 1'b1;
             timer  <= '0;
             busy   <= 1'b1;
@@ -129,7 +130,7 @@ module zq_control #(
             if (!finished && (going_up ? code == 6'd62 : code == 6'd1)) begin
               state          <= IDLE;
               search         <= '0;
-              code           <= FIRST_CODE;
+              code           <= FIRST_PULL_UP;
               busy           <= 1'b0;
               done           <= 1'b1;
               fail           <= 1'b1;
@@ -140,12 +141,12 @@ module zq_control #(
             end else if (!search[0]) begin
               crossing <= found;
               search   <= search + 2'd1;
-              code     <= FIRST_CODE;
+              code     <= search[1] ? FIRST_PULL_DOWN : FIRST_PULL_UP;
               first    <= 1'b1;
             end else if (outside) begin
               state          <= IDLE;
               search         <= '0;
-              code           <= FIRST_CODE;
+              code           <= FIRST_PULL_UP;
               busy           <= 1'b0;
               done           <= 1'b1;
               fail           <= 1'b1;
@@ -154,12 +155,12 @@ module zq_control #(
             end else if (!search[1]) begin
               pull_up_found <= average;
               search        <= 2'd2;
-              code          <= FIRST_CODE;
+              code          <= FIRST_PULL_DOWN;
               first         <= 1'b1;
             end else begin
               state          <= IDLE;
               search         <= '0;
-              code           <= FIRST_CODE;
+              code           <= FIRST_PULL_UP;
               busy           <= 1'b0;
               done           <= 1'b1;
               pull_up_code   <= pull_up_found;

@@ -351,3 +351,26 @@ def test_each_seed_terminates_at_its_own_searched_code(tmp_path, monkeypatch):
     search = {"pull_up": 35, "pull_down": 33, "fail": 0}
     mismatch_bench.measure_seed(where, 117, search, lambda code: f"* nodesets at {code}\n")
     assert taken == {"impedance": (35, 33), "seed": 117, "code": 35, "nodeset": "* nodesets at 35\n"}
+
+
+def test_the_seeds_walk_from_the_codes_of_a_search_without_mismatch(tmp_path, monkeypatch):
+    where = dict(fake_corner(tmp_path), seedless_header=tmp_path / "header.sp")
+    calls = []
+
+    def calibrate(where, folder, cases, nodeset_netlist=None, walk=False, first_codes=None):
+        calls.append((folder.name, [name for name, *_ in cases], first_codes, walk))
+        if folder.name == "zq_nominal":
+            return {"nominal": {"pull_up": 42, "pull_down": 26, "fail": 0}}
+        return {name: {"pull_up": 41, "pull_down": 27, "fail": 0} for name, *_ in cases}
+
+    monkeypatch.setattr(mismatch_bench.zq_bench, "calibrate", calibrate)
+    found = mismatch_bench.zq_searches(where, (101, 102))
+    assert calls[0] == ("zq_nominal", ["nominal"], None, True)
+    assert calls[1] == ("zq", ["seed101", "seed102"], {"pull_up": 40, "pull_down": 27}, True)
+    assert found[102] == {"pull_up": 41, "pull_down": 27, "fail": 0}
+
+
+def test_a_failed_search_without_mismatch_fails_the_bench():
+    with pytest.raises(mismatch_bench.zq_bench.SearchError):
+        mismatch_bench.walk_starts({"pull_up": 32, "pull_down": 32, "fail": 1})
+    assert mismatch_bench.walk_starts({"pull_up": 40, "pull_down": 27, "fail": 0}) == {"pull_up": 38, "pull_down": 28}

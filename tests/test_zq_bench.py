@@ -165,13 +165,13 @@ def test_a_search_past_its_table_asks_for_the_code(tmp_path):
 
 
 # WALK DECKS
-def walked(tables, side, pull_up_code=None):
-    """The decisions a walk deck takes, by the rule of benches/zq.sp's WALK: from FIRST_CODE in
+def walked(tables, side, pull_up_code=None, first_code=zq_bench.FIRST_CODE):
+    """The decisions a walk deck takes, by the rule of benches/zq.sp's WALK: from first_code in
     the direction of the first decision until it turns, chop low, then chop high."""
     select = 1 if side == "pull_down" else 0
     taken = {}
     for chop in (0, 1):
-        code, up = zq_bench.FIRST_CODE, None
+        code, up = first_code, None
         while True:
             bit = tables[side][(chop, code)]
             taken[(chop, code)] = bit
@@ -233,6 +233,65 @@ def test_the_logic_finds_every_decision_it_asks_for_in_the_walks(tmp_path):
     results = zq_bench.search(tables, tmp_path / "down")
     assert all(result["missing"] is None and result["fail"] == 0 for result in results)
     assert results[0]["pull_up"] == 34 and results[0]["pull_down"] == 31
+
+
+# WALK STARTS
+def test_walks_start_short_of_the_crossing_on_the_side_they_come_from():
+    assert zq_bench.START_MARGIN == 2
+    assert zq_bench.walk_start(42) == 40 and zq_bench.walk_start(35) == 33
+    assert zq_bench.walk_start(26) == 27 and zq_bench.walk_start(30) == 31
+    # a crossing near the first code leaves the start there
+    assert [zq_bench.walk_start(found) for found in (31, 32, 33, 34)] == [32, 32, 32, 32]
+    for found in (0, 63, 70):
+        with pytest.raises(ValueError):
+            zq_bench.walk_start(found)
+
+
+def test_start_parameters_default_to_the_first_code_and_reject_other_codes():
+    assert zq_bench.start_parameters() == {"FIRST_PULL_UP": 32, "FIRST_PULL_DOWN": 32}
+    assert zq_bench.start_parameters({"pull_down": 27}) == {"FIRST_PULL_UP": 32, "FIRST_PULL_DOWN": 27}
+    for wrong in ({"pull_up": 0}, {"pull_down": 63}, {"pull_up": 40.5}, {"chop": 40}):
+        with pytest.raises(ValueError):
+            zq_bench.start_parameters(wrong)
+
+
+def test_walk_sources_start_at_the_code_given():
+    text = zq_bench.walk_sources(50.0, first_code=40)
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("V")}
+    for bit in range(zq_bench.LEGS):
+        level = "{vdd}" if 40 >> bit & 1 else "0"
+        assert lines[f"Vpu{bit}"].endswith(f"pwl(0 {level} 1 {level})")
+    assert ".csparam first_code = 40" in text
+    with pytest.raises(ValueError):
+        zq_bench.walk_sources(50.0, first_code=63)
+
+
+def test_the_logic_from_the_walk_starts_ends_where_it_does_from_the_first_code(tmp_path):
+    # (crossing, offset, pull-down crossing, codes without mismatch): crossings above and below
+    # the first code, offsets either way, and a seed whose crossing lies past its start, so that
+    # its walk turns back
+    cases = [(41.6, 0.9, 40.7, (42, 41)), (26.3, -1.1, 25.6, (26, 26)), (41.6, 2.9, 40.7, (44, 43)),
+             (36.2, -0.4, 35.5, (42, 41))]
+    full = [replica(crossing, offset, pull_down) for crossing, offset, pull_down, _ in cases]
+    from_first = zq_bench.search([dict(tables, pull_down_at=None) for tables in full], tmp_path / "first")
+    assert all(result["missing"] == [1, 0, zq_bench.FIRST_CODE] for result in from_first)
+    for tables, result in zip(full, from_first):
+        tables["pull_down_at"] = result["pull_up_found"]
+    from_first = zq_bench.search(full, tmp_path / "first_down")
+    assert [result["missing"] for result in from_first] == [None] * len(cases)
+
+    taken = []
+    for index, (case, tables, expected) in enumerate(zip(cases, full, from_first)):
+        starts = {side: zq_bench.walk_start(code) for side, code in zip(("pull_up", "pull_down"), case[3])}
+        walks = {"pull_up": walked(tables, "pull_up", first_code=starts["pull_up"]),
+                 "pull_down": walked(tables, "pull_down", expected["pull_up"], starts["pull_down"]),
+                 "pull_down_at": expected["pull_up"]}
+        result = zq_bench.search([walks], tmp_path / f"start{index}", first_codes=starts)[0]
+        assert result == expected
+        taken.append(sorted({code for _, code in walks["pull_up"]}))
+    assert from_first[0]["pull_up"] == 42 and from_first[1]["pull_up"] in (26, 27)
+    assert taken[0] == list(range(40, 44)) and taken[1] == list(range(25, 29))
+    assert taken[3][0] < taken[3][-1] == zq_bench.walk_start(42)
 
 
 # CODES TO TAKE
