@@ -182,10 +182,10 @@ WALK_SLOT_LIMIT = 2 * TOP_CODE
 # that a walk from FIRST_CODE comes from, so that the logic stops where it would from
 # FIRST_CODE. The comparator's offset under mismatch moves a seed's straight and chopped
 # crossings by up to 3 codes at ss, and a walk that starts past its crossing turns back to it.
-# It then meets the codes next to the crossing from the other side, and the replica, not fully
-# settled in a slot, can decide one of them the other way: at ss 2 of 50 seeds ended a code
-# lower than from FIRST_CODE. A margin of 4 gave every seed's codes at ss, but took 60% more
-# slots.
+# The replica is not fully settled in a slot, so a decision at the crossing can follow the codes
+# before it: 2 of 50 seeds at ss and 2 at ff ended a code off their codes from FIRST_CODE, and a
+# deck held at the code in question from its own operating point sided with the new walk on
+# three of the four. A margin of 4 gave every seed's codes at ss, but took 60% more slots.
 START_MARGIN = 2
 
 

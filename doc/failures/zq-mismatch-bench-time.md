@@ -204,3 +204,82 @@ codes settled for less, which the leg turn-off waits of 448 ps do not allow now)
 receiver deck (the driver's legs and the Vref DAC hold still through the ramp, and with the
 retiming flip-flops they are 269 of its 530 devices, but taking the flip-flops out moved
 thresholds by 0.11 mV), or fewer simulated cycles a seed at a cost in the thresholds' accuracy.
+
+## Third cut: walks that start near the crossing
+
+At ss and ff every seed's walk took the same far codes from 32 before it reached its own
+crossing, so the ZQ decks cost more than the receiver runs they serve. zq_control now takes the
+code that each search starts from as a parameter (FIRST_PULL_UP and FIRST_PULL_DOWN, 32 by
+default, which the logic and every other bench keep). The mismatch bench first runs one search
+from code 32 on the cells without mismatch, then starts every seed's walk decks and the logic on
+Icarus two codes short of that search's codes, on the side that a walk from 32 comes from, and
+never past 32. A seed whose crossing lies behind its start walks back to it, and a failed seed
+search still fails the seed.
+
+| corner | codes without mismatch | walks start at | walk slots before | walk slots after |
+|---|---|---|---|---|
+| tt | 33/33 | 32/32, as before | 472 | 472 |
+| ss | 42/41 | 40/39 | 2,117 | 639 |
+| ff | 27/28 | 28/29 | 1,464 (101 decks, one again at 2 ps) | 736 |
+
+Slots are those of the 100 walk decks of each run below. We ran `KAYEM_CORES=1 signoff sim
+signoff/kayem.toml mismatch --corner CORNER` on the schematic, on 327a644 (before) and on
+4616655 (after), each beside one other mismatch run on the shared machine (load about 8 on 8
+cores). The first runs at ss and ff came from the same code before its comments were reworded,
+and are kept as a second reading of the CPU time.
+
+| figure | tt before | tt after | ss before | ss after | ss first run | ff before | ff after | ff first run |
+|---|---|---|---|---|---|---|---|---|
+| mismatch bench cpu_s | 918.1 | 951.1 | 1,321.8 | 954.4 | 934 | 1,281.9 | 988.0 | 999.7 |
+| walk decks, CPU s | 222.3 | 213.4 | 591.9 | 225.2 | 216.2 | 582.5 | 255.8 | 271.6 |
+| search without mismatch, CPU s | | 4.0 | | 12.1 | 12.3 | | 12.4 | 10.1 |
+| receiver runs, CPU s | 664.3 | 699.1 | 698.2 | 688.1 | 680.6 | 664.0 | 685.3 | 685.5 |
+| sampler_offset_3sigma_mv | 21.523 | 21.523 | 21.354 | 21.355 | 21.355 | 22.527 | 22.529 | 22.529 |
+| monitor_offset_trimmed_mv | 8.152 | 8.152 | 12.660 | 12.660 | 12.660 | 7.927 | 7.927 | 7.927 |
+| zq_error_pct, zq_fails | 3.317, 0 | 3.317, 0 | 2.642, 0 | 2.642, 0 | 2.642, 0 | 6.155, 0 | 6.155, 0 | 6.155, 0 |
+
+Per seed against the runs before:
+
+- At tt every walk is the one before, so every code and threshold is too. The tt run's cpu_s
+  differs from the one before by the search without mismatch (4.0 s) and by the load.
+- At ss 48 of 50 seeds end on the same codes. Seed 109's pull-down ends on 40 in place of 41,
+  and seed 122's codes on 41/40 in place of 42/41. At ff 48 of 50 do, and seeds 115 and 116 end
+  on 26/27 (before 26/26 and 27/28). The data sampler thresholds of those seeds, terminated at
+  the other code, moved by 0.04 mV at most, the trimmed residuals by 0.02 mV, and no trim code
+  changed.
+- Each of those seeds has one decision that differs between the two walks. A deck that holds
+  that code from its own operating point (one slot of a table deck) decides as the new walk for
+  seeds 109, 115 and 116, and as the walk from 32 for seed 122, whose decision at code 40 lies
+  at the comparator's threshold. At ff the walk from 32 meets the crossing about a nanosecond
+  after the 32-unit leg turned off, and that leg's slow tail still moves a decision there.
+  The logic in the chip waits 16 word clocks (20 ns) at each code, so a settled decision is the
+  better model of it.
+
+Tried and not kept:
+
+- A start margin of 4 codes keeps every walk at ss on the side it comes from. One run at ss with
+  that margin and the tolerances below, beside the ff run before, ended every seed on the codes
+  it had before, but its walks took 1,018 slots and 347.1 CPU s in place of 639 and 216.2.
+- abstol 1e-9 and vntol 1e-5 in the receiver deck. Seed 101's deck from the tt run before, rerun
+  by hand, took 4,340 Newton iterations in place of 4,777 and moved its thresholds by 0.012 mV at
+  most. In the ss run above the 50 receiver runs took 635.6 CPU s in place of 680.6 and 698.2,
+  and the data sampler thresholds moved by 0.023 mV rms (0.19 mV at most), but the trims of
+  seeds 104 and 123 ended one code lower, which moved their residuals by 10.3 and 10.8 mV.
+- Fewer vectors saved (only the 24 that the deck and the script read) left seed 101's CPU time
+  within the machine's noise, as device evaluation is 88% of it (9.6 of 11.0 s, by hand at tt).
+- Checks of the ramp's end more often than once a cycle: on 45 of the 50 seeds at tt the run
+  ended 46 ps past the last decision it needed (281 ps at most), because the monitor's first one
+  at code k, on sampler 0's edge, comes last.
+- A ramp that starts a cycle later: over the 50 seeds at tt the lowest threshold lay 21.9 mV
+  above the ramp's first input, so a start 16 mV higher would leave under 6 mV.
+
+## What is left
+
+The ZQ walks now cost 210 to 260 CPU s at every corner, and the receiver runs, 685 to 700 s, are
+about 70% of a run. The bench ran in 988.0 CPU s at most on this machine, but CI on 80aba4f
+read 1,876 s at tt where the same bench read 918.1 s here, so CI will still read over 1,000.
+Each receiver run is some 0.8 ns of trim, 0.22 ns of settling and 1.7 to 2.4 ns of ramp at the
+2 ps step, and 530 devices at about 2.9 Newton iterations a point. What remains is fewer simulated
+cycles a seed (a ramp that starts higher or rises faster, at a cost in the margin below the
+lowest threshold or in the thresholds' accuracy), or looser tolerances, which move trims that
+lie at a code's edge.
