@@ -61,8 +61,10 @@ While a pin trains, its slice codes come from the sequencer. At all other times,
 pin times out, the slice takes the pin's codes from its `pin_codes` register. Those registers
 ignore bus writes during a training, so they are also the codes a time-out restores.
 
-1. ZQ. The sequencer starts zq_control and waits for it. A failed search keeps the old codes,
-   raises `zq_fail`, and the training goes on.
+1. ZQ. The sequencer starts zq_control and waits for it. Each search walks from code 32 (the
+   parameters `FIRST_PULL_UP` and `FIRST_PULL_DOWN`, which only the mismatch testbench sets, to
+   start its walks near the crossing of a search without mismatch). A failed search keeps the
+   old codes, raises `zq_fail`, and the training goes on.
 2. Trim. With `cal` set, the threshold code steps up from 0. At the first code k whose monitor
    ones count falls below 1024, the trimmed zero is the half code k - 1/2, kept as 2k - 1. A
    count already below 1024 at code 0, or one that never falls below it, times the pin out. The
