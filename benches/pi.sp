@@ -7,33 +7,30 @@ phase interpolator code sweep testbench
 .param code_first = 0
 .param code_count = 128
 .param monitor_table = 0
-* The lane's characterisation runs the sweep and the first run, which only places the sweep,
-* at a 2 ps maximum step; the pi bench keeps 1 ps for both.
+* The lane's characterisation runs at a 2 ps maximum step; the pi bench keeps 1 ps.
 .param time_step = 1p
-.param place_step = 1p
 
 .include circuits/parent/strobe_receiver.sp
 .include circuits/parent/interpolator.sp
 
 * TIMING
 * The code advances once per clock period plus one step, so each new code lands
-* change_after past the p0 edge of the code before it. The first short run
-* measures i_edge and p0_delay at code_first, and the sweep is then placed on them.
+* change_after past the p0 edge of the code before it. The run pauses on the first
+* i edge after 1.2 ns and on p0's edge at code_first, and the code sources are then
+* placed on those two edges before it goes on.
 .param period = 312.5p
 .param step = {period/128}
 .param code_period = {period + step}
-.param i_edge = 3n
-.param p0_delay = 200p
 .param change_after = 95p
-.param sweep_start = {i_edge - period + (code_first - 1)*step + p0_delay + change_after}
+.param run_limit = {1.2n + 2*period + code_first*step + code_count*code_period + 500p} $ past any sweep_stop
 .csparam code_first = {code_first}
 .csparam code_count = {code_count}
 .csparam monitor_table = {monitor_table}
 .csparam time_step = {time_step}
-.csparam place_step = {place_step}
 .csparam period = {period}
 .csparam step = {step}
 .csparam change_after = {change_after}
+.csparam run_limit = {run_limit}
 
 * SUPPLIES
 Vvss vss 0 0
@@ -51,8 +48,8 @@ Rrstb rstb_source rstb 1k
 Xstrobe dqsp dqsn en rstb i q ib qb vdd_strobe vss strobe_receiver
 
 * CODE COUNTER
-* Bit k starts at its value in code_first and first toggles when the low k bits of
-* the code roll over.
+* Bit k holds its value in code_first, behind a 1 s delay, until the control block gives it
+* its first toggle, where the low k bits of the code roll over.
 .param bit0 = {floor(code_first/1) - 2*floor(code_first/2)}
 .param bit1 = {floor(code_first/2) - 2*floor(code_first/4)}
 .param bit2 = {floor(code_first/4) - 2*floor(code_first/8)}
@@ -60,20 +57,20 @@ Xstrobe dqsp dqsn en rstb i q ib qb vdd_strobe vss strobe_receiver
 .param bit4 = {floor(code_first/16) - 2*floor(code_first/32)}
 .param bit5 = {floor(code_first/32) - 2*floor(code_first/64)}
 .param bit6 = {floor(code_first/64) - 2*floor(code_first/128)}
-.param toggle0 = {sweep_start - 10p + (1 - (code_first - 1*floor(code_first/1)))*code_period}
-.param toggle1 = {sweep_start - 10p + (2 - (code_first - 2*floor(code_first/2)))*code_period}
-.param toggle2 = {sweep_start - 10p + (4 - (code_first - 4*floor(code_first/4)))*code_period}
-.param toggle3 = {sweep_start - 10p + (8 - (code_first - 8*floor(code_first/8)))*code_period}
-.param toggle4 = {sweep_start - 10p + (16 - (code_first - 16*floor(code_first/16)))*code_period}
-.param toggle5 = {sweep_start - 10p + (32 - (code_first - 32*floor(code_first/32)))*code_period}
-.param toggle6 = {sweep_start - 10p + (64 - (code_first - 64*floor(code_first/64)))*code_period}
-Vcode0 code0_source 0 pulse({vdd*bit0} {vdd*(1 - bit0)} {toggle0} 20p 20p {1*code_period - 20p} {2*code_period})
-Vcode1 code1_source 0 pulse({vdd*bit1} {vdd*(1 - bit1)} {toggle1} 20p 20p {2*code_period - 20p} {4*code_period})
-Vcode2 code2_source 0 pulse({vdd*bit2} {vdd*(1 - bit2)} {toggle2} 20p 20p {4*code_period - 20p} {8*code_period})
-Vcode3 code3_source 0 pulse({vdd*bit3} {vdd*(1 - bit3)} {toggle3} 20p 20p {8*code_period - 20p} {16*code_period})
-Vcode4 code4_source 0 pulse({vdd*bit4} {vdd*(1 - bit4)} {toggle4} 20p 20p {16*code_period - 20p} {32*code_period})
-Vcode5 code5_source 0 pulse({vdd*bit5} {vdd*(1 - bit5)} {toggle5} 20p 20p {32*code_period - 20p} {64*code_period})
-Vcode6 code6_source 0 pulse({vdd*bit6} {vdd*(1 - bit6)} {toggle6} 20p 20p {64*code_period - 20p} {128*code_period})
+.csparam bit0 = {bit0}
+.csparam bit1 = {bit1}
+.csparam bit2 = {bit2}
+.csparam bit3 = {bit3}
+.csparam bit4 = {bit4}
+.csparam bit5 = {bit5}
+.csparam bit6 = {bit6}
+Vcode0 code0_source 0 pulse({vdd*bit0} {vdd*(1 - bit0)} 1 20p 20p {1*code_period - 20p} {2*code_period})
+Vcode1 code1_source 0 pulse({vdd*bit1} {vdd*(1 - bit1)} 1 20p 20p {2*code_period - 20p} {4*code_period})
+Vcode2 code2_source 0 pulse({vdd*bit2} {vdd*(1 - bit2)} 1 20p 20p {4*code_period - 20p} {8*code_period})
+Vcode3 code3_source 0 pulse({vdd*bit3} {vdd*(1 - bit3)} 1 20p 20p {8*code_period - 20p} {16*code_period})
+Vcode4 code4_source 0 pulse({vdd*bit4} {vdd*(1 - bit4)} 1 20p 20p {16*code_period - 20p} {32*code_period})
+Vcode5 code5_source 0 pulse({vdd*bit5} {vdd*(1 - bit5)} 1 20p 20p {32*code_period - 20p} {64*code_period})
+Vcode6 code6_source 0 pulse({vdd*bit6} {vdd*(1 - bit6)} 1 20p 20p {64*code_period - 20p} {128*code_period})
 Rcode0 code0_source code0 1k
 Rcode1 code1_source code1 1k
 Rcode2 code2_source code2 1k
@@ -141,37 +138,59 @@ Cw_monitor3 monitor3 vss {cwire*cfactor}
 * KLU, which ran the lane's read deck 12% faster than Sparse 1.3 with the same waveforms
 .options klu
 .control
-* DELAY AT THE FIRST CODE
-* Values carried past the next tran are kept as variables, because vectors stay
-* behind in the plot of the run that made them.
-* only the vectors read below are kept, which cut the run's time by 6%
+* PLACEMENT
+* Only the vectors read below are kept, which cut the run's time by 6%.
 save v(i) v(p0) v(p90) v(vdd) i(vdd)
 if monitor_table = 1
   save v(m0)
 end
-tran $&place_step 2.2n
+stop when time > 1.2n
+tran $&time_step $&run_limit
 let half = v(vdd)[0]/2
+delete all
+stop when v(i) < $&half
+resume
+delete all
+stop when v(i) > $&half
+resume
 meas tran i_edge when v(i)=$&half rise=1 td=1.2n
 let search_p0 = i_edge + code_first*step
+if search_p0 > time[length(time) - 1]
+  delete all
+  stop when time > $&search_p0
+  resume
+end
+delete all
+stop when v(p0) < $&half
+resume
+delete all
+stop when v(p0) > $&half
+resume
 meas tran edge_p0 when v(p0)=$&half rise=1 td=$&search_p0
 let p0_delay = edge_p0 - search_p0
-set i_edge = $&i_edge
-set p0_delay = $&p0_delay
-alterparam i_edge = $&i_edge
-alterparam p0_delay = $&p0_delay
-reset
 
 * SWEEP
 let sweep_start = i_edge - period + (code_first - 1)*step + p0_delay + change_after
 let sweep_stop = sweep_start + code_count*(period + step) + 100e-12
 set sweep_start = $&sweep_start
 set sweep_stop = $&sweep_stop
-tran $&time_step $sweep_stop
+let code_period = period + step
+let bit = 0
+while bit < 7
+  let weight = 2^bit
+  let low = v(vdd)[0]*bit$&bit
+  let high = v(vdd)[0] - low
+  let toggle = sweep_start - 10e-12 + (weight - (code_first - weight*floor(code_first/weight)))*code_period
+  let width = weight*code_period - 20e-12
+  let repeat = 2*weight*code_period
+  alter vcode$&bit pulse = [ $&low $&high $&toggle 20p 20p $&width $&repeat ]
+  let bit = bit + 1
+end
+delete all
+stop when time > $&sweep_stop
+resume
 let first = code_first
 let count = code_count
-let i_edge = $i_edge
-let p0_delay = $p0_delay
-let half = v(vdd)[0]/2
 
 * EDGES PER CODE
 * Each edge is set to -1 before its measure, so a failed measure shows as a

@@ -83,8 +83,7 @@ def bench_deck(name, where, replace=None):
 CACHE = ROOT / "build" / "characterisation"
 CACHE_SOURCES = ("lane.py", "pi_bench.py", "dac_bench.py", "spice.py", "noise.py")
 THRESHOLD_CODES = [0, 8, 16, 24, 31]  # characterisation reads the still table at these codes
-PI_STEPS = ("2p", "2p")              # the sweep's and the first run's maximum steps; at 4 ps
-                                     # the first run stopped on a too-small step at ff
+PI_STEP = "2p"                       # the interpolator sweep's maximum step
 
 
 def characterisation_jobs(where):
@@ -107,7 +106,7 @@ def characterisation_jobs(where):
     # At a 2 ps step every code moved by under 0.25 ps against 1 ps, at half the time, and
     # the turn stays in quarters because a sweep across a quadrant change read up to 4 ps late
     # on the codes after it.
-    jobs.update(pi_bench.quarter_decks(where, monitor=True, steps=PI_STEPS))
+    jobs.update(pi_bench.quarter_decks(where, monitor=True, step=PI_STEP))
     return jobs, files
 
 

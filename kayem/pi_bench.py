@@ -15,9 +15,9 @@ STEP_PS = TURN_PS / CODES
 
 
 # DECKS
-def quarter_deck(where, quarter, monitor=False, steps=None):
+def quarter_deck(where, quarter, monitor=False, step=None):
     """benches/pi.sp over one quarter of the turn, set through the deck's own parameters;
-    steps gives the sweep's and the first run's maximum time steps."""
+    step is the run's maximum time step."""
     body = spice.deck_body(DECK)
     settings = {
         ".param code_first = 0": f".param code_first = {QUARTER_CODES * quarter}",
@@ -25,10 +25,8 @@ def quarter_deck(where, quarter, monitor=False, steps=None):
     }
     if monitor:
         settings[".param monitor_table = 0"] = ".param monitor_table = 1"
-    if steps:
-        sweep, place = steps
-        settings[".param time_step = 1p"] = f".param time_step = {sweep}"
-        settings[".param place_step = 1p"] = f".param place_step = {place}"
+    if step:
+        settings[".param time_step = 1p"] = f".param time_step = {step}"
     for old, new in settings.items():
         if old not in body:
             raise spice.SimulationError(f"{DECK.name} has no line '{old}'")
@@ -40,8 +38,8 @@ def quarter_names():
     return [f"pi{quarter}" for quarter in range(QUARTERS)]
 
 
-def quarter_decks(where, monitor=False, steps=None):
-    return {name: quarter_deck(where, quarter, monitor, steps) for quarter, name in enumerate(quarter_names())}
+def quarter_decks(where, monitor=False, step=None):
+    return {name: quarter_deck(where, quarter, monitor, step) for quarter, name in enumerate(quarter_names())}
 
 
 def run_quarters(where, folder):

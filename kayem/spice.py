@@ -56,7 +56,7 @@ def with_corner(title, body, header, netlist):
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
-PAUSE = re.compile(r"condition met: stop\s+when time")
+PAUSE = re.compile(r"condition met: stop\s+when\s")
 PAUSED = ("simulation interrupted", "tran simulation interrupted")
 
 

@@ -121,7 +121,7 @@ def test_the_deck_takes_the_quarter_and_the_monitor_switch(tmp_path):
     assert ".param code_first = 96" in deck and ".param code_count = 32" in deck
     assert ".param monitor_table = 1" in deck
     assert ".param monitor_table = 0" in pi_bench.quarter_deck(where, 0)
-    assert ".param time_step = 1p" in deck and ".param place_step = 1p" in deck
+    assert ".param time_step = 1p" in deck
 
 
 # WHAT THE BENCH PRINTS
@@ -160,10 +160,10 @@ def test_a_quarter_without_its_edge_count_fails(monkeypatch, tmp_path):
 
 
 
-def test_the_characterisation_sweeps_its_quarters_at_its_own_steps():
+def test_the_characterisation_sweeps_its_quarters_at_its_own_step():
     where = {"header": "header.sp", "netlist": "netlist.sp"}
-    decks = pi_bench.quarter_decks(where, monitor=True, steps=("2p", "4p"))
+    decks = pi_bench.quarter_decks(where, monitor=True, step="2p")
     assert sorted(decks) == pi_bench.quarter_names()
     for deck in decks.values():
-        assert ".param time_step = 2p" in deck and ".param place_step = 4p" in deck
+        assert ".param time_step = 2p" in deck and ".param time_step = 1p" not in deck
         assert ".param monitor_table = 1" in deck

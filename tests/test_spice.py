@@ -100,6 +100,12 @@ def test_pauses_excuse_only_their_own_interruptions():
     assert spice.without_pauses(["simulation interrupted"]) == ["simulation interrupted"]
 
 
+def test_a_stop_on_a_node_excuses_its_pause():
+    lines = ["3 : condition met: stop  when v(p0) > 0.35", "simulation interrupted", "x = 1"]
+    assert spice.without_pauses(lines) == [lines[0], "x = 1"]
+    assert spice.without_pauses(["stop when v(p0) > 0.35", "simulation interrupted"])[-1] == "simulation interrupted"
+
+
 def test_cpu_seconds_counts_the_runs_it_waited_for():
     import subprocess
     import sys
