@@ -61,6 +61,11 @@ Vpadac padalone 0 dc {vdd/2} ac 1
 Xpadalone padalone vdd 0 pad
 
 * ZQ REPLICA AT CODE 32
+* Characterisation reads the driver's figures alone, so its copy of this deck sets with_zq
+* to 0 and leaves out the replica, three times the driver's legs, and its comparator's load.
+.param with_zq = 1
+.csparam with_zq = {with_zq}
+.if (with_zq == 1)
 Vzqpu5 zqpu5 0 {vdd}
 Vzqpd5 zqpd5 0 {vdd}
 Vselpd selpdsource 0 pwl(0 0 1055p 0 1070p {vdd})
@@ -81,6 +86,7 @@ Cw_q q 0 {cwire*cfactor}
 Nqloadp qload q vddzq vddzq pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 Nqloadn qload q 0 0 nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 Cw_qload qload 0 {cwire*cfactor}
+.endif
 
 .control
 set num_threads=1
@@ -89,12 +95,14 @@ set num_threads=1
 op
 let supply = v(vdd)
 let half = supply/2
-let millivolts = 1000*v(rzq)
-echo "zq_rzq_mv = $&millivolts"
-let millivolts = 1000*v(xzq.pdnode)
-echo "zq_pd_node_mv = $&millivolts"
-let millivolts = 1000*v(xzq.half)
-echo "zq_half_mv = $&millivolts"
+if with_zq = 1
+  let millivolts = 1000*v(rzq)
+  echo "zq_rzq_mv = $&millivolts"
+  let millivolts = 1000*v(xzq.pdnode)
+  echo "zq_pd_node_mv = $&millivolts"
+  let millivolts = 1000*v(xzq.half)
+  echo "zq_half_mv = $&millivolts"
+end
 
 * IMPEDANCE AT VDDQ/2
 * The pad is held by Vterm, so each leg's current is independent of the others. One op with
@@ -200,17 +208,19 @@ echo "reference_inverter_cap_ff = $&femtofarads"
 * ZQ COMPARATOR
 * The clock rises at 0.4, 1.025, 1.65 and 2.275 ns. chop and sel_pd change 30 ps after an edge,
 * so the inputs have 600 ps to settle, and each decision is read before the next edge.
-meas tran rzqchop0 find v(q) at=1000p
-meas tran rzqchop1 find v(q) at=1600p
-meas tran pdnodechop0 find v(q) at=2250p
-meas tran pdnodechop1 find v(q) at=2850p
-let bit = rzqchop0 gt $supply/2
-echo "zq_decision_rzq_chop0 = $&bit"
-let bit = rzqchop1 gt $supply/2
-echo "zq_decision_rzq_chop1 = $&bit"
-let bit = pdnodechop0 gt $supply/2
-echo "zq_decision_pd_node_chop0 = $&bit"
-let bit = pdnodechop1 gt $supply/2
-echo "zq_decision_pd_node_chop1 = $&bit"
+if with_zq = 1
+  meas tran rzqchop0 find v(q) at=1000p
+  meas tran rzqchop1 find v(q) at=1600p
+  meas tran pdnodechop0 find v(q) at=2250p
+  meas tran pdnodechop1 find v(q) at=2850p
+  let bit = rzqchop0 gt $supply/2
+  echo "zq_decision_rzq_chop0 = $&bit"
+  let bit = rzqchop1 gt $supply/2
+  echo "zq_decision_rzq_chop1 = $&bit"
+  let bit = pdnodechop0 gt $supply/2
+  echo "zq_decision_pd_node_chop0 = $&bit"
+  let bit = pdnodechop1 gt $supply/2
+  echo "zq_decision_pd_node_chop1 = $&bit"
+end
 .endc
 .end

@@ -95,7 +95,7 @@ def characterisation_jobs(where):
         # the monitor's still table, as the trim sees it, on its interpolator, at
         # THRESHOLD_CODES, joined by straight lines
         "dac": dac_bench.deck(where, "dac still table"),
-        "driver": bench_deck("driver", where),
+        "driver": bench_deck("driver", where, {".param with_zq = 1": ".param with_zq = 0"}),
         # the clock path also reads the strobe cells' slopes, as the lane loads them
         "clock_path": clock_path_deck(where, channel_delay(), slopes=True),
         "pad_load": pad_load_deck(where),

@@ -816,3 +816,11 @@ def test_only_the_characterisation_reads_the_strobe_slopes_on_the_clock_path():
         assert "meas tran first_p0 when v(p0)=0.35 rise=1 from=1.5n" in deck
         assert "tran 2p 2.3n uic" in deck
     assert "when v($node)=0.28 rise=1" in with_slopes and "when v($node)=0.42 rise=1" in with_slopes
+
+
+def test_characterisation_runs_the_driver_deck_without_the_zq_replica(tmp_path):
+    place = {"name": "tt", "vdd": 0.7, "header": str(tmp_path / "header.spice"),
+             "netlist": str(tmp_path / "cells.spice"), "folder": tmp_path}
+    jobs, _ = lane.characterisation_jobs(place)
+    assert ".param with_zq = 0" in jobs["driver"] and ".param with_zq = 1" not in jobs["driver"]
+    assert ".param with_zq = 1" in (lane.ROOT / "benches" / "driver.sp").read_text()
