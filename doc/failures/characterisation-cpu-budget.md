@@ -68,3 +68,91 @@ at tt, ss and ff. The still table's deck took 144 to 162 CPU s against 281 and 3
 its searches now start about each corner's own levels (`dac-bench-cpu-and-placement.md`), and
 the four interpolator quarters 650 to 686 CPU s. The placing run of each quarter now takes the
 sweep's 2 ps step (`characterisation-placement-step-ff.md`).
+
+## Placement inside the sweep and the driver deck without the ZQ replica
+
+We ran copies of the tt decks of commit 327a644 by hand with `rusage all` (SPICE_USERINIT_DIR set
+to the run's spice folder), with the machine carrying 6 to 9 runnable processes on 8 cores.
+
+- An interpolator quarter's placing run (operating point and 2.2 ns, 1,280 time points) took 22.7 s
+  of analysis, and its sweep (operating point and 11.5 ns, 6,870 time points at 3.5 Newton
+  iterations each) 79.3 s. The placing run was a fifth of every quarter, and it repeated the
+  operating point and the start-up that the sweep runs again.
+- The driver deck carries the ZQ replica at code 32 for the driver bench's ZQ figures, which
+  characterisation does not read. Its 18 driver legs are three times the driver's own.
+- The sampler's decision-noise deck took 141,629 time points over 55.2 ns, 0.39 ps each, because
+  its trrandom sources set a breakpoint every 2 ps and ngspice cuts the step after each one. Those
+  steps are the noise that the decisions are counted on, so the deck is left as it is.
+- The clock-path deck solves 3,610 equations (strobe path, both interpolators, TX clock,
+  serialiser and deserialiser) over 2.3 ns in 1,614 time points and 42 s, and every figure it
+  gives is read from its first edges after 1.5 ns.
+
+Two changes were kept.
+
+- benches/pi.sp has no placing run. Its one run pauses at 1.2 ns, on the next rising edge of i and
+  on p0's edge at the quarter's first code, measures i_edge and p0_delay there as the placing run
+  did, and only then gives the code sources their toggles with `alter` before it runs on to the
+  sweep's end. Until then the sources hold the first code. The pauses on a node are excused in
+  the log as the pauses on time were. The pi bench runs the same deck at 1 ps.
+- The characterisation's copy of benches/driver.sp sets with_zq to 0, which leaves out the ZQ
+  replica, its sources and its comparator's load, and the lines that print their figures. The
+  driver bench keeps the whole deck. The driver deck took 6.1 CPU s against 25.4 at tt and 6.3
+  against 24.7 at ss, run by hand.
+
+One change was tried and dropped. The still table's searches were started about each corner's own
+prior, moved down onto the nominal search's 0.5 mV grid, within +-4 mV in 4 steps. In
+`signoff sim signoff/kayem.toml model --corner tt` on 6ffc0b7's decks with this change, stopped
+once the still table had run, the deck paused 21 times against 31 and took 50 CPU s against 67, but the searches ended on other levels
+at four of the five codes, and code 31's threshold read 139.59 mV against 138.26 mV. The still
+thresholds follow the search's path by more than the model's figures may move, so the
+characterisation keeps its +-16 mV searches in 6 steps.
+
+The whole turn in one run, with a dwell at each quadrant change, was not run. With the placement
+inside the run it would save three operating points and start-ups less the dwells, about 20 CPU s
+of 270 at tt here, and it would put one run of about 4 minutes on the lane's chain in place of
+four of about 1 minute side by side.
+
+### Result
+
+Each corner was run with `signoff sim signoff/kayem.toml model --corner C` (KAYEM_CORES=1,
+schematic) beside the characterisation of commit 327a644's decks, run through the same code
+path by hand on the same header and netlist (KAYEM_CORES=1). The tt run is on commit 00a4eaa,
+the ff run on its decks before two comment lines of benches/pi.sp were settled, and the ss run
+on the decks of commit 6ffc0b7, whose driver deck was then timed alone at ss (6.3 against
+24.7 CPU s, as above). The machine carried 6 to 9 runnable processes, so a deck that did not change
+read up to a quarter apart between the two columns.
+
+| decks, CPU s | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| interpolator quarters | 338 | 284 | 344 | 265 | 372 | 291 |
+| dac still table | 82 | 66 | 74 | 74 | 79 | 85 |
+| sampler decision noise | 65 | 72 | 62 | 70 | 61 | 65 |
+| clock path | 47 | 43 | 41 | 38 | 42 | 46 |
+| driver | 26 | 7 | 25 | 26 | 37 | 10 |
+| sampler | 21 | 22 | 21 | 22 | 25 | 23 |
+| frontend | 19 | 17 | 17 | 19 | 40 | 38 |
+| strobe noise | 13 | 13 | 9 | 9 | 11 | 11 |
+| total | 610 | 523 | 593 | 523 | 666 | 569 |
+
+Every figure the characterisation hands the model was the same but for these. The phase tables
+moved by up to 0.143 ps at tt (codes 39 and 47, the data and monitor tables alike, since both
+read the same i edge), 0.10 ps at ss and 0.185 ps at ff, and by 0.02 ps or less at most codes.
+The driver's rise and fall times moved by 0.05% and 0.01% at tt and 0.03% and 0.02% at ff. The
+model bench's rows were met with the same figures at every corner: trained_phase 1.5 steps,
+map_time 0.676 ms, no expectation misses, and trained_threshold 0.521367 steps against 0.521378
+at tt, 0.565970 against 0.565808 at ss and 0.699875 against 0.699875 at ff. At ss and ff the
+figures before were the old decks', filed under the new decks' key in build/characterisation
+so that the model bench of commit 00a4eaa trained on them.
+
+`signoff sim signoff/kayem.toml pi --corner ss` on the decks of commit 6ffc0b7 took 274 CPU s for its four
+quarters against 338 for the decks of 327a644 run by hand beside it, with every code within
+0.02 ps, min_step_ps 0.501 against 0.501, inl_steps 2.5008 against 2.5009 and p90_error_ps
+2.562 against 2.554. The driver bench (`signoff sim signoff/kayem.toml driver --corner tt` on
+00a4eaa) printed every figure exactly as the deck of 327a644 did.
+
+The characterisation took 12 to 15% less CPU time. Scaled deck by deck from CI on 80aba4f, that
+would be about 970 CPU s a run against the budget of 800, so the budget is still not met. What
+remains is the interpolator sweep (128 periods of two interpolators and the strobe path, about
+55% of the total), the still table, the sampler's decision noise and the clock path.
+At ff the frontend deck takes twice its time at tt, because 11 of its operating points fail
+gmin stepping and finish by source stepping. The lane was not run on these decks.

@@ -22,3 +22,10 @@ The placing run now takes the sweep's 2 ps step. It is 2.2 ns of a quarter's 12 
 is small. `signoff sim signoff/kayem.toml lane --corner ff` on commit ceac29a then characterised
 and ran every deck (the interpolator quarters 191 to 210 CPU s each), and every lane row at ff
 was met but sampling_common (-12.18 ps, listed in `signoff/pending`).
+
+Since commit 6ffc0b7 there is no placing run. Each quarter measures i_edge and p0_delay inside
+its one run at the sweep's 2 ps step, pausing on the edges before it places the code sources
+(`characterisation-cpu-budget.md`). `signoff sim signoff/kayem.toml model --corner ff` on the
+decks of commit 00a4eaa (run before two comment lines of benches/pi.sp were settled) ran all four
+quarters, 69 to 75 CPU s each, with no failed edge, and their tables lay within 0.19 ps of those
+of the decks of commit 327a644.
