@@ -107,6 +107,10 @@ at four of the five codes, and code 31's threshold read 139.59 mV against 138.26
 thresholds follow the search's path by more than the model's figures may move, so the
 characterisation keeps its +-16 mV searches in 6 steps.
 
+Quarters 0 and 3 at tt were also run by hand from uic in place of the operating point, on the
+decks of commit 00a4eaa. They printed the same tables to the last digit and were no faster (67.7
+and 69.4 CPU s against 67.3 and 76.2 in the model bench's run), so the operating point stays.
+
 The whole turn in one run, with a dwell at each quadrant change, was not run. With the placement
 inside the run it would save three operating points and start-ups less the dwells, about 20 CPU s
 of 270 at tt here, and it would put one run of about 4 minutes on the lane's chain in place of
@@ -155,4 +159,12 @@ would be about 970 CPU s a run against the budget of 800, so the budget is still
 remains is the interpolator sweep (128 periods of two interpolators and the strobe path, about
 55% of the total), the still table, the sampler's decision noise and the clock path.
 At ff the frontend deck takes twice its time at tt, because 11 of its operating points fail
-gmin stepping and finish by source stepping. The lane was not run on these decks.
+gmin stepping and finish by source stepping.
+
+`signoff sim signoff/kayem.toml lane --corner tt` on commit 00a4eaa, reading the model bench's
+characterisation above, met every row at tt with the figures of the README's table from CI on
+80aba4f to their printed digits: 0 read errors in 736 bits over 127 positions, 0 write errors in
+528 bits, a read eye of 176.24 mV and 0.809 UI, a sampling margin of 28.34 ps, sampling_common
+-2.50 ps and sampling_spread 1.48 ps, a write eye of 145.2 mV and 0.844 UI, FIFO setup and hold
+of 131.2 and 180.5 ps, and read and write energy of 0.276 and 0.028 pJ/bit. The lane was not run
+at ss or ff.
