@@ -17,7 +17,10 @@ ROOT = spice.ROOT
 PERIOD = 127
 CYCLE = 4 * UI                      # one 3.2 GHz period
 RESET_END = 0.3e-9
-SETTLE = 3.5e-9                     # bias, Vref, termination and interpolators settled
+# The sampler clocks sit within 0.02 ps of their later phase from 0.8 ns. At tt the read eye
+# over words from 2 ns on matched that from 3.5 ns, but at ss the code 31 and code 0 decks
+# opened 6 to 8 mV wider from 3 ns than from 2 ns, because the pad's level still moves there.
+SETTLE = 3.0e-9
 WORD = 8 * UI                       # one 1.6 GHz FIFO entry
 # FIFO entries compared in each read deck, 736 bits in all at tt. The monitor sits at the trained
 # centre in one deck, at threshold code 31 in the next and code 0 in the third, each for 64
@@ -30,7 +33,17 @@ READ_WORDS = {"centre": 12, "top": 32, "bottom": 32, "off": 16}
 READ_PARTS = tuple(READ_WORDS)
 END_CODES = {"top": 31, "bottom": 0}
 ENERGY_CORNERS = ("tt",)
-PIPELINE = 1.5e-9                   # channel, sampler and deserialiser latency
+TAIL = 0.4e-9                       # the last compared word's FIFO hold
+# The channel's dielectric branches charge over tens of nanoseconds, so the pad's level and the
+# termination current still creep after the words settle. The read energy from 2 ns read 0.2%
+# under that from 3.5 ns, so its window keeps the later start and the energy deck runs to its end.
+ENERGY_START = 3.5e-9
+# The write eye from 0.5 ns after the first word change matched that from 3.5 ns to 0.11 mV.
+# The write energy takes its window from 3.5 ns after it, for the same reason as the read's.
+WRITE_SETTLE = 1.0e-9
+WRITE_DECISIONS = 4 * PERIOD + 4     # the write deck stops once these are decided
+# The neighbours are the stream rolled over its own length, so their first bits depend on that
+# length. The sources keep their 548 bits so that the write deck sends what it always has.
 WRITE_BITS = 4 * PERIOD + 40
 NEIGHBOUR_SHIFTS = (42, 85)
 SOURCE_OHM = 50.0
@@ -41,6 +54,9 @@ STROBE_EDGE = 20e-12
 # whole path fails at some codes; the Vref DAC's decoupling node is given its value, since it
 # would otherwise take several of its 3 ns time constants to charge.
 STEP = "2p"
+# The read decks take 3 ps. At 4 ps the code 31 deck stopped on a too-small step at ff. The
+# write deck and the clock path keep 2 ps, because at 3 ps the write eye closed by 2.5 mV.
+READ_STEP = "3p"
 # KLU ran the read deck 12% faster than Sparse 1.3, its waveforms within 0.1 uV, so the long
 # transient decks use it. The frontend and driver decks keep Sparse: under KLU the frontend's
 # operating point failed with a preamp loaded tenfold, where it must print the collapsed figures.
@@ -429,13 +445,14 @@ def data_source(name, node, bits, vdd, start=0.0):
 
 
 # READ DECK
-def read_timing(words):
+def read_timing(words, energy=False):
     first = SETTLE
     last = first + words * WORD
+    energy_stop = ENERGY_START + PERIOD * UI
+    stop = (max(last, energy_stop) if energy else last) + TAIL
     return {
         "first": first, "last": last, "words": words,
-        "energy_start": first, "energy_stop": first + PERIOD * UI,
-        "stop": last + PIPELINE,
+        "energy_start": ENERGY_START, "energy_stop": energy_stop, "stop": stop,
     }
 
 
@@ -456,7 +473,7 @@ def read_deck(where, figures, codes, ladder, delay, part, offset):
     """One of the read decks that run side by side. Each sends the PRBS7 stream from its own
     offset, so that together they compare consecutive, distinct bits."""
     vdd = where["vdd"]
-    timing = read_timing(READ_WORDS[part])
+    timing = read_timing(READ_WORDS[part], energy=part == "off")
     count = int(np.ceil(timing["stop"] / UI)) + 1
     # neighbour bit n is victim bit n - shift, taken from the periodic stream before the offset
     stream = measure.prbs7(PERIOD + offset + count)
@@ -520,7 +537,7 @@ Xrp pad cal vdd_preamp men vc0 vc1 vc2 vc3 vc4 tc0 tc1 tc2 tc3 tc4
 .ic v(xrp.xrx.vref)={figures["vref_mv"][codes["vref_code"]] / 1e3:.4f}
 {tail_gate_ic(figures, "xrp.xrx.xpre")}
 {SOLVER}
-.tran {STEP} {timing["stop"]:.4e} uic
+.tran {READ_STEP} {timing["stop"]:.4e} uic
 {save(f"read_{part}.txt", probes)}
 """
     deck = spice.with_corner(f"lane read deck, {part}", body, where["header"], where["netlist"])
@@ -566,7 +583,7 @@ def write_deck(where, codes, ladder, first_c16):
         column = bits[k::8]
         points = nrz_pwl(column, 0.0, vdd, ui=word, edge=15e-12, start=change - word)
         lines.append(f"Vd{k} d{k}_src 0 {pwl_text(points)}\nRd{k} d{k}_src d{k} 1k")
-    stop = change + (words - 1) * word
+    stop = change + np.ceil((WRITE_SETTLE / UI + WRITE_DECISIONS + 2) / 8) * word
     probes = ["v(dram_v)", "v(pad)", "v(c16)"] + supply_probes(WRITE_SUPPLIES)
     body = f"""
 .include {ladder}
@@ -787,7 +804,7 @@ def measure_write(where, run, energy=True):
     if t[-1] < run["stop"] - UI / 2:
         raise spice.SimulationError(f"write deck: its table ends at {t[-1] * 1e9:.3f} ns, "
                                     f"short of {run['stop'] * 1e9:.3f} ns")
-    start = run["change"] + SETTLE
+    start = run["change"] + WRITE_SETTLE
     window = (t > start) & (t < run["stop"] - UI)
     level = 0.75 * vdd
     eye = best_eye(t[window], waves["v(dram_v)"][window] * 1e3, run["bits"], level * 1e3)
@@ -799,7 +816,8 @@ def measure_write(where, run, energy=True):
     span = 2 * PERIOD * UI
     found = {"write_pj_per_bit": float("nan")}
     if energy:
-        found = block_energy(t, waves, WRITE_SUPPLIES, vdd, start, start + span, 2 * PERIOD, "write")
+        energy_start = run["change"] + ENERGY_START
+        found = block_energy(t, waves, WRITE_SUPPLIES, vdd, energy_start, energy_start + span, 2 * PERIOD, "write")
     return {
         "write_errors": errors, "write_bits": compared, "write_lag": lag,
         "write_eye_height_mv": eye["height"], "write_eye_width_ui": eye["width"], **found, "eye": eye,

@@ -405,10 +405,21 @@ def test_read_decks_start_where_the_last_ended_and_show_every_position():
 
 
 def test_read_timing_holds_the_words_and_the_energy_window():
-    timing = {part: lane.read_timing(words) for part, words in lane.READ_WORDS.items()}
-    assert timing["off"]["energy_stop"] <= timing["off"]["last"]
+    timing = {part: lane.read_timing(words, energy=part == "off") for part, words in lane.READ_WORDS.items()}
+    assert timing["off"]["energy_stop"] - timing["off"]["energy_start"] == pytest.approx(lane.PERIOD * UI_S)
+    assert timing["off"]["energy_start"] >= timing["off"]["first"]
+    assert timing["off"]["stop"] >= timing["off"]["energy_stop"] + lane.TAIL
+    assert timing["off"]["stop"] >= timing["off"]["last"] + lane.TAIL
     assert timing["top"]["last"] - timing["top"]["first"] == pytest.approx(32 * lane.WORD)
-    assert timing["centre"]["stop"] == pytest.approx(lane.SETTLE + 12 * lane.WORD + lane.PIPELINE)
+    assert timing["centre"]["stop"] == pytest.approx(lane.SETTLE + 12 * lane.WORD + lane.TAIL)
+
+
+def test_only_the_energy_deck_runs_on_to_its_energy_window():
+    plain = lane.read_timing(2)
+    energy = lane.read_timing(2, energy=True)
+    assert plain["stop"] == pytest.approx(lane.SETTLE + 2 * lane.WORD + lane.TAIL)
+    assert energy["stop"] == pytest.approx(lane.ENERGY_START + lane.PERIOD * UI_S + lane.TAIL)
+    assert energy["last"] == plain["last"]
 
 
 def test_characterisation_key_follows_the_netlist_not_the_folder(tmp_path):
@@ -669,6 +680,33 @@ def test_the_read_energy_comes_from_each_supply(tmp_path):
     assert found["read_pj_per_bit"] == pytest.approx(total_mw * 1e-3 * UI_S * 1e12, rel=1e-6)
 
 
+def scale_outside(path, column, start, stop, factor):
+    """Multiply one column of a table by factor before start and after stop."""
+    header, *rows = path.read_text().splitlines()
+    data = np.loadtxt(rows)
+    outside = (data[:, 0] < start) | (data[:, 0] > stop)
+    data[outside, header.split().index(column)] *= factor
+    np.savetxt(path, data, fmt="%.9e", header=header, comments="")
+
+
+def test_the_read_energy_takes_its_own_window_not_the_words(tmp_path):
+    where, figures, run = read_run(tmp_path, "off")
+    timing = run["timing"]
+    assert timing["energy_start"] == lane.ENERGY_START > timing["first"]
+    scale_outside(tmp_path / "read_off.txt", "i(vtermination)", timing["energy_start"], timing["energy_stop"], 3.0)
+    found = lane.measure_read(where, figures, run)
+    assert found["read_power_termination_mw"] == pytest.approx(READ_CURRENTS_MA["termination"] * VDD, rel=1e-3)
+
+
+def test_the_write_energy_takes_its_own_window_not_the_decisions(tmp_path):
+    where, run = write_run(tmp_path)
+    start = run["change"] + lane.ENERGY_START
+    scale_outside(tmp_path / "write.txt", "i(vdriver)", start, start + 2 * lane.PERIOD * UI_S, 3.0)
+    found = lane.measure_write(where, run)
+    assert found["write_power_driver_mw"] == pytest.approx(WRITE_CURRENTS_MA["driver"] * VDD, rel=1e-3)
+    assert found["write_bits"] == 513
+
+
 def test_a_read_table_short_of_its_words_fails(tmp_path):
     where, figures, run = read_run(tmp_path, "centre")
     read_run(tmp_path, "centre", rows=int(0.5 * run["timing"]["stop"] / STEP_S))
@@ -721,18 +759,18 @@ def test_a_missing_read_table_or_column_fails(tmp_path):
 
 def expected_write_lag(run, latency=WRITE_LATENCY):
     """The first decision after the settling time is the bit that starts in the UI before it."""
-    return int(np.ceil((run["change"] + lane.SETTLE - latency) / UI_S)) % lane.PERIOD
+    return int(np.ceil((run["change"] + lane.WRITE_SETTLE - latency) / UI_S)) % lane.PERIOD
 
 
 def test_a_clean_write_table_gives_its_known_figures(tmp_path):
     where, run = write_run(tmp_path)
     found = lane.measure_write(where, run)
     assert (found["write_errors"], found["write_lag"]) == (0, expected_write_lag(run))
-    assert found["write_lag"] == 41
-    # decisions from bit 41 up to the last whose instant, 0.15 UI into the bit where the opening
-    # starts, falls a UI before the deck's stop: bit 569
+    assert found["write_lag"] == 9
+    # decisions from bit 9 up to the last whose instant, 0.15 UI into the bit where the opening
+    # starts, falls a UI before the deck's stop: bit 522
     last = int((run["stop"] - UI_S - WRITE_LATENCY - 0.15 * UI_S) / UI_S)
-    assert found["write_bits"] == last - 41 == 529
+    assert found["write_bits"] == last - 9 == 513
     assert found["write_eye_height_mv"] == pytest.approx(350.0, abs=0.5)
     assert found["write_eye_width_ui"] == pytest.approx(0.70, abs=0.02)
     for block, milliamps in WRITE_CURRENTS_MA.items():
@@ -744,13 +782,13 @@ def test_a_clean_write_table_gives_its_known_figures(tmp_path):
 def test_a_later_write_lowers_the_lag(tmp_path):
     where, run = write_run(tmp_path, latency=WRITE_LATENCY + 3 * UI_S)
     found = lane.measure_write(where, run)
-    assert (found["write_errors"], found["write_lag"]) == (0, 38)
+    assert (found["write_errors"], found["write_lag"]) == (0, 6)
 
 
 def test_a_write_one_bit_wrong_gives_one_error_at_the_same_lag(tmp_path):
     where, run = write_run(tmp_path, flip=200)
     found = lane.measure_write(where, run)
-    assert (found["write_errors"], found["write_lag"]) == (1, 41)
+    assert (found["write_errors"], found["write_lag"]) == (1, 9)
     # the wrong bit sits among the right ones, so the eye against the sent bits is shut
     assert found["write_eye_width_ui"] == 0.0
 

@@ -176,8 +176,8 @@ The benches' cpu_s add to about 28,300 CPU s, and CI took 4,165 s of wall time a
 
 - the characterisation, where the interpolator's four quarters take about 670 CPU s of a run
   (`doc/failures/characterisation-cpu-budget.md`);
-- the lane's read and write decks, whose cost is their simulated time at a 2 ps step, since the
-  solver's tolerances moved their Newton iterations by 5% or less (`doc/failures/lane-read-deck-time.md`);
+- the lane's read and write decks, whose cost is the simulated time of the words that their rows
+  need, the read decks at a 3 ps step and the write deck at 2 ps (`doc/failures/lane-read-deck-time.md`);
 - the mismatch bench, whose receiver runs and ZQ walks took 1,748, 2,061 and 1,999 CPU s in
   `signoff sim` beside other runs, and more under CI's load (`doc/failures/zq-mismatch-bench-time.md`);
 - the dac bench, most at ss, where the locked rows need the whole table with data moving
