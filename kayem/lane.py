@@ -1,8 +1,5 @@
-import fcntl
-import hashlib
 import json
 import os
-import re
 import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -91,13 +88,8 @@ def bench_deck(name, where, replace=None):
 
 
 # CHARACTERISATION
-# The lane and the model bench characterise the same corner with the same cells. The first
-# to start runs the decks; the other waits on the lock and reads its figures, which are
-# filed under a hash of everything that made them: the corner's header and netlist, every
-# deck, the parents the decks include and the files written beside them, and the code that
-# reads the logs.
-CACHE = ROOT / "build" / "characterisation"
-CACHE_SOURCES = ("lane.py", "pi_bench.py", "dac_bench.py", "spice.py", "noise.py")
+# The lane and the model bench each characterise the corner in their own run folder, so that a
+# change to any cell or deck reaches both benches' figures, and a fault's copy its own.
 THRESHOLD_CODES = [0, 8, 16, 24, 31]  # characterisation reads the still table at these codes
 PI_STEP = "2p"                       # the interpolator sweep's maximum step
 
@@ -126,62 +118,11 @@ def characterisation_jobs(where):
     return jobs, files
 
 
-INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\s\"]+)\"?", re.IGNORECASE | re.MULTILINE)
-
-
-def included(text, files):
-    """The project files that a deck includes by a relative path (the parents), whose text the
-    key must cover, since the deck names them only. Absolute paths are the corner's header and
-    netlist or the kit's; a relative one must be a project file or one written beside the deck."""
-    found = set()
-    for path in INCLUDE.findall(text):
-        if Path(path).is_absolute() or path in files:
-            continue
-        if not (ROOT / path).is_file():
-            raise spice.SimulationError(f"characterisation: a deck includes {path}, which is neither "
-                                        "a project file nor written beside it")
-        found.add(path)
-    return found
-
-
-def characterisation_key(where, jobs, files):
-    digest = hashlib.sha256()
-    digest.update(f"{where['name']} {where['vdd']!r}".encode())
-    # signoff heads each bench's netlist with a comment naming the bench, so comments are left out
-    for path in (where["header"], where["netlist"]):
-        lines = Path(path).read_text().splitlines()
-        digest.update("\n".join(line for line in lines if not line.lstrip().startswith("*")).encode())
-    for name in sorted(jobs):
-        text = jobs[name].replace(str(where["header"]), "HEADER").replace(str(where["netlist"]), "NETLIST")
-        digest.update(f"{name}\n{text}".encode())
-    for name in sorted(files):
-        digest.update(f"{name}\n{files[name]}".encode())
-    for path in sorted(set().union(*(included(jobs[name], files) for name in jobs))):
-        digest.update(f"{path}\n".encode() + (ROOT / path).read_bytes())
-    for name in CACHE_SOURCES:
-        digest.update((ROOT / "kayem" / name).read_bytes())
-    return digest.hexdigest()[:20]
-
-
 def characterise(where):
     folder = where["folder"] / "characterisation"
     folder.mkdir(parents=True, exist_ok=True)
     jobs, files = characterisation_jobs(where)
-    key = characterisation_key(where, jobs, files)
-    CACHE.mkdir(parents=True, exist_ok=True)
-    stored = CACHE / f"{key}.json"
-    with open(CACHE / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if stored.exists():
-            kept = json.loads(stored.read_text())
-            (folder / "read_from.txt").write_text(
-                f"figures read from {stored}, characterised in {kept['folder']}\n")
-            return kept["figures"]
-        figures = run_characterisation(where, folder, jobs, files)
-        partial = stored.with_suffix(".part")
-        partial.write_text(json.dumps({"folder": str(folder), "figures": figures}, default=float))
-        partial.replace(stored)
-        return figures
+    return run_characterisation(where, folder, jobs, files)
 
 
 def run_characterisation(where, folder, jobs, files):

@@ -422,52 +422,24 @@ def test_only_the_energy_deck_runs_on_to_its_energy_window():
     assert energy["last"] == plain["last"]
 
 
-def test_characterisation_key_follows_the_netlist_not_the_folder(tmp_path):
-    def where(folder, cells):
-        folder.mkdir(parents=True, exist_ok=True)
+def test_each_bench_characterises_in_its_own_folder(tmp_path, monkeypatch):
+    runs = []
+
+    def run(where, folder, jobs, files):
+        runs.append(folder)
+        return {"vdd": where["vdd"]}
+
+    monkeypatch.setattr(lane, "run_characterisation", run)
+    for bench in ("lane", "model", "lane"):
+        folder = tmp_path / bench
+        folder.mkdir(exist_ok=True)
         (folder / "header.spice").write_text(".param vdd=0.7\n")
-        (folder / "cells.spice").write_text(cells)
-        return {"name": "tt", "vdd": 0.7, "header": str(folder / "header.spice"),
-                "netlist": str(folder / "cells.spice"), "folder": folder}
-    first = where(tmp_path / "lane", "* The cells of bench lane\n.subckt a\n.ends\n")
-    second = where(tmp_path / "model", "* The cells of bench model\n.subckt a\n.ends\n")
-    changed = where(tmp_path / "fault", "* The cells of bench lane\n.subckt a\nR1 1 2 10\n.ends\n")
-    keys = []
-    for place in (first, second, changed):
-        jobs, files = lane.characterisation_jobs(place)
-        keys.append(lane.characterisation_key(place, jobs, files))
-    assert keys[0] == keys[1]
-    assert keys[2] != keys[0]
-
-
-def test_characterisation_key_follows_the_parents_text(tmp_path, monkeypatch):
-    folder = tmp_path / "run"
-    folder.mkdir()
-    (folder / "header.spice").write_text(".param vdd=0.7\n")
-    (folder / "cells.spice").write_text(".subckt a\n.ends\n")
-    place = {"name": "tt", "vdd": 0.7, "header": str(folder / "header.spice"),
-             "netlist": str(folder / "cells.spice"), "folder": folder}
-    jobs, files = lane.characterisation_jobs(place)
-    parents = set().union(*(lane.included(text, files) for text in jobs.values()))
-    assert "circuits/parent/interpolator.sp" in parents and "dac_sources.sp" not in parents
-    copy = tmp_path / "copy"
-    for path in parents:
-        (copy / path).parent.mkdir(parents=True, exist_ok=True)
-        (copy / path).write_text((lane.ROOT / path).read_text())
-    (copy / "kayem").mkdir()
-    for name in lane.CACHE_SOURCES:
-        (copy / "kayem" / name).write_text((lane.ROOT / "kayem" / name).read_text())
-    monkeypatch.setattr(lane, "ROOT", copy)
-    before = lane.characterisation_key(place, jobs, files)
-    interpolator = copy / "circuits" / "parent" / "interpolator.sp"
-    interpolator.write_text(interpolator.read_text().replace("code0 code1", "code1 code0", 1))
-    assert lane.characterisation_key(place, jobs, files) != before
-
-
-def test_a_deck_that_includes_an_unknown_file_has_no_key():
-    with pytest.raises(spice.SimulationError):
-        lane.included(".include circuits/parent/nowhere.sp\n", {})
-    assert lane.included('.include "/abs/header.spice"\n.include dac_sources.sp\n', {"dac_sources.sp": ""}) == set()
+        (folder / "cells.spice").write_text(".subckt a\n.ends\n")
+        place = {"name": "tt", "vdd": 0.7, "header": str(folder / "header.spice"),
+                 "netlist": str(folder / "cells.spice"), "folder": folder}
+        assert lane.characterise(place) == {"vdd": 0.7}
+    assert runs == [tmp_path / "lane" / "characterisation", tmp_path / "model" / "characterisation",
+                    tmp_path / "lane" / "characterisation"]
 
 
 # WHOLE READ AND WRITE MEASURES

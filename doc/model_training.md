@@ -147,11 +147,9 @@ threshold DAC and the preamp's tail-gate capacitor.
 At tt and ff the model bench ran the corner's characterisation and the lane read it; at ss the
 lane ran it and the model bench read it, so its CPU time is the training alone.
 
-A map of 1,024 points of 528 words takes 540,675 word clocks. The characterisation is shared
-with the lane at the same corner: whichever bench starts first runs it, all its decks handed
-at once to the shared pool of cores, and the other reads its figures from
-`build/characterisation`, filed under a hash of the corner's netlist, every deck and the code
-that reads them. The four cases run two at a time.
+A map of 1,024 points of 528 words takes 540,675 word clocks. The model bench characterises the
+corner in its own run folder, as the lane does in its own, with all the decks handed at once to
+the pool of cores; nothing is kept between runs. The four cases run two at a time.
 
 The monitor's thresholds in the model are the dac bench's still table, as the trim sees it, read
 in the running receiver at codes 0, 8, 16, 24 and 31 with the monitor on its interpolator, and
