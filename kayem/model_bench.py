@@ -136,16 +136,25 @@ def describe(case, result, rows):
 BER_FLOOR = 1e-30
 
 
-def plot_bathtub(path, params, case, result, corner, transfer=None):
-    """The error-rate estimate of a case's pin 0 against its data phase, at its trained Vref code,
+def bathtub_pin(cases, results):
+    """The first pin that trained, in case order and then pin order, or None if none did."""
+    for case, result in zip(cases, results):
+        for index, found in enumerate(result["pins"]):
+            if not found["time_out"]:
+                return case, result, index
+    return None
+
+
+def plot_bathtub(path, params, case, result, corner, transfer=None, pin_index=0):
+    """The error-rate estimate of a case's pin against its data phase, at its trained Vref code,
     with the phase given from the trained code in ps."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    spec, found = case["pins"][0], result["pins"][0]
+    spec, found = case["pins"][pin_index], result["pins"][pin_index]
     if found["time_out"]:
-        raise ValueError(f"case {case['name']}: pin 0 timed out, so it has no trained codes")
+        raise ValueError(f"case {case['name']}: pin {pin_index} timed out, so it has no trained codes")
     pin = model.Pin(params, result["pull_up"], skew_ps=spec["skew_ps"], vref_offset_mv=spec["vref_offset_mv"],
                     pole_ghz=spec.get("pole_ghz"), transfer=transfer)
     codes, rates = model.bathtub(pin, found["vref_code"])
@@ -162,7 +171,7 @@ def plot_bathtub(path, params, case, result, corner, transfer=None):
     axes.set_xlim(-model.UI_PS, model.UI_PS)
     axes.set_xlabel("data phase from the trained code (ps)")
     axes.set_ylabel("error rate estimate")
-    axes.set_title(f"bathtub at {corner}, case {case['name']} pin 0, Vref code {found['vref_code']}, "
+    axes.set_title(f"bathtub at {corner}, case {case['name']} pin {pin_index}, Vref code {found['vref_code']}, "
                    f"phase code {trained}\nmodel estimate, {params['noise_mv_rms']:.2f} mV and "
                    f"{params['jitter_ps_rms']:.2f} ps rms, make model CORNER={corner}", fontsize=8)
     figure.tight_layout()
@@ -204,7 +213,6 @@ def main():
         if map_clocks is None:
             map_clocks = training.map_word_clocks(result["points"])
         if index == 0:
-            bathtub = plot_bathtub(folder / "bathtub.png", params, case, result, where["name"])
             training.plot_trace(folder / "training_trace.png", result,
                                 f"training trace, case {case['name']}, {where['name']}, model and logic")
             found = training.final_map(result["points"])
@@ -214,6 +222,15 @@ def main():
                 training.plot_map(folder / "training_map.png", found, trained,
                                   f"pin 0, {step} from the read port, case {case['name']}, {where['name']}\n"
                                   "white: no disagreement, +: trained codes")
+
+    # pin 0 of the first case, unless a slip in the circuits timed it out
+    chosen = bathtub_pin(cases, results)
+    bathtub = {"trained": None}
+    if chosen is None:
+        print("model: no pin trained, so there is no bathtub")
+    else:
+        case, result, pin_index = chosen
+        bathtub = plot_bathtub(folder / "bathtub.png", params, case, result, where["name"], pin_index=pin_index)
 
     figures_out = {
         "cases": len(cases),

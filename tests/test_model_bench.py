@@ -141,3 +141,30 @@ def test_bathtub_of_a_timed_out_pin_fails(tmp_path):
     with pytest.raises(ValueError, match="timed out"):
         model_bench.plot_bathtub(tmp_path / "bathtub.png", params, *bathtub_case(time_out=True), "ss",
                                  transfer=ideal_channel)
+
+
+def test_bathtub_takes_the_first_pin_that_trained():
+    first = {"name": "first", "pins": [{}, {}]}
+    second = {"name": "second", "pins": [{}, {}]}
+    timed_out, trained = {"time_out": True}, {"time_out": False}
+    cases = [first, second]
+    assert model_bench.bathtub_pin(cases, [{"pins": [trained, trained]}, {"pins": [trained, trained]}])[1:] == \
+        ({"pins": [trained, trained]}, 0)
+    chosen = model_bench.bathtub_pin(cases, [{"pins": [timed_out, trained]}, {"pins": [trained, trained]}])
+    assert chosen[0] is first and chosen[2] == 1
+    chosen = model_bench.bathtub_pin(cases, [{"pins": [timed_out, timed_out]}, {"pins": [timed_out, trained]}])
+    assert chosen[0] is second and chosen[2] == 1
+    assert model_bench.bathtub_pin(cases, [{"pins": [timed_out, timed_out]}, {"pins": [timed_out, timed_out]}]) is None
+
+
+def test_bathtub_is_drawn_for_the_pin_asked_for(tmp_path):
+    from kayem import model
+    params = model.check_params(ideal_figures(noise_mv_rms=20.0, jitter_ps_rms=2.0))
+    case, result = bathtub_case()
+    case["pins"].insert(0, {"skew_ps": 0.0, "vref_offset_mv": 0.0})
+    result["pins"].insert(0, {"time_out": True, "vref_code": None, "data_phase": None})
+    found = model_bench.plot_bathtub(tmp_path / "bathtub.png", params, case, result, "ss", transfer=ideal_channel,
+                                     pin_index=1)
+    assert found["trained"] < 1e-6
+    with pytest.raises(ValueError, match="pin 0 timed out"):
+        model_bench.plot_bathtub(tmp_path / "bathtub.png", params, case, result, "ss", transfer=ideal_channel)

@@ -77,7 +77,8 @@ The bathtub below is the model's error-rate estimate for pin 0 of the closed_eye
 case, whose pin 0 trains) at ss, against its data phase, at the Vref code that the logic trained
 (16, data phase code 24). It comes from the same `make model CORNER=ss` run on commit 2099f5a and
 is an estimate from the noise and jitter above over 508 bits of PRBS7, not a measured rate. Its
-floor is drawn at 1e-30.
+floor is drawn at 1e-30. Where pin 0 of the first case times out, as under the model-carried
+fault, the bathtub is drawn for the first pin that trained.
 
 ![bathtub at ss](bathtub_ss.png)
 
