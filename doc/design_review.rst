@@ -226,10 +226,14 @@ stands in signoff/pending until then.
      - serious
      - No cache. Each bench characterises in its own run folder, and the characterisation is cut
        to fit the budget of six runs a CI.
-     - The key now covers the text of every parent the decks include (tests/test_lane.py), so a
-       fault in a parent characterises afresh. The cache itself stays until the characterisation
-       fits its budget: it took 1,143 to 1,184 CPU s a corner in CI on commit 80aba4f against 800
-       (doc/failures/characterisation-cpu-budget.md; pending: characterisation_cache).
+     - No cache: the lane and the model bench each run the characterisation in their own run
+       folder at every corner, and a fault's copy runs its own (tests/test_lane.py). The
+       characterisation was cut by placing the interpolator sweep inside its own run and by
+       leaving the ZQ replica out of its driver deck: 523, 523 and 569 CPU s at tt, ss and ff in
+       signoff sim of the model bench on a shared machine, against 610, 593 and 666 for the
+       decks before (doc/failures/characterisation-cpu-budget.md). In CI on a fresh clone of
+       commit 81f7fcb it took 488 to 538 CPU s a corner in the lane and 613 to 676 in the model
+       bench. Built, transistors.
    * - R16
      - A failed 50 ohm ZQ search kept the reset codes 32/32, which read 49.9/50.0 ohm at tt, so
        the impedance rows passed on a dead search. The mismatch bench's ZQ failures had no row,
@@ -304,30 +308,29 @@ stands in signoff/pending until then.
      - serious
      - Each bench's budget in CPU seconds a run (characterisation 800, lane decks 1,600, dac 500,
        mismatch 1,000, zq 300, deserialiser turn 1,200), CI within 60 minutes on 8 cores.
-     - Each bench prints its cpu_s and the README tables them with CI's wall time. Cut so far: the
-       characterisation by about a third, the zq bench by a fifth, the deserialiser turn to 1,187
-       CPU s at tt from 2,455 (a later start with the same compared bits and a 4 ps step), the
-       mismatch bench to 1,748, 2,061 and 1,999 at tt, ss and ff from 2,560 at tt (ramps that end
-       at the last threshold, reltol 1e-2 on the receiver, ZQ walk decks) and the dac bench to
-       557, 759 and 577 from 707, 887 and a failed run at ff (searches about each corner's own
-       levels), each in signoff sim of that bench on a shared machine. The characterisation, lane
-       decks, mismatch and dac benches are still over their budgets; the lane's read decks cost
-       what their simulated time costs, since the solver's tolerances moved their Newton
-       iterations by 5% or less. CI on a fresh clone of commit 80aba4f took 4,165 s of wall time
-       and about 28,300 CPU s, with the benches' figures in the README
-       (doc/failures/characterisation-cpu-budget.md,
-       dac-bench-cpu-and-placement.md, zq-mismatch-bench-time.md,
-       deserialiser-turn-cpu-budget.md, lane-read-deck-time.md).
+     - Each bench prints its cpu_s and the README tables them with CI's wall time. The cuts, each
+       in its note: the interpolator sweep placed inside its own run and the driver deck without
+       the ZQ replica (characterisation-cpu-budget.md); the read decks at a 3 ps step with 3 ns of
+       settling and a stop 0.4 ns after the last word, and the write deck stopped after its 512
+       decisions (lane-read-deck-time.md); the mismatch bench's ZQ walks started two codes short
+       of a search without mismatch (zq-mismatch-bench-time.md); the training harness built
+       without cocotb's flat public access (model-bench-training-cpu.md); the deserialiser turn
+       from a later start at 4 ps (deserialiser-turn-cpu-budget.md). CI on a fresh clone of
+       commit 81f7fcb, with characterisation in both benches and the model-carried fault, took
+       2,479 s of wall time and about 17,900 CPU s. Every bench printed a cpu_s within its budget
+       but the mismatch bench (1,162 to 1,226 against 1,000) and the dac bench at ss (528 against
+       500), both listed in signoff/pending with their figures (README, Benches). The flow is not
+       built yet.
    * - R24
      - Both circuit faults were caught by block rows, so no planted slip showed the model
        following the circuits.
      - serious
      - A circuit slip that characterisation carries into the model, caught by a row of the model
        bench.
-     - threshold_dac_bits_swapped, code3 and code4 swapped on the threshold DAC's ports, caught by
-       trained_threshold on the model bench: 9.12 steps at tt and 8.16 at ss against 2 (signoff sim
-       of the model bench on a patched copy, schematic and model). The patch is written but not
-       in CI, for its cost (pending: threshold_dac_bits_swapped).
+     - threshold_dac_bits_swapped, code3 and code4 swapped on the threshold DAC's ports, is a
+       fault in signoff/kayem.toml that reruns the model bench, characterisation and training, at
+       every corner and fails trained_threshold: 9.93, 7.94 and 8.87 steps at tt, ss and ff
+       against 2 in CI on a fresh clone of commit 81f7fcb (schematic and model). Built.
    * - R25
      - A marker sent once shows at its one rotation for one word cycle, so a search of one offset
        a cycle practically never finds all eight pins.

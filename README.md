@@ -56,33 +56,34 @@ and ss and the mismatch bench at tt with every wire load doubled, beside a norma
 
 ## Results
 
-Figures from CI's `signoff run signoff/kayem.toml` on a fresh clone of commit 80aba4f
+Figures from CI's `signoff run signoff/kayem.toml` on a fresh clone of commit 81f7fcb
 (`.ci/run` on 8 cores): the benches on transistors at each corner (schematic, with estimated
 wire loads and the junctions of every device), the model's figures from the same runs (model),
-and the sequencer's codes from training the model of the lane's own pin. The run took 4,165 s
-of wall time, 3,860 s for the rows and 222 s for the three planted faults, each of which was
-caught, and about 28,300 CPU seconds. Its verdict was SIGNOFF OPEN: 46 of 57 rows met, and the
+and the sequencer's codes from training the model of the lane's own pin. The run took 2,479 s
+of wall time, 1,913 s for the rows and 504 s for the four planted faults, each of which was
+caught, and about 17,900 CPU seconds. Its verdict was SIGNOFF OPEN: 46 of 57 rows met, and the
 eleven missed are the rows that `signoff/pending` lists (sampler_offset, monitor_offset_trimmed,
 dac_still_running, dac_top, dac_bottom, sampling_common at ff, and the five rows of the flow,
-which is not built yet). CI on a fresh clone of commit 9e47e1e, whose changes after 80aba4f are in
-documents and `signoff/pending` only, gave the same verdict and the same 46 rows in 3,797 s.
+which is not built yet). CI on a fresh clone of commit ce11df2, which differs from 81f7fcb only
+in the model bench's bathtub, met the same 46 rows in 2,116 s, and failed on the model-carried
+fault, whose model bench at ff stopped on its bathtub (`doc/failures/model-bench-bathtub-timed-out-pin.md`).
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
 | read errors / bits compared, PRBS7 | 0 / 736 | 0 / 608 | 0 / 608 | lane, schematic |
 | distinct PRBS7 positions seen by every data sampler | 127 | 127 | 127 | lane, schematic |
-| write errors / bits compared, PRBS7 | 0 / 528 | 0 / 528 | 0 / 529 | lane, schematic |
-| read eye at the data sampler input (mV, UI) | 176.2, 0.809 | 151.9, 0.793 | 184.9, 0.785 | lane, schematic |
-| sampling margin at the samplers' own clocks (ps) | 28.3 | 26.4 | 18.6 | lane, schematic |
-| samplers' instants against the eye's centre, common part / spread (ps, late positive) | -2.50 / 1.48 | +4.24 / 0.45 | -12.18 / 0.25 | lane, schematic (common part unmet at ff) |
-| write eye at the DRAM pad (mV, UI) | 145.2, 0.844 | 132.6, 0.730 | 161.5, 0.824 | lane, schematic |
-| read FIFO setup / hold at rclkq (ps) | 131.1 / 180.5 | 118.9 / 192.8 | 135.4 / 176.3 | lane, schematic |
+| write errors / bits compared, PRBS7 | 0 / 512 | 0 / 512 | 0 / 513 | lane, schematic |
+| read eye at the data sampler input (mV, UI) | 176.2, 0.809 | 151.7, 0.793 | 183.4, 0.785 | lane, schematic |
+| sampling margin at the samplers' own clocks (ps) | 28.2 | 26.7 | 18.3 | lane, schematic |
+| samplers' instants against the eye's centre, common part / spread (ps, late positive) | -2.62 / 1.53 | +4.09 / 0.44 | -12.41 / 0.25 | lane, schematic (common part unmet at ff) |
+| write eye at the DRAM pad (mV, UI) | 145.3, 0.844 | 132.6, 0.730 | 161.5, 0.816 | lane, schematic |
+| read FIFO setup / hold at rclkq (ps) | 130.9 / 180.5 | 118.9 / 192.8 | 135.2 / 176.2 | lane, schematic |
 | monitor ones minus data ones at the trained centre | 0 | 0 | 0 | lane, schematic |
-| monitor against data sampler 0 at code 31 / code 0, 64 cycles each (% disagreeing) | 53.1 / 53.1 | 57.8 / 57.8 | 51.6 / 51.6 | lane, schematic |
+| monitor against data sampler 0 at code 31 / code 0, 64 cycles each (% disagreeing) | 53.1 / 51.6 | 57.8 / 56.3 | 42.2 / 48.4 | lane, schematic |
 | read / write energy (pJ/bit) | 0.276 / 0.028 | | | lane, schematic (tt only) |
 | energy, write plus read, monitor off (pJ/bit) | 0.304 | | | lane, schematic (tt only) |
 | model eye at the sampler input (mV, UI) | 176.9, 0.809 | 155.4, 0.805 | 192.8, 0.793 | model |
-| model eye error, height / width (%) | 0.4 / 0.0 | 2.3 / 1.5 | 4.3 / 1.0 | model against schematic |
+| model eye error, height / width (%) | 0.4 / 0.0 | 2.4 / 1.5 | 5.1 / 1.0 | model against schematic |
 | model noise at the sampler input / strobe jitter (mV, ps rms) | 1.62 / 0.59 | 2.07 / 0.81 | 1.47 / 0.43 | model, from schematic block runs |
 | trained codes: ZQ pull-up / pull-down, Vref, data phase, monitor centre | 32/32, 16, 124, 16 | 42/41, 16, 11, 16 | 26/27, 15, 8, 15 | sequencer on the model |
 | ZQ codes found, pull-up / pull-down, 0 C and 100 C | 32/32, 34/34 | 39/39, 42/41 | 27/28, 28/29 | zq bench, zq_control on the schematic replica |
@@ -137,8 +138,8 @@ from `make model` at tt on commit 5c96efb, before the monitor's own StrongARM an
 ![bathtub at ss](doc/bathtub_ss.png)
 
 Not built yet, and listed in `signoff/pending`: the stock OpenROAD flow for the logic with its
-timing rows and planted fault, the area, the slice's clock buffer and the byte's spine, DQS
-through the channel, and the model-carried fault in CI. The wire-load study (`make wires`) has
+timing rows and planted fault, the area, the slice's clock buffer and the byte's spine, and DQS
+through the channel. The wire-load study (`make wires`) has
 its doubled runs; `doc/wire_loads.md` sets them beside CI's figures. The crossed corners are in
 `doc/crossed_corners.md`.
 
@@ -158,39 +159,35 @@ Budgets. The deck benches print no CPU time of their own.
 | bench | what it runs | budget a run | cpu_s tt | ss | ff |
 |---|---|---|---|---|---|
 | frontend | deck: preamp, Vref DAC, bias; preamp_bandwidth | | deck, not printed | | |
-| dac | command: the monitor's still and moving thresholds in the running receiver, placed from the monitor clock measured first | 500 | 589 | 961 | 710 |
-| pi | command: benches/pi.sp over four quarters side by side | 490 | | 665 | |
-| lane | command: the characterisation, training on the model, then the read decks (trained centre, code 31, code 0, and at tt the monitor off) and the write deck | 800 + 1,600 | 4,890 | 4,057 | 4,443 |
-| of which the characterisation | the block decks and the interpolator's sweep | 800 | 1,143 | 1,143 | 1,184 |
-| of which the read and write decks | | 1,600 | 3,439 | 2,676 | 2,969 |
-| model | command: the logic training eight model pins per case, on the characterisation that the lane ran | 300 | 407 | 383 | 388 |
-| deserialiser_turn | command: the read path at 16 data codes over a turn | 1,200 | 1,166 | | |
-| zq | command: benches/zq.sp decision decks for zq_control's search on Icarus at 50, 25 and 100 ohm and at the reference range's edges, then the driver at the codes found, 0 C + 100 C | 300 | 141 + 133 | 156 + 106 | 174 + 181 |
-| mismatch | command: 50 seeds, each with its own ZQ search by walk decks, then the receiver with the trim and a pad ramp that ends at the last threshold | 1,000 | 1,876 | 2,704 | 2,759 |
-| channel | command: the channel ladder against its field solution | 430 with logic | 14 | | |
-| logic | command: 70 cocotb cases on Icarus | | 443 | | |
+| dac | command: the monitor's still and moving thresholds in the running receiver, placed from the monitor clock measured first | 500 | 449 | 528 | 473 |
+| pi | command: benches/pi.sp over four quarters side by side | 490 | | 277 | |
+| lane | command: its own characterisation, training on the model, then the read decks (trained centre, code 31, code 0, and at tt the monitor off) and the write deck | 800 + 1,600 | 2,020 | 1,782 | 1,841 |
+| of which the characterisation | the block decks and the interpolator's sweep | 800 | 502 | 488 | 538 |
+| of which the read and write decks | | 1,600 | 1,447 | 1,189 | 1,226 |
+| model | command: its own characterisation, then the logic training eight model pins per case | 800 + 300 | 764 | 837 | 857 |
+| of which the characterisation | as in the lane | 800 | 613 | 659 | 676 |
+| deserialiser_turn | command: the read path at 16 data codes over a turn | 1,200 | 834 | | |
+| zq | command: benches/zq.sp decision decks for zq_control's search on Icarus at 50, 25 and 100 ohm and at the reference range's edges, then the driver at the codes found, 0 C + 100 C | 300 | 74 + 77 | 85 + 55 | 86 + 101 |
+| mismatch | command: 50 seeds, each with its own ZQ search by walk decks started near a search without mismatch, then the receiver with the trim and a pad ramp that ends at the last threshold | 1,000 | 1,162 | 1,183 | 1,226 |
+| channel | command: the channel ladder against its field solution | 430 with logic | 8 | | |
+| logic | command: 70 cocotb cases on Icarus | | 313 | | |
+| faults | threshold_dac_bits_swapped (model bench), pi_quadrant_swap (pi), inside_by_counts (logic), preamp_load_tenfold (frontend deck) | 7,400 with the flow's | 749 + 301 | 735 + 315 | 744 |
 | clocks, serialiser, deserialiser, driver, sampler | decks for the block figures; no row uses them, so CI does not run them | | | | |
 
-The benches' cpu_s add to about 28,300 CPU s, and CI took 4,165 s of wall time against the
-60 minutes it is held to. Over their budgets are:
+The benches' cpu_s add to about 15,000 CPU s and the faults' to about 2,800, and CI took 2,479 s
+of wall time against the 60 minutes it is held to. The lane and the model bench each run the
+characterisation in their own run folder, and the model-carried fault runs it again at every
+corner on its patched copy. Two benches printed more than their budget in this run:
 
-- the characterisation, where the interpolator's four quarters take about 670 CPU s of a run
-  (`doc/failures/characterisation-cpu-budget.md`);
-- the lane's read and write decks, whose cost is the simulated time of the words that their rows
-  need, the read decks at a 3 ps step and the write deck at 2 ps (`doc/failures/lane-read-deck-time.md`);
-- the mismatch bench, whose receiver runs and ZQ walks took 1,748, 2,061 and 1,999 CPU s in
-  `signoff sim` beside other runs, and more under CI's load (`doc/failures/zq-mismatch-bench-time.md`);
-- the dac bench, most at ss, where the locked rows need the whole table with data moving
-  (`doc/failures/dac-bench-cpu-and-placement.md`);
-- the pi bench at ss, the model bench's training and the logic bench, by a third or less.
+- the mismatch bench, 1,162 to 1,226 CPU s against 1,000, whose 50 receiver runs are about 70%
+  of a run (`doc/failures/zq-mismatch-bench-time.md`);
+- the dac bench at ss, 528 CPU s against 500, where the locked rows need the whole table with
+  data moving (`doc/failures/dac-bench-cpu-and-placement.md`).
 
-The lane and the model bench at one corner share one characterisation: whichever starts first
-runs it and the other reads its figures (`build/characterisation`), so one of the two carries
-its CPU time. Removing that cache would add three characterisations, about 3,500 CPU s, and it
-stays until the characterisation fits its budget (`signoff/pending`: characterisation_cache).
-The model-carried fault is kept out of CI for the same reason. The faults rerun their rows after
-the rows: pi_quadrant_swap the pi bench, preamp_load_tenfold the frontend bench and
-inside_by_counts the logic bench.
+The same benches printed 918 to 947 and 459 CPU s in the CI run on ce11df2, whose decks are the
+same, so a run's CPU seconds follow the machine's load by a fifth or more. The faults rerun their
+rows after the rows: threshold_dac_bits_swapped the model bench at every corner, pi_quadrant_swap
+the pi bench, preamp_load_tenfold the frontend bench and inside_by_counts the logic bench.
 
 ## Blocks
 

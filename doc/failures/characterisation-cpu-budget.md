@@ -168,3 +168,12 @@ characterisation above, met every row at tt with the figures of the README's tab
 -2.50 ps and sampling_spread 1.48 ps, a write eye of 145.2 mV and 0.844 UI, FIFO setup and hold
 of 131.2 and 180.5 ps, and read and write energy of 0.276 and 0.028 pJ/bit. The lane was not run
 at ss or ff.
+
+## In CI with each bench's own characterisation
+
+With the cache removed (commit e63b44a), the lane and the model bench each characterise every
+corner in their own run folder, and the model-carried fault characterises again on its patched
+copy. In CI on a fresh clone of commit 81f7fcb the characterisation took 502, 488 and 538 CPU s
+at tt, ss and ff in the lane and 613, 659 and 676 in the model bench, whose decks ran while the
+lane's read decks held most of the cores. The four interpolator quarters took 262 to 279 CPU s
+of the lane's.
