@@ -344,7 +344,10 @@ def _builder(simulator):
     """cocotb's runner, for Verilator without the --public-flat-rw that cocotb adds. With the
     flag every signal may be written through VPI, so Verilator evaluates the whole logic again
     on every time step, and a case took two and a half times the CPU time for the same result
-    to the bit. The harness marks the signals that Python reaches itself."""
+    to the bit. The harness marks the signals that Python reaches itself.
+
+    The runner's command is private to cocotb, so pyproject.toml holds cocotb to the minor
+    release this was built on, and a command without the flag stops the build."""
     from cocotb_tools.runner import Verilator, get_runner
     if simulator != "verilator":
         return get_runner(simulator)
@@ -352,6 +355,9 @@ def _builder(simulator):
     class Builder(Verilator):
         def _build_command(self):
             commands = super()._build_command()
+            if not commands or "--public-flat-rw" not in commands[0]:
+                raise RuntimeError("cocotb's Verilator build command no longer carries --public-flat-rw; "
+                                   "the harness build needs its flags read again")
             commands[0].remove("--public-flat-rw")
             return commands
 

@@ -492,8 +492,8 @@ def search(tables, folder, window=None, held=HELD, first_codes=None):
     return read_searches(results, len(tables))
 
 
-def start_parameters(first_codes=None):
-    """zq_control's parameters for searches that start from first_codes."""
+def start_codes(first_codes=None):
+    """The code each side's search starts from, FIRST_CODE where first_codes gives none."""
     first_codes = dict(first_codes or {})
     if set(first_codes) - {"pull_up", "pull_down"}:
         raise ValueError(f"start codes {first_codes} are not for pull-up and pull-down")
@@ -501,7 +501,13 @@ def start_parameters(first_codes=None):
     for side, code in codes.items():
         if code != int(code) or not 0 < code < TOP_CODE:
             raise ValueError(f"{side} start code {code}")
-    return {"FIRST_PULL_UP": int(codes["pull_up"]), "FIRST_PULL_DOWN": int(codes["pull_down"])}
+    return {side: int(code) for side, code in codes.items()}
+
+
+def start_parameters(first_codes=None):
+    """zq_control's parameters for searches that start from first_codes."""
+    codes = start_codes(first_codes)
+    return {"FIRST_PULL_UP": codes["pull_up"], "FIRST_PULL_DOWN": codes["pull_down"]}
 
 
 # ROUNDS
@@ -554,8 +560,7 @@ def calibrate(where, folder, cases, window=None, held=HELD, tag="", nodeset_netl
     on those cells at the same first slot. With walk, each side's first deck is a walk deck,
     which takes the codes the logic asks for, so a search takes one deck a side. first_codes
     (walk_start) starts the walks and the logic on each side nearer the crossing."""
-    starts = start_parameters(first_codes)
-    starts = {"pull_up": starts["FIRST_PULL_UP"], "pull_down": starts["FIRST_PULL_DOWN"]}
+    starts = start_codes(first_codes)
     nodesets = Nodesets(where, folder, nodeset_netlist) if nodeset_netlist else None
     guessed = walk_guess if walk else first_guess
     state = {}

@@ -46,6 +46,15 @@ def test_harness_marks_every_signal_python_reaches():
     assert reached <= marked
 
 
+def test_builder_drops_only_the_flat_access_flag(monkeypatch):
+    from cocotb_tools.runner import Verilator
+    monkeypatch.setattr(Verilator, "_build_command", lambda self: [["verilator", "--public-flat-rw", "-O3"], ["make"]])
+    assert training._builder("verilator")._build_command() == [["verilator", "-O3"], ["make"]]
+    monkeypatch.setattr(Verilator, "_build_command", lambda self: [["verilator", "-O3"], ["make"]])
+    with pytest.raises(RuntimeError):
+        training._builder("verilator")._build_command()
+
+
 def test_pack_puts_element_0_in_bit_0():
     assert training.pack([1, 0, 0, 0, 0, 0, 0, 0, 0, 1]) == 0b1000000001
     bits = np.random.default_rng(1).integers(0, 2, 8128)

@@ -255,6 +255,13 @@ def test_start_parameters_default_to_the_first_code_and_reject_other_codes():
             zq_bench.start_parameters(wrong)
 
 
+def test_start_codes_keep_each_side_apart():
+    assert zq_bench.start_codes({"pull_up": 30, "pull_down": 27}) == {"pull_up": 30, "pull_down": 27}
+    assert zq_bench.start_codes({"pull_up": 27}) == {"pull_up": 27, "pull_down": 32}
+    with pytest.raises(ValueError):
+        zq_bench.start_codes({"pull_up": 64})
+
+
 def test_walk_sources_start_at_the_code_given():
     text = zq_bench.walk_sources(50.0, first_code=40)
     lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("V")}
