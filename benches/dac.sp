@@ -1,17 +1,18 @@
 threshold dac in the running receiver
 
 * The monitor's threshold at each code, read where it works: the whole receiver with its four
-* data samplers, each sampler retimed by a flip-flop, the monitor clocked at 3.2 GHz through
-* its own interpolator, and the preamp input driven through the pad. The threshold is the
-* differential level at the sampler input, read just before the monitor's clock edge, at which
-* its decision turns from 0 to 1.
+* data samplers on the data interpolator, each sampler retimed by a flip-flop, the monitor clocked
+* at 3.2 GHz through its own interpolator, and the preamp input driven through the pad. The
+* threshold is the differential level at the sampler input, read just before the monitor's clock
+* edge, at which its decision turns from 0 to 1.
 *
 * kayem/dac_bench.py writes dac_sources.sp: the codes in the order run, which of them get a
-* still search and which a moving one, a prior pad level for each, and the data sources Vdata
-* and Vgate. Each 3.2 GHz cycle holds a level over three bits around the monitor's sample (bits
-* -1, 0 and +1), and with moving input (Vmove at 1) the fourth bit carries PRBS7 data at
-* +-150 mV, which data sampler 2 takes, so the preamp, the data samplers and the monitor's own
-* decision all move between samples. With still input the level alone is held.
+* still search and which a moving one, a prior pad level for each, the codes searched again
+* with the data interpolator away from the data phase, and the data sources Vdata and Vgate.
+* Each 3.2 GHz cycle holds a level over three bits around the monitor's sample (bits -1, 0 and
+* +1), and with moving input (Vmove at 1) the fourth bit carries PRBS7 data at +-150 mV, which
+* data sampler 2 takes, so the preamp, the data samplers and the monitor's own decision all move
+* between samples. With still input the level alone is held.
 * The data bit is placed from the monitor_clock_ps that a run of this deck with no codes
 * (code_count 0) prints at the same corner; that run ends at 1.2 ns.
 
@@ -66,13 +67,11 @@ Rpad pad_source pad 50
 Xpad pad vdd vss pad
 
 * 3.2 GHZ CLOCKS
-* The strobe divider's four phases with its 20 ps edges, each through 100 ohm. The monitor
-* takes them through its interpolator at code 0, for the still table as for the moving one,
-* since the trim reads the monitor on its interpolator. The data samplers take them straight,
-* delayed by the interpolator's delay at tt before the devices had junction capacitance. Now
-* the monitor samples about 28 ps after data sampler 0 at tt, 62 ps after it at ss and with it
-* at ff. With the data interpolator in the deck as well, as in the read path, the operating
-* point converged with its code at 0 and failed at codes 16 and 112.
+* The strobe divider's four phases with its 20 ps edges, each through 100 ohm, into the monitor's
+* interpolator at code 0 and the data interpolator, as in the read path. The data interpolator
+* starts at code 0 as well, the data phase, where data sampler 0 fires with the monitor. Its
+* operating point failed at tt with the code at 16 or 112, so the code is only moved during
+* the run.
 Vi i_source 0 pulse(0 {vdd} 0 20p 20p 136.25p 312.5p)
 Vq q_source 0 pulse(0 {vdd} 78.125p 20p 20p 136.25p 312.5p)
 Vib ib_source 0 pulse({vdd} 0 0 20p 20p 136.25p 312.5p)
@@ -82,17 +81,26 @@ Rq q_source q 100
 Rib ib_source ib 100
 Rqb qb_source qb 100
 Xpim i q ib qb 0 0 0 0 0 0 0 men mclk m90 m180 m270 vdd vss interpolator
+Xpid i q ib qb dc0 dc1 dc2 dc3 dc4 dc5 dc6 en p0 p90 p180 p270 vdd vss interpolator
 Cw_m90 m90 vss {cwire*cfactor}
 Cw_m180 m180 vss {cwire*cfactor}
 Cw_m270 m270 vss {cwire*cfactor}
-Vp0 p0_source 0 pulse(0 {vdd} 96p 20p 20p 136.25p 312.5p)
-Vp90 p90_source 0 pulse(0 {vdd} 174.125p 20p 20p 136.25p 312.5p)
-Vp180 p180_source 0 pulse({vdd} 0 96p 20p 20p 136.25p 312.5p)
-Vp270 p270_source 0 pulse({vdd} 0 174.125p 20p 20p 136.25p 312.5p)
-Rp0 p0_source p0 100
-Rp90 p90_source p90 100
-Rp180 p180_source p180 100
-Rp270 p270_source p270 100
+
+* DATA INTERPOLATOR CODE
+Vdc0 dc0_source 0 0
+Vdc1 dc1_source 0 0
+Vdc2 dc2_source 0 0
+Vdc3 dc3_source 0 0
+Vdc4 dc4_source 0 0
+Vdc5 dc5_source 0 0
+Vdc6 dc6_source 0 0
+Rdc0 dc0_source dc0 1k
+Rdc1 dc1_source dc1 1k
+Rdc2 dc2_source dc2 1k
+Rdc3 dc3_source dc3 1k
+Rdc4 dc4_source dc4 1k
+Rdc5 dc5_source dc5 1k
+Rdc6 dc6_source dc6 1k
 
 * RECEIVER
 Xbias en nbias pbias vdd vss bias
@@ -132,6 +140,13 @@ Cw_p0 p0 vss {cwire*cfactor}
 Cw_p90 p90 vss {cwire*cfactor}
 Cw_p180 p180 vss {cwire*cfactor}
 Cw_p270 p270 vss {cwire*cfactor}
+Cw_dc0 dc0 vss {cwire*cfactor}
+Cw_dc1 dc1 vss {cwire*cfactor}
+Cw_dc2 dc2 vss {cwire*cfactor}
+Cw_dc3 dc3 vss {cwire*cfactor}
+Cw_dc4 dc4 vss {cwire*cfactor}
+Cw_dc5 dc5 vss {cwire*cfactor}
+Cw_dc6 dc6 vss {cwire*cfactor}
 Cw_s0 s0 vss {cwire*cfactor}
 Cw_s1 s1 vss {cwire*cfactor}
 Cw_s2 s2 vss {cwire*cfactor}
@@ -149,13 +164,16 @@ Cw_um um vss {cwire*cfactor}
 
 .control
 set num_threads=1
-* only what the search reads is kept
-save mclk probe sm
+* only what the search and the edge check read is kept
+save mclk probe sm p0
 let period = 312.5e-12
 let half = supply/2
 let code = 0
 let position = 0
+let count = 0
 let pass = 0
+let pass_count = 2
+let mode = 0
 let active = 0
 let tier = 0
 let width = 0
@@ -182,6 +200,10 @@ let last = 0
 let value = 0
 let dac_done = -1
 let mode_done = -1
+let data_code = 0
+let edge_due = 0
+let data_edge = 0
+let monitor_edge = 0
 * the last level found in each mode, its code and the slope from the one before
 let known_0 = 0
 let known_1 = 0
@@ -210,6 +232,9 @@ let width_5 = 0.064
 let steps_5 = 8
 let width_6 = 0.256
 let steps_6 = 10
+if offset_code_count > 0
+  let pass_count = 2 + 2*offset_count
+end
 
 * THE MONITOR'S CLOCK
 * The run starts from the operating point. Take the first rising edge of the monitor's clock
@@ -225,6 +250,13 @@ let next_edge = first_edge
 while next_edge < 1.22n
   let next_edge = next_edge + period
 end
+
+* data sampler 0's last rising edge against the monitor's, within half a cycle
+meas tran data_edge when v(p0)=$&half rise=last
+meas tran monitor_edge when v(mclk)=$&half rise=last
+let value = 1e12*(data_edge - monitor_edge)
+let value = value - 312.5*floor((value + 156.25)/312.5)
+echo "data_edge_ps_0 = $&value"
 
 * SEARCH
 * The list code_at_0 .. is run twice: first a binary search on the pad level with still input
@@ -242,18 +274,71 @@ end
 * first, on the side its decisions point to, and then about that centre over those of +-16, +-64
 * and +-256 mV that are wider. The threshold is the mean of the sampler-input levels that the
 * probe held at the last level decided 0 and the last decided 1.
+*
+* OFFSETS
+* Then the data interpolator steps to each offset_data_code_K, still and moving searches run
+* again at each offset_code_at_N, and the thresholds print with the data code in their names.
+* The code moves at a pause and the first step waits settle_cycles whole cycles more, after
+* which data sampler 0's edge is read again. These searches take +-2 mV in 3 steps about the
+* still level at data code 0, and for moving input about the moving level at data code 0
+* shifted by as much as the still level moved.
 let pass = 0
-while pass < 2
-  let value = pass
+while pass < pass_count
+  let mode = pass - 2*floor(pass/2)
+  let value = mode
   alter vmove dc = $&value
+  let count = code_count
+  if pass >= 2
+    let count = offset_code_count
+    if mode = 0
+      let index = floor((pass - 2)/2)
+      let data_code = offset_data_code_$&index
+      let bit = data_code
+      let index = 0
+      while index < 7
+        let last = bit - 2*floor(bit/2)
+        let value = supply*last
+        if index = 0
+          alter vdc0 dc = $&value
+        end
+        if index = 1
+          alter vdc1 dc = $&value
+        end
+        if index = 2
+          alter vdc2 dc = $&value
+        end
+        if index = 3
+          alter vdc3 dc = $&value
+        end
+        if index = 4
+          alter vdc4 dc = $&value
+        end
+        if index = 5
+          alter vdc5 dc = $&value
+        end
+        if index = 6
+          alter vdc6 dc = $&value
+        end
+        let bit = floor(bit/2)
+        let index = index + 1
+      end
+      let edge_due = 1
+    end
+  end
   let position = 0
-  while position < code_count
-    let active = still_at_$&position
+  while position < count
+    let active = 1
+    if pass = 0
+      let active = still_at_$&position
+    end
     if pass = 1
       let active = moving_at_$&position
     end
     if active = 1
       let code = code_at_$&position
+      if pass >= 2
+        let code = offset_code_at_$&position
+      end
       let bit = code
       let index = 0
       while index < 5
@@ -283,19 +368,30 @@ while pass < 2
         let hold = 2
       end
       let dac_done = code
-      if mode_done >= 0 & pass <> mode_done
+      if mode_done >= 0 & mode <> mode_done
         let hold = 2
       end
-      let mode_done = pass
-      let tier = 3
-      let centre = prior_at_$&position
-      if pass = 1 & still_at_$&position = 1
-        let tier = 2
-        let centre = still_level_$&code
+      let mode_done = mode
+      if edge_due = 1
+        let hold = 1 + settle_cycles
+      end
+      if pass < 2
+        let tier = 3
+        let centre = prior_at_$&position
+        if pass = 1 & still_at_$&position = 1
+          let tier = 2
+          let centre = still_level_$&code
+        else
+          if known_$&pass = 1 & abs(code - done_$&pass) = 1
+            let tier = pass
+            let centre = level_$&pass + slope_$&pass*(code - done_$&pass)
+          end
+        end
       else
-        if known_$&pass = 1 & abs(code - done_$&pass) = 1
-          let tier = pass
-          let centre = level_$&pass + slope_$&pass*(code - done_$&pass)
+        let tier = 0
+        let centre = still_level_$&code
+        if mode = 1
+          let centre = moving_level_$&code + offset_level_$&code - still_level_$&code
         end
       end
       let found = 0
@@ -323,6 +419,14 @@ while pass < 2
           let sample = v(probe)[length(time) - 1]
           let decision = v(sm)[length(time) - 1]
           let next_edge = next_edge + period
+          if edge_due = 1
+            meas tran data_edge when v(p0)=$&half rise=last
+            meas tran monitor_edge when v(mclk)=$&half rise=last
+            let value = 1e12*(data_edge - monitor_edge)
+            let value = value - 312.5*floor((value + 156.25)/312.5)
+            echo "data_edge_ps_$&data_code = $&value"
+            let edge_due = 0
+          end
           if decision > half
             let high = level
             let above = sample
@@ -365,9 +469,9 @@ while pass < 2
         end
       end
       if found = 0
-        echo "dac: code $&code not found over +-256 mV"
-        let position = code_count
-        let pass = 2
+        echo "dac: code $&code at data code $&data_code not found over +-256 mV"
+        let position = count
+        let pass = pass_count
       else
         let threshold = 500*(below + above)
         let at_level = (low + high)/2
@@ -376,15 +480,26 @@ while pass < 2
           let value = 1000*at_level
           echo "still_level_mv_$&code = $&value"
           let still_level_$&code = at_level
-        else
+        end
+        if pass = 1
           echo "thr_mv_$&code = $&threshold"
+          let moving_level_$&code = at_level
         end
-        if known_$&pass = 1 & code <> done_$&pass
-          let slope_$&pass = (at_level - level_$&pass)/(code - done_$&pass)
+        if pass >= 2 & mode = 0
+          echo "still_mv_{$&code}_data_code_$&data_code = $&threshold"
+          let offset_level_$&code = at_level
         end
-        let level_$&pass = at_level
-        let done_$&pass = code
-        let known_$&pass = 1
+        if pass >= 2 & mode = 1
+          echo "thr_mv_{$&code}_data_code_$&data_code = $&threshold"
+        end
+        if pass < 2
+          if known_$&pass = 1 & code <> done_$&pass
+            let slope_$&pass = (at_level - level_$&pass)/(code - done_$&pass)
+          end
+          let level_$&pass = at_level
+          let done_$&pass = code
+          let known_$&pass = 1
+        end
       end
     end
     let position = position + 1

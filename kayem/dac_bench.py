@@ -1,10 +1,14 @@
 """The monitor's threshold table in the running receiver, benches/dac.sp side by side.
 
 Each deck runs a list of threshold codes, with a still and then a moving search at each code
-that needs them. A first run of the deck with no codes measures the monitor's clock, from which
-the data bit is placed. This script writes only the deck's dac_sources.sp (the codes, the
-searches, their priors and the data source) and reads what the decks print. The locked DAC rows judge the table with moving input; the project's rows hold the
-still table, which the trim sees and characterisation reads, within 2 mV of it.
+that needs them, the data samplers on the data interpolator at the data phase. It then moves the
+data interpolator 16 codes either way and searches codes 8, 16 and 24 again, still and moving.
+A first run of the deck with no codes measures the monitor's clock, from which the data bit is
+placed. This script writes only the deck's dac_sources.sp (the codes, the searches, their
+priors, the offsets and the data source) and reads what the decks print. The locked DAC rows
+judge the table with moving input at the data phase; the project's rows hold the still table,
+which the trim sees and characterisation reads, within 2 mV of it, and the thresholds within
+2 mV over the offsets.
 """
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -46,15 +50,28 @@ STILL_CODES = [0] + list(range(8, 25)) + [31]
 DECKS = {"ss": [list(range(0, 16)), list(range(16, 32))]}
 DECKS_ELSEWHERE = [[0] + list(range(8, 16)), list(range(16, 25)) + [31]]
 
+# The data interpolator's code at each offset of the monitor from the data phase, in codes. A
+# higher code delays the data samplers, so at code 16 the monitor leads them by 16 codes. Each
+# deck searches its own codes of OFFSET_CODES at every offset once its tables are done.
+OFFSET_DATA_CODES = {-16: 16, 0: 0, 16: 112}
+OFFSET_CODES = [8, 16, 24]
+SETTLE_CYCLES = 2                    # whole cycles after a data code change, before a decision
+
 
 def plan(corner_name):
-    """(codes, still codes, moving codes) of each deck at a corner."""
+    """(codes, still codes, moving codes, offset codes) of each deck at a corner."""
     parts = []
     for codes in DECKS.get(corner_name, DECKS_ELSEWHERE):
         still = [code for code in codes if code in STILL_CODES]
         moving = codes if corner_name == "ss" else still
-        parts.append((codes, still, moving))
+        offsets = [code for code in codes if code in OFFSET_CODES]
+        parts.append((codes, still, moving, offsets))
     return parts
+
+
+def offset_name(offset):
+    """m16, 0 or p16: an offset in codes as figures name it."""
+    return f"{'m' if offset < 0 else 'p' if offset > 0 else ''}{abs(offset)}"
 
 
 # SOURCES
@@ -98,7 +115,16 @@ def clock_sources():
     """dac_sources.sp for the run that measures the monitor's clock: no codes and no data."""
     return "\n".join(["* written by kayem/dac_bench.py: no codes, the monitor's clock only",
                       ".csparam code_count = 0", *prior_search(NOMINAL_MV, NOMINAL_STEPS),
-                      "Vdata data 0 0", "Vgate gate 0 0"]) + "\n"
+                      *offset_search([]), "Vdata data 0 0", "Vgate gate 0 0"]) + "\n"
+
+
+def offset_search(codes):
+    """The data codes away from the data phase and the threshold codes searched at each."""
+    shifted = [code for offset, code in OFFSET_DATA_CODES.items() if offset]
+    lines = [f".csparam offset_code_count = {len(codes)}", f".csparam offset_count = {len(shifted)}",
+             f".csparam settle_cycles = {SETTLE_CYCLES}"]
+    lines += [f".csparam offset_data_code_{index} = {code}" for index, code in enumerate(shifted)]
+    return lines + [f".csparam offset_code_at_{index} = {code}" for index, code in enumerate(codes)]
 
 
 def prior_search(width_mv, steps):
@@ -114,12 +140,14 @@ def priors(corner_name):
     return NOMINAL_LEVEL_MV, NOMINAL_MV, NOMINAL_STEPS
 
 
-def sources(codes, still, moving=None, clock_ps=None, prior=(NOMINAL_LEVEL_MV, NOMINAL_MV, NOMINAL_STEPS)):
+def sources(codes, still, moving=None, clock_ps=None, prior=(NOMINAL_LEVEL_MV, NOMINAL_MV, NOMINAL_STEPS),
+            offsets=()):
     """dac_sources.sp for one deck: the codes in the order run, with a still search at each
     code if still is 1 (or at each code of still, if it is a list), and a moving search at
     each code of moving (by default at every code when still is 0). Moving input needs the
     phase of the monitor's clock (clock_ps) to place its data bit. prior is the table of prior
-    pad levels, with the width (mV) and steps of the search about them."""
+    pad levels, with the width (mV) and steps of the search about them. Each code of offsets,
+    which must have both searches, is searched again both ways at every offset."""
     codes = list(codes)
     if not codes or any(not 0 <= code < CODES for code in codes) or len(set(codes)) != len(codes):
         raise ValueError(f"{codes} is not a list of distinct threshold codes")
@@ -135,6 +163,9 @@ def sources(codes, still, moving=None, clock_ps=None, prior=(NOMINAL_LEVEL_MV, N
         raise ValueError(f"moving codes {sorted(moving - set(codes))} are not among {codes}")
     if not still and not moving:
         raise ValueError("a deck with neither still nor moving searches measures nothing")
+    offsets = list(offsets)
+    if len(set(offsets)) != len(offsets) or not set(offsets) <= still & moving:
+        raise ValueError(f"offset codes {offsets} need a still and a moving search each, once")
     if moving:
         if clock_ps is None:
             raise ValueError("moving input needs the monitor's clock to place its data bit")
@@ -146,7 +177,7 @@ def sources(codes, still, moving=None, clock_ps=None, prior=(NOMINAL_LEVEL_MV, N
     levels = joined(table)
     mode = " and ".join(name for name, on in (("still", still), ("moving", moving)) if on)
     lines = [f"* written by kayem/dac_bench.py: codes {' '.join(map(str, codes))}, {mode} input",
-             f".csparam code_count = {len(codes)}", *prior_search(width_mv, steps)]
+             f".csparam code_count = {len(codes)}", *prior_search(width_mv, steps), *offset_search(offsets)]
     for position, code in enumerate(codes):
         lines += [f".csparam code_at_{position} = {code}", f".csparam still_at_{position} = {int(code in still)}",
                   f".csparam moving_at_{position} = {int(code in moving)}",
@@ -174,9 +205,9 @@ def run_deck(where, folder, name, text):
     return spice.figures(spice.run(deck(where, f"dac {name}"), folder, "dac", "chain"))
 
 
-def run_part(where, folder, clock_ps, codes, still, moving):
+def run_part(where, folder, clock_ps, codes, still, moving, offsets):
     name = f"codes_{codes[0]}_{codes[-1]}"
-    text = sources(codes, still, moving, clock_ps, priors(where["name"]))
+    text = sources(codes, still, moving, clock_ps, priors(where["name"]), offsets)
     return name, run_deck(where, folder, name, text)
 
 
@@ -193,7 +224,7 @@ def tables(found, parts, clock_ps):
     are (codes, still codes, moving codes). A deck whose clock lies outside CLOCK_SLACK_PS, or
     that lacks a code, fails."""
     moving, still, worst = {}, {}, 0.0
-    for (_, still_codes, moving_codes), (name, figures) in zip(parts, found):
+    for (_, still_codes, moving_codes, *_), (name, figures) in zip(parts, found):
         offset = clock_offset_ps(clock_phase_ps(figures, name), clock_ps)
         if abs(offset) > CLOCK_SLACK_PS:
             raise spice.SimulationError(f"{name}: the monitor clock lies {offset:.1f} ps from "
@@ -227,6 +258,58 @@ def table_figures(moving, still):
     return out
 
 
+# OFFSETS
+def data_edges(figures, source, shifted):
+    """Data sampler 0's edge against the monitor's (ps) at each offset that a deck ran, offset
+    0 always. A later edge must come with a higher data code, so a deck whose edges do not fall
+    in the order of their offsets fails."""
+    offsets = sorted({0, *shifted})
+    names = [f"data_edge_ps_{OFFSET_DATA_CODES[offset]}" for offset in offsets]
+    edges = dict(zip(offsets, spice.require(figures, names, source)))
+    order = [edges[offset] for offset in offsets]
+    if any(later >= earlier for earlier, later in zip(order, order[1:])):
+        raise spice.SimulationError(f"{source}: data sampler 0's edges {order} ps at offsets {offsets} "
+                                    "do not lead the monitor more as the offset grows")
+    return edges
+
+
+def offset_tables(found, parts):
+    """The still and moving thresholds by code at each offset away from the data phase, and
+    data sampler 0's edge against the monitor's at every offset, from the first deck."""
+    shifted = [offset for offset in OFFSET_DATA_CODES if offset]
+    by_offset = {offset: {"still": {}, "moving": {}} for offset in shifted}
+    edges = {}
+    for (*_, codes), (name, figures) in zip(parts, found):
+        if not codes:
+            data_edges(figures, name, [])
+            continue
+        edges = edges or data_edges(figures, name, shifted)
+        data_edges(figures, name, shifted)
+        for offset in shifted:
+            data_code = OFFSET_DATA_CODES[offset]
+            for kind, prefix in (("still", "still_mv"), ("moving", "thr_mv")):
+                names = [f"{prefix}_{code}_data_code_{data_code}" for code in codes]
+                by_offset[offset][kind].update(zip(codes, spice.require(figures, names, name)))
+    return by_offset, edges
+
+
+def offset_spread(by_offset, codes=OFFSET_CODES):
+    """The largest, over codes and the still and moving tables, of how far the threshold
+    spreads (max - min) over the offsets of OFFSET_DATA_CODES. by_offset holds, for each
+    offset, a still and a moving table by code; a missing offset, table or code fails."""
+    spread = 0.0
+    for kind in ("still", "moving"):
+        for code in codes:
+            values = []
+            for offset in OFFSET_DATA_CODES:
+                value = by_offset.get(offset, {}).get(kind, {}).get(code)
+                if value is None or not np.isfinite(value):
+                    raise spice.SimulationError(f"no {kind} threshold at code {code}, offset {offset}")
+                values.append(value)
+            spread = max(spread, max(values) - min(values))
+    return spread
+
+
 def main():
     where = lane.corner()
     where["folder"].mkdir(parents=True, exist_ok=True)
@@ -243,7 +326,16 @@ def main():
         print(f"thr_mv_{code} = {moving[code]:.4f}")
     for code in sorted(still):
         print(f"still_mv_{code} = {still[code]:.4f}")
+    by_offset, edges = offset_tables(found, parts)
+    for shifted, table in by_offset.items():
+        for kind, prefix in (("still", "still_mv"), ("moving", "thr_mv")):
+            for code in sorted(table[kind]):
+                print(f"{prefix}_{code}_offset_{offset_name(shifted)} = {table[kind][code]:.4f}")
+    by_offset[0] = {"still": still, "moving": moving}
     figures = table_figures(moving, still)
+    figures["offset_spread_mv"] = offset_spread(by_offset)
+    for shifted, edge in edges.items():
+        figures[f"data_edge_ps_offset_{offset_name(shifted)}"] = edge
     figures["clock_ps"] = clock_ps
     figures["clock_offset_ps"] = offset
     figures["cpu_s"] = spice.cpu_seconds()

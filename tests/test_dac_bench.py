@@ -91,6 +91,10 @@ def test_plan_runs_every_code_the_rows_need():
         assert sorted(still) == sorted(dac_bench.STILL_CODES)
         assert set(dac_bench.COMPARED) <= set(still) and {0, 31} <= set(still)
         assert sorted(moving) == (list(range(32)) if corner == "ss" else sorted(still))
+        offsets = [code for part in parts for code in part[3]]
+        assert sorted(offsets) == dac_bench.OFFSET_CODES
+        for codes, still_codes, moving_codes, offset_codes in parts:
+            assert set(offset_codes) <= set(still_codes) & set(moving_codes)
 
 
 def part_figures(still_codes, moving_codes, values, clock_ps=PLACED_PS):
@@ -102,7 +106,7 @@ def part_figures(still_codes, moving_codes, values, clock_ps=PLACED_PS):
 
 def test_tables_sort_moving_and_still():
     values = {0: -10.0, 1: 0.5, 2: 11.0}
-    parts = [([0, 1], [0], [0, 1]), ([2], [2], [])]
+    parts = [([0, 1], [0], [0, 1], []), ([2], [2], [], [])]
     found = [("a", part_figures([0], [0, 1], values)), ("b", part_figures([2], [], values))]
     moving, still, offset = dac_bench.tables(found, parts, PLACED_PS)
     assert moving == {0: -10.0, 1: 0.5}
@@ -112,7 +116,7 @@ def test_tables_sort_moving_and_still():
 
 @pytest.mark.parametrize("shift", [-45.0, 45.0])
 def test_tables_fail_on_a_clock_away_from_the_data(shift):
-    parts = [([0], [], [0])]
+    parts = [([0], [], [0], [])]
     found = [("a", part_figures([], [0], {0: 1.0}, clock_ps=PLACED_PS + shift))]
     with pytest.raises(spice.SimulationError):
         dac_bench.tables(found, parts, PLACED_PS)
@@ -124,7 +128,7 @@ def test_tables_fail_on_a_clock_away_from_the_data(shift):
 
 @pytest.mark.parametrize("shifts", [(-10.0, 25.0), (25.0, -10.0), (-25.0, 10.0)])
 def test_tables_give_the_clock_offset_furthest_from_the_data(shifts):
-    parts = [([0], [], [0]), ([1], [], [1])]
+    parts = [([0], [], [0], []), ([1], [], [1], [])]
     found = [(name, part_figures([], [code], {code: 1.0}, clock_ps=PLACED_PS + shift))
              for name, code, shift in zip("ab", (0, 1), shifts)]
     assert dac_bench.tables(found, parts, PLACED_PS)[2] == pytest.approx(max(shifts, key=abs))
@@ -137,7 +141,7 @@ def test_offset_folds_across_the_cycle():
 
 @pytest.mark.parametrize("name", ["still_mv_1", "thr_mv_2", "monitor_clock_ps"])
 def test_tables_fail_on_a_missing_code_or_clock(name):
-    parts = [([0, 1, 2], [0, 1], [0, 2])]
+    parts = [([0, 1, 2], [0, 1], [0, 2], [])]
     figures = part_figures([0, 1], [0, 2], {0: 1.0, 1: 2.0, 2: 3.0})
     del figures[name]
     with pytest.raises(spice.SimulationError):
@@ -235,9 +239,25 @@ def test_moving_input_needs_the_clock():
 def test_clock_run_has_no_codes_and_no_data():
     text = dac_bench.clock_sources()
     assert ".csparam code_count = 0" in text
+    assert ".csparam offset_code_count = 0" in text
     assert ".csparam prior_width = 0.016" in text
     assert "Vdata data 0 0\nVgate gate 0 0" in text
     assert "code_at_" not in text
+
+
+def written_codes(text, name):
+    return [int(line.split("=")[1]) for line in text.splitlines() if line.startswith(f".csparam {name}")]
+
+
+def offset_figures(codes):
+    """What a deck prints at offsets -16 and +16: each still threshold 1.5 mV below the table
+    at offset -16 and 0.5 mV above it at +16, and each moving one 0.25 mV above and 1 mV below."""
+    figures = {"data_edge_ps_16": 48.0, "data_edge_ps_112": -30.0}
+    for code in codes:
+        table = 10.0 * code - 160.0
+        figures.update({f"still_mv_{code}_data_code_16": table - 1.5, f"still_mv_{code}_data_code_112": table + 0.5,
+                        f"thr_mv_{code}_data_code_16": table + 0.25, f"thr_mv_{code}_data_code_112": table - 1.0})
+    return figures
 
 
 def fake_bench(monkeypatch, tmp_path, clock_figures, deck_clock_ps):
@@ -248,10 +268,13 @@ def fake_bench(monkeypatch, tmp_path, clock_figures, deck_clock_ps):
         written[name] = text
         if name == "clock":
             return dict(clock_figures)
-        codes = [int(line.split("=")[1]) for line in text.splitlines() if line.startswith(".csparam code_at_")]
+        codes = written_codes(text, "code_at_")
         figures = {f"still_mv_{code}": 10.0 * code - 160.0 for code in codes}
         figures.update({f"thr_mv_{code}": 10.0 * code - 160.0 for code in codes})
         figures["monitor_clock_ps"] = (deck_clock_ps - dac_bench.CLOCK_FROM_PS) % T_PS
+        figures["data_edge_ps_0"] = -4.0
+        if written_codes(text, "offset_code_at_"):
+            figures.update(offset_figures(written_codes(text, "offset_code_at_")))
         return figures
 
     monkeypatch.setattr(dac_bench.lane, "corner", lambda: {"name": "tt", "folder": tmp_path})
@@ -267,6 +290,12 @@ def test_bench_places_every_deck_from_the_clock_run(monkeypatch, tmp_path, capsy
     assert figures["clock_offset_ps"] == pytest.approx(3.0)
     decks = [name for name in written if name != "clock"]
     assert len(decks) == 2
+    # the still thresholds, 1.5 mV below and 0.5 mV above the table, spread the most
+    assert figures["offset_spread_mv"] == pytest.approx(2.0)
+    assert figures["still_mv_24_offset_p16"] == pytest.approx(80.5)
+    assert figures["thr_mv_8_offset_m16"] == pytest.approx(-79.75)
+    assert figures["data_edge_ps_offset_m16"] == pytest.approx(48.0)
+    assert figures["data_edge_ps_offset_p16"] == pytest.approx(-30.0)
     for name in decks:
         assert first_gate_rise_s(written[name]) == pytest.approx((55.0 + 1.5 * UI * 1e12) * 1e-12, abs=0.1e-12)
 
@@ -283,3 +312,109 @@ def test_bench_fails_on_a_deck_clock_away_from_its_data(monkeypatch, tmp_path):
     fake_bench(monkeypatch, tmp_path, {"monitor_clock_ps": 80.0}, 55.0 + 50.0)
     with pytest.raises(spice.SimulationError):
         dac_bench.main()
+
+
+# OFFSETS
+def test_offset_data_codes_follow_the_interpolator():
+    # a code of 16 delays the data samplers by 16 codes and 112 advances them by 16 of 128
+    assert dac_bench.OFFSET_DATA_CODES == {-16: 16, 0: 0, 16: 112}
+    assert [dac_bench.offset_name(offset) for offset in (-16, 0, 16)] == ["m16", "0", "p16"]
+
+
+def test_sources_write_the_offset_searches():
+    text = dac_bench.sources([8, 9], 1, moving=[8, 9], clock_ps=PLACED_PS, offsets=[8])
+    for line in (".csparam offset_code_count = 1", ".csparam offset_code_at_0 = 8", ".csparam offset_count = 2",
+                 ".csparam offset_data_code_0 = 16", ".csparam offset_data_code_1 = 112",
+                 f".csparam settle_cycles = {dac_bench.SETTLE_CYCLES}"):
+        assert line + "\n" in text
+    # characterisation's still table runs no offsets
+    text = dac_bench.sources([0, 8, 16, 24, 31], still=1)
+    assert ".csparam offset_code_count = 0" in text and "offset_code_at_" not in text
+    for still_codes, moving_codes, offsets in (([8, 9], [9], [8]), ([9], [8, 9], [8]), ([8, 9], [8, 9], [8, 8]),
+                                               ([8, 9], [8, 9], [10])):
+        with pytest.raises(ValueError):
+            dac_bench.sources([8, 9], still_codes, moving=moving_codes, clock_ps=PLACED_PS, offsets=offsets)
+
+
+def by_offset(still_m16, still_0, still_p16, moving=(1.0, 1.0, 1.0), codes=(8,)):
+    tables = {}
+    for offset, still, moving_value in zip((-16, 0, 16), (still_m16, still_0, still_p16), moving):
+        tables[offset] = {"still": {code: still + code for code in codes},
+                          "moving": {code: moving_value + code for code in codes}}
+    return tables
+
+
+def test_offset_spread_known_answer():
+    # still over offsets -66.2, -61.5 and -63.0 mV spreads by 4.7 mV, moving by 0
+    assert dac_bench.offset_spread(by_offset(-66.2, -61.5, -63.0), [8]) == pytest.approx(4.7, abs=1e-9)
+    # a spread below and above the offset-0 value is max less min, not the distance from it
+    assert dac_bench.offset_spread(by_offset(-1.0, 0.0, 0.6), [8]) == pytest.approx(1.6, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [(1.2, -0.3, 0.0), (0.0, -0.3, 1.2), (-0.3, 1.2, 0.0)])
+def test_offset_spread_in_any_order(order):
+    assert dac_bench.offset_spread(by_offset(*order), [8]) == pytest.approx(1.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("still_wider", [True, False])
+def test_offset_spread_takes_the_wider_table(still_wider):
+    narrow, wide = (0.0, 0.4, 0.2), (0.0, -2.1, 0.3)
+    still, moving = (wide, narrow) if still_wider else (narrow, wide)
+    assert dac_bench.offset_spread(by_offset(*still, moving=moving), [8]) == pytest.approx(2.4, abs=1e-9)
+
+
+def test_offset_spread_takes_the_worst_code():
+    tables = by_offset(0.0, 0.0, 0.0, codes=(8, 16, 24))
+    tables[16]["moving"][24] += 1.75
+    tables[-16]["still"][16] -= 0.5
+    assert dac_bench.offset_spread(tables, [8, 16, 24]) == pytest.approx(1.75, abs=1e-9)
+
+
+@pytest.mark.parametrize("offset, kind, code", [(-16, "still", 8), (16, "moving", 16), (0, "still", 24), (0, None, None)])
+def test_offset_spread_fails_on_a_missing_offset_or_code(offset, kind, code):
+    tables = by_offset(0.0, 0.5, 1.0, codes=(8, 16, 24))
+    if kind is None:
+        del tables[offset]
+    else:
+        del tables[offset][kind][code]
+    with pytest.raises(spice.SimulationError):
+        dac_bench.offset_spread(tables, [8, 16, 24])
+    tables = by_offset(0.0, 0.5, 1.0, codes=(8, 16))
+    tables[16]["still"][8] = float("nan")
+    with pytest.raises(spice.SimulationError):
+        dac_bench.offset_spread(tables, [8, 16])
+
+
+def deck_figures(codes):
+    figures = {"data_edge_ps_0": -4.0}
+    if codes:
+        figures.update(offset_figures(codes))
+    return figures
+
+
+def test_offset_tables_from_each_deck():
+    parts = [([0, 8], [0, 8], [0, 8], [8]), ([16, 24, 31], [16, 24, 31], [16, 24, 31], [16, 24]), ([5], [5], [5], [])]
+    found = [(name, deck_figures(part[3])) for name, part in zip("abc", parts)]
+    tables, edges = dac_bench.offset_tables(found, parts)
+    assert tables[-16]["still"] == {8: -81.5, 16: -1.5, 24: 78.5}
+    assert tables[16]["moving"] == {8: -81.0, 16: -1.0, 24: 79.0}
+    assert edges == {-16: 48.0, 0: -4.0, 16: -30.0}
+
+
+@pytest.mark.parametrize("name", ["thr_mv_24_data_code_112", "still_mv_16_data_code_16", "data_edge_ps_16",
+                                  "data_edge_ps_0"])
+def test_offset_tables_fail_on_a_missing_figure(name):
+    parts = [([16, 24], [16, 24], [16, 24], [16, 24])]
+    figures = deck_figures([16, 24])
+    del figures[name]
+    with pytest.raises(spice.SimulationError):
+        dac_bench.offset_tables([("a", figures)], parts)
+
+
+@pytest.mark.parametrize("edges", [(-30.0, -4.0, 48.0), (48.0, 50.0, -30.0), (48.0, -4.0, -4.0)])
+def test_data_edges_must_follow_the_offsets(edges):
+    figures = dict(zip(("data_edge_ps_16", "data_edge_ps_0", "data_edge_ps_112"), edges))
+    with pytest.raises(spice.SimulationError):
+        dac_bench.data_edges(figures, "a", [-16, 16])
+    figures = {"data_edge_ps_16": 48.0, "data_edge_ps_0": -4.0, "data_edge_ps_112": -30.0}
+    assert dac_bench.data_edges(figures, "a", [-16, 16]) == {-16: 48.0, 0: -4.0, 16: -30.0}

@@ -153,8 +153,8 @@ corner in its own run folder, as the lane does in its own, with all the decks ha
 the pool of cores; nothing is kept between runs. The four cases run two at a time.
 
 The monitor's thresholds in the model are the dac bench's still table, as the trim sees it, read
-in the running receiver at codes 0, 8, 16, 24 and 31 with the monitor on its interpolator, and
-joined by straight lines. With data moving the thresholds differ from it by up to the
+in the running receiver at codes 0, 8, 16, 24 and 31 with the monitor on its interpolator and
+the data samplers on the data interpolator at the data phase, and joined by straight lines. With data moving the thresholds differ from it by up to the
 figures of dac_still_running in the README, which the model does not carry.
 
 In `make model` at tt on commit 5c96efb, before the monitor's own StrongARM and the string DAC,
