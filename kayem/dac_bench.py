@@ -94,7 +94,12 @@ def data_pwl(clock_ps, amplitude_mv=DATA_MV):
     bits = measure.prbs7(127)
     start = (clock_ps * 1e-12) % PERIOD + 1.5 * UI
     values = [amplitude_mv * 1e-3 * (1 if bit else -1) for bit in bits]
-    data, gate = [(0.0, values[-1])], [(0.0, 0.0)]
+    # A PWL repeats from its r time to its last point, so r lies exactly 127 cycles before the
+    # end as printed, where both sources hold what they hold at the end. With r at 0 the data
+    # came back 127 cycles and start less 40 ps later, onto the monitor's sample.
+    end = float(f"{127 * PERIOD + start - 2 * EDGE:.5e}")
+    repeat = end - 127 * PERIOD
+    data, gate = [(0.0, values[-1]), (repeat, values[-1])], [(0.0, 0.0), (repeat, 0.0)]
     # The data source ramps to its next bit over the whole time the gate is shut, between the
     # gate's own corners, because every corner of a source is a breakpoint that cuts the step.
     for cycle, value in enumerate(values):
@@ -102,12 +107,11 @@ def data_pwl(clock_ps, amplitude_mv=DATA_MV):
         fall = rise + UI
         data += [(rise - EDGE / 2, value), (fall + EDGE / 2, value)]
         gate += list(zip((rise - EDGE / 2, rise + EDGE / 2, fall - EDGE / 2, fall + EDGE / 2), (0.0, 1.0, 1.0, 0.0)))
-    end = 127 * PERIOD + start - 2 * EDGE
     data.append((end, values[-1]))
     gate.append((end, 0.0))
 
     def text(points):
-        return "pwl(" + " ".join(f"{t:.5e} {v:.4g}" for t, v in points) + ") r=0"
+        return "pwl(" + " ".join(f"{t:.5e} {v:.4g}" for t, v in points) + f") r={repeat:.8e}"
     return text(data), text(gate)
 
 

@@ -32,6 +32,28 @@ def test_data_bit_lies_half_a_cycle_from_the_sample():
     assert gate_t[-1] < 127 * dac_bench.PERIOD + 100e-12 + 1.5 * UI
 
 
+def repeat_s(text):
+    return float(text[text.index(") r=") + 4:].split()[0])
+
+
+@pytest.mark.parametrize("clock_ps", [0.0, 89.6, 148.1, T_PS - 1.0])
+def test_data_repeats_every_127_cycles(clock_ps):
+    data, gate = dac_bench.data_pwl(clock_ps=clock_ps)
+    for text in (data, gate):
+        times, values = pwl_points(text)
+        repeat = repeat_s(text)
+        assert times[-1] - repeat == pytest.approx(127 * dac_bench.PERIOD, abs=1e-18)
+        assert 0 < repeat < times[2]
+        # the waveform is the same either side of the wrap
+        assert np.interp(repeat, times, values) == pytest.approx(values[-1])
+    gate_t, gate_v = pwl_points(gate)
+    repeat = repeat_s(gate)
+    # the gate opens on the same phase of the cycle after the wrap as before it
+    first_open = gate_t[np.flatnonzero(np.diff(gate_v) > 0)[0]]
+    after = first_open - repeat + gate_t[-1]
+    assert (after - first_open) / dac_bench.PERIOD == pytest.approx(127.0, abs=1e-6)
+
+
 def test_data_corners_lie_on_the_gate_corners():
     data, gate = dac_bench.data_pwl(clock_ps=100.0)
     data_t, _ = pwl_points(data)
@@ -47,7 +69,7 @@ def test_sources_name_the_codes_and_mode():
     assert "Vdata data 0 0\nVgate gate 0 0\n" in still
     assert ".csparam still_at_1 = 1" in still and ".csparam moving_at_1 = 0" in still
     moving = dac_bench.sources([0, 31], 0, clock_ps=PLACED_PS)
-    assert "Vgate gate 0 pwl(" in moving and "r=0" in moving
+    assert "Vgate gate 0 pwl(" in moving and ") r=" in moving
     assert ".csparam code_at_1 = 31" in moving
     assert ".csparam still_at_1 = 0" in moving and ".csparam moving_at_1 = 1" in moving
     both = dac_bench.sources([0, 1, 2], [0, 2], moving=[1, 2], clock_ps=PLACED_PS)

@@ -204,3 +204,23 @@ zq benches over their CPU budgets). What is left to try:
   phase 0 and delay it (the PWL's td, which `alter` accepts in ngspice 45 on a small test
   deck) once it has read its own first edge, saving 8 to 12 CPU s a run.
 
+
+## Data source after 127 cycles
+
+The data and gate sources are PWLs over 127 cycles of PRBS7 that repeat with r=0. ngspice
+repeats a PWL from its r time to its last point, so the sources came back after 127 cycles and
+the data bit's start less 40 ps, and from then on the data bit fell onto the monitor's sample
+(about 167 ps late at ff). The decks with offset searches run past that point, about 40 ns in.
+On the first runs of the deck with the data samplers on the data interpolator
+(`signoff sim signoff/kayem.toml dac --corner C`, schematic, commit 6d5f911), copies of the tt
+and ff decks with an echo at each step showed the probe's sample 13 mV below the pad level at
+tt and at -96 mV with the pad at +79 mV at ff from 40.0 ns on. The moving thresholds at offset
++16 read 84.6 mV at code 24 at tt and -97.7 / +18.1 mV at codes 8 / 24 at ff, against 79.3 and
+-69.2 / +80.1 mV at offset -16.
+
+The sources now repeat from exactly 127 cycles before their last point, where both hold the
+values of the end. Up to that time the pad sees the same waveform as before. The decks without
+offsets paused at most 112 times (ss, codes 0 to 15), which with a cycle more at each jump and
+change of mode puts their last decision near 39 ns, short of the wrap at 39.9 ns at ss. We take
+it from that count, not from the waveforms, that no table before the offsets was read across
+the wrap.
