@@ -33,12 +33,13 @@ COMPARED = range(8, 25)              # codes whose still and moving thresholds m
 # joined by straight lines; each deck's first code, and a code away from the one before, is
 # searched about this within +-16 mV, and more widely if that fails.
 NOMINAL_LEVEL_MV = {0: -144.25, 8: -64.5, 16: 5.75, 24: 76.25, 31: 154.0}
-# The bench's own priors at tt, ss and ff, the still pad levels of each corner on commit ceac29a
-# (signoff sim), searched within +-4 mV in 4 steps. Other corners take the nominal table.
+# The bench's own priors at tt, ss and ff, the still pad levels of each corner with the data
+# samplers on the data interpolator on commit 6d5f911 (signoff sim), searched within +-4 mV in
+# 4 steps. Other corners take the nominal table.
 PRIOR_LEVEL_MV = {
-    "tt": {0: -141.5, 8: -62.25, 16: 4.5, 24: 74.0, 31: 150.25},
-    "ss": {0: -141.5, 8: -64.75, 16: 5.5, 24: 77.5, 31: 167.25},
-    "ff": {0: -146.5, 8: -65.75, 16: 5.0, 24: 75.5, 31: 154.25},
+    "tt": {0: -146.25, 8: -63.5, 16: 5.75, 24: 76.25, 31: 157.0},
+    "ss": {0: -142.75, 8: -65.0, 16: 5.25, 24: 77.25, 31: 167.0},
+    "ff": {0: -140.25, 8: -62.0, 16: 5.25, 24: 71.75, 31: 154.5},
 }
 PRIOR_MV, PRIOR_STEPS = 4.0, 4
 NOMINAL_MV, NOMINAL_STEPS = 16.0, 6
