@@ -112,7 +112,10 @@ offset under mismatch is set by the StrongARM's latch and loads as much as by it
 (`mismatch-monitor-trim-residual.md`). The threshold DAC's ends and its still-against-moving
 agreement are short in the running receiver (`monitor-top-code-in-situ.md`, whose kickback study
 found the monitor's thresholds at tt within 1.3 mV over data phases 16 codes either side, with
-the data samplers on the data interpolator). At ff the interpolator's nonlinearity puts the
+the data samplers on the data interpolator). The dac bench now reads its tables with the data
+samplers on the data interpolator as well, and its dac_offset_spread row, that spread at codes
+8, 16 and 24, read 2.62, 8.83 and 4.99 mV at tt, ss and ff (`signoff sim`, schematic, commit
+f0388f9). At ff the interpolator's nonlinearity puts the
 trained data phase 12 ps early against the eye's centre (`lane-sampling-interpolator-inl.md`).
 
 The error counts are of the bits simulated, with no noise in the transistor runs, so they show

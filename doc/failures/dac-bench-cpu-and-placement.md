@@ -224,3 +224,45 @@ offsets paused at most 112 times (ss, codes 0 to 15), which with a cycle more at
 change of mode puts their last decision near 39 ns, short of the wrap at 39.9 ns at ss. We take
 it from that count, not from the waveforms, that no table before the offsets was read across
 the wrap.
+
+## Data samplers on the data interpolator
+
+With the data samplers on a second interpolator and the offset searches (failure note Monitor
+thresholds in the running receiver, attempt 9) the bench takes about twice the CPU time. Each
+bench below was run with `signoff sim signoff/kayem.toml dac --corner C` (schematic). On
+6d5f911 it ran on two cores beside the deck of b3e78e4 on one core, both started together, so
+those pairs share their load. The runs on f0388f9 shared the machine with other runs, and the one
+at ff ran its decks one after the other on one core. Pauses are decisions, counted for the tables and for the offset searches.
+
+| corner | commit | cpu_s | CPU s (clock run, decks) | pauses (tables, offsets) |
+|---|---|---|---|---|
+| tt | b3e78e4 | 384.8 | 13.7, 188.8, 181.3 | 149, 0 |
+| tt | 6d5f911 | 809.8 | 19.7, 359.9, 429.3 | 166, 51 |
+| tt | f0388f9 | 709.8 | 20.1, 356.2, 332.7 | 158, 63 |
+| ss | b3e78e4 | 618.6 | 11.3, 340.6, 265.4 | 208, 0 |
+| ss | 6d5f911 | 943.1 | 13.1, 415.4, 514.0 | 220, 39 |
+| ss | f0388f9 | 888.0 | 14.9, 422.7, 449.5 | 211, 42 |
+| ff | b3e78e4 | 363.2 | 9.2, 188.8, 164.4 | 155, 0 |
+| ff | 6d5f911 | 690.7 | 13.7, 325.8, 350.6 | 181, 51 |
+| ff | f0388f9 | 714.7 | 17.0, 298.6, 397.7 | 149, 48 |
+
+The time goes three ways:
+
+- The data interpolator. Its two quadrant muxes and four mixers switch every cycle, and a
+  pause costs 3.6, 3.6 and 2.9 CPU s at tt, ss and ff against 2.5, 2.9 and 2.3 with the
+  bench's edges in the pairs above, 23 to 47% more. The clock run, the operating point and
+  1.2 ns of start, took 19.7 against 13.7 CPU s at tt.
+- The offset searches. Each deck waits two whole cycles after each code change and searches
+  its codes twice at each of two offsets, 36 searches of 3 decisions in all, so 36 pauses at
+  the least. They took 39 to 63. At tt on f0388f9 the deck of codes 0 to 15 took 39 pauses for
+  its 12 offset searches, all at code 8. There the moving thresholds at the offsets lay 2.6 mV
+  from the one at offset 0 while the still ones moved by 0.5 mV, so the moving searches started
+  about 2 mV off, at the edge of their window, and we take it that they ran further windows.
+- The tables. The priors of ceac29a lay up to 6.8 mV from the new still levels at codes 0
+  and 31, and those searches missed their first window. With the priors moved (f0388f9) the
+  tables took 158 pauses at tt against 166.
+
+Budget: 500 CPU s a run. The tables alone at 3.6 CPU s a pause cost about 570 CPU s at tt
+and 760 at ss, so the bench cannot meet its budget with the data interpolator in place
+however the offsets are searched. What is left to try is a cheaper cycle, or moving searches
+at the offsets over +-4 mV in 4 steps, which would save the second windows at code 8.

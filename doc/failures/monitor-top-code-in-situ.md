@@ -87,6 +87,59 @@ kept deciding zero up to +250 mV with a still input on a running clock.
    costs, five to six times its budget, so the bench stays on the bench's edges and does not
    print the spread yet.
 
+9. The dac bench itself with the data samplers on the data interpolator (commit 6d5f911, with
+   the data source's repeat mended in 2f3cd74 and the priors moved in f0388f9). The bench's
+   delayed Vp0 to Vp270 are gone, and a second interpolator on i, q, ib and qb, enabled by en
+   with its code through 1 kohm, drives p0 to p270. Its code is 0 for the operating point and
+   for both tables, and the operating point converged at tt, ss and ff. After its tables each
+   deck moves the code to 16 and then to 112, waits two whole cycles, and searches its codes of
+   8, 16 and 24 again, still and moving, each within +-2 mV in 3 steps: the still one about the
+   still level at code 0, the moving one about the moving level at code 0 shifted as far as the
+   still level moved. The deck reads data sampler 0's edge against the monitor's at each code,
+   so the offsets follow the interpolator's own convention: code 16 puts the monitor 16 codes
+   before the data phase. dac_offset_spread holds the largest spread over the three offsets.
+   With `signoff sim signoff/kayem.toml dac --corner C` on f0388f9 (schematic):
+
+   | figure | tt | ss | ff |
+   |---|---|---|---|
+   | data sampler 0's edge after the monitor's at offsets -16 / 0 / +16 (ps) | 47.7 / -3.9 / -30.1 | 43.2 / -4.9 / -34.2 | 51.5 / -3.4 / -26.4 |
+   | code 0 / code 31, moving (mV) | -136.4 / 142.5 | -126.7 / 134.9 | -136.3 / 146.8 |
+   | still against moving, codes 8 to 24 (mV) | 3.91 | 2.21 | 2.81 |
+   | still, codes 8 / 16 / 24 at offset -16 (mV) | -65.2 / 4.8 / 77.3 | -66.8 / 5.0 / 78.0 | -67.6 / 5.1 / 78.5 |
+   | still, codes 8 / 16 / 24 at offset 0 (mV) | -64.7 / 6.2 / 76.7 | -62.3 / 5.3 / 72.0 | -64.3 / 5.8 / 75.7 |
+   | still, codes 8 / 16 / 24 at offset +16 (mV) | -65.2 / 5.3 / 77.3 | -68.5 / 5.2 / 78.2 | -67.7 / 5.5 / 78.5 |
+   | moving, codes 8 / 16 / 24 at offset -16 (mV) | -66.7 / 5.2 / 79.5 | -68.6 / 5.7 / 80.4 | -69.4 / 5.5 / 80.1 |
+   | moving, codes 8 / 16 / 24 at offset 0 (mV) | -64.1 / 6.1 / 78.1 | -60.7 / 5.6 / 74.2 | -64.4 / 5.7 / 76.6 |
+   | moving, codes 8 / 16 / 24 at offset +16 (mV) | -66.7 / 5.7 / 79.5 | -69.5 / 6.2 / 80.1 | -68.3 / 5.5 / 80.1 |
+   | offset spread, worst (mV) | 2.62 (moving, code 8) | 8.83 (moving, code 8) | 4.99 (moving, code 8) |
+
+   Against the deck with the data samplers on the bench's edges (b3e78e4, run beside 6d5f911
+   at each corner) code 0 reaches 3.5 mV further at tt and 1.3 and 4.3 mV less far at ss and
+   ff, and code 31 4.6 mV further at tt and 2.1 and 0.8 mV less far at ss and ff. At ss the
+   thresholds at codes 8 and 24 lie about 6 mV nearer zero at offset 0 than 16 codes either
+   side, and at ff about 3 mV, still and moving alike, as they did at tt with data sampler 0
+   silent in the kickback study. Code 16, near the middle, moves by under 1.5 mV at every
+   corner. So at ss the monitor's table depends on exactly where data sampler 0 fires beside
+   it, by more than four times what the row allows.
+
+   Crossed capacitors at ss. The same bench on f0388f9 with 0.27 fF from each input to the
+   opposite integrating node in strongarm and monitor_strongarm (all five samplers) read still
+   spreads of 2.00, 0.34 and 0.81 mV and moving ones of 4.78, 1.21 and 0.47 mV at codes 8, 16
+   and 24, an offset spread of 4.78 mV against 8.83 without them. The sampler bench at ss
+   (`signoff sim signoff/kayem.toml sampler --corner ss`, schematic) gave with and without
+   them:
+
+   | sampler at ss | without | with 0.27 fF crossed |
+   |---|---|---|
+   | aperture (ps) | 4.90 | 5.96 |
+   | input capacitance (fF) | 0.88 | 1.17 |
+   | clock to q (ps) | 40.3 | 41.0 |
+   | energy a decision (fJ) | 3.12 | 3.36 |
+
+   The capacitors leave the row missed at ss by more than twice its limit and widen the
+   sampler's aperture by 22%, so they are not kept. They were not run at tt or ff, nor in the
+   frontend bench or the lane.
+
 ## Status
 
 The lane's end-code decks hold the monitor at code 31 in one deck and code 0 in another, each
@@ -97,16 +150,17 @@ sampler 0 on 53.1% and 50.0% of cycles: monitor_top_code and monitor_bottom_code
 The earlier windows of 18 and 16 samples held too few of data sampler 0's ones and zeros
 (7 of 18 and 6 of 16 at tt) to show 40%.
 
-The dac bench on commit a214285 (`signoff sim signoff/kayem.toml dac --corner tt`, then
-`--corner ss,ff`, schematic, data samplers on the bench's edges) reads, with data moving, code 0
-/ code 31 at -135.2 / +143.5 mV at tt, -128.7 / +136.3 mV at ss and -160.2 / +170.7 mV at ff,
-and the still and moving thresholds at codes 8 to 24 differ by up to 3.50, 1.48 and 7.08 mV.
-dac_top and dac_bottom (145 mV) miss at tt and ss and dac_still_running at tt and ff; they
-stand in signoff/pending. The data bit is placed for the monitor's clock at tt, which lies 25 ps
-later than at ff and 35 ps earlier than at ss, so the data bit sits off the middle of its
-window at ss and ff. Attempt 8 shows that the set-up the rows are meant for, with the data
-samplers on the data interpolator, moves the thresholds by more than the rows allow, so the
-circuit must be mended there before those rows can be judged in that set-up.
+The dac bench on commit f0388f9 (`signoff sim signoff/kayem.toml dac --corner C`, schematic,
+data samplers on the data interpolator at the data phase) reads, with data moving, code 0 /
+code 31 at -136.4 / +142.5 mV at tt, -126.7 / +134.9 mV at ss and -136.3 / +146.8 mV at ff, and
+the still and moving thresholds at codes 8 to 24 differ by up to 3.91, 2.21 and 2.81 mV.
+Over offsets of 16 codes either side the thresholds at codes 8, 16 and 24 spread by up to
+2.62, 8.83 and 4.99 mV. dac_bottom, dac_still_running and dac_offset_spread miss at all three
+corners and dac_top at tt and ss, and they stand in signoff/pending. dac_lsb and dac_monotonic
+stay met at ss (8.44 and 6.14 mV). The data bit is placed for each corner's own monitor clock.
+The spread over offsets is that of the thresholds at the data phase, which lie nearer zero than
+16 codes either side at ss and ff (attempt 9), so the circuit must be mended there before
+dac_offset_spread can be met.
 
 Before the junction capacitance, at the crossed corners (`make crossed`, schematic) code 31
 reached 132.5 to 144.2 mV and code 0 -126.1 to -139.4 mV with data moving, short of 145 mV at all four, and still and moving
