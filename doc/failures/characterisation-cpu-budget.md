@@ -177,3 +177,16 @@ copy. In CI on a fresh clone of commit 81f7fcb the characterisation took 502, 48
 at tt, ss and ff in the lane and 613, 659 and 676 in the model bench, whose decks ran while the
 lane's read decks held most of the cores. The four interpolator quarters took 262 to 279 CPU s
 of the lane's.
+
+## With the data samplers on the data interpolator
+
+The still table's deck is the dac bench's, which now carries the data interpolator (failure
+note Monitor thresholds in the running receiver, attempt 9). `signoff sim signoff/kayem.toml
+model --corner tt` on commit f0388f9 (schematic, on one core beside the dac bench's runs)
+characterised in 621.5 CPU s over its 12 decks, of which the still table took 106.7 s, the four
+interpolator quarters 330.9 s, the clock path 56.5 s and the sampler's decision noise 59.6 s.
+The still table read -138.1, -64.2, 6.1, 76.1 and 144.5 mV at codes 0, 8, 16, 24 and 31, and
+the bench's training rows were met (trained phase 1.5 steps, trained threshold 0.88 steps, no
+expectation misses). The still table's deck ran in 66 to 85 CPU s before the data interpolator
+in the table above, on other commits and under other load. Characterisation was not run at ss
+or ff, nor in the lane.

@@ -250,17 +250,18 @@ The time goes three ways:
 
 - The data interpolator. Its two quadrant muxes and four mixers switch every cycle, and a
   pause costs 3.6, 3.6 and 2.9 CPU s at tt, ss and ff against 2.5, 2.9 and 2.3 with the
-  bench's edges in the pairs above, 23 to 47% more. The clock run, the operating point and
-  1.2 ns of start, took 19.7 against 13.7 CPU s at tt.
-- The offset searches. Each deck waits two whole cycles after each code change and searches
-  its codes twice at each of two offsets, 36 searches of 3 decisions in all, so 36 pauses at
-  the least. They took 39 to 63. At tt on f0388f9 the deck of codes 0 to 15 took 39 pauses for
-  its 12 offset searches, all at code 8. There the moving thresholds at the offsets lay 2.6 mV
-  from the one at offset 0 while the still ones moved by 0.5 mV, so the moving searches started
-  about 2 mV off, at the edge of their window, and we take it that they ran further windows.
-- The tables. The priors of ceac29a lay up to 6.8 mV from the new still levels at codes 0
-  and 31, and those searches missed their first window. With the priors moved (f0388f9) the
-  tables took 158 pauses at tt against 166.
+  bench's edges in the pairs above, 23 to 47% more. The clock run (the operating point and
+  1.2 ns of start) took 19.7 against 13.7 CPU s at tt.
+- The offset searches. Each deck waits two whole cycles after each code change and searches its
+  codes still and moving at each of two offsets, 12 searches of 3 decisions over the two decks,
+  so 36 pauses at the least. They took 39 to 63. At tt on f0388f9 the deck of codes 0 to 15 took
+  39 pauses for its 4 offset searches, all at code 8. There the moving thresholds at the offsets
+  lay 2.6 mV from the one at offset 0 while the still ones moved by 0.5 mV, so the moving
+  searches started about 2 mV off, at the edge of their window, and we take it that they ran
+  further windows.
+- The tables. The priors of ceac29a lay up to 6.8 mV from the new still levels at codes 0 and
+  31, past their +-4 mV. With the priors moved (f0388f9) the tables took 158 pauses at tt
+  against 166.
 
 Budget: 500 CPU s a run. The tables alone at 3.6 CPU s a pause cost about 570 CPU s at tt
 and 760 at ss, so the bench cannot meet its budget with the data interpolator in place
