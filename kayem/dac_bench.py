@@ -266,8 +266,8 @@ def table_figures(moving, still):
 # OFFSETS
 def data_edges(figures, source, shifted):
     """Data sampler 0's edge against the monitor's (ps) at each offset that a deck ran, offset
-    0 always. A later edge must come with a higher data code, so a deck whose edges do not fall
-    in the order of their offsets fails."""
+    0 always. Data sampler 0 must fire earlier against the monitor as the offset grows, so a
+    deck whose edges are not in that order fails."""
     offsets = sorted({0, *shifted})
     names = [f"data_edge_ps_{OFFSET_DATA_CODES[offset]}" for offset in offsets]
     edges = dict(zip(offsets, spice.require(figures, names, source)))
@@ -280,7 +280,8 @@ def data_edges(figures, source, shifted):
 
 def offset_tables(found, parts):
     """The still and moving thresholds by code at each offset away from the data phase, and
-    data sampler 0's edge against the monitor's at every offset, from the first deck."""
+    data sampler 0's edge against the monitor's at every offset, from the first deck that ran
+    offsets."""
     shifted = [offset for offset in OFFSET_DATA_CODES if offset]
     by_offset = {offset: {"still": {}, "moving": {}} for offset in shifted}
     edges = {}
@@ -288,8 +289,8 @@ def offset_tables(found, parts):
         if not codes:
             data_edges(figures, name, [])
             continue
-        edges = edges or data_edges(figures, name, shifted)
-        data_edges(figures, name, shifted)
+        deck_edges = data_edges(figures, name, shifted)
+        edges = edges or deck_edges
         for offset in shifted:
             data_code = OFFSET_DATA_CODES[offset]
             for kind, prefix in (("still", "still_mv"), ("moving", "thr_mv")):

@@ -423,6 +423,14 @@ def test_offset_tables_from_each_deck():
     assert edges == {-16: 48.0, 0: -4.0, 16: -30.0}
 
 
+def test_offset_tables_check_every_deck_edges():
+    parts = [([8], [8], [8], [8]), ([16], [16], [16], [16])]
+    second = deck_figures([16])
+    second["data_edge_ps_112"] = 60.0
+    with pytest.raises(spice.SimulationError):
+        dac_bench.offset_tables([("a", deck_figures([8])), ("b", second)], parts)
+
+
 @pytest.mark.parametrize("name", ["thr_mv_24_data_code_112", "still_mv_16_data_code_16", "data_edge_ps_16",
                                   "data_edge_ps_0"])
 def test_offset_tables_fail_on_a_missing_figure(name):
