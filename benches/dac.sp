@@ -281,9 +281,7 @@ echo "data_edge_ps_0 = $&value"
 * The code moves at a pause and the first step waits settle_cycles whole cycles more, after
 * which data sampler 0's edge is read again. These searches take +-2 mV in 3 steps about the
 * still level at data code 0, and for moving input about the moving level at data code 0
-* shifted by as much as the still level moved. Their window beside the first is moved by half
-* its span, not the whole, because a threshold between the two windows' outer levels (1.5 to
-* 2.5 mV from the centre) was bracketed by neither, and each such search ran on to +-16 mV.
+* shifted by as much as the still level moved.
 let pass = 0
 while pass < pass_count
   let mode = pass - 2*floor(pass/2)
@@ -446,14 +444,10 @@ while pass < pass_count
         else
           if shifted = 0 & tier < 4
             let shifted = 1
-            let value = 2*width
-            if pass >= 2
-              let value = width
-            end
             if found_above = 1
-              let centre = centre - value
+              let centre = centre - 2*width
             else
-              let centre = centre + value
+              let centre = centre + 2*width
             end
           else
             let failed = width
