@@ -255,15 +255,21 @@ The time goes three ways:
 - The offset searches. Each deck waits two whole cycles after each code change and searches its
   codes still and moving at each of two offsets, 12 searches of 3 decisions over the two decks,
   so 36 pauses at the least. They took 39 to 63. At tt on f0388f9 the deck of codes 0 to 15 took
-  39 pauses for its 4 offset searches, all at code 8. There the moving thresholds at the offsets
-  lay 2.6 mV from the one at offset 0 while the still ones moved by 0.5 mV, so the moving
-  searches started about 2 mV off, at the edge of their window, and we take it that they ran
-  further windows.
+  39 pauses for its 4 offset searches, all at code 8. A copy of that deck with an echo at each
+  step showed that for three of them the threshold lay between the outer levels of the first
+  window and of the window beside it, 1.5 to 2.5 mV from the centre, where neither window
+  brackets it, so each ran on to +-16 mV, 12 pauses each. With the offset searches' second window
+  moved by half its span (commit cd12033) the offset searches took 45, 42 and 60 pauses at tt,
+  ss and ff against 63, 42 and 48, and the tables came out the same to the last digit printed.
+  What it saved at tt it lost at ff, so it was put back (commit 2c51414). Those runs printed
+  cpu_s 672, 764 and 691, and the ss run, with the same pauses as on f0388f9, 14% less than that
+  one, which shows how far the machine's load moves a run.
 - The tables. The priors of ceac29a lay up to 6.8 mV from the new still levels at codes 0 and
   31, past their +-4 mV. With the priors moved (f0388f9) the tables took 158 pauses at tt
   against 166.
 
 Budget: 500 CPU s a run. The tables alone at 3.6 CPU s a pause cost about 570 CPU s at tt
 and 760 at ss, so the bench cannot meet its budget with the data interpolator in place
-however the offsets are searched. What is left to try is a cheaper cycle, or moving searches
-at the offsets over +-4 mV in 4 steps, which would save the second windows at code 8.
+however the offsets are searched. What is left to try is a cheaper cycle, or a second window
+that keeps the first window's decisions, so that a threshold between the two is bracketed at
+once.
