@@ -204,3 +204,72 @@ zq benches over their CPU budgets). What is left to try:
   phase 0 and delay it (the PWL's td, which `alter` accepts in ngspice 45 on a small test
   deck) once it has read its own first edge, saving 8 to 12 CPU s a run.
 
+
+## Data source after 127 cycles
+
+The data and gate sources are PWLs over 127 cycles of PRBS7 that repeat with r=0. ngspice
+repeats a PWL from its r time to its last point, so the sources came back after 127 cycles and
+the data bit's start less 40 ps, and from then on the data bit fell onto the monitor's sample
+(about 167 ps late at ff). The decks with offset searches run past that point, about 40 ns in.
+On the first runs of the deck with the data samplers on the data interpolator
+(`signoff sim signoff/kayem.toml dac --corner C`, schematic, commit 6d5f911), copies of the tt
+and ff decks with an echo at each step showed the probe's sample 13 mV below the pad level at
+tt and at -96 mV with the pad at +79 mV at ff from 40.0 ns on. The moving thresholds at offset
++16 read 84.6 mV at code 24 at tt and -97.7 / +18.1 mV at codes 8 / 24 at ff, against 79.3 and
+-69.2 / +80.1 mV at offset -16.
+
+The sources now repeat from exactly 127 cycles before their last point, where both hold the
+values of the end. Up to that time the pad sees the same waveform as before. The decks without
+offsets paused at most 112 times (ss, codes 0 to 15), which with a cycle more at each jump and
+change of mode puts their last decision near 39 ns, short of the wrap at 39.9 ns at ss. We take
+it from that count, not from the waveforms, that no table before the offsets was read across
+the wrap.
+
+## Data samplers on the data interpolator
+
+With the data samplers on a second interpolator and the offset searches (failure note Monitor
+thresholds in the running receiver, attempt 9) the bench takes about twice the CPU time. Each
+bench below was run with `signoff sim signoff/kayem.toml dac --corner C` (schematic). On
+6d5f911 it ran on two cores beside the deck of b3e78e4 on one core, both started together, so
+those pairs share their load. The runs on f0388f9 shared the machine with other runs, and the one
+at ff ran its decks one after the other on one core. Pauses are decisions, counted for the tables and for the offset searches.
+
+| corner | commit | cpu_s | CPU s (clock run, decks) | pauses (tables, offsets) |
+|---|---|---|---|---|
+| tt | b3e78e4 | 384.8 | 13.7, 188.8, 181.3 | 149, 0 |
+| tt | 6d5f911 | 809.8 | 19.7, 359.9, 429.3 | 166, 51 |
+| tt | f0388f9 | 709.8 | 20.1, 356.2, 332.7 | 158, 63 |
+| ss | b3e78e4 | 618.6 | 11.3, 340.6, 265.4 | 208, 0 |
+| ss | 6d5f911 | 943.1 | 13.1, 415.4, 514.0 | 220, 39 |
+| ss | f0388f9 | 888.0 | 14.9, 422.7, 449.5 | 211, 42 |
+| ff | b3e78e4 | 363.2 | 9.2, 188.8, 164.4 | 155, 0 |
+| ff | 6d5f911 | 690.7 | 13.7, 325.8, 350.6 | 181, 51 |
+| ff | f0388f9 | 714.7 | 17.0, 298.6, 397.7 | 149, 48 |
+
+The time goes three ways:
+
+- The data interpolator. Its two quadrant muxes and four mixers switch every cycle, and a
+  pause costs 3.6, 3.6 and 2.9 CPU s at tt, ss and ff against 2.5, 2.9 and 2.3 with the
+  bench's edges in the pairs above, 23 to 47% more. The clock run (the operating point and
+  1.2 ns of start) took 19.7 against 13.7 CPU s at tt.
+- The offset searches. Each deck waits two whole cycles after each code change and searches its
+  codes still and moving at each of two offsets, 12 searches of 3 decisions over the two decks,
+  so 36 pauses at the least. They took 39 to 63. At tt on f0388f9 the deck of codes 0 to 15 took
+  39 pauses for its 4 offset searches, all at code 8. A copy of that deck with an echo at each
+  step showed that for three of them the threshold lay between the outer levels of the first
+  window and of the window beside it, 1.5 to 2.5 mV from the centre, where neither window
+  brackets it, so each ran on to +-16 mV, 12 pauses each. With the offset searches' second window
+  moved by half its span (commit cd12033) the offset searches took 45, 42 and 60 pauses at tt,
+  ss and ff against 63, 42 and 48, and the tables came out the same to the last digit printed.
+  What it saved at tt it lost at ff, so it was put back (commit 2c51414). Those runs printed
+  cpu_s 672, 764 and 691, and the ss run, with the same pauses as on f0388f9, 14% less than that
+  one, which shows how far the machine's load moves a run.
+- The tables. The priors of ceac29a lay up to 6.8 mV from the new still levels at codes 0 and
+  31, past their +-4 mV. With the priors moved (f0388f9) the tables took 158 pauses at tt
+  against 166.
+
+Budget: 500 CPU s a run. The tables alone at 3.6 CPU s a pause cost about 570 CPU s at tt
+and 760 at ss, so the bench cannot meet its budget with the data interpolator in place
+however the offsets are searched. What is left to try is a cheaper cycle, or a second window
+that keeps the first window's decisions, so that a threshold between the two is bracketed at
+once.
