@@ -254,6 +254,21 @@ def trimmed_residual(found, trim_code):
     return (found[f"monitor_{trim_code - 1}"] + found[f"monitor_{trim_code}"]) / 2
 
 
+def trim_disagreements(found, trim_code):
+    """The monitor's thresholds through the pad (volts) that disagree with the trim through the
+    cal switches, as {code: threshold}. The trim decided one at code k - 1 and zero at k with
+    the input at zero, so a pad threshold above zero at k - 1, or below zero at k, disagrees."""
+    below, above = found[f"monitor_{trim_code - 1}"], found[f"monitor_{trim_code}"]
+    if not (np.isfinite(below) and np.isfinite(above)):
+        raise ValueError("the monitor's thresholds at codes k - 1 and k must be numbers")
+    disagreeing = {}
+    if below > 0:
+        disagreeing[trim_code - 1] = below
+    if above < 0:
+        disagreeing[trim_code] = above
+    return disagreeing
+
+
 def sampler_figure(thresholds):
     """|mean| + 3 sigma over every sample and sampler, in the thresholds' own unit."""
     values = np.asarray(thresholds, dtype=float).ravel()
@@ -413,13 +428,16 @@ def main():
     with ThreadPoolExecutor(spice.core_count()) as pool:
         measured = list(pool.map(lambda seed: measure_seed(where, seed, searches[seed], operating_points), passed))
 
-    thresholds = []
+    thresholds, disagreements = [], []
     for seed, impedance, found in measured:
         values = [found[name] * 1e3 for name in ("s0", "s1", "s2", "s3")]
         thresholds.append(values)
+        code = found["trim_code"]
+        disagreements += list(trim_disagreements(found, code).values())
         print(f"seed {seed}: samplers {' '.join(f'{value:.2f}' for value in values)} mV, "
-              f"trim code {found['trim_code']}, monitor residual {found['residual'] * 1e3:.2f} mV, "
-              f"preamp {found['preamp_output_offset_mv']:.2f} mV")
+              f"trim code {code}, monitor {found[f'monitor_{code - 1}'] * 1e3:.2f} and "
+              f"{found[f'monitor_{code}'] * 1e3:.2f} mV at codes {code - 1} and {code}, "
+              f"residual {found['residual'] * 1e3:.2f} mV, preamp {found['preamp_output_offset_mv']:.2f} mV")
     impedances = {seed: impedance for seed, impedance, _ in measured}
     for seed in SEEDS:
         search = searches[seed]
@@ -437,6 +455,10 @@ def main():
         print(f"preamp_output_offset_sigma_mv = {preamp.std(ddof=1):.4f}")
         print(f"sampler_offset_3sigma_mv = {sampler_figure(thresholds):.4f}")
         print(f"monitor_offset_trimmed_mv = {worst(residuals):.4f}")
+        # trim decisions at k - 1 and k that the pad path would have taken the other way
+        print(f"trim_disagreements = {len(disagreements)}")
+        if disagreements:
+            print(f"trim_disagreement_worst_mv = {1e3 * worst(disagreements):.4f}")
         print(f"zq_error_pct = {zq_error_pct(list(impedances.values())):.4f}")
     # the samples behind the offset figures: a seed whose search failed is not one
     print(f"samples = {len(measured)}")

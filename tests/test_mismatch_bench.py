@@ -263,6 +263,17 @@ def test_residual_is_the_half_code_mean():
         mismatch_bench.trimmed_residual(found, 17)
 
 
+def test_trim_disagreements_take_each_code_by_its_own_sign():
+    assert mismatch_bench.trim_disagreements({"monitor_15": -0.006, "monitor_16": 0.0045}, 16) == {}
+    assert mismatch_bench.trim_disagreements({"monitor_15": 0.002, "monitor_16": 0.009}, 16) == {15: 0.002}
+    assert mismatch_bench.trim_disagreements({"monitor_15": -0.013, "monitor_16": -0.004}, 16) == {16: -0.004}
+    assert mismatch_bench.trim_disagreements({"monitor_15": 0.004, "monitor_16": -0.004}, 16) == {15: 0.004, 16: -0.004}
+    with pytest.raises(KeyError):
+        mismatch_bench.trim_disagreements({"monitor_15": 0.001}, 16)
+    with pytest.raises(ValueError):
+        mismatch_bench.trim_disagreements({"monitor_15": float("nan"), "monitor_16": 0.001}, 16)
+
+
 # NODESETS
 def test_operating_points_become_nodesets_off_the_sources():
     fixed = mismatch_bench.zq_bench.source_nodes(mismatch_bench.spice.deck_body(mismatch_bench.DECK)
@@ -315,7 +326,8 @@ def test_a_seed_whose_zq_search_failed_is_counted_and_not_measured(tmp_path, mon
     def measure(where, seed, search, operating_points):
         measured.append((seed, search["pull_up"]))
         found = {"s0": 0.001, "s1": -0.002, "s2": 0.003, "s3": -0.001, "residual": 0.004 * (seed - 100),
-                 "trim_code": 16, "preamp_output_offset_mv": 1.0}
+                 "trim_code": 16, "monitor_15": -0.004 + 0.003 * (seed - 101), "monitor_16": 0.008,
+                 "preamp_output_offset_mv": 1.0}
         return seed, {"pull_up_ohm": 51.0, "pull_down_ohm": 48.0, "termination_ohm": 51.0}, found
 
     monkeypatch.setattr(mismatch_bench, "measure_seed", measure)
@@ -326,6 +338,8 @@ def test_a_seed_whose_zq_search_failed_is_counted_and_not_measured(tmp_path, mon
     assert figures["samples"] == 2
     assert figures["monitor_offset_trimmed_mv"] == pytest.approx(12.0)
     assert figures["zq_error_pct"] == pytest.approx(4.0)
+    assert figures["trim_disagreements"] == 1
+    assert figures["trim_disagreement_worst_mv"] == pytest.approx(2.0)
 
 
 def test_every_search_failing_leaves_no_offset_figure(tmp_path, monkeypatch, capsys):
