@@ -110,7 +110,8 @@ The monitor threshold rows, the noise and jitter rows and the ss column of the i
 rows are from CI's `signoff run signoff/kayem.toml` on a fresh clone of commit 80aba4f, with
 junctions on every device, where the dac bench reads both tables with the monitor on its
 interpolator and places its data from the monitor clock it measures first. The preamp rows are
-from CI on commit a2a2903; the clock, driver, pad and sampler rows, and the tt and ff columns of
+from `signoff sim signoff/kayem.toml frontend` at each corner on commit b75b4ed, whose cal
+switches match the pad switches; the clock, driver, pad and sampler rows, and the tt and ff columns of
 the interpolator rows, are from the CI run recorded in commit 5cd1bc9. Those were run before the
 junctions and were not refreshed, since CI runs only the benches that rows use.
 
@@ -123,7 +124,7 @@ junctions and were not refreshed, since CI runs only the benches that rows use.
 | pad capacitance (fF) | 200 | 220 | 180 | driver bench, schematic |
 | preamp gain (V/V) | 1.013 | 0.955 | 1.048 | frontend bench, schematic |
 | preamp output common mode (mV) | 516 | 471 | 549 | frontend bench, schematic |
-| preamp bandwidth to 0.707 V/V under five samplers (GHz) | 22.7 | 18.9 | 24.4 | frontend bench, schematic |
+| preamp bandwidth to 0.707 V/V under five samplers (GHz) | 20.5 | 16.6 | 22.7 | frontend bench, schematic |
 | Vref DAC step (mV) | 5.00 | 4.75 | 5.25 | frontend bench, schematic |
 | sampler aperture (ps) | 3.30 | 3.52 | 3.19 | sampler bench, schematic, after its window fix (`make crossed`, locked corners) |
 | sampler clock to q (ps) | 21.7 | 29.1 | 17.1 | sampler bench, schematic |
