@@ -44,6 +44,17 @@ The rise times grew by 0.1 to 0.4 ps and the first pole fell by up to 0.6 GHz. E
 frontend figure moved by under 0.1 mV, 0.1 ps, 0.001 V/V or 0.01 uW, and the sampler bench at
 tt, which has no preamp, printed the same figures on both commits.
 
+The dac bench carries the preamp too. `signoff sim signoff/kayem.toml dac --corner ss` on the
+schematic, on b3e78e4 and b75b4ed:
+
+| dac figure at ss | b3e78e4 | b75b4ed |
+|---|---|---|
+| lsb_mv (dac_lsb, met) | 8.547 | 8.545 |
+| min_step_mv (dac_monotonic, met) | 5.861 | 5.854 |
+| still_running_mv (dac_still_running, missed) | 2.417 | 2.409 |
+| top_mv (dac_top, missed) | 137.02 | 136.98 |
+| bottom_reach_mv (dac_bottom, missed) | 127.94 | 127.93 |
+
 We also tried a decoupling capacitor on the reference side of the cal switch, with 6-fin
 switches: 400 fF (times cfactor) on vref at the preamp, and 400 fF on a node of its own behind
 2 kohm from vref. Rerun by hand from copies of seeds 102 to 104 of the tt run on b3e78e4, both
@@ -52,7 +63,7 @@ capacitor would add to the Vref string's 200 fF, behind a tree of up to 16 kohm,
 that a 30 mV Vref step is given would hold about 2 time constants in place of 6. It was not kept.
 
 The mismatch bench now prints each seed's monitor thresholds at codes k - 1 and k through the
-pad, and counts the trim decisions that disagree with them (trim_disagreements): the trim
+pad, and counts the trim decisions that disagree with them (trim_disagreements). The trim
 decided one at k - 1 and zero at k, so a threshold above zero at k - 1, or below zero at k,
 disagrees. `signoff sim signoff/kayem.toml mismatch --corner C`, schematic, 50 seeds, on b3e78e4
 (before, from a copy of the tree with KAYEM_CORES=2) and b75b4ed (after, KAYEM_CORES=1 at tt
@@ -67,7 +78,10 @@ and 2 at ss and ff), run one after another on the shared machine:
 | zq_error_pct, zq_fails | 3.317, 0 | 3.317, 0 | 2.642, 0 | 2.642, 0 | 6.155, 0 | 6.155, 0 |
 | cpu_s | 1,176.1 | 1,131.2 | 1,301.9 | 1,109.5 | 1,030.8 | 1,217.7 |
 
-The runs were not side by side, so their CPU seconds do not compare. The disagreements after
+The runs were not side by side, so their CPU seconds do not compare. Run again side by side at
+tt, each with KAYEM_CORES=1, they printed the same figures and read 1,074.1 and 1,103.5 CPU s.
+At tt the trims of seeds 101, 140 and 144 moved up a code, and the data sampler thresholds moved
+by 0.08 mV rms (0.77 mV at most). The disagreements after
 the change are seed 127 at code 13 (-2.38 mV) at tt, seeds 104, 106, 114, 118, 127, 140, 141
 and 144 at ss (seed 141 at code 19, +5.32 mV, which still trims to k = 20), and seeds 114 at
 code 13 (-2.02 mV) and 141 at code 18 (+1.94 mV) at ff.
