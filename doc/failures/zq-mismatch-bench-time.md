@@ -283,3 +283,73 @@ Each receiver run is some 0.8 ns of trim, 0.22 ns of settling and 1.7 to 2.4 ns 
 cycles a seed (a ramp that starts higher or rises faster, at a cost in the margin below the
 lowest threshold or in the thresholds' accuracy), or looser tolerances, which move trims that
 lie at a code's edge.
+
+## Fourth look: where a seed's time goes now
+
+CI on a fresh clone of 81f7fcb read 1,162, 1,183 and 1,226 CPU s at tt, ss and ff, where CI on
+ce11df2 had read 924, 918 and 947 with the same decks under less load. We split each run's CPU
+time by its ngspice runs (each run's own .cpu_s), for `signoff sim signoff/kayem.toml mismatch
+--corner C` on the schematic, on b3e78e4 (from a copy of the tree) and on b75b4ed (6-fin cal
+switches), one after another on the shared machine:
+
+| CPU s | tt b3e78e4 | tt b75b4ed | ss b3e78e4 | ss b75b4ed | ff b3e78e4 | ff b75b4ed |
+|---|---|---|---|---|---|---|
+| 50 receiver runs | 826.8 | 785.7 | 903.4 | 802.7 | 679.5 | 804.6 |
+| 100 walk decks | 300.8 | 295.8 | 342.9 | 262.0 | 303.5 | 350.1 |
+| 50 impedance decks | 25.1 | 21.5 | 21.0 | 18.0 | 21.9 | 27.6 |
+| search without mismatch (2 decks) | 4.1 | 5.7 | 17.1 | 12.0 | 12.4 | 19.8 |
+| operating points for nodesets | 8.9 | 9.7 | 6.4 | 5.5 | 3.7 | 4.3 |
+| Icarus, Python and the rest | 10.4 | 12.8 | 11.1 | 9.3 | 9.8 | 11.3 |
+| cpu_s | 1,176.1 | 1,131.2 | 1,301.9 | 1,109.5 | 1,030.8 | 1,217.7 |
+
+The same decks differ by up to 18% between runs, as the machine's load moved. The receiver runs
+are 66 to 72% of a run and the walk decks 24 to 29%. Run again side by side at tt, each with
+KAYEM_CORES=1, b3e78e4 read 1,074.1 and b75b4ed 1,103.5 CPU s and printed the same figures as
+above. Their receiver runs took 769.1 and 781.3 s, and their walk decks, the same decks in both,
+259.9 and 280.8 s.
+
+One receiver run, seed 127 of the tt run on b3e78e4, rerun by hand with `rusage all` after the
+trim and at the end, took 14.2 CPU s where the bench had read 21.1:
+
+| part | simulated | points | Newton iterations | CPU s |
+|---|---|---|---|---|
+| operating point from the nodesets and trim, 4 decisions | 0 to 1.11 ns | 679 | 1,884 | 4.7 |
+| a cycle to the first edge read, and the ramp | 1.11 to 3.38 ns | 1,346 | 3,823 | 9.5 |
+
+- Device evaluation is 87% of the analysis time, the matrix factor 4.5%.
+- The run takes 2.82 Newton iterations a point, where ngspice takes at least two.
+- The points lie at the 2 ps maximum step that the thresholds need, with some 20% more where
+  the step is cut after the clocks' breakpoints, which B-source clocks did not save (second cut).
+- The operating point takes about ten iterations from its nodesets.
+- The simulated time is what the measurement takes: the trim's 3 to 5 decisions a cycle each, one
+  cycle from its last decision to the first edge read (the shift is a whole number of cycles and
+  the first edge read is the one after the trim's last), and the ramp up to the last threshold,
+  1.7 to 2.4 ns.
+
+A walk deck (seed 102's pull-down at tt, four slots) took 425 points at its 4 ps step and 1,190
+iterations, with device evaluation 92% of the time. The replica's 18 driver legs make it some
+330 devices, near the receiver's 530.
+
+Tried and not kept:
+
+- KLU in the walk decks, which run on ngspice's Sparse solver. Four walk decks of the tt run by
+  hand took 1.89, 1.71, 2.23 and 1.90 CPU s with Sparse and 2.06, 1.71, 2.20 and 1.99 with KLU,
+  with the same decisions.
+- Device bypass (bypass=1) in the receiver deck, which left seed 127 at the same 5,714
+  iterations, since the OSDI devices do not bypass.
+
+The search without mismatch takes 4 to 20 CPU s, and 5 to 13 s of wall time before any seed's
+deck starts (its pull-up deck, an Icarus round, its pull-down deck, a second round). The seeds'
+pull-up walks need its pull-up code and their pull-down walks its pull-down code, so only its
+pull-down deck and second round could run beside the seeds' pull-up walks. That would save 2 to
+7 s of wall time of a run's 400 to 600 s at two cores, and no CPU time, so it was left as it is.
+
+## What is left
+
+The bench stays over its 1,000 CPU s. Every part of a receiver run and a walk deck is either
+what the measurement needs or at ngspice's floor, so a cut needs fewer simulated cycles a seed
+or a walk, which moves what is measured. The trims are the most sensitive: a trim decides once
+a code, a cycle after each change, and its decisions move by several mV with the order of the
+codes (failure note Monitor residual after the trim at the fast corner, What remains is not the
+cal path). A trim that decides on settled codes, which that note proposes, would add some 30% to
+the receiver runs.
