@@ -55,6 +55,12 @@ schematic, on b3e78e4 and b75b4ed:
 | top_mv (dac_top, missed) | 137.02 | 136.98 |
 | bottom_reach_mv (dac_bottom, missed) | 127.94 | 127.93 |
 
+The lane at tt (`signoff sim signoff/kayem.toml lane --corner tt`, schematic, b3e78e4 and
+b75b4ed) met the same 20 rows on both commits. The read eye went from 176.19 to 175.75 mV, the
+sampling margin from 28.17 to 27.87 ps and sampling_common from -2.62 to -2.92 ps against its
+4.9 ps, and the errors, bits, codes and energy stayed as they were. The lane was not run at ss
+or ff.
+
 We also tried a decoupling capacitor on the reference side of the cal switch, with 6-fin
 switches: 400 fF (times cfactor) on vref at the preamp, and 400 fF on a node of its own behind
 2 kohm from vref. Rerun by hand from copies of seeds 102 to 104 of the tt run on b3e78e4, both
