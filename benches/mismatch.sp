@@ -151,11 +151,13 @@ else
   * string DAC is monotonic, so this is the code k at which a scan up from code 0 stops. Codes 12
   * and 20 are taken as the bounds until tested; a bound that decides the other way moves out by
   * eight codes, to -1 (taken as one) or 32 (taken as zero), and k of 0 or 32 is a failed trim.
-  * The first code is read at the first edge, from the operating point. Each decision is read
-  * 70 ps after its edge, when the latch has settled at every corner, and the next code is set
-  * there and read at the next edge. One or two codes' step then settles to within about 1 mV,
-  * which can move k only where a threshold lies that close to zero, and there the residual is
-  * near half a step whichever code is taken.
+  * Each decision is read 70 ps after its edge, when the latch has settled at every corner. A
+  * code is held for two edges and only the second is read, and the first code is read at the
+  * second edge after the operating point. The sequencer holds each code for 1,024 decisions or
+  * more, and a decision on the first edge after a code change, or on the first edge of the run,
+  * saw the DAC unsettled and none of the earlier cycles' kicks: it put the trim a code off on
+  * some seeds, up to 5 mV from the threshold through the pad
+  * (doc/failures/mismatch-monitor-trim-residual.md).
   let low = 12
   let high = 20
   let low_tested = 0
@@ -163,7 +165,7 @@ else
   let code = 16
   let searching = 1
   let tries = 0
-  let stop_at = first_edge + 70p
+  let stop_at = first_edge + period + 70p
   while searching = 1
     delete all
     stop when time > $&stop_at
@@ -229,7 +231,7 @@ else
     alter vtc2 dc = $&level2
     alter vtc3 dc = $&level3
     alter vtc4 dc = $&level4
-    let stop_at = stop_at + period
+    let stop_at = stop_at + 2*period
   end
   echo "trim_code = $&high"
 
