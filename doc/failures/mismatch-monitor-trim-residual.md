@@ -135,10 +135,26 @@ Seed 141 at ss trims to k = 19 and leaves 0.32 mV, seed 127 at tt to k = 14 (3.1
 bench's seed decks with the same ZQ codes and nodesets, not bench runs. The worst residual,
 under 6 mV, is then within half a step at every corner.
 
-## Next step
+## Fix: a trim on settled codes
 
-The bench's trim should decide on settled codes, as the sequencer does: each code held two
-cycles and the first decision a cycle after the operating point. That is a change to what the
-mismatch bench measures, and it costs about 30% more receiver time, some 240 CPU seconds a run,
-against a bench that is already over its 1,000. The 6-fin cal switches stay, since they take
-the cal path's own share of the difference to about zero at ss.
+The bench's trim now decides on settled codes, as the sequencer does: each code is held for two
+edges and only the second is read, and the first code is read at the second edge after the
+operating point (commit 9ac0db9). The 6-fin cal switches stay, since they take the cal path's
+own share of the difference to about zero at ss. `signoff sim signoff/kayem.toml mismatch
+--corner C`, schematic, 50 seeds, on 9ac0db9 with the three corners sharing five cores beside
+a lane run:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| monitor_offset_trimmed_mv | 5.92 | 5.91 | 5.97 |
+| trim decisions that disagree with the pad path, of 100 | 0 | 8 | 1 |
+| largest disagreement (mV) | | 1.61 | 1.87 |
+| sampler_offset_3sigma_mv | 21.49 | 21.32 | 22.49 |
+| zq_error_pct, zq_fails | 3.317, 0 | 2.642, 0 | 6.155, 0 |
+| cpu_s | 1,282 | 1,868 | 1,766 |
+
+monitor_offset_trimmed is met at every corner, with the worst residual within half a step. The
+sampler and ZQ figures are those of b75b4ed to within 0.04 mV. The CPU seconds were taken under
+a load of about nine runnable processes on eight cores and do not compare with the runs above.
+The trim's extra cycles add about 30% to the receiver runs, which keeps the bench further over
+its budget (failure note The mismatch and zq benches over their CPU budgets).
