@@ -133,6 +133,9 @@ Cprobe probe 0 1f
 
 * WIRE LOADS
 Cw_pad pad vss {cwire*cfactor}
+Cw_en en vss {cwire*cfactor}
+Cw_men men vss {cwire*cfactor}
+Cw_cal cal vss {cwire*cfactor}
 Cw_nbias nbias vss {cwire*cfactor}
 Cw_pbias pbias vss {cwire*cfactor}
 Cw_mclk mclk vss {cwire*cfactor}

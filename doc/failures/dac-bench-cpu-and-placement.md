@@ -273,3 +273,19 @@ and 760 at ss, so the bench cannot meet its budget with the data interpolator in
 however the offsets are searched. What is left to try is a cheaper cycle, or a second window
 that keeps the first window's decisions, so that a threshold between the two is bracketed at
 once.
+
+## Time step too small at en
+
+CI on a fresh clone of commit 87596da ended SIGNOFF FAIL: under the planted fault
+threshold_dac_bits_swapped, the model bench's characterisation at ff stopped in the still-table
+deck (benches/dac.sp with the data interpolator) on a time step too small at node en, 20.7 ns
+into the run, so trained_threshold gave no value and the fault was not seen to be caught. The
+fault sends the searches at codes 8 and 16 to levels far from their priors, and one of those
+steps failed. The rows' own runs at every corner did not meet it.
+
+The enable nets en, men and cal are driven through 1 kohm and carried no wire load, so en, which
+now also enables the data interpolator, had only gate capacitance. With cwire x cfactor on each
+of the three, as on every other local net, the same deck (copied from that run, rerun by hand
+with ngspice on its header and cells) ran through and read -138.07, 5.45, -63.96, 75.56 and
+146.28 mV at codes 0, 8, 16, 24 and 31, within 0.17 mV of what the failed run had printed
+before it stopped.
