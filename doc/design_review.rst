@@ -31,9 +31,10 @@ stands in signoff/pending until then.
      - The sequencer's trim, with logic bench cases at +4 mV, -37 mV, a preamp offset, exactly
        half a step, a count already below 1024 at code 0 and one that never falls (built, logic).
        The mismatch bench runs the trim's rule on 50 seeds at every corner and reads the
-       monitor's residual at the half code; monitor_offset_trimmed is met at tt and ss and
-       missed at ff by half a wider step plus the cal path's difference from the pad path
-       (built, transistors, CI on commit b4b4a34; unmet at ff and pending,
+       monitor's residual at the half code. Its trim holds each code for two edges and reads the
+       second, as the sequencer decides on settled codes, and the cal switches have the pad
+       switches' six fins; monitor_offset_trimmed read 5.92, 5.91, 5.97 mV at tt, ss
+       and ff in CI on a fresh clone of commit 5f5e08b (built, transistors;
        doc/failures/mismatch-monitor-trim-residual.md).
    * - R2
      - Past the eye edge the monitor takes the neighbouring bit, whose PRBS7 ones count equals
@@ -171,10 +172,10 @@ stands in signoff/pending until then.
      - dac_still_running (2 mV at codes 8 to 24), dac_top and dac_bottom at every corner, the
        locked dac_lsb and dac_monotonic on the moving table at ss, and the lane's
        monitor_top_code and monitor_bottom_code at every corner (built, transistors; figures in
-       the README). Unmet and pending where the README says so: the dac bench's tables with the
-       data samplers on the bench's edges rather than the data interpolator, whose deck did not
-       start at ff, and the rows that rest on them (doc/failures/monitor-top-code-in-situ.md).
-       The mismatch bench's monitor_offset_trimmed, see R1 (CI on commit b4b4a34).
+       the README). The dac bench reads both tables with the data samplers on the data
+       interpolator, as in the read path (see R19); dac_still_running, dac_top and dac_bottom
+       are unmet and pending where the README says so (doc/failures/monitor-top-code-in-situ.md).
+       The mismatch bench's monitor_offset_trimmed, see R1.
    * - R11
      - The read FIFO was to capture on rclk's rising edge, the same edge that launches r0 to r3,
        so a clock tree longer than the flip-flop's clock to q takes half of each word from the
@@ -274,8 +275,13 @@ stands in signoff/pending until then.
        the quadrant mux's resizing and dummy select pair, the same set-up at tt spread by 1.34,
        0.87 and 0.94 mV at codes 8, 16 and 24 (still table only), and crossed capacitors from
        each sampler input to the opposite integrating node held it to 0.84 mV (kickback study in
-       the same note). The bench does not run that set-up yet (pending: dac_top, dac_bottom,
-       dac_still_running).
+       the same note). The dac bench now runs that set-up: the data samplers on a data
+       interpolator, both tables at the data phase, and still and moving searches at codes 8, 16
+       and 24 with the data interpolator 16 codes either side. dac_offset_spread read
+       2.13, 9.30, 4.90 mV at tt, ss and ff in CI on a fresh clone of commit 5f5e08b, against
+       2 mV; the crossed capacitors brought ss to 4.78 mV and widened the sampler's aperture, and
+       were not kept (attempt 9). Unmet and pending: dac_offset_spread, dac_top, dac_bottom and
+       dac_still_running.
        monitor_bottom_code read 53.1%, 57.8% and 53.1% at tt, ss and ff in signoff sim of the lane
        after the junctions and the interpolator's drive (met).
    * - R20
@@ -316,11 +322,12 @@ stands in signoff/pending until then.
        of a search without mismatch (zq-mismatch-bench-time.md); the training harness built
        without cocotb's flat public access (model-bench-training-cpu.md); the deserialiser turn
        from a later start at 4 ps (deserialiser-turn-cpu-budget.md). CI on a fresh clone of
-       commit 81f7fcb, with characterisation in both benches and the model-carried fault, took
-       2,479 s of wall time and about 17,900 CPU s. Every bench printed a cpu_s within its budget
-       but the mismatch bench (1,162 to 1,226 against 1,000) and the dac bench at ss (528 against
-       500), both listed in signoff/pending with their figures (README, Benches). The flow is not
-       built yet.
+       commit 5f5e08b, with characterisation in both benches and the model-carried fault, took
+       2,941 s of wall time and about 21,300 CPU s. Every bench printed a cpu_s within its
+       budget but the lane's decks at tt (1,936 against 1,600, 1,484 on 87596da), the mismatch bench (1,320 to 1,447 against 1,000, its trim now on settled codes)
+       and the dac bench (689 to 863 against 500, with the data interpolator and the
+       searches at two more data phases), all three listed in signoff/pending with their figures
+       (README, Benches). The flow is not built yet.
    * - R24
      - Both circuit faults were caught by block rows, so no planted slip showed the model
        following the circuits.

@@ -56,67 +56,68 @@ and ss and the mismatch bench at tt with every wire load doubled, beside a norma
 
 ## Results
 
-Figures from CI's `signoff run signoff/kayem.toml` on a fresh clone of commit 81f7fcb
+Figures from CI's `signoff run signoff/kayem.toml` on a fresh clone of commit 5f5e08b
 (`.ci/run` on 8 cores): the benches on transistors at each corner (schematic, with estimated
 wire loads and the junctions of every device), the model's figures from the same runs (model),
-and the sequencer's codes from training the model of the lane's own pin. The run took 2,479 s
-of wall time, 1,913 s for the rows and 504 s for the four planted faults, each of which was
-caught, and about 17,900 CPU seconds. Its verdict was SIGNOFF OPEN: 46 of 57 rows met, and the
-eleven missed are the rows that `signoff/pending` lists (sampler_offset, monitor_offset_trimmed,
-dac_still_running, dac_top, dac_bottom, sampling_common at ff, and the five rows of the flow,
-which is not built yet). CI on a fresh clone of commit ce11df2, which differs from 81f7fcb only
-in the model bench's bathtub, met the same 46 rows in 2,116 s, and failed on the model-carried
-fault, whose model bench at ff stopped on its bathtub (`doc/failures/model-bench-bathtub-timed-out-pin.md`).
+and the sequencer's codes from training the model of the lane's own pin. The run took 2,941 s
+of wall time, 2,306 s for the rows and 569 s for the four planted faults, each of which was caught (the
+model-carried one at 8.03 to 8.98 steps of trained threshold against 2), and about 21,300 CPU
+seconds. Its verdict was SIGNOFF OPEN: 47 of 58 rows met, and the
+missed rows are those that `signoff/pending` lists (sampler_offset, dac_still_running,
+dac_offset_spread, dac_top, dac_bottom, sampling_common at ff, and the five rows of the flow,
+which is not built yet). monitor_offset_trimmed is met at every corner since the mismatch
+bench's trim decides on settled codes, as the sequencer does
+(`doc/failures/mismatch-monitor-trim-residual.md`).
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
 | read errors / bits compared, PRBS7 | 0 / 736 | 0 / 608 | 0 / 608 | lane, schematic |
 | distinct PRBS7 positions seen by every data sampler | 127 | 127 | 127 | lane, schematic |
 | write errors / bits compared, PRBS7 | 0 / 512 | 0 / 512 | 0 / 513 | lane, schematic |
-| read eye at the data sampler input (mV, UI) | 176.2, 0.809 | 151.7, 0.793 | 183.4, 0.785 | lane, schematic |
-| sampling margin at the samplers' own clocks (ps) | 28.2 | 26.7 | 18.3 | lane, schematic |
-| samplers' instants against the eye's centre, common part / spread (ps, late positive) | -2.62 / 1.53 | +4.09 / 0.44 | -12.41 / 0.25 | lane, schematic (common part unmet at ff) |
+| read eye at the data sampler input (mV, UI) | 174.2, 0.785 | 150.8, 0.793 | 183.3, 0.789 | lane, schematic |
+| sampling margin at the samplers' own clocks (ps) | 28.6 | 27.0 | 18.1 | lane, schematic |
+| samplers' instants against the eye's centre, common part / spread (ps, late positive) | -1.50 / 1.45 | +3.64 / 0.44 | -12.62 / 0.25 | lane, schematic (common part unmet at ff) |
 | write eye at the DRAM pad (mV, UI) | 145.3, 0.844 | 132.6, 0.730 | 161.5, 0.816 | lane, schematic |
-| read FIFO setup / hold at rclkq (ps) | 130.9 / 180.5 | 118.9 / 192.8 | 135.2 / 176.2 | lane, schematic |
+| read FIFO setup / hold at rclkq (ps) | 131.0 / 180.4 | 118.8 / 192.8 | 135.2 / 176.2 | lane, schematic |
 | monitor ones minus data ones at the trained centre | 0 | 0 | 0 | lane, schematic |
-| monitor against data sampler 0 at code 31 / code 0, 64 cycles each (% disagreeing) | 53.1 / 51.6 | 57.8 / 56.3 | 42.2 / 48.4 | lane, schematic |
-| read / write energy (pJ/bit) | 0.276 / 0.028 | | | lane, schematic (tt only) |
-| energy, write plus read, monitor off (pJ/bit) | 0.304 | | | lane, schematic (tt only) |
-| model eye at the sampler input (mV, UI) | 176.9, 0.809 | 155.4, 0.805 | 192.8, 0.793 | model |
-| model eye error, height / width (%) | 0.4 / 0.0 | 2.4 / 1.5 | 5.1 / 1.0 | model against schematic |
-| model noise at the sampler input / strobe jitter (mV, ps rms) | 1.62 / 0.59 | 2.07 / 0.81 | 1.47 / 0.43 | model, from schematic block runs |
-| trained codes: ZQ pull-up / pull-down, Vref, data phase, monitor centre | 32/32, 16, 124, 16 | 42/41, 16, 11, 16 | 26/27, 15, 8, 15 | sequencer on the model |
+| monitor against data sampler 0 at code 31 / code 0, 64 cycles each (% disagreeing) | 45.3 / 51.6 | 57.8 / 56.2 | 42.2 / 50.0 | lane, schematic |
+| read / write energy (pJ/bit) | 0.274 / 0.028 | | | lane, schematic (tt only) |
+| energy, write plus read, monitor off (pJ/bit) | 0.302 | | | lane, schematic (tt only) |
+| model eye at the sampler input (mV, UI) | 176.6, 0.793 | 154.9, 0.805 | 192.6, 0.793 | model |
+| model eye error, height / width (%) | 1.4 / 1.0 | 2.7 / 1.5 | 5.1 / 0.5 | model against schematic |
+| model noise at the sampler input / strobe jitter (mV, ps rms) | 1.61 / 0.59 | 2.06 / 0.81 | 1.46 / 0.43 | model, from schematic block runs |
+| trained codes: ZQ pull-up / pull-down, Vref, data phase, monitor centre | 32/32, 15, 125, 16 | 42/41, 16, 11, 16 | 26/27, 15, 8, 16 | sequencer on the model |
 | ZQ codes found, pull-up / pull-down, 0 C and 100 C | 32/32, 34/34 | 39/39, 42/41 | 27/28, 28/29 | zq bench, zq_control on the schematic replica |
 | pull-up / pull-down / termination after ZQ, 0 C (ohm) | 49.0 / 49.3 / 49.0 | 48.9 / 48.4 / 48.9 | 47.7 / 46.9 / 47.7 | zq bench, schematic |
 | pull-up / pull-down / termination after ZQ, 100 C (ohm) | 49.3 / 48.9 / 49.3 | 49.2 / 48.7 / 49.2 | 48.5 / 47.6 / 48.5 | zq bench, schematic |
 | 50 ohm searches failed, 0 C / 100 C | 0 / 0 | 0 / 0 | 0 / 0 | zq bench |
 | references with zq_fail low, 0 C / 100 C (ohm, 5 ohm steps) | 40-75 / 40-80 | 45-90 / 50-95 | 35-60 / 35-65 | zq bench, schematic |
-| data sampler offset under mismatch, mean magnitude + 3 sigma (mV) | 21.5 | 21.4 | 22.5 | mismatch bench, 50 seeds, schematic (unmet) |
-| monitor offset after the trim, worst of 50 (mV) | 8.15 | 12.66 | 7.93 | mismatch bench, schematic (unmet at ss) |
+| data sampler offset under mismatch, mean magnitude + 3 sigma (mV) | 21.5 | 21.3 | 22.5 | mismatch bench, 50 seeds, schematic (unmet) |
+| monitor offset after the trim, worst of 50 (mV) | 5.92 | 5.91 | 5.97 | mismatch bench, schematic, trim on settled codes |
 | driver and termination error after ZQ under mismatch, worst of 50 (%) | 3.32 | 2.64 | 6.16 | mismatch bench, schematic |
 | ZQ searches failed among the 50 seeds | 0 | 0 | 0 | mismatch bench |
-| monitor threshold with data moving, code 0 / code 31 (mV) | -132.9 / 137.9 | -127.9 / 137.0 | -140.7 / 147.6 | dac bench, schematic (unmet but code 31 at ff) |
-| worst still minus moving threshold, codes 8 to 24 (mV) | 3.87 | 2.42 | 2.84 | dac bench, schematic (unmet) |
-| threshold DAC mean step, smallest step, moving (mV) | | 8.55, 5.86 | | dac bench, schematic |
-| monitor clock's first rise in the dac deck (ps into the cycle) | 111.9 | 147.7 | 89.2 | dac bench, schematic |
+| monitor threshold with data moving, code 0 / code 31 (mV) | -136.4 / 142.4 | -127.1 / 134.8 | -136.3 / 146.8 | dac bench, schematic (unmet but code 31 at ff) |
+| worst still minus moving threshold, codes 8 to 24 (mV) | 3.91 | 2.53 | 2.85 | dac bench, schematic (unmet) |
+| monitor threshold's spread over data phases -16, 0 and +16 codes, codes 8, 16 and 24 (mV) | 2.13 | 9.30 | 4.90 | dac bench, schematic (unmet) |
+| threshold DAC mean step, smallest step, moving (mV) | | 8.45, 4.29 | | dac bench, schematic |
+| monitor clock's first rise in the dac deck (ps into the cycle) | 112.2 | 148.1 | 89.6 | dac bench, schematic |
 | interpolator smallest step (ps), INL (steps) | | 0.50, 2.50 | | pi bench, schematic |
 | deserialiser over a turn: errors / bits, worst register window (ps) | 0 / 512, 50.7 | | | deserialiser_turn, schematic |
-| trained phase / threshold error, worst pin (steps) | 1.5 / 0.52 | 1.5 / 0.57 | 1.5 / 0.70 | model bench, logic on the model |
+| trained phase / threshold error, worst pin (steps) | 1.0 / 0.53 | 1.5 / 0.70 | 1.5 / 0.62 | model bench, logic on the model |
 | training cases' expectation misses, trained pins of 32 | 0, 30 | 0, 30 | 0, 30 | model bench |
 | logic cases, failures, unknown outputs | 70, 0, 0 | | | logic bench, Icarus |
 | channel loss at 6.4 GHz, far-end crosstalk (dB) | 5.24, -26.1 | | | channel bench, ladder |
 
 The rows still missed have their causes and attempts in `doc/failures/`. The data samplers'
 offset under mismatch is set by the StrongARM's latch and loads as much as by its input pair
-(`mismatch-sampler-latch-offset.md`). The monitor's trim at ss leaves one seed a step off
-(`mismatch-monitor-trim-residual.md`). The threshold DAC's ends and its still-against-moving
-agreement are short in the running receiver (`monitor-top-code-in-situ.md`, whose kickback study
-found the monitor's thresholds at tt within 1.3 mV over data phases 16 codes either side, with
-the data samplers on the data interpolator). The dac bench now reads its tables with the data
-samplers on the data interpolator as well, and its dac_offset_spread row, that spread at codes
-8, 16 and 24, read 2.62, 8.83 and 4.99 mV at tt, ss and ff (`signoff sim`, schematic, commit
-f0388f9). At ff the interpolator's nonlinearity puts the
-trained data phase 12 ps early against the eye's centre (`lane-sampling-interpolator-inl.md`).
+(`mismatch-sampler-latch-offset.md`). The dac bench reads its tables with the data samplers on
+the data interpolator, as in the read path, and again 16 codes either side of the data phase.
+There the monitor's thresholds at codes 8, 16 and 24 spread by 2.13, 9.30, 4.90 mV at tt,
+ss and ff against 2 mV, most at ss, where they sit about 6 mV nearer zero at the data phase,
+with data sampler 0 firing 5 ps before the monitor. The DAC's ends and its still-against-moving
+agreement are short as well (`monitor-top-code-in-situ.md`). At ff the interpolator's
+nonlinearity puts the trained data phase 12 ps early against the eye's centre
+(`lane-sampling-interpolator-inl.md`).
 
 The error counts are of the bits simulated, with no noise in the transistor runs, so they show
 no low error rate. The model's error-rate estimates and training streams use the corner's own
@@ -162,34 +163,37 @@ Budgets. The deck benches print no CPU time of their own.
 | bench | what it runs | budget a run | cpu_s tt | ss | ff |
 |---|---|---|---|---|---|
 | frontend | deck: preamp, Vref DAC, bias; preamp_bandwidth | | deck, not printed | | |
-| dac | command: the monitor's still and moving thresholds in the running receiver, placed from the monitor clock measured first | 500 | 449 | 528 | 473 |
-| pi | command: benches/pi.sp over four quarters side by side | 490 | | 277 | |
-| lane | command: its own characterisation, training on the model, then the read decks (trained centre, code 31, code 0, and at tt the monitor off) and the write deck | 800 + 1,600 | 2,020 | 1,782 | 1,841 |
-| of which the characterisation | the block decks and the interpolator's sweep | 800 | 502 | 488 | 538 |
-| of which the read and write decks | | 1,600 | 1,447 | 1,189 | 1,226 |
-| model | command: its own characterisation, then the logic training eight model pins per case | 800 + 300 | 764 | 837 | 857 |
-| of which the characterisation | as in the lane | 800 | 613 | 659 | 676 |
-| deserialiser_turn | command: the read path at 16 data codes over a turn | 1,200 | 834 | | |
-| zq | command: benches/zq.sp decision decks for zq_control's search on Icarus at 50, 25 and 100 ohm and at the reference range's edges, then the driver at the codes found, 0 C + 100 C | 300 | 74 + 77 | 85 + 55 | 86 + 101 |
-| mismatch | command: 50 seeds, each with its own ZQ search by walk decks started near a search without mismatch, then the receiver with the trim and a pad ramp that ends at the last threshold | 1,000 | 1,162 | 1,183 | 1,226 |
+| dac | command: the monitor's still and moving thresholds in the running receiver with the data samplers on the data interpolator, placed from the monitor clock measured first, then again 16 codes either side of the data phase at codes 8, 16 and 24 | 500 | 708 | 863 | 689 |
+| pi | command: benches/pi.sp over four quarters side by side | 490 | | 313 | |
+| lane | command: its own characterisation, training on the model, then the read decks (trained centre, code 31, code 0, and at tt the monitor off) and the write deck | 800 + 1,600 | 2,666 | 2,258 | 2,402 |
+| of which the characterisation | the block decks and the interpolator's sweep | 800 | 614 | 614 | 660 |
+| of which the read and write decks | | 1,600 | 1,936 | 1,554 | 1,593 |
+| model | command: its own characterisation, then the logic training eight model pins per case | 800 + 300 | 764 | 758 | 865 |
+| of which the characterisation | as in the lane | 800 | 616 | 614 | 711 |
+| deserialiser_turn | command: the read path at 16 data codes over a turn | 1,200 | 813 | | |
+| zq | command: benches/zq.sp decision decks for zq_control's search on Icarus at 50, 25 and 100 ohm and at the reference range's edges, then the driver at the codes found, 0 C + 100 C | 300 | 84 + 88 | 94 + 62 | 110 + 102 |
+| mismatch | command: 50 seeds, each with its own ZQ search by walk decks started near a search without mismatch, then the receiver with the trim on settled codes and a pad ramp that ends at the last threshold | 1,000 | 1,363 | 1,320 | 1,447 |
 | channel | command: the channel ladder against its field solution | 430 with logic | 8 | | |
-| logic | command: 70 cocotb cases on Icarus | | 313 | | |
-| faults | threshold_dac_bits_swapped (model bench), pi_quadrant_swap (pi), inside_by_counts (logic), preamp_load_tenfold (frontend deck) | 7,400 with the flow's | 749 + 301 | 735 + 315 | 744 |
+| logic | command: 70 cocotb cases on Icarus | | 319 | | |
+| faults | threshold_dac_bits_swapped (model bench), pi_quadrant_swap (pi), inside_by_counts (logic), preamp_load_tenfold (frontend deck) | 7,400 with the flow's | 842 + 320 | 763 + 318 | 918 |
 | clocks, serialiser, deserialiser, driver, sampler | decks for the block figures; no row uses them, so CI does not run them | | | | |
 
-The benches' cpu_s add to about 15,000 CPU s and the faults' to about 2,800, and CI took 2,479 s
-of wall time against the 60 minutes it is held to. The lane and the model bench each run the
+The benches' cpu_s add to about 18,100 CPU s and the faults' to about 3,200, and CI took
+2,941 s of wall time against the 60 minutes it is held to. The lane and the model bench each run the
 characterisation in their own run folder, and the model-carried fault runs it again at every
-corner on its patched copy. Two benches printed more than their budget in this run:
+corner on its patched copy. Three benches printed more than their budget in this run, and all three are
+listed in `signoff/pending`:
 
-- the mismatch bench, 1,162 to 1,226 CPU s against 1,000, whose 50 receiver runs are about 70%
-  of a run (`doc/failures/zq-mismatch-bench-time.md`);
-- the dac bench at ss, 528 CPU s against 500, where the locked rows need the whole table with
-  data moving (`doc/failures/dac-bench-cpu-and-placement.md`).
+- the mismatch bench, 1,363, 1,320 and 1,447 CPU s against 1,000, whose 50 receiver runs are about 70%
+  of a run and whose trim now holds each code for two edges (`doc/failures/zq-mismatch-bench-time.md`);
+- the lane's read and write decks at tt, 1,936 CPU s against 1,600, with the same decks that
+  printed 1,484 in CI on commit 87596da under less load (`doc/failures/lane-read-deck-time.md`);
+- the dac bench, 708, 863 and 689 CPU s against 500, since the data interpolator costs 23 to 47%
+  more a cycle and the searches at the two other data phases add 39 to 63 decisions
+  (`doc/failures/dac-bench-cpu-and-placement.md`).
 
-The same benches printed 918 to 947 and 459 CPU s in the CI run on ce11df2, whose decks are the
-same, so a run's CPU seconds follow the machine's load by a fifth or more. The faults rerun their
-rows after the rows: threshold_dac_bits_swapped the model bench at every corner, pi_quadrant_swap
+A run's CPU seconds follow the machine's load by a fifth or more. The faults rerun their rows
+after the rows: threshold_dac_bits_swapped the model bench at every corner, pi_quadrant_swap
 the pi bench, preamp_load_tenfold the frontend bench and inside_by_counts the logic bench.
 
 ## Blocks

@@ -41,7 +41,7 @@ and per pin the data phase, Vref, trimmed zero, eye height and width and a map r
 ## Power per block
 
 The lane's read and write decks feed every block from its own source. At tt, over whole PRBS7
-periods with the monitor off (CI on a fresh clone of commit 80aba4f, lane bench, schematic with
+periods with the monitor off (CI on a fresh clone of commit 5f5e08b, lane bench, schematic with
 junctions on every device):
 
 | block | read (uW) | write (uW) |
@@ -51,7 +51,7 @@ junctions on every device):
 | pre-drivers (driver legs' gating) | 0.02 | 89 |
 | preamp, Vref DAC and bias | 338 | |
 | four data samplers (monitor and its DAC off) | 40 | |
-| data and monitor interpolators (monitor's off) | 539 | |
+| data and monitor interpolators (monitor's off) | 512 | |
 | clocks (strobe receiver and divider on reads, TX clock chain on writes) | 154 | 163 |
 | deserialiser | 89 | |
 | serialiser | | 31 |
@@ -85,7 +85,7 @@ The zq bench runs the logic's chopped search on the transistor replica against a
 and measures the driver at the codes found. Its figures are in the README. A search against a
 reference outside the range below raises zq_fail and keeps the old codes; the range is taken in
 5 ohm steps between 20 and 120 ohm (zq bench, schematic, CI on a fresh clone of commit
-80aba4f, the same ranges as CI on commit b4b4a34 and `signoff sim` on commit 969620e gave).
+5f5e08b, the same ranges as CI on commits 80aba4f and b4b4a34 gave).
 
 | corner | 0 C (ohm) | 100 C (ohm) |
 |---|---|---|
@@ -100,19 +100,20 @@ the whole slice's supply in each direction, and its figures are in the README.
 
 The lane's figures (PRBS7 errors and bits, eyes, sampling margin, energy, the monitor's counts and
 the model's agreement, at tt, ss and ff) are in the results table of the README, each with its
-run. Measured there on the lane's own supply at tt (CI on commit 80aba4f), read takes
-0.276 pJ/bit and write 0.028 pJ/bit, 0.304 pJ/bit in all against the 2.0 pJ/bit limit
+run. Measured there on the lane's own supply at tt (CI on commit 5f5e08b), read takes
+0.274 pJ/bit and write 0.028 pJ/bit, 0.302 pJ/bit in all against the 2.0 pJ/bit limit
 and the 1.2 pJ/bit stretch. The read energy deck runs at tt only, where the energy rows are set.
 
 ## Block figures
 
-The monitor threshold rows, the noise and jitter rows and the ss column of the interpolator
-rows are from CI's `signoff run signoff/kayem.toml` on a fresh clone of commit 80aba4f, with
-junctions on every device, where the dac bench reads both tables with the monitor on its
-interpolator and places its data from the monitor clock it measures first. The preamp rows are
-from `signoff sim signoff/kayem.toml frontend` at each corner on commit b75b4ed, whose cal
-switches match the pad switches; the clock, driver, pad and sampler rows, and the tt and ff columns of
-the interpolator rows, are from the CI run recorded in commit 5cd1bc9. Those were run before the
+The monitor threshold rows, the noise and jitter rows, the preamp bandwidth and the ss column
+of the interpolator rows are from CI's `signoff run signoff/kayem.toml` on a fresh clone of
+commit 5f5e08b, with junctions on every device, where the dac bench reads both tables with the data
+samplers on the data interpolator and the monitor on its own, and places its data from the
+monitor clock it measures first. The preamp's gain, common mode and the Vref DAC step are from
+`signoff sim signoff/kayem.toml frontend` at each corner on commit b75b4ed, whose cal switches
+match the pad switches. The clock, driver, pad and sampler rows, and the tt and ff columns of the
+interpolator rows, are from the CI run recorded in commit 5cd1bc9. Those were run before the
 junctions and were not refreshed, since CI runs only the benches that rows use.
 
 | figure | tt | ss | ff | source |
@@ -128,15 +129,16 @@ junctions and were not refreshed, since CI runs only the benches that rows use.
 | Vref DAC step (mV) | 5.00 | 4.75 | 5.25 | frontend bench, schematic |
 | sampler aperture (ps) | 3.30 | 3.52 | 3.19 | sampler bench, schematic, after its window fix (`make crossed`, locked corners) |
 | sampler clock to q (ps) | 21.7 | 29.1 | 17.1 | sampler bench, schematic |
-| noise at the sampler input, preamp and sampler decision in quadrature (mV rms) | 1.62 | 2.07 | 1.47 | model bench's block runs, schematic |
+| noise at the sampler input, preamp and sampler decision in quadrature (mV rms) | 1.61 | 2.06 | 1.46 | model bench's block runs, schematic |
 | strobe path jitter, receiver, divider, quadrant mux and mixer in quadrature (ps rms) | 0.59 | 0.81 | 0.43 | model bench's block runs, schematic |
-| monitor threshold step, data moving, mean over 32 codes (mV) | | 8.55 | | dac bench, schematic |
-| monitor threshold smallest step, data moving (mV) | | 5.86 | | dac bench, schematic |
-| monitor threshold at code 0 / code 31, data moving (mV) | -132.9 / 137.9 | -127.9 / 137.0 | -140.7 / 147.6 | dac bench, schematic (unmet but code 31 at ff) |
-| monitor threshold at code 16, still / moving (mV) | 4.9 / 4.8 | 4.2 / 4.6 | 5.6 / 5.5 | dac bench, schematic |
-| worst still minus moving threshold, codes 8 to 24 (mV) | 3.87 | 2.42 | 2.84 | dac bench, schematic (unmet) |
-| interpolator smallest step (ps) | 0.90 | 0.50 | 0.67 | pi bench, schematic (ss from CI on 80aba4f) |
-| interpolator INL (steps) | 3.17 | 2.50 | 4.20 | pi bench, schematic (ss from CI on 80aba4f) |
+| monitor threshold step, data moving, mean over 32 codes (mV) | | 8.45 | | dac bench, schematic |
+| monitor threshold smallest step, data moving (mV) | | 4.29 | | dac bench, schematic |
+| monitor threshold at code 0 / code 31, data moving (mV) | -136.4 / 142.4 | -127.1 / 134.8 | -136.3 / 146.8 | dac bench, schematic (unmet but code 31 at ff) |
+| monitor threshold at code 16, still / moving (mV) | 5.7 / 6.2 | 4.8 / 5.8 | 5.7 / 5.7 | dac bench, schematic |
+| worst still minus moving threshold, codes 8 to 24 (mV) | 3.91 | 2.53 | 2.85 | dac bench, schematic (unmet) |
+| threshold spread over data phases -16, 0 and +16 codes, codes 8, 16 and 24 (mV) | 2.13 | 9.30 | 4.90 | dac bench, schematic (unmet) |
+| interpolator smallest step (ps) | 0.90 | 0.50 | 0.67 | pi bench, schematic (ss from CI on 5f5e08b) |
+| interpolator INL (steps) | 3.17 | 2.50 | 4.20 | pi bench, schematic (ss from CI on 5f5e08b) |
 | channel loss at 6.4 GHz (dB) | 5.24 | | | channel bench, ladder |
 | channel far-end crosstalk, weaker neighbour (dB) | -26.1 | | | channel bench, ladder |
 
