@@ -82,8 +82,8 @@ on a fresh clone of commit 5f5e08b, before pi_quadrant_swap gave way to flow_no_
 | read FIFO setup / hold at rclkq (ps) | 130.9 / 180.6 | 118.9 / 192.8 | 135.3 / 176.2 | lane, schematic |
 | monitor ones minus data ones at the trained centre | 0 | 0 | 0 | lane, schematic |
 | monitor against data sampler 0 at code 31 / code 0, 64 cycles each (% disagreeing) | 53.1 / 51.6 | 57.8 / 56.3 | 48.4 / 45.3 | lane, schematic |
-| read / write energy (pJ/bit) | 0.276 / 0.028 | | | lane, schematic (tt only) |
-| energy, write plus read, monitor off (pJ/bit) | 0.304 | | | lane, schematic (tt only) |
+| energy, read at the slice supply / write of the TX clock chain, serialiser and driver (pJ/bit) | 0.276 / 0.028 | | | lane, schematic (tt only) |
+| energy, monitor off, that write plus that read (pJ/bit) | 0.304 | | | lane, schematic (tt only) |
 | model eye at the sampler input (mV, UI) | 176.6, 0.793 | 154.9, 0.805 | 192.6, 0.809 | model |
 | model eye error, height / width (%) | 0.7 / 1.0 | 2.8 / 1.5 | 5.3 / 0.0 | model against schematic |
 | model noise at the sampler input / strobe jitter (mV, ps rms) | 1.61 / 0.59 | 2.06 / 0.81 | 1.46 / 0.43 | model, from schematic block runs |
@@ -223,7 +223,7 @@ gate overlap. Device counts are from `python3 -m kayem.count`.
 | pad | 2 | pad metal and ESD clamps, 200 fF |
 | bias | 11 | constant-gm beta multiplier |
 | preamp | 15 | single-ended to differential, unity gain, tail gate held by 200 fF |
-| vref_dac | 73 | resistor string from VDDQ, 0.450 to 0.605 V in 5 mV steps |
+| vref_dac | 73 | resistor string from vdd_preamp, 0.450 to 0.605 V in 5 mV steps |
 | strongarm | 19 | data sampler: StrongARM with NAND SR latch, 24-fin input pair |
 | monitor_strongarm | 22 | monitor: the data sampler's input pair and a second 24-fin pair for the threshold |
 | threshold_dac | 135 | resistor string from vdd with two pmos trees: outp - outn in steps of a fraction of vdd |

@@ -26,7 +26,7 @@ listed in `signoff/pending`.
 | read eye at the data sampler input (mV, UI) | 174.2, 0.785 | 150.8, 0.793 | 183.3, 0.789 | lane, schematic, CI on 5f5e08b |
 | write eye at the DRAM pad (mV, UI) | 145.3, 0.844 | 132.6, 0.730 | 161.5, 0.816 | lane, schematic, CI on 5f5e08b |
 | sampling margin at the samplers' own clocks (ps) | 28.6 | 27.0 | 18.1 | lane, schematic, CI on 5f5e08b |
-| energy, read / write / both, slice supply, monitor off (pJ/bit) | 0.274 / 0.028 / 0.302 | | | lane, schematic, CI on 5f5e08b |
+| energy, monitor off: read at the slice supply / write of the TX clock chain, serialiser and driver / the two added (pJ/bit) | 0.274 / 0.028 / 0.302 | | | lane, schematic, CI on 5f5e08b |
 | pull-up / pull-down after ZQ, 0 C (ohm) | 49.0 / 49.3 | 48.9 / 48.4 | 47.7 / 46.9 | zq bench, schematic, CI on 5f5e08b |
 | pull-up / pull-down after ZQ, 100 C (ohm) | 49.3 / 48.9 | 49.2 / 48.7 | 48.5 / 47.6 | zq bench, schematic, CI on 5f5e08b |
 | data sampler offset, mean magnitude + 3 sigma, 50 seeds (mV) | 21.5 | 21.3 | 22.5 | mismatch bench, schematic, CI on 5f5e08b (unmet) |
@@ -44,12 +44,12 @@ rows still missed.
 | port | width | function |
 |---|---|---|
 | pu0..pu5, pd0..pd5 | 6 + 6 | pull-up and pull-down leg enables, gated by the logic with drive and terminate |
-| vc0..vc4 | 5 | Vref DAC code, 0.450 V + 5 mV x code at VDDQ = 0.70 V, ratiometric to VDDQ |
+| vc0..vc4 | 5 | Vref DAC code, 0.450 V + 5 mV x code at vdd_preamp = 0.70 V, ratiometric to vdd_preamp |
 | dc0..dc6 | 7 | data interpolator code, 2.44 ps a step, quadrant in dc6 dc5 |
 | mc0..mc6 | 7 | monitor interpolator code |
 | tc0..tc4 | 5 | monitor threshold code, 8.45 to 9.13 mV a step at the sampler input, zero between codes 15 and 16 |
 | cal | 1 | ties the preamp input to Vref for the monitor trim |
-| en, men | 1 + 1 | read path enable, monitor enable |
+| en, men | 1 + 1 | read path enable, monitor enable; en is set before a training and stays set through mission reads and writes, because no logic output drives it, the deserialiser's dividers run free while it is low, and the read path's settling after it rises is not specified |
 | rstb | 1 | divider reset |
 
 The pull-up legs are gated by the serialiser's data as well as by pu0..pu5, so the logic sends
@@ -59,7 +59,7 @@ ones on every pin whenever `drive` is clear, and an enabled pull-up leg then ter
 
 | mode | entered by | what runs | what is held |
 |---|---|---|---|
-| mission write | `drive` set | TX clock chain, tx_gear, serialiser, driver legs at the ZQ codes (pull-up and pull-down) | read codes in `pin_codes`, ZQ codes |
+| mission write | `drive` set | TX clock chain, tx_gear, serialiser, driver legs at the ZQ codes (pull-up and pull-down), and the read path powered: en is set before a training and stays set through mission reads and writes, because no logic output drives it, the deserialiser's dividers run free while it is low, and the read path's settling after it rises is not specified | read codes in `pin_codes`, ZQ codes |
 | mission read | `terminate` set | pull-up legs at the ZQ pull-up code, strobe receiver and divider, data interpolator, preamp, Vref DAC, bias, four data samplers, deserialiser, read FIFO and rx_gear, and the monitor, its DAC and its interpolator unless `low_energy` is set | data phase, Vref and monitor threshold codes from `pin_codes`, ZQ codes |
 | training | a write of `start` | ZQ calibration first, then per pin the trim (with cal), bootstrap, two maps with apply, and the final check, with the monitor, its DAC, its interpolator and the eye counters, while the pull-up legs terminate whatever `terminate` says | `pin_codes`, which ignore bus writes, and the codes of a pin that times out |
 | ZQ calibration | the first step of every training | zq_control's chopped search on the zq_replica (pull-up and pull-down replica legs, zq_chopper, StrongARM comparator) against RZQ | `zq_codes` until a search passes, and a failed search keeps them and raises `zq_fail` |
@@ -122,11 +122,11 @@ on a write of 1 and reads 0. Registers with one copy a pin sit at consecutive ad
 
 ## Power per block
 
-The lane's read and write decks feed every block of the slice from its own source, at tt over
+The lane's read and write decks feed each block that they hold from its own source, at tt over
 whole PRBS7 periods with the monitor off (lane bench, schematic, CI on 5f5e08b). The budget is
 that of the architecture's Budgets.
 
-| block | read (uW) | write (uW) | budget (uW) |
+| block | read (uW) | write, TX clock chain, serialiser and driver (uW) | budget (uW) |
 |---|---|---|---|
 | termination (pull-up legs' output stage and the pad's clamps) | 2373 | | 2500 |
 | driver output stage and the pad's clamps | | 71 | 1000 with the pre-drivers |
@@ -137,9 +137,11 @@ that of the architecture's Budgets.
 | clocks (strobe receiver and divider on reads, TX clock chain on writes) | 154 | 163 | 800 each |
 | deserialiser | 89 | | 400 |
 | serialiser | | 31 | 800 |
-| slice supply in all | 3506 | 354 | |
+| in all: read at the slice supply, write of the TX clock chain, serialiser and driver | 3506 | 354 | |
 | energy at 12.8 Gb/s (pJ/bit) | 0.274 | 0.028 | |
 
+The write deck does not hold the read path, which stays powered during writes, and with en low
+its deserialiser's dividers run free, so the slice draws more on writes than the table shows.
 The deserialiser's figure includes the second divider that evens out the load on the four data
 phases. Neither direction counts the byte's DQS termination or its clock spine, which are not
 built yet, and the two neighbours and the DRAM end have their own sources.
@@ -154,10 +156,10 @@ the channel. This is a DC calculation that leaves out the edges. It is the mirro
 termination, where the slice's pull-up legs and the DRAM's 50 ohm driver carry the same current
 from the slice's VDDQ, which the lane measured at 2.373 mW.
 
-| energy at tt, monitor off (pJ/bit) | slice supply only | with the write's POD current |
+| energy at tt, monitor off (pJ/bit) | without the POD current | with the write's POD current |
 |---|---|---|
-| write | 0.028 | 0.216 |
-| write plus read | 0.302 | 0.490 |
+| write of the TX clock chain, serialiser and driver | 0.028 | 0.216 |
+| that write plus the read at the slice supply | 0.302 | 0.490 |
 
 The specification's energy row (2.0 pJ/bit, stretch 1.2 pJ/bit) is taken at the slice's own
 supply, as the architecture's Budgets set it, so it counts the read's termination current and
