@@ -126,7 +126,7 @@ The lane's read and write decks feed each block that they hold from its own sour
 whole PRBS7 periods with the monitor off (lane bench, schematic, CI on 5f5e08b). The budget is
 that of the architecture's Budgets.
 
-| block | read (uW) | write, TX clock chain, serialiser and driver (uW) | budget (uW) |
+| block | read, slice supply (uW) | write, TX clock chain, serialiser and driver (uW) | budget (uW) |
 |---|---|---|---|
 | termination (pull-up legs' output stage and the pad's clamps) | 2373 | | 2500 |
 | driver output stage and the pad's clamps | | 71 | 1000 with the pre-drivers |
@@ -137,7 +137,7 @@ that of the architecture's Budgets.
 | clocks (strobe receiver and divider on reads, TX clock chain on writes) | 154 | 163 | 800 each |
 | deserialiser | 89 | | 400 |
 | serialiser | | 31 | 800 |
-| in all: read at the slice supply, write of the TX clock chain, serialiser and driver | 3506 | 354 | |
+| in all | 3506 | 354 | |
 | energy at 12.8 Gb/s (pJ/bit) | 0.274 | 0.028 | |
 
 The write deck does not hold the read path, which stays powered during writes, and with en low
