@@ -160,46 +160,58 @@ benches), so no more of them run at once than there are cores; the lane's chain 
 free core first, the dac bench's and the zq searches' second, and the runs that stand alone fill
 the rest
 (`doc/failures/ci-cpu-under-load.md`). Each run files its CPU seconds beside its log as
-`NAME.cpu_s`. The CPU seconds below are those each command bench printed in the CI run above
-(its own process and its ngspice runs), beside the budget of a run from the architecture's
-Budgets. The deck benches print no CPU time of their own.
+`NAME.cpu_s`. The CPU seconds below are those each command bench printed (its own process and
+its ngspice runs) in CI on a fresh clone of commit 3a3572a (`.ci/run` with the shared documents
+beside it, an empty HOME, 8 cores), beside the budget of a run from the architecture's Budgets.
+That run's verdict was SIGNOFF OPEN with the misses of the run above and the same figures, and
+the four faults were caught. The deck benches print no CPU time of their own.
 
 | bench | what it runs | budget a run | cpu_s tt | ss | ff |
 |---|---|---|---|---|---|
 | frontend | deck: preamp, Vref DAC, bias; preamp_bandwidth | | deck, not printed | | |
-| dac | command: the monitor's still and moving thresholds in the running receiver with the data samplers on the data interpolator, placed from the monitor clock measured first, then again 16 codes either side of the data phase at codes 8, 16 and 24 | 500 | 627 | 727 | 602 |
-| pi | command: benches/pi.sp over four quarters side by side | 490 | | 332 | |
-| lane | command: its own characterisation, training on the model, then the read decks (trained centre, code 31, code 0, and at tt the monitor off) and the write deck | 800 + 1,600 | 2,155 | 1,902 | 1,989 |
-| of which the characterisation | the block decks and the interpolator's sweep | 800 | 639 | 637 | 694 |
-| of which the read and write decks | | 1,600 | 1,395 | 1,143 | 1,198 |
-| model | command: its own characterisation, then the logic training eight model pins per case | 800 + 300 | 716 | 747 | 825 |
-| of which the characterisation | as in the lane | 800 | 577 | 554 | 675 |
-| deserialiser_turn | command: the read path at 16 data codes over a turn | 1,200 | 728 | | |
-| zq | command: benches/zq.sp decision decks for zq_control's search on Icarus at 50, 25 and 100 ohm and at the reference range's edges, then the driver at the codes found, 0 C + 100 C | 300 | 98 + 97 | 102 + 63 | 104 + 115 |
-| mismatch | command: 50 seeds, each with its own ZQ search by walk decks started near a search without mismatch, then the receiver with the trim on settled codes and a pad ramp that ends at the last threshold | 1,000 | 1,154 | 1,211 | 1,185 |
+| dac | command: the monitor's still and moving thresholds in the running receiver with the data samplers on the data interpolator, placed from the monitor clock measured first, then again 16 codes either side of the data phase at codes 8, 16 and 24 | 500 | 764 | 964 | 804 |
+| pi | command: benches/pi.sp over four quarters side by side | 490 | | 357 | |
+| lane | command: its own characterisation, training on the model, then the read decks (trained centre, code 31, code 0, and at tt the monitor off) and the write deck | 800 + 1,600 | 2,659 | 2,447 | 2,610 |
+| of which the characterisation | the block decks and the interpolator's sweep | 800 | 724 | 715 | 812 |
+| of which the read and write decks | | 1,600 | 1,781 | 1,616 | 1,679 |
+| model | command: its own characterisation, then the logic training eight model pins per case | 800 + 300 | 842 | 819 | 1,005 |
+| of which the characterisation | as in the lane | 800 | 671 | 667 | 834 |
+| deserialiser_turn | command: the read path at 16 data codes over a turn | 1,200 | 1,000 | | |
+| zq | command: benches/zq.sp decision decks for zq_control's search on Icarus at 50, 25 and 100 ohm and at the reference range's edges, then the driver at the codes found, 0 C + 100 C | 300 | 116 + 124 | 125 + 84 | 136 + 115 |
+| mismatch | command: 50 seeds, each with its own ZQ search by walk decks started near a search without mismatch, then the receiver with the trim on settled codes and a pad ramp that ends at the last threshold | 1,000 | 1,502 | 1,491 | 1,477 |
 | channel | command: the channel ladder against its field solution | 430 with logic | 9 | | |
-| logic | command: 72 cocotb cases on Icarus | | 641 | | |
-| flow | command: flow/run.sh, the stock OpenROAD flow on the eight-pin logic, then its timing at both libraries; 1,205 s of wall time on 8 threads in `signoff sim` on f967b32 | 2,500, 15 minutes | 6,108 | | |
-| faults | threshold_dac_bits_swapped (model bench), inside_by_counts (logic), preamp_load_tenfold (frontend deck), flow_no_hold_repair (flow); figures from CI on 5f5e08b, before the flow's fault | 7,400 with the flow's | 842 + 320 | 763 | 918 |
+| logic | command: 72 cocotb cases on Icarus | | 738 | | |
+| flow | command: flow/run.sh, the stock OpenROAD flow on the eight-pin logic, then its timing at both libraries, on 8 threads; 2,011 s of wall time in this CI, and 1,205 s alone in `signoff sim` on f967b32 | 2,500, 15 minutes | 7,393 | | |
+| faults | threshold_dac_bits_swapped (model bench), inside_by_counts (logic), preamp_load_tenfold (frontend deck), flow_no_hold_repair (flow); at tt the model bench + logic + flow | 7,400 with the flow's | 913 + 693 + 6,018 | 900 | 854 |
 | clocks, serialiser, deserialiser, driver, sampler | decks for the block figures; no row uses them, so CI does not run them | | | | |
 
-The benches' cpu_s without the flow add to about 16,100 CPU s in CI on ecd004f, and those
-benches had finished 37.5 minutes after CI started. The flow took 6,108 CPU s and 1,205 s on an
-idle machine, and its planted fault runs it again, so a whole CI comes to about 28,000 CPU s
-with the faults. It has not run whole with the flow on 8 threads yet, so its wall time against
-the 60 minutes it is held to is not known (`signoff/pending`, flow_time). The lane and the model
-bench each run the characterisation in their own run folder, and the model-carried fault runs it
-again at every corner on its patched copy. The lane's decks came within their budget with the
-DRAM's data and neighbours as B-sources of time, whose corners set no breakpoints
-(`doc/failures/lane-read-deck-time.md`). Two benches printed more than their budget, and both
-are listed in `signoff/pending`:
+The rows' cpu_s add to about 27,600 CPU s in CI on 3a3572a, 7,393 of them the flow's, and the
+faults' to about 9,400, some 37,000 in all against the architecture's 27,900. CI took 5,062 s,
+the rows 3,600 s of it and the faults 1,382 s, against the 60 minutes it is held to (the hard
+limit is 120; `signoff/pending`, ci_time). The flow runs on 8 threads of its own, outside the
+core pool that the ngspice runs share, so the machine ran at loads of up to 15.7 on 8 cores while
+it routed, and most benches printed more CPU seconds than in CI on ecd004f, whose flow ran on one
+thread: the lane's decks 28 to 41% more, the mismatch bench 23 to 30% more
+(`doc/failures/ci-cpu-under-load.md`, The flow beside the pool). The lane and the model bench
+each run the characterisation in their own run folder, and the model-carried fault runs it
+again at every corner on its patched copy. These benches printed more than their budget, and
+each is listed in `signoff/pending`:
 
-- the mismatch bench, 1,154, 1,211 and 1,185 CPU s against 1,000, whose 50 receiver runs are
+- the lane's decks, 1,781, 1,616 and 1,679 CPU s against 1,600, which came within it in CI on
+  ecd004f (1,395, 1,143 and 1,198) with the DRAM's data and neighbours as B-sources of time
+  (`doc/failures/lane-read-deck-time.md`; lane_decks);
+- the characterisation at ff, 812 in the lane and 834 in the model bench against 800
+  (characterisation_ff);
+- the mismatch bench, 1,502, 1,491 and 1,477 CPU s against 1,000, whose 50 receiver runs are
   about three quarters of a run, with the trim now walking from code 15
-  (`doc/failures/zq-mismatch-bench-time.md`);
-- the dac bench, 627, 727 and 602 CPU s against 500, since a cycle of the running receiver with
+  (`doc/failures/zq-mismatch-bench-time.md`; mismatch_bench);
+- the dac bench, 764, 964 and 804 CPU s against 500, since a cycle of the running receiver with
   the data interpolator costs 3 to 3.6 CPU s and the tables and searches need some 220 pauses
-  (`doc/failures/dac-bench-cpu-and-placement.md`).
+  (`doc/failures/dac-bench-cpu-and-placement.md`; dac_bench);
+- the logic and channel benches, 738 + 9 CPU s against 430, and 641 + 9 in CI on ecd004f
+  (logic_bench_time);
+- the flow, 7,393 CPU s and 2,011 s against 2,500 and 15 minutes (flow_time);
+- the faults, about 9,400 CPU s against 7,400 (faults_time).
 
 A run's CPU seconds follow the machine's load by a fifth or more. The faults rerun their rows
 after the rows: threshold_dac_bits_swapped the model bench at every corner, preamp_load_tenfold

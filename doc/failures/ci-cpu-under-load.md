@@ -50,3 +50,20 @@ the lane's for the whole of their 30 minutes and were stopped with no figure. Th
 has an hour a run and its decks take a core ahead of the runs that stand alone (commit 03e461b,
 not yet run through CI). The mismatch bench's cost, and the places its waiting runs hold, are
 the next thing to take out of CI's time.
+
+## The flow beside the pool
+
+CI on a fresh clone of commit 3a3572a took 5,062 s and about 37,000 CPU seconds, and the lane's
+decks printed 1,781, 1,616 and 1,679 CPU seconds at tt, ss and ff against their 1,600, after
+1,395, 1,143 and 1,198 with the same decks in CI on ecd004f. Since f967b32 the flow bench gives
+OpenROAD the machine's cores (`KAYEM_FLOW_THREADS`, else all of them) without taking any from
+the pool under build/cores, so while it routed, beside the ngspice runs that the pool holds to
+eight, the machine ran at one-minute loads of 14.3 to 15.7 (read with `uptime` during the run). Every
+ngspice run there printed more CPU time than on ecd004f, whose flow had one thread: the
+mismatch bench 23 to 30% more, the characterisation at ff 812 and 834 against 800. The flow
+itself took 2,011 s in CI against 1,205 s alone.
+
+Not mended yet. The flow should hold as many of the pool's cores as it runs threads, so that
+the ngspice runs wait for it rather than share with it; that moves the flow's 33 minutes onto
+the critical path, so where it starts among the benches matters as much. Until it is mended and
+run, lane_decks, characterisation_ff, faults_time and ci_time are in `signoff/pending`.
