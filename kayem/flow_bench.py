@@ -145,26 +145,60 @@ def figures(work):
     return found, loose["warnings"]
 
 
+# THREADS
+# signoff gives every run NUM_CORES=1, which suits a simulator and would leave the routers on one
+# thread. On eight threads of an idle machine (signoff sim on commit 03d7a16) synthesis,
+# placement and the clock tree kept 1.0 to 2.5 cores busy, but for ten seconds of global
+# placement, while global routing kept 4.6 and detailed routing 7.1 (4,442 CPU s in 628 s). So
+# the flow runs its first part on two threads and its routing on all cores but two, which the
+# longest ngspice runs keep while the router waits for the rest. Each part first takes as many of
+# the ngspice runs' cores (spice.cores) as it runs threads, so that the machine is never asked for
+# more threads than it has cores. KAYEM_FLOW_THREADS sets the routing's threads.
+CTS_THREADS = 2
+
+
+def threads(part):
+    """The threads of one part of the flow, never more than the pool has cores."""
+    pool = spice.core_count()
+    if part == "cts":
+        wanted = CTS_THREADS
+    else:
+        wanted = int(os.environ.get("KAYEM_FLOW_THREADS") or max(1, pool - 2))
+    return max(1, min(wanted, pool))
+
+
+def run_part(work, part, log):
+    """Run one part of flow/run.sh on as many threads as it holds of the pool's cores; its exit
+    status and the seconds it waited for them."""
+    count = threads(part)
+    asked = time.monotonic()
+    with spice.cores(count):
+        waited = time.monotonic() - asked
+        print(f"flow {part} on {count} threads after {waited:.0f} s for cores,"
+              f" load average {os.getloadavg()[0]:.1f}", flush=True)
+        status = subprocess.run(["bash", str(RUN), str(work), part], stdout=log, stderr=subprocess.STDOUT,
+                                env={**os.environ, "NUM_CORES": str(count)}).returncode
+    return status, waited
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     work = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve() / "orfs"
-    # signoff gives every run NUM_CORES=1, which suits a simulator and leaves the router on one
-    # thread, so the flow takes the machine's cores unless KAYEM_FLOW_THREADS says otherwise.
-    threads = os.environ.get("KAYEM_FLOW_THREADS") or str(os.cpu_count())
-    load = os.getloadavg()[0]
     instance = os.environ.get("KAYEM_FLOW_PARAMS", "")
-    print(f"flow in {work} on {threads} threads, load average {load:.1f} at the start"
-          + (f", instance {instance}" if instance else ""))
+    print(f"flow in {work}" + (f", instance {instance}" if instance else ""))
 
     start = time.monotonic()
     work.parent.mkdir(parents=True, exist_ok=True)
+    waited = 0.0
     with open(work.parent / "flow.log", "w") as log:
-        status = subprocess.run(["bash", str(RUN), str(work)], stdout=log, stderr=subprocess.STDOUT,
-                                env={**os.environ, "NUM_CORES": threads}).returncode
+        for part in ("cts", "route"):
+            status, wait = run_part(work, part, log)
+            waited += wait
+            if status != 0:
+                print(f"flow bench: flow/run.sh {part} exited {status}, see {work.parent / 'flow.log'}",
+                      file=sys.stderr)
+                return 1
     wall = time.monotonic() - start
-    if status != 0:
-        print(f"flow bench: flow/run.sh exited {status}, see {work.parent / 'flow.log'}", file=sys.stderr)
-        return 1
 
     try:
         found, warnings = figures(work)
@@ -176,6 +210,7 @@ def main(argv=None):
     for name, value in found.items():
         print(f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"wall_s = {wall:.1f}")
+    print(f"core_wait_s = {waited:.1f}")
     print(f"cpu_s = {spice.cpu_seconds():.4g}")
     print(f"load_average = {os.getloadavg()[0]:.1f}")
 

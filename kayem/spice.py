@@ -83,33 +83,63 @@ def without_pauses(lines):
 # read and write decks, the longest runs, which end last), then the dac bench's (its still
 # table, then its moving one), then the runs that stand alone (the deserialiser turn, the pi
 # bench), which fill the cores around them.
-CORES = ROOT / "build" / "cores"
+# The flow's routers run on several threads, and hold as many of these cores as they run (cores
+# below), looking more often than any run so that the cores they have gathered wait least.
+# KAYEM_CORES_DIR puts the pool elsewhere, so that the planted faults' copies, which run side by
+# side, share one.
+CORES = Path(os.environ.get("KAYEM_CORES_DIR") or ROOT / "build" / "cores")
 POLL_S = {"lane": 0.02, "chain": 0.2, "alone": 1.0}
+POLL_FLOW_S = 0.005
 
 
 def core_count():
     return int(os.environ.get("KAYEM_CORES") or os.cpu_count() or 1)
 
 
+def _take(index):
+    """The lock file of core index, held, or None while another holds it."""
+    handle = open(CORES / f"{index}.lock", "w")
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        handle.close()
+        return None
+    return handle
+
+
+def _give_back(handles):
+    for handle in handles.values():
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
+
+
 @contextmanager
 def core(poll=0.2):
     """Hold one of core_count() lock files for the length of the block."""
+    with cores(1, poll) as held:
+        yield held[0]
+
+
+@contextmanager
+def cores(count, poll=POLL_FLOW_S):
+    """Hold count of the core_count() lock files for the length of the block, and yield their
+    indices. Cores are taken one by one as they come free and kept while the rest are awaited."""
+    if not 1 <= count <= core_count():
+        raise ValueError(f"{count} cores asked of a pool of {core_count()}")
     CORES.mkdir(parents=True, exist_ok=True)
-    while True:
-        for index in range(core_count()):
-            handle = open(CORES / f"{index}.lock", "w")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield index
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
-        time.sleep(poll)
+    handles = {}
+    try:
+        while len(handles) < count:
+            for index in range(core_count()):
+                if index not in handles and len(handles) < count:
+                    handle = _take(index)
+                    if handle is not None:
+                        handles[index] = handle
+            if len(handles) < count:
+                time.sleep(poll)
+        yield sorted(handles)
+    finally:
+        _give_back(handles)
 
 
 def run(deck, folder, name, priority="alone"):

@@ -116,3 +116,40 @@ def test_missing_route_reports_fail(tmp_path):
         flow_bench.read_violations(tmp_path / "5_2_route.log", CASES / "route_drc.rpt")
     with pytest.raises(flow_bench.BenchError):
         flow_bench.read_violations(CASES / "route.log", tmp_path / "5_route_drc.rpt")
+
+
+# THREADS
+def test_the_routing_leaves_two_cores_and_the_first_part_takes_two(monkeypatch):
+    monkeypatch.delenv("KAYEM_FLOW_THREADS", raising=False)
+    monkeypatch.setenv("KAYEM_CORES", "8")
+    assert (flow_bench.threads("cts"), flow_bench.threads("route")) == (2, 6)
+    monkeypatch.setenv("KAYEM_CORES", "2")
+    assert (flow_bench.threads("cts"), flow_bench.threads("route")) == (2, 1)
+    monkeypatch.setenv("KAYEM_CORES", "1")
+    assert (flow_bench.threads("cts"), flow_bench.threads("route")) == (1, 1)
+
+
+def test_flow_threads_are_never_more_than_the_pool(monkeypatch):
+    monkeypatch.setenv("KAYEM_CORES", "8")
+    monkeypatch.setenv("KAYEM_FLOW_THREADS", "3")
+    assert flow_bench.threads("route") == 3
+    monkeypatch.setenv("KAYEM_FLOW_THREADS", "12")
+    assert flow_bench.threads("route") == 8
+
+
+def test_each_part_runs_on_the_cores_it_holds(monkeypatch, tmp_path):
+    """A stand-in for flow/run.sh records its part, its NUM_CORES and the pool's cores held while
+    it ran: the route part on six threads holds six of eight, the first part two."""
+    from kayem import spice
+    monkeypatch.setattr(spice, "CORES", tmp_path / "cores")
+    monkeypatch.setenv("KAYEM_CORES", "8")
+    monkeypatch.delenv("KAYEM_FLOW_THREADS", raising=False)
+    script = tmp_path / "run.sh"
+    script.write_text('held=0\nfor lock in "$(dirname "$0")"/cores/*.lock; do\n'
+                      '  flock -n "$lock" true || held=$((held + 1))\ndone\n'
+                      'echo "$2 $NUM_CORES $held"\n')
+    monkeypatch.setattr(flow_bench, "RUN", script)
+    with open(tmp_path / "flow.log", "w") as log:
+        assert flow_bench.run_part(tmp_path / "orfs", "route", log)[0] == 0
+        assert flow_bench.run_part(tmp_path / "orfs", "cts", log)[0] == 0
+    assert (tmp_path / "flow.log").read_text().split("\n")[:2] == ["route 6 6", "cts 2 2"]

@@ -166,3 +166,44 @@ def test_runs_share_the_cores(monkeypatch, tmp_path):
     monkeypatch.setenv("KAYEM_CORES", "2")
     with spice.core(poll=0.01) as first, spice.core(poll=0.01) as other:
         assert {first, other} == {0, 1}
+
+
+def test_a_holder_of_several_cores_gathers_them_as_they_come_free(monkeypatch, tmp_path):
+    """With three cores and one held by a run, two more are held at once, and a third waits until
+    the run lets go; the cores held are distinct."""
+    import threading
+    monkeypatch.setattr(spice, "CORES", tmp_path / "cores")
+    monkeypatch.setenv("KAYEM_CORES", "3")
+    held = []
+    with spice.core(poll=0.01) as taken:
+        with spice.cores(2, poll=0.01) as two:
+            assert len(two) == 2 and taken not in two
+
+        def third():
+            with spice.cores(3, poll=0.01) as three:
+                held.append(three)
+
+        waiting = threading.Thread(target=third)
+        waiting.start()
+        waiting.join(0.3)
+        assert waiting.is_alive() and held == []
+    waiting.join(5)
+    assert held == [[0, 1, 2]]
+
+
+def test_a_holder_of_several_cores_lets_them_all_go(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "CORES", tmp_path / "cores")
+    monkeypatch.setenv("KAYEM_CORES", "2")
+    with spice.cores(2, poll=0.01) as both:
+        assert both == [0, 1]
+    with spice.core(poll=0.01) as first, spice.core(poll=0.01) as other:
+        assert {first, other} == {0, 1}
+
+
+@pytest.mark.parametrize("count", [0, 3])
+def test_more_cores_than_the_pool_or_none_fail(monkeypatch, tmp_path, count):
+    monkeypatch.setattr(spice, "CORES", tmp_path / "cores")
+    monkeypatch.setenv("KAYEM_CORES", "2")
+    with pytest.raises(ValueError, match="cores asked"):
+        with spice.cores(count, poll=0.01):
+            pass

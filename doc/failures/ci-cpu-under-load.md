@@ -63,7 +63,15 @@ ngspice run there printed more CPU time than on ecd004f, whose flow had one thre
 mismatch bench 23 to 30% more, the characterisation at ff 812 and 834 against 800. The flow
 itself took 2,011 s in CI against 1,205 s alone.
 
-Not mended yet. The flow should hold as many of the pool's cores as it runs threads, so that
-the ngspice runs wait for it rather than share with it; that moves the flow's 33 minutes onto
-the critical path, so where it starts among the benches matters as much. Until it is mended and
-run, lane_decks, characterisation_ff, faults_time and ci_time are in `signoff/pending`.
+Fix: the flow now holds as many of the pool's cores as it runs threads, so that the ngspice
+runs wait for it rather than share with it. Holding all eight for the whole flow would idle six
+of them for its first five minutes: on eight threads of an idle machine (`signoff sim` on
+03d7a16, 1,132 s and 5,632 CPU s) synthesis, placement and the clock tree kept 1.0 to 2.5 cores
+busy, global routing 4.6 and detailed routing 7.1. So `flow/run.sh` takes a part, and the bench
+runs synthesis through the clock tree on two threads and two cores, then routing on six threads
+and six cores, which it gathers one by one as ngspice runs end, looking for them more often than
+any run does; the two cores it leaves keep the longest ngspice runs going while it gathers the
+rest. Alone, the two parts took 1,269 s and 5,317 CPU s with the same figures. `.ci/run` also
+points the planted faults' copies at one pool (`KAYEM_CORES_DIR`), as they run side by side and
+each had a pool of its own, so the model-carried fault's ngspice runs and the flow's fault shared
+the machine with no count between them.
