@@ -150,34 +150,39 @@ def figures(work):
 # thread. On eight threads of an idle machine (signoff sim on commit 03d7a16) synthesis,
 # placement and the clock tree kept 1.0 to 2.5 cores busy, but for ten seconds of global
 # placement, while global routing kept 4.6 and detailed routing 7.1 (4,442 CPU s in 628 s). So
-# the flow runs its first part on two threads and its routing on all cores but two, which the
-# longest ngspice runs keep while the router waits for the rest. Each part first takes as many of
-# the ngspice runs' cores (spice.cores) as it runs threads, so that the machine is never asked for
-# more threads than it has cores. KAYEM_FLOW_THREADS sets the routing's threads.
+# the flow runs its first part on two threads, and its routing on all cores but two, which the
+# longest ngspice runs keep while the router waits for the rest, and on those two as well if they
+# are free once it has the rest (after the rows, beside the planted faults). Each part first
+# takes as many of the ngspice runs' cores (spice.cores) as it runs threads, so that the machine
+# is never asked for more threads than it has cores. KAYEM_FLOW_THREADS sets the routing's
+# threads. The figures did not move with the count: on 03d7a16 eight threads, and two then six,
+# gave the same.
 CTS_THREADS = 2
 
 
 def threads(part):
-    """The threads of one part of the flow, never more than the pool has cores."""
+    """The cores that one part of the flow waits for and the cores more that it takes if they are
+    free then, never more in all than the pool has."""
     pool = spice.core_count()
     if part == "cts":
-        wanted = CTS_THREADS
-    else:
-        wanted = int(os.environ.get("KAYEM_FLOW_THREADS") or max(1, pool - 2))
-    return max(1, min(wanted, pool))
+        return min(CTS_THREADS, pool), 0
+    if os.environ.get("KAYEM_FLOW_THREADS"):
+        return max(1, min(int(os.environ["KAYEM_FLOW_THREADS"]), pool)), 0
+    wanted = max(1, pool - 2)
+    return wanted, pool - wanted
 
 
 def run_part(work, part, log):
     """Run one part of flow/run.sh on as many threads as it holds of the pool's cores; its exit
     status and the seconds it waited for them."""
-    count = threads(part)
+    count, more = threads(part)
     asked = time.monotonic()
-    with spice.cores(count):
+    with spice.cores(count, more=more) as held:
         waited = time.monotonic() - asked
-        print(f"flow {part} on {count} threads after {waited:.0f} s for cores,"
+        print(f"flow {part} on {len(held)} threads after {waited:.0f} s for cores,"
               f" load average {os.getloadavg()[0]:.1f}", flush=True)
         status = subprocess.run(["bash", str(RUN), str(work), part], stdout=log, stderr=subprocess.STDOUT,
-                                env={**os.environ, "NUM_CORES": str(count)}).returncode
+                                env={**os.environ, "NUM_CORES": str(len(held))}).returncode
     return status, waited
 
 

@@ -121,11 +121,12 @@ def core(poll=0.2):
 
 
 @contextmanager
-def cores(count, poll=POLL_FLOW_S):
+def cores(count, poll=POLL_FLOW_S, more=0):
     """Hold count of the core_count() lock files for the length of the block, and yield their
-    indices. Cores are taken one by one as they come free and kept while the rest are awaited."""
-    if not 1 <= count <= core_count():
-        raise ValueError(f"{count} cores asked of a pool of {core_count()}")
+    indices. Cores are taken one by one as they come free and kept while the rest are awaited;
+    then up to more of them that are free at that moment are taken too."""
+    if not 1 <= count <= core_count() or more < 0:
+        raise ValueError(f"{count} cores and {more} more asked of a pool of {core_count()}")
     CORES.mkdir(parents=True, exist_ok=True)
     handles = {}
     try:
@@ -137,6 +138,11 @@ def cores(count, poll=POLL_FLOW_S):
                         handles[index] = handle
             if len(handles) < count:
                 time.sleep(poll)
+        for index in range(core_count()):
+            if index not in handles and len(handles) < count + more:
+                handle = _take(index)
+                if handle is not None:
+                    handles[index] = handle
         yield sorted(handles)
     finally:
         _give_back(handles)

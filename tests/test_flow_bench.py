@@ -119,27 +119,28 @@ def test_missing_route_reports_fail(tmp_path):
 
 
 # THREADS
-def test_the_routing_leaves_two_cores_and_the_first_part_takes_two(monkeypatch):
+def test_the_routing_waits_for_all_cores_but_two_and_the_first_part_for_two(monkeypatch):
     monkeypatch.delenv("KAYEM_FLOW_THREADS", raising=False)
     monkeypatch.setenv("KAYEM_CORES", "8")
-    assert (flow_bench.threads("cts"), flow_bench.threads("route")) == (2, 6)
+    assert (flow_bench.threads("cts"), flow_bench.threads("route")) == ((2, 0), (6, 2))
     monkeypatch.setenv("KAYEM_CORES", "2")
-    assert (flow_bench.threads("cts"), flow_bench.threads("route")) == (2, 1)
+    assert (flow_bench.threads("cts"), flow_bench.threads("route")) == ((2, 0), (1, 1))
     monkeypatch.setenv("KAYEM_CORES", "1")
-    assert (flow_bench.threads("cts"), flow_bench.threads("route")) == (1, 1)
+    assert (flow_bench.threads("cts"), flow_bench.threads("route")) == ((1, 0), (1, 0))
 
 
-def test_flow_threads_are_never_more_than_the_pool(monkeypatch):
+def test_flow_threads_set_are_taken_as_set_but_never_more_than_the_pool(monkeypatch):
     monkeypatch.setenv("KAYEM_CORES", "8")
     monkeypatch.setenv("KAYEM_FLOW_THREADS", "3")
-    assert flow_bench.threads("route") == 3
+    assert flow_bench.threads("route") == (3, 0)
     monkeypatch.setenv("KAYEM_FLOW_THREADS", "12")
-    assert flow_bench.threads("route") == 8
+    assert flow_bench.threads("route") == (8, 0)
 
 
 def test_each_part_runs_on_the_cores_it_holds(monkeypatch, tmp_path):
-    """A stand-in for flow/run.sh records its part, its NUM_CORES and the pool's cores held while
-    it ran: the route part on six threads holds six of eight, the first part two."""
+    """A stand-in for flow/run.sh prints its part, its NUM_CORES and the pool's cores held while
+    it ran. On an idle pool of eight the routing takes all eight; with two held by ngspice runs it
+    runs on the other six; the first part takes two."""
     from kayem import spice
     monkeypatch.setattr(spice, "CORES", tmp_path / "cores")
     monkeypatch.setenv("KAYEM_CORES", "8")
@@ -151,5 +152,7 @@ def test_each_part_runs_on_the_cores_it_holds(monkeypatch, tmp_path):
     monkeypatch.setattr(flow_bench, "RUN", script)
     with open(tmp_path / "flow.log", "w") as log:
         assert flow_bench.run_part(tmp_path / "orfs", "route", log)[0] == 0
+        with spice.core(poll=0.01), spice.core(poll=0.01):
+            assert flow_bench.run_part(tmp_path / "orfs", "route", log)[0] == 0
         assert flow_bench.run_part(tmp_path / "orfs", "cts", log)[0] == 0
-    assert (tmp_path / "flow.log").read_text().split("\n")[:2] == ["route 6 6", "cts 2 2"]
+    assert (tmp_path / "flow.log").read_text().split("\n")[:3] == ["route 8 8", "route 6 8", "cts 2 2"]

@@ -200,10 +200,21 @@ def test_a_holder_of_several_cores_lets_them_all_go(monkeypatch, tmp_path):
         assert {first, other} == {0, 1}
 
 
-@pytest.mark.parametrize("count", [0, 3])
-def test_more_cores_than_the_pool_or_none_fail(monkeypatch, tmp_path, count):
+def test_a_holder_takes_more_cores_only_as_far_as_they_are_free(monkeypatch, tmp_path):
+    """With four cores and one held by a run, two asked and two more allowed hold three."""
+    monkeypatch.setattr(spice, "CORES", tmp_path / "cores")
+    monkeypatch.setenv("KAYEM_CORES", "4")
+    with spice.core(poll=0.01) as taken:
+        with spice.cores(2, poll=0.01, more=2) as held:
+            assert len(held) == 3 and taken not in held
+        with spice.cores(2, poll=0.01, more=0) as held:
+            assert len(held) == 2
+
+
+@pytest.mark.parametrize("count, more", [(0, 0), (3, 0), (1, -1)])
+def test_more_cores_than_the_pool_or_none_fail(monkeypatch, tmp_path, count, more):
     monkeypatch.setattr(spice, "CORES", tmp_path / "cores")
     monkeypatch.setenv("KAYEM_CORES", "2")
-    with pytest.raises(ValueError, match="cores asked"):
-        with spice.cores(count, poll=0.01):
+    with pytest.raises(ValueError, match="asked of a pool"):
+        with spice.cores(count, poll=0.01, more=more):
             pass

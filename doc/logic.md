@@ -329,9 +329,10 @@ two-pin instances.
 - The detailed router stops after its fourth iteration, and `flow_route` counts what it leaves.
 - The flow runs in two parts, `flow/run.sh FOLDER cts` (synthesis through the clock tree) on two
   threads and `flow/run.sh FOLDER route` (routing, the final report and the slack) on all cores
-  but two (`KAYEM_FLOW_THREADS` sets another count). Before each part the bench takes as many
-  cores of the pool that the ngspice runs share as the part runs threads, so that beside the
-  benches the machine is never asked for more threads than it has cores.
+  but two, and on those two as well if they are free once it has the rest
+  (`KAYEM_FLOW_THREADS` sets a fixed count). Before each part the bench takes as many cores of
+  the pool that the ngspice runs share as the part runs threads, so that beside the benches
+  the machine is never asked for more threads than it has cores.
 - `KAYEM_FLOW_PARAMS` (for example `PINS 2`) passes a smaller instance to synthesis while
   settings are tried. The bench then prints its figures but fails, as they are not the design's.
 

@@ -71,7 +71,18 @@ busy, global routing 4.6 and detailed routing 7.1. So `flow/run.sh` takes a part
 runs synthesis through the clock tree on two threads and two cores, then routing on six threads
 and six cores, which it gathers one by one as ngspice runs end, looking for them more often than
 any run does; the two cores it leaves keep the longest ngspice runs going while it gathers the
-rest. Alone, the two parts took 1,269 s and 5,317 CPU s with the same figures. `.ci/run` also
+rest. Alone, the two parts took 1,269 s and 5,317 CPU s with the same figures (commit d7790bc). `.ci/run` also
 points the planted faults' copies at one pool (`KAYEM_CORES_DIR`), as they run side by side and
 each had a pool of its own, so the model-carried fault's ngspice runs and the flow's fault shared
 the machine with no count between them.
+
+CI on a fresh clone of d7790bc, with the flow in the pool, took 3,659 s against 5,062 s (the
+rows 2,430 s, the faults 1,182 s), at one-minute loads of 0.4 to 12.6 read every 30 s, the
+highest while the logic bench's Icarus runs, which take no core from the pool, ran beside eight
+held cores. The flow started 14 minutes in, waited 58 s for its six routing cores, and took
+1,370 s and 5,047 CPU s against 2,011 s and 7,393; every ngspice bench printed less CPU time
+than on 3a3572a (the lane 1,642, 1,404 and 1,480 against 2,659, 2,447 and 2,610). The faults'
+1,182 s were the flow's fault, whose routing ran on six threads from 5 minutes in while the
+model-carried fault's runs ended in the next 5 minutes, so two cores stood idle for most of its
+13 minutes of routing: the routing now also takes the two cores it leaves when they are free
+once it has the six, as they are after the rows.
