@@ -344,15 +344,15 @@ its fourth iteration (`DETAILED_ROUTE_END_ITERATION = 4`): it left 5,630 violati
 first, 341 after the third and 2 after the fourth. The flow bench had to set NUM_CORES itself,
 because signoff starts every run with NUM_CORES=1, and in CI on a fresh clone of ecd004f the
 router ran on one thread and was still in pin access after 45 minutes of the bench's limit.
-The two runs on 03d7a16 below were `signoff sim signoff/kayem.toml flow` on an idle machine, the
-second with the bench's two parts (first part on two threads, routing on six); their figures
-are equal, and detailed routing took 628 s on eight threads and 771 s on six.
+The runs on 03d7a16 and d7790bc below were `signoff sim signoff/kayem.toml flow` on an idle
+machine, the second with the bench's two parts (first part on two threads, routing on six);
+their figures are equal, and detailed routing took 628 s on eight threads and 771 s on six.
 
 | run | setup slow | hold slow | setup fast | hold fast | route | flip-flops | cells | wall, CPU |
 |---|---|---|---|---|---|---|---|---|
 | eight pins, f967b32, 8 threads | -11.61 ps | -14.13 ps | 71.41 ps | 5.72 ps | 2 | 3,762 | 25,508 | 1,205 s, 6,108 s |
 | eight pins, 03d7a16, 8 threads | -11.61 ps | -14.13 ps | 71.41 ps | 5.72 ps | 2 | 3,762 | 25,508 | 1,132 s, 5,632 s |
-| eight pins, 03d7a16 with the flow in two parts, 2 and 6 threads | -11.61 ps | -14.13 ps | 71.41 ps | 5.72 ps | 2 | 3,762 | 25,508 | 1,269 s, 5,317 s |
+| eight pins, d7790bc, the flow in two parts, 2 and 6 threads | -11.61 ps | -14.13 ps | 71.41 ps | 5.72 ps | 2 | 3,762 | 25,508 | 1,269 s, 5,317 s |
 | PINS 2 of the RTL before the cut, b545ae2, 4 threads | -1028.45 ps | 14.23 ps | 77.83 ps | 11.14 ps | 0 | 2,039 | 13,512 | 1,514 s, 4,113 s |
 
 `check_setup` finds no unclocked pin and no unconstrained endpoint on the eight-pin run. The

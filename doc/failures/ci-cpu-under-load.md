@@ -84,5 +84,15 @@ held cores. The flow started 14 minutes in, waited 58 s for its six routing core
 than on 3a3572a (the lane 1,642, 1,404 and 1,480 against 2,659, 2,447 and 2,610). The faults'
 1,182 s were the flow's fault, whose routing ran on six threads from 5 minutes in while the
 model-carried fault's runs ended in the next 5 minutes, so two cores stood idle for most of its
-13 minutes of routing: the routing now also takes the two cores it leaves when they are free
-once it has the six, as they are after the rows.
+13 minutes of routing (loads of 5.5 to 6): the routing now also takes the two cores it leaves
+when they are free once it has the six (commit 56b2835).
+
+CI on a fresh clone of 56b2835 took 3,938 s (the rows 2,575 s, the faults 1,314 s). The flow
+started 19 minutes in, 5 minutes later than on d7790bc, and ended at 1,415 s with the
+deserialiser turn and the mismatch bench, within a minute of the rows' end. Beside the planted
+faults its routing again found no free core when it had its six, since the model-carried
+fault's runs were still going: its run at ff ended 14 minutes into the faults, and the loads
+were 7.1 to 9.8 until then, so the flow's fault took 1,311 s. The change had no effect there.
+The two runs differ by 279 s with the same benches, 145 s in the rows and 132 s in the faults;
+CI stays over its hour in both (ci_time). What remains is the flow's own time, twice: about 1,200 to
+1,400 s of wall time a run on six threads, most of it detailed routing (4,442 CPU s alone).
