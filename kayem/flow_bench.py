@@ -152,11 +152,10 @@ def figures(work):
 # placement, while global routing kept 4.6 and detailed routing 7.1 (4,442 CPU s in 628 s). So
 # the flow runs its first part on two threads, and its routing on all cores but two, which the
 # longest ngspice runs keep while the router waits for the rest, and on those two as well if they
-# are free once it has the rest (after the rows, beside the planted faults). Each part first
-# takes as many of the ngspice runs' cores (spice.cores) as it runs threads, so that the machine
-# is never asked for more threads than it has cores. KAYEM_FLOW_THREADS sets the routing's
-# threads. The figures did not move with the count: on 03d7a16 eight threads, and two then six,
-# gave the same.
+# are free once it has the rest. Each part first takes as many of the ngspice runs' cores
+# (spice.cores) as it runs threads, so that the machine is never asked for more threads than it
+# has cores. KAYEM_FLOW_THREADS sets the routing's threads. The figures did not move with the
+# count: eight threads on 03d7a16, and two then six on d7790bc, gave the same.
 CTS_THREADS = 2
 
 

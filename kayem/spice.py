@@ -129,20 +129,20 @@ def cores(count, poll=POLL_FLOW_S, more=0):
         raise ValueError(f"{count} cores and {more} more asked of a pool of {core_count()}")
     CORES.mkdir(parents=True, exist_ok=True)
     handles = {}
-    try:
-        while len(handles) < count:
-            for index in range(core_count()):
-                if index not in handles and len(handles) < count:
-                    handle = _take(index)
-                    if handle is not None:
-                        handles[index] = handle
-            if len(handles) < count:
-                time.sleep(poll)
+
+    def gather(limit):
         for index in range(core_count()):
-            if index not in handles and len(handles) < count + more:
+            if index not in handles and len(handles) < limit:
                 handle = _take(index)
                 if handle is not None:
                     handles[index] = handle
+
+    try:
+        gather(count)
+        while len(handles) < count:
+            time.sleep(poll)
+            gather(count)
+        gather(count + more)
         yield sorted(handles)
     finally:
         _give_back(handles)
