@@ -134,7 +134,7 @@ class Bench:
             dut.reg_write.value = 0
 
     async def read(self, register, pin=0):
-        """The register's word; read data is valid the cycle after the read strobe."""
+        """The register's word; read data is valid two cycles after the read strobe."""
         dut = self.dut
         async with self.lock:
             await FallingEdge(dut.wclk)
@@ -142,6 +142,7 @@ class Bench:
             dut.reg_read.value = 1
             await FallingEdge(dut.wclk)
             dut.reg_read.value = 0
+            await FallingEdge(dut.wclk)
             return int(dut.reg_read_data.value)
 
     def fields(self, register, word):

@@ -156,15 +156,22 @@ module kayem_logic #(parameter int PINS = 8) (
   );
 
   // Off the line the serialiser sends ones, so the pull-up legs that terminate conduct.
-  assign tx_word = !drive     ? '1 :
-                   write_prbs ? {PINS{prbs_bits}} : write_word;
+  // The word is registered on wclk before tx_gear takes it half a word later on tx_clk, so that
+  // every path into tx_clk starts at a word clock register: from the port itself, 500 ps into
+  // the word clock, the hold buffers on write_word left it no time (-1.69 ps at the slow
+  // library). The register adds a word of write latency, and needs no reset, as tx_gear holds
+  // its own until the word clock has run.
+  always_ff @(posedge wclk)
+    tx_word <= !drive     ? '1 :
+               write_prbs ? {PINS{prbs_bits}} : write_word;
 
   tx_gear #(.PINS(PINS)) u_tx_gear (
-    .tx_clk (tx_clk),
-    .wclk   (wclk),
-    .rst_n  (tx_rst_n),
-    .word   (tx_word),
-    .bits   (tx_bits)
+    .tx_clk     (tx_clk),
+    .wclk       (wclk),
+    .rst_n      (tx_rst_n),
+    .word_rst_n (word_rst_n),
+    .word       (tx_word),
+    .bits       (tx_bits)
   );
 
   // READ PATH

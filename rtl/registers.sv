@@ -10,7 +10,7 @@ module registers
   input  logic               read,
   input  logic [7:0]         address,
   input  logic [31:0]        write_data,
-  output logic [31:0]        read_data,         // valid the cycle after read, held until the next
+  output logic [31:0]        read_data,         // valid two cycles after read, held until the next
 
   // CONTROL
   output logic               start,
@@ -71,6 +71,32 @@ module registers
   logic [31:0] control, zq_codes, zq_window, ones_band, vref_steps, marker_word, map_select;
   logic [31:0] pin_codes [PINS];
 
+  // PORT STAGE
+  // The controller's strobes, address and write data are registered as they arrive, and every
+  // write, read and decode below works from these copies. Each input then reaches one register,
+  // where the hold repair pads it against the word clock tree, and no decode waits behind that
+  // padding, which on the inputs themselves took about 310 ps of the word clock's 1.25 ns from
+  // the write and read decodes at the slow library. A write takes effect, and a read takes its
+  // data, on the second word clock edge after the strobe. The address and data copies need no
+  // reset, as only the strobes, which have one, let them through.
+  logic        write_q, read_q;
+  logic [7:0]  address_q;
+  logic [31:0] write_data_q;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      write_q <= 1'b0;
+      read_q  <= 1'b0;
+    end else begin
+      write_q <= write;
+      read_q  <= read;
+    end
+
+  always_ff @(posedge clk) begin
+    address_q    <= address;
+    write_data_q <= write_data;
+  end
+
   // WRITES
   // Codes are the restore values of a training, so bus writes to them are dropped while it runs.
   always_ff @(posedge clk or negedge rst_n)
@@ -84,15 +110,15 @@ module registers
       map_select  <= MAP_SELECT_RESET;
     end else begin
       control <= control & ~CONTROL_PULSES;
-      if (write) begin
-        case (address)
-          CONTROL_ADDRESS:       control     <= write_data & (CONTROL_WRITABLE | CONTROL_PULSES);
-          ZQ_CODES_ADDRESS:      if (!busy) zq_codes <= write_data & ZQ_CODES_WRITABLE;
-          ZQ_WINDOW_ADDRESS:     zq_window   <= write_data & ZQ_WINDOW_WRITABLE;
-          ONES_BAND_ADDRESS:     ones_band   <= write_data & ONES_BAND_WRITABLE;
-          VREF_PER_STEP_ADDRESS: vref_steps  <= write_data & VREF_PER_STEP_WRITABLE;
-          MARKER_ADDRESS:        marker_word <= write_data & MARKER_WRITABLE;
-          MAP_SELECT_ADDRESS:    map_select  <= write_data & MAP_SELECT_WRITABLE;
+      if (write_q) begin
+        case (address_q)
+          CONTROL_ADDRESS:       control     <= write_data_q & (CONTROL_WRITABLE | CONTROL_PULSES);
+          ZQ_CODES_ADDRESS:      if (!busy) zq_codes <= write_data_q & ZQ_CODES_WRITABLE;
+          ZQ_WINDOW_ADDRESS:     zq_window   <= write_data_q & ZQ_WINDOW_WRITABLE;
+          ONES_BAND_ADDRESS:     ones_band   <= write_data_q & ONES_BAND_WRITABLE;
+          VREF_PER_STEP_ADDRESS: vref_steps  <= write_data_q & VREF_PER_STEP_WRITABLE;
+          MARKER_ADDRESS:        marker_word <= write_data_q & MARKER_WRITABLE;
+          MAP_SELECT_ADDRESS:    map_select  <= write_data_q & MAP_SELECT_WRITABLE;
           default: ;
         endcase
       end
@@ -109,8 +135,8 @@ module registers
         pin_codes[p][PIN_CODES_DATA_PHASE_LSB +: 7]        <= trained_phase[7*p +: 7];
         pin_codes[p][PIN_CODES_VREF_LSB +: 5]              <= trained_vref[5*p +: 5];
         pin_codes[p][PIN_CODES_MONITOR_THRESHOLD_LSB +: 5] <= trained_threshold[5*p +: 5];
-      end else if (write && !busy && address == PIN_CODES_ADDRESS + 8'(p))
-        pin_codes[p] <= write_data & PIN_CODES_WRITABLE;
+      end else if (write_q && !busy && address_q == PIN_CODES_ADDRESS + 8'(p))
+        pin_codes[p] <= write_data_q & PIN_CODES_WRITABLE;
 
     assign data_phase[7*p +: 7]        = pin_codes[p][PIN_CODES_DATA_PHASE_LSB +: 7];
     assign vref_code[5*p +: 5]         = pin_codes[p][PIN_CODES_VREF_LSB +: 5];
@@ -164,7 +190,7 @@ module registers
     map_errors[MAP_ERRORS_RECURRENCE_LSB +: 12]    = map_recurrence;
 
     selected = '0;
-    case (address)
+    case (address_q)
       CONTROL_ADDRESS:       selected = control & CONTROL_WRITABLE;
       STATUS_ADDRESS:        selected = status;
       ZQ_CODES_ADDRESS:      selected = zq_codes;
@@ -179,8 +205,8 @@ module registers
       default: ;
     endcase
     for (int p = 0; p < PINS; p++) begin
-      if (address == PIN_CODES_ADDRESS + 8'(p)) selected = pin_codes[p];
-      if (address == PIN_RESULTS_ADDRESS + 8'(p)) begin
+      if (address_q == PIN_CODES_ADDRESS + 8'(p)) selected = pin_codes[p];
+      if (address_q == PIN_RESULTS_ADDRESS + 8'(p)) begin
         selected[PIN_RESULTS_TRIMMED_ZERO_LSB +: 6] = trimmed_zero[6*p +: 6];
         selected[PIN_RESULTS_EYE_HEIGHT_LSB +: 6]   = eye_height[6*p +: 6];
         selected[PIN_RESULTS_EYE_WIDTH_LSB +: 6]    = eye_width[6*p +: 6];
@@ -190,6 +216,6 @@ module registers
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)    read_data <= '0;
-    else if (read) read_data <= selected;
+    else if (read_q) read_data <= selected;
 
 endmodule

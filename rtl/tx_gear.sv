@@ -1,31 +1,41 @@
-// Write gear, 16 bits a word clock to 8 bits a TX clock, timed by the word clock divider's state.
+// Write gear, 16 bits a word clock to 8 bits a TX clock, timed by a toggle on the word clock.
 module tx_gear #(
   parameter int PINS = 8
 ) (
   input  logic               tx_clk,
   input  logic               wclk,
-  input  logic               rst_n,
+  input  logic               rst_n,             // released on tx_clk
+  input  logic               word_rst_n,        // released on wclk
   input  logic [PINS*16-1:0] word,
   output logic [PINS*8-1:0]  bits
 );
 
   logic [PINS*8-1:0] second_half;
-  logic              word_phase;
+  logic              word_toggle, toggle_seen, mid_word;
 
   // HALF-WORD SELECT
-  // wclk is tx_clk divided by two and toggles just after a tx_clk edge, so a tx_clk edge that
-  // sees wclk high sits mid-word. The whole word is taken there, never across its own change,
-  // whichever state the divider started in. wclk is sampled once, a tx_clk early, so that it
-  // reaches one register and no clock tree is built on the select; that sample is low on the
-  // edges where wclk is high.
-  always_ff @(posedge tx_clk)
-    word_phase <= wclk;
+  // wclk is tx_clk divided by two, so each word spans two tx_clk edges. A word clock register
+  // toggles with every word, as the words change, and a tx_clk register takes its value on
+  // every edge. The two differ only on the first tx_clk edge after a word changed, half a word
+  // from its change on either side, and the whole word is taken there, whichever state the
+  // divider started in. The toggle reaches tx_clk as the words do, as data launched by wclk,
+  // and wclk itself is no register's data: taken as data, it stayed beside the tx_clk tree and
+  // its sample's hold could not be repaired.
+  always_ff @(posedge wclk or negedge word_rst_n)
+    if (!word_rst_n) word_toggle <= 1'b0;
+    else             word_toggle <= !word_toggle;
+
+  always_ff @(posedge tx_clk or negedge rst_n)
+    if (!rst_n) toggle_seen <= 1'b0;
+    else        toggle_seen <= word_toggle;
+
+  assign mid_word = word_toggle != toggle_seen;
 
   always_ff @(posedge tx_clk or negedge rst_n) begin
     if (!rst_n) begin
       bits        <= '0;
       second_half <= '0;
-    end else if (!word_phase) begin
+    end else if (mid_word) begin
       for (int p = 0; p < PINS; p++) begin
         bits[8*p +: 8]        <= word[16*p +: 8];
         second_half[8*p +: 8] <= word[16*p + 8 +: 8];

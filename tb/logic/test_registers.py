@@ -36,6 +36,7 @@ async def reset_values_follow_the_map(dut):
         dut.reg_read.value = 1
         await FallingEdge(bench.clock)
         dut.reg_read.value = 0
+        await FallingEdge(bench.clock)
         assert int(dut.reg_read_data.value) == 0, f"address {address:#04x} reads a value"
 
 
@@ -82,3 +83,26 @@ async def codes_held_while_training(dut):
     for pin, result in enumerate(found["pins"]):
         assert result["time_out"]
         assert (result["data_phase"], result["vref"], result["monitor_threshold"]) == (10 * pin, 3 * pin, 20)
+
+
+@cocotb.test()
+async def read_in_the_cycle_after_a_write(dut):
+    """The port registers writes and reads alike, so a read strobed in the cycle right after a
+    write already returns the written word, two cycles after its own strobe and not one."""
+    bench = Bench(dut, [Pin() for _ in range(8)])
+    await bench.begin()
+    address = register_map.address("marker")
+    for word in (0x1234, 0xBEEF):
+        await FallingEdge(bench.clock)
+        dut.reg_address.value = address
+        dut.reg_write_data.value = word
+        dut.reg_write.value = 1
+        await FallingEdge(bench.clock)
+        dut.reg_write.value = 0
+        dut.reg_read.value = 1
+        await FallingEdge(bench.clock)
+        dut.reg_read.value = 0
+        early = int(dut.reg_read_data.value)
+        await FallingEdge(bench.clock)
+        assert int(dut.reg_read_data.value) == word, f"reads {int(dut.reg_read_data.value):#x}"
+        assert early != word, f"{word:#x} was already there one cycle after the read strobe"

@@ -247,6 +247,7 @@ class Bench:
         dut.reg_read.value = 1
         await FallingEdge(self.clock)
         dut.reg_read.value = 0
+        await FallingEdge(self.clock)            # read data is valid two cycles after the strobe
         return int(dut.reg_read_data.value)
 
     async def set_codes(self, pin, data_phase, vref, monitor_threshold=16):
