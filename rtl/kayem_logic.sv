@@ -156,14 +156,21 @@ module kayem_logic #(parameter int PINS = 8) (
   );
 
   // Off the line the serialiser sends ones, so the pull-up legs that terminate conduct.
-  // The word is registered on wclk before tx_gear takes it half a word later on tx_clk, so that
-  // every path into tx_clk starts at a word clock register: from the port itself, 500 ps into
-  // the word clock, the hold buffers on write_word left it no time (-1.69 ps at the slow
-  // library). The register adds a word of write latency, and needs no reset, as tx_gear holds
-  // its own until the word clock has run.
-  always_ff @(posedge wclk)
-    tx_word <= !drive     ? '1 :
-               write_prbs ? {PINS{prbs_bits}} : write_word;
+  // write_word enters 500 ps into the word clock and tx_gear takes it half a word later on
+  // tx_clk, so it meets one gate on its way: the choice between it and the ones or PRBS is
+  // registered on wclk beforehand (the PRBS a word later, which changes no property of it).
+  // Through the two gates of the choice made from the controls directly it missed setup by
+  // 1.69 ps at the slow library; a register on write_word itself would need hold buffers on
+  // every bit, as the word clock tree is deep, and they congested the router.
+  logic              use_word;
+  logic [15:0]       fill_word;
+
+  always_ff @(posedge wclk) begin
+    use_word  <= drive && !write_prbs;
+    fill_word <= !drive ? '1 : write_prbs ? prbs_bits : '0;
+  end
+
+  assign tx_word = (write_word & {PINS{{16{use_word}}}}) | {PINS{fill_word}};
 
   tx_gear #(.PINS(PINS)) u_tx_gear (
     .tx_clk     (tx_clk),
