@@ -63,11 +63,11 @@ wire loads and the junctions of every device), the model's figures from the same
 and the sequencer's codes from training the model of the lane's own pin. Every bench but the
 flow had finished 37.5 minutes after CI started, in about 16,100 CPU seconds. The flow bench
 then ran the router on one thread, because signoff starts every run with NUM_CORES=1, and the
-run was stopped there, before its verdict and the planted faults; the flow's figures come from
-`signoff sim signoff/kayem.toml flow` on f967b32, which gives the flow the machine's cores. The
-rows missed in that run are those that `signoff/pending` lists (sampler_offset,
-dac_still_running, dac_offset_spread, dac_top, dac_bottom, sampling_common at ff,
-flow_setup_slow, flow_hold_slow and flow_route). The figures of the four faults are those of CI
+run was stopped there, before its verdict and the planted faults; the flow's figures and the
+logic's case count come from `signoff sim signoff/kayem.toml flow` and `make logic` on 36ba828,
+whose flow meets every row. The rows missed in that run are those that `signoff/pending` lists
+(sampler_offset, dac_still_running, dac_offset_spread, dac_top, dac_bottom and sampling_common
+at ff). The figures of the four faults are those of CI
 on a fresh clone of commit 5f5e08b, before pi_quadrant_swap gave way to flow_no_hold_repair.
 
 | figure | tt | ss | ff | source |
@@ -106,11 +106,11 @@ on a fresh clone of commit 5f5e08b, before pi_quadrant_swap gave way to flow_no_
 | deserialiser over a turn: errors / bits, worst register window (ps) | 0 / 512, 50.7 | | | deserialiser_turn, schematic |
 | trained phase / threshold error, worst pin (steps) | 1.0 / 0.53 | 1.5 / 0.70 | 1.5 / 0.62 | model bench, logic on the model |
 | training cases' expectation misses, trained pins of 32 | 0, 30 | 0, 30 | 0, 30 | model bench |
-| logic cases, failures, unknown outputs | 72, 0, 0 | | | logic bench, Icarus |
+| logic cases, failures, unknown outputs | 77, 0, 0 | | | logic bench, Icarus |
 | channel loss at 6.4 GHz, far-end crosstalk (dB) | 5.24, -26.1 | | | channel bench, ladder |
-| logic flip-flops, cells as mapped | 3,762, 25,508 | | | flow, synthesis |
-| setup / hold slack, slow and fast library, 5% derate (ps) | slow -11.61 / -14.13, fast 71.41 / 5.72 | | | flow, routed (slow unmet) |
-| detailed-route violations after four iterations | 2 | | | flow (unmet) |
+| logic flip-flops, cells as mapped | 3,820, 25,706 | | | flow, synthesis |
+| setup / hold slack, slow and fast library, 5% derate (ps) | slow 2.72 / 31.90, fast 69.34 / 5.52 | | | flow, routed |
+| detailed-route violations after four iterations | 0 | | | flow |
 
 The rows still missed have their causes and attempts in `doc/failures/`. The data samplers'
 offset under mismatch is set by the StrongARM's latch and loads as much as by its input pair

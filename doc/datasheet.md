@@ -168,7 +168,8 @@ write plus read is inside both limits.
 
 The logic for eight pins draws 11.1 mW at the slow library and 18.0 mW at the fast one, from
 OpenSTA's report_power on the routed logic with its default activity (`signoff sim
-signoff/kayem.toml flow` on commit f967b32, flow figure), about 1.4 to 2.3 mW a pin. The kit's
+signoff/kayem.toml flow` on commit f967b32, flow figure), about 1.4 to 2.3 mW a pin; on 36ba828
+the final report's figure at the slow library is 10.7 mW. The kit's
 flow carries no typical library, so no figure at tt is given, and the default activity stands in
 for the word clock's real traffic. The specification's energy row covers the slice's analog
 circuits and leaves the logic out.
@@ -223,9 +224,9 @@ holds legs of 1 to 32 units, 63 units in all, and its output devices, resistors 
 pre-driver grow with the units, so it takes up to 63 times the unit leg's row.
 
 The logic for eight pins is placed and routed by the stock flow (`signoff sim
-signoff/kayem.toml flow` on commit f967b32, flow figure). Its 3,762 flip-flops and 25,508
-mapped cells take 3,982 um2 of cells at 45% utilisation of its core, about 500 um2 of cells a pin.
-Its timing at the slow library is still short (README, Results).
+signoff/kayem.toml flow` on commit 36ba828, flow figure). Its 3,820 flip-flops and 25,706
+mapped cells take 3,996 um2 of cells at 44% utilisation of its core, about 500 um2 of cells a pin,
+and it meets setup and hold at both libraries with no route violation (README, Results).
 
 ## Threshold DAC
 
