@@ -132,7 +132,7 @@ strobe cells' noise at their crossings over the edge's slope. The bathtub at ss 
 
 Block figures (preamp, samplers, DACs, interpolator, clocks, driver, channel) are in
 `doc/datasheet.md`; the deserialiser over a full turn in `doc/deserialiser_turn.md`; the logic's
-70 cocotb cases in `doc/logic.md`.
+77 cocotb cases in `doc/logic.md`.
 
 The eye plots and the lane's map are those of this CI run at tt; the model's trace and map come
 from `make model` at tt on commit 5c96efb, before the monitor's own StrongARM and the string DAC.
@@ -162,52 +162,53 @@ the rest. The flow takes cores from the same pool, two for synthesis through the
 six for routing, and runs as many threads as it holds
 (`doc/failures/ci-cpu-under-load.md`). Each run files its CPU seconds beside its log as
 `NAME.cpu_s`. The CPU seconds below are those each command bench printed (its own process and
-its ngspice runs) in CI on a fresh clone of commit 56b2835 (`.ci/run` with the shared documents
+its ngspice runs) in CI on a fresh clone of commit 79962f9 (`.ci/run` with the shared documents
 beside it, an empty HOME, 8 cores), beside the budget of a run from the architecture's Budgets;
 a characterisation's CPU seconds are the sum of those its ngspice runs printed in the bench's
-log. That run's verdict was SIGNOFF OPEN with the misses of the run above, and the four faults
-were caught. The deck benches print no CPU time of their own.
+log. That run's verdict was SIGNOFF OPEN with the misses of the run above, every flow row met,
+and three of the four faults caught; flow_no_hold_repair, listed in `signoff/pending`, was not.
+The deck benches print no CPU time of their own.
 
 | bench | what it runs | budget a run | cpu_s tt | ss | ff |
 |---|---|---|---|---|---|
 | frontend | deck: preamp, Vref DAC, bias; preamp_bandwidth | | deck, not printed | | |
-| dac | command: the monitor's still and moving thresholds in the running receiver with the data samplers on the data interpolator, placed from the monitor clock measured first, then again 16 codes either side of the data phase at codes 8, 16 and 24 | 500 | 542 | 591 | 527 |
-| pi | command: benches/pi.sp over four quarters side by side | 490 | | 266 | |
-| lane | command: its own characterisation, training on the model, then the read decks (trained centre, code 31, code 0, and at tt the monitor off) and the write deck | 800 + 1,600 | 1,713 | 1,458 | 1,534 |
-| of which the characterisation | the block decks and the interpolator's sweep | 800 | 465 | 454 | 500 |
-| of which the read and write decks | | 1,600 | 1,168 | 947 | 981 |
-| model | command: its own characterisation, then the logic training eight model pins per case | 800 + 300 | 605 | 591 | 645 |
-| of which the characterisation | as in the lane | 800 | 496 | 469 | 513 |
-| deserialiser_turn | command: the read path at 16 data codes over a turn | 1,200 | 714 | | |
-| zq | command: benches/zq.sp decision decks for zq_control's search on Icarus at 50, 25 and 100 ohm and at the reference range's edges, then the driver at the codes found, 0 C + 100 C | 300 | 69 + 71 | 76 + 51 | 82 + 80 |
-| mismatch | command: 50 seeds, each with its own ZQ search by walk decks started near a search without mismatch, then the receiver with the trim on settled codes and a pad ramp that ends at the last threshold | 1,000 | 1,045 | 1,025 | 1,056 |
+| dac | command: the monitor's still and moving thresholds in the running receiver with the data samplers on the data interpolator, placed from the monitor clock measured first, then again 16 codes either side of the data phase at codes 8, 16 and 24 | 500 | 536 | 664 | 579 |
+| pi | command: benches/pi.sp over four quarters side by side | 490 | | 269 | |
+| lane | command: its own characterisation, training on the model, then the read decks (trained centre, code 31, code 0, and at tt the monitor off) and the write deck | 800 + 1,600 | 1,960 | 1,633 | 1,746 |
+| of which the characterisation | the block decks and the interpolator's sweep | 800 | 543 | 550 | 595 |
+| of which the read and write decks | | 1,600 | 1,340 | 995 | 1,052 |
+| model | command: its own characterisation, then the logic training eight model pins per case | 800 + 300 | 635 | 626 | 658 |
+| of which the characterisation | as in the lane | 800 | 511 | 506 | 535 |
+| deserialiser_turn | command: the read path at 16 data codes over a turn | 1,200 | 789 | | |
+| zq | command: benches/zq.sp decision decks for zq_control's search on Icarus at 50, 25 and 100 ohm and at the reference range's edges, then the driver at the codes found, 0 C + 100 C | 300 | 83 + 83 | 91 + 58 | 100 + 88 |
+| mismatch | command: 50 seeds, each with its own ZQ search by walk decks started near a search without mismatch, then the receiver with the trim on settled codes and a pad ramp that ends at the last threshold | 1,000 | 1,137 | 1,322 | 1,122 |
 | channel | command: the channel ladder against its field solution | 430 with logic | 7 | | |
-| logic | command: 72 cocotb cases on Icarus | | 550 | | |
-| flow | command: flow/run.sh, the stock OpenROAD flow on the eight-pin logic, then its timing at both libraries, on two threads through the clock tree and six for routing; 1,415 s of wall time in this CI, 53 s of it waiting for cores, and 1,269 s alone in `signoff sim` on d7790bc | 2,500, 15 minutes | 5,449 | | |
-| faults | threshold_dac_bits_swapped (model bench), inside_by_counts (logic), preamp_load_tenfold (frontend deck), flow_no_hold_repair (flow); at tt the model bench + logic + flow | 7,400 with the flow's | 763 + 651 + 5,293 | 730 | 805 |
+| logic | command: 77 cocotb cases on Icarus | | 550 | | |
+| flow | command: flow/run.sh, the stock OpenROAD flow on the eight-pin logic, then its timing at both libraries, on two threads through the clock tree and six for routing; 1,619 s of wall time in this CI, 139 s of it waiting for cores, and 1,116 s alone in `signoff sim` on 36ba828 | 2,500, 15 minutes | 5,779 | | |
+| faults | threshold_dac_bits_swapped (model bench), inside_by_counts (logic), preamp_load_tenfold (frontend deck), flow_no_hold_repair (flow); at tt the model bench + logic + flow | 7,400 with the flow's | 1,072 + 798 + 5,537 | 1,040 | 822 |
 | clocks, serialiser, deserialiser, driver, sampler | decks for the block figures; no row uses them, so CI does not run them | | | | |
 
-The rows' cpu_s add to about 18,700 CPU s in CI on 56b2835, 5,449 of them the flow's, and the
-faults' to about 8,240, some 27,000 in all against the architecture's 27,900. CI took 3,938 s,
-the rows 2,575 s of it and the faults 1,314 s, and 3,659 s in CI on d7790bc, against the 60
-minutes it is held to (the hard limit is 120; `signoff/pending`, ci_time). In CI on 3a3572a the
-flow ran on 8 threads outside the core pool, at loads of up to 15.7 on 8 cores, and CI took
-5,062 s and about 37,000 CPU s; with the flow in the pool every bench printed less, the lane's
-decks 947 to 1,168 CPU s against 1,616 to 1,781 (`doc/failures/ci-cpu-under-load.md`, The flow
-beside the pool). The flow's fault, after the rows, is most of the faults' time. The lane and
-the model bench each run the characterisation in their own run folder, and the model-carried
-fault runs it again at every corner on its patched copy. These benches printed more than their
-budget, and each is listed in `signoff/pending`:
+The rows' cpu_s add to about 20,500 CPU s in CI on 79962f9, 5,779 of them the flow's, and the
+faults' to about 9,270, some 29,800 in all against the architecture's 27,900. CI took 4,344 s,
+the rows 2,866 s of it and the faults 1,422 s, against the 60 minutes it is held to (the hard
+limit is 120; `signoff/pending`, ci_time); on abc366a it took 4,109 s and on 56b2835 3,938 s.
+Signoff runs as many benches at once as the machine has cores, in the order of its
+configuration, so the flow started 15 minutes in, when a bench ended, and ended with the rows;
+the logic bench's Icarus runs, which take no core from the pool, ran beside it at loads of 10 to
+13, and most benches printed more than on 56b2835. The flow's fault, after the rows, is most of
+the faults' time. The lane and the model bench each run the characterisation in their own run
+folder, and the model-carried fault runs it again at every corner on its patched copy. These
+benches printed more than their budget, and each is listed in `signoff/pending`:
 
-- the mismatch bench, 1,045, 1,025 and 1,056 CPU s against 1,000 (1,004, 990 and 1,002 on
-  d7790bc), whose 50 receiver runs are about three quarters of a run, with the trim walking
+- the mismatch bench, 1,137, 1,322 and 1,122 CPU s against 1,000 (1,045, 1,025 and 1,056 on
+  56b2835), whose 50 receiver runs are about three quarters of a run, with the trim walking
   from code 15 (`doc/failures/zq-mismatch-bench-time.md`; mismatch_bench);
-- the dac bench, 542, 591 and 527 CPU s against 500, since a cycle of the running receiver with
+- the dac bench, 536, 664 and 579 CPU s against 500, since a cycle of the running receiver with
   the data interpolator costs 3 to 3.6 CPU s and the tables and searches need some 220 pauses
   (`doc/failures/dac-bench-cpu-and-placement.md`; dac_bench);
 - the logic and channel benches, 550 + 7 CPU s against 430 (logic_bench_time);
-- the flow, 5,449 CPU s and 1,415 s against 2,500 and 15 minutes (flow_time);
-- the faults, about 8,240 CPU s against 7,400 (faults_time).
+- the flow, 5,779 CPU s and 1,619 s against 2,500 and 15 minutes (flow_time);
+- the faults, about 9,270 CPU s against 7,400 (faults_time).
 
 A run's CPU seconds follow the machine's load by a fifth or more. The faults rerun their rows
 after the rows: threshold_dac_bits_swapped the model bench at every corner, preamp_load_tenfold

@@ -96,3 +96,13 @@ were 7.1 to 9.8 until then, so the flow's fault took 1,311 s. The change had no 
 The two runs differ by 279 s with the same benches, 145 s in the rows and 132 s in the faults;
 CI stays over its hour in both (ci_time). What remains is the flow's own time, twice: about 1,200 to
 1,400 s of wall time a run on six threads, most of it detailed routing (4,442 CPU s alone).
+
+CI on a fresh clone of 79962f9 took 4,344 s (the rows 2,866 s, the faults 1,422 s). Read every
+30 s with `pgrep` and `/proc/loadavg`: for its first 15 minutes eight bench processes ran (the
+lane at two corners, the mismatch bench at three, the dac, model and pi benches), as signoff
+runs as many benches at once as the machine has cores, and the flow bench started only when one
+ended. Its first part then ran beside the logic bench's Icarus runs, which take no core from the
+pool, at loads of 10 to 13, its routing waited 127 s for six cores, and it took 1,619 s and
+5,779 CPU s, ending with the rows. Most benches printed more CPU time than on 56b2835 (the
+mismatch bench 1,137 to 1,322 s). Detailed routing's own time is in the failure note Flow time
+in detailed routing.
